@@ -1,0 +1,35 @@
+# pa28: 28 GHz class-AB cascode npn13G2 power amplifier on IHP SG13G2.
+#   make            the whole amplifier at typical: power, S-parameters and bias, with figures
+#   make test       what CI runs: the measurements' tests, then signoff run on each configuration
+#   make loadpull   the load-pull sweep at the core's collector (docs/loadpull.md, docs/loadpull.png)
+PY      ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := power sparam bias
+
+.PHONY: all typical test unit signoff loadpull clean
+all: typical
+
+typical:
+	@for b in $(BENCHES); do $(SIGNOFF) sim signoff/pa.toml $$b --corner tt || exit 1; done
+
+test: unit signoff
+
+unit:
+	@t0=$$(date +%s); $(PY) -m pytest -q tests; rc=$$?; \
+	echo "step unit tests: $$(( $$(date +%s) - t0 )) s"; exit $$rc
+
+# signoff run whole on each configuration; its exit is 1 on SIGNOFF FAIL and 2 on ERROR.
+signoff:
+	@mkdir -p build
+	@for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); t0=$$(date +%s); \
+	  $(SIGNOFF) run $$c > build/signoff-$$n.log 2>&1; rc=$$?; \
+	  cat build/signoff-$$n.log; \
+	  echo "step signoff run $$c: $$(( $$(date +%s) - t0 )) s"; \
+	  [ $$rc -eq 0 ] || exit $$rc; \
+	  tail -n 1 build/signoff-$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+clean:
+	rm -rf build

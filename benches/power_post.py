@@ -1,0 +1,35 @@
+"""Post step of the power bench: Pout, PAE, gain and Pdc from the deck's record.
+
+Reads $SIGNOFF_DIR/power.txt (v(rfout), the load's current, v(vcc), i(vvcc), as written by
+benches/power.sp) and the deck's own stop time and source EMF from $SIGNOFF_DIR/run.log
+(f0_hz, tstop_s, vemf_v), so that the deck stays the one place that sets them. The fundamental is
+taken by integration over real time (meas/power.py). Any refusal exits non-zero, which voids
+the run.
+"""
+import os
+import sys
+
+from runlog import deck_value, run_dir
+from meas.power import FIGURES, measure_file
+from meas.waveform import RecordError
+
+PERIODS = 20    # whole periods measured before the stop time
+
+
+def main():
+    try:
+        run = run_dir("power_post")
+        f0 = deck_value(run, "f0_hz")
+        tstop = deck_value(run, "tstop_s")
+        vemf = deck_value(run, "vemf_v")
+        res = measure_file(os.path.join(run, "power.txt"), f0, vemf, tstop, PERIODS)
+    except (OSError, RecordError) as exc:
+        print(f"power_post: refused: {exc}", file=sys.stderr)
+        return 2
+    for name in FIGURES:
+        print(f"{name} = {res[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

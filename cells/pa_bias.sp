@@ -1,0 +1,106 @@
+* pa_bias: bias of the power array.
+* Ports: vb (beta-helper emitter: base bias of the array, fed onto the bases by rppd in the core),
+*        vcas (common-base bases), idet, idet_ref (two 50 uA sinks for the detector's follower and its
+*        idle replica), vcc, gnd, pd (CMOS, 0..vcc, high = every branch off).
+* Current at typical: PTAT core 2 x 25 uA, start-up 8 uA, CTAT branch 25 + 90 uA, reference
+*   cell 170 uA, helper 55 uA, vcas 120 uA: 0.52 mA; plus the two detector sinks (2 x 50 uA).
+*   (bias bench, tt: all of vcc 4.51 mA with the array at 3.86 mA and the detector stand-ins.)
+* Reference current into the mirror = PTAT 75 uA + CTAT (Vbe/R) 95 uA: the sum drifts little with
+*   temperature, so the array current stays near 4 mA over the corners; a PTAT current alone
+*   would move by -23 % (ss_cold) to +31 % (ff_hot) with the rppd sheet and T.
+.subckt pa_bias vb vcas idet idet_ref vcc gnd pd
+*
+* --- pd inverter (HV CMOS, static current zero) ---
+XMpi pdb pd vcc vcc sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMni pdb pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+*
+* --- PTAT core: dVbe = VT ln 8 = 53.7 mV at 300 K over 2.15 kohm: 25 uA a branch ---
+* HV-PMOS mirror, w/l 4/1: |Vgs| about 1.2 V at 25 uA. Small gates on purpose: pg carries the
+* gates of M1-M4 and Ms (28 um2 in all), so that its pole (gm of M2 over C) stays near 1 ns.
+XM1 nb pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2 pg pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Q1: one Nx=1 HBT, diode-connected; its node nb also biases the npn sinks below (same Nx=1 density).
+XQ1 nb nb gnd gnd npn13G2 Nx=1
+* Q2: eight Nx=1 HBTs, each its own instance (eight area draws average to 3.5 % sigma).
+XQ2a pg nb ne2 gnd npn13G2 Nx=1
+XQ2b pg nb ne2 gnd npn13G2 Nx=1
+XQ2c pg nb ne2 gnd npn13G2 Nx=1
+XQ2d pg nb ne2 gnd npn13G2 Nx=1
+XQ2e pg nb ne2 gnd npn13G2 Nx=1
+XQ2f pg nb ne2 gnd npn13G2 Nx=1
+XQ2g pg nb ne2 gnd npn13G2 Nx=1
+XQ2h pg nb ne2 gnd npn13G2 Nx=1
+* R: 2.13 kohm rppd (w 1 um, l 8 um).
+XRp ne2 gnd gnd rppd w=1u l=8u
+* pd: pg to vcc (PMOS off) and nb to gnd (HBTs and sinks off).
+XMpd1 pg pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpd2 nb pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+*
+* --- Start-up, acting at DC: with no current in the core, Mw holds su low and Msu pushes
+*     current into nb; once the core runs, Ms (a 25 uA copy) outpulls Mw (8 uA at Vgs = vcc,
+*     w/l 0.35/10) and su rises to vcc, which turns Msu off. No zero-current operating point.
+XMs su pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMw su pdb gnd gnd sg13_hv_nmos w=0.35u l=10u as=0.12p ad=0.12p ps=1.38u pd=1.38u
+* Msu: w/l 1/1, about 50 uA into nb at Vgs = vcc: Q2 then pulls pg down within a few ns.
+XMsu nb su vcc vcc sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pd: su to vcc, so that Msu stays off while Mw is off.
+XMpu su pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+*
+* --- CTAT current Vbe/R3, slaved to the PTAT core (needs no start-up of its own) ---
+* M4 (25 uA copy) biases Qa; Qb holds Qa's Vbe across R3 and sinks Vbe/R3 into the M5 diode.
+XM4 x pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XQa x y gnd gnd npn13G2 Nx=1
+XQb ctn x y gnd npn13G2 Nx=1
+* R3: 7.8 kohm rppd (w 1 um, l 30 um): 0.74 V / 7.8 k = 95 uA at typical.
+XR3 y gnd gnd rppd w=1u l=30u
+* M5/M6: 1:1 HV-PMOS mirror, w/l 15/1 for 95 uA.
+XM5 ctn ctn vcc vcc sg13_hv_pmos w=15u l=1u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM6 nr ctn vcc vcc sg13_hv_pmos w=15u l=1u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+* pd: x to gnd (Qb off), ctn to vcc (M5, M6 off).
+XMpd3 x pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpd4 ctn pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+*
+* --- PTAT part of the reference: M3 = 3 x M1 (75 uA) ---
+XM3 nr pg vcc vcc sg13_hv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+*
+* --- Beta-helper mirror: reference cell = the unit cell scaled by 1/24 (one emitter of 24) ---
+* Qr: npn13G2 Nx=1 at 170 uA, the unit cell's current density (1 mA / 6 emitters).
+XQr nr vb er gnd npn13G2 Nx=1
+* Rr: the unit ballast scaled by 6 (w 4/6 um, same l): 390 ohm, the same 65 mV drop.
+XRr er gnd gnd rppd w=0.667u l=0.73u
+* Qh: the helper; its emitter is vb. Cc on nr sets the mirror loop's dominant pole.
+XQh vcc nr vb gnd npn13G2 Nx=1
+XCc nr gnd cap_cmim w=8u l=8u
+* Qbl: 50 uA sink on vb (Nx=2 on nb), keeping the helper's output resistance near 0.5 kohm.
+XQbl vb nb gnd gnd npn13G2 Nx=2
+* pd: nr and vb to gnd.
+XMpd5 nr pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpd6 vb pd gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+*
+* --- Detector sinks: Nx=2 on nb, 50 uA each at typical (PTAT) ---
+XQd1 idet nb gnd gnd npn13G2 Nx=2
+XQd2 idet_ref nb gnd gnd npn13G2 Nx=2
+*
+* --- vcas from the headroom stack ---
+* At rated drive the collector troughs at vcc - 1.3 V and the CE emitter sits near 0.25 V; the two
+* knees share what is left when the mid node idles near 1.45 V at 2.5 V. vcas = m + Vbe(Qd):
+* Rtop, Qd (diode) and Rb in series, m = (vcc - Vbe) Rb/(Rb + Rtop) = 0.81 (vcc - Vbe).
+* Rtop = 2.6 kohm feeds 120 uA: the common-base bases draw 30 uA more at rated drive, and the
+* node's resistance (2.1 kohm) then sags vcas by only 60 mV; with the decoupling, 0.3 ns.
+XRtop vcc vcas gnd rppd w=0.5u l=4.7u
+XQd vcas vcas m gnd npn13G2 Nx=1
+XRb m nbot gnd rppd w=0.5u l=21.3u
+* pd: the vcas branch opens (vcas then rests at vcc with no current).
+XMcas nbot pdb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+*
+* Estimated wire loads (first cut):
+*   pg: gates of M1-M4 and Ms, 60 um of M1: 6 fF
+cw_pg pg gnd 6f
+*   nb: Q1, Q2, sinks' bases, 60 um: 6 fF
+cw_nb nb gnd 6f
+*   nr, vb: reference and helper, 20 um each: 2 fF
+cw_nr nr gnd 2f
+cw_vb vb gnd 3f
+*   vcas: 30 um to the core's decoupling: 3 fF
+cw_vcas vcas gnd 3f
+.ends pa_bias

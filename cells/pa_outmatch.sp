@@ -1,0 +1,32 @@
+* pa_outmatch: output network of pa28 at 28 GHz: supply choke with decoupling, and the
+* two-capacitor T-match from 50 ohm to the load-pull optimum at the collector.
+* Ports: coll (pa_core's cascode collector), out (50 ohm RF output), vcc, gnd.
+* Target (docs/loadpull.md, tt, 2 dBm available): Z_coll = 35.8 + j43.3 ohm at 28 GHz, the grid point
+*   90 + j20 ohm behind the load-pull's 0.5 nH choke. It gives 0.03 dB less Pout than the PAE-chosen
+*   optimum (Z_coll 32 + j55.5) but has a lower Q, so this network loses 0.69 dB against 0.88 dB.
+* Z_coll in admittance is 88 ohm in parallel with +j73 ohm: the choke and the T-match's
+*   inductive remainder resonate the collector capacitance; the T-match turns 50 ohm into
+*   94 + j10 ohm, which in parallel with the choke is Z_coll. Loss 0.69 dB at 28 GHz from the coil
+*   model (Q 15) and cap_cmim's 55 mohm (worked out on the lumped models; the choke's own loss is
+*   included).
+.subckt pa_outmatch coll out vcc gnd
+* Choke, 0.45 nH (Q 15, +j79 ohm at 28 GHz, 0.45 ohm at DC: 6 mV at 13 mA): feeds the collector and
+*   resonates part of its capacitance. DC drop is the metal's (coil_q15).
+Xch coll vcc coil_q15 l=450p
+* Supply decoupling at the choke's cold end, 3.0 pF cap_cmim (44.7 x 44.7 um): -j1.9 ohm at 28 GHz.
+Xcd vcc gnd cap_cmim w=44.7u l=44.7u
+* T-match, series arm at the collector: 0.673 pF cap_cmim (21.1 x 21.1 um), -j8.4 ohm; the DC
+*   block between coll (vcc) and the shunt coil.
+Xc1 coll t cap_cmim w=21.1u l=21.1u
+* T-match, shunt arm: 475 pH coil (Q 15) to gnd, +j84 ohm.
+Xlt t gnd coil_q15 l=475p
+* T-match, series arm at the output: 107 fF cap_cmim (8.4 x 8.4 um), -j53 ohm.
+Xc2 t out cap_cmim w=8.4u l=8.4u
+* Estimated wire loads (first cut, before layout):
+*   coll: 40 um of TopMetal2 from the core's collector strap to the choke and C1: 5 fF
+cw_coll coll gnd 5f
+*   t: 20 um between C1, the shunt coil and C2, TopMetal2: 3 fF
+cw_t t gnd 3f
+*   out: 40 um of TopMetal2 to the output pad and the detector tap: 5 fF
+cw_out out gnd 5f
+.ends pa_outmatch

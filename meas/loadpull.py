@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+"""Load-pull of the pa28 core at 28 GHz in ngspice transient.
+
+The bench's tuner presents Z = R + jX at the fundamental to the core's collector `coll`
+and shorts the harmonics:
+
+    coll --C_blk-- [L or C giving X at f0] --Vsense-- R -- gnd       the fundamental load
+    coll --C_blk-- (L_tank || C_tank, resonant at f0) -- gnd          open at f0, short at 2f0, 3f0
+    coll --choke (coil_q15, 0.5 nH, as in pa_outmatch)-- vcc          the supply feed
+
+The tuner is bench, not IP: its elements are ideal. The impedance that the whole network
+outside the core presents at `coll` at f0 is the tuner's R + jX in parallel with the choke;
+that is the impedance the output match has to present (`z_coll` in the table).
+
+Drive: f0, available power P_av from a 50 ohm source (Vemf = sqrt(8 * 50 * P_av)), ramped
+over 0.5 ns, through the input match (cells/pa_inmatch.sp, or a stand-in file given with
+--inmatch). About 25 ns settle, then 20 whole periods are measured. The fundamental is the
+Fourier integral over real time on ngspice's uneven grid (trapezoid rule, window edges
+interpolated), never a plain sum over samples:
+
+    V1 = (2/Tw) * integral v(t) exp(-j w0 t) dt,   Pout = Re(V1 * conj(I1)) / 2
+    Pdc = (1/Tw) * integral vcc(t) * (-i(vcc)(t)) dt     (ngspice's i(vcc) < 0 while it delivers)
+    PAE = (Pout - Pin) / Pdc,   Pin = Vemf^2 / (8 * 50)
+
+The integration, the record checks (truncated, garbled, non-finite, fewer than 10 periods)
+and Pout/Pdc/PAE are the measurement library's: meas.waveform and meas.power.
+
+Usage: python3 meas/loadpull.py [--core cells/pa_core.sp] [--out build/loadpull] ...
+Exit status is non-zero on any ngspice failure or a missing or garbled record.
+"""
+
+import argparse
+import cmath
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+if __package__ in (None, ""):           # run as a script: make the project's meas importable
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from meas import power                                      # noqa: E402
+from meas.waveform import RecordError, mean, read_transient  # noqa: E402
+
+F0 = 28e9
+Z0 = 50.0
+C_BLOCK = 100e-12      # ideal DC blocks of the tuner (-j0.057 ohm at 28 GHz, taken into X)
+L_TANK = 10e-12        # harmonic-short tank: 10 pH || 3.23 pF, -j1.2 ohm at 2 f0
+L_CHOKE = 0.5e-9       # the supply choke at coll, a coil_q15 as in pa_outmatch
+RECORD_VECTORS = ["v(coll)", "v(rl)", "i(vsense)", "v(vcc)", "i(vcc)"]
+KIT = "ihp-sg13g2"
+
+CORNERS = {
+    # name: (mos, res, cap, hbt, dio, vdd, temp), as in signoff/pa.limits.toml
+    "tt": ("tt", "typ", "typ", "typ", "tt", 2.5, 27),
+    "ss_cold": ("ss", "wcs", "wcs", "wcs", "ss", 2.375, -20),
+    "ss_hot": ("ss", "wcs", "wcs", "wcs", "ss", 2.375, 85),
+    "ff_cold": ("ff", "bcs", "bcs", "bcs", "ff", 2.625, -20),
+    "ff_hot": ("ff", "bcs", "bcs", "bcs", "ff", 2.625, 85),
+}
+
+
+class LoadPullError(RecordError):
+    """A failed simulation or a record that cannot be trusted."""
+
+
+# ---------------------------------------------------------------- the tuner (pure)
+
+def tuner_elements(r, x, f0=F0, c_block=C_BLOCK):
+    """Elements of the fundamental-load branch for Z = r + jx at f0.
+
+    The branch is C_block in series with one reactive element and r. Returns a dict with
+    r, kind ('L' or 'C') and value (H or F) such that the whole branch gives r + jx at f0.
+    """
+    if not (r > 0 and math.isfinite(r) and math.isfinite(x)):
+        raise LoadPullError(f"tuner: need r > 0 and finite x, got r={r} x={x}")
+    w = 2 * math.pi * f0
+    x_elem = x + 1.0 / (w * c_block)          # what the element must add over the block's -j
+    if x_elem >= 0:
+        return {"r": r, "kind": "L", "value": max(x_elem, 1e-6) / w}
+    return {"r": r, "kind": "C", "value": -1.0 / (w * x_elem)}
+
+
+def branch_impedance(el, f, c_block=C_BLOCK):
+    """Impedance of the fundamental-load branch at frequency f."""
+    w = 2 * math.pi * f
+    z = el["r"] + 1.0 / (1j * w * c_block)
+    if el["kind"] == "L":
+        z += 1j * w * el["value"]
+    else:
+        z += 1.0 / (1j * w * el["value"])
+    return z
+
+
+def tank_impedance(f, f0=F0, l_tank=L_TANK, c_block=C_BLOCK):
+    """Harmonic-short branch: C_block in series with L_tank || C_tank (resonant at f0)."""
+    w = 2 * math.pi * f
+    c_tank = 1.0 / ((2 * math.pi * f0) ** 2 * l_tank)
+    y = 1.0 / (1j * w * l_tank) + 1j * w * c_tank
+    if abs(y) < 1e-12:
+        return complex(math.inf, 0)
+    return 1.0 / y + 1.0 / (1j * w * c_block)
+
+
+def coil_q15_impedance(l, f, f0=F0):
+    """The project's coil_q15 model (cells/coil_q15.sp): rdc + (jwL || rp)."""
+    w0 = 2 * math.pi * f0
+    rdc = l * 1e9
+    rp = (w0 * l) / (1.0 / 15 - rdc / (w0 * l))
+    zl = 1j * 2 * math.pi * f * l
+    return rdc + zl * rp / (zl + rp)
+
+
+def coll_impedance(r, x, f0=F0, l_choke=L_CHOKE):
+    """Impedance at coll at f0: the tuner's r + jx in parallel with the supply choke."""
+    z = complex(r, x)
+    zc = coil_q15_impedance(l_choke, f0, f0)
+    return z * zc / (z + zc)
+
+
+# ---------------------------------------------------------------- measurement (meas.power)
+
+def measure_record(path, f0, tstop, periods, vemf):
+    """Pout, Pdc, PAE, gain of one load point from its wrdata record (meas.power's figures)."""
+    rec, (t0, t1) = read_transient(path, len(RECORD_VECTORS), f0, tstop, periods)
+    if rec.names and rec.names != RECORD_VECTORS:
+        raise LoadPullError(f"{path}: vectors {rec.names}, expected {RECORD_VECTORS}")
+    v_coll, v_rl, i_rl, v_cc, i_cc = rec.columns
+    t = rec.x
+    res = power.measure(t, v_rl, i_rl, v_cc, i_cc, f0, vemf, t0, t1)
+    ts = t[(t >= t0) & (t <= t1)]
+    vc = v_coll[(t >= t0) & (t <= t1)]
+    if ts.size < 20 * periods:
+        raise LoadPullError(f"{path}: {ts.size} points in {periods} periods: too coarse")
+    return {
+        "pout_dbm": res["pout_dbm"],
+        "pdc_mw": res["pdc_mw"],
+        "idc_ma": 1e3 * mean(t, -i_cc, t0, t1),
+        "pae_pct": res["pae_pct"],
+        "gain_db": res["gain_db"],
+        "vcoll_max": float(vc.max()),
+        "vcoll_min": float(vc.min()),
+    }
+
+
+def choose_optimum(points, pout_window_db=0.5):
+    """Design optimum: the highest PAE among the points within pout_window_db of the most power."""
+    if not points:
+        raise LoadPullError("no load point measured")
+    pmax = max(p["pout_dbm"] for p in points)
+    near = [p for p in points if p["pout_dbm"] >= pmax - pout_window_db]
+    return max(near, key=lambda p: p["pae_pct"])
+
+
+# ---------------------------------------------------------------- decks and runs
+
+def header(corner, pdk_root):
+    mos, res, cap, hbt, dio, vdd, temp = CORNERS[corner]
+    m = f"{pdk_root}/{KIT}/libs.tech/ngspice/models"
+    return "\n".join([
+        f".lib {m}/cornerMOSlv.lib mos_{mos}",
+        f".lib {m}/cornerMOShv.lib mos_{mos}",
+        f".lib {m}/cornerRES.lib res_{res}",
+        f".lib {m}/cornerCAP.lib cap_{cap}",
+        f".lib {m}/cornerHBT.lib hbt_{hbt}",
+        f".lib {m}/cornerDIO.lib dio_{dio}",
+        ".option seed=1",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ])
+
+
+def spiceinit(pdk_root):
+    o = f"{pdk_root}/{KIT}/libs.tech/ngspice/osdi"
+    return "\n".join(f"osdi '{o}/{n}.osdi'" for n in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")) + "\n"
+
+
+def make_deck(r, x, cfg):
+    el = tuner_elements(r, x, cfg["f0"])
+    period = 1.0 / cfg["f0"]
+    tmax = period / 64
+    tstop = cfg["settle"] + cfg["periods"] * period
+    tstart = cfg["settle"] - 4 * tmax     # stored from a little before the window
+    vemf = math.sqrt(8 * Z0 * 1e-3 * 10 ** (cfg["pav_dbm"] / 10))
+    c_tank = 1.0 / ((2 * math.pi * cfg["f0"]) ** 2 * L_TANK)
+    elem = (f"Lx lx lr {el['value']:.6e}" if el["kind"] == "L" else f"Cx lx lr {el['value']:.6e}")
+    includes = "\n".join(f".include {p}" for p in cfg["includes"])
+    deck = f"""* load-pull point R = {r:.3f} ohm, X = {x:.3f} ohm at {cfg['f0']:.4g} Hz, {cfg['corner']}
+{header(cfg['corner'], cfg['pdk_root'])}
+{includes}
+* supply, power-down held low through 1 kohm, detector bias legs loaded by diode-connected HBTs
+Vcc vcc 0 {{vdd}}
+Vpd pdd 0 0
+Rpd pdd pd 1k
+Xdi vcc vcc idet 0 npn13G2 Nx=1
+Xdr vcc vcc idet_ref 0 npn13G2 Nx=1
+* drive: {cfg['pav_dbm']} dBm available from 50 ohm, ramped over 0.5 ns
+Bs src 0 V = {vemf:.6f} * min(time / 0.5n, 1) * sin(2 * pi * {cfg['f0']:.6e} * time)
+Rs src in 50
+Xin in rfb 0 pa_inmatch
+Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
+Xle emit 0 coil_q15 l={cfg['le']:.4e}
+Xch coll vcc coil_q15 l={L_CHOKE:.4e}
+* tuner: fundamental load R + jX, harmonics shorted by a tank resonant at f0
+Cbl coll lx {C_BLOCK:.4e}
+{elem}
+Vsense lr rl 0
+Rl rl 0 {r:.6f}
+Cbt coll tk {C_BLOCK:.4e}
+Ltk tk 0 {L_TANK:.4e}
+Ctk tk 0 {c_tank:.6e}
+.save v(coll) v(rl) i(vsense) v(vcc) i(vcc)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran {tmax/4:.4e} {tstop:.6e} {tstart:.6e} {tmax:.4e}
+wrdata record.txt v(coll) v(rl) i(vsense) v(vcc) i(vcc)
+.endc
+.end
+"""
+    return deck, {"t0": tstop - cfg["periods"] * period, "t1": tstop, "vemf": vemf}
+
+
+def run_point(k, r, x, cfg):
+    folder = os.path.join(cfg["out"], f"p{k:02d}")
+    os.makedirs(folder, exist_ok=True)
+    deck, win = make_deck(r, x, cfg)
+    with open(os.path.join(folder, "run.sp"), "w") as fh:
+        fh.write(deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write(spiceinit(cfg["pdk_root"]))
+    rec_path = os.path.join(folder, "record.txt")
+    if os.path.exists(rec_path):
+        os.remove(rec_path)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        rc = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                             stderr=subprocess.STDOUT)
+    text = open(os.path.join(folder, "run.log")).read()
+    if rc != 0 or "rror" in text.replace("errors", ""):
+        bad = [ln for ln in text.splitlines() if "rror" in ln][:3]
+        raise LoadPullError(f"ngspice failed at R={r} X={x} (exit {rc}) in {folder}: {bad}")
+    res = measure_record(rec_path, cfg["f0"], win["t1"], cfg["periods"], win["vemf"])
+    zc = coll_impedance(r, x, cfg["f0"])
+    res.update({"r": r, "x": x, "zc_r": zc.real, "zc_x": zc.imag})
+    return res
+
+
+# ---------------------------------------------------------------- report
+
+def write_table(points, opt, cfg, path):
+    zc = complex(opt["zc_r"], opt["zc_x"])
+    lines = [
+        "# Load-pull of the core at 28 GHz",
+        "",
+        "Generated by `make loadpull` from meas/loadpull.py (ngspice transient, schematic, "
+        f"corner {cfg['corner']}, {cfg['pav_dbm']} dBm available from 50 ohm at "
+        f"{cfg['f0'] / 1e9:g} GHz, core `{cfg['core']}`, input match `{cfg['inmatch']}`, "
+        f"L_E = {cfg['le'] * 1e12:.0f} pH, {cfg['settle'] * 1e9:g} ns settling then "
+        f"{cfg['periods']} periods measured).",
+        "",
+        "The tuner presents R + jX at the collector and shorts the harmonics; the supply "
+        "choke (coil_q15, 0.5 nH) is in parallel, so the impedance that the output match "
+        "must present at `coll` is Z_coll = (R + jX) || choke.",
+        "",
+        "## Optimum (highest PAE within 0.5 dB of the most output power)",
+        "",
+        "| R + jX (tuner) | Z_coll | Pout | PAE | Pdc | Idc | gain | v(coll) min..max |",
+        "|---|---|---|---|---|---|---|---|",
+        f"| {opt['r']:.1f} {opt['x']:+.1f}j ohm | {zc.real:.1f} {zc.imag:+.1f}j ohm "
+        f"| {opt['pout_dbm']:.2f} dBm | {opt['pae_pct']:.1f} % | {opt['pdc_mw']:.1f} mW "
+        f"| {opt['idc_ma']:.2f} mA | {opt['gain_db']:.2f} dB "
+        f"| {opt['vcoll_min']:.2f}..{opt['vcoll_max']:.2f} V |",
+        "",
+        "## Grid",
+        "",
+        "| R (ohm) | X (ohm) | Z_coll (ohm) | Pout (dBm) | PAE (%) | Pdc (mW) | Idc (mA) | gain (dB) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for p in sorted(points, key=lambda p: (p["r"], p["x"])):
+        lines.append(
+            f"| {p['r']:.1f} | {p['x']:+.1f} | {p['zc_r']:.1f} {p['zc_x']:+.1f}j "
+            f"| {p['pout_dbm']:.2f} | {p['pae_pct']:.1f} | {p['pdc_mw']:.1f} "
+            f"| {p['idc_ma']:.2f} | {p['gain_db']:.2f} |")
+    lines.append("")
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines))
+
+
+def write_plot(points, opt, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    r = np.array([p["r"] for p in points])
+    x = np.array([p["x"] for p in points])
+    pout = np.array([p["pout_dbm"] for p in points])
+    pae = np.array([p["pae_pct"] for p in points])
+    fig, ax = plt.subplots(figsize=(5.5, 4.2), dpi=90)
+    c1 = ax.tricontour(r, x, pout, levels=8, colors="tab:blue", linewidths=1.0)
+    ax.clabel(c1, fmt="%.1f dBm", fontsize=7)
+    c2 = ax.tricontour(r, x, pae, levels=8, colors="tab:red", linewidths=1.0, linestyles="--")
+    ax.clabel(c2, fmt="%.0f %%", fontsize=7)
+    ax.plot(r, x, ".", color="0.6", ms=3)
+    ax.plot([opt["r"]], [opt["x"]], "k*", ms=10)
+    ax.set_xlabel("R at the collector (tuner), ohm")
+    ax.set_ylabel("X at the collector (tuner), ohm")
+    ax.set_title("Load-pull at 28 GHz: Pout (blue) and PAE (red, dashed)", fontsize=9)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def parse_range(text):
+    """'lo:hi:n' -> n evenly spaced values."""
+    try:
+        lo, hi, n = text.split(":")
+        return list(np.linspace(float(lo), float(hi), int(n)))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"range must be lo:hi:n, got {text!r}") from None
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--core", default="cells/pa_core.sp")
+    ap.add_argument("--inmatch", default="cells/pa_inmatch.sp")
+    ap.add_argument("--cells", nargs="*", default=["cells/coil_q15.sp", "cells/pa_unit.sp",
+                                                   "cells/pa_bias.sp"],
+                    help="leaf cells the core uses (missing files are skipped)")
+    ap.add_argument("--le", type=float, default=45e-12, help="emitter coil L_E (H), as in pa28")
+    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    ap.add_argument("--pav", type=float, default=2.0, help="available drive (dBm)")
+    ap.add_argument("--r", type=parse_range, default=parse_range("70:190:5"))
+    ap.add_argument("--x", type=parse_range, default=parse_range("0:120:7"))
+    ap.add_argument("--settle", type=float, default=25e-9)
+    ap.add_argument("--periods", type=int, default=20)
+    ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--out", default="build/loadpull")
+    ap.add_argument("--table", default="docs/loadpull.md")
+    ap.add_argument("--plot", default="docs/loadpull.png")
+    args = ap.parse_args(argv)
+
+    for f in [args.core, args.inmatch]:
+        if not os.path.isfile(f):
+            print(f"loadpull: {f} not found", file=sys.stderr)
+            return 2
+    cells = [os.path.abspath(c) for c in args.cells if os.path.isfile(c)]
+    cfg = {
+        "f0": F0, "pav_dbm": args.pav, "le": args.le, "corner": args.corner,
+        "settle": args.settle, "periods": args.periods, "out": os.path.abspath(args.out),
+        "pdk_root": os.environ.get("PDK_ROOT", "/opt/pdk"),
+        "includes": cells + [os.path.abspath(args.core), os.path.abspath(args.inmatch)],
+        "core": args.core, "inmatch": args.inmatch,
+    }
+    grid = [(r, x) for r in args.r for x in args.x]
+    jobs = max(1, min(args.jobs, 4))
+    try:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futs = [pool.submit(run_point, k, r, x, cfg) for k, (r, x) in enumerate(grid)]
+            points = [f.result() for f in futs]
+        opt = choose_optimum(points)
+    except RecordError as e:
+        print(f"loadpull: {e}", file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(os.path.abspath(args.table)), exist_ok=True)
+    write_table(points, opt, cfg, args.table)
+    if len(args.r) >= 3 and len(args.x) >= 3:
+        write_plot(points, opt, args.plot)
+    else:
+        print("loadpull: grid under 3 x 3, no contour plot written", file=sys.stderr)
+    zc = complex(opt["zc_r"], opt["zc_x"])
+    print(f"optimum R + jX = {opt['r']:.1f} {opt['x']:+.1f}j ohm (Z_coll {zc.real:.1f} "
+          f"{zc.imag:+.1f}j): Pout {opt['pout_dbm']:.2f} dBm, PAE {opt['pae_pct']:.1f} %, "
+          f"Pdc {opt['pdc_mw']:.1f} mW")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
