@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias
 
 .PHONY: all typical test unit signoff loadpull clean
+LOADPULL_JOBS ?= 4
 all: typical
 
 typical:
@@ -30,6 +31,14 @@ signoff:
 	  [ $$rc -eq 0 ] || exit $$rc; \
 	  tail -n 1 build/signoff-$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# Load-pull of the core at 28 GHz, tt, 2 dBm available, through the real input match (about
+# 6 minutes on 4 ngspice processes); writes docs/loadpull.md and docs/loadpull.png.
+loadpull:
+	$(PY) meas/loadpull.py --core cells/pa_core.sp --inmatch cells/pa_inmatch.sp \
+	  --corner tt --pav 2 --le 45e-12 --r 70:190:5 --x=0:120:7 \
+	  --jobs $(LOADPULL_JOBS) --out build/loadpull \
+	  --table docs/loadpull.md --plot docs/loadpull.png
 
 clean:
 	rm -rf build

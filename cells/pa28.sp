@@ -7,7 +7,7 @@
 .subckt pa28 rfin rfout vcc gnd pd det det_ref
 Xin   rfin rfb gnd pa_inmatch                          $ DC block, L-match, stabiliser
 Xcore rfb emit coll vcc gnd pd idet idet_ref pa_core   $ unit array, cascode, bias (drawn)
-Xle   emit gnd coil_q15 l=50p                           $ emitter degeneration, sized for K at ff_cold
+Xle   emit gnd coil_q15 l=45p                           $ emitter degeneration, sized for K at ff_cold
 Xout  coll rfout vcc gnd pa_outmatch                   $ choke and two-capacitor T-match
 Xdet  rfout det det_ref vcc gnd idet idet_ref pa_det   $ envelope detector tapped from the output
 .ends pa28

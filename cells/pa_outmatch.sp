@@ -1,9 +1,11 @@
 * pa_outmatch: output network of pa28 at 28 GHz: supply choke with decoupling, and the
 * two-capacitor T-match from 50 ohm to the load-pull optimum at the collector.
 * Ports: coll (pa_core's cascode collector), out (50 ohm RF output), vcc, gnd.
-* Target (docs/loadpull.md, tt, 2 dBm available): Z_coll = 35.8 + j43.3 ohm at 28 GHz, the grid point
-*   90 + j20 ohm behind the load-pull's 0.5 nH choke. It gives 0.03 dB less Pout than the PAE-chosen
-*   optimum (Z_coll 32 + j55.5) but has a lower Q, so this network loses 0.69 dB against 0.88 dB.
+* Target: Z_coll = 35.8 + j43.3 ohm at 28 GHz (load-pull grid point 90 + j20 ohm behind the 0.5 nH
+*   choke, tt, 2 dBm, ideal input match). With cells/pa_inmatch.sp in front (docs/loadpull.md) the
+*   power surface is flat within 0.2 dB from Z_coll 36 + j43 to 28 + j61 ohm; the higher-R points
+*   need a higher-Q network (0.9 to 1.2 dB here against 0.69 dB), which gave less at the output.
+*   Whole amplifier, tt, 2 dBm available: 8.24 dBm, PAE 18.2 %.
 * Z_coll in admittance is 88 ohm in parallel with +j73 ohm: the choke and the T-match's
 *   inductive remainder resonate the collector capacitance; the T-match turns 50 ohm into
 *   94 + j10 ohm, which in parallel with the choke is Z_coll. Loss 0.69 dB at 28 GHz from the coil
