@@ -1,0 +1,57 @@
+# Design notes: failures met, with cause and fix
+
+Each note names the run that showed it (schematic, ngspice, `signoff sim signoff/pa.toml BENCH`
+or a block deck). Nothing here comes from the extracted layout; none is drawn yet.
+
+## pa_unit, pa_bias, pa_core
+- Start-up took 30 ns after enable. Cause: the PTAT mirror's gate node carried 112 um2 of HV-PMOS
+  gate, discharged by the start-up's 10 uA alone. Fix: mirrors cut to w/l 4/1, start-up device
+  widened to 1/1; the array now runs about 10 ns after pd falls (bias bench, tt).
+- Off current read between -4 and +5 uA across mismatch samples. Cause: taken at one instant on
+  the decoupling's ringing. Fix: averaged over 8 to 9.9 ns and 190 to 200 ns; reads 0.06 uA.
+- With 1 pF on vcas the common-base device took nearly all the swing (Vce 0.16 to 2.18 V) and vcas
+  sagged 0.2 V under drive. Cause: a hard RF ground at the common-base bases (review R2). Fix: 70 fF,
+  so the bases follow about 40 % of the collector swing; Rtop 2.6 kohm.
+- An 89 mV ballast cost 0.33 V of collector trough at rated drive. Cause: DC drop at the class-AB
+  current. Fix: each cell's common-emitter side is two instances (area sigma 7.1 %), so 65 mV gives
+  a cell sigma of 1.9 %; worst of 30 samples 5.3 % (bias bench, tt).
+- A PTAT-only reference moved the array current -23 % to +31 % over the corners, outside 0.75 to
+  1.35. Fix: a Vbe/R current added to the PTAT current; 0.86 to 1.21 of typical (bias bench, five
+  corners).
+- The start-up device is not needed for start-up: the PTAT loop starts from leakage (loop gain near
+  zero current is the 8:1 area ratio), and a DC operating point pushed toward zero still lands on
+  the running state. Cutting it moves no row, so the planned fault "cut start-up device" would not
+  be caught; the bias fault needs another target (pending).
+
+## pa_inmatch, pa_outmatch, load-pull
+- The input match shorted the array's bias. Cause: the shunt coil sat after the DC block, taking
+  rfb to 0.05 V through the stabiliser (1.3 mA instead of 4.5 mA in the sparam run). Fix: the shunt
+  coil sits at `in`, ahead of the DC block.
+- Short rppd resistors came out about 70 ohm high. Cause: 260 ohm/sq x l/w leaves out the contact
+  heads. Fix: R = 257 l/w + 70/w (um), read off the kit's model at tt.
+- K fell to 0.38 at 8 GHz at ff_cold with the L-match alone. Cause: both ports reflect almost fully
+  there while the array still has gain. Fix: series 60 ohm rppd bypassed by 0.55 pF, a shunt
+  600 ohm + 0.1 pF branch, small series capacitors as a high-pass, L_E 45 pH; K 1.28 at ff_cold.
+- The load-pull optimum found behind an ideal input match did not carry over: the real input
+  network gives about 2 dB less drive and moves the optimum to higher R. Fix: the load-pull runs
+  through cells/pa_inmatch.sp (`make loadpull`); the T-match keeps the lower-loss target
+  Z_coll = 35.8 + j43.3 ohm, since the higher-R optimum needs a network losing 0.9 to 1.2 dB.
+- Still open: |delta| is 0.987 from 1 to 4 GHz (both ports nearly lossless there): the row (< 1)
+  holds, the design target of review R10 (<= 0.9) does not.
+- Still open: output power margin. At tt the whole amplifier gives about 8.1 to 8.2 dBm and PAE
+  near 18 % (power bench): the core's gain after the stabiliser, not the matches, is the limit;
+  slow corners miss (see the README's table). Attempts so far: (1) stabiliser bypass 0.45 pF:
+  K 1.68 at ff_cold, 7.8 dBm at tt; (2) bypass 0.7 pF: 8.5 dBm, K 1.0; (3) 0.55 pF with the T-match
+  retargeted: 8.1 to 8.2 dBm, K 1.28. Next: a fifth unit cell or less series loss at the input.
+
+## pa_det
+- With a 5 fF tap the -10 dBm reading was 12 mV against a 3.4 mV sigma offset between the two
+  sides. Fix: a 10 fF tap: 23 mV at -10 dBm, for 0.007 dB of output (det_curve bench).
+
+## Measurements and benches
+- twoport judged band coverage by the sweep's span alone, so points at 1 and 28 GHz "covered"
+  27 GHz. Fix: near each band edge the neighbouring points may lie no further apart than the band
+  is wide, and S11 is also taken at both edges, interpolated.
+- On a grid of 20 points a period Pout read 0.6 % high: the trapezoid rule's own error. Fix: the
+  power bench limits its step to a fiftieth of a period (about 0.13 %); the test uses that grid.
+- `meas ... avg v(det,det_ref)` fails in ngspice 45. Fix: measure `let ddet = v(det) - v(det_ref)`.
