@@ -56,8 +56,9 @@ docs/loadpull.md: its optimum is Z_coll = 28.5 + j61.3 ohm (9.0 dBm, 24.5 % PAE)
 is designed to Z_coll = 35.8 + j43.3 ohm, on the same flat part of the surface with a lower-loss
 network (docs/design-notes.md).
 
-Time on this machine (8 cores): `power` takes about 30 s a corner; the whole of CI is printed
-by `.ci/run` as its last step.
+Time on this machine (8 cores): `signoff sim signoff/pa.toml power --corner tt` took 28 s; the
+whole of `.ci/run` on a clean clone with an empty HOME took 46 s (targets: under 2 minutes a
+corner and under 30 minutes).
 
 ## Changes from the published design
 
