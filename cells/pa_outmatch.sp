@@ -5,7 +5,7 @@
 *   choke, tt, 2 dBm, ideal input match). With cells/pa_inmatch.sp in front (docs/loadpull.md) the
 *   power surface is flat within 0.2 dB from Z_coll 36 + j43 to 28 + j61 ohm; the higher-R points
 *   need a higher-Q network (0.9 to 1.2 dB here against 0.69 dB), which gave less at the output.
-*   Whole amplifier, tt, 2 dBm available: 8.24 dBm, PAE 18.2 %.
+*   Whole amplifier, tt, 2 dBm available (power bench, signoff run, schematic): 8.23 dBm, PAE 18.2 %.
 * Z_coll in admittance is 88 ohm in parallel with +j73 ohm: the choke and the T-match's
 *   inductive remainder resonate the collector capacitance; the T-match turns 50 ohm into
 *   94 + j10 ohm, which in parallel with the choke is Z_coll. Loss 0.69 dB at 28 GHz from the coil
