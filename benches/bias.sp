@@ -24,15 +24,15 @@ XQf1 vcc vcc idet 0 npn13G2 Nx=1
 XQf2 vcc vcc idet_ref 0 npn13G2 Nx=1
 .control
 set num_threads=1
-save i(vsup) i(vcm) v(xdut.vb) v(xdut.vcas) @q.xdut.xu1.xqa.qnpn13g2[ic] @q.xdut.xu1.xqb.qnpn13g2[ic] @q.xdut.xu2.xqa.qnpn13g2[ic] @q.xdut.xu2.xqb.qnpn13g2[ic] @q.xdut.xu3.xqa.qnpn13g2[ic] @q.xdut.xu3.xqb.qnpn13g2[ic] @q.xdut.xu4.xqa.qnpn13g2[ic] @q.xdut.xu4.xqb.qnpn13g2[ic]
+save i(vsup) i(vcm) v(xdut.vb) v(xdut.vcas) @q.xdut.xu1.xqe1.qnpn13g2[ic] @q.xdut.xu1.xqe2.qnpn13g2[ic] @q.xdut.xu1.xqe3.qnpn13g2[ic] @q.xdut.xu1.xqe4.qnpn13g2[ic] @q.xdut.xu1.xqe5.qnpn13g2[ic] @q.xdut.xu1.xqe6.qnpn13g2[ic] @q.xdut.xu2.xqe1.qnpn13g2[ic] @q.xdut.xu2.xqe2.qnpn13g2[ic] @q.xdut.xu2.xqe3.qnpn13g2[ic] @q.xdut.xu2.xqe4.qnpn13g2[ic] @q.xdut.xu2.xqe5.qnpn13g2[ic] @q.xdut.xu2.xqe6.qnpn13g2[ic] @q.xdut.xu3.xqe1.qnpn13g2[ic] @q.xdut.xu3.xqe2.qnpn13g2[ic] @q.xdut.xu3.xqe3.qnpn13g2[ic] @q.xdut.xu3.xqe4.qnpn13g2[ic] @q.xdut.xu3.xqe5.qnpn13g2[ic] @q.xdut.xu3.xqe6.qnpn13g2[ic] @q.xdut.xu4.xqe1.qnpn13g2[ic] @q.xdut.xu4.xqe2.qnpn13g2[ic] @q.xdut.xu4.xqe3.qnpn13g2[ic] @q.xdut.xu4.xqe4.qnpn13g2[ic] @q.xdut.xu4.xqe5.qnpn13g2[ic] @q.xdut.xu4.xqe6.qnpn13g2[ic]
 * ---- run 1: enable from pd with vcc up ----
 tran 20p 200n 0 200p
 let isup = -i(vsup)
 let iarr = i(vcm)
-let ic1 = @q.xdut.xu1.xqa.qnpn13g2[ic] + @q.xdut.xu1.xqb.qnpn13g2[ic]
-let ic2 = @q.xdut.xu2.xqa.qnpn13g2[ic] + @q.xdut.xu2.xqb.qnpn13g2[ic]
-let ic3 = @q.xdut.xu3.xqa.qnpn13g2[ic] + @q.xdut.xu3.xqb.qnpn13g2[ic]
-let ic4 = @q.xdut.xu4.xqa.qnpn13g2[ic] + @q.xdut.xu4.xqb.qnpn13g2[ic]
+let ic1 = @q.xdut.xu1.xqe1.qnpn13g2[ic] + @q.xdut.xu1.xqe2.qnpn13g2[ic] + @q.xdut.xu1.xqe3.qnpn13g2[ic] + @q.xdut.xu1.xqe4.qnpn13g2[ic] + @q.xdut.xu1.xqe5.qnpn13g2[ic] + @q.xdut.xu1.xqe6.qnpn13g2[ic]
+let ic2 = @q.xdut.xu2.xqe1.qnpn13g2[ic] + @q.xdut.xu2.xqe2.qnpn13g2[ic] + @q.xdut.xu2.xqe3.qnpn13g2[ic] + @q.xdut.xu2.xqe4.qnpn13g2[ic] + @q.xdut.xu2.xqe5.qnpn13g2[ic] + @q.xdut.xu2.xqe6.qnpn13g2[ic]
+let ic3 = @q.xdut.xu3.xqe1.qnpn13g2[ic] + @q.xdut.xu3.xqe2.qnpn13g2[ic] + @q.xdut.xu3.xqe3.qnpn13g2[ic] + @q.xdut.xu3.xqe4.qnpn13g2[ic] + @q.xdut.xu3.xqe5.qnpn13g2[ic] + @q.xdut.xu3.xqe6.qnpn13g2[ic]
+let ic4 = @q.xdut.xu4.xqe1.qnpn13g2[ic] + @q.xdut.xu4.xqe2.qnpn13g2[ic] + @q.xdut.xu4.xqe3.qnpn13g2[ic] + @q.xdut.xu4.xqe4.qnpn13g2[ic] + @q.xdut.xu4.xqe5.qnpn13g2[ic] + @q.xdut.xu4.xqe6.qnpn13g2[ic]
 meas tran r1_iq AVG isup from=145n to=149n
 meas tran r1_ia AVG iarr from=145n to=149n
 meas tran r1_ioff_a AVG isup from=8n to=9.9n

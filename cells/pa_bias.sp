@@ -71,15 +71,18 @@ XRr er gnd gnd rppd w=0.667u l=0.73u
 * Qh: the helper; its emitter is vb. Cc on nr sets the mirror loop's dominant pole.
 XQh vcc nr vb gnd npn13G2 Nx=1
 XCc nr gnd cap_cmim w=8u l=8u
-* Qbl: 50 uA sink on vb (Nx=2 on nb), keeping the helper's output resistance near 0.5 kohm.
-XQbl vb nb gnd gnd npn13G2 Nx=2
+* Qbl: 50 uA sink on vb (two Nx=1 on nb), keeping the helper's output resistance near 0.5 kohm.
+XQbla vb nb gnd gnd npn13G2 Nx=1
+XQblb vb nb gnd gnd npn13G2 Nx=1
 * pd: nr and vb to gnd.
 XMpd5 nr pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpd6 vb pd gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 *
-* --- Detector sinks: Nx=2 on nb, 50 uA each at typical (PTAT) ---
-XQd1 idet nb gnd gnd npn13G2 Nx=2
-XQd2 idet_ref nb gnd gnd npn13G2 Nx=2
+* --- Detector sinks: two Nx=1 on nb, 50 uA each at typical (PTAT) ---
+XQd1a idet nb gnd gnd npn13G2 Nx=1
+XQd1b idet nb gnd gnd npn13G2 Nx=1
+XQd2a idet_ref nb gnd gnd npn13G2 Nx=1
+XQd2b idet_ref nb gnd gnd npn13G2 Nx=1
 *
 * --- vcas from the headroom stack ---
 * At rated drive the collector troughs at vcc - 1.3 V and the CE emitter sits near 0.25 V; the two
