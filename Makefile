@@ -1,7 +1,7 @@
 # pa28: 28 GHz class-AB cascode npn13G2 power amplifier on IHP SG13G2.
 #   make            the whole amplifier at typical: power, S-parameters and bias, with figures
 #   make test       what CI runs: the measurements' tests, then signoff run on each configuration
-#   make loadpull   the load-pull sweep at the core's collector (docs/loadpull.md, docs/loadpull.png)
+#   make loadpull   the load-pull sweep at the core's collector (doc/loadpull.md, doc/loadpull.png)
 PY      ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -33,12 +33,12 @@ signoff:
 	done
 
 # Load-pull of the core at 28 GHz, tt, 2 dBm available, through the real input match (about
-# 6 minutes on 4 ngspice processes); writes docs/loadpull.md and docs/loadpull.png.
+# 6 minutes on 4 ngspice processes); writes doc/loadpull.md and doc/loadpull.png.
 loadpull:
 	$(PY) meas/loadpull.py --core cells/pa_core.sp --inmatch cells/pa_inmatch.sp \
 	  --corner tt --pav 2 --le 45e-12 --r 70:190:5 --x=0:120:7 \
 	  --jobs $(LOADPULL_JOBS) --out build/loadpull \
-	  --table docs/loadpull.md --plot docs/loadpull.png
+	  --table doc/loadpull.md --plot doc/loadpull.png
 
 clean:
 	rm -rf build

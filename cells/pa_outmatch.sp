@@ -2,7 +2,7 @@
 * two-capacitor T-match from 50 ohm to the load-pull optimum at the collector.
 * Ports: coll (pa_core's cascode collector), out (50 ohm RF output), vcc, gnd.
 * Target: Z_coll = 35.8 + j43.3 ohm at 28 GHz (load-pull grid point 90 + j20 ohm behind the 0.5 nH
-*   choke, tt, 2 dBm, ideal input match). With cells/pa_inmatch.sp in front (docs/loadpull.md) the
+*   choke, tt, 2 dBm, ideal input match). With cells/pa_inmatch.sp in front (doc/loadpull.md) the
 *   power surface is flat within 0.2 dB from Z_coll 36 + j43 to 28 + j61 ohm; the higher-R points
 *   need a higher-Q network (0.9 to 1.2 dB here against 0.69 dB), which gave less at the output.
 *   Whole amplifier, tt, 2 dBm available (power bench, signoff run, schematic): 8.23 dBm, PAE 18.2 %.

@@ -339,8 +339,8 @@ def main(argv=None):
     ap.add_argument("--periods", type=int, default=20)
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--out", default="build/loadpull")
-    ap.add_argument("--table", default="docs/loadpull.md")
-    ap.add_argument("--plot", default="docs/loadpull.png")
+    ap.add_argument("--table", default="doc/loadpull.md")
+    ap.add_argument("--plot", default="doc/loadpull.png")
     args = ap.parse_args(argv)
 
     for f in [args.core, args.inmatch]:

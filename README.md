@@ -52,9 +52,9 @@ no row is signed off on an extracted layout.
 Other figures at tt from the same run: small-signal S21 at 28 GHz 9.75 dB, S22 -19.0 dB, S12 -21.5 dB, power
 gain at 2 dBm in 6.23 dB, Pdc 27.8 mW; the detector reads 0.455 V (det - det_ref) at
 rated drive. The load-pull (`make loadpull`, schematic, tt, through the real input match) is in
-docs/loadpull.md: its optimum is Z_coll = 28.5 + j61.3 ohm (9.0 dBm, 24.5 % PAE); the T-match
+doc/loadpull.md: its optimum is Z_coll = 28.5 + j61.3 ohm (9.0 dBm, 24.5 % PAE); the T-match
 is designed to Z_coll = 35.8 + j43.3 ohm, on the same flat part of the surface with a lower-loss
-network (docs/design-notes.md).
+network (doc/design-notes.md).
 
 Time on this machine (8 cores): `signoff sim signoff/pa.toml power --corner tt` took 28 s; the
 whole of `.ci/run` on a clean clone with an empty HOME took 46 s (targets: under 2 minutes a
@@ -102,7 +102,7 @@ SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
 cells/ (one block a file), benches/ (ngspice decks and their post steps), meas/ (waveform,
 power, twoport, loadpull: Python product code), tests/ (pytest; cases in tests/cases/),
-signoff/ (configuration, the locked limits, the pending list), docs/ (design notes, review
+signoff/ (configuration, the locked limits, the pending list), doc/ (design notes, review
 table, load-pull).
 
 ## Not done yet
