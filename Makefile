@@ -2,12 +2,15 @@
 #   make            the whole amplifier at typical: power, S-parameters and bias, with figures
 #   make test       what CI runs: the measurements' tests, then signoff run on each configuration
 #   make loadpull   the load-pull sweep at the core's collector (doc/loadpull.md, doc/loadpull.png)
+#   make layout     the drawn core, build/gds/pa_core.gds (Magic, then the EXTBlock fix)
+#   make picture    doc/pa_core_layout.png from that GDS
 PY      ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff loadpull clean
+.PHONY: all typical test unit signoff loadpull layout picture clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -20,8 +23,18 @@ unit:
 	@t0=$$(date +%s); $(PY) -m pytest -q tests; rc=$$?; \
 	echo "step unit tests: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
+layout: build/gds/pa_core.gds
+
+build/gds/pa_core.gds: layout/pa_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
+	$(PY) layout/extblock.py $@
+
+picture: build/gds/pa_core.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/pa_core_layout.png
+
 # signoff run whole on each configuration; its exit is 1 on SIGNOFF FAIL and 2 on ERROR.
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); t0=$$(date +%s); \

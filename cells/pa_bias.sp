@@ -96,14 +96,4 @@ XRb m nbot gnd rppd w=0.5u l=21.3u
 * pd: the vcas branch opens (vcas then rests at vcc with no current).
 XMcas nbot pdb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 *
-* Estimated wire loads (first cut):
-*   pg: gates of M1-M4 and Ms, 60 um of M1: 6 fF
-cw_pg pg gnd 6f
-*   nb: Q1, Q2, sinks' bases, 60 um: 6 fF
-cw_nb nb gnd 6f
-*   nr, vb: reference and helper, 20 um each: 2 fF
-cw_nr nr gnd 2f
-cw_vb vb gnd 3f
-*   vcas: 30 um to the core's decoupling: 3 fF
-cw_vcas vcas gnd 3f
 .ends pa_bias

@@ -23,13 +23,4 @@ XRf vb rfb gnd rppd w=0.5u l=2u
 XCcas vcas gnd cap_cmim w=6.8u l=6.8u
 * Supply decoupling on the core: 6 pF cap_cmim (63 x 63 um).
 XCvcc vcc gnd cap_cmim w=63u l=63u
-* Estimated wire loads (first cut, before layout):
-*   coll: collector strap across four cells, 120 um of TopMetal1, 10 um wide: 15 fF
-cw_coll coll gnd 15f
-*   rfb: base strap across four cells, 120 um of Metal3: 12 fF
-cw_rfb rfb gnd 12f
-*   emit: emitter strap, 120 um wide metal over substrate: 15 fF
-cw_emit emit gnd 15f
-*   vcas: strap across the common-base bases, 120 um: 10 fF
-cw_vcas vcas gnd 10f
 .ends pa_core

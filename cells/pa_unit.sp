@@ -32,9 +32,4 @@ XqC3 c vcas mid gnd npn13G2 Nx=1
 XqC4 c vcas mid gnd npn13G2 Nx=1
 XqC5 c vcas mid gnd npn13G2 Nx=1
 XqC6 c vcas mid gnd npn13G2 Nx=1
-* Estimated wire loads (first cut, before layout):
-*   mid: 12 um strap between the two stacked devices, M1-M3 over substrate: 4 fF
-cw_mid mid gnd 4f
-*   eb: emitter strap of the two CE instances to the ballast and its bypass: 3 fF
-cw_eb eb gnd 3f
 .ends pa_unit

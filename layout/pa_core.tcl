@@ -1,0 +1,581 @@
+# SIZES, as in cells/pa_core.sp, cells/pa_unit.sp and cells/pa_bias.sp
+set units       4              ;# Xu1..Xu4, an even count about the reference column
+set emitters    6              ;# XqE1..6 under XqC1..6 in each unit
+set ballast     {4 0.73}       ;# XrE w l
+set bypass      {36.5 36.5}    ;# XcE w l
+set ref_ballast {0.667 0.73}   ;# pa_bias XRr w l
+set feed        {0.5 2}        ;# XRf w l
+set cas_cap     {6.8 6.8}      ;# XCcas w l
+set vcc_cap     {63 63}        ;# XCvcc w l
+set comp_cap    {8 8}          ;# pa_bias XCc w l
+
+# pa_bias MOS: name model w l drain gate source (bodies on vcc or gnd)
+set pmos {
+    Mpi  2  0.4 pdb pd  vcc
+    M1   4  1   nb  pg  vcc
+    M2   4  1   pg  pg  vcc
+    Mpd1 1  0.4 pg  pdb vcc
+    Ms   4  1   su  pg  vcc
+    Msu  1  1   nb  su  vcc
+    Mpu  1  0.4 su  pdb vcc
+    M4   4  1   x   pg  vcc
+    M3   12 1   nr  pg  vcc
+    M6   15 1   nr  ctn vcc
+    M5   15 1   ctn ctn vcc
+    Mpd4 1  0.4 ctn pdb vcc
+}
+set nmos {
+    Mni  1    0.45 pdb pd  gnd
+    Mpd2 1    0.45 nb  pd  gnd
+    Mw   0.35 10   su  pdb gnd
+    Mpd3 1    0.45 x   pd  gnd
+    Mpd5 1    0.45 nr  pd  gnd
+    Mpd6 2    0.45 vb  pd  gnd
+    Mcas 4    0.45 nbot pdb gnd
+}
+# pa_bias npn13G2 Nx=1: name collector base emitter, left and right of the array's column
+set hbt_left {
+    Q2a pg nb ne2   Q2b pg nb ne2   Q2c pg nb ne2   Q2d pg nb ne2
+    Q1  nb nb gnd
+    Q2e pg nb ne2   Q2f pg nb ne2   Q2g pg nb ne2   Q2h pg nb ne2
+}
+set hbt_right {
+    Qa x y gnd      Qb ctn x y      Qh vcc nr vb
+    Qbla vb nb gnd  Qblb vb nb gnd
+    Qd1a idet nb gnd  Qd1b idet nb gnd  Qd2a idet_ref nb gnd  Qd2b idet_ref nb gnd
+    Qd vcas vcas m
+}
+# pa_bias rppd: name w l first second
+set resistors {
+    Rp   1   8    ne2 gnd
+    R3   1   30   y   gnd
+    Rtop 0.5 4.7  vcc vcas
+    Rb   0.5 21.3 m   nbot
+}
+
+# RULES AND PITCHES
+# npn13G2 rings may overlap (npnG2.f): columns 5.8 um apart, rows 6.21 um apart.
+set pitch  5.8
+set row    6.21
+# The collector strap carries 12 mA DC and 37 mA peak. TopMetal2 holds 16 mA/um, so 0.75 um
+# would do for electromigration; 6 um keeps its drop under 10 mV at the peak over the row.
+set coll_strap 6
+# The emitter strap (Metal5 under TopMetal1 and TopMetal2) takes the same current to the
+# degeneration coil: Metal5 alone at 2 mA/um needs 6 um for 12 mA, 8 um are drawn.
+set emit_strap 8
+set track      0.6
+set track_gap  0.4
+
+set work build/layout
+file mkdir $work build/gds
+
+# HELPERS
+proc r {layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {min($x1,$x2)}]] [format %.3fum [expr {min($y1,$y2)}]] \
+        [format %.3fum [expr {max($x1,$x2)}]] [format %.3fum [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# A via stack from metal lo to metal hi over one rectangle (Metal1 to Metal5).
+proc stack {x1 y1 x2 y2 lo hi} {
+    for {set m $lo} {$m <= $hi} {incr m} { r metal$m $x1 $y1 $x2 $y2 }
+    for {set m $lo} {$m < $hi} {incr m} {
+        set e [expr {$m == 1 ? 0.01 : 0}]
+        r via$m [expr {$x1 + $e}] [expr {$y1 + $e}] [expr {$x2 - $e}] [expr {$y2 - $e}]
+    }
+}
+
+# TopVia1 onto TopMetal1 over a Metal5 rectangle, with the 0.42 um TopMetal1 enclosure.
+proc topvia1 {x1 y1 x2 y2} {
+    r metal5 $x1 $y1 $x2 $y2
+    r via5 $x1 $y1 $x2 $y2
+    r metal6 [expr {$x1 - 0.35}] [expr {$y1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y2 + 0.35}]
+}
+
+proc text {name layer x1 y1 x2 y2} {
+    r $layer $x1 $y1 $x2 $y2
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    port make
+}
+
+# A kit cell or a generated device placed with its origin at x y.
+proc place {cell x y {turn ""}} {
+    box 0 0 0 0
+    if {$turn eq ""} {
+        getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    } else {
+        getcell $cell $turn child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    }
+}
+
+# Generate a device once for each size; return its cell and its labels {name {x y}} in um.
+proc device {generator args} {
+    global work made
+    set key [list $generator {*}$args]
+    if {[info exists made($key)]} { return $made($key) }
+    load scratch -force
+    box 0 0 0 0
+    magic::gencell sg13g2::$generator dev {*}$args
+    select cell dev
+    set def [instance list celldef]
+    load $def
+    set here [pwd]
+    cd $work
+    save $def
+    cd $here
+    set pins {}
+    set file [open $work/$def.mag]
+    foreach line [split [read $file] \n] {
+        if {[lindex $line 0] eq "rlabel"} {
+            lappend pins [lindex $line 7] [list [expr {[lindex $line 2] * 0.005}] [expr {[lindex $line 3] * 0.005}]]
+        }
+    }
+    close $file
+    load pa_core
+    set made($key) [list $def $pins]
+    return $made($key)
+}
+
+proc pin {dev name} { return [dict get [lindex $dev 1] $name] }
+
+# The npn13G2 cell's own metal, about its origin
+#   base Metal1 (-0.975,-1.26;0.975,-1.02), collector Metal1 (-0.925,1.01;0.925,1.25),
+#   emitter Metal2 (-0.925,-0.785;0.925,0.77), substrate ring Activ 2.65 to 3.15 from the centre.
+proc hbt {x y} { place npn13G2 $x $y }
+
+proc base_pad {x y} {
+    r via1 [expr {$x - 0.8}] [expr {$y - 1.24}] [expr {$x + 0.8}] [expr {$y - 1.04}]
+    r metal2 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y - 1.03}]
+}
+proc collector_pad {x y} {
+    r via1 [expr {$x - 0.8}] [expr {$y + 1.03}] [expr {$x + 0.8}] [expr {$y + 1.23}]
+    r metal2 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 1.25}]
+}
+
+# A dummy: base, emitter and collector shorted on Metal2 and tied to the substrate ring.
+proc dummy {x y side} {
+    hbt $x $y
+    base_pad $x $y
+    collector_pad $x $y
+    r metal2 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
+    set tx [expr {$x + $side * 2.9}]
+    r metal1 [expr {$x + $side * 0.9}] [expr {$y + 1.01}] [expr {$tx + $side * 0.2}] [expr {$y + 1.25}]
+    r psc [expr {$tx - 0.08}] [expr {$y + 1.05}] [expr {$tx + 0.08}] [expr {$y + 1.21}]
+}
+
+load pa_core -force
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load pa_core
+
+# ARRAY
+# Columns: a dummy, half the units, the reference cell (Qr with Rr), the other half, a dummy.
+# The common-emitter row is at y 0, the common-base row at y = row.
+set half [expr {$units / 2}]
+set columns [list dummy]
+for {set u 0} {$u < $units} {incr u} {
+    if {$u == $half} { lappend columns ref }
+    for {set e 0} {$e < $emitters} {incr e} { lappend columns $u }
+}
+lappend columns dummy
+set last [expr {[llength $columns] - 1}]
+for {set k 0} {$k <= $last} {incr k} {
+    set kind [lindex $columns $k]
+    set x [expr {$k * $pitch}]
+    if {$kind eq "ref"} { set xr $x }
+    if {[string is integer $kind]} { lappend unit_x($kind) $x }
+}
+set left  [expr {-3.4}]
+set right [expr {$last * $pitch + 3.4}]
+
+# Ballast band and bypass caps below the rows
+set yb   -7.2                         ;# ballast centre
+set ycap [expr {-10.0 - ([lindex $bypass 0] / 2 + 0.6)}]
+set cap_half [expr {[lindex $bypass 0] / 2 + 0.6}]
+set cap_pitch [expr {2 * $cap_half + 0.6}]
+
+# Dummies at both ends, two rows each
+dummy 0 0 -1
+dummy 0 $row -1
+dummy [expr {$last * $pitch}] 0 1
+dummy [expr {$last * $pitch}] $row 1
+
+# Base bus (rfb) on Metal3 under the common-emitter row; the port is at its left end.
+set rfb_lo -5.6
+set rfb_hi -2.0
+r metal3 -8 $rfb_lo [expr {$right - 3.4 + 0.925}] $rfb_hi
+text rfb metal3 -8 $rfb_lo -6 $rfb_hi
+
+# vcas bus on Metal4 across the common-base bases
+r metal4 [expr {$pitch - 1}] 4.6 [expr {($last - 1) * $pitch + 1}] 5.6
+
+# Collector strap on TopMetal2 over the common-base row; the port is at its right end.
+set coll_lo 9.0
+set coll_hi [expr {$coll_lo + $coll_strap}]
+r metal7 [expr {$pitch - 1.5}] $coll_lo [expr {$right + 6}] $coll_hi
+text coll metal7 [expr {$right + 4}] $coll_lo [expr {$right + 6}] $coll_hi
+
+set ballast_cell [device rppd w [lindex $ballast 0] l [lindex $ballast 1] bar 0 guard 0]
+set bypass_cell  [device cap_cmim w [lindex $bypass 0] l [lindex $bypass 1] wmax 0 lmax 0]
+set bw [expr {[lindex $ballast 0] / 2 - 0.07}]
+set bl [expr {[lindex $ballast 1] / 2}]
+
+for {set u 0} {$u < $units} {incr u} {
+    set xs $unit_x($u)
+    set xf [lindex $xs 0]
+    set xl [lindex $xs end]
+    set xu [expr {($xf + $xl) / 2}]
+    set xc [expr {$xr + ($u - ($units - 1) / 2.0) * $cap_pitch}]
+
+    foreach x $xs {
+        # common-emitter device: base down to the bus, emitter up the stack, collector to mid
+        hbt $x 0
+        base_pad $x 0
+        r metal2 [expr {$x - 0.5}] -2.9 [expr {$x + 0.5}] -1.03
+        r via2 [expr {$x - 0.35}] -2.8 [expr {$x + 0.35}] -2.1
+        r via2 [expr {$x - 0.7}] -0.6 [expr {$x + 0.7}] 0.6
+        r via3 [expr {$x - 0.7}] -0.6 [expr {$x + 0.7}] 0.6
+        r via4 [expr {$x - 0.7}] -0.6 [expr {$x + 0.7}] 0.6
+        r via5 [expr {$x - 0.8}] -0.72 [expr {$x + 0.8}] 0.7
+        collector_pad $x 0
+        r metal2 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] [expr {$row - 0.785}]
+        r via2 [expr {$x - 0.6}] 2.5 [expr {$x + 0.6}] 3.3
+
+        # common-base device: base on the vcas line, collector up to TopMetal2
+        hbt $x $row
+        set yc [expr {$row + 1.01}]
+        collector_pad $x $row
+        r metal2 [expr {$x - 0.925}] $yc [expr {$x + 0.925}] [expr {$row + 2.8}]
+        stack [expr {$x - 0.925}] $yc [expr {$x + 0.925}] [expr {$row + 2.8}] 2 5
+        topvia1 [expr {$x - 0.8}] [expr {$yc + 0.08}] [expr {$x + 0.8}] [expr {$row + 2.75}]
+        r metal6 [expr {$x - 1.25}] [expr {$yc - 0.3}] [expr {$x + 1.25}] [expr {$coll_lo + 2.5}]
+        r via6 [expr {$x - 0.95}] [expr {$coll_lo + 0.55}] [expr {$x + 0.95}] [expr {$coll_lo + 2.45}]
+    }
+
+    # emitter bus (eb) on Metal3 to Metal5 and TopMetal1 along the row
+    foreach layer {metal3 metal4 metal5} {
+        r $layer [expr {$xf - 0.925}] -0.785 [expr {$xl + 0.925}] 0.77
+    }
+    r metal6 [expr {$xf - 1.3}] -1.1 [expr {$xl + 1.3}] 1.1
+    # mid bar on Metal3
+    r metal3 [expr {$xf - 0.925}] 2.3 [expr {$xl + 0.925}] 3.5
+    # vcas line on Metal1 and a stack in each inner gap
+    r metal1 [expr {$xf - 0.975}] [expr {$row - 1.26}] [expr {$xl + 0.975}] [expr {$row - 1.02}]
+    foreach x [lrange $xs 0 end-1] {
+        set g [expr {$x + $pitch / 2}]
+        r metal1 [expr {$g - 0.45}] [expr {$row - 1.41}] [expr {$g + 0.45}] [expr {$row - 0.87}]
+        stack [expr {$g - 0.4}] [expr {$row - 1.41}] [expr {$g + 0.4}] [expr {$row - 0.87}] 1 4
+    }
+
+    # ballast: eb onto its top head, its bottom head down to the bypass cap's Metal5 plate
+    place [lindex $ballast_cell 0] $xu $yb
+    set top [expr {$yb + $bl + 0.055}]
+    set bot [expr {$yb - $bl - 0.055}]
+    stack [expr {$xu - $bw}] $top [expr {$xu + $bw}] [expr {$top + 0.37}] 2 4
+    r metal4 [expr {$xu - $bw}] [expr {$top}] [expr {$xu + $bw}] -0.785
+    stack [expr {$xu - $bw}] [expr {$bot - 0.37}] [expr {$xu + $bw}] $bot 2 5
+    r metal5 [expr {$xu - $bw}] [expr {$ycap + $cap_half - 1}] [expr {$xu + $bw}] $bot
+
+    # bypass cap, its TopMetal1 plate joined to the emitter bus by a TopMetal1 sheet
+    place [lindex $bypass_cell 0] $xc $ycap
+    set plate [expr {[lindex $bypass 0] / 2 - 0.2}]
+    set sx1 [expr {max($xf - 1.3, $xc - $plate + 1)}]
+    set sx2 [expr {min($xl + 1.3, $xc + $plate - 1)}]
+    r metal6 $sx1 [expr {$ycap + $plate - 2}] $sx2 1.1
+}
+
+# Emitter strap below the caps: Metal5 joined to every bottom plate, TopMetal1 and TopMetal2 over it
+set ye [expr {$ycap - $cap_half}]
+set ex1 [expr {$xr - ($units / 2.0) * $cap_pitch + 0.3}]
+set ex2 [expr {$xr + ($units / 2.0) * $cap_pitch - 0.3}]
+r metal5 $ex1 [expr {$ye - $emit_strap}] $ex2 $ye
+r via5 [expr {$ex1 + 0.4}] [expr {$ye - $emit_strap + 0.4}] [expr {$ex2 - 0.4}] [expr {$ye - 1.4}]
+r metal6 $ex1 [expr {$ye - $emit_strap}] $ex2 [expr {$ye - 1.0}]
+r via6 [expr {$ex1 + 0.2}] [expr {$ye - $emit_strap + 0.2}] [expr {$ex2 - 0.2}] [expr {$ye - 1.2}]
+r metal7 $ex1 [expr {$ye - $emit_strap}] $ex2 [expr {$ye - 1.0}]
+text emit metal7 $ex1 [expr {$ye - $emit_strap}] [expr {$ex1 + 2}] [expr {$ye - 1.0}]
+
+# REFERENCE COLUMN: Qr with Rr below it, a dummy above, XRf beside; nr, vb, vcas and gnd go up
+dummy $xr $row 1
+hbt $xr 0
+base_pad $xr 0
+collector_pad $xr 0
+# vb: base pad to a Metal3 riser on the right, and down on Metal2 to XRf
+r metal2 [expr {$xr - 0.925}] -1.26 [expr {$xr + 2.3}] -1.03
+r via2 [expr {$xr + 1.5}] -1.24 [expr {$xr + 2.2}] -1.04
+set x_vb [expr {$xr + 1.85}]
+# nr: collector up, across to a Metal3 riser on the left
+r metal2 [expr {$xr - 0.925}] 1.01 [expr {$xr + 0.925}] 3.4
+r metal2 [expr {$xr - 2.3}] 2.6 [expr {$xr + 0.925}] 3.4
+r via2 [expr {$xr - 2.2}] 2.7 [expr {$xr - 1.5}] 3.3
+set x_nr [expr {$xr - 1.85}]
+# er: emitter down on Metal4 to Rr
+r via2 [expr {$xr - 0.7}] -0.6 [expr {$xr + 0.7}] 0.6
+r metal3 [expr {$xr - 0.925}] -0.785 [expr {$xr + 0.925}] 0.77
+r via3 [expr {$xr - 0.7}] -0.6 [expr {$xr + 0.7}] 0.6
+r metal4 [expr {$xr - 0.925}] -0.785 [expr {$xr + 0.925}] 0.77
+
+set rr_cell [device rppd w [lindex $ref_ballast 0] l [lindex $ref_ballast 1] bar 0 guard 0]
+set rw [expr {max([lindex $ref_ballast 0] / 2 - 0.07, 0.18)}]
+set rl [expr {[lindex $ref_ballast 1] / 2}]
+set xrr [expr {$xr + 0.95}]
+place [lindex $rr_cell 0] $xrr $yb
+set top [expr {$yb + $rl + 0.055}]
+set bot [expr {$yb - $rl - 0.055}]
+stack [expr {$xrr - $rw}] $top [expr {$xrr + $rw}] [expr {$top + 0.37}] 2 4
+r metal4 [expr {$xr + 0.45}] $top [expr {$xr + 1.45}] 0
+stack [expr {$xrr - $rw}] [expr {$bot - 0.37}] [expr {$xrr + $rw}] $bot 2 5
+set x_gnd $xrr
+
+# XRf turned over: rfb head on top into the base bus, vb head below
+set rf_cell [device rppd w [lindex $feed 0] l [lindex $feed 1] bar 0 guard 0]
+set fw [expr {[lindex $feed 0] / 2 - 0.07}]
+set fl [expr {[lindex $feed 1] / 2}]
+set xrf [expr {$xr - 2.6}]
+set yrf [expr {$rfb_lo - 0.3 - $fl - 0.425}]
+place [lindex $rf_cell 0] $xrf $yrf 180
+set top [expr {$yrf + $fl + 0.055}]
+set bot [expr {$yrf - $fl - 0.055}]
+stack [expr {$xrf - $fw - 0.1}] $top [expr {$xrf + $fw + 0.1}] [expr {$top + 0.37}] 2 3
+r metal3 [expr {$xrf - $fw}] $top [expr {$xrf + $fw}] $rfb_lo
+r metal2 [expr {$xr - 1.6}] [expr {$bot - 0.37}] [expr {$xr - 1.1}] -1.03
+r metal2 [expr {$xr - 1.6}] -1.26 [expr {$xr - 0.925}] -1.03
+r metal2 [expr {$xrf - $fw}] [expr {$bot - 0.37}] [expr {$xr - 1.1}] $bot
+
+# BIAS BLOCK
+# Tier 1 (HBTs and NMOS) below a channel of Metal3 tracks, tier 2 (PMOS, resistors, caps) above.
+# Tier-1 pins rise to their track on Metal2, tier-2 pins fall to theirs on Metal4, so the two
+# tiers never meet; the array's nets come up on Metal2 through a gap in tier 1 over Qr.
+set nets {gnd nr vb vcas nb pg ne2 x y ctn su pdb pd m nbot idet idet_ref vcc}
+set wide {gnd 1.2 vcc 1.2}
+set t1 21.5                          ;# tier-1 HBT centres
+set ty [expr {$t1 + 3.78 + 1.2}]     ;# first track's lower edge
+foreach net $nets {
+    set w [expr {[dict exists $wide $net] ? [dict get $wide $net] : $track}]
+    set track_y($net) [expr {$ty + $w / 2}]
+    set track_w($net) $w
+    set ty [expr {$ty + $w + $track_gap}]
+}
+set channel_top $ty
+set t2 [expr {$channel_top + 1.5}]   ;# tier-2 gate pads
+
+# A Metal2 riser from below onto its track, and a Metal4 drop from above.
+proc rise {net x1 y x2} {
+    global track_y
+    set t $track_y($net)
+    r metal2 $x1 $y $x2 [expr {$t + 0.3}]
+    r via2 $x1 [expr {$t - 0.1}] $x2 [expr {$t + 0.1}]
+}
+proc drop {net x1 y x2} {
+    global track_y
+    set t $track_y($net)
+    r metal4 $x1 [expr {$t - 0.3}] $x2 $y
+    r via3 $x1 [expr {$t - 0.1}] $x2 [expr {$t + 0.1}]
+}
+
+# Tier-1 npn13G2: collector up the middle, emitter out to the right, base out to the left.
+proc bias_hbt {x y c b e} {
+    hbt $x $y
+    collector_pad $x $y
+    rise $c [expr {$x - 0.3}] [expr {$y + 1.01}] [expr {$x + 0.3}]
+    r metal2 [expr {$x + 0.925}] [expr {$y - 0.785}] [expr {$x + 2.2}] [expr {$y + 0.77}]
+    rise $e [expr {$x + 1.7}] [expr {$y - 0.785}] [expr {$x + 2.2}]
+    base_pad $x $y
+    r metal2 [expr {$x - 2.2}] [expr {$y - 1.26}] [expr {$x - 0.925}] [expr {$y - 1.03}]
+    rise $b [expr {$x - 2.2}] [expr {$y - 1.26}] [expr {$x - 1.7}]
+}
+set x [expr {$xr - 7.85 - ([llength $hbt_left] / 4 - 1) * $pitch}]
+foreach {name c b e} $hbt_left {
+    bias_hbt $x $t1 $c $b $e
+    set x [expr {$x + $pitch}]
+}
+set x_hbt_left [expr {$xr - 7.85 - ([llength $hbt_left] / 4 - 1) * $pitch - 3.4}]
+set x [expr {$xr + 7.85}]
+foreach {name c b e} $hbt_right {
+    bias_hbt $x $t1 $c $b $e
+    set x [expr {$x + $pitch}]
+}
+
+# The array's nets: risers from the reference column onto Metal2 below tier 1
+set yc1 16.0
+set yc2 17.4
+r metal3 [expr {$x_nr - 0.45}] 2.6 [expr {$x_nr + 0.45}] $yc2
+stack [expr {$x_nr - 0.45}] $yc1 [expr {$x_nr + 0.45}] $yc2 2 3
+rise nr [expr {$x_nr - 0.3}] $yc1 [expr {$x_nr + 0.3}]
+r metal3 [expr {$x_vb - 0.45}] -1.3 [expr {$x_vb + 0.45}] $yc2
+stack [expr {$x_vb - 0.45}] $yc1 [expr {$x_vb + 0.45}] $yc2 2 3
+rise vb [expr {$x_vb - 0.3}] $yc1 [expr {$x_vb + 0.3}]
+set x_cas [expr {$xr - 3.4}]
+r metal4 [expr {$x_cas - 0.3}] 4.6 [expr {$x_cas + 0.3}] $yc2
+stack [expr {$x_cas - 0.45}] $yc1 [expr {$x_cas + 0.45}] $yc2 2 4
+rise vcas [expr {$x_cas - 0.3}] $yc1 [expr {$x_cas + 0.3}]
+r metal5 [expr {$x_gnd - 0.5}] [expr {$yb - $rl - 0.055 - 0.37}] [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
+r metal5 [expr {$xr - 0.45}] $yc1 [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
+stack [expr {$xr - 0.45}] $yc1 [expr {$xr + 0.45}] $yc2 2 5
+rise gnd [expr {$xr - 0.3}] $yc1 [expr {$xr + 0.3}]
+
+# Tier-1 NMOS left of the HBTs, gate pads at the bottom, over a substrate tap
+set mos_cells {}
+set span 0
+foreach {name w l d g src} $nmos {
+    set dev [device sg13_hv_nmos w $w l $l topc 0 botc 1 lmin 0.45 wmin 0.15]
+    set half [expr {max(abs([lindex [pin $dev D] 0]), abs([lindex [pin $dev S] 0])) + 0.9}]
+    lappend mos_cells $dev $half
+    set span [expr {$span + 2 * $half + 1.0}]
+}
+set x [expr {$x_hbt_left - 2.5 - $span}]
+set x_nmos $x
+set yg [expr {$t1 - 2.0}]
+foreach {name w l d g src} $nmos {dev half} $mos_cells {
+    set x [expr {$x + $half + 0.5}]
+    set gy [lindex [pin $dev G] 1]
+    set oy [expr {$yg - $gy}]
+    place [lindex $dev 0] $x $oy
+    foreach side {D S} net [list $d $src] {
+        lassign [pin $dev $side] px py
+        set px [expr {$x + $px}]
+        set py [expr {$oy + $py}]
+        if {$w < 0.5} {
+            # a narrow device's drain and source pads are under the Metal1 area rule
+            set out [expr {$side eq "D" ? -0.3 : 0.3}]
+            r metal1 [expr {min($px - 0.15, $px + $out)}] [expr {$py - 0.105}] [expr {max($px + 0.15, $px + $out)}] [expr {$py + 0.105}]
+        }
+        rise $net [expr {$px - 0.1}] $py [expr {$px + 0.1}]
+    }
+    set dx [expr {$x + [lindex [pin $dev D] 0]}]
+    set gh [expr {max($l / 2 - 0.11, 0.1)}]
+    r metal2 [expr {$x - $gh}] [expr {$yg - 0.545}] [expr {$x + $gh}] [expr {$yg + 0.145}]
+    r metal2 [expr {$dx - 0.95}] [expr {$yg - 0.545}] [expr {$x + $gh}] [expr {$yg - 0.245}]
+    rise $g [expr {$dx - 0.95}] [expr {$yg - 0.545}] [expr {$dx - 0.55}]
+    set x [expr {$x + $half + 0.5}]
+}
+# substrate tap under the NMOS, tied to gnd at its left end
+set ptap_y [expr {$yg - 1.6}]
+r psd [expr {$x_nmos - 1.5}] [expr {$ptap_y - 0.5}] [expr {$x + 0.5}] [expr {$ptap_y + 0.5}]
+r psc [expr {$x_nmos - 1.3}] [expr {$ptap_y - 0.08}] [expr {$x + 0.3}] [expr {$ptap_y + 0.08}]
+r metal1 [expr {$x_nmos - 1.4}] [expr {$ptap_y - 0.2}] [expr {$x + 0.4}] [expr {$ptap_y + 0.2}]
+stack [expr {$x_nmos - 1.5}] [expr {$ptap_y - 0.25}] [expr {$x_nmos - 0.9}] [expr {$ptap_y + 0.25}] 1 2
+rise gnd [expr {$x_nmos - 1.5}] $ptap_y [expr {$x_nmos - 0.9}]
+
+# Tier-2 drops: a pin's Metal2 up to Metal4 on a pad shifted by dx, then down to its track
+proc drop_from {net x y dx} {
+    set x1 [expr {min($x - 0.1, $x + $dx - 0.1)}]
+    set x2 [expr {max($x + 0.1, $x + $dx + 0.1)}]
+    r metal3 $x1 $y $x2 [expr {$y + 0.4}]
+    r metal4 $x1 $y $x2 [expr {$y + 0.4}]
+    r via2 [expr {$x - 0.1}] [expr {$y + 0.05}] [expr {$x + 0.1}] [expr {$y + 0.35}]
+    r via3 [expr {$x - 0.1}] [expr {$y + 0.05}] [expr {$x + 0.1}] [expr {$y + 0.35}]
+    drop $net [expr {$x + $dx - 0.1}] [expr {$y + 0.4}] [expr {$x + $dx + 0.1}]
+}
+
+# Tier-2 PMOS in one n-well, gate pads at the bottom, an n-well tap above
+set x [expr {$x_nmos + 1}]
+set x_pmos $x
+set ptop 0
+foreach {name w l d g src} $pmos {
+    set dev [device sg13_hv_pmos w $w l $l topc 0 botc 1 lmin 0.4 wmin 0.15]
+    set half [expr {max(abs([lindex [pin $dev D] 0]), abs([lindex [pin $dev S] 0])) + 0.9}]
+    set x [expr {$x + $half}]
+    set gy [lindex [pin $dev G] 1]
+    set oy [expr {$t2 - $gy}]
+    place [lindex $dev 0] $x $oy
+    foreach side {D S} net [list $d $src] shift {-0.3 0.3} {
+        lassign [pin $dev $side] px py
+        set px [expr {$x + $px}]
+        drop_from $net $px [expr {$oy + $py - $w / 2 + 0.03}] $shift
+        set ptop [expr {max($ptop, $oy + $py + $w / 2)}]
+    }
+    r metal2 [expr {$x - 0.1}] [expr {$t2 - 0.9}] [expr {$x + 0.1}] $t2
+    r metal3 [expr {$x - 0.15}] [expr {$t2 - 1.0}] [expr {$x + 0.15}] [expr {$t2 - 0.5}]
+    r metal4 [expr {$x - 0.15}] [expr {$t2 - 1.0}] [expr {$x + 0.15}] [expr {$t2 - 0.5}]
+    r via2 [expr {$x - 0.1}] [expr {$t2 - 0.9}] [expr {$x + 0.1}] [expr {$t2 - 0.6}]
+    r via3 [expr {$x - 0.1}] [expr {$t2 - 0.9}] [expr {$x + 0.1}] [expr {$t2 - 0.6}]
+    drop $g [expr {$x - 0.1}] [expr {$t2 - 0.5}] [expr {$x + 0.1}]
+    set x [expr {$x + $half + 0.6}]
+}
+set ntap_y [expr {$ptop + 2.0}]
+r nwell [expr {$x_pmos - 1.2}] [expr {$t2 - 0.9}] [expr {$x + 0.6}] [expr {$ntap_y + 1.0}]
+r nsd [expr {$x_pmos - 0.8}] [expr {$ntap_y - 0.5}] [expr {$x + 0.2}] [expr {$ntap_y + 0.5}]
+r nsc [expr {$x_pmos - 0.6}] [expr {$ntap_y - 0.08}] [expr {$x}] [expr {$ntap_y + 0.08}]
+r metal1 [expr {$x_pmos - 0.7}] [expr {$ntap_y - 0.2}] [expr {$x + 0.1}] [expr {$ntap_y + 0.2}]
+stack [expr {$x_pmos - 0.8}] [expr {$ntap_y - 0.3}] [expr {$x_pmos - 0.2}] [expr {$ntap_y + 0.3}] 1 4
+drop vcc [expr {$x_pmos - 0.65}] $ntap_y [expr {$x_pmos - 0.35}]
+set x [expr {$x + 2.5}]
+
+# Tier-2 resistors, turned to lie along the row: first net at the left head, second at the right
+foreach {name w l a b} $resistors {
+    set dev [device rppd w $w l $l bar 0 guard 0]
+    set x [expr {$x + $l / 2 + 1.2}]
+    set yr [expr {$t2 + 1.2}]
+    place [lindex $dev 0] $x $yr 90
+    set hw [expr {max($w / 2 - 0.07, 0.18)}]
+    foreach side {-1 1} net [list $a $b] {
+        set sx [expr {$x + $side * ($l / 2 + 0.24)}]
+        r metal2 [expr {$sx - 0.185}] [expr {$yr - $hw - 0.1}] [expr {$sx + 0.185}] [expr {$yr + $hw + 0.1}]
+        r metal3 [expr {$sx - 0.185}] [expr {$yr - $hw - 0.1}] [expr {$sx + 0.185}] [expr {$yr + $hw + 0.1}]
+        r via2 [expr {$sx - 0.1}] [expr {$yr - 0.1}] [expr {$sx + 0.1}] [expr {$yr + 0.1}]
+        r via3 [expr {$sx - 0.1}] [expr {$yr - 0.1}] [expr {$sx + 0.1}] [expr {$yr + 0.1}]
+        r metal4 [expr {$sx - 0.185}] [expr {$yr - $hw - 0.1}] [expr {$sx + 0.185}] [expr {$yr + $hw + 0.1}]
+        drop $net [expr {$sx - 0.15}] $yr [expr {$sx + 0.15}]
+    }
+    set x [expr {$x + $l / 2 + 1.2}]
+}
+
+# MIM caps dropping onto the tracks: bottom plate from its left edge, top plate from its right
+proc cap_drops {dev xc yc w top_net bottom_net} {
+    place [lindex $dev 0] $xc $yc
+    set half [expr {$w / 2 + 0.6}]
+    set yp [expr {$yc - $half}]
+    set xl [expr {$xc - $half}]
+    r metal5 $xl [expr {$yp - 2.2}] [expr {$xl + 1.2}] $yp
+    stack $xl [expr {$yp - 2.2}] [expr {$xl + 1.2}] [expr {$yp - 1.2}] 4 5
+    drop $bottom_net [expr {$xl + 0.3}] [expr {$yp - 1.7}] [expr {$xl + 0.9}]
+    set xt [expr {$xc + $w / 2 - 0.3}]
+    r metal6 [expr {$xt - 2.0}] [expr {$yp - 3.4}] $xt $yc
+    topvia1 [expr {$xt - 1.6}] [expr {$yp - 3.0}] [expr {$xt - 0.4}] [expr {$yp - 0.8}]
+    stack [expr {$xt - 1.6}] [expr {$yp - 3.0}] [expr {$xt - 0.4}] [expr {$yp - 0.8}] 4 5
+    drop $top_net [expr {$xt - 1.3}] [expr {$yp - 1.9}] [expr {$xt - 0.7}]
+}
+set comp [device cap_cmim w [lindex $comp_cap 0] l [lindex $comp_cap 1] wmax 0 lmax 0]
+set w [lindex $comp_cap 0]
+set x [expr {$x + $w / 2 + 1.0}]
+cap_drops $comp $x [expr {$t2 + 3.6 + $w / 2}] $w nr gnd
+set x [expr {$x + $w / 2 + 2.5}]
+set cas [device cap_cmim w [lindex $cas_cap 0] l [lindex $cas_cap 1] wmax 0 lmax 0]
+set w [lindex $cas_cap 0]
+set x [expr {$x + $w / 2 + 1.0}]
+cap_drops $cas $x [expr {$t2 + 3.6 + $w / 2}] $w vcas gnd
+set x_tier2 [expr {$x + $w / 2 + 1.0}]
+
+# Supply decoupling right of the bypass caps, its plates up to the gnd and vcc tracks on Metal2
+set w [lindex $vcc_cap 0]
+set vc [device cap_cmim w $w l [lindex $vcc_cap 1] wmax 0 lmax 0]
+set half [expr {$w / 2 + 0.6}]
+set xv [expr {$right + 8 + $half}]
+set yv [expr {$coll_lo - 2.0 - $half}]
+place [lindex $vc 0] $xv $yv
+set xl [expr {$xv - $half}]
+r metal5 $xl [expr {$yv + $half}] [expr {$xl + 2}] [expr {$yv + $half + 2.4}]
+stack $xl [expr {$yv + $half + 1.2}] [expr {$xl + 2}] [expr {$yv + $half + 2.4}] 2 5
+rise gnd [expr {$xl + 0.7}] [expr {$yv + $half + 1.2}] [expr {$xl + 1.3}]
+set xt [expr {$xv + $w / 2 - 0.3}]
+r metal6 [expr {$xt - 2.0}] $yv $xt [expr {$yv + $half + 4.0}]
+topvia1 [expr {$xt - 1.6}] [expr {$yv + $half + 1.2}] [expr {$xt - 0.4}] [expr {$yv + $half + 3.4}]
+stack [expr {$xt - 1.6}] [expr {$yv + $half + 1.2}] [expr {$xt - 0.4}] [expr {$yv + $half + 3.4}] 2 5
+rise vcc [expr {$xt - 1.3}] [expr {$yv + $half + 2.0}] [expr {$xt - 0.7}]
+set bx2 [expr {$xv + $half}]
+
+# the tracks, from the left edge, where the bias ports are, to the supply cap
+set bx1 [expr {$x_nmos - 3.5}]
+foreach net $nets {
+    r metal3 $bx1 [expr {$track_y($net) - $track_w($net) / 2}] $bx2 [expr {$track_y($net) + $track_w($net) / 2}]
+}
+foreach net {gnd vcc pd idet idet_ref} {
+    text $net metal3 $bx1 [expr {$track_y($net) - $track_w($net) / 2}] [expr {$bx1 + 1.5}] [expr {$track_y($net) + $track_w($net) / 2}]
+}
+
+select top cell
+
+gds write build/gds/pa_core.gds
+quit -noprompt
