@@ -258,8 +258,11 @@ for {set u 0} {$u < $units} {incr u} {
         r $layer [expr {$xf - 0.925}] -0.785 [expr {$xl + 0.925}] 0.77
     }
     r metal6 [expr {$xf - 1.3}] -1.1 [expr {$xl + 1.3}] 1.1
-    # mid bar on Metal3
+    # mid bar on Metal3; both inner nets carry the schematic's names so that benches can probe them
     r metal3 [expr {$xf - 0.925}] 2.3 [expr {$xl + 0.925}] 3.5
+    set name xu[expr {$u + 1}]
+    text ${name}_mid metal3 [expr {$xf + 1}] 2.3 [expr {$xf + 2}] 3.5
+    text ${name}_eb metal3 [expr {$xf + 1}] -0.785 [expr {$xf + 2}] 0.77
     # vcas line on Metal1 and a stack in each inner gap
     r metal1 [expr {$xf - 0.975}] [expr {$row - 1.26}] [expr {$xl + 0.975}] [expr {$row - 1.02}]
     foreach x [lrange $xs 0 end-1] {
@@ -361,14 +364,25 @@ set channel_top $ty
 set t2 [expr {$channel_top + 1.5}]   ;# tier-2 gate pads
 
 # A Metal2 riser from below onto its track, and a Metal4 drop from above.
+proc reach {net x1 x2} {
+    global extent
+    if {[info exists extent($net)]} {
+        lassign $extent($net) a b
+        set extent($net) [list [expr {min($a, $x1)}] [expr {max($b, $x2)}]]
+    } else {
+        set extent($net) [list $x1 $x2]
+    }
+}
 proc rise {net x1 y x2} {
     global track_y
+    reach $net $x1 $x2
     set t $track_y($net)
     r metal2 $x1 $y $x2 [expr {$t + 0.3}]
     r via2 $x1 [expr {$t - 0.1}] $x2 [expr {$t + 0.1}]
 }
 proc drop {net x1 y x2} {
     global track_y
+    reach $net $x1 $x2
     set t $track_y($net)
     r metal4 $x1 [expr {$t - 0.3}] $x2 $y
     r via3 $x1 [expr {$t - 0.1}] $x2 [expr {$t + 0.1}]
@@ -566,10 +580,12 @@ stack [expr {$xt - 1.6}] [expr {$yv + $half + 1.2}] [expr {$xt - 0.4}] [expr {$y
 rise vcc [expr {$xt - 1.3}] [expr {$yv + $half + 2.0}] [expr {$xt - 0.7}]
 set bx2 [expr {$xv + $half}]
 
-# the tracks, from the left edge, where the bias ports are, to the supply cap
+# Each track runs between its outermost pins; the ports' tracks also reach the left edge.
 set bx1 [expr {$x_nmos - 3.5}]
+foreach net {gnd vcc pd idet idet_ref} { reach $net $bx1 $bx1 }
 foreach net $nets {
-    r metal3 $bx1 [expr {$track_y($net) - $track_w($net) / 2}] $bx2 [expr {$track_y($net) + $track_w($net) / 2}]
+    lassign $extent($net) a b
+    r metal3 [expr {$a - 0.3}] [expr {$track_y($net) - $track_w($net) / 2}] [expr {$b + 0.3}] [expr {$track_y($net) + $track_w($net) / 2}]
 }
 foreach net {gnd vcc pd idet idet_ref} {
     text $net metal3 $bx1 [expr {$track_y($net) - $track_w($net) / 2}] [expr {$bx1 + 1.5}] [expr {$track_y($net) + $track_w($net) / 2}]
