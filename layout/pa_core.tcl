@@ -58,8 +58,9 @@ set resistors {
 set pitch  5.8
 set row    6.21
 # The collector strap carries 12 mA DC and 37 mA peak. TopMetal2 holds 16 mA/um, so 0.75 um
-# would do for electromigration; 6 um keeps its drop under 10 mV at the peak over the row.
-set coll_strap 6
+# would do for electromigration; 3 um keeps its drop near 10 mV at the peak (about 50 squares
+# of 11 mohm, fed along its length) without adding much of its fringe to coll.
+set coll_strap 3
 # The emitter strap (Metal5 under TopMetal1 and TopMetal2) takes the same current to the
 # degeneration coil: Metal5 alone at 2 mA/um needs 6 um for 12 mA, 8 um are drawn.
 set emit_strap 8
@@ -211,7 +212,10 @@ text rfb metal3 -8 $rfb_lo -6 $rfb_hi
 r metal4 [expr {$pitch - 1}] 4.6 [expr {($last - 1) * $pitch + 1}] 5.6
 
 # Collector strap on TopMetal2 over the common-base row; the port is at its right end.
-set coll_lo 9.0
+# Each collector climbs a small stack (Metal2 to TopMetal2, 1 um pads) to keep coll's
+# capacitance down: the choke resonates only about 65 fF at 28 GHz.
+set ys [expr {$row + 1.95}]
+set coll_lo [expr {$ys - 1.45}]
 set coll_hi [expr {$coll_lo + $coll_strap}]
 r metal7 [expr {$pitch - 1.5}] $coll_lo [expr {$right + 6}] $coll_hi
 text coll metal7 [expr {$right + 4}] $coll_lo [expr {$right + 6}] $coll_hi
@@ -246,11 +250,11 @@ for {set u 0} {$u < $units} {incr u} {
         hbt $x $row
         set yc [expr {$row + 1.01}]
         collector_pad $x $row
-        r metal2 [expr {$x - 0.925}] $yc [expr {$x + 0.925}] [expr {$row + 2.8}]
-        stack [expr {$x - 0.925}] $yc [expr {$x + 0.925}] [expr {$row + 2.8}] 2 5
-        topvia1 [expr {$x - 0.8}] [expr {$yc + 0.08}] [expr {$x + 0.8}] [expr {$row + 2.75}]
-        r metal6 [expr {$x - 1.25}] [expr {$yc - 0.3}] [expr {$x + 1.25}] [expr {$coll_lo + 2.5}]
-        r via6 [expr {$x - 0.95}] [expr {$coll_lo + 0.55}] [expr {$x + 0.95}] [expr {$coll_lo + 2.45}]
+        r metal2 [expr {$x - 0.5}] $yc [expr {$x + 0.5}] [expr {$ys + 0.5}]
+        stack [expr {$x - 0.5}] [expr {$ys - 0.5}] [expr {$x + 0.5}] [expr {$ys + 0.5}] 2 5
+        r via5 [expr {$x - 0.5}] [expr {$ys - 0.5}] [expr {$x + 0.5}] [expr {$ys + 0.5}]
+        r metal6 [expr {$x - 0.95}] [expr {$ys - 0.95}] [expr {$x + 0.95}] [expr {$ys + 0.95}]
+        r via6 [expr {$x - 0.95}] [expr {$ys - 0.95}] [expr {$x + 0.95}] [expr {$ys + 0.95}]
     }
 
     # emitter bus (eb) on Metal3 to Metal5 and TopMetal1 along the row
