@@ -4,6 +4,7 @@
 * Prints iq_ma, iarray_ma, settle_err_pct (worse run), cell_dev_pct, ioff_ua, iarray_off_ua,
 * vb_v, vcas_v. A failed measure leaves its vector undefined and the echo then voids the run.
 .include cells/pa_core.sp
+.include cells/coil_q15.sp
 .param v0={vdd} tr=1n ph={vdd}
 * Supply: steady (run 1) or a 1 us ramp from zero (run 2).
 Vsup vcc 0 PWL(0 {v0} {tr} {vdd})
@@ -24,15 +25,17 @@ XQf1 vcc vcc idet 0 npn13G2 Nx=1
 XQf2 vcc vcc idet_ref 0 npn13G2 Nx=1
 .control
 set num_threads=1
-save i(vsup) i(vcm) v(xdut.vb) v(xdut.vcas) @q.xdut.xu1.xqe1.qnpn13g2[ic] @q.xdut.xu1.xqe2.qnpn13g2[ic] @q.xdut.xu1.xqe3.qnpn13g2[ic] @q.xdut.xu1.xqe4.qnpn13g2[ic] @q.xdut.xu1.xqe5.qnpn13g2[ic] @q.xdut.xu1.xqe6.qnpn13g2[ic] @q.xdut.xu2.xqe1.qnpn13g2[ic] @q.xdut.xu2.xqe2.qnpn13g2[ic] @q.xdut.xu2.xqe3.qnpn13g2[ic] @q.xdut.xu2.xqe4.qnpn13g2[ic] @q.xdut.xu2.xqe5.qnpn13g2[ic] @q.xdut.xu2.xqe6.qnpn13g2[ic] @q.xdut.xu3.xqe1.qnpn13g2[ic] @q.xdut.xu3.xqe2.qnpn13g2[ic] @q.xdut.xu3.xqe3.qnpn13g2[ic] @q.xdut.xu3.xqe4.qnpn13g2[ic] @q.xdut.xu3.xqe5.qnpn13g2[ic] @q.xdut.xu3.xqe6.qnpn13g2[ic] @q.xdut.xu4.xqe1.qnpn13g2[ic] @q.xdut.xu4.xqe2.qnpn13g2[ic] @q.xdut.xu4.xqe3.qnpn13g2[ic] @q.xdut.xu4.xqe4.qnpn13g2[ic] @q.xdut.xu4.xqe5.qnpn13g2[ic] @q.xdut.xu4.xqe6.qnpn13g2[ic]
+* Unit currents from their ballasts' drops: the four ballasts are alike, so the spread needs no
+* resistor value, and the units' nets keep their names in the extracted core where single HBTs do not.
+save i(vsup) i(vcm) v(xdut.vb) v(xdut.vcas) v(emit) v(xdut.xu1.eb) v(xdut.xu2.eb) v(xdut.xu3.eb) v(xdut.xu4.eb)
 * ---- run 1: enable from pd with vcc up ----
 tran 20p 200n 0 200p
 let isup = -i(vsup)
 let iarr = i(vcm)
-let ic1 = @q.xdut.xu1.xqe1.qnpn13g2[ic] + @q.xdut.xu1.xqe2.qnpn13g2[ic] + @q.xdut.xu1.xqe3.qnpn13g2[ic] + @q.xdut.xu1.xqe4.qnpn13g2[ic] + @q.xdut.xu1.xqe5.qnpn13g2[ic] + @q.xdut.xu1.xqe6.qnpn13g2[ic]
-let ic2 = @q.xdut.xu2.xqe1.qnpn13g2[ic] + @q.xdut.xu2.xqe2.qnpn13g2[ic] + @q.xdut.xu2.xqe3.qnpn13g2[ic] + @q.xdut.xu2.xqe4.qnpn13g2[ic] + @q.xdut.xu2.xqe5.qnpn13g2[ic] + @q.xdut.xu2.xqe6.qnpn13g2[ic]
-let ic3 = @q.xdut.xu3.xqe1.qnpn13g2[ic] + @q.xdut.xu3.xqe2.qnpn13g2[ic] + @q.xdut.xu3.xqe3.qnpn13g2[ic] + @q.xdut.xu3.xqe4.qnpn13g2[ic] + @q.xdut.xu3.xqe5.qnpn13g2[ic] + @q.xdut.xu3.xqe6.qnpn13g2[ic]
-let ic4 = @q.xdut.xu4.xqe1.qnpn13g2[ic] + @q.xdut.xu4.xqe2.qnpn13g2[ic] + @q.xdut.xu4.xqe3.qnpn13g2[ic] + @q.xdut.xu4.xqe4.qnpn13g2[ic] + @q.xdut.xu4.xqe5.qnpn13g2[ic] + @q.xdut.xu4.xqe6.qnpn13g2[ic]
+let ic1 = v(xdut.xu1.eb) - v(emit)
+let ic2 = v(xdut.xu2.eb) - v(emit)
+let ic3 = v(xdut.xu3.eb) - v(emit)
+let ic4 = v(xdut.xu4.eb) - v(emit)
 meas tran r1_iq AVG isup from=145n to=149n
 meas tran r1_ia AVG iarr from=145n to=149n
 meas tran r1_ioff_a AVG isup from=8n to=9.9n
