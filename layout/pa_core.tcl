@@ -303,6 +303,16 @@ r via6 [expr {$ex1 + 0.2}] [expr {$ye - $emit_strap + 0.2}] [expr {$ex2 - 0.2}] 
 r metal7 $ex1 [expr {$ye - $emit_strap}] $ex2 [expr {$ye - 1.0}]
 text emit metal7 $ex1 [expr {$ye - $emit_strap}] [expr {$ex1 + 2}] [expr {$ye - 1.0}]
 
+# Substrate ties: Metal1 with contacts along the middle and top rows of npn13G2 rings, joined to
+# gnd in the reference column, so that the array's substrate is held by metal and not only from
+# the bias block's tap. The bottom row is left bare: a line there would sit under the base bus.
+foreach yt [list 3.33 [expr {$row + 3.33}]] {
+    r metal1 -3.2 [expr {$yt - 0.2}] [expr {$last * $pitch + 3.2}] [expr {$yt + 0.2}]
+    for {set xt -2.8} {$xt < $last * $pitch + 2.9} {set xt [expr {$xt + 1.0}]} {
+        r psc [expr {$xt - 0.08}] [expr {$yt - 0.08}] [expr {$xt + 0.08}] [expr {$yt + 0.08}]
+    }
+}
+
 # REFERENCE COLUMN: Qr with Rr below it, a dummy above, XRf beside; nr, vb, vcas and gnd go up
 dummy $xr $row 1
 hbt $xr 0
@@ -432,6 +442,7 @@ r metal5 [expr {$x_gnd - 0.5}] [expr {$yb - $rl - 0.055 - 0.37}] [expr {$x_gnd +
 r metal5 [expr {$xr - 0.45}] $yc1 [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
 stack [expr {$xr - 0.45}] $yc1 [expr {$xr + 0.45}] $yc2 2 5
 rise gnd [expr {$xr - 0.3}] $yc1 [expr {$xr + 0.3}]
+stack [expr {$xr - 0.05}] [expr {$row + 3.13}] [expr {$xr + 0.95}] [expr {$row + 3.53}] 1 5
 
 # Tier-1 NMOS left of the HBTs, gate pads at the bottom, over a substrate tap
 set mos_cells {}
