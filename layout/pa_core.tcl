@@ -566,6 +566,29 @@ proc cap_drops {dev xc yc w top_net bottom_net} {
     stack [expr {$xt - 1.6}] [expr {$yp - 3.0}] [expr {$xt - 0.4}] [expr {$yp - 0.8}] 4 5
     drop $top_net [expr {$xt - 1.3}] [expr {$yp - 1.9}] [expr {$xt - 0.7}]
 }
+# Supply decoupling over the bias block, right of the reference column: its Metal5 plate (gnd)
+# shields the tracks below it. MIM may lie over devices; only the small caps' MIM must keep out.
+set w [lindex $vcc_cap 0]
+set vc [device cap_cmim w $w l [lindex $vcc_cap 1] wmax 0 lmax 0]
+set half [expr {$w / 2 + 0.6}]
+set xv [expr {$xr + 2.0 + $half}]
+set yv [expr {$yc1 + 1.6 + $half}]
+place [lindex $vc 0] $xv $yv
+r metal5 [expr {$x_gnd - 0.5}] $yc1 [expr {$xv - $half + 1.0}] [expr {$yv - $half + 1.0}]
+# gnd: the plate straight down onto the gnd track, which only gnd's own drops reach
+set xg [expr {$xv + $half - 4.0}]
+stack [expr {$xg - 0.6}] [expr {$track_y(gnd) - 0.3}] [expr {$xg + 0.6}] [expr {$track_y(gnd) + 0.3}] 4 5
+drop gnd [expr {$xg - 0.6}] [expr {$track_y(gnd) + 0.3}] [expr {$xg + 0.6}]
+# vcc: a TopMetal1 tab out to the right, down through a Metal5 island onto the vcc track
+set xt [expr {$xv + $w / 2 - 0.2}]
+set yt $track_y(vcc)
+r metal6 [expr {$xt - 2.0}] [expr {$yt - 1.4}] [expr {$xv + $half + 3.4}] [expr {$yt + 1.4}]
+topvia1 [expr {$xv + $half + 1.0}] [expr {$yt - 0.8}] [expr {$xv + $half + 2.2}] [expr {$yt + 0.8}]
+stack [expr {$xv + $half + 1.0}] [expr {$yt - 0.8}] [expr {$xv + $half + 2.2}] [expr {$yt + 0.8}] 4 5
+drop vcc [expr {$xv + $half + 1.3}] [expr {$yt + 0.3}] [expr {$xv + $half + 1.9}]
+set x [expr {$xv + $half + 4.5}]
+
+# The small MIM caps right of it, dropping onto their tracks
 set comp [device cap_cmim w [lindex $comp_cap 0] l [lindex $comp_cap 1] wmax 0 lmax 0]
 set w [lindex $comp_cap 0]
 set x [expr {$x + $w / 2 + 1.0}]
@@ -575,25 +598,6 @@ set cas [device cap_cmim w [lindex $cas_cap 0] l [lindex $cas_cap 1] wmax 0 lmax
 set w [lindex $cas_cap 0]
 set x [expr {$x + $w / 2 + 1.0}]
 cap_drops $cas $x [expr {$t2 + 3.6 + $w / 2}] $w vcas gnd
-set x_tier2 [expr {$x + $w / 2 + 1.0}]
-
-# Supply decoupling right of the bypass caps, its plates up to the gnd and vcc tracks on Metal2
-set w [lindex $vcc_cap 0]
-set vc [device cap_cmim w $w l [lindex $vcc_cap 1] wmax 0 lmax 0]
-set half [expr {$w / 2 + 0.6}]
-set xv [expr {$right + 8 + $half}]
-set yv [expr {$coll_lo - 2.0 - $half}]
-place [lindex $vc 0] $xv $yv
-set xl [expr {$xv - $half}]
-r metal5 $xl [expr {$yv + $half}] [expr {$xl + 2}] [expr {$yv + $half + 2.4}]
-stack $xl [expr {$yv + $half + 1.2}] [expr {$xl + 2}] [expr {$yv + $half + 2.4}] 2 5
-rise gnd [expr {$xl + 0.7}] [expr {$yv + $half + 1.2}] [expr {$xl + 1.3}]
-set xt [expr {$xv + $w / 2 - 0.3}]
-r metal6 [expr {$xt - 2.0}] $yv $xt [expr {$yv + $half + 4.0}]
-topvia1 [expr {$xt - 1.6}] [expr {$yv + $half + 1.2}] [expr {$xt - 0.4}] [expr {$yv + $half + 3.4}]
-stack [expr {$xt - 1.6}] [expr {$yv + $half + 1.2}] [expr {$xt - 0.4}] [expr {$yv + $half + 3.4}] 2 5
-rise vcc [expr {$xt - 1.3}] [expr {$yv + $half + 2.0}] [expr {$xt - 0.7}]
-set bx2 [expr {$xv + $half}]
 
 # Each track runs between its outermost pins; the ports' tracks also reach the left edge.
 set bx1 [expr {$x_nmos - 3.5}]
