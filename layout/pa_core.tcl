@@ -9,7 +9,7 @@ set cas_cap     {6.8 6.8}      ;# XCcas w l
 set vcc_cap     {63 63}        ;# XCvcc w l
 set comp_cap    {8 8}          ;# pa_bias XCc w l
 
-# pa_bias MOS: name model w l drain gate source (bodies on vcc or gnd)
+# pa_bias MOS: name w l drain gate source (bodies on vcc or gnd)
 set pmos {
     Mpi  2  0.4 pdb pd  vcc
     M1   4  1   nb  pg  vcc
@@ -125,6 +125,7 @@ proc device {generator args} {
     cd $work
     save $def
     cd $here
+    # label points in the .mag file are in Magic's internal unit, 5 nm here
     set pins {}
     set file [open $work/$def.mag]
     foreach line [split [read $file] \n] {
@@ -187,7 +188,6 @@ for {set k 0} {$k <= $last} {incr k} {
     if {$kind eq "ref"} { set xr $x }
     if {[string is integer $kind]} { lappend unit_x($kind) $x }
 }
-set left  [expr {-3.4}]
 set right [expr {$last * $pitch + 3.4}]
 
 # Ballast band and bypass caps below the rows
