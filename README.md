@@ -56,6 +56,12 @@ doc/loadpull.md: its optimum is Z_coll = 28.5 + j61.3 ohm (9.0 dBm, 24.5 % PAE);
 is designed to Z_coll = 35.8 + j43.3 ohm, on the same flat part of the surface with a lower-loss
 network (doc/design-notes.md).
 
+The core is drawn (doc/layout-notes.md) and `signoff/pa.toml` now simulates its extraction; the
+table above is from the schematic and was not rerun since. At tt the extracted core gives 7.74 dBm
+and 15.2 % PAE (`signoff sim signoff/pa.toml power --corner tt`), against 8.17 dBm and 18.0 % on
+the schematic without wire-load estimates: the output match needs retuning to the extracted
+collector (45 fF against the 15 fF estimated).
+
 Time on this machine (8 cores): `signoff sim signoff/pa.toml power --corner tt` took 28 s; the
 whole of `.ci/run` on a clean clone with an empty HOME took 46 s (targets: under 2 minutes a
 corner and under 30 minutes).
@@ -93,6 +99,8 @@ amplifier for 5G handsets, an undergraduate thesis in Portuguese, chapters 2 and
 - `make test`: what CI runs (`.ci/run` installs what it needs and calls it): the measurements'
   tests, then `signoff run` whole on each configuration in `signoff/`; it fails on SIGNOFF FAIL.
 - `make loadpull`: the load-pull sweep (about 6 minutes).
+- `make layout`: the drawn core, build/gds/pa_core.gds, from `layout/pa_core.tcl` (Magic) and
+  `layout/extblock.py`; `make picture` redraws doc/pa_core_layout.png from it.
 
 `signoff` is a tool the project needs (on this machine's image, with ngspice and the IHP SG13G2
 kit under $PDK_ROOT). Its last line is the verdict, and only SIGNOFF PASS is signed off;
@@ -100,7 +108,8 @@ SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
 ## Layout of the repository
 
-cells/ (one block a file), benches/ (ngspice decks and their post steps), meas/ (waveform,
+cells/ (one block a file), layout/ (the core's Magic script and its GDS fix), benches/ (ngspice
+decks and their post steps), meas/ (waveform,
 power, twoport, loadpull: Python product code), tests/ (pytest; cases in tests/cases/),
 signoff/ (configuration, the locked limits, the pending list), doc/ (design notes, review
 table, load-pull).
@@ -108,6 +117,6 @@ table, load-pull).
 ## Not done yet
 
 Everything in `signoff/pending`: power and PAE at the slow corners, the model and its bench,
-the drawn and extracted core, the planted faults, the datasheet, and the corner crossings run
+the planted circuit faults, the datasheet, and the corner crossings run
 outside CI. The detector's offset between its two sides (3.4 mV sigma, det_curve bench, 30
 samples at tt) is large against its -10 dBm reading (23 mV); not yet addressed.
