@@ -1,8 +1,4 @@
 pa28 power bench: 28 GHz, 2 dBm available from 50 ohm, 50 ohm load, large signal
-* The source's amplitude ramps over 0.5 ns; about 25 ns settle the class-AB DC shift (the bias
-* network's and the decoupling's time constants), then 20 whole periods are measured.
-* Writes power.txt (v(rfout), the load's current, v(vcc), i(vvcc)) for benches/power_post.py,
-* which takes the fundamental by integration over real time (meas/power.py).
 .param f0=28e9 pin_dbm=2                           $ the control block's f0 and vemf are these
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
 .include cells/pa_core.sp
@@ -26,28 +22,67 @@ Cdrf det_ref 0 1p
 
 .control
 set num_threads=1
+* Newton tolerance 10x tighter than the default and LTE control at face value: with the defaults
+* the error of each step accumulates, so Pout grew with every halving of the step.
+option reltol=1e-4 trtol=1
 let f0 = 28e9
 let tper = 1/f0
-let tsettle = 25n
-let tstop = tsettle + 20*tper
-let tmax = tper/50
+let tsettle = 15n
+let tstop = tsettle + 21*tper
+let tmax = tper/100
 let vemf = sqrt(8*50*1e-3*10^(2/10))
-save v(rfout) i(vld) v(vcc) i(vvcc) v(det) v(det_ref) v(coll) v(xcore.xu1.mid) v(xcore.xu1.eb)
-tran 0.2p $&tstop 0 $&tmax
-* Vce of each HBT role over the measured periods (review R2), unit cell 1: the cells are
-* alike but for mismatch, which the bias bench judges
-let vce_ce = v(xcore.xu1.mid) - v(xcore.xu1.eb)
-let vce_cb = v(coll) - v(xcore.xu1.mid)
-meas tran vce_pk_ce_v max vce_ce from=$&tsettle to=$&tstop
-meas tran vce_min_ce_v min vce_ce from=$&tsettle to=$&tstop
-meas tran vce_pk_cb_v max vce_cb from=$&tsettle to=$&tstop
-meas tran vce_min_cb_v min vce_cb from=$&tsettle to=$&tstop
+save v(rfout) i(vld) v(vcc) i(vvcc) v(det) v(det_ref) v(coll) v(idet) v(idet_ref)
++ v(xcore.xu1.mid) v(xcore.xu1.eb) v(xcore.xu2.mid) v(xcore.xu2.eb)
++ v(xcore.xu3.mid) v(xcore.xu3.eb) v(xcore.xu4.mid) v(xcore.xu4.eb)
++ v(xcore.vb) v(xcore.vcas) v(xcore.xbias.nb) v(xcore.xbias.pg) v(xcore.xbias.ne2)
++ v(xcore.xbias.x) v(xcore.xbias.ctn) v(xcore.xbias.y) v(xcore.xbias.nr) v(xcore.xbias.er)
++ v(xcore.xbias.m)
+tran 0.2p $&tstop $&tsettle $&tmax
+
+* VCE OF EVERY HBT, WORST OF EACH ROLE
+let ce1 = v(xcore.xu1.mid) - v(xcore.xu1.eb)
+let ce2 = v(xcore.xu2.mid) - v(xcore.xu2.eb)
+let ce3 = v(xcore.xu3.mid) - v(xcore.xu3.eb)
+let ce4 = v(xcore.xu4.mid) - v(xcore.xu4.eb)
+let vce_pk_ce_v = max(max(vecmax(ce1), vecmax(ce2)), max(vecmax(ce3), vecmax(ce4)))
+let vce_min_ce_v = min(min(vecmin(ce1), vecmin(ce2)), min(vecmin(ce3), vecmin(ce4)))
+let cb1 = v(coll) - v(xcore.xu1.mid)
+let cb2 = v(coll) - v(xcore.xu2.mid)
+let cb3 = v(coll) - v(xcore.xu3.mid)
+let cb4 = v(coll) - v(xcore.xu4.mid)
+let vce_pk_cb_v = max(max(vecmax(cb1), vecmax(cb2)), max(vecmax(cb3), vecmax(cb4)))
+let vce_min_cb_v = min(min(vecmin(cb1), vecmin(cb2)), min(vecmin(cb3), vecmin(cb4)))
+* bias block: Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbl, Qd1, Qd2, Qd
+let b1 = v(xcore.xbias.nb)
+let b2 = v(xcore.xbias.pg) - v(xcore.xbias.ne2)
+let b3 = v(xcore.xbias.x)
+let b4 = v(xcore.xbias.ctn) - v(xcore.xbias.y)
+let b5 = v(xcore.xbias.nr) - v(xcore.xbias.er)
+let b6 = v(vcc) - v(xcore.vb)
+let b7 = v(xcore.vb)
+let b8 = v(idet)
+let b9 = v(idet_ref)
+let b10 = v(xcore.vcas) - v(xcore.xbias.m)
+let bias_pk = max(max(max(vecmax(b1), vecmax(b2)), max(vecmax(b3), vecmax(b4))), max(max(vecmax(b5), vecmax(b6)), max(vecmax(b7), vecmax(b8))))
+let vce_pk_bias_v = max(bias_pk, max(vecmax(b9), vecmax(b10)))
+let bias_min = min(min(min(vecmin(b1), vecmin(b2)), min(vecmin(b3), vecmin(b4))), min(min(vecmin(b5), vecmin(b6)), min(vecmin(b7), vecmin(b8))))
+let vce_min_bias_v = min(bias_min, min(vecmin(b9), vecmin(b10)))
+* detector followers
+let d1 = v(vcc) - v(idet)
+let d2 = v(vcc) - v(idet_ref)
+let vce_pk_det_v = max(vecmax(d1), vecmax(d2))
+let vce_min_det_v = min(vecmin(d1), vecmin(d2))
+
 let ddet = v(det) - v(det_ref)
 meas tran det_v avg ddet from=$&tsettle to=$&tstop
 echo "vce_pk_ce_v = $&vce_pk_ce_v"
 echo "vce_min_ce_v = $&vce_min_ce_v"
 echo "vce_pk_cb_v = $&vce_pk_cb_v"
 echo "vce_min_cb_v = $&vce_min_cb_v"
+echo "vce_pk_bias_v = $&vce_pk_bias_v"
+echo "vce_min_bias_v = $&vce_min_bias_v"
+echo "vce_pk_det_v = $&vce_pk_det_v"
+echo "vce_min_det_v = $&vce_min_det_v"
 echo "det_v = $&det_v"
 echo "tstop_s = $&tstop"
 echo "f0_hz = $&f0"
