@@ -1,0 +1,69 @@
+# Bias loop stability
+
+The bias block holds three loops that can ring: the beta-helper mirror, whose dominant pole is Cc
+on nr; the PTAT core, a positive-feedback loop through the HV-PMOS mirror (pg) and the 1:8 pair
+(nb); and the vcas node, whose resistor-diode-resistor string and 70 fF decoupling feed the
+common-base bases. We judge each one by a small current step in the `loops` bench, enabled without
+drive and at 2 dBm available (28 GHz, 50 ohm source and load), because ngspice has no small-signal
+analysis about a driven periodic state.
+
+| loop | step | read at | window |
+|---|---|---|---|
+| vcas | 10 uA drawn from vcas | vcas | 3 ns |
+| mirror | 5 uA into nr | vb | 5 ns |
+| ptat | 1 uA into nb | pg | 10 ns |
+
+Each response is taken as a one-period moving average, so the carrier drops out. The figure is the
+overshoot beyond the mean of the window's last nanosecond, in percent of the step. We hold 23 %,
+which a two-pole loop shows at 45 degrees of phase margin; the design aims at 60 degrees (9.5 %).
+The driven run settles for 12 ns first.
+
+## Results
+
+Overshoot in percent, schematic, `signoff sim signoff/pa.toml loops` at each corner.
+
+| corner | mirror rest | mirror driven | ptat rest | ptat driven | vcas rest | vcas driven | run time |
+|---|---|---|---|---|---|---|---|
+| tt | 1.7 | 3.5 | 0.5 | 0.5 | 0.0 | 0.0 | 58 s |
+| ss_cold | 1.5 | 2.7 | 0.6 | 0.6 | 0.1 | 0.5 | 60 s |
+| ss_hot | 1.4 | 2.0 | 0.7 | 0.7 | 0.1 | 0.3 | 74 s |
+| ff_cold | 2.0 | 5.9 | 0.4 | 0.4 | 0.0 | 1.6 | 56 s |
+| ff_hot | 1.9 | 4.0 | 0.4 | 0.4 | 0.0 | 0.1 | 59 s |
+
+Every loop is well damped at every corner, with or without drive, and no compensation capacitor
+was changed.
+
+- The mirror's overshoot is not ringing. vb peaks about 0.6 ns after the step and then falls
+  without undershoot over 1.5 to 10 ns, as Qr heats and the base feed's RC (1 kohm into the input
+  match) charges. Drive raises it to between 2.0 and 5.9 %.
+- The ptat figure is the residue of a response still settling at the window's end. The PTAT
+  core's closed-loop time constant is 2.5 ns (ff_cold) to 3.1 ns (ss_hot) at rest, under the 5 ns
+  budget. The open loop's first pole is near 65 MHz (2.5 ns), not the 1 ns estimated for pg in
+  pa_bias, and the positive loop gain of 0.34 then slows the closed loop.
+- vcas at rest is a plain RC node. Under drive its average wanders by up to 0.6 mV within a run,
+  and its level before the step moved by 9 mV between a hundredth and a two-hundredth of a period
+  (ff_cold). The wander sets the scatter of its figure.
+
+## Checks of the method
+
+- An AC loop-gain run at rest (ngspice, schematic, all five corners), with the mirror broken at
+  Qh's base by a series source in a copy of pa_bias, gave 86.2 to 87.0 degrees of phase margin at
+  1.3 to 2.0 GHz. The PTAT loop's gain is 0.34 (-9.4 dB) at DC and only falls from there, so it never
+  reaches 1.
+- With a capacitor added on vb at tt, the AC phase margin and the step's overshoot at rest kept to
+  the two-pole relation within 3 points: 0.2 pF gave 58 degrees and 13.5 %, 0.4 pF 45 degrees and
+  26 %, 0.7 pF 36 degrees and 37 %, 1.2 pF 29 degrees and 46 %. The mirror itself is nearly
+  insensitive to Cc (84 degrees with 6 fF at tt), but vb is not: its route must stay well under 0.2 pF.
+- Halving and quartering the step under drive at ff_cold moved the driven figures by less than
+  2 points (mirror 5.9, 6.4 and 5.7 %, vcas 1.6, 0.0 and 1.4 %).
+
+## Failures met
+
+- A one-period average built from an ideal delay line and an integrator in the netlist stopped the
+  driven transient with "timestep too small" in the CTAT branch's Qb at 2.9 ns. Cause: five delay
+  lines multiplied the breakpoints, nearly five times the points a nanosecond of the plain run. Fix: the
+  average is taken after the run, over 50 samples of the linearised record.
+- With 5 and 6 ns windows, vcas under drive read 3.7 % at ff_cold. Cause: the window's last
+  nanosecond fell on a 0.6 mV wander of the average, a residue of the 0.5 V carrier on vcas and not
+  a loop mode (at a hundredth of a period the same case read 0.0 %). Kept as scatter: it stays
+  under 2 points with the present windows, against a bar of 23 %.
