@@ -19,22 +19,27 @@ pa28 loops bench: step response of the three bias loops, at rest and at 2 dBm dr
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
 .param drive=0 ta=0 wa=0 wb=0 wc=0               $ set by the control section before each run
 .include cells/pa_core.sp
-.include cells/pa28.sp
 
 Vvcc vcc 0 {vdd}
 Vpd  pdd 0 0
 Rpd  pdd pd 1k
 Bsrc emf 0 v = '{drive*vemf}*min(time/0.5n, 1)*sin(2*3.141592653589793*{f0}*time)'
 Rs   emf rfin 50
-Xdut rfin rfout vcc 0 pd det det_ref pa28
+* The blocks of pa28, placed here so that the drawn core is an instance of the deck and its inner
+* nets can be reached, as in the power bench.
+Xin   rfin rfb 0 pa_inmatch
+Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
+Xle   emit 0 coil_q15 l=45p
+Xout  coll rfout vcc 0 pa_outmatch
+Xdet  rfout det det_ref vcc 0 idet idet_ref pa_det
 Rld  rfout 0 50
 Cdet det 0 1p
 Cdrf det_ref 0 1p
 
 * STEPS, ONE LOOP AT A TIME
-Ivcas xdut.xcore.vcas 0 PWL(0 0 {ta} 0 {ta+10p} 10u)
-Imirr 0 xdut.xcore.xbias.nr PWL(0 0 {ta+wa} 0 {ta+wa+10p} 5u)
-Iptat 0 xdut.xcore.xbias.nb PWL(0 0 {ta+wa+wb} 0 {ta+wa+wb+10p} 1u)
+Ivcas xcore.vcas 0 PWL(0 0 {ta} 0 {ta+10p} 10u)
+Imirr 0 xcore.xbias.nr PWL(0 0 {ta+wa} 0 {ta+wa+10p} 5u)
+Iptat 0 xcore.xbias.nb PWL(0 0 {ta+wa+wb} 0 {ta+wa+wb+10p} 1u)
 
 .control
 set num_threads=1
@@ -43,7 +48,7 @@ let tstep = 1/f0/50
 let wa = 3n
 let wb = 5n
 let wc = 10n
-save v(xdut.xcore.vcas) v(xdut.xcore.vb) v(xdut.xcore.xbias.pg)
+save v(xcore.vcas) v(xcore.vb) v(xcore.xbias.pg)
 
 set states = ( rest drive )
 foreach run 1 2
@@ -67,13 +72,13 @@ foreach run 1 2
   tran $&tstep $&tstop 0 $&tmax
 
 * ONE-PERIOD MOVING AVERAGES
-  linearize v(xdut.xcore.vcas) v(xdut.xcore.vb) v(xdut.xcore.xbias.pg)
+  linearize v(xcore.vcas) v(xcore.vb) v(xcore.xbias.pg)
   let n = length(time)
-  let s = avg(v(xdut.xcore.vcas))*(vector(n) + 1)
+  let s = avg(v(xcore.vcas))*(vector(n) + 1)
   let m_vcas = (s[50,n-1] - s[0,n-51])/50
-  let s = avg(v(xdut.xcore.vb))*(vector(n) + 1)
+  let s = avg(v(xcore.vb))*(vector(n) + 1)
   let m_mirror = (s[50,n-1] - s[0,n-51])/50
-  let s = avg(v(xdut.xcore.xbias.pg))*(vector(n) + 1)
+  let s = avg(v(xcore.xbias.pg))*(vector(n) + 1)
   let m_ptat = (s[50,n-1] - s[0,n-51])/50
   let t0_vcas = ta
   let t0_mirror = tb
