@@ -20,29 +20,39 @@ The driven run settles for 12 ns first.
 
 ## Results
 
-Overshoot in percent, schematic, `signoff sim signoff/pa.toml loops` at each corner.
+Overshoot in percent on the extracted core (capacitance only) with the other blocks from their
+schematics, `signoff sim signoff/pa.toml loops` at each corner. Run times are on the shared
+8-core machine with a load average near 5.
 
 | corner | mirror rest | mirror driven | ptat rest | ptat driven | vcas rest | vcas driven | run time |
 |---|---|---|---|---|---|---|---|
-| tt | 1.7 | 3.5 | 0.5 | 0.5 | 0.0 | 0.0 | 58 s |
-| ss_cold | 1.5 | 2.7 | 0.6 | 0.6 | 0.1 | 0.5 | 60 s |
-| ss_hot | 1.4 | 2.0 | 0.7 | 0.7 | 0.1 | 0.3 | 74 s |
-| ff_cold | 2.0 | 5.9 | 0.4 | 0.4 | 0.0 | 1.6 | 56 s |
-| ff_hot | 1.9 | 4.0 | 0.4 | 0.4 | 0.0 | 0.1 | 59 s |
+| tt | 1.8 | 2.9 | 0.8 | 0.9 | 0.1 | 0.8 | 64 s |
+| ss_cold | 1.6 | 2.3 | 1.0 | 1.1 | 0.3 | 0.3 | 120 s |
+| ss_hot | 1.4 | 1.7 | 1.1 | 1.1 | 0.4 | 0.4 | 103 s |
+| ff_cold | 2.2 | 4.7 | 0.6 | 0.9 | 0.0 | 1.2 | 100 s |
+| ff_hot | 2.2 | 3.5 | 0.7 | 0.8 | 0.1 | 0.6 | 72 s |
 
+The schematic (before the core was drawn, with its estimated wire loads) gave figures within
+1.5 points of these, the largest 5.9 % for the driven mirror at ff_cold, in 56 to 74 s a corner.
 Every loop is well damped at every corner, with or without drive, and no compensation capacitor
 was changed.
 
 - The mirror's overshoot is not ringing. vb peaks about 0.6 ns after the step and then falls
   without undershoot over 1.5 to 10 ns, as Qr heats and the base feed's RC (1 kohm into the input
-  match) charges. Drive raises it to between 2.0 and 5.9 %.
-- The ptat figure is the residue of a response still settling at the window's end. The PTAT
-  core's closed-loop time constant is 2.5 ns (ff_cold) to 3.1 ns (ss_hot) at rest, under the 5 ns
-  budget. The open loop's first pole is near 65 MHz (2.5 ns), not the 1 ns estimated for pg in
-  pa_bias, and the positive loop gain of 0.34 then slows the closed loop.
+  match) charges. Drive raises it to between 1.7 and 4.7 %.
+- The ptat figure is the residue of a response still settling at the window's end. On the
+  schematic the PTAT core's closed-loop time constant is 2.5 ns (ff_cold) to 3.1 ns (ss_hot) at
+  rest, under the 5 ns budget, and about 2.9 ns at ff_cold on the extracted core. The open loop's
+  first pole is near 65 MHz (2.5 ns), not the 1 ns estimated for pg in pa_bias, and the positive
+  loop gain of 0.34 then slows the closed loop.
 - vcas at rest is a plain RC node. Under drive its average wanders by up to 0.6 mV within a run,
   and its level before the step moved by 9 mV between a hundredth and a two-hundredth of a period
-  (ff_cold). The wander sets the scatter of its figure.
+  (schematic, ff_cold). The wander sets the scatter of its figure.
+- On the extracted core the average of pg rises by 47 mV under drive at ff_cold (1.420 V at rest,
+  1.468 V after 12 ns of drive, still creeping 0.13 mV/ns), against 1.6 mV on the schematic. The
+  vcas track, which carries about half the collector swing, lies beside the nb track (6.5 fF) and
+  the nr track (3.0 fF). vb moves as on the schematic (902.5 against 901.8 mV under drive), so the
+  array's bias is not yet disturbed, but nb should not run beside vcas.
 
 ## Checks of the method
 
@@ -53,7 +63,8 @@ was changed.
 - With a capacitor added on vb at tt, the AC phase margin and the step's overshoot at rest kept to
   the two-pole relation within 3 points: 0.2 pF gave 58 degrees and 13.5 %, 0.4 pF 45 degrees and
   26 %, 0.7 pF 36 degrees and 37 %, 1.2 pF 29 degrees and 46 %. The mirror itself is nearly
-  insensitive to Cc (84 degrees with 6 fF at tt), but vb is not: its route must stay well under 0.2 pF.
+  insensitive to Cc (84 degrees with 6 fF at tt), but vb is not: its route must stay well under 0.2 pF (10 fF
+  extracted).
 - Halving and quartering the step under drive at ff_cold moved the driven figures by less than
   2 points (mirror 5.9, 6.4 and 5.7 %, vcas 1.6, 0.0 and 1.4 %).
 
