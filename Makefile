@@ -49,7 +49,7 @@ signoff: layout
 # 6 minutes on 4 ngspice processes); writes doc/loadpull.md and doc/loadpull.png.
 loadpull:
 	$(PY) meas/loadpull.py --core cells/pa_core.sp --inmatch cells/pa_inmatch.sp \
-	  --corner tt --pav 2 --le 45e-12 --r 70:190:5 --x=0:120:7 \
+	  --corner tt --pav 2 --r 70:190:5 --x=0:120:7 \
 	  --jobs $(LOADPULL_JOBS) --out build/loadpull \
 	  --table doc/loadpull.md --plot doc/loadpull.png
 

@@ -19,6 +19,7 @@ pa28 loops bench: step response of the three bias loops, at rest and at 2 dBm dr
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
 .param drive=0 ta=0 wa=0 wb=0 wc=0               $ set by the control section before each run
 .include cells/pa_core.sp
+.include cells/pa28.sp
 
 Vvcc vcc 0 {vdd}
 Vpd  pdd 0 0
@@ -29,7 +30,7 @@ Rs   emf rfin 50
 * nets can be reached, as in the power bench.
 Xin   rfin rfb 0 pa_inmatch
 Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
-Xle   emit 0 coil_q15 l=45p
+Xle   emit 0 coil_q15 l={l_emit}
 Xout  coll rfout vcc 0 pa_outmatch
 Xdet  rfout det det_ref vcc 0 idet idet_ref pa_det
 Rld  rfout 0 50

@@ -2,6 +2,7 @@ pa28 power bench: 28 GHz, 2 dBm available from 50 ohm, 50 ohm load, large signal
 .param f0=28e9 pin_dbm=2                           $ the control block's f0 and vemf are these
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
 .include cells/pa_core.sp
+.include cells/pa28.sp
 
 Vvcc vcc 0 {vdd}
 Vpd  pdd 0 0                          $ pd held low (enabled) by the transceiver's CMOS driver
@@ -12,7 +13,7 @@ Rs   emf rfin 50                      $ 50 ohm source
 * the deck: signoff finds xcore.xu1.mid (xcore.xu1_mid once extracted) only below such an instance.
 Xin   rfin rfb 0 pa_inmatch
 Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
-Xle   emit 0 coil_q15 l=45p
+Xle   emit 0 coil_q15 l={l_emit}
 Xout  coll rfout vcc 0 pa_outmatch
 Xdet  rfout det det_ref vcc 0 idet idet_ref pa_det
 Vld  rfout ld 0                       $ senses the load's current (positive into the load)

@@ -52,22 +52,22 @@ XM4 x pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XQa x y gnd gnd npn13G2 Nx=1
 XQb ctn x y gnd npn13G2 Nx=1
 * R3: 7.8 kohm rppd (w 1 um, l 30 um): 0.74 V / 7.8 k = 95 uA at typical.
-XR3 y gnd gnd rppd w=1u l=30u
+XR3 y gnd gnd rppd w=1u l=27u
 * M5/M6: 1:1 HV-PMOS mirror, w/l 15/1 for 95 uA.
-XM5 ctn ctn vcc vcc sg13_hv_pmos w=15u l=1u as=5.1p ad=5.1p ps=30.68u pd=30.68u
-XM6 nr ctn vcc vcc sg13_hv_pmos w=15u l=1u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM5 ctn ctn vcc vcc sg13_hv_pmos w=22u l=1u as=7.48p ad=7.48p ps=44.68u pd=44.68u
+XM6 nr ctn vcc vcc sg13_hv_pmos w=22u l=1u as=7.48p ad=7.48p ps=44.68u pd=44.68u
 * pd: x to gnd (Qb off), ctn to vcc (M5, M6 off).
 XMpd3 x pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpd4 ctn pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 *
 * --- PTAT part of the reference: M3 = 3 x M1 (75 uA) ---
-XM3 nr pg vcc vcc sg13_hv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM3 nr pg vcc vcc sg13_hv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 *
 * --- Beta-helper mirror: reference cell = the unit cell scaled by 1/24 (one emitter of 24) ---
 * Qr: npn13G2 Nx=1 at 170 uA, the unit cell's current density (1 mA / 6 emitters).
 XQr nr vb er gnd npn13G2 Nx=1
 * Rr: the unit ballast scaled by 6 (w 4/6 um, same l): 390 ohm, the same 65 mV drop.
-XRr er gnd gnd rppd w=0.667u l=0.73u
+XRr er gnd gnd rppd w=2u l=0.73u
 * Qh: the helper; its emitter is vb. Cc on nr sets the mirror loop's dominant pole.
 XQh vcc nr vb gnd npn13G2 Nx=1
 XCc nr gnd cap_cmim w=8u l=8u
@@ -92,7 +92,7 @@ XQd2b idet_ref nb gnd gnd npn13G2 Nx=1
 * node's resistance (2.1 kohm) then sags vcas by only 60 mV; with the decoupling, 0.3 ns.
 XRtop vcc vcas gnd rppd w=0.5u l=4.7u
 XQd vcas vcas m gnd npn13G2 Nx=1
-XRb m nbot gnd rppd w=0.5u l=21.3u
+XRb m nbot gnd rppd w=0.5u l=20u
 * pd: the vcas branch opens (vcas then rests at vcc with no current).
 XMcas nbot pdb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 *

@@ -23,7 +23,7 @@ Xcb in a cap_cmim w=25.8u l=25.8u
 *   The cap sets the trade: 0.45 pF gave K 1.68 at ff_cold and 7.8 dBm at tt, 0.7 pF K 1.0 and
 *   8.5 dBm; 0.55 pF gives K 1.26 (the ff_cold target is 1.2) and 8.2 dBm.
 Xrst a out gnd rppd w=3.3u l=0.5u
-Xcst a out cap_cmim w=19.1u l=19.1u
+Xcst a out cap_cmim w=23.1u l=23.1u
 * Stabiliser, shunt: 600 ohm rppd (w 1 um, l 2.06 um) in series with 0.1 pF cap_cmim (8.1 x 8.1 um):
 *   a resistive load at node a from about 3 GHz up; it lifted K at ff_cold by about 0.2 for
 *   0.2 dB of gain at 28 GHz.

@@ -14,16 +14,16 @@
 .subckt pa_outmatch coll out vcc gnd
 * Choke, 0.45 nH (Q 15, +j79 ohm at 28 GHz, 0.45 ohm at DC: 6 mV at 13 mA): feeds the collector and
 *   resonates part of its capacitance. DC drop is the metal's (coil_q15).
-Xch coll vcc coil_q15 l=450p
+Xch coll vcc coil_q15 l=256p
 * Supply decoupling at the choke's cold end, 3.0 pF cap_cmim (44.7 x 44.7 um): -j1.9 ohm at 28 GHz.
 Xcd vcc gnd cap_cmim w=44.7u l=44.7u
 * T-match, series arm at the collector: 0.673 pF cap_cmim (21.1 x 21.1 um), -j8.4 ohm; the DC
 *   block between coll (vcc) and the shunt coil.
-Xc1 coll t cap_cmim w=21.1u l=21.1u
+Xc1 coll t cap_cmim w=36.5u l=36.5u
 * T-match, shunt arm: 475 pH coil (Q 15) to gnd, +j84 ohm.
-Xlt t gnd coil_q15 l=475p
+Xlt t gnd coil_q15 l=611p
 * T-match, series arm at the output: 107 fF cap_cmim (8.4 x 8.4 um), -j53 ohm.
-Xc2 t out cap_cmim w=8.4u l=8.4u
+Xc2 t out cap_cmim w=8.2u l=8.2u
 * Estimated wire loads (first cut, before layout):
 *   coll: 40 um of TopMetal2 from the core's collector strap to the choke and C1: 5 fF
 cw_coll coll gnd 5f

@@ -18,7 +18,7 @@ XqE6 mid b eb gnd npn13G2 Nx=1
 *   of 30 samples x 4 cells within 10 % needs (two instances make 2.5 VT enough; one would need 3.3).
 *   Kept that small because its DC drop at rated drive (3.6 mA a cell: 0.23 V) comes off the trough.
 *   4 um wide: 0.9 mA/um at rated drive.
-XrE eb e gnd rppd w=4u l=0.73u
+XrE eb e gnd rppd w=12u l=0.73u
 * Ballast bypass: 2.0 pF cap_cmim (36.5 x 36.5 um, 1.5 fF/um2): 2.8 ohm at 28 GHz against the 89 ohm,
 *   so the current peaks see no ballast drop; R*C = 0.18 ns, so the class-AB DC shift settles
 *   within a few RF periods.

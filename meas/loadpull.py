@@ -33,6 +33,7 @@ import argparse
 import cmath
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -217,6 +218,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+option reltol=1e-4 trtol=1
 tran {tmax/4:.4e} {tstop:.6e} {tstart:.6e} {tmax:.4e}
 wrdata record.txt v(coll) v(rl) i(vsense) v(vcc) i(vcc)
 .endc
@@ -314,6 +316,19 @@ def write_plot(points, opt, path):
     plt.close(fig)
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def emitter_coil(path):
+    """L_E in henry from the top cell's `.param l_emit=...` line."""
+    with open(path) as fh:
+        text = fh.read()
+    m = re.search(r"^\.param\s+l_emit\s*=\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)\b", text, re.M)
+    if not m or m.group(2).lower() not in SUFFIX:
+        raise RecordError(f"{path}: no '.param l_emit=' line with a value in henry")
+    return float(m.group(1)) * SUFFIX[m.group(2).lower()]
+
+
 def parse_range(text):
     """'lo:hi:n' -> n evenly spaced values."""
     try:
@@ -330,7 +345,7 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*", default=["cells/coil_q15.sp", "cells/pa_unit.sp",
                                                    "cells/pa_bias.sp"],
                     help="leaf cells the core uses (missing files are skipped)")
-    ap.add_argument("--le", type=float, default=45e-12, help="emitter coil L_E (H), as in pa28")
+    ap.add_argument("--top", default="cells/pa28.sp", help="the top cell, for its emitter coil")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--pav", type=float, default=2.0, help="available drive (dBm)")
     ap.add_argument("--r", type=parse_range, default=parse_range("70:190:5"))
@@ -348,8 +363,13 @@ def main(argv=None):
             print(f"loadpull: {f} not found", file=sys.stderr)
             return 2
     cells = [os.path.abspath(c) for c in args.cells if os.path.isfile(c)]
+    try:
+        le = emitter_coil(args.top)
+    except (OSError, RecordError) as e:
+        print(f"loadpull: {e}", file=sys.stderr)
+        return 2
     cfg = {
-        "f0": F0, "pav_dbm": args.pav, "le": args.le, "corner": args.corner,
+        "f0": F0, "pav_dbm": args.pav, "le": le, "corner": args.corner,
         "settle": args.settle, "periods": args.periods, "out": os.path.abspath(args.out),
         "pdk_root": os.environ.get("PDK_ROOT", "/opt/pdk"),
         "includes": cells + [os.path.abspath(args.core), os.path.abspath(args.inmatch)],

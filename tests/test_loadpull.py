@@ -181,3 +181,21 @@ def test_ngspice_failure_exits_nonzero(tmp_path):
 def test_missing_core_exits_nonzero(tmp_path):
     rc = lp.main(["--core", str(tmp_path / "none.sp"), "--out", str(tmp_path / "o")])
     assert rc != 0
+
+
+def test_emitter_coil_read_from_top_cell(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".param l_emit=30p\n.subckt top a b\n.ends top\n")
+    assert lp.emitter_coil(str(top)) == pytest.approx(30e-12)
+    top.write_text(".param l_emit=0.045n\n")
+    assert lp.emitter_coil(str(top)) == pytest.approx(45e-12)
+
+
+def test_emitter_coil_missing_or_garbled_fails(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt top a b\n.ends top\n")
+    with pytest.raises(RecordError, match="l_emit"):
+        lp.emitter_coil(str(top))
+    top.write_text(".param l_emit=thirty\n")
+    with pytest.raises(RecordError, match="l_emit"):
+        lp.emitter_coil(str(top))
