@@ -4,13 +4,14 @@
 #   make loadpull   the load-pull sweep at the core's collector (doc/loadpull.md, doc/loadpull.png)
 #   make layout     the drawn core, build/gds/pa_core.gds (Magic, then the EXTBlock fix)
 #   make picture    doc/pa_core_layout.png from that GDS
+#   make crossings  each block's shortest bench at the crossings, doc/crossings.md (outside CI)
 PY      ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff loadpull layout picture clean
+.PHONY: all typical test unit signoff loadpull layout picture crossings clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -52,6 +53,21 @@ loadpull:
 	  --corner tt --pav 2 --r 70:190:5 --x=0:120:7 \
 	  --jobs $(LOADPULL_JOBS) --out build/loadpull \
 	  --table doc/loadpull.md --plot doc/loadpull.png
+
+# Each block's shortest bench once at every crossing of the specification's ranges, outside CI;
+# writes doc/crossings.md, failures included.
+CROSSINGS ?= ss_cold_hv ff_hot_lv tt_rcw_hbtb tt_rcb_hbtw
+CROSS_BENCHES ?= power sparam bias det
+crossings: layout
+	@mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do \
+	  rm -f build/crossings/$$b.$$c.csv; \
+	  $(SIGNOFF) sim signoff/crossings/pa_crossings.toml $$b --corner $$c --samples 0 \
+	    > build/crossings/$$b.$$c.log 2>&1; \
+	  cp build/signoff/pa_crossings.sim.$$b/spec/values.csv build/crossings/$$b.$$c.csv 2>/dev/null; \
+	  echo "crossing $$c, bench $$b: $$(tail -n 1 build/crossings/$$b.$$c.log)"; \
+	done; done
+	$(PY) benches/crossings_table.py $(shell echo $(CROSSINGS) | tr ' ' ',') $(shell echo $(CROSS_BENCHES) | tr ' ' ',')
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 """Tests of meas/loadpull.py: the tuner's arithmetic, the measurement of one record, the
 choice of the optimum, and refusal of bad input. Pure parts run without ngspice; the one
-test that needs ngspice is skipped where it is not installed."""
+test that needs ngspice fails where it is not installed."""
 
 import math
 import os
@@ -164,8 +164,9 @@ def test_deck_holds_tuner_and_drive():
     assert "cornerHBT.lib hbt_typ" in deck
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_ngspice_failure_exits_nonzero(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the check cannot run, so it fails")
     core = tmp_path / "core.sp"
     core.write_text("* broken core\n.subckt pa_core rfb emit coll vcc gnd pd idet idet_ref\n"
                     "Xq coll rfb emit gnd no_such_device\n.ends\n")

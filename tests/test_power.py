@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, figures, run_cli, run_ngspice
-from meas.power import available_power, measure, measure_file
+from meas.power import available_power, measure, measure_file, supply_power
 from meas.waveform import RecordError, read_wrdata, window
 
 F0 = 28e9
@@ -115,11 +115,11 @@ def test_load_current_sign_refused(records, tmp_path):
 
 
 def test_truncated_refused(records, tmp_path):
-    bad = _rewrite(records[4], tmp_path / "cut.txt", lambda l: l[: len(l) * 2 // 3])
-    with pytest.raises(RecordError, match="truncated"):
+    bad = _rewrite(records[4], tmp_path / "record.txt", lambda l: l[: len(l) * 2 // 3])
+    with pytest.raises(RecordError, match="truncated record"):
         measure_file(bad, F0, VEMF, TSTOP)
     cli = run_cli("meas.power", bad, "--f0", F0, "--vemf", VEMF, "--tstop", TSTOP)
-    assert cli.returncode == 2 and "truncated" in cli.stderr and "pout_dbm" not in cli.stdout
+    assert cli.returncode == 2 and "truncated record" in cli.stderr and "pout_dbm" not in cli.stdout
 
 
 def test_cut_mid_line_refused(records, tmp_path):
@@ -127,7 +127,7 @@ def test_cut_mid_line_refused(records, tmp_path):
     text = records[4].read_text()
     bad = tmp_path / "midline.txt"
     bad.write_text(text[: len(text) - 40])
-    with pytest.raises(RecordError, match="garbled"):
+    with pytest.raises(RecordError, match=r":\d+: garbled line"):
         measure_file(bad, F0, VEMF, TSTOP)
 
 
@@ -135,8 +135,8 @@ def test_garbled_refused(records, tmp_path):
     def garble(lines):
         lines[len(lines) // 2] = "1.2e-10 0.3 @@@ 7 1.2e-10 2.5"
         return lines
-    bad = _rewrite(records[4], tmp_path / "garbled.txt", garble)
-    with pytest.raises(RecordError, match="garbled"):
+    bad = _rewrite(records[4], tmp_path / "record.txt", garble)
+    with pytest.raises(RecordError, match=r":\d+: garbled line"):
         measure_file(bad, F0, VEMF, TSTOP)
     assert run_cli("meas.power", bad, "--f0", F0, "--vemf", VEMF, "--tstop", TSTOP).returncode == 2
 
@@ -172,3 +172,15 @@ def test_uneven_grid():
     assert res["pdc_w"] == pytest.approx(0.01, rel=1e-9)
     t0, t1 = window(t, F0, 20)
     assert (t0, t1) == pytest.approx((0.0, 20 * tper))
+
+
+def test_pdc_on_uneven_grid_is_a_time_mean():
+    """Steps bunch where the supply current peaks, so a plain mean of samples reads high."""
+    f0, vcc, i_dc, i_pk = 28e9, 2.5, 10e-3, 8e-3
+    u = np.linspace(0.0, 20 / f0, 20 * 400 + 1)
+    t = u - 0.9 / (2 * np.pi * f0) * np.sin(2 * np.pi * f0 * u)
+    i_source = -(i_dc + i_pk * np.cos(2 * np.pi * f0 * t))
+    v = np.full_like(t, vcc)
+    pdc = supply_power(t, v, i_source, t[0], t[-1])
+    assert pdc == pytest.approx(vcc * i_dc, rel=2e-3)
+    assert np.mean(v * -i_source) > 1.2 * vcc * i_dc

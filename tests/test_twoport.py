@@ -118,7 +118,7 @@ def test_hand_cli_with_header(tmp_path):
 
 def test_cut_at_40ghz_refused(tmp_path):
     cut = [r for r in HAND if r[0] <= 40e9]
-    rec = write_record(tmp_path / "cut.txt", cut, False)
+    rec = write_record(tmp_path / "record.txt", cut, False)
     f, s = read_sp(rec)
     with pytest.raises(RecordError, match="does not cover"):
         summarize(f, s)
@@ -151,11 +151,11 @@ def test_nonfinite_refused(tmp_path):
 def test_missing_and_garbled_refused(tmp_path):
     cli = run_cli("meas.twoport", tmp_path / "absent.txt")
     assert cli.returncode == 2 and "no such record" in cli.stderr
-    rec = write_record(tmp_path / "garbled.txt", HAND, False)
+    rec = write_record(tmp_path / "record.txt", HAND, False)
     text = rec.read_text().splitlines()
     text[2] = text[2][: len(text[2]) // 2]
     rec.write_text("\n".join(text) + "\n")
-    with pytest.raises(RecordError, match="garbled"):
+    with pytest.raises(RecordError, match=r":\d+: garbled line"):
         read_sp(rec)
 
 

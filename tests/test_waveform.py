@@ -65,7 +65,7 @@ def test_window_whole_periods():
         window(t, 1e9, 9)
     with pytest.raises(RecordError, match="whole periods are needed"):
         window(t, 1e9, 13)
-    with pytest.raises(RecordError, match="truncated"):
+    with pytest.raises(RecordError, match="truncated record"):
         window(t, 1e9, 10, tstop=13e-9)
 
 
@@ -105,13 +105,13 @@ def test_refusals(tmp_path):
     with pytest.raises(RecordError, match="non-finite"):
         read_wrdata(_write(tmp_path / "inf.txt", "\n".join(inf)), 1)
     junk = lines[:80] + ["8.0e-09 0.3x"] + lines[81:]
-    with pytest.raises(RecordError, match="garbled"):
+    with pytest.raises(RecordError, match=r":\d+: garbled line"):
         read_wrdata(_write(tmp_path / "junk.txt", "\n".join(junk)), 1)
     short = lines[:80] + ["8.0e-09"] + lines[81:]
-    with pytest.raises(RecordError, match="garbled"):
+    with pytest.raises(RecordError, match=r":\d+: garbled line"):
         read_wrdata(_write(tmp_path / "short.txt", "\n".join(short)), 1)
     rec = read_wrdata(tmp_path / "good.txt", 1)
-    with pytest.raises(RecordError, match="truncated"):
+    with pytest.raises(RecordError, match="truncated record"):
         require_stop(rec.x, 25e-9)
 
 
