@@ -1,15 +1,19 @@
 # SIZES, as in cells/pa_core.sp, cells/pa_unit.sp and cells/pa_bias.sp
+# Sizes may be whole numbers: every half below is taken with / 2.0, because Tcl's / truncates
+# between integers and a 1 um device would lose its pins.
 set units       4              ;# Xu1..Xu4, an even count about the reference column
 set emitters    6              ;# XqE1..6 under XqC1..6 in each unit
-set ballast     {4 0.73}       ;# XrE w l
+set ballast     {12 0.73}      ;# XrE w l
 set bypass      {36.5 36.5}    ;# XcE w l
-set ref_ballast {0.667 0.73}   ;# pa_bias XRr w l
-set feed        {0.5 2}        ;# XRf w l
-set cas_cap     {6.8 6.8}      ;# XCcas w l
+set ref_ballast {2 0.73}       ;# pa_bias XRr w l
+set feed        {1 2}          ;# XRf w l
+set cas_cap     {8.2 8.2}      ;# XCcas w l
 set vcc_cap     {63 63}        ;# XCvcc w l
 set comp_cap    {8 8}          ;# pa_bias XCc w l
 
 # pa_bias MOS: name w l drain gate source (bodies on vcc or gnd)
+# M3, M5 and M6 are drawn as two halves in parallel: a whole 22 or 24 um device would hold the
+# n-well's far side more than 20 um from its tap (LU.a).
 set pmos {
     Mpi  2  0.4 pdb pd  vcc
     M1   4  1   nb  pg  vcc
@@ -19,9 +23,12 @@ set pmos {
     Msu  1  1   nb  su  vcc
     Mpu  1  0.4 su  pdb vcc
     M4   4  1   x   pg  vcc
-    M3   12 1   nr  pg  vcc
-    M6   15 1   nr  ctn vcc
-    M5   15 1   ctn ctn vcc
+    M3a  12 1   nr  pg  vcc
+    M3b  12 1   nr  pg  vcc
+    M6a  11 1   nr  ctn vcc
+    M5a  11 1   ctn ctn vcc
+    M5b  11 1   ctn ctn vcc
+    M6b  11 1   nr  ctn vcc
     Mpd4 1  0.4 ctn pdb vcc
 }
 set nmos {
@@ -48,9 +55,9 @@ set hbt_right {
 # pa_bias rppd: name w l first second
 set resistors {
     Rp   1   8    ne2 gnd
-    R3   1   30   y   gnd
+    R3   1   27   y   gnd
     Rtop 0.5 4.7  vcc vcas
-    Rb   0.5 21.3 m   nbot
+    Rb   0.5 20   m   nbot
 }
 
 # RULES AND PITCHES
@@ -64,6 +71,9 @@ set coll_strap 3
 # The emitter strap (Metal5 under TopMetal1 and TopMetal2) takes the same current to the
 # degeneration coil: Metal5 alone at 2 mA/um needs 6 um for 12 mA, 8 um are drawn.
 set emit_strap 8
+# Each ballast's Metal4 strap from the emitter bus takes 3.5 mA DC at rated drive (1.75 um at
+# 2 mA/um). It crosses the base bus, so it stays 3.86 um wide over the wider ballast's head.
+set ballast_strap 3.86
 set track      0.6
 set track_gap  0.4
 
@@ -192,8 +202,8 @@ set right [expr {$last * $pitch + 3.4}]
 
 # Ballast band and bypass caps below the rows
 set yb   -7.2                         ;# ballast centre
-set ycap [expr {-10.0 - ([lindex $bypass 0] / 2 + 0.6)}]
-set cap_half [expr {[lindex $bypass 0] / 2 + 0.6}]
+set ycap [expr {-10.0 - ([lindex $bypass 0] / 2.0 + 0.6)}]
+set cap_half [expr {[lindex $bypass 0] / 2.0 + 0.6}]
 set cap_pitch [expr {2 * $cap_half + 0.6}]
 
 # Dummies at both ends, two rows each
@@ -222,8 +232,8 @@ text coll metal7 [expr {$right + 4}] $coll_lo [expr {$right + 6}] $coll_hi
 
 set ballast_cell [device rppd w [lindex $ballast 0] l [lindex $ballast 1] bar 0 guard 0]
 set bypass_cell  [device cap_cmim w [lindex $bypass 0] l [lindex $bypass 1] wmax 0 lmax 0]
-set bw [expr {[lindex $ballast 0] / 2 - 0.07}]
-set bl [expr {[lindex $ballast 1] / 2}]
+set bw [expr {[lindex $ballast 0] / 2.0 - 0.07}]
+set bl [expr {[lindex $ballast 1] / 2.0}]
 
 for {set u 0} {$u < $units} {incr u} {
     set xs $unit_x($u)
@@ -280,13 +290,13 @@ for {set u 0} {$u < $units} {incr u} {
     set top [expr {$yb + $bl + 0.055}]
     set bot [expr {$yb - $bl - 0.055}]
     stack [expr {$xu - $bw}] $top [expr {$xu + $bw}] [expr {$top + 0.37}] 2 4
-    r metal4 [expr {$xu - $bw}] [expr {$top}] [expr {$xu + $bw}] -0.785
+    r metal4 [expr {$xu - $ballast_strap / 2}] $top [expr {$xu + $ballast_strap / 2}] -0.785
     stack [expr {$xu - $bw}] [expr {$bot - 0.37}] [expr {$xu + $bw}] $bot 2 5
     r metal5 [expr {$xu - $bw}] [expr {$ycap + $cap_half - 1}] [expr {$xu + $bw}] $bot
 
     # bypass cap, its TopMetal1 plate joined to the emitter bus by a TopMetal1 sheet
     place [lindex $bypass_cell 0] $xc $ycap
-    set plate [expr {[lindex $bypass 0] / 2 - 0.2}]
+    set plate [expr {[lindex $bypass 0] / 2.0 - 0.2}]
     set sx1 [expr {max($xf - 1.3, $xc - $plate + 1)}]
     set sx2 [expr {min($xl + 1.3, $xc + $plate - 1)}]
     r metal6 $sx1 [expr {$ycap + $plate - 2}] $sx2 1.1
@@ -334,8 +344,8 @@ r via3 [expr {$xr - 0.7}] -0.6 [expr {$xr + 0.7}] 0.6
 r metal4 [expr {$xr - 0.925}] -0.785 [expr {$xr + 0.925}] 0.77
 
 set rr_cell [device rppd w [lindex $ref_ballast 0] l [lindex $ref_ballast 1] bar 0 guard 0]
-set rw [expr {max([lindex $ref_ballast 0] / 2 - 0.07, 0.18)}]
-set rl [expr {[lindex $ref_ballast 1] / 2}]
+set rw [expr {max([lindex $ref_ballast 0] / 2.0 - 0.07, 0.18)}]
+set rl [expr {[lindex $ref_ballast 1] / 2.0}]
 set xrr [expr {$xr + 0.95}]
 place [lindex $rr_cell 0] $xrr $yb
 set top [expr {$yb + $rl + 0.055}]
@@ -347,8 +357,8 @@ set x_gnd $xrr
 
 # XRf turned over: rfb head on top into the base bus, vb head below
 set rf_cell [device rppd w [lindex $feed 0] l [lindex $feed 1] bar 0 guard 0]
-set fw [expr {[lindex $feed 0] / 2 - 0.07}]
-set fl [expr {[lindex $feed 1] / 2}]
+set fw [expr {[lindex $feed 0] / 2.0 - 0.07}]
+set fl [expr {[lindex $feed 1] / 2.0}]
 set xrf [expr {$xr - 2.6}]
 set yrf [expr {$rfb_lo - 0.3 - $fl - 0.425}]
 place [lindex $rf_cell 0] $xrf $yrf 180
@@ -473,7 +483,7 @@ foreach {name w l d g src} $nmos {dev half} $mos_cells {
         rise $net [expr {$px - 0.1}] $py [expr {$px + 0.1}]
     }
     set dx [expr {$x + [lindex [pin $dev D] 0]}]
-    set gh [expr {max($l / 2 - 0.11, 0.1)}]
+    set gh [expr {max($l / 2.0 - 0.11, 0.1)}]
     r metal2 [expr {$x - $gh}] [expr {$yg - 0.545}] [expr {$x + $gh}] [expr {$yg + 0.145}]
     r metal2 [expr {$dx - 0.95}] [expr {$yg - 0.545}] [expr {$x + $gh}] [expr {$yg - 0.245}]
     rise $g [expr {$dx - 0.95}] [expr {$yg - 0.545}] [expr {$dx - 0.55}]
@@ -512,8 +522,8 @@ foreach {name w l d g src} $pmos {
     foreach side {D S} net [list $d $src] shift {-0.3 0.3} {
         lassign [pin $dev $side] px py
         set px [expr {$x + $px}]
-        drop_from $net $px [expr {$oy + $py - $w / 2 + 0.03}] $shift
-        set ptop [expr {max($ptop, $oy + $py + $w / 2)}]
+        drop_from $net $px [expr {$oy + $py - $w / 2.0 + 0.03}] $shift
+        set ptop [expr {max($ptop, $oy + $py + $w / 2.0)}]
     }
     r metal2 [expr {$x - 0.1}] [expr {$t2 - 0.9}] [expr {$x + 0.1}] $t2
     r metal3 [expr {$x - 0.15}] [expr {$t2 - 1.0}] [expr {$x + 0.15}] [expr {$t2 - 0.5}]
@@ -535,12 +545,12 @@ set x [expr {$x + 2.5}]
 # Tier-2 resistors, turned to lie along the row: first net at the left head, second at the right
 foreach {name w l a b} $resistors {
     set dev [device rppd w $w l $l bar 0 guard 0]
-    set x [expr {$x + $l / 2 + 1.2}]
+    set x [expr {$x + $l / 2.0 + 1.2}]
     set yr [expr {$t2 + 1.2}]
     place [lindex $dev 0] $x $yr 90
-    set hw [expr {max($w / 2 - 0.07, 0.18)}]
+    set hw [expr {max($w / 2.0 - 0.07, 0.18)}]
     foreach side {-1 1} net [list $a $b] {
-        set sx [expr {$x + $side * ($l / 2 + 0.24)}]
+        set sx [expr {$x + $side * ($l / 2.0 + 0.24)}]
         r metal2 [expr {$sx - 0.185}] [expr {$yr - $hw - 0.1}] [expr {$sx + 0.185}] [expr {$yr + $hw + 0.1}]
         r metal3 [expr {$sx - 0.185}] [expr {$yr - $hw - 0.1}] [expr {$sx + 0.185}] [expr {$yr + $hw + 0.1}]
         r via2 [expr {$sx - 0.1}] [expr {$yr - 0.1}] [expr {$sx + 0.1}] [expr {$yr + 0.1}]
@@ -548,19 +558,19 @@ foreach {name w l a b} $resistors {
         r metal4 [expr {$sx - 0.185}] [expr {$yr - $hw - 0.1}] [expr {$sx + 0.185}] [expr {$yr + $hw + 0.1}]
         drop $net [expr {$sx - 0.15}] $yr [expr {$sx + 0.15}]
     }
-    set x [expr {$x + $l / 2 + 1.2}]
+    set x [expr {$x + $l / 2.0 + 1.2}]
 }
 
 # MIM caps dropping onto the tracks: bottom plate from its left edge, top plate from its right
 proc cap_drops {dev xc yc w top_net bottom_net} {
     place [lindex $dev 0] $xc $yc
-    set half [expr {$w / 2 + 0.6}]
+    set half [expr {$w / 2.0 + 0.6}]
     set yp [expr {$yc - $half}]
     set xl [expr {$xc - $half}]
     r metal5 $xl [expr {$yp - 2.2}] [expr {$xl + 1.2}] $yp
     stack $xl [expr {$yp - 2.2}] [expr {$xl + 1.2}] [expr {$yp - 1.2}] 4 5
     drop $bottom_net [expr {$xl + 0.3}] [expr {$yp - 1.7}] [expr {$xl + 0.9}]
-    set xt [expr {$xc + $w / 2 - 0.3}]
+    set xt [expr {$xc + $w / 2.0 - 0.3}]
     r metal6 [expr {$xt - 2.0}] [expr {$yp - 3.4}] $xt $yc
     topvia1 [expr {$xt - 1.6}] [expr {$yp - 3.0}] [expr {$xt - 0.4}] [expr {$yp - 0.8}]
     stack [expr {$xt - 1.6}] [expr {$yp - 3.0}] [expr {$xt - 0.4}] [expr {$yp - 0.8}] 4 5
@@ -570,7 +580,7 @@ proc cap_drops {dev xc yc w top_net bottom_net} {
 # shields the tracks below it. MIM may lie over devices; only the small caps' MIM must keep out.
 set w [lindex $vcc_cap 0]
 set vc [device cap_cmim w $w l [lindex $vcc_cap 1] wmax 0 lmax 0]
-set half [expr {$w / 2 + 0.6}]
+set half [expr {$w / 2.0 + 0.6}]
 set xv [expr {$xr + 2.0 + $half}]
 set yv [expr {$yc1 + 1.6 + $half}]
 place [lindex $vc 0] $xv $yv
@@ -580,7 +590,7 @@ set xg [expr {$xv + $half - 4.0}]
 stack [expr {$xg - 0.6}] [expr {$track_y(gnd) - 0.3}] [expr {$xg + 0.6}] [expr {$track_y(gnd) + 0.3}] 4 5
 drop gnd [expr {$xg - 0.6}] [expr {$track_y(gnd) + 0.3}] [expr {$xg + 0.6}]
 # vcc: a TopMetal1 tab out to the right, down through a Metal5 island onto the vcc track
-set xt [expr {$xv + $w / 2 - 0.2}]
+set xt [expr {$xv + $w / 2.0 - 0.2}]
 set yt $track_y(vcc)
 r metal6 [expr {$xt - 2.0}] [expr {$yt - 1.4}] [expr {$xv + $half + 3.4}] [expr {$yt + 1.4}]
 topvia1 [expr {$xv + $half + 1.0}] [expr {$yt - 0.8}] [expr {$xv + $half + 2.2}] [expr {$yt + 0.8}]
@@ -591,13 +601,13 @@ set x [expr {$xv + $half + 4.5}]
 # The small MIM caps right of it, dropping onto their tracks
 set comp [device cap_cmim w [lindex $comp_cap 0] l [lindex $comp_cap 1] wmax 0 lmax 0]
 set w [lindex $comp_cap 0]
-set x [expr {$x + $w / 2 + 1.0}]
-cap_drops $comp $x [expr {$t2 + 3.6 + $w / 2}] $w nr gnd
-set x [expr {$x + $w / 2 + 2.5}]
+set x [expr {$x + $w / 2.0 + 1.0}]
+cap_drops $comp $x [expr {$t2 + 3.6 + $w / 2.0}] $w nr gnd
+set x [expr {$x + $w / 2.0 + 2.5}]
 set cas [device cap_cmim w [lindex $cas_cap 0] l [lindex $cas_cap 1] wmax 0 lmax 0]
 set w [lindex $cas_cap 0]
-set x [expr {$x + $w / 2 + 1.0}]
-cap_drops $cas $x [expr {$t2 + 3.6 + $w / 2}] $w vcas gnd
+set x [expr {$x + $w / 2.0 + 1.0}]
+cap_drops $cas $x [expr {$t2 + 3.6 + $w / 2.0}] $w vcas gnd
 
 # Each track runs between its outermost pins; the ports' tracks also reach the left edge.
 set bx1 [expr {$x_nmos - 3.5}]
