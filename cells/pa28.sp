@@ -1,5 +1,5 @@
 * Benches that place the blocks themselves take the emitter coil from here.
-.param l_emit=30p
+.param l_emit=45p
 
 .subckt pa28 rfin rfout vcc gnd pd det det_ref
 Xin   rfin rfb gnd pa_inmatch                          $ DC block, L-match, stabiliser
