@@ -1,7 +1,28 @@
 # Design notes: failures met, with cause and fix
 
-Each note names the run that showed it (schematic, ngspice, `signoff sim signoff/pa.toml BENCH`
-or a block deck). Nothing here comes from the extracted layout; none is drawn yet.
+Each note names the run that showed it and whether it ran on the schematic or on the extracted
+core. The layout's own failures are in layout-notes.md, the benches' in bench-notes.md and the
+bias loops' in loop-notes.md.
+
+## Power bench convergence
+- Pout moved with the power bench's step and did not converge. On the first-cut sizes with Nx=1
+  devices (schematic, tt, the power deck run by hand in a scratch folder with the step changed),
+  trapezoidal integration gave 8.12, 8.21, 8.39, 8.56 and 8.37 dBm at a fiftieth, hundredth,
+  two-hundredth, four-hundredth and eight-hundredth of a period, and gear 8.07, 8.17 and 8.30 dBm
+  at the first three. The dependence stayed with the detector removed, the bias block replaced by
+  ideal sources, every rppd and cap_cmim replaced by an ideal part, and the emitter coil shorted:
+  it lives in the driven HBTs. Cause: ngspice's default Newton tolerance (reltol 1e-3) lets each
+  step's error through, and the error adds up with the number of steps. Tightening the truncation
+  control alone (trtol 1) changed nothing. Fix: reltol 1e-4 and trtol 1. Pout then read 8.101,
+  8.106 and 8.106 dBm at a twenty-fifth, hundredth and two-hundredth of a period, and reltol 1e-5
+  gave 8.105, 8.105 and 8.106 dBm at a fiftieth, hundredth and four-hundredth. At reltol 1e-4 a
+  four-hundredth drifts again (8.178 dBm), so the bench stays at a hundredth.
+- The slow mode of the first cut's supply current (about 15 MHz) was the same numerical drift.
+  With the tightened tolerance at ss_hot, the twenty-period windows from 10 to 45 ns agreed within
+  0.002 dB (6.059 to 6.061 dBm) and their supply power within 0.02 mW. No loop of the circuit
+  rings at that rate; the `loops` bench shows every bias loop well damped.
+- The bench now settles 15 ns, measures 20 whole periods after it and runs at a hundredth of a
+  period. Its convergence on the extracted core is in the table below.
 
 ## pa_unit, pa_bias, pa_core
 - Start-up took 30 ns after enable. Cause: the PTAT mirror's gate node carried 112 um2 of HV-PMOS
@@ -36,7 +57,7 @@ or a block deck). Nothing here comes from the extracted layout; none is drawn ye
   network gives about 2 dB less drive and moves the optimum to higher R. Fix: the load-pull runs
   through cells/pa_inmatch.sp (`make loadpull`); the T-match keeps the lower-loss target
   Z_coll = 35.8 + j43.3 ohm, since the higher-R optimum needs a network losing 0.9 to 1.2 dB.
-- Still open: |delta| is 0.987 from 1 to 4 GHz (both ports nearly lossless there): the row (< 1)
+- Still open: |delta| is 0.985 from 1 to 4 GHz (both ports nearly lossless there): the row (< 1)
   holds, the design target of review R10 (<= 0.9) does not.
 - Still open: output power margin. At tt the whole amplifier gives about 8.1 to 8.2 dBm and PAE
   near 18 % (power bench): the core's gain after the stabiliser, not the matches, is the limit;
