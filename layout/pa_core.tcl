@@ -47,10 +47,10 @@ set hbt_left {
     Q2e pg nb ne2   Q2f pg nb ne2   Q2g pg nb ne2   Q2h pg nb ne2
 }
 set hbt_right {
+    Qd vcas vcas m
     Qa x y gnd      Qb ctn x y      Qh vcc nr vb
     Qbla vb nb gnd  Qblb vb nb gnd
     Qd1a idet nb gnd  Qd1b idet nb gnd  Qd2a idet_ref nb gnd  Qd2b idet_ref nb gnd
-    Qd vcas vcas m
 }
 # pa_bias rppd: name w l first second
 set resistors {
@@ -332,11 +332,15 @@ collector_pad $xr 0
 r metal2 [expr {$xr - 0.925}] -1.26 [expr {$xr + 2.3}] -1.03
 r via2 [expr {$xr + 1.5}] -1.24 [expr {$xr + 2.2}] -1.04
 set x_vb [expr {$xr + 1.85}]
-# nr: collector up, across to a Metal3 riser on the left
+# nr: collector up, across to a Metal3 riser on the left. It passes the vcas bus on Metal2
+# under a gnd shield on Metal3, which is tied to the substrate line below.
 r metal2 [expr {$xr - 0.925}] 1.01 [expr {$xr + 0.925}] 3.4
 r metal2 [expr {$xr - 2.3}] 2.6 [expr {$xr + 0.925}] 3.4
-r via2 [expr {$xr - 2.2}] 2.7 [expr {$xr - 1.5}] 3.3
 set x_nr [expr {$xr - 1.85}]
+r metal2 [expr {$x_nr - 0.45}] 2.6 [expr {$x_nr + 0.45}] 6.5
+r via2 [expr {$x_nr - 0.35}] 6.1 [expr {$x_nr + 0.35}] 6.4
+stack [expr {$xr - 3.3}] 3.13 [expr {$xr - 2.7}] 3.53 1 3
+r metal3 [expr {$xr - 3.3}] 3.13 [expr {$x_nr + 0.6}] 5.8
 # er: emitter down on Metal4 to Rr
 r via2 [expr {$xr - 0.7}] -0.6 [expr {$xr + 0.7}] 0.6
 r metal3 [expr {$xr - 0.925}] -0.785 [expr {$xr + 0.925}] 0.77
@@ -374,7 +378,7 @@ r metal2 [expr {$xrf - $fw}] [expr {$bot - 0.37}] [expr {$xr - 1.1}] $bot
 # Tier 1 (HBTs and NMOS) below a channel of Metal3 tracks, tier 2 (PMOS, resistors, caps) above.
 # Tier-1 pins rise to their track on Metal2, tier-2 pins fall to theirs on Metal4, so the two
 # tiers never meet; the array's nets come up on Metal2 through a gap in tier 1 over Qr.
-set nets {gnd nr vb vcas nb pg ne2 x y ctn su pdb pd m nbot idet idet_ref vcc}
+set nets {gnd nr vb nb pg ne2 x y ctn su pdb pd m nbot idet idet_ref vcc vcas}
 set wide {gnd 1.2 vcc 1.2}
 set t1 21.5                          ;# tier-1 HBT centres
 set ty [expr {$t1 + 3.78 + 1.2}]     ;# first track's lower edge
@@ -414,15 +418,28 @@ proc drop {net x1 y x2} {
 
 # Tier-1 npn13G2: collector up the middle, emitter out to the right, base out to the left.
 proc bias_hbt {x y c b e} {
+    global x_cas
     hbt $x $y
     collector_pad $x $y
-    rise $c [expr {$x - 0.3}] [expr {$y + 1.01}] [expr {$x + 0.3}]
     r metal2 [expr {$x + 0.925}] [expr {$y - 0.785}] [expr {$x + 2.2}] [expr {$y + 0.77}]
     rise $e [expr {$x + 1.7}] [expr {$y - 0.785}] [expr {$x + 2.2}]
     base_pad $x $y
     r metal2 [expr {$x - 2.2}] [expr {$y - 1.26}] [expr {$x - 0.925}] [expr {$y - 1.03}]
+    if {$c eq "vcas" && $b eq "vcas"} {
+        # Qd: collector and base meet below the channel and join the array's vcas riser there,
+        # so that vcas crosses the tracks only once
+        set yj [expr {$y + 2.6}]
+        r metal2 [expr {$x - 0.3}] [expr {$y + 1.01}] [expr {$x + 0.3}] [expr {$yj + 0.3}]
+        r metal2 [expr {$x - 2.2}] [expr {$y - 1.26}] [expr {$x - 1.7}] [expr {$yj + 0.3}]
+        r metal2 [expr {$x_cas - 0.15}] $yj [expr {$x + 0.3}] [expr {$yj + 0.3}]
+        return
+    }
+    rise $c [expr {$x - 0.3}] [expr {$y + 1.01}] [expr {$x + 0.3}]
     rise $b [expr {$x - 2.2}] [expr {$y - 1.26}] [expr {$x - 1.7}]
 }
+# vcas rises right of vb, away from nr, on one narrow riser: it is the only vcas wire that
+# crosses the other tracks
+set x_cas [expr {$xr + 3.7}]
 set x [expr {$xr - 7.85 - ([llength $hbt_left] / 4 - 1) * $pitch}]
 foreach {name c b e} $hbt_left {
     bias_hbt $x $t1 $c $b $e
@@ -438,16 +455,15 @@ foreach {name c b e} $hbt_right {
 # The array's nets: risers from the reference column onto Metal2 below tier 1
 set yc1 16.0
 set yc2 17.4
-r metal3 [expr {$x_nr - 0.45}] 2.6 [expr {$x_nr + 0.45}] $yc2
+r metal3 [expr {$x_nr - 0.45}] 6.05 [expr {$x_nr + 0.45}] $yc2
 stack [expr {$x_nr - 0.45}] $yc1 [expr {$x_nr + 0.45}] $yc2 2 3
 rise nr [expr {$x_nr - 0.3}] $yc1 [expr {$x_nr + 0.3}]
 r metal3 [expr {$x_vb - 0.45}] -1.3 [expr {$x_vb + 0.45}] $yc2
 stack [expr {$x_vb - 0.45}] $yc1 [expr {$x_vb + 0.45}] $yc2 2 3
 rise vb [expr {$x_vb - 0.3}] $yc1 [expr {$x_vb + 0.3}]
-set x_cas [expr {$xr - 3.4}]
 r metal4 [expr {$x_cas - 0.3}] 4.6 [expr {$x_cas + 0.3}] $yc2
 stack [expr {$x_cas - 0.45}] $yc1 [expr {$x_cas + 0.45}] $yc2 2 4
-rise vcas [expr {$x_cas - 0.3}] $yc1 [expr {$x_cas + 0.3}]
+rise vcas [expr {$x_cas - 0.15}] $yc1 [expr {$x_cas + 0.15}]
 r metal5 [expr {$x_gnd - 0.5}] [expr {$yb - $rl - 0.055 - 0.37}] [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
 r metal5 [expr {$xr - 0.45}] $yc1 [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
 stack [expr {$xr - 0.45}] $yc1 [expr {$xr + 0.45}] $yc2 2 5
@@ -561,16 +577,17 @@ foreach {name w l a b} $resistors {
     set x [expr {$x + $l / 2.0 + 1.2}]
 }
 
-# MIM caps dropping onto the tracks: bottom plate from its left edge, top plate from its right
-proc cap_drops {dev xc yc w top_net bottom_net} {
+# MIM caps dropping onto the tracks: bottom plate from its left edge, top plate from its right,
+# or the other way round where flip is 1
+proc cap_drops {dev xc yc w top_net bottom_net {flip 0}} {
     place [lindex $dev 0] $xc $yc
     set half [expr {$w / 2.0 + 0.6}]
     set yp [expr {$yc - $half}]
-    set xl [expr {$xc - $half}]
+    set xl [expr {$flip ? $xc + $half - 1.2 : $xc - $half}]
     r metal5 $xl [expr {$yp - 2.2}] [expr {$xl + 1.2}] $yp
     stack $xl [expr {$yp - 2.2}] [expr {$xl + 1.2}] [expr {$yp - 1.2}] 4 5
     drop $bottom_net [expr {$xl + 0.3}] [expr {$yp - 1.7}] [expr {$xl + 0.9}]
-    set xt [expr {$xc + $w / 2.0 - 0.3}]
+    set xt [expr {$flip ? $xc - $w / 2.0 + 2.3 : $xc + $w / 2.0 - 0.3}]
     r metal6 [expr {$xt - 2.0}] [expr {$yp - 3.4}] $xt $yc
     topvia1 [expr {$xt - 1.6}] [expr {$yp - 3.0}] [expr {$xt - 0.4}] [expr {$yp - 0.8}]
     stack [expr {$xt - 1.6}] [expr {$yp - 3.0}] [expr {$xt - 0.4}] [expr {$yp - 0.8}] 4 5
@@ -598,16 +615,18 @@ stack [expr {$xv + $half + 1.0}] [expr {$yt - 0.8}] [expr {$xv + $half + 2.2}] [
 drop vcc [expr {$xv + $half + 1.3}] [expr {$yt + 0.3}] [expr {$xv + $half + 1.9}]
 set x [expr {$xv + $half + 4.5}]
 
-# The small MIM caps right of it, dropping onto their tracks
-set comp [device cap_cmim w [lindex $comp_cap 0] l [lindex $comp_cap 1] wmax 0 lmax 0]
-set w [lindex $comp_cap 0]
-set x [expr {$x + $w / 2.0 + 1.0}]
-cap_drops $comp $x [expr {$t2 + 3.6 + $w / 2.0}] $w nr gnd
-set x [expr {$x + $w / 2.0 + 2.5}]
+# The small MIM caps right of it, the nr cap above the vcas cap. The vcas cap drops from its left
+# edge onto the top track. The nr cap's drops pass under the vcas cap, whose gnd plate shields
+# them, so that no edge of the one faces the other.
 set cas [device cap_cmim w [lindex $cas_cap 0] l [lindex $cas_cap 1] wmax 0 lmax 0]
 set w [lindex $cas_cap 0]
 set x [expr {$x + $w / 2.0 + 1.0}]
-cap_drops $cas $x [expr {$t2 + 3.6 + $w / 2.0}] $w vcas gnd
+set y [expr {$t2 + 3.6 + $w / 2.0}]
+cap_drops $cas $x $y $w vcas gnd 1
+set y [expr {$y + $w / 2.0 + 6.0}]
+set comp [device cap_cmim w [lindex $comp_cap 0] l [lindex $comp_cap 1] wmax 0 lmax 0]
+set w [lindex $comp_cap 0]
+cap_drops $comp $x [expr {$y + $w / 2.0 + 4.6}] $w nr gnd
 
 # Each track runs between its outermost pins; the ports' tracks also reach the left edge.
 set bx1 [expr {$x_nmos - 3.5}]
