@@ -64,12 +64,12 @@ set resistors {
 # npn13G2 rings may overlap (npnG2.f): columns 5.8 um apart, rows 6.21 um apart.
 set pitch  5.8
 set row    6.21
-# The collector strap carries 12 mA DC and 37 mA peak. TopMetal2 holds 16 mA/um, so 0.75 um
-# would do for electromigration; 3 um keeps its drop near 10 mV at the peak (about 50 squares
-# of 11 mohm, fed along its length) without adding much of its fringe to coll.
-set coll_strap 3
+# The collector strap carries 14 mA DC and 40 mA peak. On TopMetal1 (15 mA/um) 2.5 um hold
+# 37 mA, 2.7 times the DC, and its drop at the peak is about 20 mV at the far end (60 squares
+# of 18 mohm, fed along its length). Its fringe, not its width, sets most of its capacitance.
+set coll_strap 2.5
 # The emitter strap (Metal5 under TopMetal1 and TopMetal2) takes the same current to the
-# degeneration coil: Metal5 alone at 2 mA/um needs 6 um for 12 mA, 8 um are drawn.
+# degeneration coil: Metal5 alone at 2 mA/um needs 7 um for 14 mA, 8 um are drawn.
 set emit_strap 8
 # Each ballast's Metal4 strap from the emitter bus takes 3.5 mA DC at rated drive (1.75 um at
 # 2 mA/um). It crosses the base bus, so it stays 3.86 um wide over the wider ballast's head.
@@ -221,14 +221,16 @@ text rfb metal3 -8 $rfb_lo -6 $rfb_hi
 # vcas bus on Metal4 across the common-base bases
 r metal4 [expr {$pitch - 1}] 4.6 [expr {($last - 1) * $pitch + 1}] 5.6
 
-# Collector strap on TopMetal2 over the common-base row; the port is at its right end.
-# Each collector climbs a small stack (Metal2 to TopMetal2, 1 um pads) to keep coll's
-# capacitance down: the choke resonates only about 65 fF at 28 GHz.
+# Collector strap on TopMetal1 over the common-base row, so that no collector needs a TopMetal1
+# pad and a TopVia2; the port is a TopMetal2 pad over three TopVia2 (30 mA) at its right end.
+# The strap sits 0.5 um above the stacks' centre, away from the vcas bus. Every fF counts here:
+# the choke resonates only about 65 fF at 28 GHz.
 set ys [expr {$row + 1.95}]
-set coll_lo [expr {$ys - 1.45}]
+set coll_lo [expr {$ys - 0.75}]
 set coll_hi [expr {$coll_lo + $coll_strap}]
-r metal7 [expr {$pitch - 1.5}] $coll_lo [expr {$right + 6}] $coll_hi
-text coll metal7 [expr {$right + 4}] $coll_lo [expr {$right + 6}] $coll_hi
+r metal6 [expr {$pitch - 1.5}] $coll_lo $right $coll_hi
+r via6 [expr {$right - 6.6}] $coll_lo $right $coll_hi
+text coll metal7 [expr {$right - 6.6}] $coll_lo $right $coll_hi
 
 set ballast_cell [device rppd w [lindex $ballast 0] l [lindex $ballast 1] bar 0 guard 0]
 set bypass_cell  [device cap_cmim w [lindex $bypass 0] l [lindex $bypass 1] wmax 0 lmax 0]
@@ -256,15 +258,18 @@ for {set u 0} {$u < $units} {incr u} {
         r metal2 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] [expr {$row - 0.785}]
         r via2 [expr {$x - 0.6}] 2.5 [expr {$x + 0.6}] 3.3
 
-        # common-base device: base on the vcas line, collector up to TopMetal2
+        # common-base device: base on the vcas line, collector up to the strap. Its Metal1 is
+        # drawn up off the device, so that the Via1 and Metal2 above it keep 0.6 um from the
+        # emitter's Metal2 (mid). For 0.6 mA DC a collector: six Via1, four each of Via2 to Via4
+        # and one TopVia1, at least 2.4 times the DC.
         hbt $x $row
         set yc [expr {$row + 1.01}]
-        collector_pad $x $row
-        r metal2 [expr {$x - 0.5}] $yc [expr {$x + 0.5}] [expr {$ys + 0.5}]
-        stack [expr {$x - 0.5}] [expr {$ys - 0.5}] [expr {$x + 0.5}] [expr {$ys + 0.5}] 2 5
-        r via5 [expr {$x - 0.5}] [expr {$ys - 0.5}] [expr {$x + 0.5}] [expr {$ys + 0.5}]
-        r metal6 [expr {$x - 0.95}] [expr {$ys - 0.95}] [expr {$x + 0.95}] [expr {$ys + 0.95}]
-        r via6 [expr {$x - 0.95}] [expr {$ys - 0.95}] [expr {$x + 0.95}] [expr {$ys + 0.95}]
+        r metal1 [expr {$x - 0.6}] $yc [expr {$x + 0.6}] [expr {$row + 2.1}]
+        r via1 [expr {$x - 0.55}] [expr {$row + 1.4}] [expr {$x + 0.55}] [expr {$row + 2.05}]
+        r metal2 [expr {$x - 0.6}] [expr {$row + 1.35}] [expr {$x + 0.6}] [expr {$row + 2.1}]
+        r metal2 [expr {$x - 0.4}] [expr {$row + 1.35}] [expr {$x + 0.4}] [expr {$ys + 0.4}]
+        stack [expr {$x - 0.4}] [expr {$ys - 0.4}] [expr {$x + 0.4}] [expr {$ys + 0.4}] 2 5
+        r via5 [expr {$x - 0.4}] [expr {$ys - 0.4}] [expr {$x + 0.4}] [expr {$ys + 0.4}]
     }
 
     # emitter bus (eb) on Metal3 to Metal5 and TopMetal1 along the row
