@@ -1,27 +1,26 @@
 * pa_det: HBT envelope detector on the amplifier's 50 ohm output, with a matched idle replica.
-* Ports: sense  the 50 ohm output node (about 1 V peak at 10 dBm)
-*        det    detector output to the ADC (1 pF), rises with the output envelope
-*        det_ref  the idle replica's output to the ADC (1 pF); det - det_ref is the reading
-*        vcc, gnd
-*        idet, idet_ref  the followers' emitters: each is pulled down by a 50 uA sink in the
-*               core's bias block (compliance: the emitters sit near 0.85 V at typical)
 * Each side is an npn13G2 emitter follower (collector at vcc) biased from one shared rppd
-* divider; RF reaches the detector's base through a small tap capacitor, and the emitter, held
-* by a cap_cmim against the 50 uA sink, follows the peaks of the base: the class-C rectified
-* shift rises with the envelope. The replica is the same circuit with its tap capacitor to
-* ground, so that its base sees the same capacitance and the same DC; det - det_ref cancels
-* Vbe over process, supply and temperature. Each emitter is filtered by rppd-cmim to its port.
-* Cost (benches/det_curve.sp, typical): the tap takes 0.007 dB of the output at 28 GHz (budget
-* 0.1 dB); current from vcc: 2 x 50 uA (the sinks) + 25 uA (divider) = 0.125 mA (budget 0.2 mA).
-.subckt pa_det sense det det_ref vcc gnd idet idet_ref
+* divider and pulled down by a 50 uA sink in the core's bias block (idet, idet_ref). RF reaches
+* the detector's base through a small tap capacitor, and the emitter, held by a cap_cmim against
+* the sink, follows the peaks of the base: the class-C rectified shift rises with the envelope.
+* The replica is the same circuit with its tap capacitor to ground, so that its base sees the
+* same capacitance and the same DC; det - det_ref cancels Vbe over process, supply and
+* temperature. Each emitter is filtered by rppd-cmim to its port, which drives a 1 pF ADC input.
+* pd (CMOS, high = off) opens the divider's top; the sinks are off with pd high as well.
+.subckt pa_det sense det det_ref vcc gnd idet idet_ref pd
 
 * --- shared base bias: about 0.68 vcc = 1.7 V, so that each emitter sits near 0.85 V (headroom
 *     for the sinks) and each follower's Vce is about 1.65 V, inside the model's 0.4 to 2.0 V
-Xrt  vcc mid gnd rppd w=0.5u l=62u            $ 32 kohm: with 68 kohm, 25 uA from vcc
+* pd header, w/l 4/0.45: 1.6 to 1.9 kohm on over the corners (5 % of the top leg, common to both
+* sides, so mid sits about 30 mV lower); under 20 pA off at ff_hot
+XMh  top pd vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xrt  top mid gnd rppd w=0.5u l=62u            $ 32 kohm: with 68 kohm, 25 uA from vcc
 Xrb  mid gnd gnd rppd w=0.5u l=132u           $ 68 kohm: divider ratio 0.68
 Xcm  mid gnd cap_cmim w=18u l=18u             $ 0.5 pF: holds mid against the bases' RF, pole at 14 MHz
 
 * --- detector side
+* Cost at tt (det bench, schematic): 0.004 dB of the output at 28 GHz small-signal, 0.008 dB at
+* +10 dBm, and 129 uA from vcc (sinks 2 x 52 uA, divider 25 uA).
 Xct  sense bd cap_cmim w=2.6u l=2.6u          $ tap, 10 fF: about half the output swing reaches the base
 Xrbd mid bd gnd rppd w=0.5u l=39u             $ 20 kohm: base feed, 35 times the tap's reactance at 28 GHz
 Xqd  vcc bd idet gnd npn13G2 Nx=1             $ follower; pulses below 1 mA, inside 3 mA x Nx
@@ -41,6 +40,7 @@ Xcfr det_ref gnd cap_cmim w=18u l=18u         $ 0.5 pF
 cw_sense sense gnd 1f          $ 15 um tap stub from the output line, 0.07 fF/um
 cw_bd    bd gnd 0.3f           $ base node, 5 um of Metal2 beside the tap
 cw_br    br gnd 0.3f           $ the replica's base node, the same
+cw_top   top gnd 0.3f          $ header drain beside the top resistor
 cw_mid   mid gnd 2f            $ 30 um divider run to both bases
 cw_idet  idet gnd 3f           $ 40 um to the core's sink
 cw_idr   idet_ref gnd 3f       $ 40 um to the core's sink
