@@ -1,53 +1,64 @@
-* bias: enable and power-on transients of the power core; supply, array and unit-cell currents.
-* Run 1: vcc steady at vdd; pd high, falls at 10 ns (enable), rises again at 150 ns, run to 200 ns.
-* Run 2: vcc ramps from 0 to vdd over 1 us with pd low (power-on start-up), run to 1.3 us.
-* Prints iq_ma, iarray_ma, settle_err_pct (worse run), cell_dev_pct, ioff_ua, iarray_off_ua,
-* vb_v, vcas_v. A failed measure leaves its vector undefined and the echo then voids the run.
+pa28 bias bench: enable from pd and power-on, the whole amplifier idle into 50 ohm
 .include cells/pa_core.sp
+.include cells/pa28.sp
 .param v0={vdd} tr=1n ph={vdd}
-* Supply: steady (run 1) or a 1 us ramp from zero (run 2).
+
+* SUPPLY AND PD
+* Run 1 holds vcc at vdd and releases pd at 10 ns, then raises it again at 200 ns. Run 2 ramps vcc
+* from zero over 1 us with pd low.
 Vsup vcc 0 PWL(0 {v0} {tr} {vdd})
-* pd from an ideal pulse source through 1 kohm (rppd), 100 ps edges.
-Vpd pds 0 PWL(0 {ph} 10n {ph} 10.1n 0 150n 0 150.1n {ph})
-XRpd pds pd 0 rppd w=1u l=3.6u
-Xdut rfb emit coll vcc 0 pd idet idet_ref pa_core
-* Emitter degeneration coil, 40 pH, to ground.
-XLe emit 0 coil_q15 l=40p
-* Collector choke 0.5 nH to vcc; Vcm measures the array's collector current.
-XLc coll nch coil_q15 l=0.5n
-Vcm vcc nch 0
-* Stand-in for the input match at rfb: 0.3 pF cap_cmim to 50 ohm (rppd) to ground.
-XCin rfb rin cap_cmim w=14.1u l=14.1u
-XRin rin 0 0 rppd w=10u l=1.65u
-* Stand-ins for the detector's follower and its replica: diode-connected npn13G2 from vcc.
-XQf1 vcc vcc idet 0 npn13G2 Nx=1
-XQf2 vcc vcc idet_ref 0 npn13G2 Nx=1
+Vpd  pds 0 PWL(0 {ph} 10n {ph} 10.1n 0 200n 0 200.1n {ph})
+Rpd  pds pd 1k                        $ the level shifter's output resistance
+
+* AMPLIFIER, 50 OHM SOURCE WITH NO DRIVE, 50 OHM LOAD, ADC INPUTS
+Rs   rfin 0 50
+Xdut rfin rfout vcc 0 pd det det_ref pa28
+Rld  rfout 0 50
+Cdet det 0 1p
+Cdrf det_ref 0 1p
+
 .control
 set num_threads=1
-save i(vsup) i(vcm) v(xdut.vb) v(xdut.vcas) @q.xdut.xu1.xqe1.qnpn13g2[ic] @q.xdut.xu1.xqe2.qnpn13g2[ic] @q.xdut.xu1.xqe3.qnpn13g2[ic] @q.xdut.xu1.xqe4.qnpn13g2[ic] @q.xdut.xu1.xqe5.qnpn13g2[ic] @q.xdut.xu1.xqe6.qnpn13g2[ic] @q.xdut.xu2.xqe1.qnpn13g2[ic] @q.xdut.xu2.xqe2.qnpn13g2[ic] @q.xdut.xu2.xqe3.qnpn13g2[ic] @q.xdut.xu2.xqe4.qnpn13g2[ic] @q.xdut.xu2.xqe5.qnpn13g2[ic] @q.xdut.xu2.xqe6.qnpn13g2[ic] @q.xdut.xu3.xqe1.qnpn13g2[ic] @q.xdut.xu3.xqe2.qnpn13g2[ic] @q.xdut.xu3.xqe3.qnpn13g2[ic] @q.xdut.xu3.xqe4.qnpn13g2[ic] @q.xdut.xu3.xqe5.qnpn13g2[ic] @q.xdut.xu3.xqe6.qnpn13g2[ic] @q.xdut.xu4.xqe1.qnpn13g2[ic] @q.xdut.xu4.xqe2.qnpn13g2[ic] @q.xdut.xu4.xqe3.qnpn13g2[ic] @q.xdut.xu4.xqe4.qnpn13g2[ic] @q.xdut.xu4.xqe5.qnpn13g2[ic] @q.xdut.xu4.xqe6.qnpn13g2[ic]
-* ---- run 1: enable from pd with vcc up ----
-tran 20p 200n 0 200p
+
+* The array's current is the choke's, read as the branch current of its inner inductor: a source
+* in the collector feed would have to sit inside pa_outmatch. The cells' shares are the sums of
+* their common-emitter HBTs' collector currents.
+save i(vsup) l.xdut.xout.xch.l1#branch v(xdut.xcore.vb) v(xdut.xcore.vcas)
++ @q.xdut.xcore.xu1.xqe1.qnpn13g2[ic] @q.xdut.xcore.xu1.xqe2.qnpn13g2[ic] @q.xdut.xcore.xu1.xqe3.qnpn13g2[ic]
++ @q.xdut.xcore.xu1.xqe4.qnpn13g2[ic] @q.xdut.xcore.xu1.xqe5.qnpn13g2[ic] @q.xdut.xcore.xu1.xqe6.qnpn13g2[ic]
++ @q.xdut.xcore.xu2.xqe1.qnpn13g2[ic] @q.xdut.xcore.xu2.xqe2.qnpn13g2[ic] @q.xdut.xcore.xu2.xqe3.qnpn13g2[ic]
++ @q.xdut.xcore.xu2.xqe4.qnpn13g2[ic] @q.xdut.xcore.xu2.xqe5.qnpn13g2[ic] @q.xdut.xcore.xu2.xqe6.qnpn13g2[ic]
++ @q.xdut.xcore.xu3.xqe1.qnpn13g2[ic] @q.xdut.xcore.xu3.xqe2.qnpn13g2[ic] @q.xdut.xcore.xu3.xqe3.qnpn13g2[ic]
++ @q.xdut.xcore.xu3.xqe4.qnpn13g2[ic] @q.xdut.xcore.xu3.xqe5.qnpn13g2[ic] @q.xdut.xcore.xu3.xqe6.qnpn13g2[ic]
++ @q.xdut.xcore.xu4.xqe1.qnpn13g2[ic] @q.xdut.xcore.xu4.xqe2.qnpn13g2[ic] @q.xdut.xcore.xu4.xqe3.qnpn13g2[ic]
++ @q.xdut.xcore.xu4.xqe4.qnpn13g2[ic] @q.xdut.xcore.xu4.xqe5.qnpn13g2[ic] @q.xdut.xcore.xu4.xqe6.qnpn13g2[ic]
+
+* RUN 1: ENABLE FROM PD WITH VCC UP
+* Judged from 60 ns, exactly 50 ns after pd falls, to 180 ns; the final value is the mean over
+* 180 to 200 ns. The off current is taken before enable and from 50 ns after pd rises.
+tran 20p 300n 0 200p
 let isup = -i(vsup)
-let iarr = i(vcm)
-let ic1 = @q.xdut.xu1.xqe1.qnpn13g2[ic] + @q.xdut.xu1.xqe2.qnpn13g2[ic] + @q.xdut.xu1.xqe3.qnpn13g2[ic] + @q.xdut.xu1.xqe4.qnpn13g2[ic] + @q.xdut.xu1.xqe5.qnpn13g2[ic] + @q.xdut.xu1.xqe6.qnpn13g2[ic]
-let ic2 = @q.xdut.xu2.xqe1.qnpn13g2[ic] + @q.xdut.xu2.xqe2.qnpn13g2[ic] + @q.xdut.xu2.xqe3.qnpn13g2[ic] + @q.xdut.xu2.xqe4.qnpn13g2[ic] + @q.xdut.xu2.xqe5.qnpn13g2[ic] + @q.xdut.xu2.xqe6.qnpn13g2[ic]
-let ic3 = @q.xdut.xu3.xqe1.qnpn13g2[ic] + @q.xdut.xu3.xqe2.qnpn13g2[ic] + @q.xdut.xu3.xqe3.qnpn13g2[ic] + @q.xdut.xu3.xqe4.qnpn13g2[ic] + @q.xdut.xu3.xqe5.qnpn13g2[ic] + @q.xdut.xu3.xqe6.qnpn13g2[ic]
-let ic4 = @q.xdut.xu4.xqe1.qnpn13g2[ic] + @q.xdut.xu4.xqe2.qnpn13g2[ic] + @q.xdut.xu4.xqe3.qnpn13g2[ic] + @q.xdut.xu4.xqe4.qnpn13g2[ic] + @q.xdut.xu4.xqe5.qnpn13g2[ic] + @q.xdut.xu4.xqe6.qnpn13g2[ic]
-meas tran r1_iq AVG isup from=145n to=149n
-meas tran r1_ia AVG iarr from=145n to=149n
-meas tran r1_ioff_a AVG isup from=8n to=9.9n
-meas tran r1_ioff_b AVG isup from=190n to=200n
-meas tran r1_iaoff_a AVG iarr from=8n to=9.9n
-meas tran r1_iaoff_b AVG iarr from=190n to=200n
-meas tran r1_amax MAX iarr from=70n to=149n
-meas tran r1_amin MIN iarr from=70n to=149n
-meas tran r1_c1 AVG ic1 from=145n to=149n
-meas tran r1_c2 AVG ic2 from=145n to=149n
-meas tran r1_c3 AVG ic3 from=145n to=149n
-meas tran r1_c4 AVG ic4 from=145n to=149n
-meas tran r1_vb FIND v(xdut.vb) AT=149n
-meas tran r1_vcas FIND v(xdut.vcas) AT=149n
-* ---- run 1 figures (held as variables: the next run makes a new plot) ----
+let iarr = -l.xdut.xout.xch.l1#branch
+let ic1 = @q.xdut.xcore.xu1.xqe1.qnpn13g2[ic] + @q.xdut.xcore.xu1.xqe2.qnpn13g2[ic] + @q.xdut.xcore.xu1.xqe3.qnpn13g2[ic] + @q.xdut.xcore.xu1.xqe4.qnpn13g2[ic] + @q.xdut.xcore.xu1.xqe5.qnpn13g2[ic] + @q.xdut.xcore.xu1.xqe6.qnpn13g2[ic]
+let ic2 = @q.xdut.xcore.xu2.xqe1.qnpn13g2[ic] + @q.xdut.xcore.xu2.xqe2.qnpn13g2[ic] + @q.xdut.xcore.xu2.xqe3.qnpn13g2[ic] + @q.xdut.xcore.xu2.xqe4.qnpn13g2[ic] + @q.xdut.xcore.xu2.xqe5.qnpn13g2[ic] + @q.xdut.xcore.xu2.xqe6.qnpn13g2[ic]
+let ic3 = @q.xdut.xcore.xu3.xqe1.qnpn13g2[ic] + @q.xdut.xcore.xu3.xqe2.qnpn13g2[ic] + @q.xdut.xcore.xu3.xqe3.qnpn13g2[ic] + @q.xdut.xcore.xu3.xqe4.qnpn13g2[ic] + @q.xdut.xcore.xu3.xqe5.qnpn13g2[ic] + @q.xdut.xcore.xu3.xqe6.qnpn13g2[ic]
+let ic4 = @q.xdut.xcore.xu4.xqe1.qnpn13g2[ic] + @q.xdut.xcore.xu4.xqe2.qnpn13g2[ic] + @q.xdut.xcore.xu4.xqe3.qnpn13g2[ic] + @q.xdut.xcore.xu4.xqe4.qnpn13g2[ic] + @q.xdut.xcore.xu4.xqe5.qnpn13g2[ic] + @q.xdut.xcore.xu4.xqe6.qnpn13g2[ic]
+meas tran r1_iq avg isup from=180n to=200n
+meas tran r1_ia avg iarr from=180n to=200n
+meas tran r1_amax max iarr from=60n to=180n
+meas tran r1_amin min iarr from=60n to=180n
+meas tran r1_ioff_a avg isup from=8n to=9.9n
+meas tran r1_ioff_b avg isup from=250n to=300n
+meas tran r1_iaoff_a avg iarr from=8n to=9.9n
+meas tran r1_iaoff_b avg iarr from=250n to=300n
+meas tran r1_c1 avg ic1 from=180n to=200n
+meas tran r1_c2 avg ic2 from=180n to=200n
+meas tran r1_c3 avg ic3 from=180n to=200n
+meas tran r1_c4 avg ic4 from=180n to=200n
+meas tran r1_vb find v(xdut.xcore.vb) at=199n
+meas tran r1_vcas find v(xdut.xcore.vcas) at=199n
+
+* Held as variables: the next run makes a new plot.
 let iq_ma = 1e3*r1_iq
 let iarray_ma = 1e3*r1_ia
 let e1 = 100*max(abs(r1_amax - r1_ia), abs(r1_amin - r1_ia))/r1_ia
@@ -65,22 +76,22 @@ echo "iarray_off_ua = $&iarray_off_ua"
 echo "vb_v = $&r1_vb"
 echo "vcas_v = $&r1_vcas"
 set e1v = $&e1
-* ---- run 2: power-on ramp with pd low ----
+
+* RUN 2: POWER-ON, VCC FROM ZERO OVER 1 US WITH PD LOW
+* Judged from 1.05 us, exactly 50 ns after vcc reaches vdd, to 1.3 us; final value over 1.3 to 1.4 us.
 alterparam v0=0
 alterparam tr=1u
 alterparam ph=0
 reset
-tran 100p 1.3u 0 2n
-let isup2 = -i(vsup)
-let iarr2 = i(vcm)
-meas tran r2_fin AVG iarr2 from=1.29u to=1.3u
-meas tran r2_amax MAX iarr2 from=1.05u to=1.3u
-meas tran r2_amin MIN iarr2 from=1.05u to=1.3u
-* ---- run 2 figures; settle_err_pct is the worse of the two runs ----
+tran 100p 1.4u 0 2n
+let iarr = -l.xdut.xout.xch.l1#branch
+meas tran r2_fin avg iarr from=1.3u to=1.4u
+meas tran r2_amax max iarr from=1.05u to=1.3u
+meas tran r2_amin min iarr from=1.05u to=1.3u
 let e2 = 100*max(abs(r2_amax - r2_fin), abs(r2_amin - r2_fin))/r2_fin
 let settle_err_pct = max($e1v, e2)
-echo "settle_poweron_pct = $&e2"
 let ia2 = 1e3*r2_fin
+echo "settle_poweron_pct = $&e2"
 echo "iarray_poweron_ma = $&ia2"
 echo "settle_err_pct = $&settle_err_pct"
 .endc
