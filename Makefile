@@ -5,7 +5,7 @@
 PY      ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := power sparam bias
+BENCHES := power sparam bias det
 
 .PHONY: all typical test unit signoff loadpull clean
 LOADPULL_JOBS ?= 4

@@ -1,0 +1,79 @@
+pa28 detector bench: det - det_ref against the 28 GHz level at rfout, the amplifier idle
+.include cells/pa_core.sp
+.include cells/pa28.sp
+.param f0=28e9
+
+* AMPLIFIER, ENABLED AND IDLE, INPUT TERMINATED IN 50 OHM
+* The detector's sinks are the core's own, biased by pa_bias.
+Vvcc vcc 0 {vdd}
+Vpd  pdd 0 0                          $ pd held low by the transceiver's CMOS driver
+Rpd  pdd pd 1k
+Rin  rfin 0 50
+Xdut rfin rfout vcc 0 pd det det_ref pa28
+Cdet det 0 1p                         $ the ADC's inputs
+Cdrf det_ref 0 1p
+
+* RF AT RFOUT
+* An ideal source sets the peak at rfout, so each level is exactly the power that this peak
+* delivers into 50 ohm. Driving the idle amplifier's output from a 50 ohm source instead gave
+* 0.37 dB less than aimed at +10 dBm (its collector clamps under the reverse drive).
+* Levels: none to 10 ns, then -10 dBm (0.1 V peak) up 5 dB every 25 ns to +10 dBm (1 V), 0.5 ns
+* ramps. det - det_ref is averaged over the last 5 ns of each level, where it lies within 0.3 %
+* of its final value (filter about 4 ns).
+Vamp amp 0 pwl(0 0  10n 0  10.5n 0.1  35n 0.1  35.5n 0.17783  60n 0.17783  60.5n 0.31623
++ 85n 0.31623  85.5n 0.56234  110n 0.56234  110.5n 1.0  135n 1.0)
+Brf  emf 0 v = 'v(amp)*sin(2*3.141592653589793*{f0}*time)'
+Vac  rfout emf dc 0 ac 1
+
+* The offset with no RF has a sigma of 4.9 mV over 30 mismatch samples at tt, against 22.9 mV
+* read at -10 dBm: that level stands 4.7 sigma clear of zero, so a reading there is uncertain by
+* about 21 % (one sigma) unless the idle offset is taken off.
+
+.control
+set num_threads=1
+save v(rfout) v(det) v(det_ref) v(xdut.xdet.xct.1) @r.xdut.xdet.xct.r1[i]
++ @n.xdut.xdet.xmh.nsg13_hv_pmos[ids] @q.xdut.xdet.xqd.qnpn13g2[ic] @q.xdut.xdet.xqr.qnpn13g2[ic]
+
+* DETECTOR CURRENT FROM VCC, IDLE
+op
+let idet_ua = 1e6*(@n.xdut.xdet.xmh.nsg13_hv_pmos[ids] + @q.xdut.xdet.xqd.qnpn13g2[ic] + @q.xdut.xdet.xqr.qnpn13g2[ic])
+echo "idet_ua = $&idet_ua"
+
+* TAP LOSS, SMALL SIGNAL
+* The tap's current is read across the 55 mohm series resistor inside its cap_cmim. The loss is
+* the power the tap takes against the power of the same peak in the 50 ohm load.
+ac lin 1 28e9 28e9
+let vtap = v(rfout)
+let itap = (v(rfout) - v(xdut.xdet.xct.1))/55m
+let ptap = 0.5*(real(vtap)*real(itap) + imag(vtap)*imag(itap))
+let tap_loss_db = 10*log10(1 + ptap/(mag(vtap)^2/100))
+echo "tap_loss_db = $&tap_loss_db"
+
+* TRANSFER CURVE
+* A step of a twelfth of a period: halving it moved no reading by more than 0.3 %.
+tran 0.2p 135n 0 3p
+let dd = v(det) - v(det_ref)
+let prf = v(rfout)*@r.xdut.xdet.xct.r1[i]
+meas tran d_off avg dd from=5n to=10n
+meas tran d_m10 avg dd from=30n to=35n
+meas tran d_m5 avg dd from=55n to=60n
+meas tran d_0 avg dd from=80n to=85n
+meas tran d_p5 avg dd from=105n to=110n
+meas tran d_p10 avg dd from=130n to=135n
+meas tran ptap_p10 avg prf from=130n to=135n
+let det_mv_offset = 1e3*d_off
+let det_mv_m10 = 1e3*d_m10
+let det_mv_m5 = 1e3*d_m5
+let det_mv_0 = 1e3*d_0
+let det_mv_p5 = 1e3*d_p5
+let det_mv_p10 = 1e3*d_p10
+let tap_loss_p10_db = 10*log10(1 + ptap_p10/10m)
+echo "det_mv_offset = $&det_mv_offset"
+echo "det_mv_m10 = $&det_mv_m10"
+echo "det_mv_m5 = $&det_mv_m5"
+echo "det_mv_0 = $&det_mv_0"
+echo "det_mv_p5 = $&det_mv_p5"
+echo "det_mv_p10 = $&det_mv_p10"
+echo "tap_loss_p10_db = $&tap_loss_p10_db"
+.endc
+.end

@@ -88,8 +88,8 @@ amplifier for 5G handsets, an undergraduate thesis in Portuguese, chapters 2 and
 
 ## Commands
 
-- `make`: runs the whole amplifier at typical (power, sparam and bias benches) and prints its
-  figures.
+- `make`: runs the whole amplifier at typical (power, sparam, bias and det benches) and prints
+  its figures.
 - `make test`: what CI runs (`.ci/run` installs what it needs and calls it): the measurements'
   tests, then `signoff run` whole on each configuration in `signoff/`; it fails on SIGNOFF FAIL.
 - `make loadpull`: the load-pull sweep (about 6 minutes).
@@ -109,5 +109,5 @@ table, load-pull).
 
 Everything in `signoff/pending`: power and PAE at the slow corners, the model and its bench,
 the drawn and extracted core, the planted faults, the datasheet, and the corner crossings run
-outside CI. The detector's offset between its two sides (3.4 mV sigma, det_curve bench, 30
-samples at tt) is large against its -10 dBm reading (23 mV); not yet addressed.
+outside CI. The detector's offset between its two sides (4.9 mV sigma, det bench, 30
+samples at tt, schematic) is large against its -10 dBm reading (22.9 mV); not yet addressed.
