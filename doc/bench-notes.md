@@ -1,0 +1,43 @@
+# Bench notes: failures met, with cause and fix
+
+Every figure here is from the schematic, in ngspice, through
+`signoff sim signoff/pa.toml BENCH --corner CORNER`. Nothing is extracted yet.
+
+## Power-down
+
+- With pd high the whole amplifier drew 26.6 uA at tt (bias bench on pa28). The bias divider of
+  pa_det hung from vcc with no switch, and the earlier bias bench ran pa_core alone with diodes
+  in place of the detector, so it read 0.06 uA. We put an HV PMOS header (w/l 4/0.45, gate on
+  pd) at the divider's top and gave pa_det a pd port. The bias bench now reads 0.06 uA at tt,
+  ss_cold and ff_hot, before enable and after pd rises again.
+
+## Bias bench
+
+- The settling figure was judged from 70 to 149 ns against a final value averaged over 145 to
+  149 ns, so the two windows overlapped and the judged one began 60 ns after enable. It is now
+  judged from exactly 50 ns after the enable edge (60 to 180 ns) against the mean over 180 to
+  200 ns, and in the power-on run from 50 ns after vcc reaches its final value (1.05 to 1.3 us)
+  against the mean over 1.3 to 1.4 us.
+- The collector feed cannot take a 0 V source without changing pa_outmatch, where the choke is.
+  The array's current is read as the branch current of the choke's inner inductor, which equals
+  the sum of the cells' collector currents to within the common-base devices' base current
+  (3.844 mA against 4 x 0.962 mA at tt).
+- With the real input network on rfb the array reaches 90 % of its current about 17 ns after pd
+  falls (tt), against about 10 ns with the 0.3 pF stand-in. The base feed (1.04 kohm) now charges
+  the input match's capacitance as well. Settling at 50 ns is 0.03 % (tt) to 0.07 % (ss_cold).
+
+## Detector bench
+
+- The transfer curve used ideal 50 uA sinks in place of the core's. It now runs the whole
+  amplifier, enabled and idle, so the sinks are the PTAT mirrors in pa_bias.
+- Driving rfout from a 50 ohm source into the idle amplifier left the +10 dBm level 0.37 dB
+  short (0.958 V peak for 1 V aimed), because the collector clamps under the reverse drive. An
+  ideal source at rfout now sets each level exactly, and the tap's loss is taken from the tap's
+  own current.
+- With 20 ns a level, the mean of det - det_ref over the last 5 ns read about 1.5 % below its
+  final value at +10 dBm (the detector's filter settles with a time constant of about 4 ns). Each level now lasts
+  25 ns, and the mean over its last 5 ns lies within 0.3 % of the final value.
+- In the transient, the tap's real power at -10 dBm (0.1 % of the level's) was smaller than the
+  error of integrating its reactive power on the time grid, and it came out negative. The
+  small-signal tap loss is now taken from an ac run at 28 GHz; the transient gives it only at
+  +10 dBm, where rectification makes it larger.
