@@ -1,6 +1,9 @@
 pa28 bias bench: enable from pd and power-on, the whole amplifier idle into 50 ohm
 .include cells/pa_core.sp
-.include cells/pa28.sp
+.include cells/pa_inmatch.sp
+.include cells/pa_outmatch.sp
+.include cells/pa_det.sp
+.include cells/coil_q15.sp
 .param v0={vdd} tr=1n ph={vdd}
 
 * SUPPLY AND PD
@@ -11,9 +14,16 @@ Vpd  pds 0 PWL(0 {ph} 10n {ph} 10.1n 0 200n 0 200.1n {ph})
 Rpd  pds pd 1k                        $ the level shifter's output resistance
 
 * AMPLIFIER, 50 OHM SOURCE WITH NO DRIVE, 50 OHM LOAD, ADC INPUTS
-Rs   rfin 0 50
-Xdut rfin rfout vcc 0 pd det det_ref pa28
-Rld  rfout 0 50
+* The blocks of pa28 are placed here, as in pa28, so that the drawn core is an instance of the deck
+* and its units' nets are found once extracted (xcore.xu1.eb becomes xcore.xu1_eb). The deck
+* includes the blocks around the core itself for signoff/pa_core.toml, which lists only the core.
+Rs    rfin 0 50
+Xin   rfin rfb 0 pa_inmatch
+Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
+Xle   emit 0 coil_q15 l=45p
+Xout  coll rfout vcc 0 pa_outmatch
+Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
+Rld   rfout 0 50
 Cdet det 0 1p
 Cdrf det_ref 0 1p
 
@@ -21,28 +31,22 @@ Cdrf det_ref 0 1p
 set num_threads=1
 
 * The array's current is the choke's, read as the branch current of its inner inductor: a source
-* in the collector feed would have to sit inside pa_outmatch. The cells' shares are the sums of
-* their common-emitter HBTs' collector currents.
-save i(vsup) l.xdut.xout.xch.l1#branch v(xdut.xcore.vb) v(xdut.xcore.vcas)
-+ @q.xdut.xcore.xu1.xqe1.qnpn13g2[ic] @q.xdut.xcore.xu1.xqe2.qnpn13g2[ic] @q.xdut.xcore.xu1.xqe3.qnpn13g2[ic]
-+ @q.xdut.xcore.xu1.xqe4.qnpn13g2[ic] @q.xdut.xcore.xu1.xqe5.qnpn13g2[ic] @q.xdut.xcore.xu1.xqe6.qnpn13g2[ic]
-+ @q.xdut.xcore.xu2.xqe1.qnpn13g2[ic] @q.xdut.xcore.xu2.xqe2.qnpn13g2[ic] @q.xdut.xcore.xu2.xqe3.qnpn13g2[ic]
-+ @q.xdut.xcore.xu2.xqe4.qnpn13g2[ic] @q.xdut.xcore.xu2.xqe5.qnpn13g2[ic] @q.xdut.xcore.xu2.xqe6.qnpn13g2[ic]
-+ @q.xdut.xcore.xu3.xqe1.qnpn13g2[ic] @q.xdut.xcore.xu3.xqe2.qnpn13g2[ic] @q.xdut.xcore.xu3.xqe3.qnpn13g2[ic]
-+ @q.xdut.xcore.xu3.xqe4.qnpn13g2[ic] @q.xdut.xcore.xu3.xqe5.qnpn13g2[ic] @q.xdut.xcore.xu3.xqe6.qnpn13g2[ic]
-+ @q.xdut.xcore.xu4.xqe1.qnpn13g2[ic] @q.xdut.xcore.xu4.xqe2.qnpn13g2[ic] @q.xdut.xcore.xu4.xqe3.qnpn13g2[ic]
-+ @q.xdut.xcore.xu4.xqe4.qnpn13g2[ic] @q.xdut.xcore.xu4.xqe5.qnpn13g2[ic] @q.xdut.xcore.xu4.xqe6.qnpn13g2[ic]
+* in the collector feed would have to sit inside pa_outmatch. Each unit's share is read as its
+* ballast's drop: the four ballasts are alike, so the spread needs no resistor value, and the
+* units' nets keep their names in the extracted core where single HBTs do not.
+save i(vsup) l.xout.xch.l1#branch v(xcore.vb) v(xcore.vcas) v(emit)
++ v(xcore.xu1.eb) v(xcore.xu2.eb) v(xcore.xu3.eb) v(xcore.xu4.eb)
 
 * RUN 1: ENABLE FROM PD WITH VCC UP
 * Judged from 60 ns, exactly 50 ns after pd falls, to 180 ns; the final value is the mean over
 * 180 to 200 ns. The off current is taken before enable and from 50 ns after pd rises.
 tran 20p 300n 0 200p
 let isup = -i(vsup)
-let iarr = -l.xdut.xout.xch.l1#branch
-let ic1 = @q.xdut.xcore.xu1.xqe1.qnpn13g2[ic] + @q.xdut.xcore.xu1.xqe2.qnpn13g2[ic] + @q.xdut.xcore.xu1.xqe3.qnpn13g2[ic] + @q.xdut.xcore.xu1.xqe4.qnpn13g2[ic] + @q.xdut.xcore.xu1.xqe5.qnpn13g2[ic] + @q.xdut.xcore.xu1.xqe6.qnpn13g2[ic]
-let ic2 = @q.xdut.xcore.xu2.xqe1.qnpn13g2[ic] + @q.xdut.xcore.xu2.xqe2.qnpn13g2[ic] + @q.xdut.xcore.xu2.xqe3.qnpn13g2[ic] + @q.xdut.xcore.xu2.xqe4.qnpn13g2[ic] + @q.xdut.xcore.xu2.xqe5.qnpn13g2[ic] + @q.xdut.xcore.xu2.xqe6.qnpn13g2[ic]
-let ic3 = @q.xdut.xcore.xu3.xqe1.qnpn13g2[ic] + @q.xdut.xcore.xu3.xqe2.qnpn13g2[ic] + @q.xdut.xcore.xu3.xqe3.qnpn13g2[ic] + @q.xdut.xcore.xu3.xqe4.qnpn13g2[ic] + @q.xdut.xcore.xu3.xqe5.qnpn13g2[ic] + @q.xdut.xcore.xu3.xqe6.qnpn13g2[ic]
-let ic4 = @q.xdut.xcore.xu4.xqe1.qnpn13g2[ic] + @q.xdut.xcore.xu4.xqe2.qnpn13g2[ic] + @q.xdut.xcore.xu4.xqe3.qnpn13g2[ic] + @q.xdut.xcore.xu4.xqe4.qnpn13g2[ic] + @q.xdut.xcore.xu4.xqe5.qnpn13g2[ic] + @q.xdut.xcore.xu4.xqe6.qnpn13g2[ic]
+let iarr = -l.xout.xch.l1#branch
+let ic1 = v(xcore.xu1.eb) - v(emit)
+let ic2 = v(xcore.xu2.eb) - v(emit)
+let ic3 = v(xcore.xu3.eb) - v(emit)
+let ic4 = v(xcore.xu4.eb) - v(emit)
 meas tran r1_iq avg isup from=180n to=200n
 meas tran r1_ia avg iarr from=180n to=200n
 meas tran r1_amax max iarr from=60n to=180n
@@ -55,8 +59,8 @@ meas tran r1_c1 avg ic1 from=180n to=200n
 meas tran r1_c2 avg ic2 from=180n to=200n
 meas tran r1_c3 avg ic3 from=180n to=200n
 meas tran r1_c4 avg ic4 from=180n to=200n
-meas tran r1_vb find v(xdut.xcore.vb) at=199n
-meas tran r1_vcas find v(xdut.xcore.vcas) at=199n
+meas tran r1_vb find v(xcore.vb) at=199n
+meas tran r1_vcas find v(xcore.vcas) at=199n
 
 * Held as variables: the next run makes a new plot.
 let iq_ma = 1e3*r1_iq
@@ -84,7 +88,7 @@ alterparam tr=1u
 alterparam ph=0
 reset
 tran 100p 1.4u 0 2n
-let iarr = -l.xdut.xout.xch.l1#branch
+let iarr = -l.xout.xch.l1#branch
 meas tran r2_fin avg iarr from=1.3u to=1.4u
 meas tran r2_amax max iarr from=1.05u to=1.3u
 meas tran r2_amin min iarr from=1.05u to=1.3u
