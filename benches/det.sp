@@ -16,7 +16,7 @@ Cdrf det_ref 0 1p
 * RF AT RFOUT
 * An ideal source sets the peak at rfout, so each level is exactly the power that this peak
 * delivers into 50 ohm. Driving the idle amplifier's output from a 50 ohm source instead gave
-* 0.37 dB less than aimed at +10 dBm (its collector clamps under the reverse drive).
+* 0.37 dB less than aimed at +10 dBm (schematic core): its collector clamps under the reverse drive.
 * Levels: none to 10 ns, then -10 dBm (0.1 V peak) up 5 dB every 25 ns to +10 dBm (1 V), 0.5 ns
 * ramps. det - det_ref is averaged over the last 5 ns of each level, where it lies within 0.3 %
 * of its final value (filter about 4 ns).
@@ -25,9 +25,9 @@ Vamp amp 0 pwl(0 0  10n 0  10.5n 0.1  35n 0.1  35.5n 0.17783  60n 0.17783  60.5n
 Brf  emf 0 v = 'v(amp)*sin(2*3.141592653589793*{f0}*time)'
 Vac  rfout emf dc 0 ac 1
 
-* The offset with no RF has a sigma of 4.9 mV over 30 mismatch samples at tt, against 22.9 mV
-* read at -10 dBm: that level stands 4.7 sigma clear of zero, so a reading there is uncertain by
-* about 21 % (one sigma) unless the idle offset is taken off.
+* The offset with no RF has a sigma of 4.6 mV over 30 mismatch samples at tt (extracted core),
+* against 22.9 mV read at -10 dBm: that level stands 4.9 sigma clear of zero, so a reading there
+* is uncertain by about 20 % (one sigma) unless the idle offset is taken off.
 
 .control
 set num_threads=1

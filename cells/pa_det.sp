@@ -19,7 +19,7 @@ Xrb  mid gnd gnd rppd w=0.5u l=132u           $ 68 kohm: divider ratio 0.68
 Xcm  mid gnd cap_cmim w=18u l=18u             $ 0.5 pF: holds mid against the bases' RF, pole at 14 MHz
 
 * --- detector side
-* Cost at tt (det bench, schematic): 0.004 dB of the output at 28 GHz small-signal, 0.008 dB at
+* Cost at tt (det bench, extracted core): 0.005 dB of the output at 28 GHz small-signal, 0.008 dB at
 * +10 dBm, and 129 uA from vcc (sinks 2 x 52 uA, divider 25 uA).
 Xct  sense bd cap_cmim w=2.6u l=2.6u          $ tap, 10 fF: about half the output swing reaches the base
 Xrbd mid bd gnd rppd w=0.5u l=39u             $ 20 kohm: base feed, 35 times the tap's reactance at 28 GHz

@@ -1,15 +1,17 @@
 # Bench notes: failures met, with cause and fix
 
-Every figure here is from the schematic, in ngspice, through
-`signoff sim signoff/pa.toml BENCH --corner CORNER`. Nothing is extracted yet.
+Every figure here is from ngspice through `signoff sim signoff/pa.toml BENCH --corner CORNER`.
+Each note says whether the core was the schematic or its extraction (capacitance only); the
+blocks around the core are always schematics.
 
 ## Power-down
 
-- With pd high the whole amplifier drew 26.6 uA at tt (bias bench on pa28). The bias divider of
-  pa_det hung from vcc with no switch, and the earlier bias bench ran pa_core alone with diodes
-  in place of the detector, so it read 0.06 uA. We put an HV PMOS header (w/l 4/0.45, gate on
-  pd) at the divider's top and gave pa_det a pd port. The bias bench now reads 0.06 uA at tt,
-  ss_cold and ff_hot, before enable and after pd rises again.
+- With pd high the whole amplifier drew 26.6 uA at tt (bias bench on pa28, schematic core). The
+  bias divider of pa_det hung from vcc with no switch, and the earlier bias bench ran pa_core
+  alone with diodes in place of the detector, so it read 0.06 uA. We put an HV PMOS header
+  (w/l 4/0.45, gate on pd) at the divider's top and gave pa_det a pd port. The bias bench now
+  reads 0.08 uA at tt, ss_cold and ff_hot (extracted core), before enable and after pd rises
+  again.
 
 ## Bias bench
 
@@ -21,10 +23,15 @@ Every figure here is from the schematic, in ngspice, through
 - The collector feed cannot take a 0 V source without changing pa_outmatch, where the choke is.
   The array's current is read as the branch current of the choke's inner inductor, which equals
   the sum of the cells' collector currents to within the common-base devices' base current
-  (3.844 mA against 4 x 0.962 mA at tt).
+  (3.844 mA against 4 x 0.962 mA at tt, schematic core).
+- Below an instance of pa28 the extracted core's unit nets are not found, because signoff renames
+  xcore.xu1.eb to xcore.xu1_eb only below an instance of the deck. The bias bench therefore
+  places pa28's five blocks itself, as the power bench does, and reads each unit's share as its
+  ballast's drop.
 - With the real input network on rfb the array reaches 90 % of its current about 17 ns after pd
-  falls (tt), against about 10 ns with the 0.3 pF stand-in. The base feed (1.04 kohm) now charges
-  the input match's capacitance as well. Settling at 50 ns is 0.03 % (tt) to 0.07 % (ss_cold).
+  falls (tt, schematic core), against about 10 ns with the 0.3 pF stand-in. The base feed
+  (1.04 kohm) now charges the input match's capacitance as well. Settling at 50 ns is 0.05 %
+  (tt) to 0.11 % (ss_cold) on the extracted core.
 
 ## Detector bench
 
@@ -35,8 +42,9 @@ Every figure here is from the schematic, in ngspice, through
   ideal source at rfout now sets each level exactly, and the tap's loss is taken from the tap's
   own current.
 - With 20 ns a level, the mean of det - det_ref over the last 5 ns read about 1.5 % below its
-  final value at +10 dBm (the detector's filter settles with a time constant of about 4 ns). Each level now lasts
-  25 ns, and the mean over its last 5 ns lies within 0.3 % of the final value.
+  final value at +10 dBm (the detector's filter settles with a time constant of about 4 ns).
+  Each level now lasts 25 ns, and the mean over its last 5 ns lies within 0.3 % of the final
+  value.
 - In the transient, the tap's real power at -10 dBm (0.1 % of the level's) was smaller than the
   error of integrating its reactive power on the time grid, and it came out negative. The
   small-signal tap loss is now taken from an ac run at 28 GHz; the transient gives it only at
