@@ -4,6 +4,7 @@ pa28 bias bench: enable from pd and power-on, the whole amplifier idle into 50 o
 .include cells/pa_outmatch.sp
 .include cells/pa_det.sp
 .include cells/coil_q15.sp
+.include cells/pa28.sp
 .param v0={vdd} tr=1n ph={vdd}
 
 * SUPPLY AND PD
@@ -20,7 +21,7 @@ Rpd  pds pd 1k                        $ the level shifter's output resistance
 Rs    rfin 0 50
 Xin   rfin rfb 0 pa_inmatch
 Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
-Xle   emit 0 coil_q15 l=45p
+Xle   emit 0 coil_q15 l={l_emit}
 Xout  coll rfout vcc 0 pa_outmatch
 Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
 Rld   rfout 0 50
