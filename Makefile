@@ -8,7 +8,7 @@
 PY      ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := power sparam bias
+BENCHES := power sparam bias det
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all typical test unit signoff loadpull layout picture crossings clean
