@@ -15,7 +15,7 @@ Xin   rfin rfb 0 pa_inmatch
 Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
 Xle   emit 0 coil_q15 l={l_emit}
 Xout  coll rfout vcc 0 pa_outmatch
-Xdet  rfout det det_ref vcc 0 idet idet_ref pa_det
+Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
 Vld  rfout ld 0                       $ senses the load's current (positive into the load)
 Rld  ld 0 50                          $ 50 ohm load
 Cdet det 0 1p                         $ the ADC's input
