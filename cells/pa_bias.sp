@@ -1,13 +1,5 @@
-* pa_bias: bias of the power array.
-* Ports: vb (beta-helper emitter: base bias of the array, fed onto the bases by rppd in the core),
-*        vcas (common-base bases), idet, idet_ref (two 50 uA sinks for the detector's follower and its
-*        idle replica), vcc, gnd, pd (CMOS, 0..vcc, high = every branch off).
-* Current at typical: PTAT core 2 x 25 uA, start-up 8 uA, CTAT branch 25 + 90 uA, reference
-*   cell 170 uA, helper 55 uA, vcas 120 uA: 0.52 mA; plus the two detector sinks (2 x 50 uA).
-*   (bias bench, tt: all of vcc 4.51 mA with the array at 3.86 mA and the detector stand-ins.)
-* Reference current into the mirror = PTAT 75 uA + CTAT (Vbe/R) 95 uA: the sum drifts little with
-*   temperature, so the array current stays near 4 mA over the corners; a PTAT current alone
-*   would move by -23 % (ss_cold) to +31 % (ff_hot) with the rppd sheet and T.
+* The reference is 150 uA PTAT and 105 uA Vbe/R (255 uA at tt), PTAT-weighted so that the
+* array's gm falls less at ss_hot. Array quiescent current 5.4 to 7.0 mA over the corners.
 .subckt pa_bias vb vcas idet idet_ref vcc gnd pd
 *
 * --- pd inverter (HV CMOS, static current zero) ---
@@ -16,7 +8,7 @@ XMni pdb pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 *
 * --- PTAT core: dVbe = VT ln 8 = 53.7 mV at 300 K over 2.15 kohm: 25 uA a branch ---
 * HV-PMOS mirror, w/l 4/1: |Vgs| about 1.2 V at 25 uA. Small gates on purpose: pg carries the
-* gates of M1-M4 and Ms (28 um2 in all), so that its pole (gm of M2 over C) stays near 1 ns.
+* gates of M1-M4 and Ms; the loop still settles with a 2.5 to 3.1 ns time constant.
 XM1 nb pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2 pg pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Q1: one Nx=1 HBT, diode-connected; its node nb also biases the npn sinks below (same Nx=1 density).
@@ -51,22 +43,22 @@ XMpu su pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 x pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XQa x y gnd gnd npn13G2 Nx=1
 XQb ctn x y gnd npn13G2 Nx=1
-* R3: 7.8 kohm rppd (w 1 um, l 30 um): 0.74 V / 7.8 k = 95 uA at typical.
+* R3: 7.0 kohm rppd (w 1 um, l 27 um): 0.74 V / 7.0 k = 105 uA at typical.
 XR3 y gnd gnd rppd w=1u l=27u
-* M5/M6: 1:1 HV-PMOS mirror, w/l 15/1 for 95 uA.
+* M5/M6: 1:1 HV-PMOS mirror, w/l 22/1 for 105 uA; the width keeps ctn high enough for Qb's Vce.
 XM5 ctn ctn vcc vcc sg13_hv_pmos w=22u l=1u as=7.48p ad=7.48p ps=44.68u pd=44.68u
 XM6 nr ctn vcc vcc sg13_hv_pmos w=22u l=1u as=7.48p ad=7.48p ps=44.68u pd=44.68u
 * pd: x to gnd (Qb off), ctn to vcc (M5, M6 off).
 XMpd3 x pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpd4 ctn pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 *
-* --- PTAT part of the reference: M3 = 3 x M1 (75 uA) ---
+* --- PTAT part of the reference: M3 = 6 x M1 (150 uA) ---
 XM3 nr pg vcc vcc sg13_hv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 *
 * --- Beta-helper mirror: reference cell = the unit cell scaled by 1/24 (one emitter of 24) ---
-* Qr: npn13G2 Nx=1 at 170 uA, the unit cell's current density (1 mA / 6 emitters).
+* Qr: npn13G2 Nx=1 at 255 uA, the unit cell's current density.
 XQr nr vb er gnd npn13G2 Nx=1
-* Rr: the unit ballast scaled by 6 (w 4/6 um, same l): 390 ohm, the same 65 mV drop.
+* Rr: the unit ballast scaled by 6 (w 12/6 um, same l): 129 ohm, the same 33 mV drop.
 XRr er gnd gnd rppd w=2u l=0.73u
 * Qh: the helper; its emitter is vb. Cc on nr sets the mirror loop's dominant pole.
 XQh vcc nr vb gnd npn13G2 Nx=1
@@ -87,7 +79,7 @@ XQd2b idet_ref nb gnd gnd npn13G2 Nx=1
 * --- vcas from the headroom stack ---
 * At rated drive the collector troughs at vcc - 1.3 V and the CE emitter sits near 0.25 V; the two
 * knees share what is left when the mid node idles near 1.45 V at 2.5 V. vcas = m + Vbe(Qd):
-* Rtop, Qd (diode) and Rb in series, m = (vcc - Vbe) Rb/(Rb + Rtop) = 0.81 (vcc - Vbe).
+* Rtop, Qd (diode) and Rb in series, m = (vcc - Vbe) Rb/(Rb + Rtop) = 0.80 (vcc - Vbe).
 * Rtop = 2.6 kohm feeds 120 uA: the common-base bases draw 30 uA more at rated drive, and the
 * node's resistance (2.1 kohm) then sags vcas by only 60 mV; with the decoupling, 0.3 ns.
 XRtop vcc vcas gnd rppd w=0.5u l=4.7u
