@@ -118,5 +118,5 @@ table, load-pull).
 
 Everything in `signoff/pending`: power and PAE at the slow corners, the model and its bench,
 the planted circuit faults, the datasheet, and the corner crossings run
-outside CI. The detector's offset between its two sides (4.6 mV sigma, det bench, 30
+outside CI. The detector's offset between its two sides (4.8 mV sigma, det bench, 30
 samples at tt, extracted core) is large against its -10 dBm reading (22.9 mV); not yet addressed.

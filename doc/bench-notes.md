@@ -23,15 +23,15 @@ blocks around the core are always schematics.
 - The collector feed cannot take a 0 V source without changing pa_outmatch, where the choke is.
   The array's current is read as the branch current of the choke's inner inductor, which equals
   the sum of the cells' collector currents to within the common-base devices' base current
-  (3.844 mA against 4 x 0.962 mA at tt, schematic core).
+  (3.844 mA against 4 x 0.962 mA at tt, schematic core of the first cut).
 - Below an instance of pa28 the extracted core's unit nets are not found, because signoff renames
   xcore.xu1.eb to xcore.xu1_eb only below an instance of the deck. The bias bench therefore
   places pa28's five blocks itself, as the power bench does, and reads each unit's share as its
   ballast's drop.
-- With the real input network on rfb the array reaches 90 % of its current about 17 ns after pd
-  falls (tt, schematic core), against about 10 ns with the 0.3 pF stand-in. The base feed
-  (1.04 kohm) now charges the input match's capacitance as well. Settling at 50 ns is 0.05 %
-  (tt) to 0.11 % (ss_cold) on the extracted core.
+- With the real input network on rfb the array reached 90 % of its current about 17 ns after pd
+  fell (tt, schematic core of the first cut), against about 10 ns with the 0.3 pF stand-in. The
+  base feed (1.04 kohm) now charges the input match's capacitance as well. Settling at 50 ns is
+  0.14 % at tt, 0.24 % at ss_cold and 0.03 % at ff_hot on the extracted core.
 
 ## Detector bench
 
