@@ -18,16 +18,24 @@ the array's centroid lies on the reference cell. The reference column holds Qr w
 below it (both in the orientation of the unit ballasts) and a dummy above it. Every dummy has its
 base, emitter and collector shorted to the substrate, so LVS drops it.
 
-- Below the rows run the base bus (rfb, Metal3), the four ballasts and the four bypass caps, whose
-  Metal5 plates join the emitter strap along the bottom edge.
-- Each unit's emitters climb to a Metal3 to TopMetal1 bus; a Metal4 strap takes the DC to the
-  ballast's top head and a TopMetal1 sheet takes the RF to the bypass cap's top plate.
-- Each common-base collector climbs a stack of 1 um pads to the TopMetal2 collector strap.
+- Below the rows run the base bus (rfb, Metal3), the four 12 um ballasts and the four bypass caps,
+  whose Metal5 plates join the emitter strap along the bottom edge.
+- Each unit's emitters climb to a Metal3 to TopMetal1 bus; a 3.86 um Metal4 strap takes the DC to
+  the ballast's top head and a TopMetal1 sheet takes the RF to the bypass cap's top plate.
+- Each common-base collector is drawn up off the device on Metal1 and climbs a stack of 0.8 um
+  pads to the TopMetal1 collector strap. The coll port is a TopMetal2 pad over the strap's right
+  end.
 - The bias block sits above: HBTs and NMOS below a channel of Metal3 tracks, PMOS, resistors and
   the small caps above it. Pins below the channel rise on Metal2 and pins above it fall on Metal4,
-  so the two sides never meet. nr, vb, vcas and gnd come up from the reference column through a
-  gap in the HBT row. The 63 um supply cap lies over the right half of the bias block, its gnd
-  plate shielding the tracks.
+  so the two sides never meet. M3, M5 and M6 are drawn as two halves each. The 63 um supply cap
+  lies over the right half of the bias block, its gnd plate shielding the tracks.
+- nr, gnd and vb come up from the reference column through a gap in the HBT row, and vcas on one
+  narrow riser right of vb. nr passes under the vcas bus on Metal2, below a Metal3 gnd shield.
+- vcas has the top track, next to vcc, so no pin of another net below the channel crosses it. Qd,
+  the diode of the vcas string, is the first HBT right of the gap; its collector and base join the
+  vcas riser below the channel, and that riser is the only vcas wire that crosses the other tracks.
+  The vcas cap lies right of the supply cap and the nr cap above it; the nr cap's drops pass under
+  the vcas cap's gnd plate.
 
 | port | layer | place |
 |---|---|---|
@@ -36,40 +44,53 @@ base, emitter and collector shorted to the substrate, so LVS drops it.
 | emit | TopMetal2 (over Metal5 and TopMetal1) | left end of the emitter strap |
 | vcc, gnd, pd, idet, idet_ref | Metal3 | left end of their tracks |
 
-The straps are sized for 12 mA DC and 37 mA peak: TopMetal2 holds 16 mA/um, so the 3 um collector
-strap has four times the electromigration margin and about 0.5 ohm end to end; the emitter strap
-is 8 um of Metal5 (2 mA/um) with 7 um of TopMetal1 and TopMetal2 over it.
+The straps and vias are sized for 14 mA DC and 40 mA peak, against the kit's limits for 11 years
+at 105 C:
+
+| path | drawn | DC limit | margin on 14 mA |
+|---|---|---|---|
+| collector strap | TopMetal1, 2.5 um (15 mA/um) | 37 mA | 2.7 |
+| coll port | three TopVia2 (10 mA each) | 30 mA | 2.1 |
+| one collector (0.6 mA) | six Via1, four each of Via2 to Via4, one TopVia1 | 1.4 mA | 2.4 |
+| emitter strap | 8 um Metal5 under TopMetal1 and TopMetal2 | over 100 mA | over 7 |
+| one ballast strap (3.5 mA) | Metal4, 3.86 um (2 mA/um) | 7.7 mA | 2.2 |
+| one ballast (3.5 mA) | rppd 12 um wide (1.2 mA/um) | 14 mA | 4.1 |
+
+The collector strap's drop at the 40 mA peak is about 20 mV at its far end (60 squares of
+18 mohm, fed along its length).
 
 ## Results
 
 From `signoff run signoff/pa_core.toml` on the extracted core: DRC clean, LVS matched, area
-25,826 um2 (189 x 137 um), settling within 0.069 % at 50 ns (worst corner ss_cold; the limit is
+24,669 um2 (179 x 138 um), settling within 0.12 % at 50 ns (worst corner ss_cold; the limit is
 5 %). The layout fault (a missing Via3 under one unit's ballast) is caught by LVS.
 
-Extracted capacitance of the RF nets (Magic, capacitance only, same run):
+Extracted capacitance of the RF nets (`signoff extract signoff/pa_core.toml pa_core`, Magic,
+capacitance only):
 
 | net | total | to gnd | notes |
 |---|---|---|---|
-| coll | 45 fF | 25 fF | 3.8 fF to each unit's mid |
-| rfb | 58 fF | 20 fF | 8.7 fF to each unit's eb |
-| emit | 119 fF | 78 fF | the bypass caps' bottom plates |
-| vcas | 63 fF | 29 fF | |
-| xu1_mid | 17 fF | 5 fF | |
+| coll | 36 fF | 21 fF | 2.0 fF to each unit's mid, 3.3 fF to vcas |
+| rfb | 60 fF | 19 fF | 9.4 fF to each unit's eb |
+| emit | 138 fF | 85 fF | the bypass caps' bottom plates, 12 fF to each unit's eb |
+| vcas | 59 fF | 31 fF | 7.4 fF to vcc |
+| xu1_mid | 16 fF | 5.5 fF | |
 
-The whole amplifier at tt, `signoff sim signoff/pa.toml BENCH --corner tt`:
+The bias nets beside vcas, which carries about half of the collector's swing, now couple to it
+by 0.07 fF (nb), 0.29 fF (nr) and 0.91 fF (vb). In the loops bench at ff_cold on the extracted
+core, pg's one-period average before its step reads 1420.5 mV at rest and 1421.3 mV under drive.
+
+The whole amplifier at tt, `signoff sim signoff/pa.toml BENCH --corner tt --samples 0`, with the
+output match designed for the extracted collector:
 
 | figure | extracted core | schematic, no wire loads |
 |---|---|---|
-| Pout at 2 dBm available | 7.74 dBm | 8.17 dBm |
-| PAE | 15.2 % | 18.0 % |
-| S21 at 28 GHz | 8.91 dB | 9.66 dB |
-| S11 worst, 27 to 29 GHz | -16.9 dB | -14.3 dB |
-| S22 at 28 GHz | -7.8 dB | -24.0 dB |
-| K minimum | 1.84 | 1.41 |
-
-The loss comes mostly from coll: its 45 fF against the 15 fF estimated before layout detune the
-0.5 nH choke, which resonates only about 65 fF at 28 GHz. The output match needs retuning to the
-extracted collector.
+| Pout at 2 dBm available | 11.12 dBm | 9.22 dBm |
+| PAE | 28.2 % | 17.4 % |
+| S21 at 28 GHz | 10.91 dB | 10.80 dB |
+| S11 worst, 27 to 29 GHz | -13.8 dB | -12.2 dB |
+| S22 at 28 GHz | -14.5 dB | -7.8 dB |
+| K minimum | 1.88 | 1.44 |
 
 ## Failures met and mended
 
@@ -110,3 +131,20 @@ extracted collector.
 - signoff renames xdut.xu1.mid to xdut.xu1_mid in an extracted cell only where the deck itself
   instantiates that cell; below pa28 the power bench's probes of xu1.mid and xu1.eb were not found.
   Fix: the power bench places pa28's blocks itself, with the core as Xcore.
+- Sizes written as whole numbers lost their halves: Tcl's / truncates between integers, so the
+  1 um base feed and the 27 um R3 were drawn with their pins off the heads and LVS failed. Fix:
+  every half in the script is taken with / 2.0.
+- A 24 um PMOS held the n-well's far side 26 um from its tap (LU.a, 20 um). Fix: M3, M5 and M6
+  are drawn as two halves in parallel, which LVS merges.
+- The 12 um ballast's full-width Metal4 strap raised rfb's coupling to each unit's eb from 8.7 to
+  11.0 fF, where it crosses the base bus. Fix: the strap stays 3.86 um wide; 9.4 fF, the rest from
+  the wider head beside the bus.
+- vcas coupled 6.5 fF into nb and 3.0 fF into nr, and under drive at ff_cold pg crept up by 49 mV
+  (loops bench, extracted core, the earlier layout and sizes). Cause: the vcas track ran beside nb,
+  its riser beside nr's, the vcas bus crossed nr's riser, and the two small caps faced each other.
+  Fix: the routing above; 0.07 and 0.29 fF, and pg moves by 0.8 mV.
+- coll extracted at 45 fF, 25 fF of it to gnd. Cause: fringe, not area. The TopMetal2 strap and
+  the 24 TopMetal1 pads under its TopVia2 each had about as much edge as the strap itself, and
+  every collector's Via1 pad ran 0.24 um from the emitter's Metal2 (3.8 fF to each unit's mid).
+  Fix: the strap on TopMetal1 with the port's TopVia2 at its end, the collector's Metal1 drawn up
+  so that its Via1 and Metal2 keep 0.6 um from the emitter, and 0.8 um stacks; 36 fF.
