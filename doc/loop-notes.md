@@ -53,7 +53,7 @@ was changed.
   vcas track, which carries about half the collector swing, lies beside the nb track (6.5 fF) and
   the nr track (3.0 fF). vb moves as on the schematic (902.5 against 901.8 mV under drive), so the
   array's bias is not yet disturbed, but nb should not run beside vcas. The layout now keeps nb
-  and nr away from vcas (0.07 and 0.29 fF, doc/layout-notes.md), and with the current sizes pg's
+  and nr away from vcas (0.07 and 0.29 fF; Layout notes: pa_core, Results), and with the current sizes pg's
   average moves by 0.8 mV under drive at ff_cold on the extracted core.
 
 ## Checks of the method
