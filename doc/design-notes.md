@@ -43,7 +43,7 @@ bias loops' in loop-notes.md.
   zero current is the 8:1 area ratio), and a DC operating point pushed toward zero still lands on
   the running state. Cutting it moves no row, so the planned fault "cut start-up device" would not
   be caught. Fix: the planted bias fault is the reference ballast Rr drawn with w and l exchanged,
-  in the schematic and the layout; the bias bench's iq row reads 24.2 mA with it and 6.5 mA
+  in the schematic and the layout; the bias bench's iq row reads 24.1 mA with it and 6.5 mA
   without it (tt, extracted core).
 
 ## pa_inmatch, pa_outmatch, load-pull
