@@ -62,7 +62,7 @@ The collector strap's drop at the 40 mA peak is about 20 mV at its far end (60 s
 ## Results
 
 From `signoff run signoff/pa_core.toml` on the extracted core: DRC clean, LVS matched, area
-24,669 um2 (179 x 138 um), settling within 0.12 % at 50 ns (worst corner ss_cold; the limit is
+24,669 um2 (179 x 138 um), settling within 0.23 % at 50 ns (worst corner ss_cold; the limit is
 5 %). The layout fault (a missing Via3 under one unit's ballast) is caught by LVS.
 
 Extracted capacitance of the RF nets (`signoff extract signoff/pa_core.toml pa_core`, Magic,
