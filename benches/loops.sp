@@ -1,23 +1,16 @@
 pa28 loops bench: step response of the three bias loops, at rest and at 2 dBm drive
-* ngspice has no small-signal analysis about a periodic large-signal state, so the loop gain under
-* drive cannot come from .ac, and a loop inside pa_bias cannot be broken from a bench. A small
-* current step is therefore injected into each loop once the amplifier has settled, in one
-* transient at rest and one at 28 GHz with 2 dBm available, and the response is read from one-period
-* moving averages, which cancel the carrier and its harmonics.
-*
-* The figure is the overshoot beyond the mean of the window's last nanosecond, in percent of the
-* step. A two-pole loop overshoots 23 % at 45 degrees of phase margin (damping 0.42), 9.5 % at 60
-* and 4.6 % at 65. Slow tails such as self-heating also count as overshoot here, so the figure errs
-* on the pessimistic side.
-*   vcas    10 uA drawn from vcas (a third of what the common-base bases add at rated drive), read at vcas
-*   mirror  5 uA into nr (3 % of the reference), read at vb
+* ngspice has no small-signal analysis about a driven periodic state, and a loop inside pa_bias
+* cannot be broken from a bench, so a small current step is injected into each loop instead and
+* read through one-period moving averages. The figure is the overshoot in percent of the step;
+* a two-pole loop overshoots 23 % at 45 degrees of phase margin and 9.5 % at 60.
+*   vcas    10 uA drawn from vcas at rest, 50 uA under drive, read at vcas
+*   mirror  5 uA into nr (2 % of the reference), read at vb
 *   ptat    1 uA into nb (4 % of Q1's current), read at pg
-* Under drive the step is limited to a fiftieth of a period, as in the power bench. At ff_cold
-* (schematic, this deck with only the step changed) a hundredth and a two-hundredth moved the
-* driven figures by less than 2 points (mirror 5.9, 6.4, 5.7 %; vcas 1.6, 0.0, 1.4 %).
+* The driven steps wait 20 ns, because at 12 ns vcas was still creeping at ff_cold and the figure
+* read the creep (1147 %) rather than the step.
 .param f0=28e9 pin_dbm=2
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
-.param drive=0 ta=0 wa=0 wb=0 wc=0               $ set by the control section before each run
+.param drive=0 ta=0 wa=0 wb=0 wc=0 ivcas=10u    $ set by the control section before each run
 .include cells/pa_core.sp
 .include cells/pa28.sp
 
@@ -38,12 +31,14 @@ Cdet det 0 1p
 Cdrf det_ref 0 1p
 
 * STEPS, ONE LOOP AT A TIME
-Ivcas xcore.vcas 0 PWL(0 0 {ta} 0 {ta+10p} 10u)
+Ivcas xcore.vcas 0 PWL(0 0 {ta} 0 {ta+10p} {ivcas})
 Imirr 0 xcore.xbias.nr PWL(0 0 {ta+wa} 0 {ta+wa+10p} 5u)
 Iptat 0 xcore.xbias.nb PWL(0 0 {ta+wa+wb} 0 {ta+wa+wb+10p} 1u)
 
 .control
 set num_threads=1
+* The power bench's tolerances: with the defaults the driven state drifts with the step count.
+option reltol=1e-4 trtol=1
 let f0 = 28e9
 let tstep = 1/f0/50
 let wa = 3n
@@ -56,7 +51,8 @@ foreach run 1 2
   set state = $states[$run]
   if $run = 2
     alterparam drive=1
-    let ta = 12n
+    alterparam ivcas=50u
+    let ta = 20n
     let tmax = tstep
   else
     let ta = 2n

@@ -80,3 +80,8 @@ was changed.
   nanosecond fell on a 0.6 mV wander of the average, a residue of the 0.5 V carrier on vcas and not
   a loop mode (at a hundredth of a period the same case read 0.0 %). Kept as scatter: it stays
   under 2 points with the present windows, against a bar of 23 %.
+- After the second cut, the driven vcas figure read 1147 % at ff_cold (extracted core). Cause: the
+  step came at 12 ns, while vcas was still creeping by about 3 mV towards its driven level, and
+  the 10 uA step moved it by only 0.3 mV in that window. Fix: the driven steps wait 20 ns, the
+  driven vcas step is 50 uA, and the bench runs at the power bench's tolerances (reltol 1e-4,
+  trtol 1). At ff_cold it then read 0.07 % for a 36 mV step.
