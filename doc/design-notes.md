@@ -22,7 +22,36 @@ bias loops' in loop-notes.md.
   0.002 dB (6.059 to 6.061 dBm) and their supply power within 0.02 mW. No loop of the circuit
   rings at that rate; the `loops` bench shows every bias loop well damped.
 - The bench now settles 15 ns, measures 20 whole periods after it and runs at a hundredth of a
-  period. Its convergence on the extracted core is in the table below.
+  period. On the extracted core (the power deck in scratch copies of the project, `signoff sim`,
+  one with 81 periods, one at a two-hundredth of a period):
+
+| corner | Pout, a hundredth | Pout, a two-hundredth | PAE, both | four 20-period windows |
+|---|---|---|---|---|
+| tt | 11.276 dBm | 11.285 dBm | 29.30 %, 29.39 % | 11.2760 to 11.2766 dBm |
+| ss_hot | 9.517 dBm | 9.519 dBm | 22.22 %, 22.23 % | 9.5173 to 9.5177 dBm |
+
+## Margin at every corner
+- The first cut was gain-limited at the slow corners (6.29 dBm and 11.8 % at ss_hot, schematic).
+  The emitter ballast and the base feed self-biased the array towards class B under drive, the
+  quiescent current fell at ss_hot while gm per mA fell with temperature, and the Miller feedback
+  of the loosely held vcas cost gain. Changes, each tried alone on the power deck at ss_hot in
+  scratch copies (schematic, first-cut sizes otherwise): ballast 65 to 32 ohm +1.0 dB, reference
+  x1.5 +0.8 dB, base feed 1.04 kohm to 520 ohm +0.2 dB, ballast 21.5 ohm +0.3 dB, a PTAT-weighted
+  reference +0.1 dB, vcas decoupling 100 fF +0.4 dB. A reference x2 gave +0.7 dB but put iq past
+  8 mA at tt, and six unit cells in place of four lost 2.5 dB at tt with the matches unchanged.
+- Attempts on the output match, with estimated extraction loads at ss_hot (schematic): the first
+  cut's T-match gave 7.03 dBm and a match for 92 ohm at the collector 8.29 dBm on the same core.
+  With the later core, 92, 105 and 120 ohm gave 9.04, 9.05 and 8.98 dBm, the higher loads with up
+  to 0.2 V more common-base swing. The network's loss grows with the load (0.94, 1.05 and 1.2 dB)
+  and eats the extra swing, so 92 ohm was kept.
+- The drawn core's collector carried 45 fF against the 15 fF estimated, and the first-cut match
+  then gave 7.74 dBm at tt (extracted). Fix: the match resized to the extracted collector, the
+  collector strap lightened to 36 fF and the choke retuned to 276 pH (9.43 to 9.52 dBm at ss_hot).
+- With the 30 pH emitter coil tried for gain, the extracted core overdrove the fast corners (12.9
+  dBm and a common-base Vce of 3.3 V at ff_cold) and the bias block's Qd went into reverse. Fix:
+  45 pH again, which still leaves 9.5 dBm at ss_hot. The common-base Vce at the fast corners
+  stays past 2 V: the gain at ff_cold is about 3 dB above ss_hot at the fixed 2 dBm drive, so
+  the swing that holds 9 dBm at ss_hot is too much at ff_cold (pending `vce_range`).
 
 ## pa_unit, pa_bias, pa_core
 - Start-up took 30 ns after enable. Cause: the PTAT mirror's gate node carried 112 um2 of HV-PMOS
