@@ -84,7 +84,7 @@ Review of the plan
      - K was budgeted at typical, but the row binds at ff_cold, about 0.93 before extraction.
      - high
      - L_E 45 pH, the stabiliser and the output match sized at ff_cold on the extracted core.
-     - sparam bench, extracted: K 1.75 at ff_cold. Open (pending ``delta_target``): |delta| is
+     - sparam bench, extracted: K 1.72 at ff_cold. Open (pending ``delta_target``): |delta| is
        0.985 from 1 to 4 GHz against the 0.9 target (row < 1 met).
    * - R11
      - Driven transients one level after another would cost 20 to 40 minutes of CI.

@@ -90,15 +90,14 @@ bias loops' in loop-notes.md.
   Z_coll = 35.8 + j43.3 ohm, since the higher-R optimum needs a network losing 0.9 to 1.2 dB.
 - Still open: |delta| is 0.985 from 1 to 4 GHz (both ports nearly lossless there): the row (< 1)
   holds, the design target of review R10 (<= 0.9) does not.
-- Still open: output power margin. At tt the whole amplifier gives about 8.1 to 8.2 dBm and PAE
-  near 18 % (power bench): the core's gain after the stabiliser, not the matches, is the limit;
-  slow corners miss (see the README's table). Attempts so far: (1) stabiliser bypass 0.45 pF:
-  K 1.68 at ff_cold, 7.8 dBm at tt; (2) bypass 0.7 pF: 8.5 dBm, K 1.0; (3) 0.55 pF with the T-match
-  retargeted: 8.1 to 8.2 dBm, K 1.28. Next: a fifth unit cell or less series loss at the input.
+- Output power of the first cut (schematic): about 8.2 dBm and 18 % at tt, short at the slow
+  corners. Attempts on the stabiliser then: bypass 0.45 pF gave K 1.68 at ff_cold and 7.8 dBm at
+  tt, 0.7 pF 8.5 dBm and K 1.0, 0.55 pF with the T-match retargeted 8.2 dBm and K 1.28. The core's
+  gain was the limit; the second cut's fixes are under "Margin at every corner".
 
 ## pa_det
 - With a 5 fF tap the -10 dBm reading was 12 mV against a 3.4 mV sigma offset between the two
-  sides. Fix: a 10 fF tap: 23 mV at -10 dBm, for 0.007 dB of output (det_curve bench).
+  sides. Fix: a 10 fF tap: 23 mV at -10 dBm, for 0.007 dB of output (the first cut's det_curve bench, ideal sinks).
 
 ## Measurements and benches
 - twoport judged band coverage by the sweep's span alone, so points at 1 and 28 GHz "covered"
