@@ -24,6 +24,21 @@ def netlist(bench, corner):
     return "schematic" if "pa_core" in schematics else "extracted core"
 
 
+# Figures of a bench whose rows need mismatch samples, tabled against the block's budget.
+BUDGETS = {"det": {"det_mv_m10": None, "det_mv_p10": None, "idet_ua": 200.0,
+                   "tap_loss_db": 0.1, "tap_loss_p10_db": 0.1}}
+
+
+def printed(bench, corner):
+    """The 'BENCH CORNER: name=value, ...' line of the run's log, as a dict."""
+    with open(LOG.format(bench=bench, corner=corner)) as fh:
+        for line in fh:
+            if line.startswith(f"{bench} {corner}: "):
+                pairs = line.split(": ", 1)[1].split(", ")
+                return {k: float(v.split("..")[-1]) for k, v in (p.split("=") for p in pairs)}
+    raise SystemExit(f"{bench} at {corner}: no figures in the run's log")
+
+
 def limits():
     rows = {}
     for path in ("signoff/pa.limits.toml", "signoff/pa.toml"):
@@ -60,6 +75,11 @@ def main(argv):
                 lines.append(f"| {corner} | {bench} | | | | | not run: no values.csv |")
                 continue
             core = netlist(bench, corner)
+            for name, budget in BUDGETS.get(bench, {}).items():
+                value = printed(bench, corner)[name]
+                state = "printed" if budget is None else ("budget met" if value <= budget else "BUDGET MISSED")
+                limit = "" if budget is None else f"budget max {budget:g}"
+                lines.append(f"| {corner} | {bench} | {name} | {value:.4g} | {limit} | {core} | {state} |")
             with open(path) as fh:
                 for rec in csv.DictReader(fh):
                     spec = specs.get(rec["row"], {})

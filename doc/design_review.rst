@@ -131,7 +131,7 @@ Review of the first cut
        gave 7.51 dBm.
      - high
      - As C2.
-     - ``make crossings`` (doc/crossings.md), extracted: 10.3 dBm and 25 % at the first, 10.8 dBm
+     - ``make crossings`` (doc/crossings.md), extracted: 10.2 dBm and 24 % at the first, 10.7 dBm
        at the second; every binding row met at the four crossings.
    * - C4
      - With pd high the whole pa28 drew 22 to 30 uA: pa_det's divider had no switch, and the bias
