@@ -1,9 +1,4 @@
-"""Writes doc/crossings.md from the crossings runs of `make crossings`.
-
-Each bench is run once at each crossing by `signoff sim`; this reads the values.csv of every run
-and the configuration's limits, and tables each row with its figure and status, failures too.
-A run that left no values.csv is written down as not run.
-"""
+"""Writes doc/crossings.md from the runs of `make crossings`, failures included."""
 import csv
 import os
 import sys
