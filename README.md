@@ -86,9 +86,9 @@ troughs under 0.4 V are open (`signoff/pending`).
 ### Time on this machine (8 cores)
 
 `signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted core with the
-machine otherwise loaded; `signoff run signoff/pa.toml` took 537 s and `signoff run
-signoff/pa_core.toml` 10 s. The whole of `.ci/run` on a clean clone with an empty HOME took
-CI_TIME (targets: under 2 minutes a corner for the power bench, under 30 minutes in all).
+machine otherwise loaded. The whole of `.ci/run` on a clean clone with an empty HOME took 458 s,
+of which `signoff run signoff/pa.toml` took 438 s and `signoff run signoff/pa_core.toml` 9 s
+(targets: under 2 minutes a corner for the power bench, under 30 minutes in all).
 
 ## Changes from the published design
 
