@@ -33,8 +33,9 @@ set num_threads=1
 
 * The array's current is the choke's, read as the branch current of its inner inductor: a source
 * in the collector feed would have to sit inside pa_outmatch. Each unit's share is read as its
-* ballast's drop: the four ballasts are alike, so the spread needs no resistor value, and the
-* units' nets keep their names in the extracted core where single HBTs do not.
+* ballast's drop, since the units' nets keep their names in the extracted core where single HBTs
+* do not. Note that the drop cannot see the part of a unit's deviation that its own ballast's
+* mismatch causes (about 0.3 % sigma of current at 21.5 ohm, against the 1.9 % of the HBTs).
 save i(vsup) l.xout.xch.l1#branch v(xcore.vb) v(xcore.vcas) v(emit)
 + v(xcore.xu1.eb) v(xcore.xu2.eb) v(xcore.xu3.eb) v(xcore.xu4.eb)
 

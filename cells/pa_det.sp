@@ -1,12 +1,5 @@
-* pa_det: HBT envelope detector on the amplifier's 50 ohm output, with a matched idle replica.
-* Each side is an npn13G2 emitter follower (collector at vcc) biased from one shared rppd
-* divider and pulled down by a 50 uA sink in the core's bias block (idet, idet_ref). RF reaches
-* the detector's base through a small tap capacitor, and the emitter, held by a cap_cmim against
-* the sink, follows the peaks of the base: the class-C rectified shift rises with the envelope.
-* The replica is the same circuit with its tap capacitor to ground, so that its base sees the
-* same capacitance and the same DC; det - det_ref cancels Vbe over process, supply and
-* temperature. Each emitter is filtered by rppd-cmim to its port, which drives a 1 pF ADC input.
-* pd (CMOS, high = off) opens the divider's top; the sinks are off with pd high as well.
+* The replica's tap capacitor goes to ground, so its base sees the detector's capacitance and DC
+* and det - det_ref cancels Vbe over process, supply and temperature.
 .subckt pa_det sense det det_ref vcc gnd idet idet_ref pd
 
 * --- shared base bias: about 0.68 vcc = 1.7 V, so that each emitter sits near 0.85 V (headroom

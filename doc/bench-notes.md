@@ -27,7 +27,11 @@ blocks around the core are always schematics.
 - Below an instance of pa28 the extracted core's unit nets are not found, because signoff renames
   xcore.xu1.eb to xcore.xu1_eb only below an instance of the deck. The bias bench therefore
   places pa28's five blocks itself, as the power bench does, and reads each unit's share as its
-  ballast's drop.
+  ballast's drop. That reading is blind to the share of a unit's current deviation that its own
+  ballast's mismatch causes: a low ballast passes more current at the same drop. At 21.5 ohm and
+  12 um width that part is an estimated 0.3 % sigma of current, against about 1.9 % from the HBTs,
+  so the worst of 30 samples (3.8 %) understates the true figure by a few tenths of a point. Not
+  yet mended: the extracted core gives the ballasts no names a probe can reach.
 - With the real input network on rfb the array reached 90 % of its current about 17 ns after pd
   fell (tt, schematic core of the first cut), against about 10 ns with the 0.3 pF stand-in. The
   base feed (1.04 kohm) now charges the input match's capacitance as well. Settling at 50 ns is

@@ -80,17 +80,18 @@ The bias nets beside vcas, which carries about half of the collector's swing, no
 by 0.07 fF (nb), 0.29 fF (nr) and 0.91 fF (vb). In the loops bench at ff_cold on the extracted
 core, pg's one-period average before its step reads 1420.5 mV at rest and 1421.3 mV under drive.
 
-The whole amplifier at tt, `signoff sim signoff/pa.toml BENCH --corner tt --samples 0`, with the
-output match designed for the extracted collector:
+The whole amplifier at tt with the output match and its 276 pH choke designed for the extracted
+collector. The extracted column is from `signoff run signoff/pa.toml`, the schematic column from
+`signoff sim signoff/pa.toml BENCH --corner tt --schematic --samples 0`:
 
 | figure | extracted core | schematic, no wire loads |
 |---|---|---|
-| Pout at 2 dBm available | 11.12 dBm | 9.22 dBm |
-| PAE | 28.2 % | 17.4 % |
-| S21 at 28 GHz | 10.91 dB | 10.80 dB |
-| S11 worst, 27 to 29 GHz | -13.8 dB | -12.2 dB |
-| S22 at 28 GHz | -14.5 dB | -7.8 dB |
-| K minimum | 1.88 | 1.44 |
+| Pout at 2 dBm available | 11.28 dBm | 9.71 dBm |
+| PAE | 29.3 % | 20.2 % |
+| S21 at 28 GHz | 11.06 dB | 11.15 dB |
+| S11 worst, 27 to 29 GHz | -14.4 dB | -12.4 dB |
+| S22 at 28 GHz | -17.6 dB | -9.6 dB |
+| K minimum | 1.83 | 1.40 |
 
 ## Failures met and mended
 

@@ -20,26 +20,25 @@ The driven run settles for 12 ns first.
 
 ## Results
 
-Overshoot in percent on the extracted core (capacitance only) with the other blocks from their
-schematics, `signoff sim signoff/pa.toml loops` at each corner. Run times are on the shared
-8-core machine with a load average near 5.
+Overshoot in percent on the extracted core of the second cut (capacitance only) with the other
+blocks from their schematics, from `signoff run signoff/pa.toml`. The bench took 70 to 90 s a
+corner on the shared machine.
 
-| corner | mirror rest | mirror driven | ptat rest | ptat driven | vcas rest | vcas driven | run time |
-|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 2.9 | 0.8 | 0.9 | 0.1 | 0.8 | 64 s |
-| ss_cold | 1.6 | 2.3 | 1.0 | 1.1 | 0.3 | 0.3 | 120 s |
-| ss_hot | 1.4 | 1.7 | 1.1 | 1.1 | 0.4 | 0.4 | 103 s |
-| ff_cold | 2.2 | 4.7 | 0.6 | 0.9 | 0.0 | 1.2 | 100 s |
-| ff_hot | 2.2 | 3.5 | 0.7 | 0.8 | 0.1 | 0.6 | 72 s |
+| corner | mirror rest | mirror driven | ptat rest | ptat driven | vcas rest | vcas driven |
+|---|---|---|---|---|---|---|
+| tt | 5.1 | 4.0 | 1.3 | 1.3 | 0.2 | 0.2 |
+| ss_cold | 4.7 | 3.9 | 1.4 | 1.4 | 0.5 | 0.3 |
+| ss_hot | 4.1 | 3.4 | 1.5 | 1.5 | 0.6 | 0.5 |
+| ff_cold | 5.9 | 6.1 | 1.1 | 1.1 | 0.1 | 0.1 |
+| ff_hot | 5.6 | 4.2 | 1.1 | 1.1 | 0.1 | 0.1 |
 
-The schematic (before the core was drawn, with its estimated wire loads) gave figures within
-1.5 points of these, the largest 5.9 % for the driven mirror at ff_cold, in 56 to 74 s a corner.
-Every loop is well damped at every corner, with or without drive, and no compensation capacitor
-was changed.
+On the first cut the extracted core gave 1.4 to 4.7 % for the mirror and at most 1.2 % for the
+other loops; its schematic, with estimated wire loads, was within 1.5 points of that. Every loop is
+well damped at every corner, with or without drive, and no compensation capacitor was changed.
 
 - The mirror's overshoot is not ringing. vb peaks about 0.6 ns after the step and then falls
-  without undershoot over 1.5 to 10 ns, as Qr heats and the base feed's RC (1 kohm into the input
-  match) charges. Drive raises it to between 1.7 and 4.7 %.
+  without undershoot over 1.5 to 10 ns, as Qr heats and the base feed's RC (now 584 ohm into the input
+  match) charges. On the second cut it reads 3.4 to 6.1 % under drive.
 - The ptat figure is the residue of a response still settling at the window's end. On the
   schematic the PTAT core's closed-loop time constant is 2.5 ns (ff_cold) to 3.1 ns (ss_hot) at
   rest, under the 5 ns budget, and about 2.9 ns at ff_cold on the extracted core. The open loop's
