@@ -169,7 +169,7 @@ Review of the first cut
    * - C9
      - Stale figures in comments; L_E set in two places.
      - low
-     - Comments of every changed cell rewritten with the run behind each figure; L_E is
+     - Comments of the changed cells rewritten for the second cut; L_E is
        ``l_emit`` in cells/pa28.sp, read by the benches and by the load-pull.
      - reading; tests/test_loadpull.py reads L_E from the top cell.
 
