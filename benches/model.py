@@ -1,0 +1,175 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from meas.waveform import RecordError  # noqa: E402
+from meas.steps import measure  # noqa: E402
+
+F0 = 28e9
+RATED_DBM = 2.0
+
+# STEPPED DRIVE
+# From 22 dB below the rated drive to 8 dB above it, never at it, so that the model's figure at
+# 2 dBm is a prediction. Two nanoseconds a level was checked against separate runs held 15 ns at
+# -20, 0, 3, 6 and 10 dBm (tt, extracted core): Pout within 0.006 dB, phase within 0.04 degrees.
+STEPS_DBM = [-20, -15, -10, -6, -3, -1, 0, 1, 3, 4, 5, 6, 8, 10]
+FIRST_SETTLE = 10e-9      # enable, bias and self-heating from the operating point
+SETTLE = 2e-9
+RAMP = 0.2e-9
+PERIODS = 10
+
+# RATED RUN
+# The transistors' own figure at 2 dBm, settled as the power bench is.
+RATED_SETTLE = 15e-9
+RATED_PERIODS = 20
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def emf_peak(level_dbm):
+    return (8 * 50 * 1e-3 * 10 ** (level_dbm / 10)) ** 0.5
+
+
+def drive(levels, first_settle, settle, periods):
+    """PWL envelope points, the schedule (level, t0, t1) and the stop time."""
+    period = 1 / F0
+    points = [(0.0, 0.0)]
+    schedule = []
+    t = 0.0
+    for k, level in enumerate(levels):
+        t += 0.5e-9 if k == 0 else RAMP
+        amplitude = emf_peak(level)
+        points.append((t, amplitude))
+        hold = first_settle if k == 0 else settle
+
+        # windows end on whole periods from t = 0
+        t1 = (math.ceil((t + hold) * F0 - 1e-6) + periods) * period
+        schedule.append((level, t1 - periods * period, t1))
+        points.append((t1, amplitude))
+        t = t1
+    return points, schedule, t
+
+
+def prepare(folder, levels, first_settle, settle, periods):
+    os.makedirs(folder, exist_ok=True)
+    for name in ("header.spice", "cells.spice"):
+        shutil.copy(os.environ["SIGNOFF_HEADER" if name == "header.spice" else "SIGNOFF_NETLIST"],
+                    os.path.join(folder, name))
+    shutil.copy(os.path.join(ROOT, "cells", "pa28.sp"), folder)
+    shutil.copy(os.path.join(ROOT, "benches", "model_steps.sp"), folder)
+
+    points, schedule, tstop = drive(levels, first_settle, settle, periods)
+    with open(os.path.join(folder, "drive.inc"), "w") as fh:
+        fh.write("Venv env 0 pwl(\n")
+        for t, v in points:
+            fh.write(f"+ {t:.9e} {v:.9f}\n")
+        fh.write("+ )\n")
+        fh.write(f".csparam drive_tstop={tstop:.9e}\n")
+    with open(os.path.join(folder, "steps.sched"), "w") as fh:
+        fh.write("level_dbm t0_s t1_s\n")
+        for level, t0, t1 in schedule:
+            fh.write(f"{level:g} {t0:.12e} {t1:.12e}\n")
+
+
+def start_ngspice(folder):
+    log = open(os.path.join(folder, "ngspice.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", "model_steps.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT), log
+
+
+def finish_ngspice(folder, job):
+    process, log = job
+    rc = process.wait()
+    log.close()
+    with open(os.path.join(folder, "ngspice.log")) as fh:
+        text = fh.read()
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith("error") or "aborted" in line.lower()]
+    if rc != 0 or bad:
+        raise BenchError(f"ngspice failed in {folder} (exit {rc}): {bad[:3]}")
+
+
+def run(cmd, what):
+    res = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    if res.returncode != 0:
+        raise BenchError(f"{what} failed (exit {res.returncode}):\n{res.stdout[-1500:]}"
+                         f"\n{res.stderr[-1500:]}")
+    return res.stdout
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            try:
+                out[name.strip()] = float(value)
+            except ValueError:
+                pass
+    return out
+
+
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set: the bench runs under signoff")
+    work = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    steps_dir = os.path.join(work, "steps")
+    rated_dir = os.path.join(work, "rated")
+    model_dir = os.path.join(work, "model")
+    os.makedirs(model_dir, exist_ok=True)
+
+    # TRANSISTORS
+    prepare(steps_dir, STEPS_DBM, FIRST_SETTLE, SETTLE, PERIODS)
+    prepare(rated_dir, [RATED_DBM], RATED_SETTLE, 0, RATED_PERIODS)
+    jobs = [(steps_dir, start_ngspice(steps_dir)), (rated_dir, start_ngspice(rated_dir))]
+    for folder, job in jobs:
+        finish_ngspice(folder, job)
+    rated = measure(os.path.join(rated_dir, "steps.txt"), os.path.join(rated_dir, "steps.sched"))[0]
+
+    # FIT
+    fit_out = run([sys.executable, "model/fit.py",
+                   "--record", os.path.join(steps_dir, "steps.txt"),
+                   "--schedule", os.path.join(steps_dir, "steps.sched"),
+                   "--corner", corner, "--rated", f"{RATED_DBM:g}",
+                   "--params", os.path.join(model_dir, "pa_model_params.svh"),
+                   "--table", os.path.join(work, "steps.csv")], "model/fit.py")
+    print(fit_out.strip())
+
+    # MODEL IN ICARUS
+    run(["iverilog", "-g2012", "-I", model_dir, "-o", os.path.join(model_dir, "tb.vvp"),
+         "model/pa_model.sv", "model/pa_model_tb.sv"], "iverilog")
+    tb_out = run(["vvp", "-n", os.path.join(model_dir, "tb.vvp"), f"+outdir={model_dir}"],
+                 "the model's testbench")
+    print(tb_out.strip().splitlines()[-1])
+    lin_out = run([sys.executable, "-m", "meas.linearity",
+                   "--sweep", os.path.join(model_dir, "pa_model_sweep.txt"),
+                   "--twotone", os.path.join(model_dir, "pa_model_twotone.txt"),
+                   "--rated", f"{RATED_DBM:g}"], "meas.linearity")
+    lin = figures(lin_out)
+    for line in lin_out.strip().splitlines():
+        if " = " not in line:
+            print(line)
+
+    pout_model = lin["pout_rated_dbm"]
+    print(f"pout_tran_dbm = {rated.pout_dbm:.4f}")
+    print(f"pout_model_dbm = {pout_model:.4f}")
+    print(f"pout_err_db = {abs(pout_model - rated.pout_dbm):.4f}")
+    print(f"op1db_dbm = {lin['op1db_dbm']:.3f}")
+    print(f"oip3_dbm = {lin['oip3_dbm']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, RecordError, OSError, KeyError) as exc:
+        print(f"model bench: {exc}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,31 @@
+pa28 model bench: 28 GHz drive stepped in level, from 50 ohm into 50 ohm
+* Run by benches/model.py in a folder holding the corner's header and netlist, the top cell and
+* drive.inc, which sets the source's envelope (PWL) and the stop time for each run.
+.include header.spice
+.include cells.spice
+.include pa28.sp
+.include drive.inc
+
+Vvcc vcc 0 {vdd}
+Vpd  pdd 0 0                          $ pd held low (enabled) by the transceiver's CMOS driver
+Rpd  pdd pd 1k                        $ the driver's output resistance
+Bsrc emf 0 v = 'v(env)*sin(2*3.141592653589793*28e9*time)'
+Rs   emf rfin 50                      $ 50 ohm source
+X1   rfin rfout vcc 0 pd det det_ref pa28
+Rld  rfout 0 50                       $ 50 ohm load
+Cdet det 0 1p                         $ the ADC's input
+Cdrf det_ref 0 1p
+
+.control
+set num_threads=1
+* Same tolerances as the power bench: with ngspice's defaults the error of each step accumulates.
+option reltol=1e-4 trtol=1
+let tmax = 1/28e9/100
+let tstop = drive_tstop
+save v(emf) v(rfout) v(vcc) i(vvcc)
+tran 0.2p $&tstop 0 $&tmax
+set wr_singlescale
+set wr_vecnames
+wrdata steps.txt v(emf) v(rfout) v(vcc) i(vvcc)
+.endc
+.end
