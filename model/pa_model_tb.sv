@@ -6,6 +6,7 @@ module pa_model_tb;
   localparam real PI              = 3.14159265358979323846;
   localparam real R_REF           = 50.0;      // ohm
   localparam real TONE_SPACING    = 10.0e6;    // Hz
+  // A product of order m folds onto m - 2 SAMPLES, so none below order 507 lands on IM3 or IM5.
   localparam int  SAMPLES         = 256;       // per beat period
   localparam real INFINITE        = 1.0e30;    // V, larger counts as infinite
   localparam real GAIN_TOLERANCE  = 1.0e-6;    // relative
@@ -135,8 +136,8 @@ module pa_model_tb;
     $fwrite(twotone_file, "end\n");
     $fclose(twotone_file);
 
-    $display("pa_model_tb PASS: GAIN %.6g, VSAT %.6g V, P %.6g, PHI_SAT %.6g rad, A_PHI %.6g V; records in %s",
-             GAIN, VSAT, P, PHI_SAT, A_PHI, outdir);
+    $display("pa_model_tb PASS: GAIN %.6g, VSAT %.6g V, P %.6g, PHI_SAT %.6g rad, A_PHI %.6g V",
+             GAIN, VSAT, P, PHI_SAT, A_PHI);
   end
 
 endmodule

@@ -115,8 +115,8 @@ def test_linearity_of_the_model(known):
     assert OIP3_DBM == pytest.approx(15.23, abs=0.01)
     assert OP1DB_DBM == pytest.approx(7.835, abs=0.001)
     assert out["op1db_dbm"] == pytest.approx(OP1DB_DBM, abs=0.01)
-    y_rated = envelope_model(amplitude(2.0) + 0j)
-    assert out["pout_rated_dbm"] == pytest.approx(10 * math.log10(abs(y_rated) ** 2 / 0.1), abs=1e-4)
+    y_rated = abs(envelope_model(amplitude(2.0) + 0j))
+    assert out["pout_rated_dbm"] == pytest.approx(10 * math.log10(y_rated ** 2 / 0.1), abs=1e-4)
 
     # The lowest level reads the hand value. The region runs on to -15 dBm a tone, where the
     # phase curve's fifth-order term has moved each level's reading 0.6 dB up, so the mean
