@@ -250,7 +250,8 @@ def intercept(ptone, samples):
     Per level, Pfund is the weaker tone's output power and PIM3 the stronger IM3 product's.
     The region starts at the lowest level whose IM3 stands FLOOR_MARGIN_DB above the floor and
     runs while IM3 rises IM3_SLOPE dB/dB within SLOPE_TOLERANCE from one level to the next; it
-    needs REGION_LEVELS levels. OIP3 = Pfund + (Pfund - PIM3) / 2, averaged over the region.
+    needs REGION_LEVELS levels. OIP3 = Pfund + (Pfund - PIM3) / 2, averaged over the region's
+    lowest REGION_LEVELS levels, where fifth-order terms weigh least.
     """
     ptone = np.asarray(ptone, dtype=float)
     amp = products(samples)
@@ -286,7 +287,8 @@ def intercept(ptone, samples):
             f"dB/dB over {REGION_LEVELS} levels from {ptone[start]:g} dBm a tone, the lowest "
             f"above the numeric floor (slopes {seen or 'none'})")
 
-    oip3 = pfund[region] + (pfund[region] - pim3[region]) / 2.0
+    lowest = slice(start, start + REGION_LEVELS)
+    oip3 = pfund[lowest] + (pfund[lowest] - pim3[lowest]) / 2.0
     fit = np.polyfit(ptone[region], pim3[region], 1)[0]
     return {
         "oip3_dbm": float(np.mean(oip3)),

@@ -118,8 +118,8 @@ def test_region_ends_where_im3_bends(tmp_path):
     assert res["ptone_low_dbm"] == -40.0
     assert res["ptone_high_dbm"] == -20.0
     assert res["slope_max"] == pytest.approx(3.23, abs=0.01)
-    # Each level reads 40 - 10 log10(1 + r); the mean over the region is 0.14 dB low.
-    assert res["oip3_dbm"] == pytest.approx(OIP3_CUBIC_DBM - 0.14, abs=0.01)
+    # Each level reads 40 - 10 log10(1 + r); the lowest three read the cubic's own intercept.
+    assert res["oip3_dbm"] == pytest.approx(OIP3_CUBIC_DBM, abs=0.01)
 
 
 def test_no_cubic_term_refused(tmp_path):

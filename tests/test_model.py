@@ -118,13 +118,12 @@ def test_linearity_of_the_model(known):
     y_rated = abs(envelope_model(amplitude(2.0) + 0j))
     assert out["pout_rated_dbm"] == pytest.approx(10 * math.log10(y_rated ** 2 / 0.1), abs=1e-4)
 
-    # The lowest level reads the hand value. The region runs on to -15 dBm a tone, where the
-    # phase curve's fifth-order term has moved each level's reading 0.6 dB up, so the mean
-    # over the region reads 0.12 dB above the hand value.
+    # The region runs on to -15 dBm a tone, where the phase curve's fifth-order term has moved
+    # the reading 0.6 dB up; its lowest three levels read the hand value.
     res = intercept(*read_twotone(workdir / "pa_model_twotone.txt"))
     first = res["pfund_dbm"][0] + (res["pfund_dbm"][0] - res["pim3_dbm"][0]) / 2
     assert first == pytest.approx(OIP3_DBM, abs=0.01)
-    assert out["oip3_dbm"] == pytest.approx(OIP3_DBM + 0.12, abs=0.01)
+    assert out["oip3_dbm"] == pytest.approx(OIP3_DBM, abs=0.01)
     assert "IM3 region: -40 to -15 dBm a tone in (26 levels)" in cli.stdout
 
 
