@@ -176,6 +176,10 @@ proc dummy {x y side} {
     r psc [expr {$tx - 0.08}] [expr {$y + 1.05}] [expr {$tx + 0.08}] [expr {$y + 1.21}]
 }
 
+if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2]} {
+    puts stderr "pa_core.tcl: PDK_ROOT must name the folder that holds ihp-sg13g2"
+    exit 1
+}
 load pa_core -force
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds

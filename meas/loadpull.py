@@ -157,6 +157,16 @@ def choose_optimum(points, pout_window_db=0.5):
 
 # ---------------------------------------------------------------- decks and runs
 
+def kit_root():
+    """$PDK_ROOT, which must hold the kit; there is no default."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise LoadPullError("PDK_ROOT is not set: the kit is found only through it")
+    if not os.path.isdir(os.path.join(root, KIT)):
+        raise LoadPullError(f"no {KIT} under PDK_ROOT ({root})")
+    return root
+
+
 def header(corner, pdk_root):
     mos, res, cap, hbt, dio, vdd, temp = CORNERS[corner]
     m = f"{pdk_root}/{KIT}/libs.tech/ngspice/models"
@@ -239,8 +249,11 @@ def run_point(k, r, x, cfg):
     if os.path.exists(rec_path):
         os.remove(rec_path)
     with open(os.path.join(folder, "run.log"), "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                             stderr=subprocess.STDOUT)
+        try:
+            rc = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT)
+        except OSError as exc:
+            raise LoadPullError(f"ngspice cannot be started: {exc}") from None
     text = open(os.path.join(folder, "run.log")).read()
     if rc != 0 or "rror" in text.replace("errors", ""):
         bad = [ln for ln in text.splitlines() if "rror" in ln][:3]
@@ -365,13 +378,14 @@ def main(argv=None):
     cells = [os.path.abspath(c) for c in args.cells if os.path.isfile(c)]
     try:
         le = emitter_coil(args.top)
+        pdk_root = kit_root()
     except (OSError, RecordError) as e:
         print(f"loadpull: {e}", file=sys.stderr)
         return 2
     cfg = {
         "f0": F0, "pav_dbm": args.pav, "le": le, "corner": args.corner,
         "settle": args.settle, "periods": args.periods, "out": os.path.abspath(args.out),
-        "pdk_root": os.environ.get("PDK_ROOT", "/opt/pdk"),
+        "pdk_root": pdk_root,
         "includes": cells + [os.path.abspath(args.core), os.path.abspath(args.inmatch)],
         "core": args.core, "inmatch": args.inmatch,
     }

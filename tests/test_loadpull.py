@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from conftest import ROOT  # noqa: E402
 from meas import loadpull as lp  # noqa: E402
 from meas.waveform import RecordError  # noqa: E402
 
@@ -154,14 +155,29 @@ def test_optimum_in_both_orders():
         lp.choose_optimum([])
 
 
-def test_deck_holds_tuner_and_drive():
+def test_deck_holds_tuner_and_drive(tmp_path):
     cfg = {"f0": F0, "pav_dbm": 2.0, "le": 40e-12, "corner": "tt", "settle": 25e-9,
-           "periods": 20, "pdk_root": "/opt/pdk", "includes": [], "core": "", "inmatch": ""}
+           "periods": 20, "pdk_root": str(tmp_path), "includes": [], "core": "", "inmatch": ""}
     deck, win = lp.make_deck(80.0, 40.0, cfg)
     assert win["vemf"] == pytest.approx(0.796, abs=1e-3)          # 2 dBm available, 50 ohm
     assert win["t1"] - win["t0"] == pytest.approx(20 / F0)
     assert "Rl rl 0 80.000000" in deck and "Lx lx lr" in deck
-    assert "cornerHBT.lib hbt_typ" in deck
+    assert f".lib {tmp_path}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ" in deck
+
+
+@pytest.mark.parametrize("root", [None, "nokit"])
+def test_kit_only_through_pdk_root(tmp_path, monkeypatch, capsys, root):
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
+    rc = lp.main(["--core", str(ROOT / "cells/pa_core.sp"), "--inmatch", str(ROOT / "cells/pa_inmatch.sp"),
+                  "--top", str(ROOT / "cells/pa28.sp"), "--r", "50:50:1", "--x", "0:0:1",
+                  "--out", str(tmp_path / "out"), "--table", str(tmp_path / "t.md"),
+                  "--plot", str(tmp_path / "p.png")])
+    assert rc == 2
+    assert "PDK_ROOT" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 def test_ngspice_failure_exits_nonzero(tmp_path):
