@@ -1,19 +1,10 @@
-"""Tests of meas/loadpull.py: the tuner's arithmetic, the measurement of one record, the
-choice of the optimum, and refusal of bad input. Pure parts run without ngspice; the one
-test that needs ngspice fails where it is not installed."""
-
 import math
-import os
-import shutil
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from conftest import ROOT  # noqa: E402
-from meas import loadpull as lp  # noqa: E402
-from meas.waveform import RecordError  # noqa: E402
+from conftest import ROOT, refused, require_ngspice
+from meas import loadpull as lp
 
 F0 = 28e9
 
@@ -101,14 +92,14 @@ def test_measure_known_power(tmp_path):
 
 
 def test_supply_sign_checked(tmp_path):
-    # a supply current of the wrong sign (positive i(vcc): the supply sinks power) is refused
+    # positive i(vcc): the supply sinks power
     tstop, periods = 25.714e-9, 20
     t = _uneven_time(tstop, periods)
     v = 0.9 * np.cos(2 * math.pi * F0 * t)
     cols = [v + 2.5, v, v / 80, np.full_like(t, 2.5), np.full_like(t, +12e-3)]
     path = tmp_path / "record.txt"
     _write_record(path, t, cols)
-    with pytest.raises(RecordError):
+    with refused("sinks power", path):
         lp.measure_record(str(path), F0, tstop, periods, 0.796)
 
 
@@ -117,17 +108,17 @@ def test_garbled_truncated_missing_records_fail(tmp_path):
     lines = path.read_text().splitlines()
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("\n".join(lines[:200] + ["1.0e-9 0.5 abc 0.1 2.5 -0.01"] + lines[201:]))
-    with pytest.raises(RecordError):
+    with refused(r"^<record>:201: garbled line \(not numbers\)", garbled):
         lp.measure_record(str(garbled), F0, tstop, periods, 0.796)
     cut = tmp_path / "cut.txt"
     cut.write_text("\n".join(lines[: len(lines) // 2]))
-    with pytest.raises(RecordError):
+    with refused("truncated record", cut):
         lp.measure_record(str(cut), F0, tstop, periods, 0.796)
     short = tmp_path / "short.txt"
     short.write_text("\n".join(lines[:1] + lines[-300:]))           # under 10 periods
-    with pytest.raises(RecordError):
+    with refused("whole periods are needed", short):
         lp.measure_record(str(short), F0, tstop, periods, 0.796)
-    with pytest.raises(RecordError):
+    with refused("no such record", tmp_path / "none.txt"):
         lp.measure_record(str(tmp_path / "none.txt"), F0, tstop, periods, 0.796)
 
 
@@ -137,7 +128,7 @@ def test_wrong_vectors_fail(tmp_path):
     cols = [np.ones_like(t)] * 5
     path = tmp_path / "record.txt"
     _write_record(path, t, cols, names=["v(a)", "v(b)", "i(c)", "v(d)", "i(e)"])
-    with pytest.raises(RecordError):
+    with refused("expected", path):
         lp.measure_record(str(path), F0, tstop, periods, 0.796)
 
 
@@ -180,9 +171,8 @@ def test_kit_only_through_pdk_root(tmp_path, monkeypatch, capsys, root):
     assert not (tmp_path / "out").exists()
 
 
-def test_ngspice_failure_exits_nonzero(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: the check cannot run, so it fails")
+def test_ngspice_failure_exits_nonzero(tmp_path, capsys):
+    require_ngspice()
     core = tmp_path / "core.sp"
     core.write_text("* broken core\n.subckt pa_core rfb emit coll vcc gnd pd idet idet_ref\n"
                     "Xq coll rfb emit gnd no_such_device\n.ends\n")
@@ -192,6 +182,7 @@ def test_ngspice_failure_exits_nonzero(tmp_path):
                   "--x", "0:0:1", "--out", str(tmp_path / "out"), "--settle", "1e-10",
                   "--table", str(tmp_path / "t.md"), "--plot", str(tmp_path / "p.png")])
     assert rc != 0
+    assert "ngspice failed" in capsys.readouterr().err
     assert not (tmp_path / "t.md").exists()
 
 
@@ -211,8 +202,8 @@ def test_emitter_coil_read_from_top_cell(tmp_path):
 def test_emitter_coil_missing_or_garbled_fails(tmp_path):
     top = tmp_path / "top.sp"
     top.write_text(".subckt top a b\n.ends top\n")
-    with pytest.raises(RecordError, match="l_emit"):
+    with refused("no '.param l_emit=' line", top):
         lp.emitter_coil(str(top))
     top.write_text(".param l_emit=thirty\n")
-    with pytest.raises(RecordError, match="l_emit"):
+    with refused("no '.param l_emit=' line", top):
         lp.emitter_coil(str(top))

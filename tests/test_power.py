@@ -1,16 +1,12 @@
-"""meas.power on records that ngspice produced (tests/cases/power_known.sp): a 28 GHz sine of
-known amplitude into resistors, with Pout above and below Pin (both orders), and a DC supply of
-known current whose sign ngspice gives as negative. A record whose supply sinks power, and a
-load current of the wrong sign, must be refused."""
-
 import math
+import re
 
 import numpy as np
 import pytest
 
-from conftest import CASES, figures, run_cli, run_ngspice
+from conftest import CASES, figures, refused, run_cli, run_ngspice, without_path
 from meas.power import available_power, measure, measure_file, supply_power
-from meas.waveform import RecordError, read_wrdata, window
+from meas.waveform import read_wrdata, window
 
 F0 = 28e9
 VEMF = 0.796          # V peak behind 50 ohm: 2.0 dBm available
@@ -95,10 +91,10 @@ def test_supply_sinking_refused(records, tmp_path):
             out.append(" ".join(c))
         return out
     bad = _rewrite(records[4], tmp_path / "sink.txt", flip)
-    with pytest.raises(RecordError, match="sinks power"):
+    with refused("sinks power", bad):
         measure_file(bad, F0, VEMF, TSTOP)
     cli = run_cli("meas.power", bad, "--f0", F0, "--vemf", VEMF, "--tstop", TSTOP)
-    assert cli.returncode == 2 and "sinks power" in cli.stderr
+    assert cli.returncode == 2 and "sinks power" in without_path(cli.stderr, bad)
 
 
 def test_load_current_sign_refused(records, tmp_path):
@@ -110,16 +106,17 @@ def test_load_current_sign_refused(records, tmp_path):
             out.append(" ".join(c))
         return out
     bad = _rewrite(records[4], tmp_path / "iload.txt", flip)
-    with pytest.raises(RecordError, match="into the load"):
+    with refused("into the load", bad):
         measure_file(bad, F0, VEMF, TSTOP)
 
 
 def test_truncated_refused(records, tmp_path):
     bad = _rewrite(records[4], tmp_path / "record.txt", lambda l: l[: len(l) * 2 // 3])
-    with pytest.raises(RecordError, match="truncated record"):
+    with refused("truncated record", bad):
         measure_file(bad, F0, VEMF, TSTOP)
     cli = run_cli("meas.power", bad, "--f0", F0, "--vemf", VEMF, "--tstop", TSTOP)
-    assert cli.returncode == 2 and "truncated record" in cli.stderr and "pout_dbm" not in cli.stdout
+    assert cli.returncode == 2 and "pout_dbm" not in cli.stdout
+    assert "truncated record" in without_path(cli.stderr, bad)
 
 
 def test_cut_mid_line_refused(records, tmp_path):
@@ -127,7 +124,7 @@ def test_cut_mid_line_refused(records, tmp_path):
     text = records[4].read_text()
     bad = tmp_path / "midline.txt"
     bad.write_text(text[: len(text) - 40])
-    with pytest.raises(RecordError, match=r":\d+: garbled line"):
+    with refused(r"^<record>:\d+: garbled line", bad):
         measure_file(bad, F0, VEMF, TSTOP)
 
 
@@ -136,27 +133,29 @@ def test_garbled_refused(records, tmp_path):
         lines[len(lines) // 2] = "1.2e-10 0.3 @@@ 7 1.2e-10 2.5"
         return lines
     bad = _rewrite(records[4], tmp_path / "record.txt", garble)
-    with pytest.raises(RecordError, match=r":\d+: garbled line"):
+    with refused(r"^<record>:\d+: garbled line \(not numbers\)", bad):
         measure_file(bad, F0, VEMF, TSTOP)
-    assert run_cli("meas.power", bad, "--f0", F0, "--vemf", VEMF, "--tstop", TSTOP).returncode == 2
+    cli = run_cli("meas.power", bad, "--f0", F0, "--vemf", VEMF, "--tstop", TSTOP)
+    assert cli.returncode == 2 and "pout_dbm" not in cli.stdout
+    assert re.search(r"<record>:\d+: garbled line", without_path(cli.stderr, bad))
 
 
 def test_too_few_periods_refused(records):
-    with pytest.raises(RecordError, match="at least 10"):
+    with refused("at least 10", records[4]):
         measure_file(records[4], F0, VEMF, TSTOP, periods=8)
-    with pytest.raises(RecordError, match="whole periods are needed"):
+    with refused("whole periods are needed", records[4]):
         measure_file(records[4], F0, VEMF, TSTOP, periods=50)   # 1.79 ns; the record is 1.5
 
 
 def test_missing_refused(tmp_path):
     cli = run_cli("meas.power", tmp_path / "absent.txt", "--f0", F0, "--vemf", VEMF,
                   "--tstop", TSTOP)
-    assert cli.returncode == 2 and "no such record" in cli.stderr
+    assert cli.returncode == 2 and "no such record" in without_path(cli.stderr, tmp_path / "absent.txt")
 
 
 def test_uneven_grid():
-    """Steps bunched at the current peaks (review R5): a plain sample mean of v*i reads high;
-    the integral over real time does not. v = 1 V peak, i = 10 mA peak in phase: 5 mW."""
+    """Steps bunched at the current peaks: a plain sample mean of v*i reads high, the integral
+    over real time does not. v = 1 V peak, i = 10 mA peak in phase: 5 mW."""
     tper = 1 / F0
     coarse = np.linspace(0, 20 * tper, 1001)     # tper/50, as the power bench
     fine = np.concatenate([np.linspace(k * tper - 0.05 * tper, k * tper + 0.05 * tper, 41)

@@ -1,17 +1,13 @@
-"""meas.twoport: the matched 6 dB attenuator run in ngspice, and an uneven non-reciprocal
-two-port worked by hand (tests/cases/twoport_hand.md), in both frequency orders, with its
-ports swapped, and cut at 40 GHz (refused)."""
-
 import math
 
 import numpy as np
 import pytest
 
-from conftest import CASES, figures, run_cli, run_ngspice
+from conftest import CASES, figures, refused, run_cli, run_ngspice, without_path
 from meas.twoport import read_sp, stability, summarize
-from meas.waveform import RecordError
 
-# The hand-worked two-port (tests/cases/twoport_hand.md): f, S11, S21, S12, S22.
+# HAND-WORKED TWO-PORT
+# f, S11, S21, S12, S22
 HAND = [
     (1e9, 0.5, 2, 0.1, 0.2),
     (27e9, -0.3, 2j, 0.05j, 0.4),
@@ -20,7 +16,7 @@ HAND = [
     (45e9, 0.6, 3, 0.2, 0.4),
     (60e9, 0.2, 1, 0.1, 0.1),
 ]
-# Per point, from the hand working: K, |delta|, mu.
+# K, |delta| and mu at each point
 HAND_K = [1.8, 3.752, 2.06875, 1.9, 0.508, 4.782]
 HAND_DELTA = [0.1, 0.02, 0.22361, 0.22361, 0.36, 0.08]
 HAND_MU = [1.6667, 1.8421, 1.9778, 1.9722, 0.52632, 4.4444]
@@ -74,7 +70,7 @@ def test_attenuator_from_ngspice(tmp_path):
     assert res["s21_db"] == pytest.approx(-6.0, abs=0.05)
     assert res["s12_db"] == pytest.approx(-6.0, abs=0.05)
     assert res["s11_max_db"] < -40
-    # the command line prints the same
+    # command line
     cli = run_cli("meas.twoport", rec, "--band", 1e9, 60e9, "--s11-band", 27e9, 29e9,
                   "--f0", 28e9)
     assert cli.returncode == 0, cli.stderr
@@ -120,19 +116,19 @@ def test_cut_at_40ghz_refused(tmp_path):
     cut = [r for r in HAND if r[0] <= 40e9]
     rec = write_record(tmp_path / "record.txt", cut, False)
     f, s = read_sp(rec)
-    with pytest.raises(RecordError, match="does not cover"):
+    with refused("does not cover the stability band"):
         summarize(f, s)
     cli = run_cli("meas.twoport", rec, "--band", 1e9, 60e9, "--s11-band", 27e9, 29e9)
     assert cli.returncode == 2
-    assert "does not cover" in cli.stderr
+    assert "does not cover the stability band" in without_path(cli.stderr, rec)
     assert "k_min" not in cli.stdout
 
 
-def test_s11_band_not_covered_refused(tmp_path):
-    rows = [r for r in HAND if r[0] != 27e9]  # 28 to 29 GHz only
+def test_s11_band_edge_too_coarse_refused(tmp_path):
+    rows = [r for r in HAND if r[0] != 27e9]  # nothing between 1 and 28 GHz
     rec = write_record(tmp_path / "no27.txt", rows, False)
     f, s = read_sp(rec)
-    with pytest.raises(RecordError, match="S11 band"):
+    with refused(r"too coarse at the S11 band's edge 2\.7e\+10 Hz"):
         summarize(f, s)
 
 
@@ -143,19 +139,20 @@ def test_nonfinite_refused(tmp_path):
     cols[4] = "nan"
     lines[3] = " ".join(cols)
     rec.write_text("\n".join(lines) + "\n")
-    with pytest.raises(RecordError, match="non-finite"):
+    with refused("non-finite", rec):
         read_sp(rec)
-    assert run_cli("meas.twoport", rec).returncode == 2
+    cli = run_cli("meas.twoport", rec)
+    assert cli.returncode == 2 and "non-finite" in without_path(cli.stderr, rec)
 
 
 def test_missing_and_garbled_refused(tmp_path):
     cli = run_cli("meas.twoport", tmp_path / "absent.txt")
-    assert cli.returncode == 2 and "no such record" in cli.stderr
+    assert cli.returncode == 2 and "no such record" in without_path(cli.stderr, tmp_path / "absent.txt")
     rec = write_record(tmp_path / "record.txt", HAND, False)
     text = rec.read_text().splitlines()
     text[2] = text[2][: len(text[2]) // 2]
     rec.write_text("\n".join(text) + "\n")
-    with pytest.raises(RecordError, match=r":\d+: garbled line"):
+    with refused(r"^<record>:3: garbled line", rec):
         read_sp(rec)
 
 

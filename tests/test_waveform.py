@@ -1,9 +1,7 @@
-"""meas.waveform: the wrdata reader's layouts and its refusals, and integrals over real time."""
-
 import numpy as np
 import pytest
 
-from conftest import run_ngspice
+from conftest import refused, run_ngspice
 from meas.waveform import (MIN_PERIODS, RecordError, integrate, linearize, phasor,
                            read_transient, read_wrdata, require_stop, window)
 
@@ -46,7 +44,7 @@ def test_layouts_agree(wr):
 
 
 def test_wrong_count_refused(wr):
-    with pytest.raises(RecordError, match="columns"):
+    with refused(r"4 columns, but 5 real vector\(s\) take 6 or 10", wr / "per_vector.txt"):
         read_wrdata(wr / "per_vector.txt", 5)
 
 
@@ -61,11 +59,11 @@ def test_sine_amplitude_and_phase(wr):
 def test_window_whole_periods():
     t = np.linspace(0, 12e-9, 1201)
     assert window(t, 1e9, 10) == pytest.approx((2e-9, 12e-9))
-    with pytest.raises(RecordError, match=f"at least {MIN_PERIODS}"):
+    with refused(f"at least {MIN_PERIODS}"):
         window(t, 1e9, 9)
-    with pytest.raises(RecordError, match="whole periods are needed"):
+    with refused("whole periods are needed"):
         window(t, 1e9, 13)
-    with pytest.raises(RecordError, match="truncated record"):
+    with refused("truncated record"):
         window(t, 1e9, 10, tstop=13e-9)
 
 
@@ -90,28 +88,24 @@ def _write(path, text):
 def test_refusals(tmp_path):
     good = "".join(f"{k * 1e-10:.6e} {np.sin(k):.6e}\n" for k in range(200))
     read_wrdata(_write(tmp_path / "good.txt", good), 1)
-    with pytest.raises(RecordError, match="no such record"):
+    with refused("no such record", tmp_path / "absent.txt"):
         read_wrdata(tmp_path / "absent.txt", 1)
-    with pytest.raises(RecordError, match="empty"):
+    with refused("empty record", tmp_path / "empty.txt"):
         read_wrdata(_write(tmp_path / "empty.txt", "\n"), 1)
     lines = good.splitlines()
-    swapped = lines[:50] + [lines[51], lines[50]] + lines[52:]
-    with pytest.raises(RecordError, match="not monotonic"):
-        read_wrdata(_write(tmp_path / "back.txt", "\n".join(swapped)), 1)
-    nan = lines[:80] + ["8.0e-09 nan"] + lines[81:]
-    with pytest.raises(RecordError, match="non-finite"):
-        read_wrdata(_write(tmp_path / "nan.txt", "\n".join(nan)), 1)
-    inf = lines[:80] + ["8.0e-09 inf"] + lines[81:]
-    with pytest.raises(RecordError, match="non-finite"):
-        read_wrdata(_write(tmp_path / "inf.txt", "\n".join(inf)), 1)
-    junk = lines[:80] + ["8.0e-09 0.3x"] + lines[81:]
-    with pytest.raises(RecordError, match=r":\d+: garbled line"):
-        read_wrdata(_write(tmp_path / "junk.txt", "\n".join(junk)), 1)
-    short = lines[:80] + ["8.0e-09"] + lines[81:]
-    with pytest.raises(RecordError, match=r":\d+: garbled line"):
-        read_wrdata(_write(tmp_path / "short.txt", "\n".join(short)), 1)
+    cases = {
+        "back.txt": (lines[:50] + [lines[51], lines[50]] + lines[52:], "not monotonic"),
+        "nan.txt": (lines[:80] + ["8.0e-09 nan"] + lines[81:], "non-finite"),
+        "inf.txt": (lines[:80] + ["8.0e-09 inf"] + lines[81:], "non-finite"),
+        "junk.txt": (lines[:80] + ["8.0e-09 0.3x"] + lines[81:], r"^<record>:81: garbled line"),
+        "short.txt": (lines[:80] + ["8.0e-09"] + lines[81:], r"^<record>:81: garbled line"),
+    }
+    for name, (text, pattern) in cases.items():
+        path = _write(tmp_path / name, "\n".join(text))
+        with refused(pattern, path):
+            read_wrdata(path, 1)
     rec = read_wrdata(tmp_path / "good.txt", 1)
-    with pytest.raises(RecordError, match="truncated record"):
+    with refused("truncated record"):
         require_stop(rec.x, 25e-9)
 
 
