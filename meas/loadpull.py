@@ -1,36 +1,5 @@
 #!/usr/bin/env python3
-"""Load-pull of the pa28 core at 28 GHz in ngspice transient.
-
-The bench's tuner presents Z = R + jX at the fundamental to the core's collector `coll`
-and shorts the harmonics:
-
-    coll --C_blk-- [L or C giving X at f0] --Vsense-- R -- gnd       the fundamental load
-    coll --C_blk-- (L_tank || C_tank, resonant at f0) -- gnd          open at f0, short at 2f0, 3f0
-    coll --choke (coil_q15, 0.5 nH, as in pa_outmatch)-- vcc          the supply feed
-
-The tuner is bench, not IP: its elements are ideal. The impedance that the whole network
-outside the core presents at `coll` at f0 is the tuner's R + jX in parallel with the choke;
-that is the impedance the output match has to present (`z_coll` in the table).
-
-Drive: f0, available power P_av from a 50 ohm source (Vemf = sqrt(8 * 50 * P_av)), ramped
-over 0.5 ns, through the input match (cells/pa_inmatch.sp, or a stand-in file given with
---inmatch). About 25 ns settle, then 20 whole periods are measured. The fundamental is the
-Fourier integral over real time on ngspice's uneven grid (trapezoid rule, window edges
-interpolated), never a plain sum over samples:
-
-    V1 = (2/Tw) * integral v(t) exp(-j w0 t) dt,   Pout = Re(V1 * conj(I1)) / 2
-    Pdc = (1/Tw) * integral vcc(t) * (-i(vcc)(t)) dt     (ngspice's i(vcc) < 0 while it delivers)
-    PAE = (Pout - Pin) / Pdc,   Pin = Vemf^2 / (8 * 50)
-
-The integration, the record checks (truncated, garbled, non-finite, fewer than 10 periods)
-and Pout/Pdc/PAE are the measurement library's: meas.waveform and meas.power.
-
-Usage: python3 meas/loadpull.py [--core cells/pa_core.sp] [--out build/loadpull] ...
-Exit status is non-zero on any ngspice failure or a missing or garbled record.
-"""
-
 import argparse
-import cmath
 import math
 import os
 import re
@@ -40,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-if __package__ in (None, ""):           # run as a script: make the project's meas importable
+if __package__ in (None, ""):           # run as a script
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas import power                                      # noqa: E402
 from meas.waveform import RecordError, mean, read_transient  # noqa: E402
@@ -49,12 +18,12 @@ F0 = 28e9
 Z0 = 50.0
 C_BLOCK = 100e-12      # ideal DC blocks of the tuner (-j0.057 ohm at 28 GHz, taken into X)
 L_TANK = 10e-12        # harmonic-short tank: 10 pH || 3.23 pF, -j1.2 ohm at 2 f0
-L_CHOKE = 0.5e-9       # the supply choke at coll, a coil_q15 as in pa_outmatch
+L_CHOKE = 0.5e-9       # supply choke at coll, coil_q15 of the first cut's pa_outmatch
 RECORD_VECTORS = ["v(coll)", "v(rl)", "i(vsense)", "v(vcc)", "i(vcc)"]
 KIT = "ihp-sg13g2"
 
 CORNERS = {
-    # name: (mos, res, cap, hbt, dio, vdd, temp), as in signoff/pa.limits.toml
+    # mos, res, cap, hbt, dio, vdd, temp
     "tt": ("tt", "typ", "typ", "typ", "tt", 2.5, 27),
     "ss_cold": ("ss", "wcs", "wcs", "wcs", "ss", 2.375, -20),
     "ss_hot": ("ss", "wcs", "wcs", "wcs", "ss", 2.375, 85),
@@ -67,7 +36,7 @@ class LoadPullError(RecordError):
     """A failed simulation or a record that cannot be trusted."""
 
 
-# ---------------------------------------------------------------- the tuner (pure)
+# TUNER
 
 def tuner_elements(r, x, f0=F0, c_block=C_BLOCK):
     """Elements of the fundamental-load branch for Z = r + jx at f0.
@@ -121,10 +90,10 @@ def coll_impedance(r, x, f0=F0, l_choke=L_CHOKE):
     return z * zc / (z + zc)
 
 
-# ---------------------------------------------------------------- measurement (meas.power)
+# MEASUREMENT
 
 def measure_record(path, f0, tstop, periods, vemf):
-    """Pout, Pdc, PAE, gain of one load point from its wrdata record (meas.power's figures)."""
+    """Pout, Pdc, PAE, gain and the collector's swing of one load point from its record."""
     rec, (t0, t1) = read_transient(path, len(RECORD_VECTORS), f0, tstop, periods)
     if rec.names and rec.names != RECORD_VECTORS:
         raise LoadPullError(f"{path}: vectors {rec.names}, expected {RECORD_VECTORS}")
@@ -155,7 +124,7 @@ def choose_optimum(points, pout_window_db=0.5):
     return max(near, key=lambda p: p["pae_pct"])
 
 
-# ---------------------------------------------------------------- decks and runs
+# DECKS AND RUNS
 
 def kit_root():
     """$PDK_ROOT, which must hold the kit; there is no default."""
@@ -264,7 +233,7 @@ def run_point(k, r, x, cfg):
     return res
 
 
-# ---------------------------------------------------------------- report
+# REPORT
 
 def write_table(points, opt, cfg, path):
     zc = complex(opt["zc_r"], opt["zc_x"])
@@ -352,7 +321,9 @@ def parse_range(text):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(
+        prog="meas/loadpull.py",
+        description="Load-pull of the pa28 core at 28 GHz in ngspice transient.")
     ap.add_argument("--core", default="cells/pa_core.sp")
     ap.add_argument("--inmatch", default="cells/pa_inmatch.sp")
     ap.add_argument("--cells", nargs="*", default=["cells/coil_q15.sp", "cells/pa_unit.sp",

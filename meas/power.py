@@ -1,41 +1,3 @@
-"""Output power, PAE and gain from a transient record (review R5).
-
-Definitions
------------
-Pout  = 0.5 * Re(V1 * conj(I1)): the fundamental power into the load, from the phasors of the
-        load's voltage and current (current positive into the load). Each phasor is taken by
-        integrating over real time on ngspice's uneven grid (trapezoid on the time stamps) over
-        a whole number of periods: ``meas.waveform.phasor``.
-Pin   = Vemf^2 / (8 * Rs): the available power of the source (Vemf peak behind Rs = 50 ohm;
-        0.796 V peak is 2 dBm).
-Pdc   = time mean of v(vcc) * i_delivered over the same window, where i_delivered is the current
-        that the supply delivers into the circuit. ngspice's i(Vsource) is the current from the
-        source's + terminal through the source to its - terminal, so it is negative while the
-        supply delivers power: i_delivered = -i(vcc source). A record where the supply sinks
-        power overall (Pdc <= 0) is refused, as is one where the load returns power (Pout <= 0,
-        a load current of the wrong sign).
-PAE   = (Pout - Pin) / Pdc, in percent.
-gain  = 10 log10(Pout / Pin), in dB (transducer gain from the available power).
-
-API (stable; ``meas.loadpull`` uses it)
----------------------------------------
-available_power(vemf, r_source=50.0) -> W
-dbm(p_w) -> dBm
-fundamental_power(t, v, i, f0, t0, t1) -> W       0.5 Re(V1 conj(I1)), i positive into the load
-supply_power(t, v, i_source, t0, t1) -> W         mean of v * (-i_source); ngspice's sign
-measure(t, v_load, i_load, v_cc, i_cc_source, f0, vemf, t0, t1, r_source=50.0) -> dict
-measure_file(path, f0, vemf, tstop, periods=20, r_source=50.0) -> dict
-    the record holds, in this order, v(rfout), the load's current (positive into the load),
-    v(vcc) and ngspice's i(vcc source), as written by ``wrdata`` (either layout).
-The dict holds pout_w, pout_dbm, pin_w, pin_dbm, pdc_w, pdc_mw, pae_pct, gain_db, t0_s, t1_s.
-
-Command line
-------------
-python3 -m meas.power FILE --f0 28e9 --vemf 0.796 --tstop 25.714e-9 --periods 20
-prints ``pout_dbm = ..``, ``pae_pct = ..``, ``gain_db = ..``, ``pdc_mw = ..``, ``pin_dbm = ..``;
-exit code 2, with the reason on stderr, for a record it refuses.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -76,7 +38,10 @@ def supply_power(t, v, i_source, t0, t1):
 
 
 def measure(t, v_load, i_load, v_cc, i_cc_source, f0, vemf, t0, t1, r_source=50.0):
-    """All figures over the window [t0, t1] (whole periods of f0). See the module docstring."""
+    """Pout, Pin, Pdc, PAE and gain over [t0, t1], a whole number of periods of f0.
+
+    The dict holds pout_w, pout_dbm, pin_w, pin_dbm, pdc_w, pdc_mw, pae_pct, gain_db, t0_s, t1_s.
+    """
     pout = fundamental_power(t, v_load, i_load, f0, t0, t1)
     if not pout > 0:
         raise RecordError(
@@ -103,7 +68,7 @@ def measure(t, v_load, i_load, v_cc, i_cc_source, f0, vemf, t0, t1, r_source=50.
 
 
 def measure_file(path, f0, vemf, tstop, periods=20, r_source=50.0):
-    """Figures from a wrdata record of v(rfout), i_load, v(vcc), i(vcc source)."""
+    """measure() on a wrdata record of v(rfout), the load's current, v(vcc) and i(vcc source)."""
     rec, (t0, t1) = read_transient(path, 4, f0, tstop, periods)
     v_load, i_load, v_cc, i_cc = rec.columns
     try:

@@ -1,44 +1,3 @@
-"""Stability and gains of a two-port from an ngspice ``.sp`` record (review R4).
-
-The record
-----------
-``wrdata FILE s_1_1 s_2_1 s_1_2 s_2_2`` after ``sp``: four complex vectors against frequency,
-in that order (S11, S21, S12, S22), either wrdata layout (``meas.waveform``). With
-``set wr_vecnames`` the header names are used, so any order of the four is then accepted.
-Frequency may rise or fall; it is sorted here. Repeated frequencies and non-finite values are
-refused.
-
-Figures
--------
-delta = S11 S22 - S12 S21
-K     = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2 |S12 S21|)          (Rollett)
-mu    = (1 - |S11|^2) / (|S22 - delta conj(S11)| + |S12 S21|)       (Edwards-Sinsky, load side)
-mu2   = (1 - |S22|^2) / (|S11 - delta conj(S22)| + |S12 S21|)       (source side)
-MAG   = |S21/S12| (K - sqrt(K^2 - 1)) where K >= 1, else MSG = |S21/S12|
-k_min, delta_max and mu_min are taken over the sweep's points inside ``band`` (which the record
-must cover: 1 to 60 GHz); s11_max_db over the points inside ``s11_band`` (27 to 29 GHz, which
-the record must cover, with at least one point inside) and its two edges, interpolated; around
-each edge of a band the points may lie no further apart than the band is wide; s21_db, s22_db, s12_db, s11_db and
-mag_db at f0, from S interpolated linearly (real and imaginary parts) between the two nearest
-points. A record that does not cover a band is refused: a sweep cut short would hide a K dip.
-
-API (stable)
-------------
-read_sp(path) -> (f, S)           f rising (Hz), S of shape (n, 2, 2), S[:, i, j] = S_(i+1)(j+1)
-stability(S) -> dict of arrays    k, delta (complex), delta_abs, mu, mu2, b1
-max_gain(S) -> array              MAG where K >= 1, else MSG (linear power ratio)
-at(f, S, f0) -> (2, 2) S at f0
-summarize(f, S, band=(1e9, 60e9), s11_band=(27e9, 29e9), f0=28e9, path="") -> dict
-    k_min, k_min_freq, delta_max, delta_max_freq, mu_min, mu_min_freq, s11_max_db,
-    s11_max_freq, s11_db, s21_db, s12_db, s22_db, mag_db, k_f0
-
-Command line
-------------
-python3 -m meas.twoport FILE --band 1e9 60e9 --s11-band 27e9 29e9 --f0 28e9
-prints ``k_min``, ``k_min_freq``, ``delta_max``, ``mu_min``, ``s11_max_db``, ``s21_db``,
-``s22_db``, ``s12_db``, ``mag_db`` as ``name = number``; exit code 2 for a refused record.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -56,7 +15,11 @@ FIGURES = ("k_min", "k_min_freq", "delta_max", "mu_min", "s11_max_db",
 
 
 def read_sp(path):
-    """Frequency (rising) and S (n, 2, 2) from a wrdata record of the four S-parameters."""
+    """Frequency (rising) and S (n, 2, 2) from a wrdata record of the four S-parameters.
+
+    S[:, i, j] is S_(i+1)(j+1). Without wr_vecnames names the columns are taken as s_1_1 s_2_1
+    s_1_2 s_2_2; with them, in any order.
+    """
     rec = read_wrdata(path, 4, complex_values=True)
     names = [n.lower() for n in rec.names]
     if names and sorted(names) == sorted(ORDER):
@@ -147,7 +110,10 @@ def _inside(f, band, name, path):
 
 
 def summarize(f, s, band=(1e9, 60e9), s11_band=(27e9, 29e9), f0=28e9, path=""):
-    """The figures of the module docstring; refuses a record that does not cover its bands."""
+    """K, |delta| and mu over band, the worst S11 over s11_band, S in dB and MAG/MSG at f0.
+
+    Refuses a record that does not cover its bands.
+    """
     f = np.asarray(f, dtype=float)
     s = np.asarray(s, dtype=complex)
     if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
@@ -162,7 +128,7 @@ def summarize(f, s, band=(1e9, 60e9), s11_band=(27e9, 29e9), f0=28e9, path=""):
     fb = f[sel]
     k, dab, mu = st["k"][sel], st["delta_abs"][sel], st["mu"][sel]
     ik, idl, imu = int(np.argmin(k)), int(np.argmax(dab)), int(np.argmin(mu))
-    # S11 over its band: the points inside it and the band's edges, interpolated
+    # S11 band with interpolated edges
     lo11, hi11 = sorted(s11_band)
     f11 = np.concatenate(([lo11], f[sel11], [hi11]))
     s11 = np.concatenate(([at(f, s, lo11)[0, 0]], s[sel11, 0, 0], [at(f, s, hi11)[0, 0]]))
