@@ -1,4 +1,3 @@
-"""Writes doc/crossings.md from the runs of `make crossings`, failures included."""
 import csv
 import os
 import sys
@@ -19,7 +18,7 @@ def netlist(bench, corner):
     return "schematic" if "pa_core" in schematics else "extracted core"
 
 
-# Figures of a bench whose rows need mismatch samples, tabled against the block's budget.
+# Figures of a bench whose rows need mismatch samples, tabled against the block's budget
 BUDGETS = {"det": {"det_mv_m10": None, "det_mv_p10": None, "idet_ua": 200.0,
                    "tap_loss_db": 0.1, "tap_loss_p10_db": 0.1}}
 
@@ -53,6 +52,7 @@ def status(spec, value):
 
 
 def main(argv):
+    """doc/crossings.md from the runs of `make crossings`, failures included."""
     corners, benches = argv[0].split(","), argv[1].split(",")
     specs = limits()
     lines = ["# Crossings", "",

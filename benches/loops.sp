@@ -1,13 +1,4 @@
 pa28 loops bench: step response of the three bias loops, at rest and at 2 dBm drive
-* ngspice has no small-signal analysis about a driven periodic state, and a loop inside pa_bias
-* cannot be broken from a bench, so a small current step is injected into each loop instead and
-* read through one-period moving averages. The figure is the overshoot in percent of the step;
-* a two-pole loop overshoots 23 % at 45 degrees of phase margin and 9.5 % at 60.
-*   vcas    10 uA drawn from vcas at rest, 50 uA under drive, read at vcas
-*   mirror  5 uA into nr (2 % of the reference), read at vb
-*   ptat    1 uA into nb (4 % of Q1's current), read at pg
-* The driven steps wait 20 ns, because at 12 ns vcas was still creeping at ff_cold and the figure
-* read the creep (1147 %) rather than the step.
 .param f0=28e9 pin_dbm=2
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
 .param drive=0 ta=0 wa=0 wb=0 wc=0 ivcas=10u    $ set by the control section before each run
@@ -31,6 +22,11 @@ Cdet det 0 1p
 Cdrf det_ref 0 1p
 
 * STEPS, ONE LOOP AT A TIME
+* ngspice has no small-signal analysis about a driven periodic state, and a loop inside pa_bias
+* cannot be broken from a bench, so a small current step is injected into each loop instead.
+*   vcas    10 uA drawn from vcas at rest, 50 uA under drive, read at vcas
+*   mirror  5 uA into nr (2 % of the reference), read at vb
+*   ptat    1 uA into nb (4 % of Q1's current), read at pg
 Ivcas xcore.vcas 0 PWL(0 0 {ta} 0 {ta+10p} {ivcas})
 Imirr 0 xcore.xbias.nr PWL(0 0 {ta+wa} 0 {ta+wa+10p} 5u)
 Iptat 0 xcore.xbias.nb PWL(0 0 {ta+wa+wb} 0 {ta+wa+wb+10p} 1u)
@@ -49,6 +45,8 @@ save v(xcore.vcas) v(xcore.vb) v(xcore.xbias.pg)
 set states = ( rest drive )
 foreach run 1 2
   set state = $states[$run]
+* The driven steps wait 20 ns. At 12 ns vcas was still creeping at ff_cold (extracted core), and
+* the figure read the creep (1147 %) rather than the step.
   if $run = 2
     alterparam drive=1
     alterparam ivcas=50u
@@ -84,7 +82,9 @@ foreach run 1 2
   let t1_mirror = tc
   let t1_ptat = tstop
 
-* OVERSHOOT: baseline over 1 ns before the step, final value over the window's last 1 ns
+* OVERSHOOT
+* In percent of the step, against a baseline over 1 ns before it and a final value over the
+* window's last 1 ns. A two-pole loop overshoots 23 % at 45 degrees of phase margin and 9.5 % at 60.
   foreach loop vcas mirror ptat
     let i0 = floor(t0_$loop/tstep + 0.5) - 50
     let i1 = floor(t1_$loop/tstep + 0.5) - 51

@@ -1,11 +1,3 @@
-"""Post step of the power bench: Pout, PAE, gain and Pdc from the deck's record.
-
-Reads $SIGNOFF_DIR/power.txt (v(rfout), the load's current, v(vcc), i(vvcc), as written by
-benches/power.sp) and the deck's own stop time and source EMF from $SIGNOFF_DIR/run.log
-(f0_hz, tstop_s, vemf_v), so that the deck stays the one place that sets them. The fundamental is
-taken by integration over real time (meas/power.py). Any refusal exits non-zero, which voids
-the run.
-"""
 import os
 import sys
 
@@ -17,6 +9,11 @@ PERIODS = 20    # whole periods measured before the stop time
 
 
 def main():
+    """Figures from $SIGNOFF_DIR/power.txt, with f0, the stop time and the EMF from run.log.
+
+    The deck prints f0_hz, tstop_s and vemf_v, so that it stays the one place that sets them. A
+    refusal exits non-zero, which voids the run.
+    """
     try:
         run = run_dir("power_post")
         f0 = deck_value(run, "f0_hz")

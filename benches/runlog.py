@@ -1,4 +1,3 @@
-"""Figures that a deck printed into its run.log, for the benches' post steps."""
 import os
 import re
 import sys

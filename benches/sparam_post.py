@@ -1,11 +1,3 @@
-"""Post step of the sparam bench: K, |delta|, mu, S11 over 27 to 29 GHz, S21 and S22 at 28 GHz.
-
-Reads $SIGNOFF_DIR/sparam.txt (s_1_1 s_2_1 s_1_2 s_2_2 from 1 to 60 GHz, benches/sparam.sp)
-and the operating point's supply current iq_op_ma from $SIGNOFF_DIR/run.log. Outside the
-window IQ_WINDOW_MA the run is void (exit non-zero): an unbiased amplifier has K >> 1 and
-|delta| < 1 without meaning (review R7). The window is the array's 0.75 to 1.35 of its typical
-4 mA over the corners, with the bias block and the detector on top, and margin both ways.
-"""
 import os
 import sys
 
@@ -13,6 +5,8 @@ from runlog import deck_value, run_dir
 from meas.twoport import read_sp, summarize
 from meas.waveform import RecordError
 
+# An unbiased amplifier shows K >> 1 and |delta| < 1 with no meaning, so the run is void when the
+# operating point's supply current lies outside this window.
 IQ_WINDOW_MA = (2.5, 10.0)
 FIGURES = ("k_min", "k_min_freq", "delta_max", "mu_min", "s11_max_db", "s21_db", "s22_db",
            "s12_db")

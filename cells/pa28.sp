@@ -1,4 +1,5 @@
-* Benches that place the blocks themselves take the emitter coil from here.
+* EMITTER COIL
+* Benches that place the blocks themselves take L_E from here.
 .param l_emit=45p
 
 .subckt pa28 rfin rfout vcc gnd pd det det_ref

@@ -1,14 +1,13 @@
-* The reference is 150 uA PTAT and 105 uA Vbe/R (255 uA at tt), PTAT-weighted so that the
-* array's gm falls less at ss_hot. Array quiescent current 5.4 to 7.0 mA over the corners.
 .subckt pa_bias vb vcas idet idet_ref vcc gnd pd
-*
-* --- pd inverter (HV CMOS, static current zero) ---
+
+* PD INVERTER
 XMpi pdb pd vcc vcc sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMni pdb pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-*
-* --- PTAT core: dVbe = VT ln 8 = 53.7 mV at 300 K over 2.15 kohm: 25 uA a branch ---
-* HV-PMOS mirror, w/l 4/1: |Vgs| about 1.2 V at 25 uA. Small gates on purpose: pg carries the
-* gates of M1-M4 and Ms; the loop still settles with a 2.5 to 3.1 ns time constant.
+
+* PTAT CORE
+* dVbe = VT ln 8 = 53.7 mV at 300 K over 2.15 kohm gives 25 uA a branch.
+* HV-PMOS mirror, w/l 4/1, |Vgs| about 1.2 V at 25 uA. The gates are small on purpose, because pg
+* carries the gates of M1 to M4 and Ms. The loop still settles with a 2.5 to 3.1 ns time constant.
 XM1 nb pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2 pg pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Q1: one Nx=1 HBT, diode-connected; its node nb also biases the npn sinks below (same Nx=1 density).
@@ -27,18 +26,20 @@ XRp ne2 gnd gnd rppd w=1u l=8u
 * pd: pg to vcc (PMOS off) and nb to gnd (HBTs and sinks off).
 XMpd1 pg pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpd2 nb pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-*
-* --- Start-up, acting at DC: with no current in the core, Mw holds su low and Msu pushes
-*     current into nb; once the core runs, Ms (a 25 uA copy) outpulls Mw (8 uA at Vgs = vcc,
-*     w/l 0.35/10) and su rises to vcc, which turns Msu off. No zero-current operating point.
+
+* START-UP
+* With no current in the core, Mw holds su low and Msu pushes current into nb. Once the core runs,
+* Ms (a 25 uA copy) outpulls Mw (8 uA at Vgs = vcc, w/l 0.35/10) and su rises to vcc, which turns
+* Msu off. It acts at DC, and no operating point without current is left.
 XMs su pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMw su pdb gnd gnd sg13_hv_nmos w=0.35u l=10u as=0.12p ad=0.12p ps=1.38u pd=1.38u
 * Msu: w/l 1/1, about 50 uA into nb at Vgs = vcc: Q2 then pulls pg down within a few ns.
 XMsu nb su vcc vcc sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * pd: su to vcc, so that Msu stays off while Mw is off.
 XMpu su pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-*
-* --- CTAT current Vbe/R3, slaved to the PTAT core (needs no start-up of its own) ---
+
+* CTAT CURRENT
+* Vbe/R3, slaved to the PTAT core, which spares it a start-up of its own.
 * M4 (25 uA copy) biases Qa; Qb holds Qa's Vbe across R3 and sinks Vbe/R3 into the M5 diode.
 XM4 x pg vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XQa x y gnd gnd npn13G2 Nx=1
@@ -51,11 +52,15 @@ XM6 nr ctn vcc vcc sg13_hv_pmos w=22u l=1u as=7.48p ad=7.48p ps=44.68u pd=44.68u
 * pd: x to gnd (Qb off), ctn to vcc (M5, M6 off).
 XMpd3 x pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpd4 ctn pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-*
-* --- PTAT part of the reference: M3 = 6 x M1 (150 uA) ---
+
+* PTAT PART OF THE REFERENCE
+* The reference is 150 uA PTAT and 105 uA Vbe/R (255 uA at tt). The PTAT weight makes the array's
+* gm fall less at ss_hot. The array's quiescent current is 5.4 to 7.0 mA over the corners.
+* M3 = 6 x M1 (150 uA).
 XM3 nr pg vcc vcc sg13_hv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-*
-* --- Beta-helper mirror: reference cell = the unit cell scaled by 1/24 (one emitter of 24) ---
+
+* BETA-HELPER MIRROR
+* The reference cell copies one emitter of the array's 24.
 * Qr: npn13G2 Nx=1 at 255 uA, the unit cell's current density.
 XQr nr vb er gnd npn13G2 Nx=1
 * Rr: the unit ballast scaled by 6 (w 12/6 um, same l): 129 ohm, the same 33 mV drop.
@@ -69,14 +74,15 @@ XQblb vb nb gnd gnd npn13G2 Nx=1
 * pd: nr and vb to gnd.
 XMpd5 nr pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpd6 vb pd gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-*
-* --- Detector sinks: two Nx=1 on nb, 50 uA each at typical (PTAT) ---
+
+* DETECTOR SINKS
+* Two Nx=1 on nb a side, 50 uA each at typical (PTAT).
 XQd1a idet nb gnd gnd npn13G2 Nx=1
 XQd1b idet nb gnd gnd npn13G2 Nx=1
 XQd2a idet_ref nb gnd gnd npn13G2 Nx=1
 XQd2b idet_ref nb gnd gnd npn13G2 Nx=1
-*
-* --- vcas from the headroom stack ---
+
+* VCAS FROM THE HEADROOM STACK
 * At rated drive the collector troughs at vcc - 1.3 V and the CE emitter sits near 0.25 V; the two
 * knees share what is left when the mid node idles near 1.45 V at 2.5 V. vcas = m + Vbe(Qd):
 * Rtop, Qd (diode) and Rb in series, m = (vcc - Vbe) Rb/(Rb + Rtop) = 0.80 (vcc - Vbe).
@@ -87,5 +93,4 @@ XQd vcas vcas m gnd npn13G2 Nx=1
 XRb m nbot gnd rppd w=0.5u l=20u
 * pd: the vcas branch opens (vcas then rests at vcc with no current).
 XMcas nbot pdb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-*
 .ends pa_bias

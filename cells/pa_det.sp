@@ -1,17 +1,16 @@
-* The replica's tap capacitor goes to ground, so its base sees the detector's capacitance and DC
-* and det - det_ref cancels Vbe over process, supply and temperature.
 .subckt pa_det sense det det_ref vcc gnd idet idet_ref pd
 
-* --- shared base bias: about 0.68 vcc = 1.7 V, so that each emitter sits near 0.85 V (headroom
-*     for the sinks) and each follower's Vce is about 1.65 V, inside the model's 0.4 to 2.0 V
-* pd header, w/l 4/0.45: 1.6 to 1.9 kohm on over the corners (5 % of the top leg, common to both
-* sides, so mid sits about 30 mV lower); under 20 pA off at ff_hot
+* SHARED BASE BIAS
+* The bases sit at about 0.68 vcc = 1.7 V, which leaves each emitter near 0.85 V (headroom for the
+* sinks) and each follower's Vce about 1.65 V, inside the model's 0.4 to 2.0 V.
+* The pd header (w/l 4/0.45) is 1.6 to 1.9 kohm on over the corners. That is 5 % of the top leg and
+* common to both sides, and it sets mid about 30 mV lower. Off, it leaks under 20 pA at ff_hot.
 XMh  top pd vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xrt  top mid gnd rppd w=0.5u l=62u            $ 32 kohm: with 68 kohm, 25 uA from vcc
 Xrb  mid gnd gnd rppd w=0.5u l=132u           $ 68 kohm: divider ratio 0.68
 Xcm  mid gnd cap_cmim w=18u l=18u             $ 0.5 pF: holds mid against the bases' RF, pole at 14 MHz
 
-* --- detector side
+* DETECTOR SIDE
 * Cost at tt (det bench, extracted core): 0.005 dB of the output at 28 GHz small-signal, 0.008 dB at
 * +10 dBm, and 129 uA from vcc (sinks 2 x 52 uA, divider 25 uA).
 Xct  sense bd cap_cmim w=2.6u l=2.6u          $ tap, 10 fF: about half the output swing reaches the base
@@ -21,7 +20,9 @@ Xchd idet gnd cap_cmim w=8u l=8u              $ 100 fF hold: droops 18 mV a peri
 Xrfd idet det gnd rppd w=0.5u l=3.6u          $ 2 kohm: with the 1 pF ADC and 0.5 pF here, 3 ns (53 MHz)
 Xcfd det gnd cap_cmim w=18u l=18u             $ 0.5 pF: takes the ripple's charge ahead of the ADC
 
-* --- idle replica, the same devices and sizes
+* IDLE REPLICA
+* The same devices and sizes. The replica's tap capacitor goes to ground, so its base sees the
+* detector's capacitance and DC, and det - det_ref cancels Vbe over process, supply and temperature.
 Xcr  br gnd cap_cmim w=2.6u l=2.6u            $ tap's twin to ground: the same base capacitance
 Xrbr mid br gnd rppd w=0.5u l=39u             $ 20 kohm
 Xqr  vcc br idet_ref gnd npn13G2 Nx=1         $ replica follower
@@ -29,7 +30,7 @@ Xchr idet_ref gnd cap_cmim w=8u l=8u          $ 100 fF hold
 Xrfr idet_ref det_ref gnd rppd w=0.5u l=3.6u  $ 2 kohm
 Xcfr det_ref gnd cap_cmim w=18u l=18u         $ 0.5 pF
 
-* --- estimated wire loads
+* ESTIMATED WIRE LOADS
 cw_sense sense gnd 1f          $ 15 um tap stub from the output line, 0.07 fF/um
 cw_bd    bd gnd 0.3f           $ base node, 5 um of Metal2 beside the tap
 cw_br    br gnd 0.3f           $ the replica's base node, the same
