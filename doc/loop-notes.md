@@ -9,14 +9,14 @@ analysis about a driven periodic state.
 
 | loop | step | read at | window |
 |---|---|---|---|
-| vcas | 10 uA drawn from vcas | vcas | 3 ns |
+| vcas | 10 uA drawn from vcas, 50 uA under drive | vcas | 3 ns |
 | mirror | 5 uA into nr | vb | 5 ns |
 | ptat | 1 uA into nb | pg | 10 ns |
 
 Each response is taken as a one-period moving average, so the carrier drops out. The figure is the
 overshoot beyond the mean of the window's last nanosecond, in percent of the step. We hold 23 %,
 which a two-pole loop shows at 45 degrees of phase margin; the design aims at 60 degrees (9.5 %).
-The driven run settles for 12 ns first.
+The driven run settles for 20 ns first.
 
 ## Results
 
