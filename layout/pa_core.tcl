@@ -1,6 +1,7 @@
-# SIZES, as in cells/pa_core.sp, cells/pa_unit.sp and cells/pa_bias.sp
-# Sizes may be whole numbers: every half below is taken with / 2.0, because Tcl's / truncates
-# between integers and a 1 um device would lose its pins.
+# SIZES
+# They must match cells/pa_core.sp, cells/pa_unit.sp and cells/pa_bias.sp. Every half below is
+# taken with / 2.0, because Tcl's / truncates between integers and a 1 um device would lose its
+# pins.
 set units       4              ;# Xu1..Xu4, an even count about the reference column
 set emitters    6              ;# XqE1..6 under XqC1..6 in each unit
 set ballast     {12 0.73}      ;# XrE w l
@@ -12,8 +13,8 @@ set vcc_cap     {63 63}        ;# XCvcc w l
 set comp_cap    {8 8}          ;# pa_bias XCc w l
 
 # pa_bias MOS: name w l drain gate source (bodies on vcc or gnd)
-# M3, M5 and M6 are drawn as two halves in parallel: a whole 22 or 24 um device would hold the
-# n-well's far side more than 20 um from its tap (LU.a).
+# M3, M5 and M6 are drawn as two halves in parallel, because a whole 22 or 24 um device would
+# hold the n-well's far side more than 20 um from its tap (LU.a).
 set pmos {
     Mpi  2  0.4 pdb pd  vcc
     M1   4  1   nb  pg  vcc
@@ -69,7 +70,7 @@ set row    6.21
 # of 18 mohm, fed along its length). Its fringe, not its width, sets most of its capacitance.
 set coll_strap 2.5
 # The emitter strap (Metal5 under TopMetal1 and TopMetal2) takes the same current to the
-# degeneration coil: Metal5 alone at 2 mA/um needs 7 um for 14 mA, 8 um are drawn.
+# degeneration coil. Metal5 alone at 2 mA/um needs 7 um for 14 mA, and 8 um are drawn.
 set emit_strap 8
 # Each ballast's Metal4 strap from the emitter bus takes 3.5 mA DC at rated drive (1.75 um at
 # 2 mA/um). It crosses the base bus, so it stays 3.86 um wide over the wider ballast's head.
@@ -120,7 +121,7 @@ proc place {cell x y {turn ""}} {
     }
 }
 
-# Generate a device once for each size; return its cell and its labels {name {x y}} in um.
+# Generates a device once for each size and returns its cell and its labels {name {x y}} in um.
 proc device {generator args} {
     global work made
     set key [list $generator {*}$args]
@@ -216,7 +217,7 @@ dummy 0 $row -1
 dummy [expr {$last * $pitch}] 0 1
 dummy [expr {$last * $pitch}] $row 1
 
-# Base bus (rfb) on Metal3 under the common-emitter row; the port is at its left end.
+# Base bus (rfb) on Metal3 under the common-emitter row, port at its left end
 set rfb_lo -5.6
 set rfb_hi -2.0
 r metal3 -8 $rfb_lo [expr {$right - 3.4 + 0.925}] $rfb_hi
@@ -226,9 +227,9 @@ text rfb metal3 -8 $rfb_lo -6 $rfb_hi
 r metal4 [expr {$pitch - 1}] 4.6 [expr {($last - 1) * $pitch + 1}] 5.6
 
 # Collector strap on TopMetal1 over the common-base row, so that no collector needs a TopMetal1
-# pad and a TopVia2; the port is a TopMetal2 pad over three TopVia2 (30 mA) at its right end.
-# The strap sits 0.5 um above the stacks' centre, away from the vcas bus. Every fF counts here:
-# the choke resonates only about 65 fF at 28 GHz.
+# pad and a TopVia2. The port is a TopMetal2 pad over three TopVia2 (30 mA) at its right end.
+# The strap sits 0.5 um above the stacks' centre, away from the vcas bus. Every fF counts here,
+# because the 276 pH choke resonates only about 117 fF at 28 GHz.
 set ys [expr {$row + 1.95}]
 set coll_lo [expr {$ys - 0.75}]
 set coll_hi [expr {$coll_lo + $coll_strap}]
@@ -281,7 +282,7 @@ for {set u 0} {$u < $units} {incr u} {
         r $layer [expr {$xf - 0.925}] -0.785 [expr {$xl + 0.925}] 0.77
     }
     r metal6 [expr {$xf - 1.3}] -1.1 [expr {$xl + 1.3}] 1.1
-    # mid bar on Metal3; both inner nets carry the schematic's names so that benches can probe them
+    # mid bar on Metal3. Both inner nets carry the schematic's names, for the benches' probes.
     r metal3 [expr {$xf - 0.925}] 2.3 [expr {$xl + 0.925}] 3.5
     set name xu[expr {$u + 1}]
     text ${name}_mid metal3 [expr {$xf + 1}] 2.3 [expr {$xf + 2}] 3.5
@@ -332,7 +333,8 @@ foreach yt [list 3.33 [expr {$row + 3.33}]] {
     }
 }
 
-# REFERENCE COLUMN: Qr with Rr below it, a dummy above, XRf beside; nr, vb, vcas and gnd go up
+# REFERENCE COLUMN
+# Qr with Rr below it, a dummy above and XRf beside. nr, vb, vcas and gnd go up from here.
 dummy $xr $row 1
 hbt $xr 0
 base_pad $xr 0
@@ -385,8 +387,8 @@ r metal2 [expr {$xrf - $fw}] [expr {$bot - 0.37}] [expr {$xr - 1.1}] $bot
 
 # BIAS BLOCK
 # Tier 1 (HBTs and NMOS) below a channel of Metal3 tracks, tier 2 (PMOS, resistors, caps) above.
-# Tier-1 pins rise to their track on Metal2, tier-2 pins fall to theirs on Metal4, so the two
-# tiers never meet; the array's nets come up on Metal2 through a gap in tier 1 over Qr.
+# Tier-1 pins rise to their track on Metal2 and tier-2 pins fall to theirs on Metal4, so the two
+# tiers never meet. The array's nets come up on Metal2 through a gap in tier 1 over Qr.
 set nets {gnd nr vb nb pg ne2 x y ctn su pdb pd m nbot idet idet_ref vcc vcas}
 set wide {gnd 1.2 vcc 1.2}
 set t1 21.5                          ;# tier-1 HBT centres
@@ -603,7 +605,7 @@ proc cap_drops {dev xc yc w top_net bottom_net {flip 0}} {
     drop $top_net [expr {$xt - 1.3}] [expr {$yp - 1.9}] [expr {$xt - 0.7}]
 }
 # Supply decoupling over the bias block, right of the reference column: its Metal5 plate (gnd)
-# shields the tracks below it. MIM may lie over devices; only the small caps' MIM must keep out.
+# shields the tracks below it. MIM may lie over devices, and only the small caps' MIM must keep out.
 set w [lindex $vcc_cap 0]
 set vc [device cap_cmim w $w l [lindex $vcc_cap 1] wmax 0 lmax 0]
 set half [expr {$w / 2.0 + 0.6}]
@@ -637,7 +639,7 @@ set comp [device cap_cmim w [lindex $comp_cap 0] l [lindex $comp_cap 1] wmax 0 l
 set w [lindex $comp_cap 0]
 cap_drops $comp $x [expr {$y + $w / 2.0 + 4.6}] $w nr gnd
 
-# Each track runs between its outermost pins; the ports' tracks also reach the left edge.
+# Each track runs between its outermost pins, and the ports' tracks also reach the left edge.
 set bx1 [expr {$x_nmos - 3.5}]
 foreach net {gnd vcc pd idet idet_ref} { reach $net $bx1 $bx1 }
 foreach net $nets {
