@@ -9,10 +9,10 @@ from meas.power import available_power, measure, measure_file, supply_power
 from meas.waveform import read_wrdata, window
 
 F0 = 28e9
-VEMF = 0.796          # V peak behind 50 ohm: 2.0 dBm available
+VEMF = 0.796          # V peak behind 50 ohm, 2.0 dBm available
 TSTOP = 1.5e-9
 PIN_W = VEMF ** 2 / 400.0                  # 1.5840 mW
-PDC_W = 2.5 * 2.5 / 250.0                  # 25 mW: 10 mA from 2.5 V; the 28 GHz part averages out
+PDC_W = 2.5 * 2.5 / 250.0                  # 10 mA from 2.5 V, the 28 GHz part averages out
 
 
 def pout_w(av):
@@ -144,7 +144,7 @@ def test_too_few_periods_refused(records):
     with refused("at least 10", records[4]):
         measure_file(records[4], F0, VEMF, TSTOP, periods=8)
     with refused("whole periods are needed", records[4]):
-        measure_file(records[4], F0, VEMF, TSTOP, periods=50)   # 1.79 ns; the record is 1.5
+        measure_file(records[4], F0, VEMF, TSTOP, periods=50)   # 1.79 ns of a 1.5 ns record
 
 
 def test_missing_refused(tmp_path):
@@ -157,7 +157,7 @@ def test_uneven_grid():
     """Steps bunched at the current peaks: a plain sample mean of v*i reads high, the integral
     over real time does not. v = 1 V peak, i = 10 mA peak in phase: 5 mW."""
     tper = 1 / F0
-    coarse = np.linspace(0, 20 * tper, 1001)     # tper/50, as the power bench
+    coarse = np.linspace(0, 20 * tper, 1001)     # steps of tper/50
     fine = np.concatenate([np.linspace(k * tper - 0.05 * tper, k * tper + 0.05 * tper, 41)
                            for k in range(21)])   # dense where cos peaks
     t = np.unique(np.clip(np.concatenate([coarse, fine]), 0, 20 * tper))
