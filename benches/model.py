@@ -53,7 +53,9 @@ def drive(levels, first_settle, settle, periods):
         schedule.append((level, t1 - periods * period, t1))
         points.append((t1, amplitude))
         t = t1
-    return points, schedule, t
+
+    # one period past the last window, so that the record's rounding cannot cut it
+    return points, schedule, t + period
 
 
 def prepare(folder, levels, first_settle, settle, periods):
