@@ -1,22 +1,26 @@
-# pa28: 28 GHz class-AB cascode npn13G2 power amplifier on IHP SG13G2.
-#   make            the whole amplifier at typical: power, S-parameters and bias, with figures
-#   make test       what CI runs: the measurements' tests, then signoff run on each configuration
-#   make loadpull   the load-pull sweep at the core's collector (doc/loadpull.md, doc/loadpull.png)
-#   make layout     the drawn core, build/gds/pa_core.gds (Magic, then the EXTBlock fix)
-#   make picture    doc/pa_core_layout.png from that GDS
-#   make crossings  each block's shortest bench at the crossings, doc/crossings.md (outside CI)
 PY      ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := power sparam bias det
+BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all typical test unit signoff loadpull layout picture crossings clean
 LOADPULL_JOBS ?= 4
 all: typical
 
-typical:
-	@for b in $(BENCHES); do $(SIGNOFF) sim signoff/pa.toml $$b --corner tt || exit 1; done
+# The whole amplifier at typical, each bench on its own cores, then signoff's table of rows.
+typical: layout
+	@mkdir -p build/typical
+	@for b in $(BENCHES); do \
+	  $(SIGNOFF) sim signoff/pa.toml $$b --corner tt --out build/typical/$$b \
+	    > build/typical/$$b.log 2>&1 & \
+	done; wait
+	@for b in $(BENCHES); do \
+	  [ -f build/typical/$$b/spec/table.md ] || { cat build/typical/$$b.log; exit 1; }; \
+	done
+	@echo "pa28 at typical (tt, 2.5 V, 27 C), signoff sim, the drawn core extracted:"
+	@head -n 2 build/typical/power/spec/table.md | cut -d'|' -f1-5,9-
+	@for b in $(BENCHES); do tail -n +3 build/typical/$$b/spec/table.md | cut -d'|' -f1-5,9-; done
 
 test: unit signoff
 

@@ -1,7 +1,8 @@
 # Measurements
 
-The measurement code (`meas.waveform`, `meas.power`, `meas.twoport` and `meas/loadpull.py`)
-turns ngspice records into the amplifier's figures. It integrates over the real time stamps of
+The measurement code (`meas.waveform`, `meas.power`, `meas.twoport`, `meas.steps`,
+`meas.linearity` and `meas/loadpull.py`) turns ngspice and Icarus records into the amplifier's
+figures. It integrates over the real time stamps of
 ngspice's uneven grid, and it refuses any record that it cannot trust instead of returning a
 number from it.
 
@@ -75,6 +76,55 @@ imaginary parts) between the two nearest points. The sweep must cover both bands
 each band edge the two nearest points may lie no further apart than the band is wide, because a
 sweep cut short or too coarse would hide a K dip.
 
+## Stepped drive
+
+The model bench drives the whole amplifier with a 28 GHz source whose EMF is stepped from level
+to level with 0.2 ns ramps. A schedule file (`level_dbm t0_s t1_s`) gives each level's available
+power and its measurement window, a whole number of periods and at least 10 of them, and the
+record holds time, v(emf), v(rfout), v(vcc) and i(vvcc) under exactly those names. For each
+window `meas.steps` takes the phasors of the EMF and of the load voltage.
+
+| figure | definition |
+|---|---|
+| Pav | \|Vemf\|^2 / (8 * 50 ohm), checked against the scheduled level within 0.05 dB |
+| Pout | \|Vout\|^2 / (2 * 50 ohm), the load being 50 ohm |
+| phase | arg(Vout / Vemf), unwrapped over the levels in rising order |
+| Pdc | time mean of v(vcc) * (-i(vvcc)) over the window |
+
+The levels may come in any order, and the rows are returned in rising level. A window that
+misses its level (a schedule shifted into the ramps), overlaps another or repeats a level is
+refused, as is a record with other vectors or one that ends before its last window.
+
+## Fit of the model
+
+`model/fit.py` fits the Rapp AM-AM (GAIN, VSAT, P) by least squares on Pout in dB, and the AM-PM
+(PHI_SAT, A_PHI) on the phase referred to the lowest level. It refuses a level within 0.5 dB of
+the rated drive, fewer than 6 levels, levels that reach less than 10 dB below or 3 dB above the
+rated drive, and a fit that does not converge: a solver failure, a non-finite parameter, a
+parameter within 1e-4 (in log units) of its bound, or a Jacobian whose smallest singular value
+is under 1e-6 of its largest, since the data then leave a parameter open.
+
+## Linearity of the model
+
+The model's testbench sweeps the available input from -30 to +15 dBm in 0.25 dB steps, so 2 dBm
+is one of its points, and runs two tones 10 MHz apart from -40 to +5 dBm a tone, with 256
+samples over one beat period. `meas.linearity` reads both records.
+
+| figure | definition |
+|---|---|
+| small-signal gain | mean gain of the 5 lowest sweep points, whose spread must stay within 0.05 dB |
+| OP1dB | output power where the gain has fallen 1 dB below it, interpolated |
+| Pout at rated drive | the sweep's point at exactly 2 dBm |
+| tone and IM3 power | DFT bins at +-df/2 and +-3 df/2; the weaker tone and the stronger IM3 side |
+| OIP3 | Pfund + (Pfund - PIM3) / 2, averaged over the lowest three levels of the small-signal region |
+
+The small-signal region starts at the lowest level whose IM3 stands 40 dB above the numeric
+floor (the rms of the bins above order N/2, and never under 1e-15 of the tone). It runs while
+IM3 rises 3 dB per dB of tone power within 0.25 dB/dB from level to level, and it must hold at
+least three levels. A sweep without 1 dB of compression, a record without the rated point and a
+two-tone record without such a region are refused, never read by a guess. Both records end in a
+line `end`, so that a record cut at a line's end is refused too.
+
 ## Load-pull
 
 The load-pull bench drives the core through the real input match and presents Z = R + jX at the
@@ -125,6 +175,8 @@ status.
 | `python3 -m meas.power FILE --f0 28e9 --vemf 0.796 --tstop T --periods 20` | pout_dbm, pae_pct, gain_db, pdc_mw, pin_dbm |
 | `python3 -m meas.twoport FILE --band 1e9 60e9 --s11-band 27e9 29e9 --f0 28e9` | k_min, k_min_freq, delta_max, mu_min, s11_max_db, s21_db, s22_db, s12_db, mag_db |
 | `python3 meas/loadpull.py` (through `make loadpull`) | the optimum, and doc/loadpull.md with its plot |
+| `python3 model/fit.py --record R --schedule S --corner C --rated 2 --params P --table T` | GAIN, VSAT, P, PHI_SAT, A_PHI, am_am_rms_db, am_am_max_db, am_pm_rms_deg, am_pm_max_deg |
+| `python3 -m meas.linearity --sweep F --twotone F --rated 2` | op1db_dbm, oip3_dbm, pout_rated_dbm, and the IM3 region in words |
 
 Each figure is printed as `name = number`. The benches' post steps print theirs the same way.
 The power bench's post step reads f0, the stop time and the source EMF from the deck's own
