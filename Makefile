@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff loadpull layout picture crossings clean
+.PHONY: all typical test unit signoff model loadpull layout picture crossings clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -23,6 +23,14 @@ typical: layout
 	@for b in $(BENCHES); do tail -n +3 build/typical/$$b/spec/table.md | cut -d'|' -f1-5,9-; done
 
 test: unit signoff
+
+# The model alone in Icarus, with the typical corner's committed parameters.
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -I model -o build/model/pa_model_tb.vvp model/pa_model.sv model/pa_model_tb.sv
+	vvp -n build/model/pa_model_tb.vvp +outdir=build/model
+	$(PY) -m meas.linearity --sweep build/model/pa_model_sweep.txt \
+	  --twotone build/model/pa_model_twotone.txt --rated 2
 
 unit:
 	@t0=$$(date +%s); $(PY) -m pytest -q tests; rc=$$?; \

@@ -1,0 +1,105 @@
+# The AM-AM/AM-PM model
+
+The model (`model/pa_model.sv`) is a memoryless complex-envelope model of pa28 at 28 GHz. Its
+input is the incident wave on 50 ohm, half the source EMF, so the available input power is
+|x|^2 / (2 * 50 ohm). Its output is the load voltage on 50 ohm, so Pout = |y|^2 / (2 * 50 ohm).
+With A = |x|:
+
+    |y|    = GAIN A / (1 + (GAIN A / VSAT)^(2 P))^(1 / (2 P))       AM-AM, Rapp
+    phi(A) = PHI_SAT A^2 / (A^2 + A_PHI^2)                          AM-PM, saturating in power
+    y      = (x / A) |y| exp(j phi(A)),  and y = 0 for A = 0
+
+The small-signal phase is taken as zero, so the AM-PM is the phase change from small signal.
+The real-number arithmetic is all in the one module `pa_model`, written as continuous
+assignments. The parameters come from `pa_model_params.svh`, which `model/fit.py` writes; the
+committed copy in model/ holds the typical corner's fit, so that `make model` runs the model on
+its own.
+
+| parameter | meaning | unit |
+|---|---|---|
+| GAIN | small-signal voltage gain, \|y\| / \|x\| | |
+| VSAT | saturated output amplitude; Psat = VSAT^2 / (2 * 50 ohm) | V peak |
+| P | Rapp smoothness | |
+| PHI_SAT | AM-PM at saturation | rad |
+| A_PHI | input amplitude at half of PHI_SAT | V peak |
+
+## Where the parameters come from
+
+The `model` bench (`benches/model.py`, a command bench of `signoff/pa.toml`) runs at every
+corner on the same netlists as the other benches: the drawn core extracted, the networks as
+schematics, 50 ohm source and load, pd driven low through 1 kohm. It makes two ngspice runs.
+
+- A stepped-drive run of 14 levels from -20 to +10 dBm available, never at the rated 2 dBm
+  (the nearest are 1 and 3 dBm). The first level settles for 10 ns and each later one for 2 ns
+  after a 0.2 ns ramp, then 10 periods are measured. At tt, separate runs held 15 ns at -20, 0,
+  3, 6 and 10 dBm gave the same Pout within 0.006 dB and the same phase within 0.04 degrees.
+- A run held at 2 dBm for 15 ns and measured over 20 periods, as the power bench is. This is the
+  transistors' own figure at the rated drive.
+
+`model/fit.py` fits the parameters to the stepped run (doc/measurements.md). The model and its
+testbench then run in Icarus: a power sweep from -30 to +15 dBm, with 2 dBm as one of its
+points, and a two-tone sweep with tones 10 MHz apart. The testbench stops with an error on a
+non-finite output, an output above VSAT or a small-signal gain off GAIN. `meas.linearity` reads
+the model's output P1dB, its OIP3 and its Pout at 2 dBm. The bench takes about 3 minutes a
+corner on an idle machine, most of it the stepped run.
+
+## Results
+
+From `signoff run signoff/pa.toml` at commit 8e6c59e (extracted core). Psat is the model's
+VSAT as power. The fit's residuals are rms / largest over the 14 levels.
+
+| corner | GAIN | VSAT (Psat) | P | PHI_SAT (deg) | A_PHI (V) | AM-AM fit (dB) | AM-PM fit (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.376 (10.57 dB) | 1.595 V (14.06 dBm) | 1.45 | 9.2 | 0.185 | 0.30 / 0.47 | 0.64 / 1.02 |
+| ss_cold | 3.056 (9.70 dB) | 1.507 V (13.56 dBm) | 1.46 | 10.0 | 0.151 | 0.34 / 0.56 | 0.77 / 1.39 |
+| ss_hot | 2.667 (8.52 dB) | 1.371 V (12.74 dBm) | 1.63 | 11.9 | 0.240 | 0.33 / 0.52 | 0.53 / 0.91 |
+| ff_cold | 4.033 (12.11 dB) | 1.818 V (15.19 dBm) | 1.23 | 5.2 | 0.080 | 0.27 / 0.43 | 1.62 / 2.97 |
+| ff_hot | 3.720 (11.41 dB) | 1.683 V (14.52 dBm) | 1.37 | 8.0 | 0.291 | 0.25 / 0.39 | 0.76 / 1.47 |
+
+| corner | Pout at 2 dBm, transistors (dBm) | model (dBm) | model_pout (dB, limit 0.5) | OP1dB, model (dBm) | OIP3, model (dBm) | IM3 region read (dBm a tone) |
+|---|---|---|---|---|---|---|
+| tt | 11.28 | 11.15 | 0.13 | 10.29 | 13.88 | -40 to -20 |
+| ss_cold | 10.55 | 10.43 | 0.12 | 9.83 | 10.91 | -40 to -22 |
+| ss_hot | 9.52 | 9.56 | 0.04 | 9.65 | 12.95 | -40 to -18 |
+| ff_cold | 12.42 | 12.17 | 0.25 | 10.28 | 10.70 | -40 to -28 |
+| ff_hot | 11.87 | 11.71 | 0.16 | 10.36 | 19.24 | -40 to -5 |
+
+The locked row `model_pout` is met at every corner, with 0.25 dB at ff_cold the largest error.
+The stretch rows are not: OP1dB misses 10 dBm at ss_cold and ss_hot, and OIP3 misses 17 dBm at
+every corner except ff_hot.
+
+## What the model does not follow
+
+- **Soft compression.** The transistors' gain falls slowly from small signal (0.4 dB by
+  -10 dBm in at tt) and then saturates hard above about 4 dBm in. We take the slow part for the
+  class-AB self-bias that the first cut measured (DC Vbe 125 mV lower under drive); it was not
+  separated by a run on the second cut. In the same stepped runs the gain is 1 dB
+  under its -20 dBm value at 4.8 dBm output at tt (2.6 at ss_cold, 3.5 at ss_hot, 5.3 at
+  ff_cold, 6.7 at ff_hot). One Rapp curve cannot hold both, so the fit trades the two ends and
+  leaves 0.3 dB rms. The model's small-signal gain lies 0.3 to 0.6 dB under the transistors'
+  at -20 dBm, and its OP1dB lies 3.6 to 7.2 dB above the transistors' own 1 dB point. The model's
+  OP1dB is therefore the Rapp curve's figure and not the amplifier's; the OP1dB stretch row
+  would miss by far more on the transistors.
+- **OIP3.** With P above 1, the Rapp curve adds no third-order term, so the model's small-signal
+  IM3 comes from its AM-PM alone, through PHI_SAT / A_PHI^2. The stepped drive fixes the phase
+  curve's size but leaves its knee loosely bound: at ff_cold the transistors' phase rises 7
+  degrees and then falls 5, which the saturating curve cannot follow, so A_PHI sinks to 0.08 V
+  and the model's OIP3 to 10.7 dBm. Transistor two-tone runs are the check (doc/sweeps.md).
+- **Memory.** The model has none. The bias loops settle in nanoseconds, so two tones 10 MHz
+  apart see a bias that follows the envelope, which the model does not hold.
+
+## Planted fault
+
+The fault `tests/faults/outmatch_c2_tenth.patch` draws the T-match's series capacitor a tenth
+of its size. Run as `signoff sim signoff/pa.toml model power --corner tt` on a patched copy of
+commit 8e6c59e, it gives:
+
+| figure | design | with the fault |
+|---|---|---|
+| Pout at 2 dBm, transistors (power bench) | 11.28 dBm | -3.81 dBm |
+| VSAT (Psat), model | 1.595 V (14.06 dBm) | 0.242 V (-2.3 dBm) |
+| OP1dB, model | 10.29 dBm | -7.49 dBm |
+| model_pout | 0.13 dB | 0.78 dB |
+
+In the sign-off run the fault is caught by `pout_tt`, and its effect reaches every figure of
+the model.
