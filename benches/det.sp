@@ -25,9 +25,9 @@ Vamp amp 0 pwl(0 0  10n 0  10.5n 0.1  35n 0.1  35.5n 0.17783  60n 0.17783  60.5n
 Brf  emf 0 v = 'v(amp)*sin(2*3.141592653589793*{f0}*time)'
 Vac  rfout emf dc 0 ac 1
 
-* The offset with no RF has a sigma of 4.8 mV over 30 mismatch samples at tt (extracted core),
-* against 22.9 mV read at -10 dBm: that level stands 4.8 sigma clear of zero, so a reading there
-* is uncertain by about 21 % (one sigma) unless the idle offset is taken off.
+* The offset with no RF has a sigma of 4.0 mV over 30 mismatch samples at tt (extracted core,
+* sign-off run of 8e6c59e), against 23.0 mV read at -10 dBm: a reading there is uncertain by
+* about 17 % (one sigma) unless the idle offset is taken off.
 
 .control
 set num_threads=1

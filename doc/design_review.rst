@@ -162,10 +162,12 @@ Review of the first cut
      - Tests let a plain sample mean for Pdc pass, matched refusals on the tmp folder's name, and
        skipped the load-pull test without ngspice.
      - low
-     - An uneven-grid case with a varying supply current; refusals matched on their message; the
-       test fails without ngspice.
+     - An uneven-grid case with a varying supply current; refusals matched on their message with
+       the record's path taken out first; the test fails without ngspice, and the kit is found only
+       through PDK_ROOT. With a plain sample mean put into supply_power in a scratch copy, the
+       uneven-grid test failed (33.1 mW against 25.0 mW) and no other did.
      - tests/test_power.py, tests/test_waveform.py, tests/test_twoport.py,
-       tests/test_loadpull.py.
+       tests/test_loadpull.py; pytest with ngspice taken off PATH fails.
    * - C9
      - Stale figures in comments; L_E set in two places.
      - low

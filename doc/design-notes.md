@@ -106,3 +106,19 @@ bias loops' in loop-notes.md.
 - On a grid of 20 points a period Pout read 0.6 % high: the trapezoid rule's own error. Fix: the
   power bench limits its step to a fiftieth of a period (about 0.13 %); the test uses that grid.
 - `meas ... avg v(det,det_ref)` fails in ngspice 45. Fix: measure `let ddet = v(det) - v(det_ref)`.
+
+## Model
+- The stepped-drive run's last window ended at the stop time, and the record's time stamps,
+  rounded on writing, ended a few femtoseconds before it, so the fit refused the record. Fix: the
+  run stops one period after its last window.
+- The OIP3 reading was first the mean over the whole 3 dB/dB region. On a known model whose
+  region runs to -15 dBm a tone, the phase curve's fifth-order term lifted that mean 0.12 dB over
+  the hand value. Fix: the intercept is read at the region's lowest three levels.
+- One Rapp curve cannot follow both the slow gain droop of the class-AB array and its hard
+  saturation: 0.3 dB rms over the 14 levels, and a model OP1dB 3.6 to 7.2 dB above the
+  transistors' own 1 dB point (doc/model.md). Not mended, since the model's form is fixed; the
+  model still meets model_pout with 0.25 dB at worst, because 2 dBm lies between two fitted
+  levels on the steep part of the curve.
+- A trial fit on the schematic core gave a Rapp P of 0.49. With P under 1 the model's IM3 rises
+  at 2P + 1 dB/dB at small signal, so no 3 dB/dB region exists and the OIP3 reading is refused
+  and the bench fails. The extracted core gives P of 1.23 to 1.63 at the five corners.
