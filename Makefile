@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff model loadpull layout picture crossings clean
+.PHONY: all typical test unit signoff model plots loadpull layout picture crossings clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -42,6 +42,10 @@ build/gds/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	$(PY) layout/extblock.py $@
+
+# The datasheet's plots, doc/ds_*.png, from the last whole sign-off run in build/signoff/pa.
+plots:
+	$(PY) doc/plots.py --run build/signoff/pa --out doc
 
 picture: build/gds/pa_core.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/pa_core_layout.png
