@@ -18,9 +18,14 @@ F0 = 28e9
 Z0 = 50.0
 C_BLOCK = 100e-12      # ideal DC blocks of the tuner (-j0.057 ohm at 28 GHz, taken into X)
 L_TANK = 10e-12        # harmonic-short tank: 10 pH || 3.23 pF, -j1.2 ohm at 2 f0
-L_CHOKE = 0.5e-9       # supply choke at coll, coil_q15 of the first cut's pa_outmatch
 RECORD_VECTORS = ["v(coll)", "v(rl)", "i(vsense)", "v(vcc)", "i(vcc)"]
 KIT = "ihp-sg13g2"
+
+# Transient settings of the power bench (reltol 1e-4, trtol 1 in the deck). With ngspice's
+# default tolerances the error of each step accumulated, so Pout grew as the step was halved.
+STEPS_PER_PERIOD = 100
+T_STEP = 0.2e-12
+SETTLE = 15e-9
 
 CORNERS = {
     # mos, res, cap, hbt, dio, vdd, temp
@@ -83,11 +88,20 @@ def coil_q15_impedance(l, f, f0=F0):
     return rdc + zl * rp / (zl + rp)
 
 
-def coll_impedance(r, x, f0=F0, l_choke=L_CHOKE):
+def coll_impedance(r, x, l_choke, f0=F0):
     """Impedance at coll at f0: the tuner's r + jx in parallel with the supply choke."""
     z = complex(r, x)
     zc = coil_q15_impedance(l_choke, f0, f0)
     return z * zc / (z + zc)
+
+
+def tuner_for(z_coll, l_choke, f0=F0):
+    """The tuner's r + jx that, in parallel with the choke, gives z_coll at f0."""
+    zc = coil_q15_impedance(l_choke, f0, f0)
+    z = 1.0 / (1.0 / z_coll - 1.0 / zc)
+    if not z.real > 0:
+        raise LoadPullError(f"no tuner setting gives {z_coll:.2f} ohm beside the choke ({z:.2f} ohm)")
+    return z
 
 
 # MEASUREMENT
@@ -160,9 +174,8 @@ def spiceinit(pdk_root):
 def make_deck(r, x, cfg):
     el = tuner_elements(r, x, cfg["f0"])
     period = 1.0 / cfg["f0"]
-    tmax = period / 64
-    tstop = cfg["settle"] + cfg["periods"] * period
-    tstart = cfg["settle"] - 4 * tmax     # stored from a little before the window
+    tmax = period / STEPS_PER_PERIOD
+    tstop = cfg["settle"] + (cfg["periods"] + 1) * period
     vemf = math.sqrt(8 * Z0 * 1e-3 * 10 ** (cfg["pav_dbm"] / 10))
     c_tank = 1.0 / ((2 * math.pi * cfg["f0"]) ** 2 * L_TANK)
     elem = (f"Lx lx lr {el['value']:.6e}" if el["kind"] == "L" else f"Cx lx lr {el['value']:.6e}")
@@ -182,7 +195,7 @@ Rs src in 50
 Xin in rfb 0 pa_inmatch
 Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
 Xle emit 0 coil_q15 l={cfg['le']:.4e}
-Xch coll vcc coil_q15 l={L_CHOKE:.4e}
+Xch coll vcc coil_q15 l={cfg['choke']:.4e}
 * tuner: fundamental load R + jX, harmonics shorted by a tank resonant at f0
 Cbl coll lx {C_BLOCK:.4e}
 {elem}
@@ -198,7 +211,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 option reltol=1e-4 trtol=1
-tran {tmax/4:.4e} {tstop:.6e} {tstart:.6e} {tmax:.4e}
+tran {T_STEP:.4e} {tstop:.6e} {cfg['settle']:.6e} {tmax:.4e}
 wrdata record.txt v(coll) v(rl) i(vsense) v(vcc) i(vcc)
 .endc
 .end
@@ -206,17 +219,33 @@ wrdata record.txt v(coll) v(rl) i(vsense) v(vcc) i(vcc)
     return deck, {"t0": tstop - cfg["periods"] * period, "t1": tstop, "vemf": vemf}
 
 
-def run_point(k, r, x, cfg):
-    folder = os.path.join(cfg["out"], f"p{k:02d}")
+def match_deck(cfg):
+    includes = "\n".join(f".include {p}" for p in cfg["match_includes"])
+    return f"""* output match seen from coll at {cfg['f0']:.4g} Hz, {cfg['corner']}
+{header(cfg['corner'], cfg['pdk_root'])}
+{includes}
+Vcc vcc 0 {{vdd}}
+Xout coll out vcc 0 pa_outmatch
+Rl out 0 {Z0}
+Itest 0 coll dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 {cfg['f0']:.6e} {cfg['f0']:.6e}
+let z_re = real(v(coll))
+let z_im = imag(v(coll))
+echo "z_coll = $&z_re $&z_im"
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, deck, what, cfg):
+    """Run deck in folder and return ngspice's output; any error is a LoadPullError."""
     os.makedirs(folder, exist_ok=True)
-    deck, win = make_deck(r, x, cfg)
     with open(os.path.join(folder, "run.sp"), "w") as fh:
         fh.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as fh:
         fh.write(spiceinit(cfg["pdk_root"]))
-    rec_path = os.path.join(folder, "record.txt")
-    if os.path.exists(rec_path):
-        os.remove(rec_path)
     with open(os.path.join(folder, "run.log"), "w") as log:
         try:
             rc = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -226,38 +255,106 @@ def run_point(k, r, x, cfg):
     text = open(os.path.join(folder, "run.log")).read()
     if rc != 0 or "rror" in text.replace("errors", ""):
         bad = [ln for ln in text.splitlines() if "rror" in ln][:3]
-        raise LoadPullError(f"ngspice failed at R={r} X={x} (exit {rc}) in {folder}: {bad}")
+        raise LoadPullError(f"ngspice failed {what} (exit {rc}) in {folder}: {bad}")
+    return text
+
+
+def present_load(cfg):
+    """The output match's impedance at coll at f0, into 50 ohm, from an ngspice AC run."""
+    folder = os.path.join(cfg["out"], "match")
+    text = run_ngspice(folder, match_deck(cfg), "on the output match", cfg)
+    m = re.search(r"^z_coll = (\S+) (\S+)\s*$", text, re.M)
+    try:
+        z = complex(float(m.group(1)), float(m.group(2)))
+    except (AttributeError, ValueError):
+        raise LoadPullError(f"{folder}/run.log: no 'z_coll = re im' line") from None
+    if not (z.real > 0 and math.isfinite(abs(z))):
+        raise LoadPullError(f"{folder}/run.log: the output match reads {z} ohm at coll")
+    return z
+
+
+def run_point(name, r, x, cfg):
+    folder = os.path.join(cfg["out"], name)
+    deck, win = make_deck(r, x, cfg)
+    rec_path = os.path.join(folder, "record.txt")
+    if os.path.exists(rec_path):
+        os.remove(rec_path)
+    run_ngspice(folder, deck, f"at R={r:.2f} X={x:.2f}", cfg)
     res = measure_record(rec_path, cfg["f0"], win["t1"], cfg["periods"], win["vemf"])
-    zc = coll_impedance(r, x, cfg["f0"])
+    zc = coll_impedance(r, x, cfg["choke"], cfg["f0"])
     res.update({"r": r, "x": x, "zc_r": zc.real, "zc_x": zc.imag})
     return res
 
 
 # REPORT
 
-def write_table(points, opt, cfg, path):
-    zc = complex(opt["zc_r"], opt["zc_x"])
+def grid_edge(points, opt):
+    """Which edges of the grid the optimum sits on, as text; empty inside the grid."""
+    rs = sorted({p["r"] for p in points})
+    xs = sorted({p["x"] for p in points})
+    edges = []
+    if len(rs) > 1 and opt["r"] in (rs[0], rs[-1]):
+        edges.append(f"R = {opt['r']:.0f} ohm")
+    if len(xs) > 1 and opt["x"] in (xs[0], xs[-1]):
+        edges.append(f"X = {opt['x']:+.0f} ohm")
+    return " and ".join(edges)
+
+
+def load_row(label, p):
+    return (f"| {label} | {p['r']:.1f} {p['x']:+.1f}j ohm | {p['zc_r']:.1f} {p['zc_x']:+.1f}j ohm "
+            f"| {p['pout_dbm']:.2f} dBm | {p['pae_pct']:.1f} % | {p['pdc_mw']:.1f} mW "
+            f"| {p['idc_ma']:.2f} mA | {p['gain_db']:.2f} dB "
+            f"| {p['vcoll_min']:.2f} to {p['vcoll_max']:.2f} V |")
+
+
+def comparison(points, opt, present, window_db=0.5):
+    pmax = max(p["pout_dbm"] for p in points)
+    dp = opt["pout_dbm"] - present["pout_dbm"]
+    dpae = opt["pae_pct"] - present["pae_pct"]
+    where = "inside" if present["pout_dbm"] >= pmax - window_db else "outside"
+    return (f"The present load gives {abs(dp):.2f} dB {'less' if dp >= 0 else 'more'} output "
+            f"power and {abs(dpae):.1f} points {'less' if dpae >= 0 else 'more'} PAE than the "
+            f"optimum. It lies {where} the {window_db} dB window around the grid's most output "
+            f"power ({pmax:.2f} dBm).")
+
+
+def write_table(points, opt, present, cfg, path):
+    edge = grid_edge(points, opt)
+    bracket = (f"The optimum lies on the grid's edge ({edge}), so the grid does not bracket it."
+               if edge else "The optimum lies inside the grid, which brackets it.")
     lines = [
         "# Load-pull of the core at 28 GHz",
         "",
-        "Generated by `make loadpull` from meas/loadpull.py (ngspice transient, schematic, "
-        f"corner {cfg['corner']}, {cfg['pav_dbm']} dBm available from 50 ohm at "
-        f"{cfg['f0'] / 1e9:g} GHz, core `{cfg['core']}`, input match `{cfg['inmatch']}`, "
-        f"L_E = {cfg['le'] * 1e12:.0f} pH, {cfg['settle'] * 1e9:g} ns settling then "
-        f"{cfg['periods']} periods measured).",
+        f"The core was load-pulled in ngspice transient at {cfg['f0'] / 1e9:g} GHz, corner "
+        f"{cfg['corner']}, with {cfg['pav_dbm']:g} dBm available from 50 ohm through the input "
+        f"match `{cfg['inmatch']}` and L_E = {cfg['le'] * 1e12:.0f} pH from the top cell. "
+        f"The core netlist is `{cfg['core']}`, {cfg['core_kind']}, with "
+        f"{cfg['coll_cap'] * 1e15:.1f} fF of capacitance at `coll`. Each point settled for "
+        f"{cfg['settle'] * 1e9:g} ns and was measured over the last {cfg['periods']} of "
+        f"{cfg['periods'] + 1} periods, with reltol 1e-4, trtol 1 and a step of at most "
+        f"1/{STEPS_PER_PERIOD} of a period. The tables and the plot were written by "
+        f"`make loadpull`.",
         "",
-        "The tuner presents R + jX at the collector and shorts the harmonics; the supply "
-        "choke (coil_q15, 0.5 nH) is in parallel, so the impedance that the output match "
-        "must present at `coll` is Z_coll = (R + jX) || choke.",
+        f"The tuner presents R + jX to the collector and shorts the harmonics. The output "
+        f"match's supply choke (coil_q15, {cfg['choke'] * 1e12:.0f} pH, read from "
+        f"`{cfg['outmatch']}`) sits in parallel with it, so the output match must present "
+        f"Z_coll = (R + jX) || choke at `coll`. Pout is the power into R, ahead of the output "
+        f"match's loss.",
         "",
-        "## Optimum (highest PAE within 0.5 dB of the most output power)",
+        "## Optimum and present load",
         "",
-        "| R + jX (tuner) | Z_coll | Pout | PAE | Pdc | Idc | gain | v(coll) min..max |",
-        "|---|---|---|---|---|---|---|---|",
-        f"| {opt['r']:.1f} {opt['x']:+.1f}j ohm | {zc.real:.1f} {zc.imag:+.1f}j ohm "
-        f"| {opt['pout_dbm']:.2f} dBm | {opt['pae_pct']:.1f} % | {opt['pdc_mw']:.1f} mW "
-        f"| {opt['idc_ma']:.2f} mA | {opt['gain_db']:.2f} dB "
-        f"| {opt['vcoll_min']:.2f}..{opt['vcoll_max']:.2f} V |",
+        "| load | R + jX (tuner) | Z_coll | Pout | PAE | Pdc | Idc | gain | v(coll) |",
+        "|---|---|---|---|---|---|---|---|---|",
+        load_row("optimum", opt),
+        load_row("present output match", present),
+        "",
+        "The optimum is the point of highest PAE within 0.5 dB of the grid's most output power. "
+        "The present load is the output match's own impedance at `coll` at "
+        f"{cfg['f0'] / 1e9:g} GHz (ngspice AC of pa_outmatch into 50 ohm, without the "
+        "detector's tap), with the choke taken back out to give the tuner's setting. "
+        + comparison(points, opt, present) + " " + bracket,
+        "",
+        "![Load-pull contours](loadpull.png)",
         "",
         "## Grid",
         "",
@@ -274,7 +371,7 @@ def write_table(points, opt, cfg, path):
         fh.write("\n".join(lines))
 
 
-def write_plot(points, opt, path):
+def write_plot(points, opt, present, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -288,7 +385,9 @@ def write_plot(points, opt, path):
     c2 = ax.tricontour(r, x, pae, levels=8, colors="tab:red", linewidths=1.0, linestyles="--")
     ax.clabel(c2, fmt="%.0f %%", fontsize=7)
     ax.plot(r, x, ".", color="0.6", ms=3)
-    ax.plot([opt["r"]], [opt["x"]], "k*", ms=10)
+    ax.plot([opt["r"]], [opt["x"]], "k*", ms=10, label="optimum")
+    ax.plot([present["r"]], [present["x"]], "kD", ms=6, mfc="none", label="present output match")
+    ax.legend(fontsize=7, loc="upper right")
     ax.set_xlabel("R at the collector (tuner), ohm")
     ax.set_ylabel("X at the collector (tuner), ohm")
     ax.set_title("Load-pull at 28 GHz: Pout (blue) and PAE (red, dashed)", fontsize=9)
@@ -298,17 +397,65 @@ def write_plot(points, opt, path):
     plt.close(fig)
 
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+# NETLIST READING
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+NUMBER = r"([0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[a-zA-Z]?)"
+
+
+def spice_value(number, suffix):
+    """A SPICE number with its scale suffix; None for a suffix that is no scale."""
+    scale = SUFFIX.get(suffix.lower())
+    try:
+        return None if scale is None else float(number) * scale
+    except ValueError:
+        return None
 
 
 def emitter_coil(path):
     """L_E in henry from the top cell's `.param l_emit=...` line."""
     with open(path) as fh:
         text = fh.read()
-    m = re.search(r"^\.param\s+l_emit\s*=\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)\b", text, re.M)
-    if not m or m.group(2).lower() not in SUFFIX:
+    m = re.search(r"^\.param\s+l_emit\s*=\s*" + NUMBER + r"(?=\s|$)", text, re.M)
+    value = m and spice_value(m.group(1), m.group(2))
+    if not value:
         raise RecordError(f"{path}: no '.param l_emit=' line with a value in henry")
-    return float(m.group(1)) * SUFFIX[m.group(2).lower()]
+    return value
+
+
+def supply_choke(path):
+    """The choke in henry from pa_outmatch's `Xch coll vcc coil_q15 l=...` line."""
+    with open(path) as fh:
+        text = fh.read()
+    body = re.search(r"^\.subckt\s+pa_outmatch\b(.*?)^\.ends\b", text, re.M | re.S | re.I)
+    if not body:
+        raise RecordError(f"{path}: no '.subckt pa_outmatch' ... '.ends'")
+    found = re.findall(r"^Xch\s+coll\s+vcc\s+coil_q15\s+l\s*=\s*" + NUMBER + r"(?=\s|$)",
+                       body.group(1), re.M | re.I)
+    values = [spice_value(n, s) for n, s in found]
+    if len(values) != 1 or not values[0]:
+        raise RecordError(f"{path}: pa_outmatch needs exactly one 'Xch coll vcc coil_q15 l=' "
+                          f"line with a value in henry, found {len(values)}")
+    return values[0]
+
+
+def core_netlist(path):
+    """What the core netlist is (schematic or extraction) and its capacitance at coll."""
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    first = next((ln for ln in lines if ln.strip()), "")
+    kind = ("the drawn core's extracted netlist (capacitance only)"
+            if first.startswith("*") and "extracted" in first.lower() else "the core's schematic")
+    cap = 0.0
+    for ln in lines:
+        f = ln.split()
+        if len(f) >= 4 and f[0][0] in "cC" and "coll" in (f[1].lower(), f[2].lower()):
+            m = re.fullmatch(NUMBER, f[3])
+            value = m and spice_value(m.group(1), m.group(2))
+            if value is None:
+                raise RecordError(f"{path}: capacitor {f[0]} has no value: {ln.strip()}")
+            cap += value
+    return kind, cap
 
 
 def parse_range(text):
@@ -326,15 +473,17 @@ def main(argv=None):
         description="Load-pull of the pa28 core at 28 GHz in ngspice transient.")
     ap.add_argument("--core", default="cells/pa_core.sp")
     ap.add_argument("--inmatch", default="cells/pa_inmatch.sp")
+    ap.add_argument("--outmatch", default="cells/pa_outmatch.sp",
+                    help="the output match, for its supply choke and the present load")
     ap.add_argument("--cells", nargs="*", default=["cells/coil_q15.sp", "cells/pa_unit.sp",
                                                    "cells/pa_bias.sp"],
-                    help="leaf cells the core uses (missing files are skipped)")
+                    help="leaf cells the core and the matches use")
     ap.add_argument("--top", default="cells/pa28.sp", help="the top cell, for its emitter coil")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--pav", type=float, default=2.0, help="available drive (dBm)")
-    ap.add_argument("--r", type=parse_range, default=parse_range("70:190:5"))
-    ap.add_argument("--x", type=parse_range, default=parse_range("0:120:7"))
-    ap.add_argument("--settle", type=float, default=25e-9)
+    ap.add_argument("--r", type=parse_range, default=parse_range("50:170:5"))
+    ap.add_argument("--x", type=parse_range, default=parse_range("-60:60:7"))
+    ap.add_argument("--settle", type=float, default=SETTLE)
     ap.add_argument("--periods", type=int, default=20)
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--out", default="build/loadpull")
@@ -342,44 +491,54 @@ def main(argv=None):
     ap.add_argument("--plot", default="doc/loadpull.png")
     args = ap.parse_args(argv)
 
-    for f in [args.core, args.inmatch]:
+    for f in [args.core, args.inmatch, args.outmatch, args.top] + args.cells:
         if not os.path.isfile(f):
             print(f"loadpull: {f} not found", file=sys.stderr)
             return 2
-    cells = [os.path.abspath(c) for c in args.cells if os.path.isfile(c)]
+    cells = [os.path.abspath(c) for c in args.cells]
     try:
         le = emitter_coil(args.top)
+        choke = supply_choke(args.outmatch)
+        core_kind, coll_cap = core_netlist(args.core)
         pdk_root = kit_root()
     except (OSError, RecordError) as e:
         print(f"loadpull: {e}", file=sys.stderr)
         return 2
     cfg = {
-        "f0": F0, "pav_dbm": args.pav, "le": le, "corner": args.corner,
+        "f0": F0, "pav_dbm": args.pav, "le": le, "choke": choke, "corner": args.corner,
         "settle": args.settle, "periods": args.periods, "out": os.path.abspath(args.out),
         "pdk_root": pdk_root,
         "includes": cells + [os.path.abspath(args.core), os.path.abspath(args.inmatch)],
-        "core": args.core, "inmatch": args.inmatch,
+        "match_includes": cells + [os.path.abspath(args.outmatch)],
+        "core": args.core, "inmatch": args.inmatch, "outmatch": args.outmatch,
+        "core_kind": core_kind, "coll_cap": coll_cap,
     }
     grid = [(r, x) for r in args.r for x in args.x]
     jobs = max(1, min(args.jobs, 4))
     try:
+        z_present = tuner_for(present_load(cfg), choke, F0)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futs = [pool.submit(run_point, k, r, x, cfg) for k, (r, x) in enumerate(grid)]
+            here = pool.submit(run_point, "present", z_present.real, z_present.imag, cfg)
+            futs = [pool.submit(run_point, f"p{k:02d}", r, x, cfg) for k, (r, x) in enumerate(grid)]
             points = [f.result() for f in futs]
+            present = here.result()
         opt = choose_optimum(points)
     except RecordError as e:
         print(f"loadpull: {e}", file=sys.stderr)
         return 1
     os.makedirs(os.path.dirname(os.path.abspath(args.table)), exist_ok=True)
-    write_table(points, opt, cfg, args.table)
+    write_table(points, opt, present, cfg, args.table)
     if len(args.r) >= 3 and len(args.x) >= 3:
-        write_plot(points, opt, args.plot)
+        write_plot(points, opt, present, args.plot)
     else:
         print("loadpull: grid under 3 x 3, no contour plot written", file=sys.stderr)
-    zc = complex(opt["zc_r"], opt["zc_x"])
-    print(f"optimum R + jX = {opt['r']:.1f} {opt['x']:+.1f}j ohm (Z_coll {zc.real:.1f} "
-          f"{zc.imag:+.1f}j): Pout {opt['pout_dbm']:.2f} dBm, PAE {opt['pae_pct']:.1f} %, "
-          f"Pdc {opt['pdc_mw']:.1f} mW")
+    edge = grid_edge(points, opt)
+    if edge:
+        print(f"loadpull: the optimum lies on the grid's edge ({edge})", file=sys.stderr)
+    for label, p in (("optimum", opt), ("present load", present)):
+        print(f"{label}: R + jX = {p['r']:.1f} {p['x']:+.1f}j ohm (Z_coll {p['zc_r']:.1f} "
+              f"{p['zc_x']:+.1f}j ohm), Pout {p['pout_dbm']:.2f} dBm, PAE {p['pae_pct']:.1f} %, "
+              f"Pdc {p['pdc_mw']:.1f} mW")
     return 0
 
 

@@ -45,8 +45,15 @@ def test_coil_and_collector_impedance():
     q = zc.imag / zc.real
     assert q == pytest.approx(15, rel=0.02)          # the coil model's Q at 28 GHz
     assert lp.coil_q15_impedance(0.5e-9, 0).real == pytest.approx(0.5)  # metal's DC resistance
-    z = lp.coll_impedance(80, 40)
+    z = lp.coll_impedance(80, 40, 0.5e-9)
     assert z == pytest.approx(complex(80, 40) * zc / (complex(80, 40) + zc))
+    assert lp.tuner_for(z, 0.5e-9) == pytest.approx(complex(80, 40))
+
+
+def test_no_tuner_for_a_load_the_choke_alone_exceeds():
+    zc = lp.coil_q15_impedance(276e-12, F0)
+    with pytest.raises(lp.LoadPullError):
+        lp.tuner_for(1.2 * zc, 276e-12)
 
 
 def _write_record(path, t, cols, names=lp.RECORD_VECTORS):
@@ -146,13 +153,22 @@ def test_optimum_in_both_orders():
         lp.choose_optimum([])
 
 
-def test_deck_holds_tuner_and_drive(tmp_path):
-    cfg = {"f0": F0, "pav_dbm": 2.0, "le": 40e-12, "corner": "tt", "settle": 25e-9,
-           "periods": 20, "pdk_root": str(tmp_path), "includes": [], "core": "", "inmatch": ""}
+def test_deck_holds_tuner_drive_and_power_bench_step(tmp_path):
+    cfg = {"f0": F0, "pav_dbm": 2.0, "le": 40e-12, "choke": 276e-12, "corner": "tt",
+           "settle": 15e-9, "periods": 20, "pdk_root": str(tmp_path), "includes": [],
+           "core": "", "inmatch": ""}
     deck, win = lp.make_deck(80.0, 40.0, cfg)
     assert win["vemf"] == pytest.approx(0.796, abs=1e-3)          # 2 dBm available, 50 ohm
     assert win["t1"] - win["t0"] == pytest.approx(20 / F0)
+    assert win["t1"] == pytest.approx(15e-9 + 21 / F0)
     assert "Rl rl 0 80.000000" in deck and "Lx lx lr" in deck
+    assert "Xch coll vcc coil_q15 l=2.7600e-10" in deck
+    assert "option reltol=1e-4 trtol=1" in deck
+    tran = [ln.split() for ln in deck.splitlines() if ln.startswith("tran ")]
+    assert len(tran) == 1
+    tstep, tstop, tstart, tmax = map(float, tran[0][1:])
+    assert tmax <= 1 / F0 / 100 * (1 + 1e-4)
+    assert (tstart, tstop) == (pytest.approx(15e-9), pytest.approx(win["t1"]))
     assert f".lib {tmp_path}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ" in deck
 
 
@@ -180,6 +196,8 @@ def test_ngspice_failure_exits_nonzero(tmp_path, capsys):
     inm.write_text(".subckt pa_inmatch in out gnd\nRa in out 1\n.ends\n")
     rc = lp.main(["--core", str(core), "--inmatch", str(inm), "--r", "50:50:1",
                   "--x", "0:0:1", "--out", str(tmp_path / "out"), "--settle", "1e-10",
+                  "--top", str(ROOT / "cells/pa28.sp"), "--outmatch", str(ROOT / "cells/pa_outmatch.sp"),
+                  "--cells", str(ROOT / "cells/coil_q15.sp"),
                   "--table", str(tmp_path / "t.md"), "--plot", str(tmp_path / "p.png")])
     assert rc != 0
     assert "ngspice failed" in capsys.readouterr().err
@@ -189,6 +207,16 @@ def test_ngspice_failure_exits_nonzero(tmp_path, capsys):
 def test_missing_core_exits_nonzero(tmp_path):
     rc = lp.main(["--core", str(tmp_path / "none.sp"), "--out", str(tmp_path / "o")])
     assert rc != 0
+
+
+def test_missing_cell_exits_nonzero(tmp_path, capsys):
+    rc = lp.main(["--core", str(ROOT / "cells/pa_core.sp"), "--inmatch", str(ROOT / "cells/pa_inmatch.sp"),
+                  "--outmatch", str(ROOT / "cells/pa_outmatch.sp"), "--top", str(ROOT / "cells/pa28.sp"),
+                  "--cells", str(ROOT / "cells/coil_q15.sp"), str(tmp_path / "none.sp"),
+                  "--out", str(tmp_path / "o")])
+    assert rc == 2
+    assert "none.sp not found" in capsys.readouterr().err
+    assert not (tmp_path / "o").exists()
 
 
 def test_emitter_coil_read_from_top_cell(tmp_path):
@@ -207,3 +235,68 @@ def test_emitter_coil_missing_or_garbled_fails(tmp_path):
     top.write_text(".param l_emit=thirty\n")
     with refused("no '.param l_emit=' line", top):
         lp.emitter_coil(str(top))
+
+
+OUTMATCH = """.subckt pa_outmatch coll out vcc gnd
+Xch coll vcc coil_q15 l=276p                  $ +j49 ohm at 28 GHz
+Xcd vcc gnd cap_cmim w=44.7u l=44.7u
+Xlt t gnd coil_q15 l=611p
+.ends pa_outmatch
+"""
+
+
+def test_choke_read_from_output_match(tmp_path):
+    match = tmp_path / "pa_outmatch.sp"
+    match.write_text(OUTMATCH)
+    assert lp.supply_choke(str(match)) == pytest.approx(276e-12)
+    match.write_text(OUTMATCH.replace("l=276p", "l=0.3n"))
+    assert lp.supply_choke(str(match)) == pytest.approx(0.3e-9)
+    assert lp.supply_choke(str(ROOT / "cells/pa_outmatch.sp")) > 0
+
+
+@pytest.mark.parametrize("text", [
+    OUTMATCH.replace("Xch coll vcc coil_q15 l=276p", "Xch coll vcc coil_q15"),
+    OUTMATCH.replace("Xch", "Xfeed"),
+    OUTMATCH.replace("l=276p", "l=big"),
+    OUTMATCH.replace("l=276p", "l=276q"),
+    OUTMATCH.replace(".subckt pa_outmatch", ".subckt other_match"),
+    OUTMATCH.replace("Xcd", "Xch coll vcc coil_q15 l=300p\nXcd"),
+    "* no subcircuit\n",
+])
+def test_output_match_without_its_choke_refused(tmp_path, text):
+    match = tmp_path / "pa_outmatch.sp"
+    match.write_text(text)
+    with refused(r"pa_outmatch", match):
+        lp.supply_choke(str(match))
+
+
+def test_choke_outside_the_output_match_ignored(tmp_path):
+    match = tmp_path / "pa_outmatch.sp"
+    match.write_text("Xch coll vcc coil_q15 l=500p\n" + OUTMATCH.replace("Xch", "* Xch"))
+    with refused("found 0", match):
+        lp.supply_choke(str(match))
+
+
+def test_loadpull_refuses_output_match_without_choke(tmp_path, capsys):
+    match = tmp_path / "pa_outmatch.sp"
+    match.write_text(OUTMATCH.replace("Xch", "Xfeed"))
+    rc = lp.main(["--core", str(ROOT / "cells/pa_core.sp"), "--inmatch", str(ROOT / "cells/pa_inmatch.sp"),
+                  "--outmatch", str(match), "--top", str(ROOT / "cells/pa28.sp"),
+                  "--cells", str(ROOT / "cells/coil_q15.sp"), "--out", str(tmp_path / "o")])
+    assert rc == 2
+    assert "Xch coll vcc coil_q15" in capsys.readouterr().err
+    assert not (tmp_path / "o").exists()
+
+
+def test_core_netlist_kind_and_collector_capacitance(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text("* pa_core, extracted by Magic\n.subckt pa_core rfb emit coll vcc gnd\n"
+                    "Cw0 coll gnd 2.1e-14\nCw1 vb coll 15f\nCw2 vb gnd 1e-14\n.ends pa_core\n")
+    kind, cap = lp.core_netlist(str(core))
+    assert "extracted" in kind
+    assert cap == pytest.approx(36e-15)
+    kind, cap = lp.core_netlist(str(ROOT / "cells/pa_core.sp"))
+    assert kind == "the core's schematic" and cap == 0
+    core.write_text("* pa_core, extracted by Magic\nCw0 coll gnd {cpar}\n")
+    with refused("no value", core):
+        lp.core_netlist(str(core))
