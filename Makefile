@@ -46,11 +46,13 @@ signoff: layout
 	  tail -n 1 build/signoff-$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-# Load-pull of the core at 28 GHz, tt, 2 dBm available, through the real input match (about
-# 6 minutes on 4 ngspice processes); writes doc/loadpull.md and doc/loadpull.png.
-loadpull:
-	$(PY) meas/loadpull.py --core cells/pa_core.sp --inmatch cells/pa_inmatch.sp \
-	  --corner tt --pav 2 --r 70:190:5 --x=0:120:7 \
+# Load-pull of the drawn core's extraction at 28 GHz, tt, 2 dBm available, through the real
+# input match; writes doc/loadpull.md and doc/loadpull.png.
+loadpull: layout
+	$(SIGNOFF) extract signoff/pa_core.toml pa_core
+	$(PY) meas/loadpull.py --core build/extracted/pa_core.spice --cells cells/coil_q15.sp \
+	  --inmatch cells/pa_inmatch.sp --outmatch cells/pa_outmatch.sp --top cells/pa28.sp \
+	  --corner tt --pav 2 --r 60:210:6 --x=-100:50:6 \
 	  --jobs $(LOADPULL_JOBS) --out build/loadpull \
 	  --table doc/loadpull.md --plot doc/loadpull.png
 
