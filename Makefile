@@ -52,7 +52,7 @@ loadpull: layout
 	$(SIGNOFF) extract signoff/pa_core.toml pa_core
 	$(PY) meas/loadpull.py --core build/extracted/pa_core.spice --cells cells/coil_q15.sp \
 	  --inmatch cells/pa_inmatch.sp --outmatch cells/pa_outmatch.sp --top cells/pa28.sp \
-	  --corner tt --pav 2 --r 60:210:6 --x=-100:50:6 \
+	  --corner tt --pav 2 --r 70:170:6 --x=-100:25:6 \
 	  --jobs $(LOADPULL_JOBS) --out build/loadpull \
 	  --table doc/loadpull.md --plot doc/loadpull.png
 

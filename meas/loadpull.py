@@ -311,11 +311,19 @@ def comparison(points, opt, present, window_db=0.5):
     pmax = max(p["pout_dbm"] for p in points)
     dp = opt["pout_dbm"] - present["pout_dbm"]
     dpae = opt["pae_pct"] - present["pae_pct"]
-    where = "inside" if present["pout_dbm"] >= pmax - window_db else "outside"
+    near = present["pout_dbm"] >= pmax - window_db
     return (f"The present load gives {abs(dp):.2f} dB {'less' if dp >= 0 else 'more'} output "
             f"power and {abs(dpae):.1f} points {'less' if dpae >= 0 else 'more'} PAE than the "
-            f"optimum. It lies {where} the {window_db} dB window around the grid's most output "
-            f"power ({pmax:.2f} dBm).")
+            f"optimum. It lies {'inside' if near else 'outside'} the {window_db} dB window "
+            f"around the grid's most output power ({pmax:.2f} dBm), so the optimum lies "
+            f"{'near' if near else 'away from'} the present load.")
+
+
+def core_text(cfg):
+    cap = f"{cfg['coll_cap'] * 1e15:.1f} fF"
+    if cfg["core_extracted"]:
+        return f"the drawn core's extracted netlist (capacitance only, {cap} of it at `coll`)"
+    return f"the core's schematic ({cap} of capacitance at `coll`)"
 
 
 def write_table(points, opt, present, cfg, path):
@@ -328,8 +336,7 @@ def write_table(points, opt, present, cfg, path):
         f"The core was load-pulled in ngspice transient at {cfg['f0'] / 1e9:g} GHz, corner "
         f"{cfg['corner']}, with {cfg['pav_dbm']:g} dBm available from 50 ohm through the input "
         f"match `{cfg['inmatch']}` and L_E = {cfg['le'] * 1e12:.0f} pH from the top cell. "
-        f"The core netlist is `{cfg['core']}`, {cfg['core_kind']}, with "
-        f"{cfg['coll_cap'] * 1e15:.1f} fF of capacitance at `coll`. Each point settled for "
+        f"The core netlist is `{cfg['core']}`, {core_text(cfg)}. Each point settled for "
         f"{cfg['settle'] * 1e9:g} ns and was measured over the last {cfg['periods']} of "
         f"{cfg['periods'] + 1} periods, with reltol 1e-4, trtol 1 and a step of at most "
         f"1/{STEPS_PER_PERIOD} of a period. The tables and the plot were written by "
@@ -351,7 +358,8 @@ def write_table(points, opt, present, cfg, path):
         "The optimum is the point of highest PAE within 0.5 dB of the grid's most output power. "
         "The present load is the output match's own impedance at `coll` at "
         f"{cfg['f0'] / 1e9:g} GHz (ngspice AC of pa_outmatch into 50 ohm, without the "
-        "detector's tap), with the choke taken back out to give the tuner's setting. "
+        "detector's tap), with the choke taken back out to give the tuner's setting. Both rows "
+        "see the tuner's harmonic short, not the output match's own harmonic loads. "
         + comparison(points, opt, present) + " " + bracket,
         "",
         "![Load-pull contours](loadpull.png)",
@@ -387,7 +395,7 @@ def write_plot(points, opt, present, path):
     ax.plot(r, x, ".", color="0.6", ms=3)
     ax.plot([opt["r"]], [opt["x"]], "k*", ms=10, label="optimum")
     ax.plot([present["r"]], [present["x"]], "kD", ms=6, mfc="none", label="present output match")
-    ax.legend(fontsize=7, loc="upper right")
+    ax.legend(fontsize=7, loc="best")
     ax.set_xlabel("R at the collector (tuner), ohm")
     ax.set_ylabel("X at the collector (tuner), ohm")
     ax.set_title("Load-pull at 28 GHz: Pout (blue) and PAE (red, dashed)", fontsize=9)
@@ -440,12 +448,11 @@ def supply_choke(path):
 
 
 def core_netlist(path):
-    """What the core netlist is (schematic or extraction) and its capacitance at coll."""
+    """Whether the core netlist is an extraction (its title says so) and its capacitance at coll."""
     with open(path) as fh:
         lines = fh.read().splitlines()
     first = next((ln for ln in lines if ln.strip()), "")
-    kind = ("the drawn core's extracted netlist (capacitance only)"
-            if first.startswith("*") and "extracted" in first.lower() else "the core's schematic")
+    extracted = first.startswith("*") and "extracted" in first.lower()
     cap = 0.0
     for ln in lines:
         f = ln.split()
@@ -455,7 +462,7 @@ def core_netlist(path):
             if value is None:
                 raise RecordError(f"{path}: capacitor {f[0]} has no value: {ln.strip()}")
             cap += value
-    return kind, cap
+    return extracted, cap
 
 
 def parse_range(text):
@@ -481,8 +488,8 @@ def main(argv=None):
     ap.add_argument("--top", default="cells/pa28.sp", help="the top cell, for its emitter coil")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--pav", type=float, default=2.0, help="available drive (dBm)")
-    ap.add_argument("--r", type=parse_range, default=parse_range("50:170:5"))
-    ap.add_argument("--x", type=parse_range, default=parse_range("-60:60:7"))
+    ap.add_argument("--r", type=parse_range, default=parse_range("70:170:6"))
+    ap.add_argument("--x", type=parse_range, default=parse_range("-100:25:6"))
     ap.add_argument("--settle", type=float, default=SETTLE)
     ap.add_argument("--periods", type=int, default=20)
     ap.add_argument("--jobs", type=int, default=4)
@@ -499,7 +506,7 @@ def main(argv=None):
     try:
         le = emitter_coil(args.top)
         choke = supply_choke(args.outmatch)
-        core_kind, coll_cap = core_netlist(args.core)
+        core_extracted, coll_cap = core_netlist(args.core)
         pdk_root = kit_root()
     except (OSError, RecordError) as e:
         print(f"loadpull: {e}", file=sys.stderr)
@@ -511,7 +518,7 @@ def main(argv=None):
         "includes": cells + [os.path.abspath(args.core), os.path.abspath(args.inmatch)],
         "match_includes": cells + [os.path.abspath(args.outmatch)],
         "core": args.core, "inmatch": args.inmatch, "outmatch": args.outmatch,
-        "core_kind": core_kind, "coll_cap": coll_cap,
+        "core_extracted": core_extracted, "coll_cap": coll_cap,
     }
     grid = [(r, x) for r in args.r for x in args.x]
     jobs = max(1, min(args.jobs, 4))

@@ -292,11 +292,11 @@ def test_core_netlist_kind_and_collector_capacitance(tmp_path):
     core = tmp_path / "core.spice"
     core.write_text("* pa_core, extracted by Magic\n.subckt pa_core rfb emit coll vcc gnd\n"
                     "Cw0 coll gnd 2.1e-14\nCw1 vb coll 15f\nCw2 vb gnd 1e-14\n.ends pa_core\n")
-    kind, cap = lp.core_netlist(str(core))
-    assert "extracted" in kind
+    extracted, cap = lp.core_netlist(str(core))
+    assert extracted
     assert cap == pytest.approx(36e-15)
-    kind, cap = lp.core_netlist(str(ROOT / "cells/pa_core.sp"))
-    assert kind == "the core's schematic" and cap == 0
+    extracted, cap = lp.core_netlist(str(ROOT / "cells/pa_core.sp"))
+    assert not extracted and cap == 0
     core.write_text("* pa_core, extracted by Magic\nCw0 coll gnd {cpar}\n")
     with refused("no value", core):
         lp.core_netlist(str(core))
