@@ -86,10 +86,12 @@ bias loops' in loop-notes.md.
   600 ohm + 0.1 pF branch, small series capacitors as a high-pass, L_E 45 pH; K 1.28 at ff_cold.
 - The load-pull optimum found behind an ideal input match did not carry over: the real input
   network gives about 2 dB less drive and moves the optimum to higher R. Fix: the load-pull runs
-  through cells/pa_inmatch.sp (`make loadpull`); the T-match keeps the lower-loss target
-  Z_coll = 35.8 + j43.3 ohm, since the higher-R optimum needs a network losing 0.9 to 1.2 dB.
+  through cells/pa_inmatch.sp (`make loadpull`); the first cut's T-match kept the lower-loss
+  target Z_coll = 35.8 + j43.3 ohm, since the higher-R optimum needed a network losing 0.9 to
+  1.2 dB. On the second cut's extracted core the present match gives 23.5 + j41.1 ohm, within
+  0.04 dB of the load-pull optimum (doc/loadpull.md).
 - Still open: |delta| is 0.985 from 1 to 4 GHz (both ports nearly lossless there): the row (< 1)
-  holds, the design target of review R10 (<= 0.9) does not.
+  holds, the design target (<= 0.9 at ff_cold) does not.
 - Output power of the first cut (schematic): about 8.2 dBm and 18 % at tt, short at the slow
   corners. Attempts on the stabiliser then: bypass 0.45 pF gave K 1.68 at ff_cold and 7.8 dBm at
   tt, 0.7 pF 8.5 dBm and K 1.0, 0.55 pF with the T-match retargeted 8.2 dBm and K 1.28. The core's

@@ -127,19 +127,23 @@ line `end`, so that a record cut at a line's end is refused too.
 
 ## Load-pull
 
-The load-pull bench drives the core through the real input match and presents Z = R + jX at the
-fundamental to the collector (`coll`). Its elements are ideal, since the tuner belongs to the
+The load-pull bench drives the drawn core's extracted netlist (capacitance only) through the
+real input match and presents Z = R + jX at the fundamental to the collector (`coll`). Its elements are ideal, since the tuner belongs to the
 bench and not to the product.
 
 - The fundamental load is a 100 pF DC block in series with one inductor or capacitor and R.
 - A second 100 pF block feeds a tank of 10 pH and 3.23 pF, resonant at f0, which shorts the
   harmonics.
-- The supply comes through a 0.5 nH coil_q15 choke, the first cut's.
+- The supply comes through the choke of pa_outmatch (a coil_q15, 276 pH), whose value is read
+  from its `Xch` line, so that it is set in one place.
 
 The impedance that the output match must present at `coll` is therefore Z_coll = (R + jX) in
-parallel with the choke. The source is 2 dBm available from 50 ohm, ramped over 0.5 ns. After
-25 ns of settling, 20 whole periods are measured with the power figures above, and a point
-whose record holds fewer than 20 samples a period is refused. The optimum is the point of
+parallel with the choke. The source is 2 dBm available from 50 ohm, ramped over 0.5 ns. The
+transient runs as the power bench does (reltol 1e-4, trtol 1, a step of at most a hundredth of a
+period). After 15 ns of settling, the last 20 of 21 periods are measured with the power figures
+above, and a point whose record holds fewer than 20 samples a period is refused. One more point
+is run at the tuner setting that equals the present output match, read from an AC run of
+pa_outmatch into 50 ohm. The optimum is the point of
 highest PAE among those within 0.5 dB of the most output power.
 
 ## Refusals
