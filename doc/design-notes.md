@@ -89,7 +89,7 @@ bias loops' in loop-notes.md.
   through cells/pa_inmatch.sp (`make loadpull`); the first cut's T-match kept the lower-loss
   target Z_coll = 35.8 + j43.3 ohm, since the higher-R optimum needed a network losing 0.9 to
   1.2 dB. On the second cut's extracted core the present match gives 23.5 + j41.1 ohm, within
-  0.04 dB of the load-pull optimum (doc/loadpull.md).
+  0.04 dB and 0.9 points of PAE of the load-pull optimum (doc/loadpull.md).
 - Still open: |delta| is 0.985 from 1 to 4 GHz (both ports nearly lossless there): the row (< 1)
   holds, the design target (<= 0.9 at ff_cold) does not.
 - Output power of the first cut (schematic): about 8.2 dBm and 18 % at tt, short at the slow
