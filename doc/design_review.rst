@@ -205,3 +205,49 @@ Findings while drawing and checking the core
      - The fault is the reference ballast Rr drawn with w and l exchanged, in the schematic and
        the layout alike.
      - ``[[fault]]`` in signoff/pa.toml, caught by ``iq`` (24 mA against 8).
+
+Findings while building the model
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - On a known model whose 3 dB/dB region runs to -15 dBm a tone, the OIP3 taken as the mean
+       over the whole region read 0.12 dB above the hand value.
+     - low
+     - The intercept is read at the region's lowest three levels.
+     - tests/test_model.py, tests/test_linearity.py (a cubic with a fifth-order term).
+   * - M2
+     - A stepped drive held 2 ns a level could leave the bias and self-heating unsettled, so the
+       fit would take a different amplifier than the rated run.
+     - medium
+     - Checked before use: separate runs held 15 ns at -20, 0, 3, 6 and 10 dBm agree with the
+       stepped run within 0.006 dB and 0.04 degrees (tt, extracted).
+     - scratch runs of benches/model_steps.sp, written in doc/model.md.
+   * - M3
+     - The Rapp curve cannot follow the array's soft compression: its OP1dB lies 3.6 to 7.2 dB
+       above the transistors' own 1 dB point.
+     - medium
+     - None in the model's form. The op1db row is printed as the model's, and the transistors'
+       1 dB points stand beside it in doc/model.md, the datasheet and signoff/pending.
+     - model bench, five corners; doc/sweeps.md.
+   * - M4
+     - A Rapp P under 1 (0.49 in a trial fit on the schematic core) leaves no 3 dB/dB region,
+       so the OIP3 cannot be read.
+     - medium
+     - The reading is refused and the bench fails, never guessed. The extracted core fits P of
+       1.23 to 1.63 at the five corners.
+     - tests/test_linearity.py (a fifth-order-only law is refused); model bench, five corners.
+   * - M5
+     - The planted circuit fault had to reach the model's figures as well as a row.
+     - low
+     - pa_outmatch's series capacitor a tenth of its size: Pout at 2 dBm -3.8 dBm, the model's
+       Psat 14.1 to -2.3 dBm and OP1dB 10.3 to -7.5 dBm at tt.
+     - ``[[fault]]`` in signoff/pa.toml, caught by ``pout_tt``; doc/model.md.

@@ -283,7 +283,8 @@ def source_commit(run):
     if differ:
         print(f"plots.py: the run's {', '.join(differ)} differ from HEAD's", file=sys.stderr)
         return "sources other than HEAD's"
-    tree = ["benches", "meas", "model", "signoff"]
+    tree = ["benches", "model", "signoff", "layout", "meas/waveform.py", "meas/power.py",
+            "meas/twoport.py", "meas/steps.py", "meas/linearity.py"]
     res = subprocess.run(["git", "log", "-1", "--format=%h", "HEAD", "--", *sources, *tree],
                          cwd=ROOT, capture_output=True, text=True)
     return f"sources of {res.stdout.strip()}" if res.returncode == 0 else "sources of HEAD"

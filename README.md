@@ -39,27 +39,39 @@ whose coils are lumped Q = 15 models, stay outside it.
 
 ## Results
 
-Every figure below is from `signoff run signoff/pa.toml` on this design: the core is its Magic
-extraction (capacitance only, `build/gds/pa_core.gds`), the blocks around it are schematics. The
-schematic column is `signoff sim signoff/pa.toml BENCH --corner tt --schematic`, the core without
-any wire load. The output match is sized for the extracted collector, so the schematic alone
-reads lower.
+The extracted columns are from `signoff run signoff/pa.toml` on the sources of commit 08e0d16
+(SIGNOFF PASS): the core is its
+Magic extraction (capacitance only, `build/gds/pa_core.gds`) and the blocks around it are
+schematics. The schematic column is `signoff sim signoff/pa.toml BENCH --corner tt --schematic`
+on the second cut, the core without any wire load. The output match is sized for the extracted
+collector, so the schematic alone reads lower. The model column is the SystemVerilog model at tt,
+with its parameters fitted to the same run's stepped-drive transistor run (doc/model.md).
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | schematic, tt | status |
-|---|---|---|---|---|---|---|---|---|
-| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 11.28 | 10.55 | 9.52 | 12.42 | 11.87 | 9.71 | met |
-| pae (%) | >= 18 | 29.3 | 27.5 | 22.2 | 33.7 | 30.2 | 20.2 | met |
-| k, least Rollett K, 1 to 60 GHz | > 1 | 1.83 | 1.80 | 2.06 | 1.72 | 1.85 | 1.40 | met |
-| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | met |
-| s11, worst 27 to 29 GHz (dB) | <= -7 | -14.4 | -14.4 | -13.6 | -14.2 | -13.9 | -12.4 | met |
-| iq, quiescent supply current (mA) | <= 8 | 6.50 | | | | | 6.48 | met |
-| settle, bias error from 50 ns after enable (%) | <= 5 | 0.13 | 0.23 | 0.15 | 0.07 | 0.03 | 0.08 | met |
-| share, worst cell of 30 samples (%) | <= 10 | 3.82 | | | | | | met |
-| ioff, supply current with pd high (uA), project row | <= 10 | 0.08 | 0.08 | 0.10 | 0.06 | 0.08 | 0.05 | met |
-| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 5.1 | 4.7 | 4.1 | 6.1 | 5.6 | | met |
-| det_offset, sigma of det - det_ref, 30 samples (mV), stretch | <= 4.6 | 3.97 | | | | | | met |
-| model_pout (dB) | <= 0.5 | | | | | | | not built: pending |
-| op1db, oip3 (dBm), stretch | >= 10, >= 17 | | | | | | | not built |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | schematic, tt | model, tt | status |
+|---|---|---|---|---|---|---|---|---|---|
+| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 11.28 | 10.55 | 9.52 | 12.42 | 11.87 | 9.71 | 11.15 | met |
+| pae (%) | >= 18 | 29.3 | 27.5 | 22.2 | 33.7 | 30.2 | 20.2 | | met |
+| k, least Rollett K, 1 to 60 GHz | > 1 | 1.83 | 1.80 | 2.06 | 1.72 | 1.85 | 1.40 | | met |
+| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | | met |
+| s11, worst 27 to 29 GHz (dB) | <= -7 | -14.4 | -14.4 | -13.6 | -14.2 | -13.9 | -12.4 | | met |
+| iq, quiescent supply current (mA) | <= 8 | 6.50 | | | | | 6.48 | | met |
+| settle, bias error from 50 ns after enable (%) | <= 5 | 0.13 | 0.23 | 0.15 | 0.07 | 0.03 | 0.08 | | met |
+| share, worst cell of 30 samples (%) | <= 10 | 3.82 | | | | | | | met |
+| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.13 | 0.12 | 0.04 | 0.25 | 0.16 | | | met |
+| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 10.29 | 9.83 | 9.65 | 10.28 | 10.36 | | 10.29 | missed at ss_cold, ss_hot |
+| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 13.9 | 10.9 | 12.9 | 10.7 | 19.2 | | 13.9 | missed except at ff_hot |
+| ioff, supply current with pd high (uA), project row | <= 10 | 0.08 | 0.08 | 0.10 | 0.06 | 0.08 | 0.05 | | met |
+| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 5.1 | 4.7 | 4.1 | 6.1 | 5.6 | | | met |
+| det_current, detector idle current (uA), project row | <= 200 | 129 | 101 | 132 | 127 | 168 | | | met |
+| det_tap_loss, output taken by the detector's tap at +10 dBm (dB), project row | <= 0.1 | 0.008 | 0.009 | 0.009 | 0.007 | 0.007 | | | met |
+| det_offset, sigma of det - det_ref, 30 samples (mV), stretch | <= 4.6 | 3.97 | | | | | | | met |
+
+The model's OP1dB is the Rapp curve's and not the amplifier's: in the same stepped runs the
+transistors' gain is 1 dB down at 2.6 to 6.7 dBm output (4.8 dBm at tt), because the array
+compresses softly long before it saturates. doc/model.md gives the model's parameters, its fit
+and its limits, and doc/sweeps.md the full sweeps with transistor check points. The planted
+circuit fault (pa_outmatch's series capacitor a tenth of its size) takes the output at 2 dBm to
+-3.8 dBm and the model's Psat from 14.1 to -2.3 dBm and its OP1dB from 10.3 to -7.5 dBm at tt.
 
 `signoff run signoff/pa_core.toml` on the drawn core alone ends SIGNOFF PASS: DRC clean, LVS
 matched, area 24,669 um2 (179 x 138 um), and the locked settle row met at tt, ss_cold and ff_hot.
@@ -67,7 +79,7 @@ matched, area 24,669 um2 (179 x 138 um), and the locked settle row met at tt, ss
 Other figures of the same run at tt: S21 at 28 GHz 11.1 dB, S22 -17.6 dB, S12 -24.1 dB, power gain
 at 2 dBm in 9.3 dB, Pdc 40.4 mW; the detector reads 0.667 V (det - det_ref) at rated drive. At
 every crossing of the specification's ranges every binding row holds on the extracted core
-(doc/crossings.md, `make crossings`).
+(doc/crossings.md, `make crossings`). The datasheet (doc/datasheet.md) has the curves.
 
 ### Vce of each HBT group at 2 dBm drive (V)
 
@@ -80,15 +92,12 @@ troughs under 0.4 V are open (`signoff/pending`).
 |---|---|---|---|---|---|
 | common-emitter, peak / least | 1.57 / 0.45 | 1.46 / 0.44 | 1.51 / 0.54 | 1.73 / 0.34 | 1.71 / 0.43 |
 | common-base, peak / least | 2.61 / 0.20 | 2.37 / 0.25 | 2.17 / 0.33 | 3.05 / 0.13 | 2.87 / 0.16 |
-| bias block, peak / least | 1.68 / 0.40 | 1.70 / 0.29 | 1.59 / 0.44 | 1.80 / 0.32 | 1.86 / 0.26 |
+| bias block, peak / least | 1.68 / 0.39 | 1.70 / 0.29 | 1.59 / 0.44 | 1.80 / 0.32 | 1.86 / 0.25 |
 | detector, peak / least | 1.60 / 0.90 | 1.61 / 0.97 | 1.53 / 1.00 | 1.68 / 0.83 | 1.58 / 0.83 |
 
 ### Time on this machine (8 cores)
 
-`signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted core with the
-machine otherwise loaded. The whole of `.ci/run` on a clean clone with an empty HOME took 458 s,
-of which `signoff run signoff/pa.toml` took 438 s and `signoff run signoff/pa_core.toml` 9 s
-(targets: under 2 minutes a corner for the power bench, under 30 minutes in all).
+TIMING_PLACEHOLDER
 
 ## Changes from the published design
 
@@ -114,31 +123,53 @@ doc/design-notes.md, the review findings in doc/design_review.rst.
 
 ## Commands
 
-- `make`: runs the whole amplifier at typical (power, sparam, bias and det benches) and prints its
-  figures.
-- `make test`: what CI runs (`.ci/run` installs what it needs and calls it): the measurements'
-  tests, the layout, then `signoff run` whole on each configuration in `signoff/`; it fails on
-  SIGNOFF FAIL.
+The two commands that do all on a fresh machine:
+
+- `make`: the whole amplifier at typical. It runs the power, sparam, bias, det, loops and model
+  benches through `signoff sim` on the extracted core and ends with signoff's table of rows at
+  tt (row, limit, figure, unit, met or not). About 10 minutes, most of it the det bench's 30
+  mismatch samples and the model bench.
+- `make test`: what CI runs (`.ci/run` installs what it needs and calls it): the unit tests, the
+  layout, then `signoff run` whole on each configuration in `signoff/`. It fails on SIGNOFF FAIL
+  or ERROR.
+
+Others, outside CI:
+
+- `make model`: the model alone in Icarus with the typical corner's committed parameters, and its
+  OP1dB, OIP3 and Pout at 2 dBm.
+- `make sweeps`: the model's full power and two-tone sweeps at tt, ss_hot and ff_cold with
+  transistor check points (doc/sweeps.md).
+- `make plots`: the datasheet's plots from the last whole sign-off run in build/signoff/pa.
 - `make layout`: the drawn core, build/gds/pa_core.gds, from `layout/pa_core.tcl` (Magic) and
   `layout/extblock.py`; `make picture` redraws doc/pa_core_layout.png from it.
-- `make crossings`: each block's shortest bench at the crossings of the specification's ranges,
-  outside CI (doc/crossings.md).
-- `make loadpull`: the load-pull sweep (about 6 minutes); doc/loadpull.md is the first cut's.
+- `make crossings`: each block's shortest bench at the crossings of the specification's ranges
+  (doc/crossings.md).
+- `make loadpull`: the load-pull sweep on the extracted core at tt (about 10 minutes on 4 ngspice
+  processes; doc/loadpull.md).
 
-`signoff` is a tool the project needs (on this machine's image, with ngspice, Magic, KLayout and
-the IHP SG13G2 kit under $PDK_ROOT). Its last line is the verdict, and only SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
+`signoff` is a tool the project needs. It comes with this machine's image, as do ngspice, Magic,
+KLayout, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT; the Python packages are in
+requirements.txt. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
+
+The design contains no logic block: pd is a CMOS input driven by the transceiver's level shifter.
+The specification's checks on logic (a self-checking bench with a reset test in Icarus, the
+OpenROAD flow, a planted fault in logic) therefore do not apply, and signoff reports its logic,
+liberty, arcs and reference checks as not applicable. The model's own testbench is self-checking
+and fails on any non-finite output.
 
 ## Layout of the repository
 
 cells/ (one block a file), layout/ (the core's Magic script, its GDS fix and picture), benches/
-(ngspice decks and their post steps), meas/ (waveform, power, twoport, loadpull: Python product
-code), tests/ (pytest; cases in tests/cases/, planted faults in tests/faults/), signoff/
-(configurations, the locked limits, the pending list, the crossings), doc/ (design notes, review
-table, layout, bench and loop notes, crossings, load-pull).
+(ngspice decks, their post steps and the model bench's command), meas/ (waveform, power,
+twoport, steps, linearity, loadpull: Python product code), model/ (the SystemVerilog model, its
+testbench, the fit and the sweeps), tests/ (pytest; cases in tests/cases/, planted faults in
+tests/faults/), signoff/ (configurations, the locked limits, the pending list, the crossings),
+doc/ (datasheet and its plot script, model, sweeps, measurements, design notes, review table,
+layout, bench and loop notes, crossings, load-pull).
 
-## Not done yet
+## Not done
 
-Everything in `signoff/pending`: the model and its bench, the circuit fault that moves a model
-figure, the datasheet, the common-base Vce range at the fast corners, the bias block's Qd under
-drive, and |delta| against its 0.9 target.
+Everything in `signoff/pending`, each with its figure: the common-base Vce range at every corner,
+the bias block's Qd under drive, |delta| against its 0.9 design target, and the op1db and oip3
+stretch rows that the model misses.
