@@ -8,7 +8,9 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LOADPULL_JOBS ?= 4
 all: typical
 
-# The whole amplifier at typical, each bench on its own cores, then signoff's table of rows.
+# The whole amplifier at typical, each bench on its own cores, then signoff's table of rows:
+# row, limit, figure, unit and status. An escaped bar inside a row's text is kept whole.
+TABLE_COLUMNS = sed 's/\\|/@BAR@/g' | cut -d'|' -f1-5,9- | sed 's/@BAR@/\\|/g'
 typical: layout
 	@mkdir -p build/typical
 	@for b in $(BENCHES); do \
@@ -19,8 +21,8 @@ typical: layout
 	  [ -f build/typical/$$b/spec/table.md ] || { cat build/typical/$$b.log; exit 1; }; \
 	done
 	@echo "pa28 at typical (tt, 2.5 V, 27 C), signoff sim, the drawn core extracted:"
-	@head -n 2 build/typical/power/spec/table.md | cut -d'|' -f1-5,9-
-	@for b in $(BENCHES); do tail -n +3 build/typical/$$b/spec/table.md | cut -d'|' -f1-5,9-; done
+	@head -n 2 build/typical/power/spec/table.md | $(TABLE_COLUMNS)
+	@for b in $(BENCHES); do tail -n +3 build/typical/$$b/spec/table.md | $(TABLE_COLUMNS); done
 
 test: unit signoff
 

@@ -127,8 +127,7 @@ The two commands that do all on a fresh machine:
 
 - `make`: the whole amplifier at typical. It runs the power, sparam, bias, det, loops and model
   benches through `signoff sim` on the extracted core and ends with signoff's table of rows at
-  tt (row, limit, figure, unit, met or not). About 10 minutes, most of it the det bench's 30
-  mismatch samples and the model bench.
+  tt (row, limit, figure, unit, met or not). It took 6 minutes on this machine's 8 cores.
 - `make test`: what CI runs (`.ci/run` installs what it needs and calls it): the unit tests, the
   layout, then `signoff run` whole on each configuration in `signoff/`. It fails on SIGNOFF FAIL
   or ERROR.
