@@ -23,6 +23,7 @@ if str(ROOT) not in sys.path:
 from meas import linearity  # noqa: E402
 from meas.steps import measure as measure_steps  # noqa: E402
 from meas.waveform import RecordError, phasor, read_wrdata, require_stop  # noqa: E402
+from model.fit import am_pm, rapp  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(_spec)
@@ -67,9 +68,11 @@ def corner_inputs(run, corner):
         "rated": folder / "rated" / "steps.txt",
         "rated_schedule": folder / "rated" / "steps.sched",
     }
-    missing = [str(p) for p in files.values() if not p.is_file()]
+    if not folder.is_dir():
+        raise SweepError(f"the model run left no folder {folder}")
+    missing = [str(p.relative_to(folder)) for p in files.values() if not p.is_file()]
     if missing:
-        raise SweepError(f"the model run at {corner} left no {', '.join(missing)}")
+        raise SweepError(f"the model run left no {', '.join(missing)} in {folder}")
     return files
 
 
@@ -232,6 +235,7 @@ def model_curves(inputs):
         "op1db_dbm": figures["op1db_dbm"],
         "oip3_dbm": figures["oip3_dbm"],
         "g0_db": figures["g0_db"],
+        "im3_region_dbm": (figures["ptone_low_dbm"], figures["ptone_high_dbm"]),
         "reference_dbm": reference_dbm,
         "steps_pav_dbm": steps["pav_dbm"],
         "steps_pout_dbm": steps["pout_dbm"],
@@ -496,7 +500,6 @@ def stepped_op1db(m):
 
 def split_im3(m, ptone):
     """IM3 of the model's equations with AM-PM alone and with AM-AM alone, at one tone power."""
-    from model.fit import am_pm, rapp
     p = m["params"]
     count = 256
     theta = math.pi * np.arange(count) / count
@@ -551,10 +554,10 @@ def corner_table(m, rows):
     lines = ["| check point | figure | model | transistors | model - transistors |",
              "|---|---|---|---|---|"]
 
-    def add(point, figure, model, transistors, digits=2, difference=True):
-        diff = number(model - transistors, digits, sign=True) if difference else ""
+    def add(point, figure, model, transistors, digits=2):
         lines.append(f"| {point} | {figure} | {number(model, digits)} | "
-                     f"{number(transistors, digits)} | {diff} |")
+                     f"{number(transistors, digits)} | "
+                     f"{number(model - transistors, digits, sign=True)} |")
 
     for row in rows:
         if row["kind"] == "tone":
@@ -572,7 +575,8 @@ def corner_table(m, rows):
                 continue
             add(point, "weaker tone out (dBm)", row["tone_model"], row["tone_tran"])
             add("", "stronger IM3 out (dBm)", row["im3_model"], row["im3_tran"], 1)
-    first = next((r for r in rows if r["kind"] == "twotone" and "failed" not in r), None)
+    first = next((r for r in rows if r["kind"] == "twotone" and r["level"] == TWOTONE_DBM[0]
+                  and "failed" not in r), None)
     op1db = stepped_op1db(m)
     lines.append(f"| OP1dB | output (dBm) | {number(m['op1db_dbm'])} | "
                  f"{number(op1db) if op1db is not None else 'not reached'} | |")
@@ -664,6 +668,7 @@ def findings(table, models, record):
             "the amplifier's compression point.")
 
     # IM3
+    slopes = []
     if pairs:
         diffs = [(c, r, r["im3_model"] - r["im3_tran"]) for c, r in pairs]
         worst = max(diffs, key=lambda d: abs(d[2]))
@@ -671,7 +676,6 @@ def findings(table, models, record):
                 f"to {max(d[2] for d in diffs):+.1f} dB over the two-tone check points (worst at "
                 f"{worst[0]}, {worst[1]['level']:g} dBm a tone).")
         (disagree if abs(worst[2]) > 1.0 else agree).append(text)
-        slopes = []
         for c, rows in table.items():
             got = {r["level"]: r for r in rows if r["kind"] == "twotone" and "failed" not in r}
             if all(level in got for level in TWOTONE_DBM):
@@ -699,18 +703,20 @@ def findings(table, models, record):
                 f"2P + 1 ({span(orders, 1)} here), not 3, so the model's OIP3 is the intercept "
                 f"of its AM-PM term alone.")
         if low:
-            disagree.append(
-                f"The model's OIP3 against the transistors' at {TWOTONE_DBM[0]:g} dBm a tone is " +
-                ", ".join(f"{c} {models[c]['oip3_dbm']:.1f} against {r['oip3_tran']:.1f} dBm"
-                          for c, r in low) +
-                ". The model's figure is read where its IM3 rises 3 dB/dB (from -40 dBm a tone "
-                "up), and the transistors' IM3 rises slower than 3 dB/dB above "
-                f"{TWOTONE_DBM[0]:g} dBm, so theirs is an estimate. Both miss the oip3 row's "
-                "17 dBm." if max(r["oip3_tran"] for _, r in low) < 17.0 and
-                max(m["oip3_dbm"] for m in models.values()) < 17.0 else
-                f"The model's OIP3 against the transistors' at {TWOTONE_DBM[0]:g} dBm a tone is " +
-                ", ".join(f"{c} {models[c]['oip3_dbm']:.1f} against {r['oip3_tran']:.1f} dBm"
-                          for c, r in low) + ".")
+            text = (f"The model's OIP3 against the transistors' at {TWOTONE_DBM[0]:g} dBm a tone "
+                    f"is " + ", ".join(f"{c} {models[c]['oip3_dbm']:.1f} against "
+                                        f"{r['oip3_tran']:.1f} dBm" for c, r in low) +
+                    ". The model's figure is read where its IM3 rises 3 dB/dB (" +
+                    ", ".join(f"{c} {m['im3_region_dbm'][0]:g} to {m['im3_region_dbm'][1]:g}"
+                              for c, m in models.items()) + " dBm a tone).")
+            if slopes:
+                text += (f" The transistors' figure is read at {TWOTONE_DBM[0]:g} dBm a tone "
+                         f"alone, where their IM3 rises {span([s[0] for _, s in slopes])} dB/dB "
+                         f"to the next level, so it is an estimate.")
+            if max(r["oip3_tran"] for _, r in low) < 17.0 and \
+                    max(m["oip3_dbm"] for m in models.values()) < 17.0:
+                text += " Both miss the 17 dBm of the oip3 row."
+            disagree.append(text)
         asym = max(r["im3_spread"] for _, r in pairs)
         if asym < 1.0:
             agree.append(f"The transistors' lower and upper IM3 products differ by {asym:.2f} dB "
@@ -747,21 +753,22 @@ def report(record, models, doc):
         "the whole amplifier (the model bench). We sweep the model from -20 to +10 dBm available "
         "input and in a two-tone test with tones 10 MHz apart, and set it against transistor runs "
         "at levels that the fit did not use. The corners are tt, ss_hot (least output) and "
-        "ff_cold (most gain and the largest model error at 2 dBm). The transistor runs use each "
+        "ff_cold (most gain). The transistor runs use each "
         "corner's models, the extracted core (capacitance only) and the schematics of the "
         "matching networks, coils and detector, as the model bench does.", ""]
 
     # RUN
-    changed = ", ".join(prov["changed"]) if prov["changed"] else "none"
+    changed = (f"with uncommitted changes to {', '.join(prov['changed'])}" if prov["changed"]
+               else "with no uncommitted change to the cells, benches, model, measurements, "
+                    "layout or sign-off configuration")
     model_time = (f"{record['model_seconds'] / 60:.1f} minutes for the model run and "
                   if "model_seconds" in record else "")
     out += ["## Run", "",
             "Every figure and number here is from one `make sweeps`, which runs "
             f"`signoff sim signoff/pa.toml model --corner {','.join(corners)} -j 3 --out "
             "build/sweeps/model` and then `python3 model/sweeps.py --run build/sweeps/model`.", "",
-            f"- commit {prov['commit']}, uncommitted changes to the circuits, benches and "
-            f"measurements: {changed}",
-            f"- {prov['ngspice']}, one thread a process, {record['jobs']} processes at once",
+            f"- commit {prov['commit']}, {changed}",
+            f"- {prov['ngspice']}, one thread a process, {record['jobs']} check-point runs at once",
             f"- {model_time}{record['seconds'] / 60:.1f} minutes for the transistor check points",
             ""]
 
@@ -785,42 +792,6 @@ def report(record, models, doc):
             "- The model's IM3 and tone are the stronger product and the weaker tone, as "
             "`meas.linearity` reads them. Its OP1dB and OIP3 are that module's figures.",
             ""]
-
-    # FLOOR
-    floor_key = (record["floor_corner"], "onetone", TWOTONE_DBM[0])
-    halved_key = (record["floor_corner"], "halved", TWOTONE_DBM[0])
-    base_key = (record["floor_corner"], "twotone", TWOTONE_DBM[0])
-    out += ["## Numeric floor", ""]
-    if floor_key in record["results"] and base_key in record["results"]:
-        f = record["results"][floor_key]
-        base = record["results"][base_key]
-        floor = max(f["out_high_dbm"], f["out_im3_low_dbm"], f["out_im3_high_dbm"])
-        least = min(max(r["out_im3_low_dbm"], r["out_im3_high_dbm"])
-                    for k, r in record["results"].items() if k[1] == "twotone")
-        grid = min(below_tones(r, "out") - below_tones(r, "src")
-                   for k, r in record["results"].items() if k[1] == "twotone")
-        out += [
-            f"A run with the lower tone alone at {TWOTONE_DBM[0]:g} dBm ({record['floor_corner']}) "
-            f"reads at most {floor:.1f} dBm in the bins of the upper tone and of both IM3 "
-            f"products, {least - floor:.0f} dB under the least IM3 of the check points "
-            f"({least:.1f} dBm). The same bins read on the source EMF, which is exact at every "
-            f"time stamp, hold only the error of integrating on the uneven grid. Referred to "
-            f"the tones, that error lies at least {grid:.0f} dB under the output's IM3 in every "
-            f"two-tone run."]
-        if halved_key in record["results"]:
-            h = record["results"][halved_key]
-            tone_move = max(abs(h["out_low_dbm"] - base["out_low_dbm"]),
-                            abs(h["out_high_dbm"] - base["out_high_dbm"]))
-            im3_move = max(abs(h["out_im3_low_dbm"] - base["out_im3_low_dbm"]),
-                           abs(h["out_im3_high_dbm"] - base["out_im3_high_dbm"]))
-            out += ["",
-                    f"The two-tone run at {TWOTONE_DBM[0]:g} dBm a tone ({record['floor_corner']}) "
-                    f"was repeated with half the step. The tones moved by {tone_move:.3f} dB and "
-                    f"the IM3 products by {im3_move:.2f} dB, so we read the transistors' IM3 to "
-                    f"about {max(im3_move, 0.1):.1f} dB."]
-    else:
-        out += ["The one-tone floor run failed, so the IM3 readings below are unchecked."]
-    out += [""]
 
     # TABLES
     out += ["## Model parameters", "",
@@ -855,8 +826,46 @@ def report(record, models, doc):
 
     # FINDINGS
     agree, disagree = findings(table, models, record)
-    out += ["## What agrees", ""] + [f"- {line}" for line in agree] + [""]
-    out += ["## What does not", ""] + [f"- {line}" for line in disagree] + [""]
+    nothing = ["Nothing was compared."]
+    out += ["## What agrees", ""] + ([f"- {line}" for line in agree] or nothing) + [""]
+    out += ["## What does not", ""] + ([f"- {line}" for line in disagree] or nothing) + [""]
+    # FLOOR
+    floor_key = (record["floor_corner"], "onetone", TWOTONE_DBM[0])
+    halved_key = (record["floor_corner"], "halved", TWOTONE_DBM[0])
+    base_key = (record["floor_corner"], "twotone", TWOTONE_DBM[0])
+    out += ["## Numeric floor", ""]
+    if floor_key in record["results"] and base_key in record["results"]:
+        f = record["results"][floor_key]
+        base = record["results"][base_key]
+        floor = max(f["out_high_dbm"], f["out_im3_low_dbm"], f["out_im3_high_dbm"])
+        least = min(max(r["out_im3_low_dbm"], r["out_im3_high_dbm"])
+                    for k, r in record["results"].items() if k[1] == "twotone")
+        grid = min(below_tones(r, "out") - below_tones(r, "src")
+                   for k, r in record["results"].items() if k[1] == "twotone")
+        out += [
+            f"A run with the lower tone alone at {TWOTONE_DBM[0]:g} dBm ({record['floor_corner']}) "
+            f"reads at most {floor:.1f} dBm in the bins of the upper tone and of both IM3 "
+            f"products, {least - floor:.0f} dB under the least IM3 of the check points "
+            f"({least:.1f} dBm). The same bins read on the source EMF, which is exact at every "
+            f"time stamp, hold only the error of integrating on the uneven grid. Referred to "
+            f"the tones, that error lies at least {grid:.0f} dB under the output's IM3 in every "
+            f"two-tone run."]
+        if halved_key in record["results"]:
+            h = record["results"][halved_key]
+            tone_move = max(abs(h["out_low_dbm"] - base["out_low_dbm"]),
+                            abs(h["out_high_dbm"] - base["out_high_dbm"]))
+            im3_move = max(abs(h["out_im3_low_dbm"] - base["out_im3_low_dbm"]),
+                           abs(h["out_im3_high_dbm"] - base["out_im3_high_dbm"]))
+            out += ["",
+                    f"The two-tone run at {TWOTONE_DBM[0]:g} dBm a tone ({record['floor_corner']}) "
+                    f"was repeated with half the step. The tones moved by {tone_move:.3f} dB and "
+                    f"the IM3 products by {im3_move:.2f} dB, so we read the transistors' IM3 to "
+                    f"about {max(im3_move, 0.1):.1f} dB."]
+    else:
+        out += ["The one-tone floor run or its two-tone partner did not run or failed, so the "
+                "IM3 readings are unchecked."]
+    out += [""]
+
     failed = {**{(c, "model", 0.0): v for c, v in record["model_failures"].items()},
               **record["failures"]}
     out += ["## Failed runs", ""]
@@ -941,6 +950,7 @@ def main(argv=None):
 
     if args.no_run:
         record = load_results(results_path)
+        corners = record["corners"]
     else:
         start = time.monotonic()
         record = {"provenance": provenance(), "corners": corners,
