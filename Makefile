@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff model plots loadpull layout picture crossings clean
+.PHONY: all typical test unit signoff model sweeps plots loadpull layout picture crossings clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -44,6 +44,20 @@ build/gds/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	$(PY) layout/extblock.py $@
+
+# The model's sweeps at tt, ss_hot and ff_cold against transistor check points, outside CI (about
+# 30 minutes); writes doc/sweeps.md and doc/sweeps_*.png, failed runs included.
+SWEEP_CORNERS ?= tt,ss_hot,ff_cold
+SWEEP_JOBS ?= 4
+sweeps: layout
+	@mkdir -p build/sweeps
+	@t0=$$(date +%s); \
+	$(SIGNOFF) sim signoff/pa.toml model --corner $(SWEEP_CORNERS) -j 3 --out build/sweeps/model; \
+	rc=$$?; echo $$(( $$(date +%s) - t0 )) > build/sweeps/model.seconds; \
+	$(PY) model/sweeps.py --run build/sweeps/model --corners $(SWEEP_CORNERS) \
+	  --jobs $(SWEEP_JOBS) --out build/sweeps/checks --model-seconds build/sweeps/model.seconds \
+	  || exit 1; \
+	exit $$rc
 
 # The datasheet's plots, doc/ds_*.png, from the last whole sign-off run in build/signoff/pa.
 plots:

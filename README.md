@@ -68,7 +68,8 @@ with its parameters fitted to the same run's stepped-drive transistor run (doc/m
 
 The model's OP1dB is the Rapp curve's and not the amplifier's: in the same stepped runs the
 transistors' gain is 1 dB down at 2.6 to 6.7 dBm output (4.8 dBm at tt), because the array
-compresses softly long before it saturates. doc/model.md gives the model's parameters, its fit
+compresses softly long before it saturates. Two-tone transistor runs read an OIP3 of 13.4 dBm at
+tt (11.4 at ss_hot, 15.0 at ff_cold) at -20 dBm a tone (`make sweeps`). doc/model.md gives the model's parameters, its fit
 and its limits, and doc/sweeps.md the full sweeps with transistor check points. The planted
 circuit fault (pa_outmatch's series capacitor a tenth of its size) takes the output at 2 dBm to
 -3.8 dBm and the model's Psat from 14.1 to -2.3 dBm and its OP1dB from 10.3 to -7.5 dBm at tt.

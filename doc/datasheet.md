@@ -98,12 +98,14 @@ largest are over the five corners.
 | output 1 dB compression point | 10.29 | 9.83 | 9.65 | 10.28 | 10.36 | 9.65 | 10.36 | dBm | model |
 | output third-order intercept | 13.9 | 10.9 | 12.9 | 10.7 | 19.2 | 10.7 | 19.2 | dBm | model |
 | saturated output power (VSAT) | 14.06 | 13.56 | 12.74 | 15.19 | 14.52 | 12.74 | 15.19 | dBm | model |
+| output third-order intercept, read at -20 dBm a tone | 13.4 | | 11.4 | 15.0 | | 11.4 | 15.0 | dBm | extracted, `make sweeps` at 7c130c3 |
 
 The quiescent current's limit (8 mA) holds at typical, where the specification sets it; at ff_hot
 it is 8.10 mA. The model's OP1dB is the Rapp curve's. The transistors compress softly from small
 signal, and their gain is 1 dB down at the output powers in the sixth row, 3.6 to 7.2 dB lower
-(doc/model.md). The model's OIP3 comes from its fitted AM-PM alone; doc/sweeps.md sets it
-against two-tone transistor runs.
+(doc/model.md). The model's OIP3 comes from its fitted AM-PM alone. Two-tone transistor runs
+(tones 10 MHz apart) give the last row, read where the IM3 rises 2.7 to 2.9 dB per dB, so it is an
+estimate; above -12 dBm a tone their IM3 rises only about 1 dB per dB (doc/sweeps.md).
 
 ## Small-signal response
 

@@ -84,7 +84,9 @@ every corner except ff_hot.
   IM3 comes from its AM-PM alone, through PHI_SAT / A_PHI^2. The stepped drive fixes the phase
   curve's size but leaves its knee loosely bound: at ff_cold the transistors' phase rises 7
   degrees and then falls 5, which the saturating curve cannot follow, so A_PHI sinks to 0.08 V
-  and the model's OIP3 to 10.7 dBm. Transistor two-tone runs are the check (doc/sweeps.md).
+  and the model's OIP3 to 10.7 dBm. Transistor two-tone runs at -20 dBm a tone read 13.4 (tt),
+  11.4 (ss_hot) and 15.0 dBm (ff_cold), against the model's 13.9, 12.9 and 10.7 dBm, and the
+  transistors' IM3 flattens above -12 dBm a tone, which the model does not (doc/sweeps.md).
 - **Memory.** The model has none. The bias loops settle in nanoseconds, so two tones 10 MHz
   apart see a bias that follows the envelope, which the model does not hold.
 
