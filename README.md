@@ -98,7 +98,11 @@ troughs under 0.4 V are open (`signoff/pending`).
 
 ### Time on this machine (8 cores)
 
-TIMING_PLACEHOLDER
+`signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted core, and the
+model bench about 3 minutes a corner, most of it the stepped-drive run. The sign-off run named
+above took 1263 s for its rows and 71 s for the two faults, on a machine loaded by other runs
+(targets: under 2 minutes a corner for the power bench, under 6 for the model, under 30 minutes
+for all of CI).
 
 ## Changes from the published design
 

@@ -104,7 +104,7 @@ The quiescent current's limit (8 mA) holds at typical, where the specification s
 it is 8.10 mA. The model's OP1dB is the Rapp curve's. The transistors compress softly from small
 signal, and their gain is 1 dB down at the output powers in the sixth row, 3.6 to 7.2 dB lower
 (doc/model.md). The model's OIP3 comes from its fitted AM-PM alone. Two-tone transistor runs
-(tones 10 MHz apart) give the last row, read where the IM3 rises 2.7 to 2.9 dB per dB, so it is an
+(tones 10 MHz apart) give the last row, read where the IM3 rises 2.6 to 2.9 dB per dB, so it is an
 estimate; above -12 dBm a tone their IM3 rises only about 1 dB per dB (doc/sweeps.md).
 
 ## Small-signal response
