@@ -40,9 +40,8 @@ whose coils are lumped Q = 15 models, stay outside it.
 ## Results
 
 The extracted columns are from `signoff run signoff/pa.toml` on the sources of commit 08e0d16
-(SIGNOFF PASS): the core is its
-Magic extraction (capacitance only, `build/gds/pa_core.gds`) and the blocks around it are
-schematics. The schematic column is `signoff sim signoff/pa.toml BENCH --corner tt --schematic`
+(SIGNOFF PASS): the core is its Magic extraction (capacitance only, `build/gds/pa_core.gds`) and
+the blocks around it are schematics. The schematic column is `signoff sim signoff/pa.toml BENCH --corner tt --schematic`
 on the second cut, the core without any wire load. The output match is sized for the extracted
 collector, so the schematic alone reads lower. The model column is the SystemVerilog model at tt,
 with its parameters fitted to the same run's stepped-drive transistor run (doc/model.md).
