@@ -98,10 +98,12 @@ troughs under 0.4 V are open (`signoff/pending`).
 ### Time on this machine (8 cores)
 
 `signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted core, and the
-model bench about 3 minutes a corner, most of it the stepped-drive run. The sign-off run named
-above took 1263 s for its rows and 71 s for the two faults, on a machine loaded by other runs
-(targets: under 2 minutes a corner for the power bench, under 6 for the model, under 30 minutes
-for all of CI).
+model bench about 3 minutes a corner, most of it the stepped-drive run. The whole of `.ci/run` on
+a clean clone of commit c706463 with an empty HOME took 716 s: 16 s of unit tests, 687 s for
+`signoff run signoff/pa.toml` (623 s of rows, 63 s of faults) and 9 s for
+`signoff run signoff/pa_core.toml`. Its figures are the same as those of the run named above.
+The targets are under 2 minutes a corner for the power bench, under 6 for the model and under 30
+minutes for all of CI.
 
 ## Changes from the published design
 
