@@ -1,27 +1,26 @@
 .subckt pa_unit b c e vcas gnd
 
 * COMMON-EMITTER SIDE
-* Six Nx=1 instances, the kit's drawn device: each draws its own area, so the side's sigma is
-* 10 % / sqrt(6) = 4.1 %. Peak 1.7 mA an emitter at rated drive, under the 2 mA budget.
+* A half cell: three Nx=1 instances, the kit's drawn device, each drawing its own area. A cell is
+* two half cells placed mirror-wise about the array's centre, so its sigma is 10 % / sqrt(6) =
+* 4.1 %, as before. Peak 1.7 mA an emitter at rated drive, under the 2 mA budget.
 XqE1 mid b eb gnd npn13G2 Nx=1
 XqE2 mid b eb gnd npn13G2 Nx=1
 XqE3 mid b eb gnd npn13G2 Nx=1
-XqE4 mid b eb gnd npn13G2 Nx=1
-XqE5 mid b eb gnd npn13G2 Nx=1
-XqE6 mid b eb gnd npn13G2 Nx=1
 
 * BALLAST
-* 21.5 ohm drops 31 mV = 1.2 VT at the quiescent 1.43 mA, for a cell sigma of about 1.9 %. A
-* larger ballast self-biases the array towards class B under drive: 65 ohm cost 1 dB at ss_hot.
-XrE eb e gnd rppd w=12u l=0.73u               $ 12 um wide for 3.5 mA DC at rated drive
-XcE eb e cap_cmim w=36.5u l=36.5u             $ 2 pF bypass, 2.8 ohm at 28 GHz, RC 43 ps
+* 43 ohm drops 31 mV = 1.2 VT at the half cell's quiescent 0.72 mA, as the 21.5 ohm of the whole
+* cell did. A larger ballast self-biases the array towards class B under drive: 65 ohm a cell
+* cost 1 dB at ss_hot.
+XrE eb e gnd rppd w=6u l=0.73u                $ 6 um wide for 1.75 mA DC at rated drive
+XcE eb e cap_cmim w=15.6u l=42.7u             $ 1 pF bypass, 5.7 ohm at 28 GHz, RC 43 ps
 
 * COMMON-BASE SIDE
-* vcas is decoupled only partly, so the bases follow part of the collector swing.
-XqC1 c vcas mid gnd npn13G2 Nx=1
-XqC2 c vcas mid gnd npn13G2 Nx=1
-XqC3 c vcas mid gnd npn13G2 Nx=1
-XqC4 c vcas mid gnd npn13G2 Nx=1
-XqC5 c vcas mid gnd npn13G2 Nx=1
-XqC6 c vcas mid gnd npn13G2 Nx=1
+* Each half cell ends the vcas feed in its own RC, so that no base of the common-base row hangs
+* on a long bus. The values are a starting point.
+XRd vcas cb gnd rppd w=1u l=1u                $ 260 ohm
+XCcb cb gnd cap_cmim w=8.2u l=8.2u            $ 100 fF
+XqC1 c cb mid gnd npn13G2 Nx=1
+XqC2 c cb mid gnd npn13G2 Nx=1
+XqC3 c cb mid gnd npn13G2 Nx=1
 .ends pa_unit

@@ -2,10 +2,12 @@
 # They must match cells/pa_core.sp, cells/pa_unit.sp and cells/pa_bias.sp. Every half below is
 # taken with / 2.0, because Tcl's / truncates between integers and a 1 um device would lose its
 # pins.
-set units       4              ;# Xu1..Xu4, an even count about the reference column
-set emitters    6              ;# XqE1..6 under XqC1..6 in each unit
-set ballast     {12 0.73}      ;# XrE w l
-set bypass      {36.5 36.5}    ;# XcE w l
+set units       4              ;# cells 1..4, each the half cells Xuka and Xukb
+set emitters    3              ;# XqE1..3 under XqC1..3 in each half cell
+set ballast     {6 0.73}       ;# XrE w l
+set bypass      {15.6 42.7}    ;# XcE w l, 1 pF under its own half cell
+set base_res    {1 1}          ;# XRd w l
+set base_cap    {8.2 8.2}      ;# XCcb w l
 set ref_ballast {2 0.73}       ;# pa_bias XRr w l
 set feed        {1 2}          ;# XRf w l
 set cas_cap     {8.2 8.2}      ;# XCcas w l
@@ -65,15 +67,14 @@ set resistors {
 # npn13G2 rings may overlap (npnG2.f): columns 5.8 um apart, rows 6.21 um apart.
 set pitch  5.8
 set row    6.21
-# The collector strap carries 14 mA DC and 40 mA peak. On TopMetal1 (15 mA/um) 2.5 um hold
-# 37 mA, 2.7 times the DC, and its drop at the peak is about 20 mV at the far end (60 squares
-# of 18 mohm, fed along its length). Its fringe, not its width, sets most of its capacitance.
-set coll_strap 2.5
-# The emitter strap (Metal5 under TopMetal1 and TopMetal2) takes the same current to the
-# degeneration coil. Metal5 alone at 2 mA/um needs 7 um for 14 mA, and 8 um are drawn.
-set emit_strap 8
-# Each ballast's Metal4 strap from the emitter bus takes 3.5 mA DC at rated drive (1.75 um at
-# 2 mA/um). It crosses the base bus, so it stays 3.86 um wide over the wider ballast's head.
+# Straps are sized for the ff_cold peak with 1.5 times margin: 60 mA on each common lead, 30 mA
+# on each first-level branch, 15 mA on each pair of half cells.
+set pair_bar 3.0               ;# TopMetal1 pair bars under a TopMetal2 second level (22.5 mA)
+set trunk    3.0               ;# TopMetal2 first level (45 mA)
+set lead     6.0               ;# TopMetal2 common lead of coll and emit (90 mA)
+set tm2_gap  2.0
+# Each ballast's Metal4 strap from the emitter bus carries the DC and the part of the RF that the
+# bypass cap leaves to the ballast, about 3.7 mA at the peak (1.75 um at 2 mA/um).
 set ballast_strap 3.86
 set track      0.6
 set track_gap  0.4
@@ -187,29 +188,36 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load pa_core
 
 # ARRAY
-# Columns: a dummy, half the units, the reference cell (Qr with Rr), the other half, a dummy.
-# The common-emitter row is at y 0, the common-base row at y = row.
-set half [expr {$units / 2}]
-set columns [list dummy]
-for {set u 0} {$u < $units} {incr u} {
-    if {$u == $half} { lappend columns ref }
-    for {set e 0} {$e < $emitters} {incr e} { lappend columns $u }
+# Columns: a dummy, the a halves of cells 1 to 4, the reference cell (Qr with Rr), the b halves of
+# cells 4 to 1, a dummy. Each cell's centroid is the reference column's. The b halves are drawn
+# as mirror images of the a halves, so that every tree below is symmetric about the reference
+# column. The common-emitter row is at y 0, the common-base row at y = row.
+set halves {}
+for {set u 1} {$u <= $units} {incr u} { lappend halves xu${u}a }
+lappend halves ref
+for {set u $units} {$u >= 1} {incr u -1} { lappend halves xu${u}b }
+set k 1
+foreach name $halves {
+    if {$name eq "ref"} {
+        set xr [expr {$k * $pitch}]
+        incr k
+        continue
+    }
+    set centre($name) [expr {($k + 1) * $pitch}]
+    set facing($name) [expr {[string index $name end] eq "a" ? 1 : -1}]
+    incr k $emitters
 }
-lappend columns dummy
-set last [expr {[llength $columns] - 1}]
-for {set k 0} {$k <= $last} {incr k} {
-    set kind [lindex $columns $k]
-    set x [expr {$k * $pitch}]
-    if {$kind eq "ref"} { set xr $x }
-    if {[string is integer $kind]} { lappend unit_x($kind) $x }
-}
+set last $k
 set right [expr {$last * $pitch + 3.4}]
+set names [lsearch -all -inline -not $halves ref]
 
-# Ballast band and bypass caps below the rows
-set yb   -7.2                         ;# ballast centre
-set ycap [expr {-10.0 - ([lindex $bypass 0] / 2.0 + 0.6)}]
-set cap_half [expr {[lindex $bypass 0] / 2.0 + 0.6}]
-set cap_pitch [expr {2 * $cap_half + 0.6}]
+# Equal-branch trees: the pairs (1a 2a), (3a 4a), (4b 3b), (2b 1b), their centres, and the
+# centres of the two pairs of pairs.
+set pairs {}
+foreach {p q} $names { lappend pairs [expr {($centre($p) + $centre($q)) / 2.0}] }
+set quads {}
+foreach {p q} $pairs { lappend quads [expr {($p + $q) / 2.0}] }
+set pair_reach [expr {($emitters - 1) * $pitch + 1.3}]
 
 # Dummies at both ends, two rows each
 dummy 0 0 -1
@@ -217,64 +225,66 @@ dummy 0 $row -1
 dummy [expr {$last * $pitch}] 0 1
 dummy [expr {$last * $pitch}] $row 1
 
-# Base bus (rfb) on Metal3 under the common-emitter row, port at its left end
-set rfb_lo -5.6
-set rfb_hi -2.0
-r metal3 -8 $rfb_lo [expr {$right - 3.4 + 0.925}] $rfb_hi
-text rfb metal3 -8 $rfb_lo -6 $rfb_hi
-
-# vcas bus on Metal4 across the common-base bases
-r metal4 [expr {$pitch - 1}] 4.6 [expr {($last - 1) * $pitch + 1}] 5.6
-
-# Collector strap on TopMetal1 over the common-base row, so that no collector needs a TopMetal1
-# pad and a TopVia2. The port is a TopMetal2 pad over three TopVia2 (30 mA) at its right end.
-# The strap sits 0.5 um above the stacks' centre, away from the vcas bus. Every fF counts here,
-# because the 276 pH choke resonates only about 117 fF at 28 GHz.
-set ys [expr {$row + 1.95}]
-set coll_lo [expr {$ys - 0.75}]
-set coll_hi [expr {$coll_lo + $coll_strap}]
-r metal6 [expr {$pitch - 1.5}] $coll_lo $right $coll_hi
-r via6 [expr {$right - 6.6}] $coll_lo $right $coll_hi
-text coll metal7 [expr {$right - 6.6}] $coll_lo $right $coll_hi
+# Ballast band and bypass caps below the rows
+set yb   -7.2                         ;# ballast centre
+set cap_w [lindex $bypass 0]
+set cap_l [lindex $bypass 1]
+set ycap [expr {-10.0 - ($cap_l / 2.0 + 0.6)}]
+set cap_bottom [expr {$ycap - $cap_l / 2.0 - 0.6}]
 
 set ballast_cell [device rppd w [lindex $ballast 0] l [lindex $ballast 1] bar 0 guard 0]
-set bypass_cell  [device cap_cmim w [lindex $bypass 0] l [lindex $bypass 1] wmax 0 lmax 0]
+set bypass_cell  [device cap_cmim w $cap_w l $cap_l wmax 0 lmax 0]
+set rd_cell      [device rppd w [lindex $base_res 0] l [lindex $base_res 1] bar 0 guard 0]
+set cb_cell      [device cap_cmim w [lindex $base_cap 0] l [lindex $base_cap 1] wmax 0 lmax 0]
 set bw [expr {[lindex $ballast 0] / 2.0 - 0.07}]
 set bl [expr {[lindex $ballast 1] / 2.0}]
+set dw [expr {max([lindex $base_res 0] / 2.0 - 0.07, 0.18)}]
+set dl [expr {[lindex $base_res 1] / 2.0}]
 
-for {set u 0} {$u < $units} {incr u} {
-    set xs $unit_x($u)
+# Collector tree heights: TopMetal1 pair bars with the TopMetal2 second level over them, then the
+# TopMetal2 first level. The common-base bases' parts sit above it.
+set ys [expr {$row + 1.95}]
+set coll_lo [expr {$ys - 1.1}]
+set coll_hi [expr {$coll_lo + $pair_bar}]
+set coll_trunk [expr {$coll_hi + $tm2_gap}]
+set cb_cap_y [expr {$coll_trunk + $trunk + 0.6 + [lindex $base_cap 0] / 2.0 + 0.6}]
+set island_y [expr {$cb_cap_y - 2.7}]
+set rd_y     [expr {$cb_cap_y + 1.3}]
+set vcas_y   [expr {$rd_y + $dl + 1.0}]   ;# lowest track of the vcas tree
+
+foreach name $names {
+    set xu $centre($name)
+    set s $facing($name)
+    set xs {}
+    for {set e 0} {$e < $emitters} {incr e} {
+        lappend xs [expr {$xu + ($e - ($emitters - 1) / 2.0) * $pitch}]
+    }
     set xf [lindex $xs 0]
     set xl [lindex $xs end]
-    set xu [expr {($xf + $xl) / 2}]
-    set xc [expr {$xr + ($u - ($units - 1) / 2.0) * $cap_pitch}]
 
     foreach x $xs {
-        # common-emitter device: base down to the bus, emitter up the stack, collector to mid
+        # common-emitter device: base down to the pair bar, emitter up the stack, collector to mid
         hbt $x 0
         base_pad $x 0
         r metal2 [expr {$x - 0.5}] -2.9 [expr {$x + 0.5}] -1.03
         r via2 [expr {$x - 0.35}] -2.8 [expr {$x + 0.35}] -2.1
-        r via2 [expr {$x - 0.7}] -0.6 [expr {$x + 0.7}] 0.6
-        r via3 [expr {$x - 0.7}] -0.6 [expr {$x + 0.7}] 0.6
-        r via4 [expr {$x - 0.7}] -0.6 [expr {$x + 0.7}] 0.6
+        r via2 [expr {$x - 0.85}] -0.7 [expr {$x + 0.85}] 0.68
+        r via3 [expr {$x - 0.85}] -0.7 [expr {$x + 0.85}] 0.68
+        r via4 [expr {$x - 0.85}] -0.7 [expr {$x + 0.85}] 0.68
         r via5 [expr {$x - 0.8}] -0.72 [expr {$x + 0.8}] 0.7
         collector_pad $x 0
         r metal2 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] [expr {$row - 0.785}]
         r via2 [expr {$x - 0.6}] 2.5 [expr {$x + 0.6}] 3.3
 
-        # common-base device: base on the vcas line, collector up to the strap. Its Metal1 is
+        # common-base device: base on the cb line, collector up to the pair bar. Its Metal1 is
         # drawn up off the device, so that the Via1 and Metal2 above it keep 0.6 um from the
-        # emitter's Metal2 (mid). For 0.6 mA DC a collector: six Via1, four each of Via2 to Via4
-        # and one TopVia1, at least 2.4 times the DC.
+        # emitter's Metal2 (mid).
         hbt $x $row
-        set yc [expr {$row + 1.01}]
-        r metal1 [expr {$x - 0.6}] $yc [expr {$x + 0.6}] [expr {$row + 2.1}]
-        r via1 [expr {$x - 0.55}] [expr {$row + 1.4}] [expr {$x + 0.55}] [expr {$row + 2.05}]
-        r metal2 [expr {$x - 0.6}] [expr {$row + 1.35}] [expr {$x + 0.6}] [expr {$row + 2.1}]
-        r metal2 [expr {$x - 0.4}] [expr {$row + 1.35}] [expr {$x + 0.4}] [expr {$ys + 0.4}]
-        stack [expr {$x - 0.4}] [expr {$ys - 0.4}] [expr {$x + 0.4}] [expr {$ys + 0.4}] 2 5
-        r via5 [expr {$x - 0.4}] [expr {$ys - 0.4}] [expr {$x + 0.4}] [expr {$ys + 0.4}]
+        r metal1 [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] [expr {$row + 2.7}]
+        r via1 [expr {$x - 0.85}] [expr {$row + 1.4}] [expr {$x + 0.85}] [expr {$row + 2.65}]
+        r metal2 [expr {$x - 0.925}] [expr {$row + 1.35}] [expr {$x + 0.925}] [expr {$row + 2.7}]
+        stack [expr {$x - 0.8}] [expr {$ys - 0.75}] [expr {$x + 0.8}] [expr {$ys + 0.75}] 2 5
+        r via5 [expr {$x - 0.8}] [expr {$ys - 0.75}] [expr {$x + 0.8}] [expr {$ys + 0.75}]
     }
 
     # emitter bus (eb) on Metal3 to Metal5 and TopMetal1 along the row
@@ -282,18 +292,19 @@ for {set u 0} {$u < $units} {incr u} {
         r $layer [expr {$xf - 0.925}] -0.785 [expr {$xl + 0.925}] 0.77
     }
     r metal6 [expr {$xf - 1.3}] -1.1 [expr {$xl + 1.3}] 1.1
-    # mid bar on Metal3. Both inner nets carry the schematic's names, for the benches' probes.
+    # mid bar on Metal3. The inner nets carry the schematic's names, for the benches' probes.
     r metal3 [expr {$xf - 0.925}] 2.3 [expr {$xl + 0.925}] 3.5
-    set name xu[expr {$u + 1}]
     text ${name}_mid metal3 [expr {$xf + 1}] 2.3 [expr {$xf + 2}] 3.5
     text ${name}_eb metal3 [expr {$xf + 1}] -0.785 [expr {$xf + 2}] 0.77
-    # vcas line on Metal1 and a stack in each inner gap
+    # cb line on Metal1, a stack in each inner gap, and a Metal4 bar
     r metal1 [expr {$xf - 0.975}] [expr {$row - 1.26}] [expr {$xl + 0.975}] [expr {$row - 1.02}]
     foreach x [lrange $xs 0 end-1] {
         set g [expr {$x + $pitch / 2}]
         r metal1 [expr {$g - 0.45}] [expr {$row - 1.41}] [expr {$g + 0.45}] [expr {$row - 0.87}]
         stack [expr {$g - 0.4}] [expr {$row - 1.41}] [expr {$g + 0.4}] [expr {$row - 0.87}] 1 4
     }
+    r metal4 [expr {$xf - 0.975}] 4.6 [expr {$xl + 0.975}] 5.6
+    text ${name}_cb metal4 [expr {$xf + 1}] 4.6 [expr {$xf + 2}] 5.6
 
     # ballast: eb onto its top head, its bottom head down to the bypass cap's Metal5 plate
     place [lindex $ballast_cell 0] $xu $yb
@@ -302,36 +313,122 @@ for {set u 0} {$u < $units} {incr u} {
     stack [expr {$xu - $bw}] $top [expr {$xu + $bw}] [expr {$top + 0.37}] 2 4
     r metal4 [expr {$xu - $ballast_strap / 2}] $top [expr {$xu + $ballast_strap / 2}] -0.785
     stack [expr {$xu - $bw}] [expr {$bot - 0.37}] [expr {$xu + $bw}] $bot 2 5
-    r metal5 [expr {$xu - $bw}] [expr {$ycap + $cap_half - 1}] [expr {$xu + $bw}] $bot
+    r metal5 [expr {$xu - $bw}] [expr {$ycap + $cap_l / 2.0 - 0.4}] [expr {$xu + $bw}] $bot
 
-    # bypass cap, its TopMetal1 plate joined to the emitter bus by a TopMetal1 sheet
-    place [lindex $bypass_cell 0] $xc $ycap
-    set plate [expr {[lindex $bypass 0] / 2.0 - 0.2}]
-    set sx1 [expr {max($xf - 1.3, $xc - $plate + 1)}]
-    set sx2 [expr {min($xl + 1.3, $xc + $plate - 1)}]
-    r metal6 $sx1 [expr {$ycap + $plate - 2}] $sx2 1.1
+    # bypass cap under its half cell, its top plate joined to the emitter bus by a TopMetal1 sheet
+    place [lindex $bypass_cell 0] $xu $ycap
+    set sx1 [expr {max($xf - 1.3, $xu - $cap_w / 2.0 + 1)}]
+    set sx2 [expr {min($xl + 1.3, $xu + $cap_w / 2.0 - 1)}]
+    r metal6 $sx1 [expr {$ycap + $cap_l / 2.0 - 2}] $sx2 1.1
+
+    # Base decoupling above the collector tree: XCcb beside the riser from the Metal4 bar, XRd on
+    # top of the riser. The riser climbs in the inner gap on the outer side of the middle column.
+    set xd [expr {$xu - $s * $pitch / 2}]
+    set xk [expr {$xu + $s * 3.2}]
+    place [lindex $cb_cell 0] $xk $cb_cap_y
+    lappend cap_boxes [list [expr {$xk - 4.7}] [expr {$cb_cap_y - 4.7}] [expr {$xk + 4.7}] [expr {$cb_cap_y + 4.7}]]
+    lappend bare [lindex $cap_boxes end]
+    place [lindex $rd_cell 0] $xd $rd_y
+    set top [expr {$rd_y + $dl + 0.055}]
+    set bot [expr {$rd_y - $dl - 0.055}]
+    stack [expr {$xd - $dw}] [expr {$bot - 0.37}] [expr {$xd + $dw}] $bot 2 4
+    r metal4 [expr {$xd - 0.3}] 4.6 [expr {$xd + 0.3}] $bot
+    topvia1 [expr {$xd - 0.6}] [expr {$island_y - 0.6}] [expr {$xd + 0.6}] [expr {$island_y + 0.6}]
+    r via4 [expr {$xd - 0.3}] [expr {$island_y - 0.6}] [expr {$xd + 0.3}] [expr {$island_y + 0.6}]
+    r metal6 [expr {min($xd, $xk)}] [expr {$island_y - 0.95}] [expr {max($xd, $xk)}] [expr {$island_y + 0.95}]
+    # the vcas head up to the lowest track
+    r metal2 [expr {$xd - 0.3}] $top [expr {$xd + 0.3}] [expr {$vcas_y + 0.5}]
 }
-
-# Emitter strap below the caps: Metal5 joined to every bottom plate, TopMetal1 and TopMetal2 over it
-set ye [expr {$ycap - $cap_half}]
-set ex1 [expr {$xr - ($units / 2.0) * $cap_pitch + 0.3}]
-set ex2 [expr {$xr + ($units / 2.0) * $cap_pitch - 0.3}]
-r metal5 $ex1 [expr {$ye - $emit_strap}] $ex2 $ye
-r via5 [expr {$ex1 + 0.4}] [expr {$ye - $emit_strap + 0.4}] [expr {$ex2 - 0.4}] [expr {$ye - 1.4}]
-r metal6 $ex1 [expr {$ye - $emit_strap}] $ex2 [expr {$ye - 1.0}]
-r via6 [expr {$ex1 + 0.2}] [expr {$ye - $emit_strap + 0.2}] [expr {$ex2 - 0.2}] [expr {$ye - 1.2}]
-r metal7 $ex1 [expr {$ye - $emit_strap}] $ex2 [expr {$ye - 1.0}]
-text emit metal7 $ex1 [expr {$ye - $emit_strap}] [expr {$ex1 + 2}] [expr {$ye - 1.0}]
 
 # Substrate ties: Metal1 with contacts along the middle and top rows of npn13G2 rings, joined to
 # gnd in the reference column, so that the array's substrate is held by metal and not only from
-# the bias block's tap. The bottom row is left bare: a line there would sit under the base bus.
+# the bias block's tap. The bottom row is left bare: a line there would sit under the base tree.
 foreach yt [list 3.33 [expr {$row + 3.33}]] {
     r metal1 -3.2 [expr {$yt - 0.2}] [expr {$last * $pitch + 3.2}] [expr {$yt + 0.2}]
     for {set xt -2.8} {$xt < $last * $pitch + 2.9} {set xt [expr {$xt + 1.0}]} {
         r psc [expr {$xt - 0.08}] [expr {$yt - 0.08}] [expr {$xt + 0.08}] [expr {$yt + 0.08}]
     }
 }
+
+# BASE TREE (rfb)
+# Metal3 pair bars under the common-emitter row, a Metal2 second level and a Metal3 first level,
+# the two levels overlapping and joined only at the second level's centres. Every base sees the
+# same path to the centre, and the port is reached from there.
+set rfb_lo -5.8
+foreach xp $pairs {
+    r metal3 [expr {$xp - $pitch / 2 - $pair_reach}] -3.0 [expr {$xp + $pitch / 2 + $pair_reach}] -2.0
+    r metal2 [expr {$xp - 0.5}] -4.4 [expr {$xp + 0.5}] -2.05
+    r via2 [expr {$xp - 0.35}] -2.85 [expr {$xp + 0.35}] -2.15
+}
+foreach {p q} $pairs xq $quads {
+    r metal2 [expr {$p - 0.5}] -6.0 [expr {$q + 0.5}] -3.25
+    r metal2 [expr {$xq - 0.5}] [expr {$rfb_lo + 0.05}] [expr {$xq + 0.5}] -3.6
+    r via2 [expr {$xq - 0.35}] [expr {$rfb_lo + 0.1}] [expr {$xq + 0.35}] -4.9
+}
+r metal3 [expr {[lindex $quads 0] - 0.5}] $rfb_lo [expr {[lindex $quads end] + 0.5}] -3.3
+
+# COLLECTOR TREE (coll)
+# TopMetal1 pair bars over the common-base row, the TopMetal2 second level over them with three
+# TopVia2 at each pair's centre, and the TopMetal2 first level above. The common lead rises from
+# the first level's centre to the top edge, over the bias block (drawn at the end).
+foreach xp $pairs {
+    r metal6 [expr {$xp - $pitch / 2 - $pair_reach}] $coll_lo [expr {$xp + $pitch / 2 + $pair_reach}] $coll_hi
+    r via6 [expr {$xp - 2.4}] [expr {$coll_lo + 0.5}] [expr {$xp + 2.4}] [expr {$coll_hi - 0.5}]
+}
+foreach {p q} $pairs xq $quads {
+    r metal7 [expr {$p - $trunk / 2}] $coll_lo [expr {$q + $trunk / 2}] $coll_hi
+    r metal7 [expr {$xq - $trunk / 2}] $coll_lo [expr {$xq + $trunk / 2}] [expr {$coll_trunk + $trunk}]
+}
+r metal7 [expr {[lindex $quads 0] - $trunk / 2}] $coll_trunk [expr {[lindex $quads end] + $trunk / 2}] [expr {$coll_trunk + $trunk}]
+
+# EMITTER TREE (emit)
+# Metal5 and TopMetal1 pair bars along the bypass caps' bottom edge, joined to their Metal5
+# plates, with the TopMetal2 second level over them and the first level below. The port is the
+# first level's centre at the bottom edge. Each pair bar spans only the middle of its two caps,
+# which leaves the centre free for the rfb lead.
+set e_hi [expr {$cap_bottom - 1.1}]   ;# TM1.b from the caps' own TopMetal1
+set e_lo [expr {$e_hi - $pair_bar}]
+set e_trunk_hi [expr {$e_lo - $tm2_gap}]
+set e_trunk_lo [expr {$e_trunk_hi - $trunk}]
+set bottom [expr {$e_trunk_lo - 3.0}]
+set reach [expr {$pitch * 1.5 + 3.0}]
+foreach xp $pairs {
+    r metal5 [expr {$xp - $reach}] $e_lo [expr {$xp + $reach}] $cap_bottom
+    r metal6 [expr {$xp - $reach}] $e_lo [expr {$xp + $reach}] $e_hi
+    r via5 [expr {$xp - $reach + 0.5}] [expr {$e_lo + 0.5}] [expr {$xp + $reach - 0.5}] [expr {$e_hi - 0.5}]
+    r via6 [expr {$xp - 2.4}] [expr {$e_lo + 0.5}] [expr {$xp + 2.4}] [expr {$e_hi - 0.5}]
+}
+foreach {p q} $pairs xq $quads {
+    r metal7 [expr {$p - $trunk / 2}] $e_lo [expr {$q + $trunk / 2}] $e_hi
+    r metal7 [expr {$xq - $trunk / 2}] $e_trunk_lo [expr {$xq + $trunk / 2}] $e_hi
+}
+r metal7 [expr {[lindex $quads 0] - $trunk / 2}] $e_trunk_lo [expr {[lindex $quads end] + $trunk / 2}] $e_trunk_hi
+r metal7 [expr {$xr - $lead / 2}] $bottom [expr {$xr + $lead / 2}] $e_trunk_hi
+text emit metal7 [expr {$xr - $lead / 2}] $bottom [expr {$xr + $lead / 2}] [expr {$bottom + 1.5}]
+
+# CASCODE-BASE TREE (vcas)
+# Three Metal2 tracks above the XRd heads, fed from the reference column. XCcb's bottom plates
+# are joined on Metal5 along their top edge and held at gnd through the reference column.
+set vcas_leaves {}
+foreach name $names { lappend vcas_leaves [expr {$centre($name) - $facing($name) * $pitch / 2}] }
+set vpairs {}
+foreach {p q} $vcas_leaves { lappend vpairs [expr {($p + $q) / 2.0}] }
+set vquads {}
+foreach {p q} $vpairs { lappend vquads [expr {($p + $q) / 2.0}] }
+set v3 $vcas_y
+set v2 [expr {$v3 + 1.0}]
+set v1 [expr {$v2 + 1.0}]
+foreach {p q} $vcas_leaves xp $vpairs {
+    r metal2 [expr {$p - 0.3}] $v3 [expr {$q + 0.3}] [expr {$v3 + 0.5}]
+    r metal2 [expr {$xp - 0.3}] $v3 [expr {$xp + 0.3}] [expr {$v2 + 0.5}]
+}
+foreach {p q} $vpairs xq $vquads {
+    r metal2 [expr {$p - 0.3}] $v2 [expr {$q + 0.3}] [expr {$v2 + 0.5}]
+    r metal2 [expr {$xq - 0.3}] $v2 [expr {$xq + 0.3}] [expr {$v1 + 0.5}]
+}
+r metal2 [expr {[lindex $vquads 0] - 0.3}] $v1 [expr {[lindex $vquads end] + 0.3}] [expr {$v1 + 0.5}]
+set cb_top [expr {$cb_cap_y + 4.7}]
+r metal5 [expr {$centre(xu1a) + 3.2 - 4.7}] [expr {$cb_top - 2.0}] [expr {$centre(xu1b) - 3.2 + 4.7}] $cb_top
 
 # REFERENCE COLUMN
 # Qr with Rr below it, a dummy above and XRf beside. nr, vb, vcas and gnd go up from here.
@@ -385,13 +482,24 @@ r metal2 [expr {$xr - 1.6}] [expr {$bot - 0.37}] [expr {$xr - 1.1}] -1.03
 r metal2 [expr {$xr - 1.6}] -1.26 [expr {$xr - 0.925}] -1.03
 r metal2 [expr {$xrf - $fw}] [expr {$bot - 0.37}] [expr {$xr - 1.1}] $bot
 
+# rfb lead: from the base tree's centre down between Rr and XRf, then between the two middle
+# bypass caps, and aside under the emitter tree's first level, so that the two ports do not
+# overlap at the bottom edge.
+set rfb_x [expr {$xr + 6.0}]
+set jog [expr {$e_trunk_hi + 0.5}]
+r metal3 [expr {$xr - 1.6}] -9.5 [expr {$xr - 0.3}] $rfb_lo
+stack [expr {$xr - 2.2}] [expr {$jog + 2.0}] [expr {$xr + 2.2}] -9.5 3 4
+stack [expr {$xr - 2.2}] $jog [expr {$rfb_x + 1.0}] [expr {$jog + 2.0}] 3 4
+stack [expr {$rfb_x - 1.0}] $bottom [expr {$rfb_x + 1.0}] [expr {$jog + 2.0}] 3 4
+text rfb metal3 [expr {$rfb_x - 1.0}] $bottom [expr {$rfb_x + 1.0}] [expr {$bottom + 1.5}]
+
 # BIAS BLOCK
 # Tier 1 (HBTs and NMOS) below a channel of Metal3 tracks, tier 2 (PMOS, resistors, caps) above.
 # Tier-1 pins rise to their track on Metal2 and tier-2 pins fall to theirs on Metal4, so the two
 # tiers never meet. The array's nets come up on Metal2 through a gap in tier 1 over Qr.
 set nets {gnd nr vb nb pg ne2 x y ctn su pdb pd m nbot idet idet_ref vcc vcas}
 set wide {gnd 1.2 vcc 1.2}
-set t1 21.5                          ;# tier-1 HBT centres
+set t1 33.0                          ;# tier-1 HBT centres, above the vcas tree
 set ty [expr {$t1 + 3.78 + 1.2}]     ;# first track's lower edge
 foreach net $nets {
     set w [expr {[dict exists $wide $net] ? [dict get $wide $net] : $track}]
@@ -464,15 +572,20 @@ foreach {name c b e} $hbt_right {
 }
 
 # The array's nets: risers from the reference column onto Metal2 below tier 1
-set yc1 16.0
-set yc2 17.4
+set yc1 27.5
+set yc2 28.9
 r metal3 [expr {$x_nr - 0.45}] 6.05 [expr {$x_nr + 0.45}] $yc2
 stack [expr {$x_nr - 0.45}] $yc1 [expr {$x_nr + 0.45}] $yc2 2 3
 rise nr [expr {$x_nr - 0.3}] $yc1 [expr {$x_nr + 0.3}]
 r metal3 [expr {$x_vb - 0.45}] -1.3 [expr {$x_vb + 0.45}] $yc2
 stack [expr {$x_vb - 0.45}] $yc1 [expr {$x_vb + 0.45}] $yc2 2 3
 rise vb [expr {$x_vb - 0.3}] $yc1 [expr {$x_vb + 0.3}]
-r metal4 [expr {$x_cas - 0.3}] 4.6 [expr {$x_cas + 0.3}] $yc2
+# vcas: the tree's root at the reference column, over on Metal4 to its riser
+r via2 [expr {$xr - 0.3}] $v1 [expr {$xr + 0.3}] [expr {$v1 + 0.5}]
+r via3 [expr {$xr - 0.3}] $v1 [expr {$xr + 0.3}] [expr {$v1 + 0.5}]
+r metal3 [expr {$xr - 0.3}] [expr {$v1 - 0.05}] [expr {$xr + 0.3}] [expr {$v1 + 0.55}]
+r metal4 [expr {$xr - 0.3}] [expr {$v1 - 0.05}] [expr {$x_cas + 0.3}] [expr {$v1 + 0.55}]
+r metal4 [expr {$x_cas - 0.3}] [expr {$v1 - 0.05}] [expr {$x_cas + 0.3}] $yc2
 stack [expr {$x_cas - 0.45}] $yc1 [expr {$x_cas + 0.45}] $yc2 2 4
 rise vcas [expr {$x_cas - 0.15}] $yc1 [expr {$x_cas + 0.15}]
 r metal5 [expr {$x_gnd - 0.5}] [expr {$yb - $rl - 0.055 - 0.37}] [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
@@ -591,8 +704,10 @@ foreach {name w l a b} $resistors {
 # MIM caps dropping onto the tracks: bottom plate from its left edge, top plate from its right,
 # or the other way round where flip is 1
 proc cap_drops {dev xc yc w top_net bottom_net {flip 0}} {
+    global cap_boxes
     place [lindex $dev 0] $xc $yc
     set half [expr {$w / 2.0 + 0.6}]
+    lappend cap_boxes [list [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]]
     set yp [expr {$yc - $half}]
     set xl [expr {$flip ? $xc + $half - 1.2 : $xc - $half}]
     r metal5 $xl [expr {$yp - 2.2}] [expr {$xl + 1.2}] $yp
@@ -609,9 +724,10 @@ proc cap_drops {dev xc yc w top_net bottom_net {flip 0}} {
 set w [lindex $vcc_cap 0]
 set vc [device cap_cmim w $w l [lindex $vcc_cap 1] wmax 0 lmax 0]
 set half [expr {$w / 2.0 + 0.6}]
-set xv [expr {$xr + 2.0 + $half}]
+set xv [expr {$xr + 4.5 + $half}]   ;# clear of the coll lead
 set yv [expr {$yc1 + 1.6 + $half}]
 place [lindex $vc 0] $xv $yv
+lappend cap_boxes [list [expr {$xv - $half}] [expr {$yv - $half}] [expr {$xv + $half}] [expr {$yv + $half}]]
 r metal5 [expr {$x_gnd - 0.5}] $yc1 [expr {$xv - $half + 1.0}] [expr {$yv - $half + 1.0}]
 # gnd: the plate straight down onto the gnd track, which only gnd's own drops reach
 set xg [expr {$xv + $half - 4.0}]
@@ -650,6 +766,36 @@ foreach net {gnd vcc pd idet idet_ref} {
     text $net metal3 $bx1 [expr {$track_y($net) - $track_w($net) / 2}] [expr {$bx1 + 1.5}] [expr {$track_y($net) + $track_w($net) / 2}]
 }
 
+# COLL LEAD
+# TopMetal2 from the collector tree's centre straight up over the bias block to the top edge
+select top cell
+set top_edge [lindex [box values] 3]
+puts "pa_core.tcl: top edge at $top_edge um"
+r metal7 [expr {$xr - $lead / 2}] $coll_trunk [expr {$xr + $lead / 2}] $top_edge
+text coll metal7 [expr {$xr - $lead / 2}] [expr {$top_edge - 1.5}] [expr {$xr + $lead / 2}] $top_edge
+
+# NO FILL
+# The kit's fill-exclusion layers (Metal1 to TopMetal2 nofill) over the array with its trees, the
+# coll lead and every capacitor. They are painted in a cell of their own, because Magic keeps
+# them on the metal planes and a metal painted over them in the same cell would cut them away.
+# The kit's tech file locks these types, so they are unlocked first. Activ and GatPoly nofill go
+# only where no device lies, because Magic reads them back onto the active plane, over the
+# devices, and LVS then finds no npn13G2 under them.
+set keep_out [list \
+    [list -3.4 $bottom $right [expr {$v1 + 0.6}]] \
+    [list [expr {$xr - $lead / 2 - 1}] $v1 [expr {$xr + $lead / 2 + 1}] $top_edge]]
+set metals {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7}
+foreach layer [concat obsactive obspoly $metals] { tech unlock $layer }
+load pa_core_nofill -force
+foreach area [concat $keep_out $cap_boxes] {
+    foreach layer $metals { r $layer {*}$area }
+}
+lappend bare [list -3.4 $bottom $right -9.9]
+foreach area $bare {
+    foreach layer {obsactive obspoly} { r $layer {*}$area }
+}
+load pa_core
+place pa_core_nofill 0 0
 select top cell
 
 gds write build/gds/pa_core.gds
