@@ -38,12 +38,14 @@ unit:
 	@t0=$$(date +%s); $(PY) -m pytest -q tests; rc=$$?; \
 	echo "step unit tests: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
+# pa_core.gds is the signed-off view; pa_core_tapeout.gds adds the fill-exclusion cell.
 layout: build/gds/pa_core.gds
 
 build/gds/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	$(PY) layout/extblock.py $@
+	$(PY) layout/extblock.py build/gds/pa_core_tapeout.gds
 
 # The model's sweeps at tt, ss_hot and ff_cold against transistor check points, outside CI (about
 # 30 minutes); writes doc/sweeps.md and doc/sweeps_*.png, failed runs included.

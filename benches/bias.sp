@@ -16,11 +16,17 @@ Rpd  pds pd 1k                        $ the level shifter's output resistance
 
 * AMPLIFIER, 50 OHM SOURCE WITH NO DRIVE, 50 OHM LOAD, ADC INPUTS
 * The blocks of pa28 are placed here, as in pa28, so that the drawn core is an instance of the deck
-* and its units' nets are found once extracted (xcore.xu1.eb becomes xcore.xu1_eb). The deck
+* and its half cells' nets are found once extracted (xcore.xu1a.eb becomes xcore.xu1a_eb). The deck
 * includes the blocks around the core itself for signoff/pa_core.toml, which lists only the core.
 Rs    rfin 0 50
 Xin   rfin rfb 0 pa_inmatch
-Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
+Xcore core_rfb core_emit core_coll vcc 0 pd idet idet_ref pa_core
+Lrfb  rfb rfb_s {l_rfb_strap}
+Rrfb  rfb_s core_rfb {r_rfb_strap}
+Lemit core_emit emit_s {l_emit_strap}
+Remit emit_s emit {r_emit_strap}
+Lcoll core_coll coll_s {l_coll_strap}
+Rcoll coll_s coll {r_coll_strap}
 Xle   emit 0 coil_q15 l={l_emit}
 Xout  coll rfout vcc 0 pa_outmatch
 Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
@@ -33,11 +39,13 @@ set num_threads=1
 
 * The array's current is the choke's, read as the branch current of its inner inductor: a source
 * in the collector feed would have to sit inside pa_outmatch. Each unit's share is read as its
-* ballast's drop, since the units' nets keep their names in the extracted core where single HBTs
-* do not. Note that the drop cannot see the part of a unit's deviation that its own ballast's
-* mismatch causes (about 0.3 % sigma of current at 21.5 ohm, against the 1.9 % of the HBTs).
-save i(vsup) l.xout.xch.l1#branch v(xcore.vb) v(xcore.vcas) v(emit)
-+ v(xcore.xu1.eb) v(xcore.xu2.eb) v(xcore.xu3.eb) v(xcore.xu4.eb)
+* cell's share is read as the sum of its two half cells' ballast drops, since their nets keep
+* their names in the extracted core where single HBTs do not. The eight ballasts are alike, so the
+* spread needs no resistor value. Note that the drop cannot see the part of a cell's deviation
+* that its own ballasts' mismatch causes.
+save i(vsup) l.xout.xch.l1#branch v(xcore.vb) v(xcore.vcas) v(core_emit)
++ v(xcore.xu1a.eb) v(xcore.xu2a.eb) v(xcore.xu3a.eb) v(xcore.xu4a.eb)
++ v(xcore.xu1b.eb) v(xcore.xu2b.eb) v(xcore.xu3b.eb) v(xcore.xu4b.eb)
 
 * RUN 1: ENABLE FROM PD WITH VCC UP
 * Judged from 60 ns, exactly 50 ns after pd falls, to 180 ns; the final value is the mean over
@@ -45,10 +53,10 @@ save i(vsup) l.xout.xch.l1#branch v(xcore.vb) v(xcore.vcas) v(emit)
 tran 20p 300n 0 200p
 let isup = -i(vsup)
 let iarr = -l.xout.xch.l1#branch
-let ic1 = v(xcore.xu1.eb) - v(emit)
-let ic2 = v(xcore.xu2.eb) - v(emit)
-let ic3 = v(xcore.xu3.eb) - v(emit)
-let ic4 = v(xcore.xu4.eb) - v(emit)
+let ic1 = v(xcore.xu1a.eb) + v(xcore.xu1b.eb) - 2*v(core_emit)
+let ic2 = v(xcore.xu2a.eb) + v(xcore.xu2b.eb) - 2*v(core_emit)
+let ic3 = v(xcore.xu3a.eb) + v(xcore.xu3b.eb) - 2*v(core_emit)
+let ic4 = v(xcore.xu4a.eb) + v(xcore.xu4b.eb) - 2*v(core_emit)
 meas tran r1_iq avg isup from=180n to=200n
 meas tran r1_ia avg iarr from=180n to=200n
 meas tran r1_amax max iarr from=60n to=180n

@@ -13,7 +13,13 @@ Rs   emf rfin 50
 * The blocks of pa28, placed here so that the drawn core is an instance of the deck and its inner
 * nets can be reached, as in the power bench.
 Xin   rfin rfb 0 pa_inmatch
-Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
+Xcore core_rfb core_emit core_coll vcc 0 pd idet idet_ref pa_core
+Lrfb  rfb rfb_s {l_rfb_strap}
+Rrfb  rfb_s core_rfb {r_rfb_strap}
+Lemit core_emit emit_s {l_emit_strap}
+Remit emit_s emit {r_emit_strap}
+Lcoll core_coll coll_s {l_coll_strap}
+Rcoll coll_s coll {r_coll_strap}
 Xle   emit 0 coil_q15 l={l_emit}
 Xout  coll rfout vcc 0 pa_outmatch
 Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det

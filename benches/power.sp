@@ -10,9 +10,15 @@ Rpd  pdd pd 1k                        $ the driver's output resistance
 Bsrc emf 0 v = '{vemf}*min(time/0.5n, 1)*sin(2*3.141592653589793*{f0}*time)'
 Rs   emf rfin 50                      $ 50 ohm source
 * The blocks of pa28, placed here rather than through it so that the drawn core is an instance of
-* the deck: signoff finds xcore.xu1.mid (xcore.xu1_mid once extracted) only below such an instance.
+* the deck: signoff finds xcore.xu1a.mid (xcore.xu1a_mid once extracted) only below such an instance.
 Xin   rfin rfb 0 pa_inmatch
-Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
+Xcore core_rfb core_emit core_coll vcc 0 pd idet idet_ref pa_core
+Lrfb  rfb rfb_s {l_rfb_strap}
+Rrfb  rfb_s core_rfb {r_rfb_strap}
+Lemit core_emit emit_s {l_emit_strap}
+Remit emit_s emit {r_emit_strap}
+Lcoll core_coll coll_s {l_coll_strap}
+Rcoll coll_s coll {r_coll_strap}
 Xle   emit 0 coil_q15 l={l_emit}
 Xout  coll rfout vcc 0 pa_outmatch
 Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
@@ -32,27 +38,46 @@ let tsettle = 15n
 let tstop = tsettle + 21*tper
 let tmax = tper/100
 let vemf = sqrt(8*50*1e-3*10^(2/10))
-save v(rfout) i(vld) v(vcc) i(vvcc) v(det) v(det_ref) v(coll) v(idet) v(idet_ref)
-+ v(xcore.xu1.mid) v(xcore.xu1.eb) v(xcore.xu2.mid) v(xcore.xu2.eb)
-+ v(xcore.xu3.mid) v(xcore.xu3.eb) v(xcore.xu4.mid) v(xcore.xu4.eb)
+save v(rfout) i(vld) v(vcc) i(vvcc) v(det) v(det_ref) v(core_coll) v(idet) v(idet_ref)
++ v(xcore.xu1a.mid) v(xcore.xu1a.eb) v(xcore.xu2a.mid) v(xcore.xu2a.eb)
++ v(xcore.xu3a.mid) v(xcore.xu3a.eb) v(xcore.xu4a.mid) v(xcore.xu4a.eb)
++ v(xcore.xu4b.mid) v(xcore.xu4b.eb) v(xcore.xu3b.mid) v(xcore.xu3b.eb)
++ v(xcore.xu2b.mid) v(xcore.xu2b.eb) v(xcore.xu1b.mid) v(xcore.xu1b.eb)
 + v(xcore.vb) v(xcore.vcas) v(xcore.xbias.nb) v(xcore.xbias.pg) v(xcore.xbias.ne2)
 + v(xcore.xbias.x) v(xcore.xbias.ctn) v(xcore.xbias.y) v(xcore.xbias.nr) v(xcore.xbias.er)
 + v(xcore.xbias.m)
 tran 0.2p $&tstop $&tsettle $&tmax
 
 * VCE OF EVERY HBT, WORST OF EACH ROLE
-let ce1 = v(xcore.xu1.mid) - v(xcore.xu1.eb)
-let ce2 = v(xcore.xu2.mid) - v(xcore.xu2.eb)
-let ce3 = v(xcore.xu3.mid) - v(xcore.xu3.eb)
-let ce4 = v(xcore.xu4.mid) - v(xcore.xu4.eb)
-let vce_pk_ce_v = max(max(vecmax(ce1), vecmax(ce2)), max(vecmax(ce3), vecmax(ce4)))
-let vce_min_ce_v = min(min(vecmin(ce1), vecmin(ce2)), min(vecmin(ce3), vecmin(ce4)))
-let cb1 = v(coll) - v(xcore.xu1.mid)
-let cb2 = v(coll) - v(xcore.xu2.mid)
-let cb3 = v(coll) - v(xcore.xu3.mid)
-let cb4 = v(coll) - v(xcore.xu4.mid)
-let vce_pk_cb_v = max(max(vecmax(cb1), vecmax(cb2)), max(vecmax(cb3), vecmax(cb4)))
-let vce_min_cb_v = min(min(vecmin(cb1), vecmin(cb2)), min(vecmin(cb3), vecmin(cb4)))
+* The common-base collectors are read at the core's own port, inside the coll strap.
+let ce1 = v(xcore.xu1a.mid) - v(xcore.xu1a.eb)
+let ce2 = v(xcore.xu2a.mid) - v(xcore.xu2a.eb)
+let ce3 = v(xcore.xu3a.mid) - v(xcore.xu3a.eb)
+let ce4 = v(xcore.xu4a.mid) - v(xcore.xu4a.eb)
+let ce5 = v(xcore.xu4b.mid) - v(xcore.xu4b.eb)
+let ce6 = v(xcore.xu3b.mid) - v(xcore.xu3b.eb)
+let ce7 = v(xcore.xu2b.mid) - v(xcore.xu2b.eb)
+let ce8 = v(xcore.xu1b.mid) - v(xcore.xu1b.eb)
+let vce_pk_ce_v = vecmax(ce1)
+let vce_min_ce_v = vecmin(ce1)
+foreach k 2 3 4 5 6 7 8
+  let vce_pk_ce_v = max(vce_pk_ce_v, vecmax(ce$k))
+  let vce_min_ce_v = min(vce_min_ce_v, vecmin(ce$k))
+end
+let cb1 = v(core_coll) - v(xcore.xu1a.mid)
+let cb2 = v(core_coll) - v(xcore.xu2a.mid)
+let cb3 = v(core_coll) - v(xcore.xu3a.mid)
+let cb4 = v(core_coll) - v(xcore.xu4a.mid)
+let cb5 = v(core_coll) - v(xcore.xu4b.mid)
+let cb6 = v(core_coll) - v(xcore.xu3b.mid)
+let cb7 = v(core_coll) - v(xcore.xu2b.mid)
+let cb8 = v(core_coll) - v(xcore.xu1b.mid)
+let vce_pk_cb_v = vecmax(cb1)
+let vce_min_cb_v = vecmin(cb1)
+foreach k 2 3 4 5 6 7 8
+  let vce_pk_cb_v = max(vce_pk_cb_v, vecmax(cb$k))
+  let vce_min_cb_v = min(vce_min_cb_v, vecmin(cb$k))
+end
 * bias block: Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbl, Qd1, Qd2, Qd
 let b1 = v(xcore.xbias.nb)
 let b2 = v(xcore.xbias.pg) - v(xcore.xbias.ne2)

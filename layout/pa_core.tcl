@@ -271,9 +271,14 @@ foreach name $names {
         r via2 [expr {$x - 0.85}] -0.7 [expr {$x + 0.85}] 0.68
         r via3 [expr {$x - 0.85}] -0.7 [expr {$x + 0.85}] 0.68
         r via4 [expr {$x - 0.85}] -0.7 [expr {$x + 0.85}] 0.68
-        r via5 [expr {$x - 0.8}] -0.72 [expr {$x + 0.8}] 0.7
+        r metal5 [expr {$x - 0.925}] -0.85 [expr {$x + 0.925}] 0.85
+        r via5 [expr {$x - 0.8}] -0.8 [expr {$x + 0.8}] 0.8
+        # collector: Metal1 drawn up to the substrate line for four rows of Via1, and a 3 um
+        # Metal2 up to the common-base emitter, for the 2.5 mA peak of the column
         collector_pad $x 0
-        r metal2 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] [expr {$row - 0.785}]
+        r metal1 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] 2.9
+        r via1 [expr {$x - 0.85}] 1.03 [expr {$x + 0.85}] 2.85
+        r metal2 [expr {$x - 1.5}] 1.01 [expr {$x + 1.5}] [expr {$row - 0.785}]
         r via2 [expr {$x - 0.6}] 2.5 [expr {$x + 0.6}] 3.3
 
         # common-base device: base on the cb line, collector up to the pair bar. Its Metal1 is
@@ -283,15 +288,15 @@ foreach name $names {
         r metal1 [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] [expr {$row + 2.7}]
         r via1 [expr {$x - 0.85}] [expr {$row + 1.4}] [expr {$x + 0.85}] [expr {$row + 2.65}]
         r metal2 [expr {$x - 0.925}] [expr {$row + 1.35}] [expr {$x + 0.925}] [expr {$row + 2.7}]
-        stack [expr {$x - 0.8}] [expr {$ys - 0.75}] [expr {$x + 0.8}] [expr {$ys + 0.75}] 2 5
-        r via5 [expr {$x - 0.8}] [expr {$ys - 0.75}] [expr {$x + 0.8}] [expr {$ys + 0.75}]
+        stack [expr {$x - 0.9}] [expr {$ys - 0.75}] [expr {$x + 0.9}] [expr {$ys + 1.05}] 2 5
+        r via5 [expr {$x - 0.9}] [expr {$ys - 0.75}] [expr {$x + 0.9}] [expr {$ys + 1.05}]
     }
 
     # emitter bus (eb) on Metal3 to Metal5 and TopMetal1 along the row
     foreach layer {metal3 metal4 metal5} {
         r $layer [expr {$xf - 0.925}] -0.785 [expr {$xl + 0.925}] 0.77
     }
-    r metal6 [expr {$xf - 1.3}] -1.1 [expr {$xl + 1.3}] 1.1
+    r metal6 [expr {$xf - 1.3}] -1.25 [expr {$xl + 1.3}] 1.25
     # mid bar on Metal3. The inner nets carry the schematic's names, for the benches' probes.
     r metal3 [expr {$xf - 0.925}] 2.3 [expr {$xl + 0.925}] 3.5
     text ${name}_mid metal3 [expr {$xf + 1}] 2.3 [expr {$xf + 2}] 3.5
@@ -373,10 +378,10 @@ r metal3 [expr {[lindex $quads 0] - 0.5}] $rfb_lo [expr {[lindex $quads end] + 0
 # the first level's centre to the top edge, over the bias block (drawn at the end).
 foreach xp $pairs {
     r metal6 [expr {$xp - $pitch / 2 - $pair_reach}] $coll_lo [expr {$xp + $pitch / 2 + $pair_reach}] $coll_hi
-    r via6 [expr {$xp - 2.4}] [expr {$coll_lo + 0.5}] [expr {$xp + 2.4}] [expr {$coll_hi - 0.5}]
+    r via6 [expr {$xp - 3.0}] [expr {$coll_lo + 0.5}] [expr {$xp + 3.0}] [expr {$coll_hi - 0.5}]
 }
 foreach {p q} $pairs xq $quads {
-    r metal7 [expr {$p - $trunk / 2}] $coll_lo [expr {$q + $trunk / 2}] $coll_hi
+    r metal7 [expr {$p - 3.5}] $coll_lo [expr {$q + 3.5}] $coll_hi
     r metal7 [expr {$xq - $trunk / 2}] $coll_lo [expr {$xq + $trunk / 2}] [expr {$coll_trunk + $trunk}]
 }
 r metal7 [expr {[lindex $quads 0] - $trunk / 2}] $coll_trunk [expr {[lindex $quads end] + $trunk / 2}] [expr {$coll_trunk + $trunk}]
@@ -396,10 +401,10 @@ foreach xp $pairs {
     r metal5 [expr {$xp - $reach}] $e_lo [expr {$xp + $reach}] $cap_bottom
     r metal6 [expr {$xp - $reach}] $e_lo [expr {$xp + $reach}] $e_hi
     r via5 [expr {$xp - $reach + 0.5}] [expr {$e_lo + 0.5}] [expr {$xp + $reach - 0.5}] [expr {$e_hi - 0.5}]
-    r via6 [expr {$xp - 2.4}] [expr {$e_lo + 0.5}] [expr {$xp + 2.4}] [expr {$e_hi - 0.5}]
+    r via6 [expr {$xp - 3.0}] [expr {$e_lo + 0.5}] [expr {$xp + 3.0}] [expr {$e_hi - 0.5}]
 }
 foreach {p q} $pairs xq $quads {
-    r metal7 [expr {$p - $trunk / 2}] $e_lo [expr {$q + $trunk / 2}] $e_hi
+    r metal7 [expr {$p - 3.5}] $e_lo [expr {$q + 3.5}] $e_hi
     r metal7 [expr {$xq - $trunk / 2}] $e_trunk_lo [expr {$xq + $trunk / 2}] $e_hi
 }
 r metal7 [expr {[lindex $quads 0] - $trunk / 2}] $e_trunk_lo [expr {[lindex $quads end] + $trunk / 2}] $e_trunk_hi
@@ -776,11 +781,15 @@ text coll metal7 [expr {$xr - $lead / 2}] [expr {$top_edge - 1.5}] [expr {$xr + 
 
 # NO FILL
 # The kit's fill-exclusion layers (Metal1 to TopMetal2 nofill) over the array with its trees, the
-# coll lead and every capacitor. They are painted in a cell of their own, because Magic keeps
-# them on the metal planes and a metal painted over them in the same cell would cut them away.
-# The kit's tech file locks these types, so they are unlocked first. Activ and GatPoly nofill go
-# only where no device lies, because Magic reads them back onto the active plane, over the
-# devices, and LVS then finds no npn13G2 under them.
+# coll lead and every capacitor, and Activ and GatPoly nofill where no device lies (Magic reads
+# those back onto the active plane, over the devices, and LVS then finds no npn13G2 under them).
+# They go in a cell of their own, placed only in the tape-out view pa_core_tapeout.gds, because
+# Magic's extraction takes the kit's obstruction types as shields: with them in pa_core.gds the
+# extracted coll fell from 71 to 7 fF and rfb from 80 to 17 fF. The kit's tech file locks these
+# types, so they are unlocked first.
+select top cell
+gds write build/gds/pa_core.gds
+
 set keep_out [list \
     [list -3.4 $bottom $right [expr {$v1 + 0.6}]] \
     [list [expr {$xr - $lead / 2 - 1}] $v1 [expr {$xr + $lead / 2 + 1}] $top_edge]]
@@ -794,9 +803,9 @@ lappend bare [list -3.4 $bottom $right -9.9]
 foreach area $bare {
     foreach layer {obsactive obspoly} { r $layer {*}$area }
 }
-load pa_core
+load pa_core_tapeout -force
+place pa_core 0 0
 place pa_core_nofill 0 0
 select top cell
-
-gds write build/gds/pa_core.gds
+gds write build/gds/pa_core_tapeout.gds
 quit -noprompt
