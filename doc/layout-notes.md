@@ -12,86 +12,178 @@ change of a few numbers there.
 ## Floorplan
 
 The array is one row of npn13G2 columns at a 5.8 um pitch, the common-emitter row under the
-common-base row (6.21 um apart, their substrate rings shared). From left to right it holds a
-dummy column, units Xu1 and Xu2, the reference column, units Xu3 and Xu4, and a dummy column, so
-the array's centroid lies on the reference cell. The reference column holds Qr with its ballast Rr
-below it (both in the orientation of the unit ballasts) and a dummy above it. Every dummy has its
-base, emitter and collector shorted to the substrate, so LVS drops it.
+common-base row (6.21 um apart, their substrate rings shared). Each cell is two half cells of
+three columns, Xuka and Xukb, placed mirror-wise about the reference column. From left to right
+the row holds a dummy column, Xu1a to Xu4a, the reference column (Qr with Rr below it and a dummy
+above), Xu4b to Xu1b, and a dummy column, so every cell's centroid lies on the reference cell.
+The b halves are drawn as mirror images of the a halves, so every tree below is symmetric about
+the reference column. Every dummy has its base, emitter and collector shorted to the substrate,
+so LVS drops it.
 
-- Below the rows run the base bus (rfb, Metal3), the four 12 um ballasts and the four bypass caps,
-  whose Metal5 plates join the emitter strap along the bottom edge.
-- Each unit's emitters climb to a Metal3 to TopMetal1 bus; a 3.86 um Metal4 strap takes the DC to
-  the ballast's top head and a TopMetal1 sheet takes the RF to the bypass cap's top plate.
-- Each common-base collector is drawn up off the device on Metal1 and climbs a stack of 0.8 um
-  pads to the TopMetal1 collector strap. The coll port is a TopMetal2 pad over the strap's right
-  end.
-- The bias block sits above: HBTs and NMOS below a channel of Metal3 tracks, PMOS, resistors and
-  the small caps above it. Pins below the channel rise on Metal2 and pins above it fall on Metal4,
-  so the two sides never meet. M3, M5 and M6 are drawn as two halves each. The 63 um supply cap
-  lies over the right half of the bias block, its gnd plate shielding the tracks.
-- nr, gnd and vb come up from the reference column through a gap in the HBT row, and vcas on one
-  narrow riser right of vb. nr passes under the vcas bus on Metal2, below a Metal3 gnd shield.
-- vcas has the top track, next to vcc, so no pin of another net below the channel crosses it. Qd,
-  the diode of the vcas string, is the first HBT right of the gap; its collector and base join the
-  vcas riser below the channel, and that riser is the only vcas wire that crosses the other tracks.
-  The vcas cap lies right of the supply cap and the nr cap above it; the nr cap's drops pass under
-  the vcas cap's gnd plate.
+- Each half cell's emitters climb to its own Metal3 to TopMetal1 bus (eb). A 3.86 um Metal4 strap
+  takes the DC to the 6 um ballast below the rows, and a TopMetal1 sheet takes the RF to the top
+  plate of the half cell's 1 pF bypass cap (15.6 x 42.7 um), which lies straight below it.
+- Each half cell's common-base bases sit on a Metal1 line and a Metal4 bar (cb). A Metal4 riser
+  climbs from that bar in the inner gap on the outer side of the middle column, past the
+  collector tree, to XRd. XCcb (8.2 um) lies beside it, its top plate joined to the riser
+  through a TopVia1 island, its bottom plate on a Metal5 gnd strip along the caps' top edge.
+- Three equal-branch trees feed the half cells from the reference column: rfb below the rows,
+  coll above them and emit along the bypass caps' bottom edge. Each has pair bars over two half
+  cells, a second level joining two pairs and a first level joining the two sides, so every half
+  cell sees the same path to the centre. vcas is fed the same way to the eight XRd, on three
+  Metal2 tracks above them.
+- The bias block sits above the cascode-base parts, 11.5 um higher than before, and is otherwise
+  unchanged. nr, gnd, vb and vcas come up from the reference column through a gap in its HBT row.
+  The 63 um supply cap moved 2.5 um to the right, clear of the coll lead.
+- The coll lead rises on TopMetal2 from the collector tree's centre over the bias block's
+  channel to the top edge. The rfb lead runs down between Rr and XRf, between the two middle
+  bypass caps, and 6 um aside under the emitter tree's first level, so that the rfb and emit
+  ports sit side by side on the bottom edge.
 
 | port | layer | place |
 |---|---|---|
-| rfb | Metal3 | left end of the base bus |
-| coll | TopMetal2 | right end of the collector strap |
-| emit | TopMetal2 (over Metal5 and TopMetal1) | left end of the emitter strap |
+| coll | TopMetal2, 6 um | top edge, over the reference column |
+| emit | TopMetal2, 6 um | bottom edge, under the reference column |
+| rfb | Metal3 and Metal4, 2 um | bottom edge, 6 um right of emit |
 | vcc, gnd, pd, idet, idet_ref | Metal3 | left end of their tracks |
 
-The straps and vias are sized for 14 mA DC and 40 mA peak, against the kit's limits for 11 years
-at 105 C:
+## Current margins
 
-| path | drawn | DC limit | margin on 14 mA |
-|---|---|---|---|
-| collector strap | TopMetal1, 2.5 um (15 mA/um) | 37 mA | 2.7 |
-| coll port | three TopVia2 (10 mA each) | 30 mA | 2.1 |
-| one collector (0.6 mA) | six Via1, four each of Via2 to Via4, one TopVia1 | 1.4 mA | 2.4 |
-| emitter strap | 8 um Metal5 under TopMetal1 and TopMetal2 | over 100 mA | over 7 |
-| one ballast strap (3.5 mA) | Metal4, 3.86 um (2 mA/um) | 7.7 mA | 2.2 |
-| one ballast (3.5 mA) | rppd 12 um wide (1.2 mA/um) | 14 mA | 4.1 |
+Every via and strap is sized for the ff_cold peak at rated drive with 1.5 times margin against
+the process specification's current-density table (11 years at 105 C), with room for the
+redesign that follows: 60 mA peak (25 mA DC) on coll and emit, 7.5 mA peak (3.1 mA DC) a half
+cell, 2.5 mA peak a column. Via counts are the cuts in build/gds/pa_core.gds. The ballast path
+carries the DC and the part of the RF that the bypass cap leaves it (5.7 ohm against 43 ohm at
+28 GHz), about 3.7 mA at the peak.
 
-The collector strap's drop at the 40 mA peak is about 20 mV at its far end (60 squares of
-18 mohm, fed along its length).
+| path | drawn | limit | peak | margin |
+|---|---|---|---|---|
+| coll and emit common leads | TopMetal2, 6 um | 96 mA | 60 mA | 1.6 |
+| first level, each side | TopMetal2, 3 um | 48 mA | 30 mA | 1.6 |
+| second level, each pair | TopMetal2, 3 um | 48 mA | 15 mA | 3.2 |
+| second level to pair bar | three TopVia2 | 30 mA | 15 mA | 2.0 |
+| pair bar at its centre | TopMetal1, 3 um | 45 mA | 15 mA | 3.0 |
+| emit pair bar to a cap plate | 26 TopVia1 | 36 mA | 7.5 mA | 4.9 |
+| eb to the bypass cap | TopMetal1 sheet, 13.6 um | 204 mA | 7.5 mA | 27 |
+| ballast strap | Metal4, 3.86 um | 7.7 mA | 3.7 mA | 2.1 |
+| ballast head | 14 each of Via1 to Via3 | 5.6 mA | 3.7 mA | 1.5 |
+| ballast head contacts (generator) | 17 | 5.1 mA | 3.7 mA | 1.4 |
+| ballast | rppd, 6 um | 7.2 mA | 3.7 mA | 1.9 |
+| CB collector, Via1 / Via2 to Via4 / TopVia1 | 12 / 16 each / 4 | 4.8 / 6.4 / 5.6 mA | 2.5 mA | 1.9 / 2.6 / 2.2 |
+| CB collector Metal1, off the kit's bar | 1.85 um | 1.85 mA | 2.5 mA | 0.74 |
+| mid, CE collector to CB emitter | Metal2, 3 um | 6 mA | 2.5 mA | 2.4 |
+| CE collector Via1 | 16, four over the contact | about 3.4 mA | 2.5 mA | 1.4 |
+| CE emitter, Via2 to Via4 / TopVia1 | 12 each / 4 | 4.8 / 5.6 mA | 2.5 mA | 1.9 / 2.2 |
+| kit cell's own emitter Via1 (CE and CB) | 8 | 3.2 mA | 2.5 mA | 1.3 |
+
+Four rows stay under 1.5 on the peak, and each is set by the kit's npn13G2 cell. Its collector
+Metal1 bar is 1.85 um long and its emitter has eight Via1, so no Nx=1 device carries 2.5 mA
+with 1.5 times margin. On the DC of a column (1.03 mA at rated drive) the least margin is 1.8.
+The CB collector's Via1 starts 0.4 um off the kit's bar to keep coll 0.6 um from mid. The ballast
+head contacts are the generator's and the head is as wide as the ballast.
+
+## Straps
+
+Magic extracts no inductance, so every RF strap is worked out by the strip formula for a bar of
+width w, thickness t and length l, L = 0.2 l [ln(2 l/(w + t)) + 0.5 + 0.2235 (w + t)/l] nH with l
+in mm, and its DC resistance from the sheet resistance. Thicknesses and sheets are the kit's
+typical values in libs.tech/parasitics/itf/sg13g2_typ.itf: Metal2 to Metal5 0.49 um and
+88 mohm/sq, TopMetal1 2.0 um and 18 mohm/sq, TopMetal2 3.0 um and 11 mohm/sq. `layout/straps.py`
+holds the drawn widths and lengths and prints the table. With equal branches the array sees the
+common part in series with each level's branches in parallel, and that equivalent is placed as
+a series L and R at each port of the core, in cells/pa28.sp and in the power, bias and loops
+benches.
+
+| strap | part | drawn | L | R | branches |
+|---|---|---|---|---|---|
+| rfb | pair bar, to a half cell | Metal3, 1.0 x 8.7 um | 5.2 pH | 0.77 ohm | 8 |
+| rfb | second level | Metal2, 2.75 x 17.4 um | 10.1 pH | 0.56 ohm | 4 |
+| rfb | first level | Metal3, 2.5 x 37.7 um | 28.2 pH | 1.33 ohm | 2 |
+| rfb | lead, between the caps | Metal3 and Metal4, 4.4 x 48 um | 31.1 pH | 0.48 ohm | 1 |
+| rfb | lead, the rest | Metal3 (and Metal4), 1.3 to 2 um, 18 um | 8.9 pH | 0.57 ohm | 1 |
+| emit | pair bar, to a half cell | TopMetal1, 3 x 8.7 um | 3.3 pH | 52 mohm | 8 |
+| emit | second level and stub | TopMetal2, 3 x 17.4 and 3 x 5 um | 9.4 pH | 82 mohm | 4 and 2 |
+| emit | first level | TopMetal2, 3 x 37.7 um | 23.1 pH | 138 mohm | 2 |
+| emit | lead | TopMetal2, 6 x 4.5 um | 0.9 pH | 8 mohm | 1 |
+| coll | pair bar, to a half cell | TopMetal1, 3 x 8.7 um | 3.3 pH | 52 mohm | 8 |
+| coll | second level and stub | TopMetal2, 3 x 17.4 and 3 x 5 um | 9.4 pH | 82 mohm | 4 and 2 |
+| coll | first level | TopMetal2, 3 x 37.7 um | 23.1 pH | 138 mohm | 2 |
+| coll | lead to the top edge | TopMetal2, 6 x 79.7 um | 54.2 pH | 146 mohm | 1 |
+| vcas | pair track, to an XRd | Metal2, 0.5 x 8.7 um | 5.9 pH | 1.5 ohm | 8 |
+| vcas | second level | Metal2, 0.5 x 18.4 um | 15.2 pH | 3.2 ohm | 4 |
+| vcas | first level | Metal2, 0.5 x 41.6 um | 41.1 pH | 7.3 ohm | 2 |
+| vcas | common part to the bias block | Metal4, 0.6 x 6.4 um | 3.8 pH | 0.94 ohm | 1 |
+
+| port | seen by the array | placed as |
+|---|---|---|
+| rfb | 57.5 pH, 2.04 ohm | l_rfb_strap, r_rfb_strap |
+| emit | 15.5 pH, 0.109 ohm | l_emit_strap, r_emit_strap |
+| coll | 68.8 pH, 0.247 ohm | l_coll_strap, r_coll_strap |
+| vcas | 28.9 pH, 5.6 ohm | not placed: vcas is no port, and each half cell ends it in XRd and XCcb |
+
+The coll lead is most of the collector's strap, because the bias block lies between the array
+and the top edge. Each half cell's own path from eb through its TopMetal1 sheet and bypass cap
+(about 19 pH for the 43 um cap) is inside the half cell and is not placed.
+
+## Fill exclusion
+
+The kit's no-fill layers are drawn in a cell of their own, pa_core_nofill, which Magic paints
+as its obstruction types (obsactive, obspoly, obsm1 to obsm7, written as Activ to TopMetal2
+nofill, datatype 23). Metal1 to TopMetal2 nofill cover the array with its trees and cascode-base
+parts, the coll lead and every capacitor. Activ and GatPoly nofill cover only the bypass caps
+and XCcb, where no device lies. `make layout` writes two views: build/gds/pa_core.gds, which is
+signed off, and build/gds/pa_core_tapeout.gds, which adds the no-fill cell. DRC was clean with
+the no-fill cell placed in pa_core.
+
+Note that the no-fill cell must stay out of the signed-off view. Magic's extraction counts the
+obstruction types as shields, and with them in pa_core.gds the extracted coll fell from 71 to
+7 fF and rfb from 80 to 17 fF while LVS still matched.
 
 ## Results
 
 From `signoff run signoff/pa_core.toml` on the extracted core: DRC clean, LVS matched, area
-24,669 um2 (179 x 138 um), settling within 0.23 % at 50 ns (worst corner ss_cold; the limit is
-5 %). The layout fault (a missing Via3 under one unit's ballast) is caught by LVS.
+28,978 um2 (182 x 159 um), settling within 0.23 % at 50 ns (the limit is 5 %). Both layout faults
+(a missing Via3 under Xu2a's ballast, and Xu3b's ballast drawn 4 um wide in the layout only) are
+caught by LVS.
 
 Extracted capacitance of the RF nets (`signoff extract signoff/pa_core.toml pa_core`, Magic,
 capacitance only):
 
 | net | total | to gnd | notes |
 |---|---|---|---|
-| coll | 36 fF | 21 fF | 2.0 fF to each unit's mid, 3.3 fF to vcas |
-| rfb | 60 fF | 19 fF | 9.4 fF to each unit's eb |
-| emit | 138 fF | 85 fF | the bypass caps' bottom plates, 12 fF to each unit's eb |
-| vcas | 59 fF | 31 fF | 7.4 fF to vcc |
-| xu1_mid | 16 fF | 5.5 fF | |
+| coll | 71 fF | 41 fF | 1.6 fF to each mid, 1.0 to 1.7 fF to each cb, 1.9 fF to vcc |
+| rfb | 80 fF | 32 fF | 3.4, 5.2, 6.0 and 6.1 fF to the eb of half cells 1 to 4, 5.1 fF to emit |
+| emit | 139 fF | 81 fF | the bypass caps' bottom plates, 6.1 to 6.7 fF to each eb |
+| vcas | 43 fF | 30 fF | 7.8 fF to vcc, 1.5 fF to m |
+| xu1a_mid | 10 fF | 4.2 fF | |
 
-The bias nets beside vcas, which carries about half of the collector's swing, now couple to it
-by 0.07 fF (nb), 0.29 fF (nr) and 0.91 fF (vb). In the loops bench at ff_cold on the extracted
-core, pg's one-period average before its step reads 1420.5 mV at rest and 1421.3 mV under drive.
+The output match was sized for about 36 fF at coll, so the new collector capacitance is about
+twice its design value. The collector tree's TopMetal1 pair bars, the larger collector stacks
+and the coll lead add to it. Coll couples at most 0.24 fF into any bias net (nr and vb, under
+the lead). rfb's coupling to the eb buses is equal within each cell's two halves but differs
+between cells, because the Metal4 ballast straps cross the base tree's second and first levels
+only under half cells 2 to 4.
 
-The whole amplifier at tt with the output match and its 276 pH choke designed for the extracted
-collector. The extracted column is from `signoff run signoff/pa.toml`, the schematic column from
-`signoff sim signoff/pa.toml BENCH --corner tt --schematic --samples 0`:
+The whole amplifier at tt on the extracted core with the straps placed
+(`signoff sim signoff/pa.toml BENCH --corner tt`):
 
-| figure | extracted core | schematic, no wire loads |
+| figure | this layout (run /tmp/runs/layout) | previous four-cell layout |
 |---|---|---|
-| Pout at 2 dBm available | 11.28 dBm | 9.71 dBm |
-| PAE | 29.3 % | 20.2 % |
-| S21 at 28 GHz | 11.06 dB | 11.15 dB |
-| S11 worst, 27 to 29 GHz | -14.4 dB | -12.4 dB |
-| S22 at 28 GHz | -17.6 dB | -9.6 dB |
-| K minimum | 1.83 | 1.40 |
+| Pout at 2 dBm available | 9.99 dBm | 11.28 dBm |
+| PAE | 21.3 % | 29.3 % |
+| gain | 7.99 dB | |
+| supply power | 39.5 mW | |
+| CE Vce, least and largest | 0.36 V, 1.08 V | |
+| CB Vce, least and largest | 0.14 V, 3.16 V | |
+| iq (bias bench) | 6.45 mA | |
+| cell spread, worst of 30 samples (bias bench) | 5.20 % | |
+
+The loss of 1.3 dB comes with the doubled collector capacitance, the straps now placed at the
+ports (69 pH at coll, 58 pH and 2 ohm at rfb) and the per-half-cell XCcb, none of which the
+matching networks were sized for. The CB Vce peak of 3.16 V follows from XCcb: eight 100 fF caps
+hold the common-base bases far more firmly than the single loose vcas cap did, so the bases no
+longer follow the collector. XRd and XCcb are starting values, to be retuned with the matching
+networks.
 
 ## Failures met and mended
 
@@ -149,3 +241,17 @@ collector. The extracted column is from `signoff run signoff/pa.toml`, the schem
   every collector's Via1 pad ran 0.24 um from the emitter's Metal2 (3.8 fF to each unit's mid).
   Fix: the strap on TopMetal1 with the port's TopVia2 at its end, the collector's Metal1 drawn up
   so that its Via1 and Metal2 keep 0.6 um from the emitter, and 0.8 um stacks; 36 fF.
+- The kit's fill-exclusion types would not paint. Cause: the kit's tech file locks them. Fix:
+  each one is unlocked by name before it is painted.
+- With Activ and GatPoly nofill over the array, LVS found 2 npn13G2 of 26. Cause: Magic reads
+  them back onto the active plane over the devices. Fix: those two layers cover only the caps.
+- With the no-fill cell in pa_core.gds, the extraction dropped most wire capacitance (coll 7 fF
+  against 71 fF) while DRC and LVS passed. Cause: Magic counts obstruction types as shields.
+  Fix: the no-fill cell goes only into the tape-out view.
+- The emitter tree's TopMetal1 pair bars sat 0.7 um from the bypass caps' own TopMetal1 (TM1.b,
+  1.64 um). Fix: they stop 1.1 um below the caps' outline.
+- The first base tree, 1 um Metal3 and 0.8 um Metal2, came to 4.97 ohm at rfb. Fix: the levels
+  overlap on Metal2 and Metal3 at 2.5 to 2.75 um, and the lead runs on Metal3 and Metal4; 2.04 ohm.
+- The first via count from the GDS gave nine each of Via2 to Via4 under a CB collector, two
+  TopVia1 over a CE emitter and two TopVia2 at a pair's centre, under 1.5 times their peak. Fix:
+  1.8 um stacks, a 1.6 um TopVia1 pad on a wider eb TopMetal1 and 6 um TopVia2 rows.
