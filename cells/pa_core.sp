@@ -18,9 +18,9 @@ Xbias vb vcas idet idet_ref vcc gnd pd pa_bias
 XRf vb rfb gnd rppd w=1u l=2u                 $ 584 ohm, takes about 4 % of the drive
 
 * DECOUPLING
-* vcas is held loosely on purpose so that the common-base bases follow part of the collector
-* swing. 70 fF left the common-emitter stage's Miller feedback too strong (0.4 dB less at
-* ss_hot); more than 100 fF pushes the common-base Vce further past 2 V at the fast corners.
+* XCcas holds the bias block's vcas node. The common-base bases themselves end in each half
+* cell's XRd and XCcb. With the one loose 100 fF on vcas the bases followed part of the collector
+* swing; 70 fF there left the Miller feedback too strong (0.4 dB less at ss_hot).
 XCcas vcas gnd cap_cmim w=8.2u l=8.2u         $ 100 fF
 XCvcc vcc gnd cap_cmim w=63u l=63u            $ 6 pF
 .ends pa_core

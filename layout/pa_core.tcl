@@ -203,7 +203,7 @@ foreach name $halves {
         incr k
         continue
     }
-    set centre($name) [expr {($k + 1) * $pitch}]
+    set centre($name) [expr {($k + ($emitters - 1) / 2.0) * $pitch}]
     set facing($name) [expr {[string index $name end] eq "a" ? 1 : -1}]
     incr k $emitters
 }

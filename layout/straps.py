@@ -1,8 +1,3 @@
-"""Partial self-inductance and DC resistance of pa_core's RF straps by the strip formula.
-
-Each segment is a rectangular bar of the drawn width, length and the metal's thickness. With
-equal branches the array sees the common part in series with each level's branches in parallel.
-"""
 import math
 
 # Thickness (um) and sheet resistance (ohm/sq), typical, from the kit's
@@ -19,7 +14,9 @@ METALS = {
 }
 
 # STRAPS
-# name, part, metal, width (um), length (um), branches in parallel
+# Drawn in layout/pa_core.tcl: part, metal, width (um), length (um), branches in parallel.
+# With equal branches the array sees the common part in series with each level's branches in
+# parallel.
 STRAPS = {
     "rfb": [
         ("pair bar, pair centre to a half cell", "Metal3", 1.0, 8.7, 8),

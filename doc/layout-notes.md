@@ -177,6 +177,7 @@ The whole amplifier at tt on the extracted core with the straps placed
 | CB Vce, least and largest | 0.14 V, 3.16 V | |
 | iq (bias bench) | 6.45 mA | |
 | cell spread, worst of 30 samples (bias bench) | 5.20 % | |
+| loop overshoot, worst of six (loops bench, no mismatch) | 10.1 % (vcas at rest) | |
 
 The loss of 1.3 dB comes with the doubled collector capacitance, the straps now placed at the
 ports (69 pH at coll, 58 pH and 2 ohm at rfb) and the per-half-cell XCcb, none of which the
