@@ -1,11 +1,16 @@
 .subckt pa_core rfb emit coll vcc gnd pd idet idet_ref
 
 * UNIT ARRAY
-* Four cells of six emitters: 5.7 mA quiescent at tt, about 14 mA DC and 40 mA peak at rated drive.
-Xu1 rfb coll emit vcas gnd pa_unit
-Xu2 rfb coll emit vcas gnd pa_unit
-Xu3 rfb coll emit vcas gnd pa_unit
-Xu4 rfb coll emit vcas gnd pa_unit
+* Four cells, each two half cells of three emitters (Xuka and Xukb, drawn on either side of the
+* reference column): 5.7 mA quiescent at tt, about 14 mA DC and 40 mA peak at rated drive.
+Xu1a rfb coll emit vcas gnd pa_unit
+Xu2a rfb coll emit vcas gnd pa_unit
+Xu3a rfb coll emit vcas gnd pa_unit
+Xu4a rfb coll emit vcas gnd pa_unit
+Xu4b rfb coll emit vcas gnd pa_unit
+Xu3b rfb coll emit vcas gnd pa_unit
+Xu2b rfb coll emit vcas gnd pa_unit
+Xu1b rfb coll emit vcas gnd pa_unit
 
 * BIAS
 Xbias vb vcas idet idet_ref vcc gnd pd pa_bias
@@ -13,9 +18,9 @@ Xbias vb vcas idet idet_ref vcc gnd pd pa_bias
 XRf vb rfb gnd rppd w=1u l=2u                 $ 584 ohm, takes about 4 % of the drive
 
 * DECOUPLING
-* vcas is held loosely on purpose so that the common-base bases follow part of the collector
-* swing. 70 fF left the common-emitter stage's Miller feedback too strong (0.4 dB less at
-* ss_hot); more than 100 fF pushes the common-base Vce further past 2 V at the fast corners.
+* XCcas holds the bias block's vcas node. The common-base bases themselves end in each half
+* cell's XRd and XCcb. With the one loose 100 fF on vcas the bases followed part of the collector
+* swing; 70 fF there left the Miller feedback too strong (0.4 dB less at ss_hot).
 XCcas vcas gnd cap_cmim w=8.2u l=8.2u         $ 100 fF
 XCvcc vcc gnd cap_cmim w=63u l=63u            $ 6 pF
 .ends pa_core
