@@ -63,8 +63,8 @@ XM3 nr pg vcc vcc sg13_hv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 * The reference cell copies one emitter of the array's 24.
 * Qr: npn13G2 Nx=1 at 255 uA, the unit cell's current density.
 XQr nr vb er gnd npn13G2 Nx=1
-* Rr: the unit ballast scaled by 6 (w 12/6 um, same l): 129 ohm, the same 33 mV drop.
-XRr er gnd gnd rppd w=2u l=0.73u
+* Rr: a half cell's ballast scaled by 3 (w 24/3 um, same l): 32 ohm, the same 8 mV drop.
+XRr er gnd gnd rppd w=8u l=0.73u
 * Qh: the helper; its emitter is vb. Cc on nr sets the mirror loop's dominant pole.
 XQh vcc nr vb gnd npn13G2 Nx=1
 XCc nr gnd cap_cmim w=8u l=8u
@@ -82,15 +82,32 @@ XQd1b idet nb gnd gnd npn13G2 Nx=1
 XQd2a idet_ref nb gnd gnd npn13G2 Nx=1
 XQd2b idet_ref nb gnd gnd npn13G2 Nx=1
 
-* VCAS FROM THE HEADROOM STACK
-* At rated drive the collector troughs at vcc - 1.3 V and the CE emitter sits near 0.25 V; the two
-* knees share what is left when the mid node idles near 1.45 V at 2.5 V. vcas = m + Vbe(Qd):
-* Rtop, Qd (diode) and Rb in series, m = (vcc - Vbe) Rb/(Rb + Rtop) = 0.80 (vcc - Vbe).
-* Rtop = 2.6 kohm feeds 120 uA: the common-base bases draw 30 uA more at rated drive, and the
-* node's resistance (2.1 kohm) then sags vcas by only 60 mV; with the decoupling, 0.3 ns.
-XRtop vcc vcas gnd rppd w=0.5u l=4.7u
-XQd vcas vcas m gnd npn13G2 Nx=1
-XRb m nbot gnd rppd w=0.5u l=20u
-* pd: the vcas branch opens (vcas then rests at vcc with no current).
-XMcas nbot pdb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* VCAS
+* A flipped voltage follower: Mf follows vg up by one |Vgs| onto vcas, and Mu sources whatever the
+* common-base bases draw, so vcas holds within a few mV from idle to saturation. It sinks up to the
+* 200 uA of the Qs sinks, enough for the bases' reverse current under overdrive.
+* Reference: vr = 0.72 vcc + 0.28 |Vgs(Mr)|, about 2.05 V at tt, which puts the stack's middle
+* node near vcc/2. Mr and Mf run at the same current density, so vcas = vr.
+XRt vcc vr gnd rppd w=0.5u l=35.7u            $ 18.5 kohm
+XMr vg vg vr vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRb vg nbot gnd rppd w=0.5u l=56u             $ 29 kohm, 17 uA in the string
+XMcas nbot pdb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMf vx vg vcas vcc sg13_hv_pmos w=47u l=1u as=15.98p ad=15.98p ps=94.68u pd=94.68u
+XMu vcas vx vcc vcc sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* Qs: eight Nx=1 on nb, 200 uA at tt (PTAT), Mf's bias and the buffer's sink capability.
+XQsa vx nb gnd gnd npn13G2 Nx=1
+XQsb vx nb gnd gnd npn13G2 Nx=1
+XQsc vx nb gnd gnd npn13G2 Nx=1
+XQsd vx nb gnd gnd npn13G2 Nx=1
+XQse vx nb gnd gnd npn13G2 Nx=1
+XQsf vx nb gnd gnd npn13G2 Nx=1
+XQsg vx nb gnd gnd npn13G2 Nx=1
+XQsh vx nb gnd gnd npn13G2 Nx=1
+* The loop's dominant pole is at vx; vcas carries its own 1 pF in pa_core.
+XCx vx gnd cap_cmim w=25.8u l=25.8u           $ 1 pF
+* pd: Mu off, string and sinks off. Two long PMOS diodes in the vcc well then hold vcas at 1.4 to
+* 1.55 V on 0.04 to 0.15 uA, so that neither HBT of the stack sees more than 2 V while off.
+XMxo vx pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMha vcas vcas vcc vcc sg13_hv_pmos w=0.35u l=10u as=0.12p ad=0.12p ps=1.38u pd=1.38u
+XMhb gnd gnd vcas vcc sg13_hv_pmos w=0.35u l=10u as=0.12p ad=0.12p ps=1.38u pd=1.38u
 .ends pa_bias

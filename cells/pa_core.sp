@@ -18,9 +18,7 @@ Xbias vb vcas idet idet_ref vcc gnd pd pa_bias
 XRf vb rfb gnd rppd w=1u l=2u                 $ 584 ohm, takes about 4 % of the drive
 
 * DECOUPLING
-* XCcas holds the bias block's vcas node. The common-base bases themselves end in each half
-* cell's XRd and XCcb. With the one loose 100 fF on vcas the bases followed part of the collector
-* swing; 70 fF there left the Miller feedback too strong (0.4 dB less at ss_hot).
-XCcas vcas gnd cap_cmim w=8.2u l=8.2u         $ 100 fF
+* vcas carries the buffer's output pole and the RF that the eight XRd let through.
+XCcas vcas gnd cap_cmim w=25.8u l=25.8u       $ 1 pF
 XCvcc vcc gnd cap_cmim w=63u l=63u            $ 6 pF
 .ends pa_core

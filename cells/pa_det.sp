@@ -30,6 +30,13 @@ Xchr idet_ref gnd cap_cmim w=8u l=8u          $ 100 fF hold
 Xrfr idet_ref det_ref gnd rppd w=0.5u l=3.6u  $ 2 kohm
 Xcfr det_ref gnd cap_cmim w=18u l=18u         $ 0.5 pF
 
+* POWER-DOWN
+* The followers' emitters are pulled down with pd, ahead of their bases (mid falls through 68 kohm
+* and 0.5 pF). Left to the hold caps, idet stayed at 1.49 V for over 400 ns against 0 V at the
+* base, beyond BVebo.
+XMpdd idet pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpdr idet_ref pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * ESTIMATED WIRE LOADS
 cw_sense sense gnd 1f          $ 15 um tap stub from the output line, 0.07 fF/um
 cw_bd    bd gnd 0.3f           $ base node, 5 um of Metal2 beside the tap

@@ -9,17 +9,18 @@ XqE2 mid b eb gnd npn13G2 Nx=1
 XqE3 mid b eb gnd npn13G2 Nx=1
 
 * BALLAST
-* 43 ohm drops 31 mV = 1.2 VT at the half cell's quiescent 0.72 mA, as the 21.5 ohm of the whole
-* cell did. A larger ballast self-biases the array towards class B under drive: 65 ohm a cell
-* cost 1 dB at ss_hot.
-XrE eb e gnd rppd w=6u l=0.73u                $ 6 um wide for 1.75 mA DC at rated drive
+* 10.7 ohm drops 8 mV = 0.3 VT at the half cell's quiescent 0.72 mA. Its DC drop grows with the
+* class-AB current and pulls the array towards class B: at 43 ohm the gain was 1 dB down at
+* 4.9 dBm out. Sharing rests on the six area draws a cell and the interleaving.
+XrE eb e gnd rppd w=24u l=0.73u               $ 24 um wide for 1.75 mA DC at rated drive
 XcE eb e cap_cmim w=15.6u l=42.7u             $ 1 pF bypass, 5.7 ohm at 28 GHz, RC 43 ps
 
 * COMMON-BASE SIDE
-* Each half cell ends the vcas feed in its own RC, so that no base of the common-base row hangs
-* on a long bus. The values are a starting point.
-XRd vcas cb gnd rppd w=1u l=1u                $ 260 ohm
-XCcb cb gnd cap_cmim w=8.2u l=8.2u            $ 100 fF
+* Each half cell ends the vcas feed in its own RC. XCcb is small on purpose: the bases then follow
+* part of the collector swing and the stack shares it. 100 fF left the common-base HBT 3.2 V of
+* Vce; 10 fF cost 0.6 dB of gain at ss_hot.
+XRd vcas cb gnd rppd w=1u l=7.5u              $ 2 kohm, DC feed, isolates cb from the vcas bus
+XCcb cb gnd cap_cmim w=3.2u l=3.2u            $ 15 fF
 XqC1 c cb mid gnd npn13G2 Nx=1
 XqC2 c cb mid gnd npn13G2 Nx=1
 XqC3 c cb mid gnd npn13G2 Nx=1
