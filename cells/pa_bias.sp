@@ -86,13 +86,13 @@ XQd2b idet_ref nb gnd gnd npn13G2 Nx=1
 * A flipped voltage follower: Mf follows vg up by one |Vgs| onto vcas, and Mu sources whatever the
 * common-base bases draw, so vcas holds within a few mV from idle to saturation. It sinks up to the
 * 200 uA of the Qs sinks, enough for the bases' reverse current under overdrive.
-* Reference: vr = 0.72 vcc + 0.28 |Vgs(Mr)|, about 2.05 V at tt, which puts the stack's middle
-* node near vcc/2. Mr and Mf run at the same current density, so vcas = vr.
+* Reference: vr = 0.61 vcc + 0.39 |Vgs(Mr)|, about 2.05 V at tt, which puts the stack's middle
+* node near vcc/2. Mr (22 uA) and Mf (200 uA) run at the same current density, so vcas = vr.
 XRt vcc vr gnd rppd w=0.5u l=35.7u            $ 18.5 kohm
 XMr vg vg vr vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRb vg nbot gnd rppd w=0.5u l=56u             $ 29 kohm, 17 uA in the string
 XMcas nbot pdb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMf vx vg vcas vcc sg13_hv_pmos w=47u l=1u as=15.98p ad=15.98p ps=94.68u pd=94.68u
+XMf vx vg vcas vcc sg13_hv_pmos w=36u l=1u as=12.24p ad=12.24p ps=72.68u pd=72.68u
 XMu vcas vx vcc vcc sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * Qs: eight Nx=1 on nb, 200 uA at tt (PTAT), Mf's bias and the buffer's sink capability.
 XQsa vx nb gnd gnd npn13G2 Nx=1
@@ -103,8 +103,9 @@ XQse vx nb gnd gnd npn13G2 Nx=1
 XQsf vx nb gnd gnd npn13G2 Nx=1
 XQsg vx nb gnd gnd npn13G2 Nx=1
 XQsh vx nb gnd gnd npn13G2 Nx=1
-* The loop's dominant pole is at vx; vcas carries its own 1 pF in pa_core.
-XCx vx gnd cap_cmim w=25.8u l=25.8u           $ 1 pF
+* The loop's dominant pole is at vx; vcas carries its own 1 pF in pa_core. With 1 pF here the
+* second pole (Mf's gm on the vcas cap) sat near crossover and a step overshot 30 to 43 %.
+XCx vx gnd cap_cmim w=44.7u l=44.7u           $ 3 pF
 * pd: Mu off, string and sinks off. Two long PMOS diodes in the vcc well then hold vcas at 1.4 to
 * 1.55 V on 0.04 to 0.15 uA, so that neither HBT of the stack sees more than 2 V while off.
 XMxo vx pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

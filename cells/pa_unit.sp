@@ -18,9 +18,9 @@ XcE eb e cap_cmim w=15.6u l=42.7u             $ 1 pF bypass, 5.7 ohm at 28 GHz, 
 * COMMON-BASE SIDE
 * Each half cell ends the vcas feed in its own RC. XCcb is small on purpose: the bases then follow
 * part of the collector swing and the stack shares it. 100 fF left the common-base HBT 3.2 V of
-* Vce; 10 fF cost 0.6 dB of gain at ss_hot.
+* Vce; 10 fF cost 0.6 dB of gain at ss_hot and 20 fF is the compromise.
 XRd vcas cb gnd rppd w=1u l=7.5u              $ 2 kohm, DC feed, isolates cb from the vcas bus
-XCcb cb gnd cap_cmim w=3.2u l=3.2u            $ 15 fF
+XCcb cb gnd cap_cmim w=3.65u l=3.65u          $ 20 fF
 XqC1 c cb mid gnd npn13G2 Nx=1
 XqC2 c cb mid gnd npn13G2 Nx=1
 XqC3 c cb mid gnd npn13G2 Nx=1
