@@ -94,8 +94,16 @@ loadpull: layout
 # writes doc/crossings.md, failures included.
 CROSSINGS ?= ss_cold_hv ff_hot_lv tt_rcw_hbtb tt_rcb_hbtw
 CROSS_BENCHES ?= power sparam bias det
+MAIN_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 crossings: layout
 	@mkdir -p build/crossings
+	@for c in $(MAIN_CORNERS); do \
+	  rm -f build/crossings/power.$$c.csv; \
+	  $(SIGNOFF) sim signoff/pa.toml power --corner $$c --samples 0 \
+	    > build/crossings/power.$$c.log 2>&1; \
+	  cp build/signoff/pa.sim.power/spec/values.csv build/crossings/power.$$c.csv 2>/dev/null; \
+	  echo "corner $$c, bench power: $$(tail -n 1 build/crossings/power.$$c.log)"; \
+	done
 	@for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do \
 	  rm -f build/crossings/$$b.$$c.csv; \
 	  $(SIGNOFF) sim signoff/crossings/pa_crossings.toml $$b --corner $$c --samples 0 \
@@ -103,7 +111,8 @@ crossings: layout
 	  cp build/signoff/pa_crossings.sim.$$b/spec/values.csv build/crossings/$$b.$$c.csv 2>/dev/null; \
 	  echo "crossing $$c, bench $$b: $$(tail -n 1 build/crossings/$$b.$$c.log)"; \
 	done; done
-	$(PY) benches/crossings_table.py $(shell echo $(CROSSINGS) | tr ' ' ',') $(shell echo $(CROSS_BENCHES) | tr ' ' ',')
+	$(PY) benches/crossings_table.py $(shell echo $(CROSSINGS) | tr ' ' ',') $(shell echo $(CROSS_BENCHES) | tr ' ' ',') \
+	  $(shell echo $(MAIN_CORNERS) | tr ' ' ',')
 
 clean:
 	rm -rf build

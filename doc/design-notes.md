@@ -53,6 +53,65 @@ bias loops' in loop-notes.md.
   stays past 2 V: the gain at ff_cold is about 3 dB above ss_hot at the fixed 2 dBm drive, so
   the swing that holds 9 dBm at ss_hot is too much at ff_cold (pending `vce_range`).
 
+## Safe and linear
+The runs below are scratch stepped-drive transients (-20 to +10 dBm available, 10 ns for the first
+level and 2 ns for each later one, 10 periods read, the model bench's method) of the extracted
+core with the changed devices edited into its netlist, one run a corner. "Four-cell core" is the
+extraction of the earlier floorplan, "half-cell core" that of the interleaved one.
+
+- **Early compression.** The gain was 1 dB down at 4.7 dBm out at tt (four-cell core, as signed
+  off). Each cause removed alone: no ballast (2 ohm) gave OP1dB 10.9 dBm, a 50 ohm base feed in
+  place of 584 ohm made it worse (1.7 dBm, because the helper follower cannot sink and vb sagged
+  from 0.85 to 0.70 V), and an ideal vcas gave no settled run at all (the common-base HBT took
+  the whole swing and ngspice stopped at 6 dBm). Cause: the ballast's DC drop (31 to 83 mV from
+  -20 to 2 dBm). Fix: the ballast a quarter of its value (0.3 VT at quiescent current), with Rr
+  scaled alike; the worst cell of 30 samples then read 7.8 % on the schematic.
+- **vcas.** The string sagged 0.29 V at 6 dBm because the common-base bases draw up to 0.5 mA of
+  rectified current when their collector troughs near 0.2 V. A flipped follower (Mf, Mu) holds
+  vcas within 10 mV up to 8 dBm at tt. With the eight sinks at 100 uA it rose 60 mV at ff_cold
+  under overdrive, because the bases' current reverses by avalanche past 3 V of Vcb; the sinks
+  are now 200 uA. Its loop first overshot 30 to 43 % (1 pF at vx and at vcas, phase margin 40
+  degrees); 3 pF at vx gives 67 to 72 degrees in a schematic loop-gain run.
+- **The swing split.** With a stiff vcas, the cascode-base capacitance decides how the stack
+  shares the swing. On the four-cell core at tt, 2 dBm, 60 pH emitter coil: 100 fF on the bus
+  gave common-base Vce 0.17 to 2.27 V and common-emitter 0.81 to 1.79 V; 50 fF 0.44 to 1.93 and
+  0.69 to 1.88 V, with 1 dB less gain. On the half-cell core the same trade holds a half cell:
+  100 fF left 3.16 V on the common-base HBT at tt, 10 fF gave 8.50 dBm and 18.7 % at ss_hot,
+  15 fF 9.09 dBm and 21.8 %, and 20 fF with the base stopper below 8.84 dBm and 21.0 % (tt
+  10.48 dBm, ff_cold 11.59 dBm, common-base Vce 0.17 to 2.74 V there). 20 fF is kept.
+- **Output match.** The interleaved core's collector carries 71 fF with its lead, against 36 fF
+  before, and the 69 pH collector strap sits between it and the match. The old match then gave
+  7.96 dBm and 15.5 % at ss_hot. Fix: the match resized for 95 ohm at the core's coll port with
+  the choke resonating about 140 fF there (choke 210 pH, shunt arm 541 pH, series arm 292 fF,
+  0.64 dB of loss against 0.95 dB): 8.50 dBm and 18.7 % at ss_hot with 10 fF cascode-base caps,
+  against 7.96 dBm and 15.5 % with the old match.
+- **K at 60 GHz.** With the straps in the benches, K fell to 0.59 at 60 GHz at ff_cold (the
+  signed-off bias, half-cell core). Setting the 57.5 pH base strap to 1 pH restored it, the
+  emitter and collector straps did not. Fix: a 4.3 ohm base stopper in pa_inmatch (6 ohm with the
+  strap's own 2 ohm): K 1.15 at ff_cold, for 0.4 dB of gain. 4 ohm in all left K at 0.98.
+- **Gain spread.** S21 still runs from 7.3 dB (ss_hot) to 10.7 dB (ff_cold), and the output at
+  rated drive from 8.8 to 11.6 dBm. Bias current is a weak handle in class AB: 30 % less current at
+  ff_cold moved its output 0.28 dB, 30 % more at ss_hot 0.33 dB. A 60 pH emitter coil narrowed the
+  spread from 3.1 to 2.6 dB (four-cell core) but left 8.4 dBm and 17.5 % at ss_hot.
+
+### Load line and stack height
+Each HBT may use 0.4 to 2.0 V, the emitter node sits near 0.05 V and the collector's DC is vcc
+less a few mV in the choke. The collector's peak swing is therefore at most vcc - 0.85 V (both
+knees) and at most 4.05 V - vcc (both peaks): 1.525 V at ss_hot (2.375 V) and 1.425 V at ff_cold
+(2.625 V). With 0.64 dB lost in the match, 9 dBm at ss_hot needs 9.2 mW at the collector.
+
+| collector load | Vpk for 9 dBm at ss_hot | most output at ff_cold in the window | allowed spread |
+|---|---|---|---|
+| 95 ohm (present) | 1.32 V | 9.7 dBm | 0.7 dB |
+| 70 ohm | 1.14 V | 11.0 dBm | 2.0 dB |
+| three HBTs, 70 ohm | 1.14 V, over the 1.125 V allowed | 10.7 dBm | none |
+
+A lower load trades gain for the window: at a fixed drive current the output falls by
+10 log(70/95) = 1.3 dB, which the slow corners do not have. With the measured spread of 2.75 dB
+neither two nor three HBTs hold the window, 9 dBm and 21 % at ss_hot together; a third HBT also
+loses 0.4 V of trough at ss_hot. A third HBT was not built. The Vce rows stay open until the gain
+spread itself is narrowed (pending `vce_range`, `gain_spread`).
+
 ## pa_unit, pa_bias, pa_core
 - Start-up took 30 ns after enable. Cause: the PTAT mirror's gate node carried 112 um2 of HV-PMOS
   gate, discharged by the start-up's 10 uA alone. Fix: mirrors cut to w/l 4/1, start-up device
