@@ -4,35 +4,46 @@
 # pins.
 set units       4              ;# cells 1..4, each the half cells Xuka and Xukb
 set emitters    3              ;# XqE1..3 under XqC1..3 in each half cell
-set ballast     {6 0.73}       ;# XrE w l
+set ballast     {24 0.73 2}    ;# XrE w l, drawn in parallel pieces
 set bypass      {15.6 42.7}    ;# XcE w l, 1 pF under its own half cell
-set base_res    {1 1}          ;# XRd w l
-set base_cap    {8.2 8.2}      ;# XCcb w l
-set ref_ballast {2 0.73}       ;# pa_bias XRr w l
+set base_res    {1 7.5}        ;# XRd w l
+set base_cap    {3.2 3.2}      ;# XCcb w l
+set ref_ballast {8 0.73 2}     ;# pa_bias XRr w l, drawn in parallel pieces
 set feed        {1 2}          ;# XRf w l
-set cas_cap     {8.2 8.2}      ;# XCcas w l
+set cas_cap     {25.8 25.8}    ;# XCcas w l
 set vcc_cap     {63 63}        ;# XCvcc w l
 set comp_cap    {8 8}          ;# pa_bias XCc w l
+set vx_cap      {25.8 25.8}    ;# pa_bias XCx w l
 
 # pa_bias MOS: name w l drain gate source (bodies on vcc or gnd)
-# M3, M5 and M6 are drawn as two halves in parallel, because a whole 22 or 24 um device would
-# hold the n-well's far side more than 20 um from its tap (LU.a).
+# Devices wider than 12 um are drawn as parallel pieces (M3, M5, M6, Mf, Mu), because a whole
+# 22 um device would hold the n-well's far side more than 20 um from its tap (LU.a).
 set pmos {
-    Mpi  2  0.4 pdb pd  vcc
-    M1   4  1   nb  pg  vcc
-    M2   4  1   pg  pg  vcc
-    Mpd1 1  0.4 pg  pdb vcc
-    Ms   4  1   su  pg  vcc
-    Msu  1  1   nb  su  vcc
-    Mpu  1  0.4 su  pdb vcc
-    M4   4  1   x   pg  vcc
-    M3a  12 1   nr  pg  vcc
-    M3b  12 1   nr  pg  vcc
-    M6a  11 1   nr  ctn vcc
-    M5a  11 1   ctn ctn vcc
-    M5b  11 1   ctn ctn vcc
-    M6b  11 1   nr  ctn vcc
-    Mpd4 1  0.4 ctn pdb vcc
+    Mpi  2     0.4  pdb  pd   vcc
+    M1   4     1    nb   pg   vcc
+    M2   4     1    pg   pg   vcc
+    Mpd1 1     0.4  pg   pdb  vcc
+    Ms   4     1    su   pg   vcc
+    Msu  1     1    nb   su   vcc
+    Mpu  1     0.4  su   pdb  vcc
+    M4   4     1    x    pg   vcc
+    M3a  12    1    nr   pg   vcc
+    M3b  12    1    nr   pg   vcc
+    M6a  11    1    nr   ctn  vcc
+    M5a  11    1    ctn  ctn  vcc
+    M5b  11    1    ctn  ctn  vcc
+    M6b  11    1    nr   ctn  vcc
+    Mpd4 1     0.4  ctn  pdb  vcc
+    Mr   4     1    vg   vg   vr
+    Mfa  11.75 1    vx   vg   vcas
+    Mfb  11.75 1    vx   vg   vcas
+    Mfc  11.75 1    vx   vg   vcas
+    Mfd  11.75 1    vx   vg   vcas
+    Mua  10    0.45 vcas vx   vcc
+    Mub  10    0.45 vcas vx   vcc
+    Mxo  1     0.4  vx   pdb  vcc
+    Mha  0.35  10   vcas vcas vcc
+    Mhb  0.35  10   gnd  gnd  vcas
 }
 set nmos {
     Mni  1    0.45 pdb pd  gnd
@@ -41,26 +52,29 @@ set nmos {
     Mpd3 1    0.45 x   pd  gnd
     Mpd5 1    0.45 nr  pd  gnd
     Mpd6 2    0.45 vb  pd  gnd
-    Mcas 4    0.45 nbot pdb gnd
+    Mcas 2    0.45 nbot pdb gnd
 }
-# pa_bias npn13G2 Nx=1: name collector base emitter, left and right of the array's column
+# pa_bias npn13G2 Nx=1: name collector base emitter, left and right of the array's column. The
+# eight vx sinks are split between the two ends, so that the block grows evenly.
 set hbt_left {
+    Qsa vx nb gnd   Qsb vx nb gnd   Qsc vx nb gnd   Qsd vx nb gnd
     Q2a pg nb ne2   Q2b pg nb ne2   Q2c pg nb ne2   Q2d pg nb ne2
     Q1  nb nb gnd
     Q2e pg nb ne2   Q2f pg nb ne2   Q2g pg nb ne2   Q2h pg nb ne2
 }
 set hbt_right {
-    Qd vcas vcas m
     Qa x y gnd      Qb ctn x y      Qh vcc nr vb
     Qbla vb nb gnd  Qblb vb nb gnd
     Qd1a idet nb gnd  Qd1b idet nb gnd  Qd2a idet_ref nb gnd  Qd2b idet_ref nb gnd
+    Qse vx nb gnd   Qsf vx nb gnd   Qsg vx nb gnd   Qsh vx nb gnd
 }
-# pa_bias rppd: name w l first second
+# pa_bias rppd: name w l pieces first second. Each is drawn upright as an even number of pieces in
+# series, joined head to head, so that both ends sit at the bottom.
 set resistors {
-    Rp   1   8    ne2 gnd
-    R3   1   27   y   gnd
-    Rtop 0.5 4.7  vcc vcas
-    Rb   0.5 20   m   nbot
+    Rp   1   8    2  ne2 gnd
+    R3   1   27   2  y   gnd
+    Rt   0.5 35.7 4  vcc vr
+    Rb   0.5 56   4  vg  nbot
 }
 
 # RULES AND PITCHES
@@ -74,8 +88,8 @@ set trunk    3.0               ;# TopMetal2 first level (45 mA)
 set lead     6.0               ;# TopMetal2 common lead of coll and emit (90 mA)
 set tm2_gap  2.0
 # Each ballast's Metal4 strap from the emitter bus carries the DC and the part of the RF that the
-# bypass cap leaves to the ballast, about 3.7 mA at the peak (1.75 um at 2 mA/um).
-set ballast_strap 3.86
+# bypass cap leaves to the ballast, about 5.2 mA at the peak (2.6 um at 2 mA/um).
+set ballast_strap 4.0
 set track      0.6
 set track_gap  0.4
 
@@ -178,6 +192,31 @@ proc dummy {x y side} {
     r psc [expr {$tx - 0.08}] [expr {$y + 1.05}] [expr {$tx + 0.08}] [expr {$y + 1.21}]
 }
 
+# Ballast pieces in parallel, one under the other from yb down: every top head on Metal4, every
+# bottom head on Metal5. A Metal4 strap of width gap runs down the middle to each top head, so the
+# bottom heads above the last reach Metal5 only through their outer parts.
+proc ballast_stack {cell x hw hl pieces gap} {
+    global yb ballast_step
+    for {set i 0} {$i < $pieces} {incr i} {
+        set y [expr {$yb - $i * $ballast_step}]
+        place $cell $x $y
+        set top [expr {$y + $hl + 0.055}]
+        set bot [expr {$y - $hl - 0.055}]
+        stack [expr {$x - $hw}] $top [expr {$x + $hw}] [expr {$top + 0.37}] 2 4
+        if {$i == $pieces - 1} {
+            stack [expr {$x - $hw}] [expr {$bot - 0.37}] [expr {$x + $hw}] $bot 2 5
+            continue
+        }
+        stack [expr {$x - $hw}] [expr {$bot - 0.37}] [expr {$x + $hw}] $bot 2 3
+        r metal5 [expr {$x - $hw}] [expr {$bot - 0.37}] [expr {$x + $hw}] $bot
+        foreach side {-1 1} {
+            set inner [expr {$x + $side * ($gap / 2 + 0.3)}]
+            stack $inner [expr {$bot - 0.37}] [expr {$x + $side * $hw}] $bot 3 5
+        }
+        r metal4 [expr {$x - $gap / 2}] [expr {$top - $ballast_step}] [expr {$x + $gap / 2}] $top
+    }
+}
+
 if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2]} {
     puts stderr "pa_core.tcl: PDK_ROOT must name the folder that holds ihp-sg13g2"
     exit 1
@@ -226,17 +265,19 @@ dummy [expr {$last * $pitch}] 0 1
 dummy [expr {$last * $pitch}] $row 1
 
 # Ballast band and bypass caps below the rows
-set yb   -7.2                         ;# ballast centre
+set yb   -7.2                         ;# first ballast piece's centre
+set ballast_step 2.3                  ;# one piece under the next, EXTBlock 0.31 apart
 set cap_w [lindex $bypass 0]
 set cap_l [lindex $bypass 1]
-set ycap [expr {-10.0 - ($cap_l / 2.0 + 0.6)}]
+set ycap [expr {-10.6 - ($cap_l / 2.0 + 0.6)}]
 set cap_bottom [expr {$ycap - $cap_l / 2.0 - 0.6}]
 
-set ballast_cell [device rppd w [lindex $ballast 0] l [lindex $ballast 1] bar 0 guard 0]
+set pieces [lindex $ballast 2]
+set ballast_cell [device rppd w [expr {[lindex $ballast 0] / double($pieces)}] l [lindex $ballast 1] bar 0 guard 0]
 set bypass_cell  [device cap_cmim w $cap_w l $cap_l wmax 0 lmax 0]
 set rd_cell      [device rppd w [lindex $base_res 0] l [lindex $base_res 1] bar 0 guard 0]
 set cb_cell      [device cap_cmim w [lindex $base_cap 0] l [lindex $base_cap 1] wmax 0 lmax 0]
-set bw [expr {[lindex $ballast 0] / 2.0 - 0.07}]
+set bw [expr {[lindex $ballast 0] / 2.0 / $pieces - 0.07}]
 set bl [expr {[lindex $ballast 1] / 2.0}]
 set dw [expr {max([lindex $base_res 0] / 2.0 - 0.07, 0.18)}]
 set dl [expr {[lindex $base_res 1] / 2.0}]
@@ -247,9 +288,10 @@ set ys [expr {$row + 1.95}]
 set coll_lo [expr {$ys - 1.1}]
 set coll_hi [expr {$coll_lo + $pair_bar}]
 set coll_trunk [expr {$coll_hi + $tm2_gap}]
-set cb_cap_y [expr {$coll_trunk + $trunk + 0.6 + [lindex $base_cap 0] / 2.0 + 0.6}]
-set island_y [expr {$cb_cap_y - 2.7}]
-set rd_y     [expr {$cb_cap_y + 1.3}]
+set island_y [expr {$coll_trunk + $trunk + 2.6}]
+set cb_half  [expr {[lindex $base_cap 0] / 2.0 + 0.6}]
+set cb_cap_y [expr {$island_y - 0.05 + [lindex $base_cap 0] / 2.0}]   ;# 1 um over the island's sheet
+set rd_y     [expr {$island_y + 1.1 + $dl}]
 set vcas_y   [expr {$rd_y + $dl + 1.0}]   ;# lowest track of the vcas tree
 
 foreach name $names {
@@ -312,13 +354,9 @@ foreach name $names {
     text ${name}_cb metal4 [expr {$xf + 1}] 4.6 [expr {$xf + 2}] 5.6
 
     # ballast: eb onto its top head, its bottom head down to the bypass cap's Metal5 plate
-    place [lindex $ballast_cell 0] $xu $yb
-    set top [expr {$yb + $bl + 0.055}]
-    set bot [expr {$yb - $bl - 0.055}]
-    stack [expr {$xu - $bw}] $top [expr {$xu + $bw}] [expr {$top + 0.37}] 2 4
-    r metal4 [expr {$xu - $ballast_strap / 2}] $top [expr {$xu + $ballast_strap / 2}] -0.785
-    stack [expr {$xu - $bw}] [expr {$bot - 0.37}] [expr {$xu + $bw}] $bot 2 5
-    r metal5 [expr {$xu - $bw}] [expr {$ycap + $cap_l / 2.0 - 0.4}] [expr {$xu + $bw}] $bot
+    ballast_stack [lindex $ballast_cell 0] $xu $bw $bl $pieces $ballast_strap
+    r metal4 [expr {$xu - $ballast_strap / 2}] [expr {$yb + $bl + 0.055}] [expr {$xu + $ballast_strap / 2}] -0.785
+    r metal5 [expr {$xu - $bw}] [expr {$ycap + $cap_l / 2.0 - 0.4}] [expr {$xu + $bw}] [expr {$yb - $bl - 0.055}]
 
     # bypass cap under its half cell, its top plate joined to the emitter bus by a TopMetal1 sheet
     place [lindex $bypass_cell 0] $xu $ycap
@@ -331,7 +369,7 @@ foreach name $names {
     set xd [expr {$xu - $s * $pitch / 2}]
     set xk [expr {$xu + $s * 3.2}]
     place [lindex $cb_cell 0] $xk $cb_cap_y
-    lappend cap_boxes [list [expr {$xk - 4.7}] [expr {$cb_cap_y - 4.7}] [expr {$xk + 4.7}] [expr {$cb_cap_y + 4.7}]]
+    lappend cap_boxes [list [expr {$xk - $cb_half}] [expr {$cb_cap_y - $cb_half}] [expr {$xk + $cb_half}] [expr {$cb_cap_y + $cb_half}]]
     lappend bare [lindex $cap_boxes end]
     place [lindex $rd_cell 0] $xd $rd_y
     set top [expr {$rd_y + $dl + 0.055}]
@@ -340,7 +378,7 @@ foreach name $names {
     r metal4 [expr {$xd - 0.3}] 4.6 [expr {$xd + 0.3}] $bot
     topvia1 [expr {$xd - 0.6}] [expr {$island_y - 0.6}] [expr {$xd + 0.6}] [expr {$island_y + 0.6}]
     r via4 [expr {$xd - 0.3}] [expr {$island_y - 0.6}] [expr {$xd + 0.3}] [expr {$island_y + 0.6}]
-    r metal6 [expr {min($xd, $xk)}] [expr {$island_y - 0.95}] [expr {max($xd, $xk)}] [expr {$island_y + 0.95}]
+    r metal6 [expr {min($xd, $xk - 1.4)}] [expr {$island_y - 0.95}] [expr {max($xd, $xk + 1.4)}] [expr {$island_y + 0.95}]
     # the vcas head up to the lowest track
     r metal2 [expr {$xd - 0.3}] $top [expr {$xd + 0.3}] [expr {$vcas_y + 0.5}]
 }
@@ -432,8 +470,8 @@ foreach {p q} $vpairs xq $vquads {
     r metal2 [expr {$xq - 0.3}] $v2 [expr {$xq + 0.3}] [expr {$v1 + 0.5}]
 }
 r metal2 [expr {[lindex $vquads 0] - 0.3}] $v1 [expr {[lindex $vquads end] + 0.3}] [expr {$v1 + 0.5}]
-set cb_top [expr {$cb_cap_y + 4.7}]
-r metal5 [expr {$centre(xu1a) + 3.2 - 4.7}] [expr {$cb_top - 2.0}] [expr {$centre(xu1b) - 3.2 + 4.7}] $cb_top
+set cb_top [expr {$cb_cap_y + $cb_half}]
+r metal5 [expr {$centre(xu1a) + 3.2 - $cb_half}] [expr {$cb_top - 2.0}] [expr {$centre(xu1b) - 3.2 + $cb_half}] $cb_top
 
 # REFERENCE COLUMN
 # Qr with Rr below it, a dummy above and XRf beside. nr, vb, vcas and gnd go up from here.
@@ -460,16 +498,14 @@ r metal3 [expr {$xr - 0.925}] -0.785 [expr {$xr + 0.925}] 0.77
 r via3 [expr {$xr - 0.7}] -0.6 [expr {$xr + 0.7}] 0.6
 r metal4 [expr {$xr - 0.925}] -0.785 [expr {$xr + 0.925}] 0.77
 
-set rr_cell [device rppd w [lindex $ref_ballast 0] l [lindex $ref_ballast 1] bar 0 guard 0]
-set rw [expr {max([lindex $ref_ballast 0] / 2.0 - 0.07, 0.18)}]
+set rr_pieces [lindex $ref_ballast 2]
+set rr_cell [device rppd w [expr {[lindex $ref_ballast 0] / double($rr_pieces)}] l [lindex $ref_ballast 1] bar 0 guard 0]
+set rw [expr {max([lindex $ref_ballast 0] / 2.0 / $rr_pieces - 0.07, 0.18)}]
 set rl [expr {[lindex $ref_ballast 1] / 2.0}]
-set xrr [expr {$xr + 0.95}]
-place [lindex $rr_cell 0] $xrr $yb
-set top [expr {$yb + $rl + 0.055}]
-set bot [expr {$yb - $rl - 0.055}]
-stack [expr {$xrr - $rw}] $top [expr {$xrr + $rw}] [expr {$top + 0.37}] 2 4
-r metal4 [expr {$xr + 0.45}] $top [expr {$xr + 1.45}] 0
-stack [expr {$xrr - $rw}] [expr {$bot - 0.37}] [expr {$xrr + $rw}] $bot 2 5
+set xrr [expr {$xr + 0.6 + $rw}]
+ballast_stack [lindex $rr_cell 0] $xrr $rw $rl $rr_pieces 1.0
+r metal4 [expr {$xr + 0.45}] [expr {$yb + $rl + 0.055}] [expr {$xr + 1.45}] 0
+set rr_bottom [expr {$yb - ($rr_pieces - 1) * $ballast_step - $rl - 0.425}]
 set x_gnd $xrr
 
 # XRf turned over: rfb head on top into the base bus, vb head below
@@ -492,8 +528,9 @@ r metal2 [expr {$xrf - $fw}] [expr {$bot - 0.37}] [expr {$xr - 1.1}] $bot
 # overlap at the bottom edge.
 set rfb_x [expr {$xr + 6.0}]
 set jog [expr {$e_trunk_hi + 0.5}]
-r metal3 [expr {$xr - 1.6}] -9.5 [expr {$xr - 0.3}] $rfb_lo
-stack [expr {$xr - 2.2}] [expr {$jog + 2.0}] [expr {$xr + 2.2}] -9.5 3 4
+set lead_top [expr {$rr_bottom - 0.5}]
+r metal3 [expr {$xr - 1.6}] $lead_top [expr {$xr - 0.3}] $rfb_lo
+stack [expr {$xr - 2.2}] [expr {$jog + 2.0}] [expr {$xr + 2.2}] $lead_top 3 4
 stack [expr {$xr - 2.2}] $jog [expr {$rfb_x + 1.0}] [expr {$jog + 2.0}] 3 4
 stack [expr {$rfb_x - 1.0}] $bottom [expr {$rfb_x + 1.0}] [expr {$jog + 2.0}] 3 4
 text rfb metal3 [expr {$rfb_x - 1.0}] $bottom [expr {$rfb_x + 1.0}] [expr {$bottom + 1.5}]
@@ -502,9 +539,9 @@ text rfb metal3 [expr {$rfb_x - 1.0}] $bottom [expr {$rfb_x + 1.0}] [expr {$bott
 # Tier 1 (HBTs and NMOS) below a channel of Metal3 tracks, tier 2 (PMOS, resistors, caps) above.
 # Tier-1 pins rise to their track on Metal2 and tier-2 pins fall to theirs on Metal4, so the two
 # tiers never meet. The array's nets come up on Metal2 through a gap in tier 1 over Qr.
-set nets {gnd nr vb nb pg ne2 x y ctn su pdb pd m nbot idet idet_ref vcc vcas}
+set nets {gnd nr vb nb pg ne2 x y ctn su pdb pd vr vg nbot vx idet idet_ref vcc vcas}
 set wide {gnd 1.2 vcc 1.2}
-set t1 33.0                          ;# tier-1 HBT centres, above the vcas tree
+set t1 [expr {$v1 + 7.84}]          ;# tier-1 HBT centres, above the vcas tree
 set ty [expr {$t1 + 3.78 + 1.2}]     ;# first track's lower edge
 foreach net $nets {
     set w [expr {[dict exists $wide $net] ? [dict get $wide $net] : $track}]
@@ -542,22 +579,12 @@ proc drop {net x1 y x2} {
 
 # Tier-1 npn13G2: collector up the middle, emitter out to the right, base out to the left.
 proc bias_hbt {x y c b e} {
-    global x_cas
     hbt $x $y
     collector_pad $x $y
     r metal2 [expr {$x + 0.925}] [expr {$y - 0.785}] [expr {$x + 2.2}] [expr {$y + 0.77}]
     rise $e [expr {$x + 1.7}] [expr {$y - 0.785}] [expr {$x + 2.2}]
     base_pad $x $y
     r metal2 [expr {$x - 2.2}] [expr {$y - 1.26}] [expr {$x - 0.925}] [expr {$y - 1.03}]
-    if {$c eq "vcas" && $b eq "vcas"} {
-        # Qd: collector and base meet below the channel and join the array's vcas riser there,
-        # so that vcas crosses the tracks only once
-        set yj [expr {$y + 2.6}]
-        r metal2 [expr {$x - 0.3}] [expr {$y + 1.01}] [expr {$x + 0.3}] [expr {$yj + 0.3}]
-        r metal2 [expr {$x - 2.2}] [expr {$y - 1.26}] [expr {$x - 1.7}] [expr {$yj + 0.3}]
-        r metal2 [expr {$x_cas - 0.15}] $yj [expr {$x + 0.3}] [expr {$yj + 0.3}]
-        return
-    }
     rise $c [expr {$x - 0.3}] [expr {$y + 1.01}] [expr {$x + 0.3}]
     rise $b [expr {$x - 2.2}] [expr {$y - 1.26}] [expr {$x - 1.7}]
 }
@@ -577,8 +604,8 @@ foreach {name c b e} $hbt_right {
 }
 
 # The array's nets: risers from the reference column onto Metal2 below tier 1
-set yc1 27.5
-set yc2 28.9
+set yc1 [expr {$v1 + 2.34}]
+set yc2 [expr {$v1 + 3.74}]
 r metal3 [expr {$x_nr - 0.45}] 6.05 [expr {$x_nr + 0.45}] $yc2
 stack [expr {$x_nr - 0.45}] $yc1 [expr {$x_nr + 0.45}] $yc2 2 3
 rise nr [expr {$x_nr - 0.3}] $yc1 [expr {$x_nr + 0.3}]
@@ -593,7 +620,7 @@ r metal4 [expr {$xr - 0.3}] [expr {$v1 - 0.05}] [expr {$x_cas + 0.3}] [expr {$v1
 r metal4 [expr {$x_cas - 0.3}] [expr {$v1 - 0.05}] [expr {$x_cas + 0.3}] $yc2
 stack [expr {$x_cas - 0.45}] $yc1 [expr {$x_cas + 0.45}] $yc2 2 4
 rise vcas [expr {$x_cas - 0.15}] $yc1 [expr {$x_cas + 0.15}]
-r metal5 [expr {$x_gnd - 0.5}] [expr {$yb - $rl - 0.055 - 0.37}] [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
+r metal5 [expr {$x_gnd - 0.5}] $rr_bottom [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
 r metal5 [expr {$xr - 0.45}] $yc1 [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
 stack [expr {$xr - 0.45}] $yc1 [expr {$xr + 0.45}] $yc2 2 5
 rise gnd [expr {$xr - 0.3}] $yc1 [expr {$xr + 0.3}]
@@ -667,7 +694,13 @@ foreach {name w l d g src} $pmos {
     foreach side {D S} net [list $d $src] shift {-0.3 0.3} {
         lassign [pin $dev $side] px py
         set px [expr {$x + $px}]
-        drop_from $net $px [expr {$oy + $py - $w / 2.0 + 0.03}] $shift
+        set yd [expr {$oy + $py - $w / 2.0 + 0.03}]
+        if {$w < 0.5} {
+            # a narrow device's drain and source pads are under the Metal1 and Metal2 area rules
+            r metal1 [expr {min($px - 0.15, $px + $shift)}] [expr {$oy + $py - 0.105}] [expr {max($px + 0.15, $px + $shift)}] [expr {$oy + $py + 0.105}]
+            r metal2 [expr {min($px - 0.1, $px + $shift)}] $yd [expr {max($px + 0.1, $px + $shift)}] [expr {$yd + 0.4}]
+        }
+        drop_from $net $px $yd $shift
         set ptop [expr {max($ptop, $oy + $py + $w / 2.0)}]
     }
     r metal2 [expr {$x - 0.1}] [expr {$t2 - 0.9}] [expr {$x + 0.1}] $t2
@@ -687,23 +720,36 @@ stack [expr {$x_pmos - 0.8}] [expr {$ntap_y - 0.3}] [expr {$x_pmos - 0.2}] [expr
 drop vcc [expr {$x_pmos - 0.65}] $ntap_y [expr {$x_pmos - 0.35}]
 set x [expr {$x + 2.5}]
 
-# Tier-2 resistors, turned to lie along the row: first net at the left head, second at the right
-foreach {name w l a b} $resistors {
-    set dev [device rppd w $w l $l bar 0 guard 0]
-    set x [expr {$x + $l / 2.0 + 1.2}]
-    set yr [expr {$t2 + 1.2}]
-    place [lindex $dev 0] $x $yr 90
+# Tier-2 resistors, upright in pieces: the first net drops from the first piece's foot, the second
+# from the last piece's, and the pieces are joined alternately at their heads and their feet.
+set foot [expr {$t2 + 0.8}]
+foreach {name w l pieces a b} $resistors {
+    set piece [expr {$l / double($pieces)}]
+    set dev [device rppd w $w l $piece bar 0 guard 0]
     set hw [expr {max($w / 2.0 - 0.07, 0.18)}]
-    foreach side {-1 1} net [list $a $b] {
-        set sx [expr {$x + $side * ($l / 2.0 + 0.24)}]
-        r metal2 [expr {$sx - 0.185}] [expr {$yr - $hw - 0.1}] [expr {$sx + 0.185}] [expr {$yr + $hw + 0.1}]
-        r metal3 [expr {$sx - 0.185}] [expr {$yr - $hw - 0.1}] [expr {$sx + 0.185}] [expr {$yr + $hw + 0.1}]
-        r via2 [expr {$sx - 0.1}] [expr {$yr - 0.1}] [expr {$sx + 0.1}] [expr {$yr + 0.1}]
-        r via3 [expr {$sx - 0.1}] [expr {$yr - 0.1}] [expr {$sx + 0.1}] [expr {$yr + 0.1}]
-        r metal4 [expr {$sx - 0.185}] [expr {$yr - $hw - 0.1}] [expr {$sx + 0.185}] [expr {$yr + $hw + 0.1}]
-        drop $net [expr {$sx - 0.15}] $yr [expr {$sx + 0.15}]
+    set step [expr {$w + 1.2}]
+    set yr [expr {$foot + 0.425 + $piece / 2.0}]
+    set head [expr {$yr + $piece / 2.0 + 0.055}]
+    set x [expr {$x + 0.6}]
+    for {set i 0} {$i < $pieces} {incr i} {
+        place [lindex $dev 0] $x $yr
+        foreach y [list $foot $head] {
+            r metal2 [expr {$x - $hw - 0.1}] $y [expr {$x + $hw + 0.1}] [expr {$y + 0.37}]
+        }
+        if {$i == 0 || $i == $pieces - 1} {
+            set net [expr {$i == 0 ? $a : $b}]
+            r metal3 [expr {$x - 0.2}] $foot [expr {$x + 0.2}] [expr {$foot + 0.4}]
+            r via2 [expr {$x - 0.1}] [expr {$foot + 0.085}] [expr {$x + 0.1}] [expr {$foot + 0.285}]
+            r via3 [expr {$x - 0.1}] [expr {$foot + 0.085}] [expr {$x + 0.1}] [expr {$foot + 0.285}]
+            drop $net [expr {$x - 0.15}] [expr {$foot + 0.37}] [expr {$x + 0.15}]
+        }
+        if {$i < $pieces - 1} {
+            set y [expr {$i % 2 == 0 ? $head : $foot}]
+            r metal2 $x $y [expr {$x + $step}] [expr {$y + 0.37}]
+        }
+        set x [expr {$x + $step}]
     }
-    set x [expr {$x + $l / 2.0 + 1.2}]
+    set x [expr {$x + 0.6}]
 }
 
 # MIM caps dropping onto the tracks: bottom plate from its left edge, top plate from its right,
@@ -747,18 +793,33 @@ stack [expr {$xv + $half + 1.0}] [expr {$yt - 0.8}] [expr {$xv + $half + 2.2}] [
 drop vcc [expr {$xv + $half + 1.3}] [expr {$yt + 0.3}] [expr {$xv + $half + 1.9}]
 set x [expr {$xv + $half + 4.5}]
 
-# The small MIM caps right of it, the nr cap above the vcas cap. The vcas cap drops from its left
-# edge onto the top track. The nr cap's drops pass under the vcas cap, whose gnd plate shields
-# them, so that no edge of the one faces the other.
-set cas [device cap_cmim w [lindex $cas_cap 0] l [lindex $cas_cap 1] wmax 0 lmax 0]
-set w [lindex $cas_cap 0]
+# The small MIM caps right of it, the nr cap above the vx cap. The vx cap drops from its left edge
+# onto its track. The nr cap's drops pass under the vx cap, whose gnd plate shields them, so that
+# no edge of the one faces the other.
+set cx [device cap_cmim w [lindex $vx_cap 0] l [lindex $vx_cap 1] wmax 0 lmax 0]
+set w [lindex $vx_cap 0]
 set x [expr {$x + $w / 2.0 + 1.0}]
 set y [expr {$t2 + 3.6 + $w / 2.0}]
-cap_drops $cas $x $y $w vcas gnd 1
+cap_drops $cx $x $y $w vx gnd 1
 set y [expr {$y + $w / 2.0 + 6.0}]
 set comp [device cap_cmim w [lindex $comp_cap 0] l [lindex $comp_cap 1] wmax 0 lmax 0]
 set w [lindex $comp_cap 0]
 cap_drops $comp $x [expr {$y + $w / 2.0 + 4.6}] $w nr gnd
+
+# XCcas left of the reference column, mirroring the supply cap, on the vcas tree's first level 6 um
+# from its root. Its TopMetal1 tab keeps clear of the coll lead above the root.
+set w [lindex $cas_cap 0]
+set cas [device cap_cmim w $w l [lindex $cas_cap 1] wmax 0 lmax 0]
+set half [expr {$w / 2.0 + 0.6}]
+set xc [expr {$xr - 4.0 - $half}]
+set yc [expr {$yc1 + 1.6 + $half}]
+place [lindex $cas 0] $xc $yc
+lappend cap_boxes [list [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]]
+r metal5 [expr {$xc + $half - 1.0}] $yc1 $xr [expr {$yc - $half + 1.0}]
+set xi [expr {$xr - 6.0}]
+stack [expr {$xi - 0.5}] [expr {$v1 - 0.05}] [expr {$xi + 0.5}] [expr {$v1 + 0.55}] 2 5
+topvia1 [expr {$xi - 0.6}] [expr {$v1 - 0.45}] [expr {$xi + 0.6}] [expr {$v1 + 0.95}]
+r metal6 [expr {$xi - 0.95}] [expr {$v1 - 0.8}] [expr {$xi + 0.95}] $yc
 
 # Each track runs between its outermost pins, and the ports' tracks also reach the left edge.
 set bx1 [expr {$x_nmos - 3.5}]
@@ -799,7 +860,7 @@ load pa_core_nofill -force
 foreach area [concat $keep_out $cap_boxes] {
     foreach layer $metals { r $layer {*}$area }
 }
-lappend bare [list -3.4 $bottom $right -9.9]
+lappend bare [list -3.4 $bottom $right [expr {$ycap + $cap_l / 2.0 + 0.7}]]
 foreach area $bare {
     foreach layer {obsactive obspoly} { r $layer {*}$area }
 }
