@@ -45,7 +45,7 @@ save v(rfout) i(vld) v(vcc) i(vvcc) v(det) v(det_ref) v(core_coll) v(idet) v(ide
 + v(xcore.xu2b.mid) v(xcore.xu2b.eb) v(xcore.xu1b.mid) v(xcore.xu1b.eb)
 + v(xcore.vb) v(xcore.vcas) v(xcore.xbias.nb) v(xcore.xbias.pg) v(xcore.xbias.ne2)
 + v(xcore.xbias.x) v(xcore.xbias.ctn) v(xcore.xbias.y) v(xcore.xbias.nr) v(xcore.xbias.er)
-+ v(xcore.xbias.m)
++ v(xcore.xbias.vx)
 tran 0.2p $&tstop $&tsettle $&tmax
 
 * VCE OF EVERY HBT, WORST OF EACH ROLE
@@ -78,7 +78,7 @@ foreach k 2 3 4 5 6 7 8
   let vce_pk_cb_v = max(vce_pk_cb_v, vecmax(cb$k))
   let vce_min_cb_v = min(vce_min_cb_v, vecmin(cb$k))
 end
-* bias block: Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbl, Qd1, Qd2, Qd
+* bias block: Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbl, Qd1, Qd2, Qs
 let b1 = v(xcore.xbias.nb)
 let b2 = v(xcore.xbias.pg) - v(xcore.xbias.ne2)
 let b3 = v(xcore.xbias.x)
@@ -88,7 +88,7 @@ let b6 = v(vcc) - v(xcore.vb)
 let b7 = v(xcore.vb)
 let b8 = v(idet)
 let b9 = v(idet_ref)
-let b10 = v(xcore.vcas) - v(xcore.xbias.m)
+let b10 = v(xcore.xbias.vx)
 let bias_pk = max(max(max(vecmax(b1), vecmax(b2)), max(vecmax(b3), vecmax(b4))), max(max(vecmax(b5), vecmax(b6)), max(vecmax(b7), vecmax(b8))))
 let vce_pk_bias_v = max(bias_pk, max(vecmax(b9), vecmax(b10)))
 let bias_min = min(min(min(vecmin(b1), vecmin(b2)), min(vecmin(b3), vecmin(b4))), min(min(vecmin(b5), vecmin(b6)), min(vecmin(b7), vecmin(b8))))

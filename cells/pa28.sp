@@ -6,9 +6,9 @@
 * Magic extracts no inductance, so each RF strap of pa_core is placed at its port: the common lead
 * in series with the tree's branches in parallel, from layout/straps.py (strip formula, drawn
 * widths and lengths, the kit's typical thicknesses).
-.param l_rfb_strap=57.5p r_rfb_strap=2.04    $ Metal3 tree 1 to 2.75 um wide, 66 um lead to the bottom edge
+.param l_rfb_strap=57.7p r_rfb_strap=2.12    $ Metal3 tree 1 to 2.75 um wide, 67 um lead to the bottom edge
 .param l_emit_strap=15.5p r_emit_strap=0.109 $ TopMetal1 and TopMetal2 tree 3 um wide, 4.5 um lead
-.param l_coll_strap=68.8p r_coll_strap=0.247 $ TopMetal1 and TopMetal2 tree 3 um wide, 6 x 80 um lead to the top edge
+.param l_coll_strap=73.8p r_coll_strap=0.257 $ TopMetal1 and TopMetal2 tree 3 um wide, 6 x 85 um lead to the top edge
 
 .subckt pa28 rfin rfout vcc gnd pd det det_ref
 Xin   rfin rfb gnd pa_inmatch                          $ DC block, L-match, stabiliser

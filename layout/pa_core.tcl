@@ -192,13 +192,13 @@ proc dummy {x y side} {
     r psc [expr {$tx - 0.08}] [expr {$y + 1.05}] [expr {$tx + 0.08}] [expr {$y + 1.21}]
 }
 
-# Ballast pieces in parallel, one under the other from yb down: every top head on Metal4, every
+# Ballast pieces in parallel, one under the other from y0 down: every top head on Metal4, every
 # bottom head on Metal5. A Metal4 strap of width gap runs down the middle to each top head, so the
 # bottom heads above the last reach Metal5 only through their outer parts.
-proc ballast_stack {cell x hw hl pieces gap} {
-    global yb ballast_step
+proc ballast_stack {cell x y0 hw hl pieces gap} {
+    set step [expr {2 * $hl + 1.57}]   ;# EXTBlock 0.31 apart
     for {set i 0} {$i < $pieces} {incr i} {
-        set y [expr {$yb - $i * $ballast_step}]
+        set y [expr {$y0 - $i * $step}]
         place $cell $x $y
         set top [expr {$y + $hl + 0.055}]
         set bot [expr {$y - $hl - 0.055}]
@@ -213,7 +213,7 @@ proc ballast_stack {cell x hw hl pieces gap} {
             set inner [expr {$x + $side * ($gap / 2 + 0.3)}]
             stack $inner [expr {$bot - 0.37}] [expr {$x + $side * $hw}] $bot 3 5
         }
-        r metal4 [expr {$x - $gap / 2}] [expr {$top - $ballast_step}] [expr {$x + $gap / 2}] $top
+        r metal4 [expr {$x - $gap / 2}] [expr {$top - $step}] [expr {$x + $gap / 2}] $top
     }
 }
 
@@ -266,7 +266,6 @@ dummy [expr {$last * $pitch}] $row 1
 
 # Ballast band and bypass caps below the rows
 set yb   -7.2                         ;# first ballast piece's centre
-set ballast_step 2.3                  ;# one piece under the next, EXTBlock 0.31 apart
 set cap_w [lindex $bypass 0]
 set cap_l [lindex $bypass 1]
 set ycap [expr {-10.6 - ($cap_l / 2.0 + 0.6)}]
@@ -354,7 +353,7 @@ foreach name $names {
     text ${name}_cb metal4 [expr {$xf + 1}] 4.6 [expr {$xf + 2}] 5.6
 
     # ballast: eb onto its top head, its bottom head down to the bypass cap's Metal5 plate
-    ballast_stack [lindex $ballast_cell 0] $xu $bw $bl $pieces $ballast_strap
+    ballast_stack [lindex $ballast_cell 0] $xu $yb $bw $bl $pieces $ballast_strap
     r metal4 [expr {$xu - $ballast_strap / 2}] [expr {$yb + $bl + 0.055}] [expr {$xu + $ballast_strap / 2}] -0.785
     r metal5 [expr {$xu - $bw}] [expr {$ycap + $cap_l / 2.0 - 0.4}] [expr {$xu + $bw}] [expr {$yb - $bl - 0.055}]
 
@@ -503,9 +502,11 @@ set rr_cell [device rppd w [expr {[lindex $ref_ballast 0] / double($rr_pieces)}]
 set rw [expr {max([lindex $ref_ballast 0] / 2.0 / $rr_pieces - 0.07, 0.18)}]
 set rl [expr {[lindex $ref_ballast 1] / 2.0}]
 set xrr [expr {$xr + 0.6 + $rw}]
-ballast_stack [lindex $rr_cell 0] $xrr $rw $rl $rr_pieces 1.0
-r metal4 [expr {$xr + 0.45}] [expr {$yb + $rl + 0.055}] [expr {$xr + 1.45}] 0
-set rr_bottom [expr {$yb - ($rr_pieces - 1) * $ballast_step - $rl - 0.425}]
+# Rr's top heads line up with the ballasts' whatever its length, and the rfb lead widens below it
+set yr [expr {$yb + $bl - $rl}]
+ballast_stack [lindex $rr_cell 0] $xrr $yr $rw $rl $rr_pieces 1.0
+r metal4 [expr {$xr + 0.45}] [expr {$yr + $rl + 0.055}] [expr {$xr + 1.45}] 0
+set rr_bottom [expr {$yr - ($rr_pieces - 1) * (2 * $rl + 1.57) - $rl - 0.425}]
 set x_gnd $xrr
 
 # XRf turned over: rfb head on top into the base bus, vb head below
@@ -793,18 +794,18 @@ stack [expr {$xv + $half + 1.0}] [expr {$yt - 0.8}] [expr {$xv + $half + 2.2}] [
 drop vcc [expr {$xv + $half + 1.3}] [expr {$yt + 0.3}] [expr {$xv + $half + 1.9}]
 set x [expr {$xv + $half + 4.5}]
 
-# The small MIM caps right of it, the nr cap above the vx cap. The vx cap drops from its left edge
-# onto its track. The nr cap's drops pass under the vx cap, whose gnd plate shields them, so that
-# no edge of the one faces the other.
+# The bias block's own caps right of it, the vx cap and then the nr cap, both dropping from their
+# bottom edges onto the tracks. Side by side they stay under the supply cap's top edge, which keeps
+# the coll lead short. Their facing plates are 2 um further apart than the rule asks.
 set cx [device cap_cmim w [lindex $vx_cap 0] l [lindex $vx_cap 1] wmax 0 lmax 0]
 set w [lindex $vx_cap 0]
 set x [expr {$x + $w / 2.0 + 1.0}]
-set y [expr {$t2 + 3.6 + $w / 2.0}]
-cap_drops $cx $x $y $w vx gnd 1
-set y [expr {$y + $w / 2.0 + 6.0}]
+cap_drops $cx $x [expr {$t2 + 3.6 + $w / 2.0}] $w vx gnd 1
+set x [expr {$x + $w / 2.0 + 0.6 + 2.0}]
 set comp [device cap_cmim w [lindex $comp_cap 0] l [lindex $comp_cap 1] wmax 0 lmax 0]
 set w [lindex $comp_cap 0]
-cap_drops $comp $x [expr {$y + $w / 2.0 + 4.6}] $w nr gnd
+set x [expr {$x + $w / 2.0 + 0.6}]
+cap_drops $comp $x [expr {$t2 + 3.6 + $w / 2.0}] $w nr gnd
 
 # XCcas left of the reference column, mirroring the supply cap, on the vcas tree's first level 6 um
 # from its root. Its TopMetal1 tab keeps clear of the coll lead above the root.

@@ -24,8 +24,8 @@ STRAPS = {
         ("second level", "Metal2", 2.75, 17.4, 4),
         ("first level, connector", "Metal2", 1.0, 1.3, 2),
         ("first level", "Metal3", 2.5, 37.7, 2),
-        ("common lead, past Rr and XRf", "Metal3", 1.3, 3.7, 1),
-        ("common lead, between the bypass caps", "Metal3+Metal4", 4.4, 48.0, 1),
+        ("common lead, past Rr and XRf", "Metal3", 1.3, 5.0, 1),
+        ("common lead, between the bypass caps", "Metal3+Metal4", 4.4, 47.3, 1),
         ("common lead, aside and down to the edge", "Metal3+Metal4", 2.0, 14.5, 1),
     ],
     "emit": [
@@ -40,7 +40,7 @@ STRAPS = {
         ("second level", "TopMetal2", 3.0, 17.4, 4),
         ("second level, stub to the first level", "TopMetal2", 3.0, 5.0, 2),
         ("first level", "TopMetal2", 3.0, 37.7, 2),
-        ("common lead to the top edge", "TopMetal2", 6.0, 79.7, 1),
+        ("common lead to the top edge", "TopMetal2", 6.0, 85.3, 1),
     ],
     "vcas": [
         ("pair track, pair centre to an XRd", "Metal2", 0.5, 8.7, 8),

@@ -20,21 +20,35 @@ The b halves are drawn as mirror images of the a halves, so every tree below is 
 the reference column. Every dummy has its base, emitter and collector shorted to the substrate,
 so LVS drops it.
 
-- Each half cell's emitters climb to its own Metal3 to TopMetal1 bus (eb). A 3.86 um Metal4 strap
-  takes the DC to the 6 um ballast below the rows, and a TopMetal1 sheet takes the RF to the top
+- Each half cell's emitters climb to its own Metal3 to TopMetal1 bus (eb). A 4 um Metal4 strap
+  takes the DC to the ballast below the rows, and a TopMetal1 sheet takes the RF to the top
   plate of the half cell's 1 pF bypass cap (15.6 x 42.7 um), which lies straight below it.
+- The 24 um ballast is wider than a half cell's 17.4 um, so it is drawn as two 12 um pieces in
+  parallel, one under the other, 2.3 um apart (LVS merges them). The strap runs down the middle
+  to both top heads, and a Metal5 sheet joins both bottom heads to the cap's bottom plate. The
+  upper piece's bottom head reaches that sheet through its outer parts, clear of the strap.
+  Rr is drawn the same way as two 4 um pieces, a third of a half cell's.
 - Each half cell's common-base bases sit on a Metal1 line and a Metal4 bar (cb). A Metal4 riser
   climbs from that bar in the inner gap on the outer side of the middle column, past the
-  collector tree, to XRd. XCcb (8.2 um) lies beside it, its top plate joined to the riser
-  through a TopVia1 island, its bottom plate on a Metal5 gnd strip along the caps' top edge.
+  collector tree, to XRd (7.5 um long). XCcb (3.2 um) lies beside it, its top plate joined to the
+  riser through a TopVia1 island and a TopMetal1 sheet that covers the whole cap, its bottom
+  plate on a Metal5 gnd strip along the caps' top edge.
 - Three equal-branch trees feed the half cells from the reference column: rfb below the rows,
   coll above them and emit along the bypass caps' bottom edge. Each has pair bars over two half
   cells, a second level joining two pairs and a first level joining the two sides, so every half
   cell sees the same path to the centre. vcas is fed the same way to the eight XRd, on three
   Metal2 tracks above them.
-- The bias block sits above the cascode-base parts, 11.5 um higher than before, and is otherwise
-  unchanged. nr, gnd, vb and vcas come up from the reference column through a gap in its HBT row.
-  The 63 um supply cap moved 2.5 um to the right, clear of the coll lead.
+- The bias block sits above the cascode-base parts, which the longer XRd lifts by 4.1 um. nr,
+  gnd, vb and vcas come up from the reference column through a gap in its HBT row. The eight vx
+  sinks (Qsa to Qsh) sit four at each end of that row. The flipped follower's PMOS join the one
+  n-well, Mf as four 11.75 um pieces and Mu as two 10 um pieces (LU.a). The string resistors
+  stand upright in pieces joined head to head (Rt four of 8.9 um, Rb four of 14 um, R3 and Rp
+  two each), so both ends of each reach the tracks from below. The channel carries vr, vg and vx
+  as tracks of their own.
+- XCcas (25.8 um, 1 pF) lies over the bias block left of the reference column, mirroring the
+  63 um supply cap on the right. Its TopMetal1 tab lands on the vcas tree's first level 6 um from
+  the root, just clear of the coll lead. XCx and XCc stand side by side right of the supply cap,
+  under its top edge.
 - The coll lead rises on TopMetal2 from the collector tree's centre over the bias block's
   channel to the top edge. The rfb lead runs down between Rr and XRf, between the two middle
   bypass caps, and 6 um aside under the emitter tree's first level, so that the rfb and emit
@@ -53,8 +67,10 @@ Every via and strap is sized for the ff_cold peak at rated drive with 1.5 times 
 the process specification's current-density table (11 years at 105 C), with room for the
 redesign that follows: 60 mA peak (25 mA DC) on coll and emit, 7.5 mA peak (3.1 mA DC) a half
 cell, 2.5 mA peak a column. Via counts are the cuts in build/gds/pa_core.gds. The ballast path
-carries the DC and the part of the RF that the bypass cap leaves it (5.7 ohm against 43 ohm at
-28 GHz), about 3.7 mA at the peak.
+carries the DC and the part of the RF that the bypass cap leaves it. With 10.7 ohm against the
+cap's 5.7 ohm at 28 GHz that part is 0.47 of the 4.4 mA RF peak, against 0.13 with the earlier
+43 ohm, so the path now carries about 5.2 mA at the peak (3.7 mA before). This is a hand figure
+from the divider and ignores the via and bar resistance, which would lower it.
 
 | path | drawn | limit | peak | margin |
 |---|---|---|---|---|
@@ -65,10 +81,10 @@ carries the DC and the part of the RF that the bypass cap leaves it (5.7 ohm aga
 | pair bar at its centre | TopMetal1, 3 um | 45 mA | 15 mA | 3.0 |
 | emit pair bar to a cap plate | 26 TopVia1 | 36 mA | 7.5 mA | 4.9 |
 | eb to the bypass cap | TopMetal1 sheet, 13.6 um | 204 mA | 7.5 mA | 27 |
-| ballast strap | Metal4, 3.86 um | 7.7 mA | 3.7 mA | 2.1 |
-| ballast head | 14 each of Via1 to Via3 | 5.6 mA | 3.7 mA | 1.5 |
-| ballast head contacts (generator) | 17 | 5.1 mA | 3.7 mA | 1.4 |
-| ballast | rppd, 6 um | 7.2 mA | 3.7 mA | 1.9 |
+| ballast strap | Metal4, 4 um | 8.0 mA | 5.2 mA | 1.5 |
+| ballast head, each piece | 29 each of Via1 to Via3 (18 Via3 and Via4 at the upper foot) | 7.2 mA | 2.6 mA | 2.8 |
+| ballast head contacts (generator), each piece | 35 | 10.5 mA | 2.6 mA | 4.0 |
+| ballast | rppd, two 12 um pieces | 28.8 mA | 5.2 mA | 5.5 |
 | CB collector, Via1 / Via2 to Via4 / TopVia1 | 12 / 16 each / 4 | 4.8 / 6.4 / 5.6 mA | 2.5 mA | 1.9 / 2.6 / 2.2 |
 | CB collector Metal1, off the kit's bar | 1.85 um | 1.85 mA | 2.5 mA | 0.74 |
 | mid, CE collector to CB emitter | Metal2, 3 um | 6 mA | 2.5 mA | 2.4 |
@@ -80,7 +96,8 @@ Four rows stay under 1.5 on the peak, and each is set by the kit's npn13G2 cell.
 Metal1 bar is 1.85 um long and its emitter has eight Via1, so no Nx=1 device carries 2.5 mA
 with 1.5 times margin. On the DC of a column (1.03 mA at rated drive) the least margin is 1.8.
 The CB collector's Via1 starts 0.4 um off the kit's bar to keep coll 0.6 um from mid. The ballast
-head contacts are the generator's and the head is as wide as the ballast.
+head contacts are the generator's and each head is as wide as its piece. The strap was widened
+from 3.86 to 4 um to hold 1.5 at the new peak.
 
 ## Straps
 
@@ -99,8 +116,8 @@ benches.
 | rfb | pair bar, to a half cell | Metal3, 1.0 x 8.7 um | 5.2 pH | 0.77 ohm | 8 |
 | rfb | second level | Metal2, 2.75 x 17.4 um | 10.1 pH | 0.56 ohm | 4 |
 | rfb | first level | Metal3, 2.5 x 37.7 um | 28.2 pH | 1.33 ohm | 2 |
-| rfb | lead, between the caps | Metal3 and Metal4, 4.4 x 48 um | 31.1 pH | 0.48 ohm | 1 |
-| rfb | lead, the rest | Metal3 (and Metal4), 1.3 to 2 um, 18 um | 8.9 pH | 0.57 ohm | 1 |
+| rfb | lead, between the caps | Metal3 and Metal4, 4.4 x 47.3 um | 30.5 pH | 0.47 ohm | 1 |
+| rfb | lead, the rest | Metal3 (and Metal4), 1.3 to 2 um, 19.5 um | 9.7 pH | 0.66 ohm | 1 |
 | emit | pair bar, to a half cell | TopMetal1, 3 x 8.7 um | 3.3 pH | 52 mohm | 8 |
 | emit | second level and stub | TopMetal2, 3 x 17.4 and 3 x 5 um | 9.4 pH | 82 mohm | 4 and 2 |
 | emit | first level | TopMetal2, 3 x 37.7 um | 23.1 pH | 138 mohm | 2 |
@@ -108,7 +125,7 @@ benches.
 | coll | pair bar, to a half cell | TopMetal1, 3 x 8.7 um | 3.3 pH | 52 mohm | 8 |
 | coll | second level and stub | TopMetal2, 3 x 17.4 and 3 x 5 um | 9.4 pH | 82 mohm | 4 and 2 |
 | coll | first level | TopMetal2, 3 x 37.7 um | 23.1 pH | 138 mohm | 2 |
-| coll | lead to the top edge | TopMetal2, 6 x 79.7 um | 54.2 pH | 146 mohm | 1 |
+| coll | lead to the top edge | TopMetal2, 6 x 85.3 um | 59.1 pH | 156 mohm | 1 |
 | vcas | pair track, to an XRd | Metal2, 0.5 x 8.7 um | 5.9 pH | 1.5 ohm | 8 |
 | vcas | second level | Metal2, 0.5 x 18.4 um | 15.2 pH | 3.2 ohm | 4 |
 | vcas | first level | Metal2, 0.5 x 41.6 um | 41.1 pH | 7.3 ohm | 2 |
@@ -116,13 +133,13 @@ benches.
 
 | port | seen by the array | placed as |
 |---|---|---|
-| rfb | 57.5 pH, 2.04 ohm | l_rfb_strap, r_rfb_strap |
+| rfb | 57.7 pH, 2.12 ohm | l_rfb_strap, r_rfb_strap |
 | emit | 15.5 pH, 0.109 ohm | l_emit_strap, r_emit_strap |
-| coll | 68.8 pH, 0.247 ohm | l_coll_strap, r_coll_strap |
+| coll | 73.8 pH, 0.257 ohm | l_coll_strap, r_coll_strap |
 | vcas | 28.9 pH, 5.6 ohm | not placed: vcas is no port, and each half cell ends it in XRd and XCcb |
 
 The coll lead is most of the collector's strap, because the bias block lies between the array
-and the top edge. Each half cell's own path from eb through its TopMetal1 sheet and bypass cap
+and the top edge. It grew by 5.6 um with the longer XRd and the larger supply-side caps. Each half cell's own path from eb through its TopMetal1 sheet and bypass cap
 (about 19 pH for the 43 um cap) is inside the half cell and is not placed.
 
 ## Fill exclusion
@@ -142,49 +159,46 @@ obstruction types as shields, and with them in pa_core.gds the extracted coll fe
 ## Results
 
 From `signoff run signoff/pa_core.toml` on the extracted core: DRC clean, LVS matched, area
-28,978 um2 (182 x 159 um), settling within 0.23 % at 50 ns (the limit is 5 %). Both layout faults
-(a missing Via3 under Xu2a's ballast, and Xu3b's ballast drawn 4 um wide in the layout only) are
-caught by LVS.
+38,361 um2 (234 x 164 um, 28,978 um2 before the flipped follower), settling within 0.55 % at
+50 ns (worst at ss_cold, the limit is 5 %). Both layout faults (a missing Via3 under the upper
+ballast piece of Xu2a, and Xu3b's ballast drawn as two 8 um pieces in the layout only) are caught
+by LVS. The bias block grew by 9,400 um2: four sinks at each end of the HBT row, ten more PMOS
+in the well, the upright string resistors and the two 1 pF caps.
 
 Extracted capacitance of the RF nets (`signoff extract signoff/pa_core.toml pa_core`, Magic,
 capacitance only):
 
 | net | total | to gnd | notes |
 |---|---|---|---|
-| coll | 71 fF | 41 fF | 1.6 fF to each mid, 1.0 to 1.7 fF to each cb, 1.9 fF to vcc |
-| rfb | 80 fF | 32 fF | 3.4, 5.2, 6.0 and 6.1 fF to the eb of half cells 1 to 4, 5.1 fF to emit |
-| emit | 139 fF | 81 fF | the bypass caps' bottom plates, 6.1 to 6.7 fF to each eb |
-| vcas | 43 fF | 30 fF | 7.8 fF to vcc, 1.5 fF to m |
+| coll | 72 fF | 43 fF | 1.6 fF to each mid, 1.9 fF to vcc, 1.1 fF to vcas |
+| rfb | 85 fF | 30 fF | 6.3 to 7.3 fF to the eb of half cells 2 to 4, 5.1 fF to emit |
+| emit | 232 fF | 99 fF | the bypass caps' bottom plates, 14.7 to 15.3 fF to each eb |
+| vcas | 58 fF | 27 fF | 17 fF to vcc, 6.2 fF to vx, 2.8 fF to vg |
 | xu1a_mid | 10 fF | 4.2 fF | |
 
-The output match was sized for about 36 fF at coll, so the new collector capacitance is about
-twice its design value. The collector tree's TopMetal1 pair bars, the larger collector stacks
-and the coll lead add to it. Coll couples at most 0.24 fF into any bias net (nr and vb, under
-the lead). rfb's coupling to the eb buses is equal within each cell's two halves but differs
-between cells, because the Metal4 ballast straps cross the base tree's second and first levels
-only under half cells 2 to 4.
+The wider ballast pieces and their Metal5 sheet add to emit and to the eb buses, and the wider
+strap adds about 1 fF to each rfb to eb coupling. Coll couples at most 0.26 fF into any bias net
+other than vcas (nr, under the lead). vcas carries XCcas, so its 58 fF of wiring is under 6 %
+of its load.
 
 The whole amplifier at tt on the extracted core with the straps placed
-(`signoff sim signoff/pa.toml BENCH --corner tt`):
+(`signoff sim signoff/pa.toml BENCH --corner tt`, run /tmp/runs/layout2, the other blocks from
+their schematics):
 
-| figure | this layout (run /tmp/runs/layout) | previous four-cell layout |
+| figure | this layout | previous layout (run /tmp/runs/layout) |
 |---|---|---|
-| Pout at 2 dBm available | 9.99 dBm | 11.28 dBm |
-| PAE | 21.3 % | 29.3 % |
-| gain | 7.99 dB | |
-| supply power | 39.5 mW | |
-| CE Vce, least and largest | 0.36 V, 1.08 V | |
-| CB Vce, least and largest | 0.14 V, 3.16 V | |
-| iq (bias bench) | 6.45 mA | |
-| cell spread, worst of 30 samples (bias bench) | 5.20 % | |
-| loop overshoot, worst of six (loops bench, no mismatch) | 10.1 % (vcas at rest) | |
+| Pout at 2 dBm available | 10.28 dBm | 9.99 dBm |
+| PAE | 27.1 % | 21.3 % |
+| gain | 8.28 dB | 7.99 dB |
+| supply power | 33.5 mW | 39.5 mW |
+| CE Vce, least and largest | 0.62 V, 1.65 V | 0.36 V, 1.08 V |
+| CB Vce, least and largest | 0.22 V, 2.32 V | 0.14 V, 3.16 V |
+| iq (bias bench) | 6.11 mA | 6.45 mA |
+| cell spread, worst of 30 samples (bias bench) | 11.9 % | 5.20 % |
 
-The loss of 1.3 dB comes with the doubled collector capacitance, the straps now placed at the
-ports (69 pH at coll, 58 pH and 2 ohm at rfb) and the per-half-cell XCcb, none of which the
-matching networks were sized for. The CB Vce peak of 3.16 V follows from XCcb: eight 100 fF caps
-hold the common-base bases far more firmly than the single loose vcas cap did, so the bases no
-longer follow the collector. XRd and XCcb are starting values, to be retuned with the matching
-networks.
+The cell spread now misses its 10 % limit. It follows from the ballast, which drops 0.3 VT where
+the earlier one dropped 1.2 VT, so the six area draws of a cell are barely degenerated. The CB
+Vce still misses the measured-range stretch rows (0.4 to 2.0 V) at both ends.
 
 ## Failures met and mended
 
@@ -256,3 +270,17 @@ networks.
 - The first via count from the GDS gave nine each of Via2 to Via4 under a CB collector, two
   TopVia1 over a CE emitter and two TopVia2 at a pair's centre, under 1.5 times their peak. Fix:
   1.8 um stacks, a 1.6 um TopVia1 pad on a wider eb TopMetal1 and 6 um TopVia2 rows.
+- The stacked ballast pieces first stood 2.2 um apart, and their EXTBlock covers came 0.25 um
+  apart (EXTB.b, 0.31). Fix: 2.3 um, with the bypass caps 0.6 um lower to keep the lower
+  piece's Metal5 clear of the next cap's plate.
+- The TopMetal1 sheet from the cb island ended at the 3.2 um XCcb's centre and left a 1.4 um
+  notch against the cap's own TopMetal1 (TM1.a). Fix: the sheet covers the whole cap.
+- The resistor feet's Metal3 pads came to 0.11 um2 (M3.d). Fix: 0.4 x 0.4 um pads.
+- The 0.35 um PMOS diodes Mha and Mhb had their Metal1 and Metal2 pads under the area rules, and
+  the first extension came 0.14 um from the gate's Metal1 (M1.b, M2.b). Fix: the Metal1 pad
+  keeps the generator's height and the Metal2 pad starts at the pin's inner edge.
+- With the nr cap above the vx cap the core's top edge rose to 113 um, and the coll lead with
+  it (101 um, about 70 pH). Fix: the two caps stand side by side right of the supply cap; the
+  lead is 85 um.
+- The power bench still probed xbias.m, a node of the earlier vcas string, and every figure of
+  the run was lost. Fix: the bias Vce check reads the Qs sinks' collector (vx) in its place.
