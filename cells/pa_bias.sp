@@ -63,8 +63,8 @@ XM3 nr pg vcc vcc sg13_hv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 * The reference cell copies one emitter of the array's 24.
 * Qr: npn13G2 Nx=1 at 255 uA, the unit cell's current density.
 XQr nr vb er gnd npn13G2 Nx=1
-* Rr: a half cell's ballast scaled by 3 (w 24/3 um, same l): 32 ohm, the same 8 mV drop.
-XRr er gnd gnd rppd w=8u l=0.73u
+* Rr: a half cell's ballast scaled by 3 (w 12/3 um, same l): 64 ohm, the same 16 mV drop.
+XRr er gnd gnd rppd w=4u l=0.73u
 * Qh: the helper; its emitter is vb. Cc on nr sets the mirror loop's dominant pole.
 XQh vcc nr vb gnd npn13G2 Nx=1
 XCc nr gnd cap_cmim w=8u l=8u

@@ -9,10 +9,10 @@ XqE2 mid b eb gnd npn13G2 Nx=1
 XqE3 mid b eb gnd npn13G2 Nx=1
 
 * BALLAST
-* 10.7 ohm drops 8 mV = 0.3 VT at the half cell's quiescent 0.72 mA. Its DC drop grows with the
+* 21.5 ohm drops 16 mV = 0.6 VT at the half cell's quiescent 0.72 mA. Its DC drop grows with the
 * class-AB current and pulls the array towards class B: at 43 ohm the gain was 1 dB down at
-* 4.9 dBm out. Sharing rests on the six area draws a cell and the interleaving.
-XrE eb e gnd rppd w=24u l=0.73u               $ 24 um wide for 1.75 mA DC at rated drive
+* 4.9 dBm out. At 10.7 ohm the worst cell of 30 samples read 11.9 %, past the share row.
+XrE eb e gnd rppd w=12u l=0.73u               $ 12 um wide for 1.75 mA DC at rated drive
 XcE eb e cap_cmim w=15.6u l=42.7u             $ 1 pF bypass, 5.7 ohm at 28 GHz, RC 43 ps
 
 * COMMON-BASE SIDE

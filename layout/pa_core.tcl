@@ -4,16 +4,16 @@
 # pins.
 set units       4              ;# cells 1..4, each the half cells Xuka and Xukb
 set emitters    3              ;# XqE1..3 under XqC1..3 in each half cell
-set ballast     {24 0.73 2}    ;# XrE w l, drawn in parallel pieces
+set ballast     {12 0.73 1}    ;# XrE w l, drawn in parallel pieces
 set bypass      {15.6 42.7}    ;# XcE w l, 1 pF under its own half cell
 set base_res    {1 7.5}        ;# XRd w l
-set base_cap    {3.2 3.2}      ;# XCcb w l
-set ref_ballast {8 0.73 2}     ;# pa_bias XRr w l, drawn in parallel pieces
+set base_cap    {3.65 3.65}    ;# XCcb w l
+set ref_ballast {4 0.73 1}     ;# pa_bias XRr w l, drawn in parallel pieces
 set feed        {1 2}          ;# XRf w l
 set cas_cap     {25.8 25.8}    ;# XCcas w l
 set vcc_cap     {63 63}        ;# XCvcc w l
 set comp_cap    {8 8}          ;# pa_bias XCc w l
-set vx_cap      {25.8 25.8}    ;# pa_bias XCx w l
+set vx_cap      {44.7 44.7}    ;# pa_bias XCx w l
 
 # pa_bias MOS: name w l drain gate source (bodies on vcc or gnd)
 # Devices wider than 12 um are drawn as parallel pieces (M3, M5, M6, Mf, Mu), because a whole
@@ -35,10 +35,10 @@ set pmos {
     M6b  11    1    nr   ctn  vcc
     Mpd4 1     0.4  ctn  pdb  vcc
     Mr   4     1    vg   vg   vr
-    Mfa  11.75 1    vx   vg   vcas
-    Mfb  11.75 1    vx   vg   vcas
-    Mfc  11.75 1    vx   vg   vcas
-    Mfd  11.75 1    vx   vg   vcas
+    Mfa  9     1    vx   vg   vcas
+    Mfb  9     1    vx   vg   vcas
+    Mfc  9     1    vx   vg   vcas
+    Mfd  9     1    vx   vg   vcas
     Mua  10    0.45 vcas vx   vcc
     Mub  10    0.45 vcas vx   vcc
     Mxo  1     0.4  vx   pdb  vcc
