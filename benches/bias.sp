@@ -27,6 +27,7 @@ Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
 Rld   rfout 0 50
 Cdet det 0 1p
 Cdrf det_ref 0 1p
+Vzero zero 0 0                        $ ground as a node, for the probes
 
 .control
 set num_threads=1
@@ -36,19 +37,43 @@ set num_threads=1
 * ballast's drop, since the units' nets keep their names in the extracted core where single HBTs
 * do not. Note that the drop cannot see the part of a unit's deviation that its own ballast's
 * mismatch causes (about 0.3 % sigma of current at 21.5 ohm, against the 1.9 % of the HBTs).
-save i(vsup) l.xout.xch.l1#branch v(xcore.vb) v(xcore.vcas) v(emit)
-+ v(xcore.xu1.eb) v(xcore.xu2.eb) v(xcore.xu3.eb) v(xcore.xu4.eb)
+* Every node is kept (no save), so that the probes below name each node once.
 
 * RUN 1: ENABLE FROM PD WITH VCC UP
 * Judged from 60 ns, exactly 50 ns after pd falls, to 180 ns; the final value is the mean over
 * 180 to 200 ns. The off current is taken before enable and from 50 ns after pd rises.
 tran 20p 300n 0 200p
+
+* PROBES
+* Every HBT as its group, collector, base and emitter: 0 common-emitter, 1 common-base, 2 bias
+* block, 3 detector; zero is ground. Each unit's prefix ends in a dot, so that signoff's renaming
+* of xcore.xu1.mid to xcore.xu1_mid in the extracted core applies to it too. The cascode bases are
+* vcas until the units carry their own base net ($u$cb).
+set units = ( xcore.xu1. xcore.xu2. xcore.xu3. xcore.xu4. )
+set mid = mid
+set eb = eb
+set hbts = ( )
+foreach u $units
+  set hbts = ( $hbts 0 $u$mid rfb $u$eb )
+  set hbts = ( $hbts 1 coll xcore.vcas $u$mid )
+end
+* Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbla-b, Qd1a-b, Qd2a-b, Qd
+set hbts = ( $hbts 2 xcore.xbias.nb xcore.xbias.nb zero )
+set hbts = ( $hbts 2 xcore.xbias.pg xcore.xbias.nb xcore.xbias.ne2 )
+set hbts = ( $hbts 2 xcore.xbias.x xcore.xbias.y zero )
+set hbts = ( $hbts 2 xcore.xbias.ctn xcore.xbias.x xcore.xbias.y )
+set hbts = ( $hbts 2 xcore.xbias.nr xcore.vb xcore.xbias.er )
+set hbts = ( $hbts 2 vcc xcore.xbias.nr xcore.vb )
+set hbts = ( $hbts 2 xcore.vb xcore.xbias.nb zero )
+set hbts = ( $hbts 2 idet xcore.xbias.nb zero )
+set hbts = ( $hbts 2 idet_ref xcore.xbias.nb zero )
+set hbts = ( $hbts 2 xcore.vcas xcore.vcas xcore.xbias.m )
+* Xqd, Xqr
+set hbts = ( $hbts 3 vcc xdet.bd idet )
+set hbts = ( $hbts 3 vcc xdet.br idet_ref )
+
 let isup = -i(vsup)
 let iarr = -l.xout.xch.l1#branch
-let ic1 = v(xcore.xu1.eb) - v(emit)
-let ic2 = v(xcore.xu2.eb) - v(emit)
-let ic3 = v(xcore.xu3.eb) - v(emit)
-let ic4 = v(xcore.xu4.eb) - v(emit)
 meas tran r1_iq avg isup from=180n to=200n
 meas tran r1_ia avg iarr from=180n to=200n
 meas tran r1_amax max iarr from=60n to=180n
@@ -57,10 +82,14 @@ meas tran r1_ioff_a avg isup from=8n to=9.9n
 meas tran r1_ioff_b avg isup from=250n to=300n
 meas tran r1_iaoff_a avg iarr from=8n to=9.9n
 meas tran r1_iaoff_b avg iarr from=250n to=300n
-meas tran r1_c1 avg ic1 from=180n to=200n
-meas tran r1_c2 avg ic2 from=180n to=200n
-meas tran r1_c3 avg ic3 from=180n to=200n
-meas tran r1_c4 avg ic4 from=180n to=200n
+let drop = vector($#units)
+let n = 0
+foreach u $units
+  let ballast = v($u$eb) - v(emit)
+  meas tran r1_drop avg ballast from=180n to=200n
+  let drop[n] = r1_drop
+  let n = n + 1
+end
 meas tran r1_vb find v(xcore.vb) at=199n
 meas tran r1_vcas find v(xcore.vcas) at=199n
 
@@ -68,8 +97,8 @@ meas tran r1_vcas find v(xcore.vcas) at=199n
 let iq_ma = 1e3*r1_iq
 let iarray_ma = 1e3*r1_ia
 let e1 = 100*max(abs(r1_amax - r1_ia), abs(r1_amin - r1_ia))/r1_ia
-let cm = (r1_c1 + r1_c2 + r1_c3 + r1_c4)/4
-let cd = max(max(abs(r1_c1 - cm), abs(r1_c2 - cm)), max(abs(r1_c3 - cm), abs(r1_c4 - cm)))
+let cm = mean(drop)
+let cd = vecmax(abs(drop - cm))
 let cell_dev_pct = 100*cd/cm
 let ioff_ua = 1e6*max(r1_ioff_a, r1_ioff_b)
 let iarray_off_ua = 1e6*max(r1_iaoff_a, r1_iaoff_b)
@@ -81,6 +110,40 @@ echo "ioff_ua = $&ioff_ua"
 echo "iarray_off_ua = $&iarray_off_ua"
 echo "vb_v = $&r1_vb"
 echo "vcas_v = $&r1_vcas"
+
+* STRESS WITH PD HIGH
+* Before enable (from 2 ns, past the first steps) and from the moment pd is high again, its edge
+* included. A sample outside both windows counts as -1 kV, so that it never wins. A forward-biased junction reads as
+* no reverse Vbe (0 V).
+let off = (time ge 2n and time le 9.9n) or (time ge 200.1n)
+let hide = 1e3*(off - 1)
+let pd_vbe_rev_v = 0
+set vbe_at = "none"
+let pd_vce_v = -1e3
+let k = 1
+while k le $#hbts
+  let k = k + 1
+  set c = $hbts[$&k]
+  let k = k + 1
+  set b = $hbts[$&k]
+  let k = k + 1
+  set e = $hbts[$&k]
+  let k = k + 1
+  let worst = vecmax((v($c) - v($e))*off + hide)
+  if worst > pd_vce_v
+    let pd_vce_v = worst
+    set vce_at = "$c $b $e"
+  end
+  let worst = vecmax((v($e) - v($b))*off + hide)
+  if worst > pd_vbe_rev_v
+    let pd_vbe_rev_v = worst
+    set vbe_at = "$c $b $e"
+  end
+end
+echo "largest reverse Vbe on the HBT at c b e: $vbe_at"
+echo "largest Vce on the HBT at c b e: $vce_at"
+echo "pd_vbe_rev_v = $&pd_vbe_rev_v"
+echo "pd_vce_v = $&pd_vce_v"
 set e1v = $&e1
 
 * RUN 2: POWER-ON, VCC FROM ZERO OVER 1 US WITH PD LOW

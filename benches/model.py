@@ -3,11 +3,13 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from meas.waveform import RecordError  # noqa: E402
-from meas.steps import measure  # noqa: E402
+from meas.steps import compression_point, measure  # noqa: E402
+from meas import twotone  # noqa: E402
 
 F0 = 28e9
 RATED_DBM = 2.0
@@ -26,6 +28,23 @@ PERIODS = 10
 # The transistors' own figure at 2 dBm, settled as the power bench is.
 RATED_SETTLE = 15e-9
 RATED_PERIODS = 20
+
+# TWO TONES
+# 100 MHz apart about 28 GHz, a run a level. Twenty nanoseconds is two beat periods, which hold
+# whole cycles of both tones (559 and 561), so every mixing product is orthogonal to the bins.
+# IM3 lies 55 dB under the tones, so the step is twice as fine as the power bench's: halving it
+# from a 200th of a period moved the IM3 by 0.22 dB at tt, from a 100th by 1.0 dB (bench notes).
+TWOTONE_DBM = [-25.0, -20.0]
+F_LOW = 27.95e9
+F_HIGH = 28.05e9
+TWOTONE_RAMP = 0.5e-9
+TWOTONE_SETTLE = 15e-9
+TWOTONE_WINDOW = 20e-9
+TWOTONE_RECORD_FROM = 14.5e-9
+TWOTONE_STEPS = 200                  # a period of 28 GHz
+
+# Every ngspice run of the bench at once, one thread each; PA28_MODEL_JOBS caps them.
+JOBS = int(os.environ.get("PA28_MODEL_JOBS", "4"))
 
 
 class BenchError(RuntimeError):
@@ -58,13 +77,17 @@ def drive(levels, first_settle, settle, periods):
     return points, schedule, t + period
 
 
-def prepare(folder, levels, first_settle, settle, periods):
+def copy_circuit(folder, deck):
     os.makedirs(folder, exist_ok=True)
     for name in ("header.spice", "cells.spice"):
         shutil.copy(os.environ["SIGNOFF_HEADER" if name == "header.spice" else "SIGNOFF_NETLIST"],
                     os.path.join(folder, name))
     shutil.copy(os.path.join(ROOT, "cells", "pa28.sp"), folder)
-    shutil.copy(os.path.join(ROOT, "benches", "model_steps.sp"), folder)
+    shutil.copy(os.path.join(ROOT, "benches", deck), folder)
+
+
+def prepare(folder, levels, first_settle, settle, periods):
+    copy_circuit(folder, "model_steps.sp")
 
     points, schedule, tstop = drive(levels, first_settle, settle, periods)
     with open(os.path.join(folder, "drive.inc"), "w") as fh:
@@ -79,22 +102,44 @@ def prepare(folder, levels, first_settle, settle, periods):
             fh.write(f"{level:g} {t0:.12e} {t1:.12e}\n")
 
 
-def start_ngspice(folder):
-    log = open(os.path.join(folder, "ngspice.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", "model_steps.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT), log
+def prepare_twotone(folder, level, steps=TWOTONE_STEPS):
+    """Both tones ramped over TWOTONE_RAMP and held; the window follows the settling."""
+    copy_circuit(folder, "model_im3.sp")
+    amplitude = emf_peak(level)
+    t0 = TWOTONE_SETTLE
+    t1 = t0 + TWOTONE_WINDOW
+    stop = t1 + 1 / F0
+    with open(os.path.join(folder, "drive.inc"), "w") as fh:
+        fh.write(f".param f_low={F_LOW:.6e} f_high={F_HIGH:.6e}\n")
+        fh.write("Venv env 0 pwl(\n")
+        fh.write(f"+ 0 0\n+ {TWOTONE_RAMP:.9e} {amplitude:.9f}\n+ {stop:.9e} {amplitude:.9f}\n")
+        fh.write("+ )\n")
+        fh.write(f".csparam drive_tstart={TWOTONE_RECORD_FROM:.9e}\n")
+        fh.write(f".csparam drive_steps={steps:d}\n")
+        fh.write(f".csparam drive_tstop={stop:.9e}\n")
+    with open(os.path.join(folder, "twotone.sched"), "w") as fh:
+        fh.write(" ".join(twotone.SCHEDULE_HEADER) + "\n")
+        fh.write(f"{level:g} {F_LOW:.6e} {F_HIGH:.6e} {t0:.12e} {t1:.12e}\n")
 
 
-def finish_ngspice(folder, job):
-    process, log = job
-    rc = process.wait()
-    log.close()
+def run_ngspice(folder, deck):
+    with open(os.path.join(folder, "ngspice.log"), "w") as log:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
     with open(os.path.join(folder, "ngspice.log")) as fh:
         text = fh.read()
     bad = [line for line in text.splitlines()
            if line.lower().startswith("error") or "aborted" in line.lower()]
     if rc != 0 or bad:
         raise BenchError(f"ngspice failed in {folder} (exit {rc}): {bad[:3]}")
+
+
+def run_all(runs):
+    """(folder, deck) pairs, JOBS at a time; the first failure is raised once all have ended."""
+    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+        futures = [pool.submit(run_ngspice, folder, deck) for folder, deck in runs]
+    for future in futures:
+        future.result()
 
 
 def run(cmd, what):
@@ -131,10 +176,14 @@ def main():
     # TRANSISTORS
     prepare(steps_dir, STEPS_DBM, FIRST_SETTLE, SETTLE, PERIODS)
     prepare(rated_dir, [RATED_DBM], RATED_SETTLE, 0, RATED_PERIODS)
-    jobs = [(steps_dir, start_ngspice(steps_dir)), (rated_dir, start_ngspice(rated_dir))]
-    for folder, job in jobs:
-        finish_ngspice(folder, job)
+    tone_dirs = [os.path.join(work, f"twotone_{level:g}") for level in TWOTONE_DBM]
+    for folder, level in zip(tone_dirs, TWOTONE_DBM):
+        prepare_twotone(folder, level)
+    run_all([(steps_dir, "model_steps.sp"), *((d, "model_im3.sp") for d in tone_dirs),
+             (rated_dir, "model_steps.sp")])
     rated = measure(os.path.join(rated_dir, "steps.txt"), os.path.join(rated_dir, "steps.sched"))[0]
+    steps = measure(os.path.join(steps_dir, "steps.txt"), os.path.join(steps_dir, "steps.sched"))
+    op1db_tr = compression_point(steps)
 
     # FIT
     fit_out = run([sys.executable, "model/fit.py",
@@ -165,7 +214,19 @@ def main():
     print(f"pout_model_dbm = {pout_model:.4f}")
     print(f"pout_err_db = {abs(pout_model - rated.pout_dbm):.4f}")
     print(f"op1db_dbm = {lin['op1db_dbm']:.3f}")
+    print(f"op1db_tr_dbm = {op1db_tr:.3f}")
     print(f"oip3_dbm = {lin['oip3_dbm']:.3f}")
+
+    # TRANSISTORS' TWO TONES
+    # Read last, so that a refused slope still leaves the other figures in the log.
+    levels = [twotone.measure(os.path.join(d, "twotone.txt"), os.path.join(d, "twotone.sched"))
+              for d in tone_dirs]
+    for lv in levels:
+        print(f"two tones at {lv.level_dbm:g} dBm a tone: tones {lv.tone_low_dbm:.3f} "
+              f"{lv.tone_high_dbm:.3f} dBm, IM3 {lv.im3_low_dbm:.3f} {lv.im3_high_dbm:.3f} dBm")
+    im3 = twotone.intercept(levels)
+    print(f"oip3_tr_dbm = {im3['oip3_tr_dbm']:.3f}")
+    print(f"im3_slope_tr = {im3['im3_slope_tr']:.3f}")
     return 0
 
 

@@ -157,3 +157,31 @@ def measure(record_path, schedule_path, f0=F0):
     for s, p in zip(steps, phase):
         s.phase_deg = float(np.degrees(p))
     return steps
+
+
+def compression_point(steps, drop_db=1.0, flat_db=0.25):
+    """Output power where the gain has fallen drop_db under its value at the lowest level.
+
+    The lowest level stands for small signal, so the next level's gain must lie within flat_db
+    of it. The crossing is interpolated linearly in available power between the two levels
+    around it.
+    """
+    ordered = sorted(steps, key=lambda s: s.pav_dbm)
+    if len(ordered) < 3:
+        raise RecordError(f"{len(ordered)} drive levels; at least 3 are needed for compression")
+    pav = np.array([s.pav_dbm for s in ordered])
+    drop = np.array([s.pout_dbm for s in ordered]) - pav
+    drop -= drop[0]
+    if abs(drop[1]) > flat_db:
+        raise RecordError(
+            f"the gain moves {drop[1]:+.3f} dB from {pav[0]:.2f} to {pav[1]:.2f} dBm, more than "
+            f"{flat_db:g} dB: the lowest level is no small-signal reference")
+    beyond = np.flatnonzero(drop <= -drop_db)
+    if beyond.size == 0:
+        raise RecordError(
+            f"the gain never falls {drop_db:g} dB (least {float(np.min(drop)):+.3f} dB, up to "
+            f"{pav[-1]:.2f} dBm available)")
+    i = int(beyond[0])
+    f = (-drop_db - drop[i - 1]) / (drop[i] - drop[i - 1])
+    pin = pav[i - 1] + f * (pav[i] - pav[i - 1])
+    return float(pin + ordered[0].pout_dbm - ordered[0].pav_dbm - drop_db)

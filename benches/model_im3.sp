@@ -1,0 +1,32 @@
+pa28 model bench, two tones 100 MHz apart about 28 GHz, from 50 ohm into 50 ohm
+* Run by benches/model.py in a folder holding the corner's header and netlist, the top cell and
+* drive.inc, which sets both tones, the EMF envelope of each (PWL), the record's start, the stop
+* time and the steps a period.
+.include header.spice
+.include cells.spice
+.include pa28.sp
+.include drive.inc
+
+Vvcc vcc 0 {vdd}
+Vpd  pdd 0 0                          $ pd held low (enabled) by the transceiver's CMOS driver
+Rpd  pdd pd 1k                        $ the driver's output resistance
+Bsrc emf 0 v = 'v(env)*(sin(2*3.141592653589793*f_low*time) + sin(2*3.141592653589793*f_high*time))'
+Rs   emf rfin 50                      $ 50 ohm source
+X1   rfin rfout vcc 0 pd det det_ref pa28
+Rld  rfout 0 50                       $ 50 ohm load
+Cdet det 0 1p                         $ the ADC's input
+Cdrf det_ref 0 1p
+
+.control
+set num_threads=1
+option reltol=1e-4 trtol=1
+let tmax = 1/28e9/drive_steps
+let tstop = drive_tstop
+let tstart = drive_tstart
+save v(emf) v(rfout)
+tran 0.2p $&tstop $&tstart $&tmax
+set wr_singlescale
+set wr_vecnames
+wrdata twotone.txt v(emf) v(rfout)
+.endc
+.end

@@ -1,0 +1,185 @@
+pa28 rugged bench: 28 GHz, 2 dBm available from 50 ohm into a 3:1 mismatch at eight phases
+.param f0=28e9 pin_dbm=2
+.param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
+.include cells/pa_core.sp
+.include cells/pa28.sp
+
+Vvcc vcc 0 {vdd}
+Vpd  pdd 0 0                          $ pd held low (enabled) by the transceiver's CMOS driver
+Rpd  pdd pd 1k                        $ the driver's output resistance
+Vdrv drv 0 1                          $ 0 for the idle run
+Bsrc emf 0 v = 'v(drv)*{vemf}*min(time/0.5n, 1)*sin(2*3.141592653589793*{f0}*time)'
+Rs   emf rfin 50                      $ 50 ohm source
+Xin   rfin rfb 0 pa_inmatch
+Xcore rfb emit coll vcc 0 pd idet idet_ref pa_core
+Xle   emit 0 coil_q15 l={l_emit}
+Xout  coll rfout vcc 0 pa_outmatch
+Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
+Cdet det 0 1p                         $ the ADC's input
+Cdrf det_ref 0 1p
+Vzero zero 0 0                        $ ground as a node, for the probes
+
+* MISMATCHED LOAD
+* Series R with L or C, exact at f0 alone; the element not in use is set transparent (1 fH, 1 uF).
+* A lossless line would hold the mismatch at the harmonics too, but it stalls ngspice at some phases.
+Rld  rfout la 150
+Lld  la lb 1f
+Cld  lb 0 1u
+Rbl  rfout 0 1meg                     $ DC path for rfout behind the series C
+
+.control
+set num_threads=1
+option reltol=1e-4 trtol=1
+let f0 = 28e9
+let w0 = 2*pi*f0
+let tper = 1/f0
+let tsettle = 15n
+let tstop = tsettle + 21*tper
+let tmax = tper/100
+let gamma = 0.5
+
+* PROBES
+* Every HBT as its group, collector, base and emitter: 0 common-emitter, 1 common-base, 2 bias
+* block, 3 detector; zero is ground. Each unit's prefix ends in a dot, so that signoff's renaming
+* of xcore.xu1.mid to xcore.xu1_mid in the extracted core applies to it too. The cascode bases are
+* vcas until the units carry their own base net ($u$cb).
+set units = ( xcore.xu1. xcore.xu2. xcore.xu3. xcore.xu4. )
+set mid = mid
+set eb = eb
+set hbts = ( )
+foreach u $units
+  set hbts = ( $hbts 0 $u$mid rfb $u$eb )
+  set hbts = ( $hbts 1 coll xcore.vcas $u$mid )
+end
+* Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbla-b, Qd1a-b, Qd2a-b, Qd
+set hbts = ( $hbts 2 xcore.xbias.nb xcore.xbias.nb zero )
+set hbts = ( $hbts 2 xcore.xbias.pg xcore.xbias.nb xcore.xbias.ne2 )
+set hbts = ( $hbts 2 xcore.xbias.x xcore.xbias.y zero )
+set hbts = ( $hbts 2 xcore.xbias.ctn xcore.xbias.x xcore.xbias.y )
+set hbts = ( $hbts 2 xcore.xbias.nr xcore.vb xcore.xbias.er )
+set hbts = ( $hbts 2 vcc xcore.xbias.nr xcore.vb )
+set hbts = ( $hbts 2 xcore.vb xcore.xbias.nb zero )
+set hbts = ( $hbts 2 idet xcore.xbias.nb zero )
+set hbts = ( $hbts 2 idet_ref xcore.xbias.nb zero )
+set hbts = ( $hbts 2 xcore.vcas xcore.vcas xcore.xbias.m )
+* Xqd, Xqr
+set hbts = ( $hbts 3 vcc xdet.bd idet )
+set hbts = ( $hbts 3 vcc xdet.br idet_ref )
+
+* IDLE
+alter vdrv = 0
+tran 10p 20n 0 50p
+meas tran vcas_idle avg v(xcore.vcas) from=15n to=20n
+set vcas_idle_v = "$&vcas_idle"
+destroy all
+alter vdrv = 1
+
+set worst_vcb_ce = -1e3
+set worst_vce_ce = -1e3
+set worst_vcb_cb = -1e3
+set worst_vce_cb = -1e3
+set worst_vcb_bias = -1e3
+set worst_vce_bias = -1e3
+set worst_vcb_det = -1e3
+set worst_vce_det = -1e3
+set worst_sag = 0
+set worst_ibase = 0
+
+foreach phase 0 45 90 135 180 225 270 315
+
+  * LOAD OF THIS PHASE
+  * Z = 50 (1 + G)/(1 - G) with G = 0.5 exp(j phase), as R + jX.
+  let gre = gamma*cos($phase*pi/180)
+  let gim = gamma*sin($phase*pi/180)
+  let den = (1 - gre)^2 + gim^2
+  let rl = 50*(1 - gamma^2)/den
+  let xl = 100*gim/den
+  let lv = 1e-15
+  let cv = 1e-6
+  if xl > 1e-3
+    let lv = xl/w0
+  end
+  if xl < -1e-3
+    let cv = -1/(w0*xl)
+  end
+  alter rld = $&rl
+  alter lld = $&lv
+  alter cld = $&cv
+
+  tran 0.2p $&tstop $&tsettle $&tmax
+  meas tran vcas_drive avg v(xcore.vcas) from=$&tsettle to=$&tstop
+
+  * PEAKS OF EACH GROUP
+  let vce_pk = vector(4)*0 - 1e3
+  let vcb_pk = vector(4)*0 - 1e3
+  let k = 1
+  while k le $#hbts
+    set g = $hbts[$&k]
+    let k = k + 1
+    set c = $hbts[$&k]
+    let k = k + 1
+    set b = $hbts[$&k]
+    let k = k + 1
+    set e = $hbts[$&k]
+    let k = k + 1
+    let vce_pk[$g] = max(vce_pk[$g], vecmax(v($c) - v($e)))
+    let vcb_pk[$g] = max(vcb_pk[$g], vecmax(v($c) - v($b)))
+  end
+  let vce_ce = vce_pk[0]
+  let vcb_ce = vcb_pk[0]
+  let vce_cb = vce_pk[1]
+  let vcb_cb = vcb_pk[1]
+  let vce_bias = vce_pk[2]
+  let vcb_bias = vcb_pk[2]
+  let vce_det = vce_pk[3]
+  let vcb_det = vcb_pk[3]
+
+  * BASE CURRENT
+  * Until each unit feeds its cascode bases through its own XRd, the array's base current is read
+  * as the emitter coil's DC current less the choke's: both HBT groups together.
+  let ibase = l.xle.l1#branch + l.xout.xch.l1#branch
+  meas tran ibase_a avg ibase from=$&tsettle to=$&tstop
+  let sag = 1e3*abs(vcas_drive - $vcas_idle_v)
+  let ibase_ua = 1e6*ibase_a
+  echo "phase $phase deg, load $&rl ohm and $&xl ohm: Vcb CE $&vcb_ce CB $&vcb_cb bias $&vcb_bias det $&vcb_det V, Vce CE $&vce_ce CB $&vce_cb bias $&vce_bias det $&vce_det V, vcas sag $&sag mV, base current $&ibase_ua uA"
+
+  * WORST SO FAR
+  * Held as variables, because every phase makes a new plot.
+  let w = max($worst_vcb_ce, vcb_ce)
+  set worst_vcb_ce = "$&w"
+  let w = max($worst_vce_ce, vce_ce)
+  set worst_vce_ce = "$&w"
+  let w = max($worst_vcb_cb, vcb_cb)
+  set worst_vcb_cb = "$&w"
+  let w = max($worst_vce_cb, vce_cb)
+  set worst_vce_cb = "$&w"
+  let w = max($worst_vcb_bias, vcb_bias)
+  set worst_vcb_bias = "$&w"
+  let w = max($worst_vce_bias, vce_bias)
+  set worst_vce_bias = "$&w"
+  let w = max($worst_vcb_det, vcb_det)
+  set worst_vcb_det = "$&w"
+  let w = max($worst_vce_det, vce_det)
+  set worst_vce_det = "$&w"
+  let w = max($worst_sag, sag)
+  set worst_sag = "$&w"
+  let w = max($worst_ibase, ibase_ua)
+  set worst_ibase = "$&w"
+  destroy all
+end
+
+let vcb_pk_v = max(max($worst_vcb_ce, $worst_vcb_cb), max($worst_vcb_bias, $worst_vcb_det))
+echo "vcas_idle_v = $vcas_idle_v"
+echo "vcb_pk_ce_v = $worst_vcb_ce"
+echo "vce_pk_ce_v = $worst_vce_ce"
+echo "vcb_pk_cb_v = $worst_vcb_cb"
+echo "vce_pk_cb_v = $worst_vce_cb"
+echo "vcb_pk_bias_v = $worst_vcb_bias"
+echo "vce_pk_bias_v = $worst_vce_bias"
+echo "vcb_pk_det_v = $worst_vcb_det"
+echo "vce_pk_det_v = $worst_vce_det"
+echo "vcb_pk_v = $&vcb_pk_v"
+echo "vcas_sag_mv = $worst_sag"
+echo "ibase_array_ua = $worst_ibase"
+.endc
+.end
