@@ -53,3 +53,43 @@ blocks around the core are always schematics.
   error of integrating its reactive power on the time grid, and it came out negative. The
   small-signal tap loss is now taken from an ac run at 28 GHz; the transient gives it only at
   +10 dBm, where rectification makes it larger.
+
+## Two tones in the model bench
+
+- With a step of a 100th of a period the transistors' IM3 at -25 dBm a tone was not converged.
+  The two-tone run at tt (extracted core, the bench's own run folder copied and run by hand with
+  only `drive_steps` changed) read the stronger IM3 product at -69.29 dBm with a 100th, -70.31
+  dBm with a 200th and -70.09 dBm with a 400th of a period. The tones moved by under 0.01 dB.
+  Halving the step from a 200th moves the IM3 by 0.22 dB (and OIP3 by 0.11 dB), so the bench runs
+  at a 200th. The IM3 lies 55 dB under the tones there, which is why it needs a finer step than
+  the power bench.
+- A window of one beat period (10 ns) holds 279.5 cycles of each tone, so the second harmonics
+  and the products near 56 GHz do not fall on whole cycles and leak into the IM3 bins. The window
+  is two beat periods (20 ns), where every product of the two tones does.
+- At tt the IM3 rose 3.04 dB/dB from -25 to -20 dBm a tone, inside the 2.5 to 3.5 dB/dB that the
+  measurement accepts.
+
+## Stress benches
+
+- The units' nets are written in the decks as prefixes ending in a dot (`xcore.xu1.`), since
+  signoff renames xcore.xu1.mid to xcore.xu1_mid only where a name ends in a dot after the unit,
+  and ngspice joins `$u$mid` into one name. Each deck lists every HBT once and derives all its
+  figures from that list.
+- A mismatched load with a series capacitor leaves rfout without a DC path, so a 1 Mohm resistor
+  holds it at ground. It takes 0.005 % of the power at 150 ohm.
+- pd_edge keeps only the nets of the HBT list, because 400 ns of RF with every node kept would
+  not fit in memory. Its step is a 25th of a period.
+
+## Time a corner
+
+Wall time of `signoff sim signoff/pa.toml BENCH --corner CORNER` on this machine, one ngspice
+process at a time unless stated, extracted core.
+
+| bench | corner | time |
+|---|---|---|
+| drive10 | tt | 76 s |
+| rugged | ff_cold | 9.3 and 9.8 min in two runs (eight phases of about 70 s, and the idle run) |
+| pd_edge | tt | 17.8 min (410 ns at a 25th of a period or less) |
+| bias | tt | 38 s for the nominal run and its 30 mismatch samples, which signoff runs side by side |
+| model | tt | MODEL_TT with two ngspice processes at once (`PA28_MODEL_JOBS=2`) |
+| model, two-tone run at a 200th | tt | 3.0 min each, alone |

@@ -1,7 +1,7 @@
 # Measurements
 
 The measurement code (`meas.waveform`, `meas.power`, `meas.twoport`, `meas.steps`,
-`meas.linearity` and `meas/loadpull.py`) turns ngspice and Icarus records into the amplifier's
+`meas.linearity`, `meas.twotone` and `meas/loadpull.py`) turns ngspice and Icarus records into the amplifier's
 figures. It integrates over the real time stamps of
 ngspice's uneven grid, and it refuses any record that it cannot trust instead of returning a
 number from it.
@@ -125,6 +125,70 @@ least three levels. A sweep without 1 dB of compression, a record without the ra
 two-tone record without such a region are refused, never read by a guess. Both records end in a
 line `end`, so that a record cut at a line's end is refused too.
 
+## Linearity of the transistors
+
+The model bench reads the amplifier's own compression point and intercept from transistor runs
+of the whole pa28 at the bench's corner, beside the model's figures.
+
+| figure | definition |
+|---|---|
+| op1db_tr_dbm | output power where the stepped run's gain has fallen 1 dB under its gain at the lowest level (-20 dBm), interpolated linearly in available power |
+| oip3_tr_dbm | Pfund + (Pfund - PIM3) / 2 at -25 dBm available a tone, Pfund the weaker tone and PIM3 the stronger IM3 product |
+| im3_slope_tr | rise of the stronger IM3 product from -25 to -20 dBm a tone, in dB per dB of available power |
+
+The compression point is refused when the gain moves more than 0.25 dB between the two lowest
+levels (no small-signal reference), when it never falls 1 dB, and with fewer than three levels.
+
+The two-tone runs (`benches/model_im3.sp`) drive tones at 27.95 and 28.05 GHz of equal available
+power from 50 ohm, one run a level, ramped over 0.5 ns. After 15 ns the tones and the IM3
+products at 27.85 and 28.15 GHz are read as phasors over 20 ns, two beat periods, which hold 559
+and 561 cycles of the tones, so that every mixing product falls on a whole number of cycles and
+no bin leaks into another. A schedule file (`level_dbm f_low_hz f_high_hz t0_s t1_s`) gives the
+level and the window, and `meas.twotone` checks each tone's available power against it within
+0.05 dB. The step is at most a 200th of a 28 GHz period.
+
+The intercept is read at the lower level only when the IM3 slope between the two levels lies
+within 2.5 to 3.5 dB/dB. Otherwise the levels are not in the third-order region, and the bench
+exits non-zero with the message that the IM3 slope lies outside 2.5 to 3.5 dB per dB. A record
+that is missing, cut short or garbled, with other vectors, a window that does not hold whole
+cycles of both tones or fewer than 20 samples a period, is refused as in the table below.
+
+## HBT stress
+
+The stress benches read every HBT of the amplifier against its terminals: the common-emitter
+and common-base devices of each unit, the bias block's HBTs (the detector sinks among them) and
+the detector's two followers. Each deck lists every HBT once, as its group, collector, base and
+emitter, and derives every figure from that list.
+
+| bench | condition | window |
+|---|---|---|
+| drive10 | 10 dBm available from 50 ohm into 50 ohm | 20 whole periods after 15 ns |
+| rugged | 2 dBm available into \|gamma\| = 0.5 at 0, 45, ... 315 degrees | 20 whole periods after 15 ns, each phase |
+| bias | pd high, no drive | 2 to 9.9 ns before enable, and from pd's rise at 200 ns to 300 ns |
+| pd_edge | pd raised at 10 ns under 2 dBm available, 50 ohm in and out | from the edge to 400 ns after it |
+
+Each mismatched load is a series R with an L or a C that gives Z = 50 (1 + gamma) / (1 - gamma)
+exactly at 28 GHz. The harmonics see that R with the element's own reactance.
+
+| figure | definition |
+|---|---|
+| vce_pk, vcb_pk of a group | largest Vce or Vcb of any HBT of the group (ce, cb, bias, det) over the window |
+| vcb_pk_v | the largest of the four groups' vcb_pk |
+| vce_pp_ce_v, vce_pp_cb_v | largest peak-to-peak Vce of one unit's common-emitter or common-base device |
+| swing_ratio | vce_pp_cb_v / vce_pp_ce_v, the share of the swing that the stack's upper HBT takes |
+| vcas_sag_mv | \|DC mean of vcas over the driven window - its idle value\|; idle is the mean over 15 to 20 ns of a run without drive |
+| vcas_shift_mv | the same difference with its sign (drive10) |
+| ibase_array_ua | DC emitter-coil current less DC choke current: the base current of both HBT groups of the array together (rugged) |
+| pd_vbe_rev_v | largest Ve - Vb of any HBT over the window, and 0 where every junction is forward-biased |
+| pd_vce_v | largest Vce of any HBT over the window |
+
+The rugged bench prints the worst of its eight phases for every figure, and a line for each phase
+with its load. The bias and pd_edge benches also name the HBT, by its collector, base and emitter
+nets, that sets each power-down figure. pd_edge steps at most a 25th of a period, so its peaks
+read at most 0.8 % of the swing low. Until each unit feeds its cascode bases through a resistor
+of its own, the cascode bases' current cannot be told from the common-emitter bases', so the
+rugged bench reads the two together.
+
 ## Load-pull
 
 The load-pull bench drives the drawn core's extracted netlist (capacitance only) through the
@@ -171,6 +235,9 @@ status.
 | sweep not reaching a band's edges | does not cover the ... band |
 | sweep too coarse at a band's edge | too coarse at the ... band's edge |
 | a frequency written twice | appears twice |
+| IM3 slope outside 2.5 to 3.5 dB/dB | the IM3 slope lies outside 2.5 to 3.5 dB per dB |
+| two-tone window not whole cycles of both tones | not a whole number |
+| tone off its scheduled level by more than 0.05 dB | scheduled |
 
 ## Command lines
 
@@ -181,6 +248,7 @@ status.
 | `python3 meas/loadpull.py` (through `make loadpull`) | the optimum, and doc/loadpull.md with its plot |
 | `python3 model/fit.py --record R --schedule S --corner C --rated 2 --params P --table T` | GAIN, VSAT, P, PHI_SAT, A_PHI, am_am_rms_db, am_am_max_db, am_pm_rms_deg, am_pm_max_deg |
 | `python3 -m meas.linearity --sweep F --twotone F --rated 2` | op1db_dbm, oip3_dbm, pout_rated_dbm, and the IM3 region in words |
+| `python3 -m meas.twotone DIR DIR` (run folders holding twotone.txt and twotone.sched) | oip3_tr_dbm, im3_slope_tr, and each level's tones and IM3 in words |
 
 Each figure is printed as `name = number`. The benches' post steps print theirs the same way.
 The power bench's post step reads f0, the stop time and the source EMF from the deck's own
