@@ -66,7 +66,7 @@ blocks around the core are always schematics.
 - A window of one beat period (10 ns) holds 279.5 cycles of each tone, so the second harmonics
   and the products near 56 GHz do not fall on whole cycles and leak into the IM3 bins. The window
   is two beat periods (20 ns), where every product of the two tones does.
-- At tt the IM3 rose 3.04 dB/dB from -25 to -20 dBm a tone, inside the 2.5 to 3.5 dB/dB that the
+- At tt the IM3 rose 3.09 dB/dB from -25 to -20 dBm a tone (3.04 at a 100th of a period), inside the 2.5 to 3.5 dB/dB that the
   measurement accepts.
 
 ## Stress benches
@@ -87,9 +87,9 @@ process at a time unless stated, extracted core.
 
 | bench | corner | time |
 |---|---|---|
-| drive10 | tt | 76 s |
+| drive10 | tt, ff_cold | 76 s, 107 s |
 | rugged | ff_cold | 9.3 and 9.8 min in two runs (eight phases of about 70 s, and the idle run) |
 | pd_edge | tt | 17.8 min (410 ns at a 25th of a period or less) |
 | bias | tt | 38 s for the nominal run and its 30 mismatch samples, which signoff runs side by side |
-| model | tt | MODEL_TT with two ngspice processes at once (`PA28_MODEL_JOBS=2`) |
+| model | tt | 10.4 min with its four ngspice runs one after another (`PA28_MODEL_JOBS=1`); by default they run side by side |
 | model, two-tone run at a 200th | tt | 3.0 min each, alone |
