@@ -89,7 +89,7 @@ process at a time unless stated, extracted core.
 |---|---|---|
 | drive10 | tt, ff_cold | 76 s, 107 s |
 | rugged | ff_cold | 9.3 and 9.8 min in two runs (eight phases of about 70 s, and the idle run) |
-| pd_edge | tt | 17.8 min (410 ns at a 25th of a period or less) |
+| pd_edge | tt, ff_cold | 17.8 min, 18.2 min (410 ns at a 25th of a period or less) |
 | bias | tt | 38 s for the nominal run and its 30 mismatch samples, which signoff runs side by side |
 | model | tt | 10.4 min with its four ngspice runs one after another (`PA28_MODEL_JOBS=1`); by default they run side by side |
 | model, two-tone run at a 200th | tt | 3.0 min each, alone |
