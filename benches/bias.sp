@@ -33,6 +33,7 @@ Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
 Rld   rfout 0 50
 Cdet det 0 1p
 Cdrf det_ref 0 1p
+Vzero zero 0 0                        $ ground as a node, for the probes
 
 .control
 set num_threads=1
@@ -42,21 +43,45 @@ set num_threads=1
 * cell's share is read as the sum of its two half cells' ballast drops, since their nets keep
 * their names in the extracted core where single HBTs do not. The eight ballasts are alike, so the
 * spread needs no resistor value. Note that the drop cannot see the part of a cell's deviation
-* that its own ballasts' mismatch causes.
-save i(vsup) l.xout.xch.l1#branch v(xcore.vb) v(xcore.vcas) v(core_emit)
-+ v(xcore.xu1a.eb) v(xcore.xu2a.eb) v(xcore.xu3a.eb) v(xcore.xu4a.eb)
-+ v(xcore.xu1b.eb) v(xcore.xu2b.eb) v(xcore.xu3b.eb) v(xcore.xu4b.eb)
+* that its own ballasts' mismatch causes. Every node is kept (no save), so that the probes below
+* name each node once.
 
 * RUN 1: ENABLE FROM PD WITH VCC UP
 * Judged from 60 ns, exactly 50 ns after pd falls, to 180 ns; the final value is the mean over
 * 180 to 200 ns. The off current is taken before enable and from 50 ns after pd rises.
 tran 20p 300n 0 200p
+
+* PROBES
+* Every HBT as its group, collector, base and emitter: 0 common-emitter, 1 common-base, 2 bias
+* block, 3 detector; zero is ground. Each unit's prefix ends in a dot, so that signoff's renaming
+* of xcore.xu1a.mid to xcore.xu1a_mid in the extracted core applies to it too. Cell k is the pair
+* xukA and xukB.
+set units = ( xcore.xu1a. xcore.xu1b. xcore.xu2a. xcore.xu2b. xcore.xu3a. xcore.xu3b. xcore.xu4a. xcore.xu4b. )
+set mid = mid
+set eb = eb
+set cb = cb
+set hbts = ( )
+foreach u $units
+  set hbts = ( $hbts 0 $u$mid core_rfb $u$eb )
+  set hbts = ( $hbts 1 core_coll $u$cb $u$mid )
+end
+* Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbla-b, Qd1a-b, Qd2a-b, Qsa-h
+set hbts = ( $hbts 2 xcore.xbias.nb xcore.xbias.nb zero )
+set hbts = ( $hbts 2 xcore.xbias.pg xcore.xbias.nb xcore.xbias.ne2 )
+set hbts = ( $hbts 2 xcore.xbias.x xcore.xbias.y zero )
+set hbts = ( $hbts 2 xcore.xbias.ctn xcore.xbias.x xcore.xbias.y )
+set hbts = ( $hbts 2 xcore.xbias.nr xcore.vb xcore.xbias.er )
+set hbts = ( $hbts 2 vcc xcore.xbias.nr xcore.vb )
+set hbts = ( $hbts 2 xcore.vb xcore.xbias.nb zero )
+set hbts = ( $hbts 2 idet xcore.xbias.nb zero )
+set hbts = ( $hbts 2 idet_ref xcore.xbias.nb zero )
+set hbts = ( $hbts 2 xcore.xbias.vx xcore.xbias.nb zero )
+* Xqd, Xqr
+set hbts = ( $hbts 3 vcc xdet.bd idet )
+set hbts = ( $hbts 3 vcc xdet.br idet_ref )
+
 let isup = -i(vsup)
 let iarr = -l.xout.xch.l1#branch
-let ic1 = v(xcore.xu1a.eb) + v(xcore.xu1b.eb) - 2*v(core_emit)
-let ic2 = v(xcore.xu2a.eb) + v(xcore.xu2b.eb) - 2*v(core_emit)
-let ic3 = v(xcore.xu3a.eb) + v(xcore.xu3b.eb) - 2*v(core_emit)
-let ic4 = v(xcore.xu4a.eb) + v(xcore.xu4b.eb) - 2*v(core_emit)
 meas tran r1_iq avg isup from=180n to=200n
 meas tran r1_ia avg iarr from=180n to=200n
 meas tran r1_amax max iarr from=60n to=180n
@@ -65,10 +90,14 @@ meas tran r1_ioff_a avg isup from=8n to=9.9n
 meas tran r1_ioff_b avg isup from=250n to=300n
 meas tran r1_iaoff_a avg iarr from=8n to=9.9n
 meas tran r1_iaoff_b avg iarr from=250n to=300n
-meas tran r1_c1 avg ic1 from=180n to=200n
-meas tran r1_c2 avg ic2 from=180n to=200n
-meas tran r1_c3 avg ic3 from=180n to=200n
-meas tran r1_c4 avg ic4 from=180n to=200n
+let drop = vector(4)
+let n = 0
+foreach u $units
+  let ballast = v($u$eb) - v(core_emit)
+  meas tran r1_drop avg ballast from=180n to=200n
+  let drop[floor(n/2)] = drop[floor(n/2)] + r1_drop
+  let n = n + 1
+end
 meas tran r1_vb find v(xcore.vb) at=199n
 meas tran r1_vcas find v(xcore.vcas) at=199n
 
@@ -76,8 +105,8 @@ meas tran r1_vcas find v(xcore.vcas) at=199n
 let iq_ma = 1e3*r1_iq
 let iarray_ma = 1e3*r1_ia
 let e1 = 100*max(abs(r1_amax - r1_ia), abs(r1_amin - r1_ia))/r1_ia
-let cm = (r1_c1 + r1_c2 + r1_c3 + r1_c4)/4
-let cd = max(max(abs(r1_c1 - cm), abs(r1_c2 - cm)), max(abs(r1_c3 - cm), abs(r1_c4 - cm)))
+let cm = mean(drop)
+let cd = vecmax(abs(drop - cm))
 let cell_dev_pct = 100*cd/cm
 let ioff_ua = 1e6*max(r1_ioff_a, r1_ioff_b)
 let iarray_off_ua = 1e6*max(r1_iaoff_a, r1_iaoff_b)
@@ -89,6 +118,40 @@ echo "ioff_ua = $&ioff_ua"
 echo "iarray_off_ua = $&iarray_off_ua"
 echo "vb_v = $&r1_vb"
 echo "vcas_v = $&r1_vcas"
+
+* STRESS WITH PD HIGH
+* Before enable (from 2 ns, past the first steps) and from the moment pd is high again, its edge
+* included. A sample outside both windows counts as -1 kV, so that it never wins. A forward-biased junction reads as
+* no reverse Vbe (0 V).
+let off = (time ge 2n and time le 9.9n) or (time ge 200.1n)
+let hide = 1e3*(off - 1)
+let pd_vbe_rev_v = 0
+set vbe_at = "none"
+let pd_vce_v = -1e3
+let k = 1
+while k le $#hbts
+  let k = k + 1
+  set c = $hbts[$&k]
+  let k = k + 1
+  set b = $hbts[$&k]
+  let k = k + 1
+  set e = $hbts[$&k]
+  let k = k + 1
+  let worst = vecmax((v($c) - v($e))*off + hide)
+  if worst > pd_vce_v
+    let pd_vce_v = worst
+    set vce_at = "$c $b $e"
+  end
+  let worst = vecmax((v($e) - v($b))*off + hide)
+  if worst > pd_vbe_rev_v
+    let pd_vbe_rev_v = worst
+    set vbe_at = "$c $b $e"
+  end
+end
+echo "largest reverse Vbe on the HBT at c b e: $vbe_at"
+echo "largest Vce on the HBT at c b e: $vce_at"
+echo "pd_vbe_rev_v = $&pd_vbe_rev_v"
+echo "pd_vce_v = $&pd_vce_v"
 set e1v = $&e1
 
 * RUN 2: POWER-ON, VCC FROM ZERO OVER 1 US WITH PD LOW
