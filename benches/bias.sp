@@ -90,7 +90,7 @@ meas tran r1_ioff_a avg isup from=8n to=9.9n
 meas tran r1_ioff_b avg isup from=250n to=300n
 meas tran r1_iaoff_a avg iarr from=8n to=9.9n
 meas tran r1_iaoff_b avg iarr from=250n to=300n
-let drop = vector(4)
+let drop = vector(4)*0
 let n = 0
 foreach u $units
   let ballast = v($u$eb) - v(core_emit)

@@ -93,7 +93,9 @@ XMr vg vg vr vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRb vg nbot gnd rppd w=0.5u l=56u             $ 29 kohm, 17 uA in the string
 XMcas nbot pdb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMf vx vg vcas vcc sg13_hv_pmos w=36u l=1u as=12.24p ad=12.24p ps=72.68u pd=72.68u
-XMu vcas vx vcc vcc sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* Mu has only 0.3 to 0.5 V of Vsd: at 20 um it ran out at about 1 mA, which the common-base bases
+* draw when they saturate under 10 dBm of drive.
+XMu vcas vx vcc vcc sg13_hv_pmos w=60u l=0.45u as=20.4p ad=20.4p ps=120.68u pd=120.68u
 * Qs: eight Nx=1 on nb, 200 uA at tt (PTAT), Mf's bias and the buffer's sink capability.
 XQsa vx nb gnd gnd npn13G2 Nx=1
 XQsb vx nb gnd gnd npn13G2 Nx=1

@@ -41,6 +41,10 @@ set pmos {
     Mfd  9     1    vx   vg   vcas
     Mua  10    0.45 vcas vx   vcc
     Mub  10    0.45 vcas vx   vcc
+    Muc  10    0.45 vcas vx   vcc
+    Mud  10    0.45 vcas vx   vcc
+    Mue  10    0.45 vcas vx   vcc
+    Muf  10    0.45 vcas vx   vcc
     Mxo  1     0.4  vx   pdb  vcc
     Mha  0.35  10   vcas vcas vcc
     Mhb  0.35  10   gnd  gnd  vcas
