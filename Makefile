@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff model sweeps plots loadpull layout picture crossings clean
+.PHONY: all typical test unit signoff model sweeps plots loadpull layout picture crossings stress clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -113,6 +113,21 @@ crossings: layout
 	done; done
 	$(PY) benches/crossings_table.py $(shell echo $(CROSSINGS) | tr ' ' ',') $(shell echo $(CROSS_BENCHES) | tr ' ' ',') \
 	  $(shell echo $(MAIN_CORNERS) | tr ' ' ',')
+
+# The rugged and pd-edge benches at ff_cold, outside CI (about 20 minutes); writes doc/stress.md,
+# failures included.
+STRESS_BENCHES ?= rugged pd_edge
+stress: layout
+	@mkdir -p build/stress
+	@for b in $(STRESS_BENCHES); do \
+	  rm -f build/stress/$$b.csv; \
+	  t0=$$(date +%s); \
+	  $(SIGNOFF) sim signoff/stress/pa_stress.toml $$b --corner ff_cold > build/stress/$$b.log 2>&1; \
+	  echo $$(( $$(date +%s) - t0 )) > build/stress/$$b.seconds; \
+	  cp build/signoff/pa_stress.sim.$$b/spec/values.csv build/stress/$$b.csv 2>/dev/null; \
+	  echo "stress bench $$b: $$(tail -n 1 build/stress/$$b.log)"; \
+	done
+	$(PY) benches/stress_table.py $(shell echo $(STRESS_BENCHES) | tr ' ' ',')
 
 clean:
 	rm -rf build

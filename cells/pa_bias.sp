@@ -110,7 +110,9 @@ XQsh vx nb gnd gnd npn13G2 Nx=1
 XCx vx gnd cap_cmim w=44.7u l=44.7u           $ 3 pF
 * pd: Mu off, string and sinks off. Two long PMOS diodes in the vcc well then hold vcas at 1.4 to
 * 1.55 V on 0.04 to 0.15 uA, so that neither HBT of the stack sees more than 2 V while off.
-XMxo vx pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Mxo is wide because it charges the 3 pF at vx: at 1 um the supply still drew 9 uA of that
+* charge 50 ns after pd rose (ss_hot), where the off current is read.
+XMxo vx pdb vcc vcc sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMha vcas vcas vcc vcc sg13_hv_pmos w=0.35u l=10u as=0.12p ad=0.12p ps=1.38u pd=1.38u
 XMhb gnd gnd vcas vcc sg13_hv_pmos w=0.35u l=10u as=0.12p ad=0.12p ps=1.38u pd=1.38u
 .ends pa_bias

@@ -251,3 +251,208 @@ Findings while building the model
      - pa_outmatch's series capacitor a tenth of its size: Pout at 2 dBm -3.8 dBm, the model's
        Psat 14.1 to -2.3 dBm and OP1dB 10.3 to -7.5 dBm at tt.
      - ``[[fault]]`` in signoff/pa.toml, caught by ``pout_tt``; doc/model.md.
+
+Review of the built design
+--------------------------
+
+Read from the signed-off netlists, layout script and benches, with runs of the project's decks in
+scratch copies (extracted core). Figures marked *sign-off* come from ``signoff run
+signoff/pa.toml`` on the sources named in the README, on the drawn core's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Gain 1 dB down at 4.9 dBm out (tt), 1.7 dB compressed at 2 dBm, OIP3 13.4 dBm: the
+       ballast's DC drop grew from 31 to 83 mV under drive, the feed added the rest, and vcas
+       sagged 0.29 V at 6 dBm.
+     - high
+     - Ballast halved (0.6 VT at quiescent current), vcas from a flipped follower that sources
+       and sinks, per-half-cell cascode-base RC. The feed stays at 584 ohm: 50 ohm made it worse
+       because the helper follower cannot sink.
+     - model bench, five corners (``op1db_tr``, ``oip3_tr``), sign-off; open where missed
+       (signoff/pending).
+   * - D2
+     - Common-base Vce 0.13 to 3.05 V at ff_cold in 50 ohm, past BVceo and the card's 0.4 to
+       2.0 V.
+     - high
+     - The bases follow part of the swing through a 20 fF cap a half cell; stiff vcas. The
+       remaining excess is the gain spread between corners (design notes, load line).
+     - power bench Vce rows and drive10, five corners; rugged at ff_cold. Open (``vce_range``,
+       ``vcb_pk_drive10``, ``vcb_pk_rugged``).
+   * - D3
+     - vcas from a 2.1 kohm string sagged and its diode cut off every cycle at ff_cold.
+     - high
+     - The string is gone; a flipped follower (Mf, Mu, eight Nx=1 sinks) drives vcas, 20 ohm at
+       DC. Mu at 20 um ran out near 1 mA under 10 dBm drive and is 60 um.
+     - drive10 (``vcas_sag``) five corners, rugged (``vcas_sag_rugged``), loops bench (the
+       buffer's step overshoot 0.8 to 3 % at tt).
+   * - D4
+     - pd raised with RF on left 1.49 V of reverse Vbe on the detector followers.
+     - high
+     - NMOS pull-downs on idet and idet_ref with pd. Idle in power-down the worst reverse Vbe
+       is now 0.15 V (tt).
+     - bias bench ``pd_vbe_rev``; pd_edge at ff_cold (``pd_edge_vbe_rev``: 0.60 V, open, the
+       RF still on the follower's base as it falls).
+   * - D5
+     - In power-down the common-emitter HBTs sat at 2.2 to 2.34 V of Vce with vcas at vcc.
+     - medium
+     - Two long PMOS diodes hold vcas at 1.4 to 1.55 V in power-down. The stack now stays
+       under 2 V, but the bias block's own HBTs (Qb, Qh, Q2, the sinks) hold vcc across
+       collector and emitter with their bases at ground.
+     - bias bench ``pd_vce`` (2.50 V, open).
+   * - D6
+     - rfb, emit and coll were taken at the straps' ends, unit 4's emitter return about 50 pH
+       longer than unit 1's, and the extraction saw no inductance.
+     - high
+     - Equal-branch trees from the reference column; each strap's common lead and branches by
+       the strip formula (layout/straps.py) as series L and R at the ports in pa28 and the
+       benches.
+     - layout notes (strap table); power, sparam and bias benches carry the straps.
+   * - D7
+     - Each unit was six contiguous columns.
+     - medium
+     - Half cells interleaved about the reference column (u1a u2a u3a u4a, reference, u4b u3b
+       u2b u1b).
+     - layout; bias bench ``share`` (7.3 %, 30 samples, sign-off).
+   * - D8
+     - One TopVia1 a collector at 1.7 mA peak against 1.4 mA; no fill exclusion.
+     - medium
+     - Vias and straps for 2.5 mA a column at 1.5 times margin, except four paths inside the
+       kit's cells (layout notes). The no-fill layers are drawn in a tape-out view only,
+       because Magic's extraction takes them as shields.
+     - layout notes, current table; pending ``fill_exclusion``.
+   * - D9
+     - mu 1.0016 at 6.5 GHz while K was 1.83.
+     - medium
+     - Project row ``mu`` at 1.05. Attempts in the design notes; not met.
+     - sparam bench, five corners (pending ``mu``).
+   * - D10
+     - The model's OP1dB stood 5.4 dB above the transistors'.
+     - medium
+     - The transistors' OP1dB and OIP3 are printed beside the model's; the model's refit is
+       later work.
+     - model bench, five corners.
+   * - D11
+     - The datasheet lacked ratings, the external networks, pin positions and timing.
+     - medium
+     - Later work.
+     - pending ``datasheet_integrator``.
+   * - D12
+     - A short last two-tone level crashed inside numpy; f0 and vemf set twice in power.sp.
+     - low
+     - Later work.
+     - pending ``model_repairs``.
+   * - D13
+     - vb carries part of the drive and its track ran between nr and nb.
+     - low
+     - Not changed; vb's coupling to nr and nb is 12.5 fF each in the new extraction.
+     - loops bench (mirror step overshoot at most 16 % under drive).
+
+Review of the safe-and-linear plan
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Two HBTs allow a 4.0 V collector peak; with a 3.4 dB spread of S21 no load line fits both
+       ss_hot's power and ff_cold's window.
+     - high
+     - Load line and stack height worked out in the design notes: with the measured 2.75 dB
+       spread neither two nor three HBTs hold the window, 9 dBm and 21 % at ss_hot together.
+     - ``make crossings`` prints the spread; pending ``gain_spread``.
+   * - P2
+     - Tuning before the straps are known is done twice.
+     - medium
+     - The straps were drawn and placed in the benches first.
+     - layout notes.
+   * - P3
+     - No level qualifies for "OIP3 where the IM3 rises 3 dB per dB".
+     - medium
+     - OIP3 at -25 dBm a tone, slope to -20 dBm within 2.5 to 3.5 dB/dB or the bench refuses;
+       a 200th of a period, where halving moved the IM3 0.22 dB.
+     - model bench; tests/test_twotone.py.
+   * - P4
+     - Two-tone levels, a pd edge with drive and the rugged bench add about 17 minutes to CI.
+     - medium
+     - Tones 100 MHz apart, pd_edge and rugged at ff_cold alone, pd_edge over 100 ns after the
+       edge.
+     - README, CI time.
+   * - P5
+     - vcas held to 50 mV in one part and 100 mV in another on the same run.
+     - low
+     - One definition: the DC mean of the bias block's vcas over whole periods, idle against
+       driven; 50 mV at 10 dBm into 50 ohm, 100 mV under the 3:1 mismatch.
+     - drive10 and rugged benches.
+
+Review of the stiff cascode base (read and simulated before it was built)
+-------------------------------------------------------------------------
+
+The change (ballast a quarter, flipped-follower vcas, per-half-cell cascode-base RC, detector
+pull-downs, vcas held in power-down) was given with the specification alone to a reader who had
+no part in it, who ran schematic cases in a scratch folder and stopped at five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The buffer's loop, 1 pF at vx and at vcas, overshot 30 to 43 % at every corner (phase
+       margin 40 to 46 degrees).
+     - high
+     - 3 pF at vx: 67 to 72 degrees in the reader's loop-gain run.
+     - loops bench ``loop_vcas_rest`` and ``loop_vcas_drive``, five corners.
+   * - V2
+     - 10 to 15 fF at the cascode bases cost about 2 dB and 13 points of PAE against a hard
+       base.
+     - high
+     - Swept against ss_hot's power and ff_cold's Vce (design notes); 20 fF with the base
+       stopper.
+     - power bench, five corners.
+   * - V3
+     - The sag row is read at vcas while the bases sit 2 kohm further on: 74 mV at the bases
+       for 12 mV at vcas (tt, 10 dBm).
+     - medium
+     - The row keeps its definition (the bias block's output); the bases' own DC current is
+       printed by the rugged bench.
+     - rugged bench ``ibase_cas_ua``.
+   * - V4
+     - The PTAT sinks held only 92 uA of reverse base current at ff_cold.
+     - medium
+     - Eight sinks, 200 uA at tt.
+     - drive10 and rugged benches at ff_cold.
+   * - V5
+     - The stated divider ratio did not match the resistors (0.61 vcc, not 0.72), and Mf ran at
+       another current density than Mr.
+     - low
+     - Comment corrected; Mf 36 um, at Mr's density.
+     - bias bench ``vcas_v`` (2.096 V at tt).
+   * - S1
+     - With the straps in the benches K fell to 0.59 at 60 GHz at ff_cold: the 57.5 pH base
+       strap against the array's input.
+     - high
+     - A 4.3 ohm base stopper in pa_inmatch.
+     - sparam bench ``k``, five corners.
+   * - S2
+     - The quarter ballast left the worst cell of 30 samples at 11.9 % on the extracted core.
+     - high
+     - The ballast at half its first value (21.5 ohm a half cell): 7.3 %.
+     - bias bench ``share``, sign-off.

@@ -45,7 +45,7 @@ set pmos {
     Mud  10    0.45 vcas vx   vcc
     Mue  10    0.45 vcas vx   vcc
     Muf  10    0.45 vcas vx   vcc
-    Mxo  1     0.4  vx   pdb  vcc
+    Mxo  4     0.4  vx   pdb  vcc
     Mha  0.35  10   vcas vcas vcc
     Mhb  0.35  10   gnd  gnd  vcas
 }
