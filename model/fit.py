@@ -32,6 +32,7 @@ P_BOUNDS = (0.2, 20.0)
 PHI_SAT_BOUNDS = (-math.pi, math.pi)
 A_PHI_BOUNDS = (1e-3, 10.0)      # V peak
 PINNED = 1e-4                    # distance to a bound, in log units or radians
+TURN = math.radians(0.5)         # the phase's move back that marks its turning level
 FLAT = 1e-6                      # smallest to largest singular value of the fit's Jacobian
 
 PARAMS = [
@@ -56,11 +57,11 @@ class Fit:
     phi_sat: float
     a_phi: float
     am_am_residual_db: np.ndarray
-    am_pm_residual_deg: np.ndarray
+    am_pm_residual_deg: np.ndarray       # NaN at the levels past the phase's turn
 
     def figures(self):
         am_am = self.am_am_residual_db
-        am_pm = self.am_pm_residual_deg
+        am_pm = self.am_pm_residual_deg[np.isfinite(self.am_pm_residual_deg)]
         return {
             "GAIN": self.gain,
             "VSAT": self.vsat,
@@ -71,6 +72,7 @@ class Fit:
             "am_am_max_db": float(np.max(np.abs(am_am))),
             "am_pm_rms_deg": float(np.sqrt(np.mean(am_pm ** 2))),
             "am_pm_max_deg": float(np.max(np.abs(am_pm))),
+            "am_pm_levels": float(len(am_pm)),
         }
 
 
@@ -215,13 +217,39 @@ def fit_am_pm(a, phase_rad, max_evaluations=MAX_EVALUATIONS):
     return phi_sat, a_phi, residual_rad
 
 
+def turning_level(a, phase_rad):
+    """Count of levels, in rising amplitude, up to the one where the phase turns back.
+
+    The phase is referred to the lowest level's. It turns once it has moved back from its
+    extreme by more than TURN; a phase that never turns keeps every level.
+    """
+    order = np.argsort(a)
+    shift = np.asarray(phase_rad, dtype=float)[order]
+    shift = shift - shift[0]
+    extreme = 0
+    for k in range(1, len(shift)):
+        if abs(shift[k]) > abs(shift[extreme]) and (shift[extreme] == 0 or shift[k] * shift[extreme] > 0):
+            extreme = k
+        elif abs(shift[k] - shift[extreme]) > TURN:
+            return extreme + 1
+    return len(shift)
+
+
 def fit_steps(steps, max_evaluations=MAX_EVALUATIONS):
-    """Both fits on the measured steps; the input amplitude is half the measured EMF."""
+    """Both fits on the measured steps; the input amplitude is half the measured EMF.
+
+    The saturating AM-PM cannot follow a phase that turns back, as the stacked cascode's does
+    once its common-base HBT saturates, so it is fitted on the levels up to the turn.
+    """
     a = np.array([abs(s.emf) / 2.0 for s in steps])
     pout_dbm = np.array([s.pout_dbm for s in steps])
     phase_rad = np.radians([s.phase_deg for s in steps])
     gain, vsat, p, am_am_residual = fit_am_am(a, pout_dbm, max_evaluations)
-    phi_sat, a_phi, am_pm_residual = fit_am_pm(a, phase_rad, max_evaluations)
+    order = np.argsort(a)
+    kept = order[:turning_level(a, phase_rad)]
+    phi_sat, a_phi, kept_residual = fit_am_pm(a[kept], phase_rad[kept], max_evaluations)
+    am_pm_residual = np.full(len(a), np.nan)
+    am_pm_residual[kept] = kept_residual
     return Fit(float(gain), float(vsat), float(p), float(phi_sat), float(a_phi),
                np.asarray(am_am_residual), np.degrees(am_pm_residual))
 

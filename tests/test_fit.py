@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, figures
-from model.fit import (FitError, am_pm, fit_am_am, fit_am_pm, power_dbm, rapp, run)
+from model.fit import (FitError, am_pm, fit_am_am, fit_am_pm, power_dbm, rapp, run,
+                       turning_level)
 from stepped_drive import LEVELS, TRUTH, wave_amplitude, write_case
 
 NUMBER = r"-?[0-9.]+(e[-+][0-9]+)?"
@@ -85,6 +86,35 @@ def test_am_pm_of_either_sign():
     phi_sat, a_phi, _ = fit_am_pm(a, 1.3 + am_pm(a, -0.3, 0.4))
     assert phi_sat == pytest.approx(-0.3, rel=1e-4)
     assert a_phi == pytest.approx(0.4, rel=1e-4)
+
+
+# A PHASE THAT TURNS BACK
+
+def test_turning_level():
+    a = np.linspace(0.05, 1.0, 10)
+    rising = np.radians([0, 0.2, 1.0, 2.5, 4.0, 4.4, 4.3, 2.6, 1.0, -5.0])
+    assert turning_level(a, rising) == 6
+    assert turning_level(a[::-1], rising[::-1]) == 6
+    falling = -rising
+    assert turning_level(a, falling) == 6
+    monotone = np.radians(np.linspace(0, 8, 10))
+    assert turning_level(a, monotone) == 10
+    # a dip smaller than TURN is no turn
+    shallow = np.radians([0, 1, 2, 3, 2.8, 3.5, 4, 5, 6, 7])
+    assert turning_level(a, shallow) == 10
+
+
+def test_turning_phase_fitted_up_to_its_turn():
+    a = np.array([wave_amplitude(level) for level in LEVELS])
+    phase = am_pm(a, 0.08, 0.5)
+    turn = len(a) - 3
+    order = np.argsort(a)
+    phase[order[turn:]] = phase[order[turn - 1]] - np.radians([1.0, 3.0, 6.0])
+    kept = order[:turning_level(a, phase)]
+    assert len(kept) == turn
+    phi_sat, a_phi, _ = fit_am_pm(a[kept], phase[kept])
+    assert phi_sat == pytest.approx(0.08, rel=1e-3)
+    assert a_phi == pytest.approx(0.5, rel=1e-3)
 
 
 # THE FILES AND PRINTOUT

@@ -36,7 +36,14 @@ schematics, 50 ohm source and load, pd driven low through 1 kohm. It makes two n
 - A run held at 2 dBm for 15 ns and measured over 20 periods, as the power bench is. This is the
   transistors' own figure at the rated drive.
 
-`model/fit.py` fits the parameters to the stepped run (doc/measurements.md). The model and its
+`model/fit.py` fits the parameters to the stepped run (doc/measurements.md). On the stacked
+cascode the transistors' phase rises by a few degrees and then turns back once the common-base
+HBTs saturate (at tt +5.2 degrees at 1 dBm, then +1.7 degrees at 10 dBm; at ff_cold +4.4 and
+then -10.1 degrees). The saturating AM-PM cannot follow that, so its fit takes the levels up to
+the one where the phase has moved back by more than 0.5 degree, and the bench prints how many
+(`am_pm_levels`). Above that level the model's phase keeps rising while the transistors' falls.
+With all 14 levels the fit at ff_cold ended with PHI_SAT on its bound and was refused. The model
+and its
 testbench then run in Icarus: a power sweep from -30 to +15 dBm, with 2 dBm as one of its
 points, and a two-tone sweep with tones 10 MHz apart. The testbench stops with an error on a
 non-finite output, an output above VSAT or a small-signal gain off GAIN. `meas.linearity` reads
