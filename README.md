@@ -4,26 +4,31 @@ pa28 is a single-stage class-AB cascode npn13G2 power amplifier at 28 GHz, hard 
 for the transmit chain of a 5G millimetre-wave transceiver. It delivers at least 8 dBm into 50 ohm
 at 2 dBm available drive at every corner of 2.375 to 2.625 V and -20 to 85 C, with its core drawn
 and extracted. The core (unit array, cascode, bias) is laid out in Magic; the matching networks,
-whose coils are lumped Q = 15 models, stay outside it.
+whose coils are lumped Q = 15 models, stay outside it. The common-base HBTs take their bases from
+a stiff buffered vcas through a small RC in each half cell, so the two HBTs of each stack share
+the collector swing, and the core's straps are fed from their centres with their inductance in
+every bench.
 
 ## Block diagram
 
 ```
                                                                   vcc ── 3 pF cmim to gnd
                                                                    │
-                                                                  L_C choke (Q15, 276 pH)
+                                                                  L_C choke (Q15, 210 pH)
                                                                    │
- rfin ── shunt L ── C_blk ── stabiliser ── rfb ─┬─────────┬─ coll ─┴─ C1 ──┬── C2 ──┬── rfout
- 50 ohm  └────────── pa_inmatch ─────────┘      │ pa_core │                L_T      │   50 ohm
-                                                │ (drawn) │                 │     pa_det (tap)
- pd ────────────────────────────────────────────┤         │                gnd    det, det_ref
-                                                └─ emit ──┘    └──── pa_outmatch ───┘
-                                                     │
-                                                    L_E (Q15, 45 pH) to gnd
+ rfin ── shunt L ── C_blk ── stabiliser ── Rbs ── rfb ─┬─────────┬─ coll ─┴─ C1 ──┬── C2 ──┬── rfout
+ 50 ohm  └────────────── pa_inmatch ──────────┘        │ pa_core │                L_T      │   50 ohm
+                                                       │ (drawn) │                 │     pa_det (tap)
+ pd ───────────────────────────────────────────────────┤         │                gnd    det, det_ref
+                                                       └─ emit ──┘    └──── pa_outmatch ───┘
+                                                            │
+                                                           L_E (Q15, 45 pH) to gnd
 
- pa_core = 4 x pa_unit (six npn13G2 Nx=1 on a 21.5 ohm rppd ballast with 2 pF across it, under six
-           npn13G2 Nx=1 common-base devices) + pa_bias (PTAT and Vbe/R reference with start-up,
-           beta-helper mirror, vcas, pd switches, detector sinks) + decoupling
+ pa_core = 8 x pa_unit, interleaved half cells (three npn13G2 Nx=1 on a 21.5 ohm rppd ballast with
+           1 pF across it, under three npn13G2 Nx=1 common-base devices whose bases sit on a 2 kohm,
+           20 fF RC from vcas) + pa_bias (PTAT and Vbe/R reference with start-up, beta-helper
+           mirror, flipped-follower vcas buffer, pd switches, detector sinks) + decoupling
+ The core's rfb, emit and coll straps are placed as series L and R at its ports (layout/straps.py).
 ```
 
 ## Ports (`cells/pa28.sp`)
@@ -113,12 +118,12 @@ amplifier for 5G handsets, an undergraduate thesis in Portuguese, chapters 2 and
 | published | here | reason |
 |---|---|---|
 | MOS device | npn13G2 (VBIC, self-heating on), each emitter its own Nx=1 instance | the kit's MOS are too slow at 28 GHz; Nx=1 is the kit's drawn device, and six instances average six area draws |
-| one device, 2.7 V | stacked cascode of npn13G2 on 2.5 V | BVceo near 1.6 V: the common-base bases sit on a loosely decoupled vcas (100 fF) and follow part of the swing |
-| source inductor | emitter degeneration: a 45 pH Q=15 coil from the array's common emitter to ground; rppd ballast per unit cell, bypassed at RF by cap_cmim | the coil for stability, as the source inductor was; the ballast for DC current sharing only |
+| one device, 2.7 V | stacked cascode of npn13G2 on 2.5 V, the common-base bases on a flipped-follower vcas through 2 kohm and 20 fF in each half cell | BVceo 1.4 V minimum: the bases follow part of the swing while their DC is held, so the stack shares the collector swing |
+| source inductor | emitter degeneration: a 45 pH Q=15 coil from the array's common emitter to ground; rppd ballast per half cell, bypassed at RF by cap_cmim | the coil for stability, as the source inductor was; the ballast for DC current sharing only, at 0.6 VT of DC drop so that it self-biases the array little under drive |
 | bias from the load line, ideal feeds | PTAT-weighted reference (150 uA PTAT, 105 uA Vbe/R) into a beta-helper mirror, Q=15 choke and cap_cmim decoupling | real parts; the PTAT weight holds the array's gm at ss_hot |
 | ideal L and C | coil model `coil_q15` (metal DC resistance, loss resistor for Q=15 at 28 GHz) outside the drawn core; cap_cmim, rppd | the kit has no coil model for ngspice |
-| load-pull in a commercial simulator | load-pull in ngspice transient (`meas/loadpull.py`), then the output match resized on the extracted core | open flow; the drawn collector carries 36 fF |
-| plain input match | L-match with a stabiliser (series rppd bypassed by 0.8 pF, shunt rppd-cmim) | K > 1 from 1 to 60 GHz at ff_cold, where gain is highest |
+| load-pull in a commercial simulator | load-pull in ngspice transient (`meas/loadpull.py`), then the output match resized on the extracted core | open flow; the drawn collector carries 71 fF with its lead to the core's top edge |
+| plain input match | L-match with a stabiliser (series rppd bypassed by 0.8 pF, shunt rppd-cmim) and a 4.3 ohm base stopper | K > 1 from 1 to 60 GHz at ff_cold, where gain is highest; the stopper damps the 57 pH base strap near 60 GHz |
 | two-capacitor T-match | T-match whose collector-side capacitor (2 pF) is mostly a DC block | the choke and the shunt coil resonate the extracted collector at the lowest loss |
 
 The second cut, against the first: unit ballast 65 to 21.5 ohm on six Nx=1 instances a side,
@@ -126,6 +131,13 @@ reference 170 to 255 uA and PTAT-weighted, base feed 1.04 kohm to 584 ohm, vcas 
 100 fF, output match and choke for the extracted collector, stabiliser bypass 0.55 to 0.8 pF, a pd
 switch on the detector's divider. The reasons and the attempts behind each are in
 doc/design-notes.md, the review findings in doc/design_review.rst.
+
+The third cut, against the second: eight half cells interleaved about the reference column with
+centre-fed straps, the ballast halved to 0.6 VT, the vcas string replaced by a flipped follower
+with a 2 kohm, 20 fF RC at each half cell's cascode bases, a 4.3 ohm base stopper, the output
+match for the 71 fF collector (choke 210 pH, shunt arm 541 pH, series arm 292 fF), detector
+pull-downs and a held vcas in power-down. The transistors' OP1dB rose from 4.8 to 9.4 dBm at tt
+and the common-base Vce peak at ff_cold fell from 3.05 to 2.66 V.
 
 ## Commands
 
@@ -147,8 +159,11 @@ Others, outside CI:
 - `make plots`: the datasheet's plots from the last whole sign-off run in build/signoff/pa.
 - `make layout`: the drawn core, build/gds/pa_core.gds, from `layout/pa_core.tcl` (Magic) and
   `layout/extblock.py`; `make picture` redraws doc/pa_core_layout.png from it.
-- `make crossings`: each block's shortest bench at the crossings of the specification's ranges
-  (doc/crossings.md).
+- `make crossings`: each block's shortest bench at the crossings of the specification's ranges,
+  and the power bench at the five corners; it prints the output's spread at rated drive over all
+  nine (doc/crossings.md).
+- `make stress`: the rugged bench (3:1 mismatch at eight phases) and the pd edge under drive at
+  ff_cold, about 15 minutes, from signoff/stress/pa_stress.toml (doc/stress.md).
 - `make loadpull`: the load-pull sweep on the extracted core at tt (about 10 minutes on 4 ngspice
   processes; doc/loadpull.md).
 
@@ -175,6 +190,8 @@ layout, bench and loop notes, crossings, load-pull).
 
 ## Not done
 
-Everything in `signoff/pending`, each with its figure: the common-base Vce range at every corner,
-the bias block's Qd under drive, |delta| against its 0.9 design target, and the op1db and oip3
-stretch rows that the model misses.
+Everything in `signoff/pending`, each with its figure: the transistors' OP1dB (8.2 to 9.4 dBm)
+and OIP3 against 10 and 17 dBm, mu against 1.05, the vcas sag and Vcb at 10 dBm drive at some
+corners, the Vce of the bias block's HBTs in power-down, the common-base Vce range at rated
+drive, the output's 2.9 dB spread over the corners against the 1.8 dB that the window allows,
+the stress rows outside CI, fill exclusion in the signed-off view, and CI's time.

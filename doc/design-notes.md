@@ -94,6 +94,26 @@ extraction of the earlier floorplan, "half-cell core" that of the interleaved on
   ff_cold moved its output 0.28 dB, 30 % more at ss_hot 0.33 dB. A 60 pH emitter coil narrowed the
   spread from 3.1 to 2.6 dB (four-cell core) but left 8.4 dBm and 17.5 % at ss_hot.
 
+- **mu.** mu is 1.0018 at 1 GHz at every corner, where the output port sees only the 292 fF
+  series arm and is nearly lossless. Attempts (sparam runs of the half-cell core, scratch): a
+  1.5 kohm shunt at the output lifted mu at 1 GHz to 1.07 but left 1.01 at 60 GHz at ff_cold and
+  1.04 at 10.5 GHz at ss_hot, for 0.14 dB of output; the 6 ohm base stopper alone left the
+  1 GHz figure; an 8 ohm stopper with the shunt gave 1.019 at ff_cold and cost 0.15 dB more. None
+  is kept, since each cost output at ss_hot, where the margin is 0.5 dB (pending `mu`).
+- **Power-down.** Pulling every branch's base to ground leaves vcc across the collector and
+  emitter of the bias block's HBTs (Qb, Qh, Q2, the vcas sinks): 2.38 to 2.63 V against the 2.0 V
+  row. The stack itself now stays under 2 V, and the detector followers' reverse Vbe fell from
+  0.81 to 0.15 V idle with their emitters pulled down. Over pd's rising edge under drive the
+  detector follower still sees 0.60 V of reverse Vbe at ff_cold: the tap's RF rides on its base
+  as the base falls.
+- **Off current.** With the 3 pF at vx, the supply still drew 9 uA 50 ns after pd rose at ss_hot
+  (the 1 um Mxo charging it). Mxo at 4 um: 2.3 uA.
+- **Model fit.** With the stack sharing the swing the transistors' phase rises a few degrees and
+  turns back; the saturating AM-PM then ended on its bound at ff_cold and the bench was refused.
+  The AM-PM is now fitted up to the turning level (doc/model.md). The stepped run at ss_cold
+  stopped with 'timestep too small' at 10 dBm in a saturated common-base HBT; it runs with gear
+  integration, as the rated run beside it.
+
 ### Load line and stack height
 Each HBT may use 0.4 to 2.0 V, the emitter node sits near 0.05 V and the collector's DC is vcc
 less a few mV in the choke. The collector's peak swing is therefore at most vcc - 0.85 V (both
