@@ -19,6 +19,7 @@ RATED_DBM = 2.0
 # 2 dBm is a prediction. Two nanoseconds a level was checked against separate runs held 15 ns at
 # -20, 0, 3, 6 and 10 dBm (tt, extracted core): Pout within 0.006 dB, phase within 0.04 degrees.
 STEPS_DBM = [-20, -15, -10, -6, -3, -1, 0, 1, 3, 4, 5, 6, 8, 10]
+TRAPEZOIDAL = "option reltol=1e-4 trtol=1"    # the line of model_steps.sp that sets the method
 FIRST_SETTLE = 10e-9      # enable, bias and self-heating from the operating point
 SETTLE = 2e-9
 RAMP = 0.2e-9
@@ -123,6 +124,29 @@ def prepare_twotone(folder, level, steps=TWOTONE_STEPS):
 
 
 def run_ngspice(folder, deck):
+    """One ngspice run. A stepped run that the trapezoidal rule stops with 'timestep too small'
+    is run again with gear integration: at 10 dBm a saturated common-base HBT stopped it at
+    ss_cold, while gear alone stopped at 5 dBm at ff_hot. The first log is kept."""
+    try:
+        run_deck(folder, deck)
+    except BenchError as exc:
+        log = os.path.join(folder, "ngspice.log")
+        with open(log) as fh:
+            stalled = "timestep too small" in fh.read().lower()
+        if deck != "model_steps.sp" or not stalled:
+            raise
+        os.replace(log, os.path.join(folder, "ngspice_trapezoidal.log"))
+        with open(os.path.join(folder, deck)) as fh:
+            text = fh.read()
+        if TRAPEZOIDAL not in text:
+            raise BenchError(f"{deck} has no line {TRAPEZOIDAL!r} to turn into gear") from exc
+        with open(os.path.join(folder, "model_steps_gear.sp"), "w") as fh:
+            fh.write(text.replace(TRAPEZOIDAL, TRAPEZOIDAL + " method=gear"))
+        print(f"stepped run in {folder} stopped with 'timestep too small'; run again with gear")
+        run_deck(folder, "model_steps_gear.sp")
+
+
+def run_deck(folder, deck):
     with open(os.path.join(folder, "ngspice.log"), "w") as log:
         rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                             stderr=subprocess.STDOUT).returncode

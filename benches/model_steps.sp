@@ -19,9 +19,7 @@ Cdrf det_ref 0 1p
 .control
 set num_threads=1
 * Same tolerances as the power bench: with ngspice's defaults the error of each step accumulates.
-* Gear integration, because at ss_cold the trapezoidal rule stopped with 'timestep too small' in a
-* saturated common-base HBT at 10 dBm.
-option reltol=1e-4 trtol=1 method=gear
+option reltol=1e-4 trtol=1
 let tmax = 1/28e9/100
 let tstop = drive_tstop
 save v(emf) v(rfout) v(vcc) i(vvcc)

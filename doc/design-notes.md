@@ -111,8 +111,10 @@ extraction of the earlier floorplan, "half-cell core" that of the interleaved on
 - **Model fit.** With the stack sharing the swing the transistors' phase rises a few degrees and
   turns back; the saturating AM-PM then ended on its bound at ff_cold and the bench was refused.
   The AM-PM is now fitted up to the turning level (doc/model.md). The stepped run at ss_cold
-  stopped with 'timestep too small' at 10 dBm in a saturated common-base HBT; it runs with gear
-  integration, as the rated run beside it.
+  stopped with 'timestep too small' at 10 dBm in a saturated common-base HBT. Gear integration
+  passed there but stopped at 5 dBm at ff_hot. Ending the run at 8 dBm left the Rapp P at 0.84 at
+  ff_hot, under 1, so the model's IM3 had no 3 dB/dB region and the bench was refused. Fix: the
+  trapezoidal rule first, and the same run again with gear where it stalls.
 
 ### Load line and stack height
 Each HBT may use 0.4 to 2.0 V, the emitter node sits near 0.05 V and the collector's DC is vcc

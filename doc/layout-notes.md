@@ -23,14 +23,13 @@ so LVS drops it.
 - Each half cell's emitters climb to its own Metal3 to TopMetal1 bus (eb). A 4 um Metal4 strap
   takes the DC to the ballast below the rows, and a TopMetal1 sheet takes the RF to the top
   plate of the half cell's 1 pF bypass cap (15.6 x 42.7 um), which lies straight below it.
-- The 24 um ballast is wider than a half cell's 17.4 um, so it is drawn as two 12 um pieces in
-  parallel, one under the other, 2.3 um apart (LVS merges them). The strap runs down the middle
-  to both top heads, and a Metal5 sheet joins both bottom heads to the cap's bottom plate. The
-  upper piece's bottom head reaches that sheet through its outer parts, clear of the strap.
-  Rr is drawn the same way as two 4 um pieces, a third of a half cell's.
+- The 12 um ballast is one piece under the half cell. A ballast wider than the half cell's
+  17.4 um is drawn as parallel pieces one under the other, 2.3 um apart (LVS merges them), as the
+  24 um one of an earlier sizing was; the script takes the count from the SIZES block. Rr is one
+  4 um piece, a third of a half cell's ballast.
 - Each half cell's common-base bases sit on a Metal1 line and a Metal4 bar (cb). A Metal4 riser
   climbs from that bar in the inner gap on the outer side of the middle column, past the
-  collector tree, to XRd (7.5 um long). XCcb (3.2 um) lies beside it, its top plate joined to the
+  collector tree, to XRd (7.5 um long). XCcb (3.65 um) lies beside it, its top plate joined to the
   riser through a TopVia1 island and a TopMetal1 sheet that covers the whole cap, its bottom
   plate on a Metal5 gnd strip along the caps' top edge.
 - Three equal-branch trees feed the half cells from the reference column: rfb below the rows,
@@ -41,14 +40,14 @@ so LVS drops it.
 - The bias block sits above the cascode-base parts, which the longer XRd lifts by 4.1 um. nr,
   gnd, vb and vcas come up from the reference column through a gap in its HBT row. The eight vx
   sinks (Qsa to Qsh) sit four at each end of that row. The flipped follower's PMOS join the one
-  n-well, Mf as four 11.75 um pieces and Mu as two 10 um pieces (LU.a). The string resistors
+  n-well, Mf as four 9 um pieces and Mu as six 10 um pieces (LU.a). The string resistors
   stand upright in pieces joined head to head (Rt four of 8.9 um, Rb four of 14 um, R3 and Rp
   two each), so both ends of each reach the tracks from below. The channel carries vr, vg and vx
   as tracks of their own.
 - XCcas (25.8 um, 1 pF) lies over the bias block left of the reference column, mirroring the
   63 um supply cap on the right. Its TopMetal1 tab lands on the vcas tree's first level 6 um from
-  the root, just clear of the coll lead. XCx and XCc stand side by side right of the supply cap,
-  under its top edge.
+  the root, just clear of the coll lead. XCx (44.7 um, 3 pF) and XCc stand side by side right
+  of the supply cap, under its top edge.
 - The coll lead rises on TopMetal2 from the collector tree's centre over the bias block's
   channel to the top edge. The rfb lead runs down between Rr and XRf, between the two middle
   bypass caps, and 6 um aside under the emitter tree's first level, so that the rfb and emit
@@ -67,10 +66,10 @@ Every via and strap is sized for the ff_cold peak at rated drive with 1.5 times 
 the process specification's current-density table (11 years at 105 C), with room for the
 redesign that follows: 60 mA peak (25 mA DC) on coll and emit, 7.5 mA peak (3.1 mA DC) a half
 cell, 2.5 mA peak a column. Via counts are the cuts in build/gds/pa_core.gds. The ballast path
-carries the DC and the part of the RF that the bypass cap leaves it. With 10.7 ohm against the
-cap's 5.7 ohm at 28 GHz that part is 0.47 of the 4.4 mA RF peak, against 0.13 with the earlier
-43 ohm, so the path now carries about 5.2 mA at the peak (3.7 mA before). This is a hand figure
-from the divider and ignores the via and bar resistance, which would lower it.
+carries the DC and the part of the RF that the bypass cap leaves it. With 21.5 ohm against the
+cap's 5.7 ohm at 28 GHz that part is 0.21 of the 4.4 mA RF peak, so the path carries about
+4.0 mA at the peak (5.2 mA with the 10.7 ohm of an earlier sizing). This is a hand figure from
+the divider and ignores the via and bar resistance, which would lower it.
 
 | path | drawn | limit | peak | margin |
 |---|---|---|---|---|
@@ -81,10 +80,10 @@ from the divider and ignores the via and bar resistance, which would lower it.
 | pair bar at its centre | TopMetal1, 3 um | 45 mA | 15 mA | 3.0 |
 | emit pair bar to a cap plate | 26 TopVia1 | 36 mA | 7.5 mA | 4.9 |
 | eb to the bypass cap | TopMetal1 sheet, 13.6 um | 204 mA | 7.5 mA | 27 |
-| ballast strap | Metal4, 4 um | 8.0 mA | 5.2 mA | 1.5 |
-| ballast head, each piece | 29 each of Via1 to Via3 (18 Via3 and Via4 at the upper foot) | 7.2 mA | 2.6 mA | 2.8 |
-| ballast head contacts (generator), each piece | 35 | 10.5 mA | 2.6 mA | 4.0 |
-| ballast | rppd, two 12 um pieces | 28.8 mA | 5.2 mA | 5.5 |
+| ballast strap | Metal4, 4 um | 8.0 mA | 4.0 mA | 2.0 |
+| ballast head | 29 each of Via1 to Via3 | 7.2 mA | 4.0 mA | 1.8 |
+| ballast head contacts (generator) | 35 | 10.5 mA | 4.0 mA | 2.6 |
+| ballast | rppd, 12 um | 14.4 mA | 4.0 mA | 3.6 |
 | CB collector, Via1 / Via2 to Via4 / TopVia1 | 12 / 16 each / 4 | 4.8 / 6.4 / 5.6 mA | 2.5 mA | 1.9 / 2.6 / 2.2 |
 | CB collector Metal1, off the kit's bar | 1.85 um | 1.85 mA | 2.5 mA | 0.74 |
 | mid, CE collector to CB emitter | Metal2, 3 um | 6 mA | 2.5 mA | 2.4 |

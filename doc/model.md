@@ -41,8 +41,9 @@ cascode the transistors' phase rises by a few degrees and then turns back once t
 HBTs saturate (at tt +5.2 degrees at 1 dBm, then +1.7 degrees at 10 dBm; at ff_cold +4.4 and
 then -10.1 degrees). The saturating AM-PM cannot follow that, so its fit takes the levels up to
 the one where the phase has moved back by more than 0.5 degree, and the bench prints how many
-(`am_pm_levels`). Above that level the model's phase keeps rising while the transistors' falls.
-With all 14 levels the fit at ff_cold ended with PHI_SAT on its bound and was refused. The model
+(`am_pm_levels`). A stepped run that the trapezoidal rule stops with 'timestep too small' is run
+again with gear integration, and the bench says so. Above that level the model's phase keeps rising while the transistors' falls.
+With every level the fit at ff_cold ended with PHI_SAT on its bound and was refused. The model
 and its
 testbench then run in Icarus: a power sweep from -30 to +15 dBm, with 2 dBm as one of its
 points, and a two-tone sweep with tones 10 MHz apart. The testbench stops with an error on a
