@@ -44,71 +44,80 @@ every bench.
 
 ## Results
 
-The extracted columns are from `signoff run signoff/pa.toml` on the sources of commit 08e0d16
-(SIGNOFF PASS): the core is its Magic extraction (capacitance only, `build/gds/pa_core.gds`) and
-the blocks around it are schematics. The schematic column is `signoff sim signoff/pa.toml BENCH --corner tt --schematic`
-on the second cut, the core without any wire load. The output match is sized for the extracted
-collector, so the schematic alone reads lower. The model column is the SystemVerilog model at tt,
-with its parameters fitted to the same run's stepped-drive transistor run (doc/model.md).
+The figures are from `.ci/run` on a clean clone of commit 9377cbe with an empty HOME:
+`signoff run signoff/pa.toml` on the drawn core's Magic extraction (capacitance only,
+`build/gds/pa_core.gds`), with the core's straps placed at its ports and the blocks around it as
+schematics. It ends SIGNOFF OPEN: every binding row is met at every corner, and the project rows
+that miss stand in `signoff/pending` with their figures. The model rows are the SystemVerilog
+model, fitted at each corner to the same run's stepped-drive transistor run (doc/model.md).
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | schematic, tt | model, tt | status |
-|---|---|---|---|---|---|---|---|---|---|
-| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 11.28 | 10.55 | 9.52 | 12.42 | 11.87 | 9.71 | 11.15 | met |
-| pae (%) | >= 18 | 29.3 | 27.5 | 22.2 | 33.7 | 30.2 | 20.2 | | met |
-| k, least Rollett K, 1 to 60 GHz | > 1 | 1.83 | 1.80 | 2.06 | 1.72 | 1.85 | 1.40 | | met |
-| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | | met |
-| s11, worst 27 to 29 GHz (dB) | <= -7 | -14.4 | -14.4 | -13.6 | -14.2 | -13.9 | -12.4 | | met |
-| iq, quiescent supply current (mA) | <= 8 | 6.50 | | | | | 6.48 | | met |
-| settle, bias error from 50 ns after enable (%) | <= 5 | 0.13 | 0.23 | 0.15 | 0.07 | 0.03 | 0.08 | | met |
-| share, worst cell of 30 samples (%) | <= 10 | 3.82 | | | | | | | met |
-| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.13 | 0.12 | 0.04 | 0.25 | 0.16 | | | met |
-| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 10.29 | 9.83 | 9.65 | 10.28 | 10.36 | | 10.29 | missed at ss_cold, ss_hot |
-| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 13.9 | 10.9 | 12.9 | 10.7 | 19.2 | | 13.9 | missed except at ff_hot |
-| ioff, supply current with pd high (uA), project row | <= 10 | 0.08 | 0.08 | 0.10 | 0.06 | 0.08 | 0.05 | | met |
-| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 5.1 | 4.7 | 4.1 | 6.1 | 5.6 | | | met |
-| det_current, detector idle current (uA), project row | <= 200 | 129 | 101 | 132 | 127 | 168 | | | met |
-| det_tap_loss, output taken by the detector's tap at +10 dBm (dB), project row | <= 0.1 | 0.008 | 0.009 | 0.009 | 0.007 | 0.007 | | | met |
-| det_offset, sigma of det - det_ref, 30 samples (mV), stretch | <= 4.6 | 3.97 | | | | | | | met |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 10.19 | 9.54 | 8.48 | 11.41 | 10.72 | met |
+| pae (%) | >= 18 | 26.3 | 25.3 | 19.6 | 31.2 | 26.1 | met |
+| k, least Rollett K, 1 to 60 GHz | > 1 | 1.64 | 1.79 | 1.95 | 1.24 | 1.33 | met |
+| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | met |
+| s11, worst 27 to 29 GHz (dB) | <= -7 | -22.5 | -19.4 | -17.7 | -31.0 | -28.8 | met |
+| iq, quiescent supply current (mA) | <= 8 | 6.25 | | | | | met |
+| settle, bias error from 50 ns after enable (%) | <= 5 | 0.20 | 0.29 | 0.12 | 0.16 | 0.02 | met |
+| share, worst cell of 30 samples (%) | <= 10 | 6.52 | | | | | met |
+| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.08 | 0.05 | 0.15 | 0.01 | 0.15 | met |
+| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 9.43 | 8.06 | 8.87 | 8.76 | 9.20 | open |
+| oip3_tr, two tones 100 MHz apart at -25 dBm a tone, transistors (dBm), project row | >= 17 | 15.3 | 13.1 | 13.3 | 16.7 | 17.8 | open |
+| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 11.13 | 10.88 | 10.52 | 11.04 | 10.60 | met |
+| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 17.8 | 14.3 | 13.7 | 19.7 | 20.9 | missed at ss |
+| mu, least Edwards-Sinsky mu, 1 to 60 GHz, project row | >= 1.05 | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 | open |
+| vcas_sag, vcas from idle to 10 dBm in (mV), project row | <= 50 | 34 | 34 | 88 | 12 | 53 | open |
+| vcb_pk_drive10, largest Vcb at 10 dBm in (V), project row | <= 2.5 | 2.63 | 2.37 | 2.25 | 3.00 | 2.88 | open |
+| ioff, supply current with pd high (uA), project row | <= 10 | 1.94 | 1.53 | 2.33 | 1.57 | 1.47 | met |
+| pd_vbe_rev, largest reverse Vbe with pd high (V), project row | <= 0.5 | 0.15 | 0.16 | 0.15 | 0.14 | 0.14 | met |
+| pd_vce, largest Vce with pd high (V), project row | <= 2.0 | 2.50 | 2.38 | 2.38 | 2.63 | 2.63 | open |
+| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 10.1 | 8.8 | 8.3 | 13.7 | 11.0 | met |
+| det_current, detector idle current (uA), project row | <= 200 | 125 | 97 | 125 | 125 | 168 | met |
+| det_tap_loss, output taken by the detector's tap at +10 dBm (dB), project row | <= 0.1 | 0.008 | 0.009 | 0.010 | 0.007 | 0.007 | met |
+| det_offset, sigma of det - det_ref, 30 samples (mV), stretch | <= 4.6 | 3.69 | | | | | met |
 
-The model's OP1dB is the Rapp curve's and not the amplifier's: in the same stepped runs the
-transistors' gain is 1 dB down at 2.6 to 6.7 dBm output (4.8 dBm at tt), because the array
-compresses softly long before it saturates. Two-tone transistor runs read an OIP3 of 13.4 dBm at
-tt (11.4 at ss_hot, 15.0 at ff_cold) at -20 dBm a tone (`make sweeps`). doc/model.md gives the model's parameters, its fit
-and its limits, and doc/sweeps.md the full sweeps with transistor check points. The planted
-circuit fault (pa_outmatch's series capacitor a tenth of its size) takes the output at 2 dBm to
--3.8 dBm and the model's Psat from 14.1 to -2.3 dBm and its OP1dB from 10.3 to -7.5 dBm at tt.
+The transistors' own 1 dB point rose from 4.8 to 9.4 dBm at tt with the ballast halved and the
+cascode bases on a stiff source, and their OIP3 at -25 dBm a tone reads 13.1 to 17.8 dBm. Both
+stay under their rows, most at the slow corners (signoff/pending). The model's AM-PM is fitted up
+to the level where the transistors' phase turns back (doc/model.md). The planted circuit fault
+(pa_outmatch's series capacitor a tenth of its size) is caught by `pout_tt`, and the planted bias
+fault (Rr with w and l exchanged) by `iq` (59 mA at tt).
 
 `signoff run signoff/pa_core.toml` on the drawn core alone ends SIGNOFF PASS: DRC clean, LVS
-matched, area 24,669 um2 (179 x 138 um), and the locked settle row met at tt, ss_cold and ff_hot.
+matched, area 45,577 um2, the locked settle row met at tt, ss_cold and ff_hot, and both layout
+faults (a missing via under a ballast, one ballast drawn at another width) caught by LVS.
 
-Other figures of the same run at tt: S21 at 28 GHz 11.1 dB, S22 -17.6 dB, S12 -24.1 dB, power gain
-at 2 dBm in 9.3 dB, Pdc 40.4 mW; the detector reads 0.667 V (det - det_ref) at rated drive. At
-every crossing of the specification's ranges every binding row holds on the extracted core
-(doc/crossings.md, `make crossings`). The datasheet (doc/datasheet.md) has the curves.
+Other figures of the same run at tt: S21 at 28 GHz 9.35 dB, S22 -9.7 dB, S12 -24.0 dB, power gain
+at 2 dBm in 8.2 dB, Pdc 33.8 mW, vcas 2.10 V; the detector reads 0.540 V (det - det_ref) at rated
+drive. The output at rated drive spreads 2.9 dB over the corners (8.48 dBm at ss_hot to 11.41 dBm
+at ff_cold). `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges and prints the spread over corners and crossings (doc/crossings.md).
+`make stress` runs the 3:1 mismatch and the pd edge under drive at ff_cold (doc/stress.md).
 
 ### Vce of each HBT group at 2 dBm drive (V)
 
 Peak and least over the measured periods, worst HBT of each group, same run. The model's measured
 range is 0.4 to 2.0 V; the model card's vce_max of 1.6 V is a DC, open-base figure, while the
-common-base bases here are held at a low impedance. The common-base peaks past 2.0 V and the
-troughs under 0.4 V are open (`signoff/pending`).
+common-base bases here are held by their own RC. The common-base peaks past 2.0 V and its troughs
+under 0.4 V are open (`signoff/pending`).
 
 | group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| common-emitter, peak / least | 1.57 / 0.45 | 1.46 / 0.44 | 1.51 / 0.54 | 1.73 / 0.34 | 1.71 / 0.43 |
-| common-base, peak / least | 2.61 / 0.20 | 2.37 / 0.25 | 2.17 / 0.33 | 3.05 / 0.13 | 2.87 / 0.16 |
-| bias block, peak / least | 1.68 / 0.39 | 1.70 / 0.29 | 1.59 / 0.44 | 1.80 / 0.32 | 1.86 / 0.25 |
-| detector, peak / least | 1.60 / 0.90 | 1.61 / 0.97 | 1.53 / 1.00 | 1.68 / 0.83 | 1.58 / 0.83 |
+| common-emitter, peak / least | 1.62 / 0.71 | 1.43 / 0.62 | 1.54 / 0.81 | 1.72 / 0.63 | 1.83 / 0.81 |
+| common-base, peak / least | 2.31 / 0.18 | 2.23 / 0.22 | 1.92 / 0.23 | 2.66 / 0.15 | 2.36 / 0.15 |
+| bias block, peak / least | 1.71 / 0.54 | 1.69 / 0.30 | 1.62 / 0.46 | 1.81 / 0.64 | 1.89 / 0.68 |
+| detector, peak / least | 1.60 / 1.03 | 1.61 / 1.09 | 1.52 / 1.09 | 1.68 / 0.99 | 1.58 / 0.98 |
 
 ### Time on this machine (8 cores)
 
-`signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted core, and the
-model bench about 3 minutes a corner, most of it the stepped-drive run. The whole of `.ci/run` on
-a clean clone of commit c706463 with an empty HOME took 716 s: 16 s of unit tests, 687 s for
-`signoff run signoff/pa.toml` (623 s of rows, 63 s of faults) and 9 s for
-`signoff run signoff/pa_core.toml`. Its figures are the same as those of the run named above.
-The targets are under 2 minutes a corner for the power bench, under 6 for the model and under 30
-minutes for all of CI.
+`signoff sim signoff/pa.toml power --corner tt` takes about 65 s on the extracted core. In the
+clean-clone run of commit 682df43 (the same circuit), `signoff run signoff/pa.toml` took 1731 s
+and the unit tests 34 s: the det bench's 30 mismatch samples about 14 minutes, the model bench
+(four ngspice runs a corner, two of them two-tone runs at a 200th of a period) about 10 minutes,
+and drive10 about 4 minutes. All of CI takes about 30 minutes against its aim of 30 (pending
+`ci_time`). The rugged bench (1442 s at ff_cold) and the pd edge (447 s) run outside CI in
+`make stress`.
 
 ## Changes from the published design
 

@@ -158,14 +158,15 @@ obstruction types as shields, and with them in pa_core.gds the extracted coll fe
 ## Results
 
 From `signoff run signoff/pa_core.toml` on the extracted core: DRC clean, LVS matched, area
-38,361 um2 (234 x 164 um, 28,978 um2 before the flipped follower), settling within 0.55 % at
-50 ns (worst at ss_cold, the limit is 5 %). Both layout faults (a missing Via3 under the upper
-ballast piece of Xu2a, and Xu3b's ballast drawn as two 8 um pieces in the layout only) are caught
-by LVS. The bias block grew by 9,400 um2: four sinks at each end of the HBT row, ten more PMOS
-in the well, the upright string resistors and the two 1 pF caps.
+45,577 um2, settling within 0.6 % at 50 ns (the limit is 5 %). Both layout faults (a missing Via3
+under a ballast's head, and Xu3b's ballast drawn at another width in the layout only) are caught
+by LVS. The bias block grew with the flipped follower: eight sinks at the ends of the HBT row,
+fourteen more PMOS pieces in the well, the upright string resistors, the 1 pF vcas cap and the
+3 pF cap at vx.
 
 Extracted capacitance of the RF nets (`signoff extract signoff/pa_core.toml pa_core`, Magic,
-capacitance only):
+capacitance only), read on the drawing with two 12 um ballast pieces a half cell and 1 pF at vx;
+the present drawing (one 12 um piece, 3 pF at vx) was not tabled again:
 
 | net | total | to gnd | notes |
 |---|---|---|---|
@@ -175,29 +176,17 @@ capacitance only):
 | vcas | 58 fF | 27 fF | 17 fF to vcc, 6.2 fF to vx, 2.8 fF to vg |
 | xu1a_mid | 10 fF | 4.2 fF | |
 
-The wider ballast pieces and their Metal5 sheet add to emit and to the eb buses, and the wider
-strap adds about 1 fF to each rfb to eb coupling. Coll couples at most 0.26 fF into any bias net
+The two ballast pieces and their Metal5 sheet added to emit and to the eb buses, and the wider
+strap about 1 fF to each rfb to eb coupling. Coll couples at most 0.26 fF into any bias net
 other than vcas (nr, under the lead). vcas carries XCcas, so its 58 fF of wiring is under 6 %
 of its load.
 
-The whole amplifier at tt on the extracted core with the straps placed
-(`signoff sim signoff/pa.toml BENCH --corner tt`, run /tmp/runs/layout2, the other blocks from
-their schematics):
-
-| figure | this layout | previous layout (run /tmp/runs/layout) |
-|---|---|---|
-| Pout at 2 dBm available | 10.28 dBm | 9.99 dBm |
-| PAE | 27.1 % | 21.3 % |
-| gain | 8.28 dB | 7.99 dB |
-| supply power | 33.5 mW | 39.5 mW |
-| CE Vce, least and largest | 0.62 V, 1.65 V | 0.36 V, 1.08 V |
-| CB Vce, least and largest | 0.22 V, 2.32 V | 0.14 V, 3.16 V |
-| iq (bias bench) | 6.11 mA | 6.45 mA |
-| cell spread, worst of 30 samples (bias bench) | 11.9 % | 5.20 % |
-
-The cell spread now misses its 10 % limit. It follows from the ballast, which drops 0.3 VT where
-the earlier one dropped 1.2 VT, so the six area draws of a cell are barely degenerated. The CB
-Vce still misses the measured-range stretch rows (0.4 to 2.0 V) at both ends.
+The whole amplifier on this extraction, with the straps placed, is tabled in the README (the
+clean-clone sign-off run). At tt the common-base Vce runs 0.18 to 2.31 V and the common-emitter
+Vce 0.71 to 1.62 V, against 0.14 to 3.16 V and 0.36 to 1.08 V with the 100 fF cascode-base caps
+and the vcas string of the first interleaved drawing. The worst cell of 30 samples is 6.5 %; the
+quarter ballast of an intermediate sizing (10.7 ohm a half cell) left it at 11.9 %, past the
+share row.
 
 ## Failures met and mended
 
