@@ -87,9 +87,9 @@ process at a time unless stated, extracted core.
 
 | bench | corner | time |
 |---|---|---|
-| drive10 | tt, ff_cold | 76 s, 107 s |
-| rugged | ff_cold | 9.3 and 9.8 min in two runs (eight phases of about 70 s, and the idle run) |
-| pd_edge | tt, ff_cold | 17.8 min, 18.2 min (410 ns at a 25th of a period or less) |
+| drive10 | tt, ff_cold | 76 s, 107 s (the four-cell core); 157 s at tt on the half-cell core beside other runs |
+| rugged | ff_cold | 9.3 and 9.8 min in two runs (eight phases of about 70 s, and the idle run); 1442 s in `make stress` beside CI |
+| pd_edge | tt, ff_cold | 17.8 min, 18.2 min with 400 ns after the edge; 447 s with 100 ns in `make stress` beside CI |
 | bias | tt | 38 s for the nominal run and its 30 mismatch samples, which signoff runs side by side |
-| model | tt | 10.4 min with its four ngspice runs one after another (`PA28_MODEL_JOBS=1`); by default they run side by side |
+| model | tt | 10.4 min with its four ngspice runs one after another (`PA28_MODEL_JOBS=1`); 6.4 min side by side (`PA28_MODEL_JOBS=4`, ff_cold) |
 | model, two-tone run at a 200th | tt | 3.0 min each, alone |
