@@ -61,11 +61,11 @@ model, fitted at each corner to the same run's stepped-drive transistor run (doc
 | iq, quiescent supply current (mA) | <= 8 | 6.25 | | | | | met |
 | settle, bias error from 50 ns after enable (%) | <= 5 | 0.20 | 0.29 | 0.12 | 0.16 | 0.02 | met |
 | share, worst cell of 30 samples (%) | <= 10 | 6.52 | | | | | met |
-| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.08 | 0.05 | 0.15 | 0.01 | 0.15 | met |
-| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 9.43 | 8.06 | 8.87 | 8.76 | 9.20 | open |
+| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.09 | 0.05 | 0.15 | 0.01 | 0.15 | met |
+| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 9.40 | 8.06 | 8.85 | 8.67 | 9.20 | open |
 | oip3_tr, two tones 100 MHz apart at -25 dBm a tone, transistors (dBm), project row | >= 17 | 15.3 | 13.1 | 13.3 | 16.7 | 17.8 | open |
-| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 11.13 | 10.88 | 10.52 | 11.04 | 10.60 | met |
-| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 17.8 | 14.3 | 13.7 | 19.7 | 20.9 | missed at ss |
+| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 11.15 | 10.88 | 10.48 | 11.09 | 10.60 | met |
+| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 17.9 | 14.3 | 13.2 | 20.0 | 20.9 | missed at ss |
 | mu, least Edwards-Sinsky mu, 1 to 60 GHz, project row | >= 1.05 | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 | open |
 | vcas_sag, vcas from idle to 10 dBm in (mV), project row | <= 50 | 34 | 34 | 88 | 12 | 53 | open |
 | vcb_pk_drive10, largest Vcb at 10 dBm in (V), project row | <= 2.5 | 2.63 | 2.37 | 2.25 | 3.00 | 2.88 | open |

@@ -80,8 +80,8 @@ largest are over the five corners.
 | transducer gain at 2 dBm | 8.19 | 7.54 | 6.48 | 9.41 | 8.72 | 6.48 | 9.41 | dB | extracted, power |
 | PAE at 2 dBm | 26.3 | 25.3 | 19.6 | 31.2 | 26.1 | 19.6 | 31.2 | % | extracted, power |
 | supply power at 2 dBm | 33.8 | 29.4 | 27.9 | 39.3 | 39.2 | 27.9 | 39.3 | mW | extracted, power |
-| output power at 10 dBm | 14.43 | 13.71 | 13.01 | 15.74 | 15.15 | 13.01 | 15.74 | dBm | extracted, model bench's stepped run |
-| output 1 dB compression point | 9.43 | 8.06 | 8.87 | 8.76 | 9.20 | 8.06 | 9.43 | dBm | extracted, stepped run |
+| output power at 10 dBm | 14.42 | 13.71 | 13.06 | 15.71 | 15.15 | 13.06 | 15.71 | dBm | extracted, model bench's stepped run |
+| output 1 dB compression point | 9.40 | 8.06 | 8.85 | 8.67 | 9.20 | 8.06 | 9.40 | dBm | extracted, stepped run |
 | output third-order intercept, -25 dBm a tone, tones 100 MHz apart | 15.3 | 13.1 | 13.3 | 16.7 | 17.8 | 13.1 | 17.8 | dBm | extracted, model bench's two-tone runs |
 | small-signal S21 | 9.35 | 8.65 | 7.48 | 10.73 | 10.10 | 7.48 | 10.73 | dB | extracted, sparam |
 | S11, worst over 27 to 29 GHz | -22.5 | -19.4 | -17.7 | -31.0 | -28.8 | -31.0 | -17.7 | dB | extracted, sparam |
@@ -100,14 +100,14 @@ largest are over the five corners.
 | output taken by the detector's tap at +10 dBm | 0.008 | 0.009 | 0.010 | 0.007 | 0.007 | 0.007 | 0.010 | dB | extracted, det |
 | det - det_ref at 2 dBm drive | 0.540 | 0.493 | 0.405 | 0.662 | 0.578 | 0.405 | 0.662 | V | extracted, power |
 | det - det_ref offset, sigma of 30 samples | 3.69 | | | | | | | mV | extracted, det |
-| output power at 2 dBm | 10.27 | 9.60 | 8.62 | 11.39 | 10.87 | 8.62 | 11.39 | dBm | model |
-| output 1 dB compression point | 11.13 | 10.88 | 10.52 | 11.04 | 10.60 | 10.52 | 11.13 | dBm | model |
-| output third-order intercept | 17.8 | 14.3 | 13.7 | 19.7 | 20.9 | 13.7 | 20.9 | dBm | model |
-| saturated output power (VSAT) | 15.68 | 14.73 | 14.16 | 17.66 | 17.05 | 14.16 | 17.66 | dBm | model |
+| output power at 2 dBm | 10.28 | 9.60 | 8.63 | 11.40 | 10.87 | 8.63 | 11.40 | dBm | model |
+| output 1 dB compression point | 11.15 | 10.88 | 10.48 | 11.09 | 10.60 | 10.48 | 11.15 | dBm | model |
+| output third-order intercept | 17.9 | 14.3 | 13.2 | 20.0 | 20.9 | 13.2 | 20.9 | dBm | model |
+| saturated output power (VSAT) | 15.65 | 14.73 | 14.23 | 17.56 | 17.05 | 14.23 | 17.56 | dBm | model |
 
 The transistors' output 1 dB compression point stays 0.6 to 1.9 dB under the 10 dBm that the
 project aims at, and their OIP3 under 17 dBm except at ff_hot (signoff/pending). The model's
-OP1dB is the Rapp curve's and lies 1.2 to 2.8 dB above the transistors'. Its AM-PM is fitted up
+OP1dB is the Rapp curve's and lies 1.4 to 2.8 dB above the transistors'. Its AM-PM is fitted up
 to the level where the transistors' phase turns back (doc/model.md), so its OIP3 is the fitted
 curve's. mu stays at 1.002 at 1 GHz, where the output port sees only the series arm of the
 T-match and is nearly lossless.
