@@ -92,7 +92,8 @@ Other figures of the same run at tt: S21 at 28 GHz 9.35 dB, S22 -9.7 dB, S12 -24
 at 2 dBm in 8.2 dB, Pdc 33.8 mW, vcas 2.10 V; the detector reads 0.540 V (det - det_ref) at rated
 drive. The output at rated drive spreads 2.9 dB over the corners (8.48 dBm at ss_hot to 11.41 dBm
 at ff_cold). `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges and prints the spread over corners and crossings (doc/crossings.md).
+specification's ranges and prints the spread over corners and crossings; it was not run again on
+this cut, so doc/crossings.md is still the second cut's (signoff/pending).
 `make stress` runs the 3:1 mismatch and the pd edge under drive at ff_cold (doc/stress.md).
 
 ### Vce of each HBT group at 2 dBm drive (V)
