@@ -112,13 +112,12 @@ under 0.4 V are open (`signoff/pending`).
 
 ### Time on this machine (8 cores)
 
-`signoff sim signoff/pa.toml power --corner tt` takes about 65 s on the extracted core. In the
-clean-clone run of commit 682df43 (the same circuit), `signoff run signoff/pa.toml` took 1731 s
-and the unit tests 34 s: the det bench's 30 mismatch samples about 14 minutes, the model bench
-(four ngspice runs a corner, two of them two-tone runs at a 200th of a period) about 10 minutes,
-and drive10 about 4 minutes. All of CI takes about 30 minutes against its aim of 30 (pending
-`ci_time`). The rugged bench (1442 s at ff_cold) and the pd edge (447 s) run outside CI in
-`make stress`.
+`signoff sim signoff/pa.toml power --corner tt` takes about 65 s on the extracted core. The whole
+of `.ci/run` on a clean clone of commit 9377cbe with an empty HOME took 1569 s: 24 s of unit
+tests, 1530 s for `signoff run signoff/pa.toml` (the det bench's 30 mismatch samples and the
+model bench, four ngspice runs a corner, take most of it; 98 s of faults) and 12 s for
+`signoff run signoff/pa_core.toml`. The rugged bench (1442 s at ff_cold) and the pd edge
+(447 s) run outside CI in `make stress`.
 
 ## Changes from the published design
 
@@ -205,4 +204,4 @@ Everything in `signoff/pending`, each with its figure: the transistors' OP1dB (8
 and OIP3 against 10 and 17 dBm, mu against 1.05, the vcas sag and Vcb at 10 dBm drive at some
 corners, the Vce of the bias block's HBTs in power-down, the common-base Vce range at rated
 drive, the output's 2.9 dB spread over the corners against the 1.8 dB that the window allows,
-the stress rows outside CI, fill exclusion in the signed-off view, and CI's time.
+the stress rows outside CI, fill exclusion in the signed-off view, and the crossings not rerun.
