@@ -80,6 +80,12 @@ blocks around the core are always schematics.
 - pd_edge keeps only the nets of the HBT list, because 100 ns of RF with every node kept would
   not fit in memory. Its step is a 25th of a period.
 
+## Failures met on the half cells
+- The bias bench read a cell spread of 98 %. Cause: the sum of each cell's two ballast drops
+  started from `vector(4)`, which holds 0 to 3 and not zeros. Fix: `vector(4)*0`; 7.3 % at tt.
+- The stress benches probed xcore.xbias.m, a node of the old vcas string, and lost every figure.
+  Fix: the HBT lists name the vx sinks instead, once in each deck.
+
 ## Time a corner
 
 Wall time of `signoff sim signoff/pa.toml BENCH --corner CORNER` on this machine, one ngspice

@@ -53,32 +53,37 @@ corner on an idle machine, most of it the stepped run.
 
 ## Results
 
-From `signoff run signoff/pa.toml` at commit 8e6c59e (extracted core). Psat is the model's
-VSAT as power. The fit's residuals are rms / largest over the 14 levels.
+From `signoff run signoff/pa.toml` in `.ci/run` on a clean clone of commit 9377cbe (extracted
+core, third cut). Psat is the model's VSAT as power. The AM-AM residuals are rms / largest over
+the 14 levels, the AM-PM ones over the levels up to the phase's turn.
 
 | corner | GAIN | VSAT (Psat) | P | PHI_SAT (deg) | A_PHI (V) | AM-AM fit (dB) | AM-PM fit (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.376 (10.57 dB) | 1.595 V (14.06 dBm) | 1.45 | 9.2 | 0.185 | 0.30 / 0.47 | 0.64 / 1.02 |
-| ss_cold | 3.056 (9.70 dB) | 1.507 V (13.56 dBm) | 1.46 | 10.0 | 0.151 | 0.34 / 0.56 | 0.77 / 1.39 |
-| ss_hot | 2.667 (8.52 dB) | 1.371 V (12.74 dBm) | 1.63 | 11.9 | 0.240 | 0.33 / 0.52 | 0.53 / 0.91 |
-| ff_cold | 4.033 (12.11 dB) | 1.818 V (15.19 dBm) | 1.23 | 5.2 | 0.080 | 0.27 / 0.43 | 1.62 / 2.97 |
-| ff_hot | 3.720 (11.41 dB) | 1.683 V (14.52 dBm) | 1.37 | 8.0 | 0.291 | 0.25 / 0.39 | 0.76 / 1.47 |
+| tt | 2.827 (9.03 dB) | 1.917 V (15.65 dBm) | 1.30 | 13.5 | 0.427 | 0.20 / 0.30 | 0.22 / 0.32 (8 levels) |
+| ss_cold | 2.575 (8.22 dB) | 1.724 V (14.73 dBm) | 1.43 | 10.7 | 0.275 | 0.24 / 0.40 | 0.39 / 0.61 (9 levels) |
+| ss_hot | 2.270 (7.12 dB) | 1.627 V (14.23 dBm) | 1.46 | 9.2 | 0.256 | 0.21 / 0.33 | 0.43 / 0.84 (14 levels) |
+| ff_cold | 3.347 (10.49 dB) | 2.389 V (17.56 dBm) | 1.04 | 43.2 | 0.916 | 0.17 / 0.30 | 0.21 / 0.31 (7 levels) |
+| ff_hot | 3.142 (9.94 dB) | 2.253 V (17.05 dBm) | 1.04 | 23.6 | 0.951 | 0.14 / 0.25 | 0.11 / 0.16 (7 levels) |
 
-| corner | Pout at 2 dBm, transistors (dBm) | model (dBm) | model_pout (dB, limit 0.5) | OP1dB, model (dBm) | OIP3, model (dBm) | IM3 region read (dBm a tone) |
-|---|---|---|---|---|---|---|
-| tt | 11.28 | 11.15 | 0.13 | 10.29 | 13.88 | -40 to -20 |
-| ss_cold | 10.55 | 10.43 | 0.12 | 9.83 | 10.91 | -40 to -22 |
-| ss_hot | 9.52 | 9.56 | 0.04 | 9.65 | 12.95 | -40 to -18 |
-| ff_cold | 12.42 | 12.17 | 0.25 | 10.28 | 10.70 | -40 to -28 |
-| ff_hot | 11.87 | 11.71 | 0.16 | 10.36 | 19.24 | -40 to -5 |
+| corner | Pout at 2 dBm, transistors (dBm) | model (dBm) | model_pout (dB, limit 0.5) | OP1dB, model (dBm) | OP1dB, transistors (dBm) | OIP3, model (dBm) | OIP3, transistors (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.20 | 10.28 | 0.09 | 11.15 | 9.40 | 17.9 | 15.3 |
+| ss_cold | 9.54 | 9.60 | 0.05 | 10.88 | 8.06 | 14.3 | 13.1 |
+| ss_hot | 8.48 | 8.63 | 0.15 | 10.48 | 8.85 | 13.2 | 13.3 |
+| ff_cold | 11.41 | 11.40 | 0.01 | 11.09 | 8.67 | 20.0 | 16.7 |
+| ff_hot | 10.72 | 10.87 | 0.15 | 10.60 | 9.20 | 20.9 | 17.8 |
 
-The locked row `model_pout` is met at every corner, with 0.25 dB at ff_cold the largest error.
-The stretch rows are not: OP1dB misses 10 dBm at ss_cold and ss_hot, and OIP3 misses 17 dBm at
-every corner except ff_hot.
+The locked row `model_pout` is met at every corner, with 0.15 dB the largest error. The model's
+OP1dB lies 1.4 to 2.8 dB above the transistors', because the Rapp curve saturates harder than the
+stack compresses. The transistors' OIP3 is read from tones 100 MHz apart at -25 dBm a tone.
+Earlier cuts' tables are in the history of this file.
 
 ## What the model does not follow
 
-- **Soft compression.** The transistors' gain falls slowly from small signal (0.4 dB by
+- **Soft compression (second cut).** The third cut removed most of it (the ballast halved and
+  the cascode base held): the transistors' 1 dB point rose from 4.8 to 9.4 dBm at tt, and the
+  Rapp fit now leaves 0.14 to 0.24 dB rms. On the second cut the transistors' gain fell slowly
+  from small signal (0.4 dB by
   -10 dBm in at tt) and then saturates hard above about 4 dBm in. We take the slow part for the
   class-AB self-bias that the first cut measured (DC Vbe 125 mV lower under drive); it was not
   separated by a run on the second cut. In the same stepped runs the gain is 1 dB
@@ -102,7 +107,7 @@ every corner except ff_hot.
 
 The fault `tests/faults/outmatch_c2_tenth.patch` draws the T-match's series capacitor a tenth
 of its size. Run as `signoff sim signoff/pa.toml model power --corner tt` on a patched copy of
-commit 8e6c59e, it gives:
+commit 8e6c59e (second cut), it gave:
 
 | figure | design | with the fault |
 |---|---|---|
