@@ -116,6 +116,11 @@ extraction of the earlier floorplan, "half-cell core" that of the interleaved on
   ff_hot, under 1, so the model's IM3 had no 3 dB/dB region and the bench was refused. Fix: the
   trapezoidal rule first, and the same run again with gear where it stalls.
 
+- **Convergence on the third cut.** The power deck of the clean-clone run (9377cbe, tt) at a
+  200th of a period instead of a hundredth read 10.197 dBm against 10.195 dBm and 26.23 % against
+  26.26 % (extracted core, scratch copy of the run's deck): the step still moves Pout by far
+  less than 0.05 dB.
+
 ### Load line and stack height
 Each HBT may use 0.4 to 2.0 V, the emitter node sits near 0.05 V and the collector's DC is vcc
 less a few mV in the choke. The collector's peak swing is therefore at most vcc - 0.85 V (both
