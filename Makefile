@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff model sweeps plots loadpull layout picture crossings stress clean
+.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps fill-trial picture crossings stress clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -38,14 +38,24 @@ unit:
 	@t0=$$(date +%s); $(PY) -m pytest -q tests; rc=$$?; \
 	echo "step unit tests: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
-# pa_core.gds is the signed-off view; pa_core_tapeout.gds adds the fill-exclusion cell.
+# pa_core.gds is signed off and taped out as it is, fill exclusion included.
 layout: build/gds/pa_core.gds
 
 build/gds/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	$(PY) layout/extblock.py $@
-	$(PY) layout/extblock.py build/gds/pa_core_tapeout.gds
+
+# The kit's own metal filler on a copy of pa_core.gds in a temporary EdgeSeal frame (it fills only
+# inside one), and the count of its pieces inside the block's NoMetFiller zone. Nothing of it is kept.
+FILLER := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/scripts/filler.py
+fill-trial: build/gds/pa_core.gds
+	@mkdir -p build/fill
+	$(PY) layout/fill_trial.py frame $< build/fill/framed.gds
+	PDK=ihp-sg13g2 KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -n sg13g2 -zz -r $(FILLER) -rd output_file=build/fill/filled.gds -rd no_activ \
+	  build/fill/framed.gds > build/fill/filler.log 2>&1 || { cat build/fill/filler.log; exit 1; }
+	$(PY) layout/fill_trial.py count build/fill/filled.gds $<
 
 # The model's sweeps at tt, ss_hot and ff_cold against transistor check points, outside CI (about
 # 30 minutes); writes doc/sweeps.md and doc/sweeps_*.png, failed runs included.

@@ -373,7 +373,6 @@ foreach name $names {
     set xk [expr {$xu + $s * 3.2}]
     place [lindex $cb_cell 0] $xk $cb_cap_y
     lappend cap_boxes [list [expr {$xk - $cb_half}] [expr {$cb_cap_y - $cb_half}] [expr {$xk + $cb_half}] [expr {$cb_cap_y + $cb_half}]]
-    lappend bare [lindex $cap_boxes end]
     place [lindex $rd_cell 0] $xd $rd_y
     set top [expr {$rd_y + $dl + 0.055}]
     set bot [expr {$rd_y - $dl - 0.055}]
@@ -845,33 +844,16 @@ puts "pa_core.tcl: top edge at $top_edge um"
 r metal7 [expr {$xr - $lead / 2}] $coll_trunk [expr {$xr + $lead / 2}] $top_edge
 text coll metal7 [expr {$xr - $lead / 2}] [expr {$top_edge - 1.5}] [expr {$xr + $lead / 2}] $top_edge
 
-# NO FILL
-# The kit's fill-exclusion layers (Metal1 to TopMetal2 nofill) over the array with its trees, the
-# coll lead and every capacitor, and Activ and GatPoly nofill where no device lies (Magic reads
-# those back onto the active plane, over the devices, and LVS then finds no npn13G2 under them).
-# They go in a cell of their own, placed only in the tape-out view pa_core_tapeout.gds, because
-# Magic's extraction takes the kit's obstruction types as shields: with them in pa_core.gds the
-# extracted coll fell from 71 to 7 fF and rfb from 80 to 17 fF. The kit's tech file locks these
-# types, so they are unlocked first.
-select top cell
-gds write build/gds/pa_core.gds
-
+# FILL EXCLUSION
+# Magic's fillblock, written as NoMetFiller (160/0), keeps the kit's Metal1 to TopMetal2 fill off
+# the array with its trees and leads and off every capacitor. It lies on the comment plane, so the
+# extraction sees no shield in it. The kit's obstruction types (obsm1 and so on) lie on the metal
+# planes and must not be used here: under them the extracted coll fell from 71 to 7 fF.
 set keep_out [list \
     [list -3.4 $bottom $right [expr {$v1 + 0.6}]] \
     [list [expr {$xr - $lead / 2 - 1}] $v1 [expr {$xr + $lead / 2 + 1}] $top_edge]]
-set metals {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7}
-foreach layer [concat obsactive obspoly $metals] { tech unlock $layer }
-load pa_core_nofill -force
-foreach area [concat $keep_out $cap_boxes] {
-    foreach layer $metals { r $layer {*}$area }
-}
-lappend bare [list -3.4 $bottom $right [expr {$ycap + $cap_l / 2.0 + 0.7}]]
-foreach area $bare {
-    foreach layer {obsactive obspoly} { r $layer {*}$area }
-}
-load pa_core_tapeout -force
-place pa_core 0 0
-place pa_core_nofill 0 0
+foreach area [concat $keep_out $cap_boxes] { r fillblock {*}$area }
+
 select top cell
-gds write build/gds/pa_core_tapeout.gds
+gds write build/gds/pa_core.gds
 quit -noprompt
