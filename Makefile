@@ -43,6 +43,7 @@ layout: build/gds/pa_core.gds
 
 build/gds/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@mkdir -p build/layout
+	rm -f $@ build/layout/straps.txt
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	$(PY) layout/extblock.py $@
 
@@ -56,6 +57,10 @@ fill-trial: build/gds/pa_core.gds
 	  klayout -n sg13g2 -zz -r $(FILLER) -rd output_file=build/fill/filled.gds -rd no_activ \
 	  build/fill/framed.gds > build/fill/filler.log 2>&1 || { cat build/fill/filler.log; exit 1; }
 	$(PY) layout/fill_trial.py count build/fill/filled.gds $<
+
+# The strap .param lines of cells/pa28.sp, from the strap parts that make layout prints.
+straps: build/gds/pa_core.gds
+	$(PY) layout/straps.py build/layout/straps.txt --write cells/pa28.sp
 
 # The model's sweeps at tt, ss_hot and ff_cold against transistor check points, outside CI (about
 # 30 minutes); writes doc/sweeps.md and doc/sweeps_*.png, failed runs included.

@@ -123,6 +123,12 @@ proc topvia1 {x1 y1 x2 y2} {
     r metal6 [expr {$x1 - 0.35}] [expr {$y1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y2 + 0.35}]
 }
 
+# One part of an RF strap for layout/straps.py: metal, width and length in um, branches in parallel
+proc strap {net part metal width length branches} {
+    global strap_parts
+    lappend strap_parts [list $net $part $metal $width $length $branches]
+}
+
 proc text {name layer x1 y1 x2 y2} {
     r $layer $x1 $y1 $x2 $y2
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -400,17 +406,23 @@ foreach yt [list 3.33 [expr {$row + 3.33}]] {
 # the two levels overlapping and joined only at the second level's centres. Every base sees the
 # same path to the centre, and the port is reached from there.
 set rfb_lo -5.8
+set rfb_bar    {-3.0 -2.0}            ;# Metal3 pair bars
+set rfb_second {-6.0 -3.25}           ;# Metal2 second level
+set rfb_first  [list $rfb_lo -3.3]    ;# Metal3 first level
+set rfb_link   1.0                    ;# Metal2 from each pair bar down to the second level
+lassign $rfb_bar bar_lo bar_hi
+lassign $rfb_second second_lo second_hi
 foreach xp $pairs {
-    r metal3 [expr {$xp - $pitch / 2 - $pair_reach}] -3.0 [expr {$xp + $pitch / 2 + $pair_reach}] -2.0
-    r metal2 [expr {$xp - 0.5}] -4.4 [expr {$xp + 0.5}] -2.05
+    r metal3 [expr {$xp - $pitch / 2 - $pair_reach}] $bar_lo [expr {$xp + $pitch / 2 + $pair_reach}] $bar_hi
+    r metal2 [expr {$xp - $rfb_link / 2}] -4.4 [expr {$xp + $rfb_link / 2}] [expr {$bar_hi - 0.05}]
     r via2 [expr {$xp - 0.35}] -2.85 [expr {$xp + 0.35}] -2.15
 }
 foreach {p q} $pairs xq $quads {
-    r metal2 [expr {$p - 0.5}] -6.0 [expr {$q + 0.5}] -3.25
+    r metal2 [expr {$p - 0.5}] $second_lo [expr {$q + 0.5}] $second_hi
     r metal2 [expr {$xq - 0.5}] [expr {$rfb_lo + 0.05}] [expr {$xq + 0.5}] -3.6
     r via2 [expr {$xq - 0.35}] [expr {$rfb_lo + 0.1}] [expr {$xq + 0.35}] -4.9
 }
-r metal3 [expr {[lindex $quads 0] - 0.5}] $rfb_lo [expr {[lindex $quads end] + 0.5}] -3.3
+r metal3 [expr {[lindex $quads 0] - 0.5}] [lindex $rfb_first 0] [expr {[lindex $quads end] + 0.5}] [lindex $rfb_first 1]
 
 # COLLECTOR TREE (coll)
 # TopMetal1 pair bars over the common-base row, the TopMetal2 second level over them with three
@@ -460,18 +472,21 @@ set vpairs {}
 foreach {p q} $vcas_leaves { lappend vpairs [expr {($p + $q) / 2.0}] }
 set vquads {}
 foreach {p q} $vpairs { lappend vquads [expr {($p + $q) / 2.0}] }
+set vcas_track 0.5          ;# Metal2 track width
+set vcas_link  0.6          ;# Metal2 link up to the next track, and the tracks' end caps
 set v3 $vcas_y
 set v2 [expr {$v3 + 1.0}]
 set v1 [expr {$v2 + 1.0}]
+set link_half [expr {$vcas_link / 2}]
 foreach {p q} $vcas_leaves xp $vpairs {
-    r metal2 [expr {$p - 0.3}] $v3 [expr {$q + 0.3}] [expr {$v3 + 0.5}]
-    r metal2 [expr {$xp - 0.3}] $v3 [expr {$xp + 0.3}] [expr {$v2 + 0.5}]
+    r metal2 [expr {$p - $link_half}] $v3 [expr {$q + $link_half}] [expr {$v3 + $vcas_track}]
+    r metal2 [expr {$xp - $link_half}] $v3 [expr {$xp + $link_half}] [expr {$v2 + $vcas_track}]
 }
 foreach {p q} $vpairs xq $vquads {
-    r metal2 [expr {$p - 0.3}] $v2 [expr {$q + 0.3}] [expr {$v2 + 0.5}]
-    r metal2 [expr {$xq - 0.3}] $v2 [expr {$xq + 0.3}] [expr {$v1 + 0.5}]
+    r metal2 [expr {$p - $link_half}] $v2 [expr {$q + $link_half}] [expr {$v2 + $vcas_track}]
+    r metal2 [expr {$xq - $link_half}] $v2 [expr {$xq + $link_half}] [expr {$v1 + $vcas_track}]
 }
-r metal2 [expr {[lindex $vquads 0] - 0.3}] $v1 [expr {[lindex $vquads end] + 0.3}] [expr {$v1 + 0.5}]
+r metal2 [expr {[lindex $vquads 0] - $link_half}] $v1 [expr {[lindex $vquads end] + $link_half}] [expr {$v1 + $vcas_track}]
 set cb_top [expr {$cb_cap_y + $cb_half}]
 r metal5 [expr {$centre(xu1a) + 3.2 - $cb_half}] [expr {$cb_top - 2.0}] [expr {$centre(xu1b) - 3.2 + $cb_half}] $cb_top
 
@@ -530,14 +545,17 @@ r metal2 [expr {$xrf - $fw}] [expr {$bot - 0.37}] [expr {$xr - 1.1}] $bot
 # rfb lead: from the base tree's centre down between Rr and XRf, then between the two middle
 # bypass caps, and aside under the emitter tree's first level, so that the two ports do not
 # overlap at the bottom edge.
+set rfb_neck {-1.6 -0.3}    ;# Metal3 past Rr and XRf, about the reference column
+set rfb_lead 4.4            ;# Metal3 and Metal4 between the bypass caps
+set rfb_tail 2.0            ;# Metal3 and Metal4 aside and down to the edge
 set rfb_x [expr {$xr + 6.0}]
 set jog [expr {$e_trunk_hi + 0.5}]
 set lead_top [expr {$rr_bottom - 0.5}]
-r metal3 [expr {$xr - 1.6}] $lead_top [expr {$xr - 0.3}] $rfb_lo
-stack [expr {$xr - 2.2}] [expr {$jog + 2.0}] [expr {$xr + 2.2}] $lead_top 3 4
-stack [expr {$xr - 2.2}] $jog [expr {$rfb_x + 1.0}] [expr {$jog + 2.0}] 3 4
-stack [expr {$rfb_x - 1.0}] $bottom [expr {$rfb_x + 1.0}] [expr {$jog + 2.0}] 3 4
-text rfb metal3 [expr {$rfb_x - 1.0}] $bottom [expr {$rfb_x + 1.0}] [expr {$bottom + 1.5}]
+r metal3 [expr {$xr + [lindex $rfb_neck 0]}] $lead_top [expr {$xr + [lindex $rfb_neck 1]}] $rfb_lo
+stack [expr {$xr - $rfb_lead / 2}] [expr {$jog + $rfb_tail}] [expr {$xr + $rfb_lead / 2}] $lead_top 3 4
+stack [expr {$xr - $rfb_lead / 2}] $jog [expr {$rfb_x + $rfb_tail / 2}] [expr {$jog + $rfb_tail}] 3 4
+stack [expr {$rfb_x - $rfb_tail / 2}] $bottom [expr {$rfb_x + $rfb_tail / 2}] [expr {$jog + $rfb_tail}] 3 4
+text rfb metal3 [expr {$rfb_x - $rfb_tail / 2}] $bottom [expr {$rfb_x + $rfb_tail / 2}] [expr {$bottom + 1.5}]
 
 # BIAS BLOCK
 # Tier 1 (HBTs and NMOS) below a channel of Metal3 tracks, tier 2 (PMOS, resistors, caps) above.
@@ -620,10 +638,12 @@ rise vb [expr {$x_vb - 0.3}] $yc1 [expr {$x_vb + 0.3}]
 r via2 [expr {$xr - 0.3}] $v1 [expr {$xr + 0.3}] [expr {$v1 + 0.5}]
 r via3 [expr {$xr - 0.3}] $v1 [expr {$xr + 0.3}] [expr {$v1 + 0.5}]
 r metal3 [expr {$xr - 0.3}] [expr {$v1 - 0.05}] [expr {$xr + 0.3}] [expr {$v1 + 0.55}]
-r metal4 [expr {$xr - 0.3}] [expr {$v1 - 0.05}] [expr {$x_cas + 0.3}] [expr {$v1 + 0.55}]
-r metal4 [expr {$x_cas - 0.3}] [expr {$v1 - 0.05}] [expr {$x_cas + 0.3}] $yc2
+set vcas_root 0.6           ;# Metal4 over to the riser and up to the bias block
+set vcas_rise 0.3           ;# Metal2 riser across the channel to the vcas track
+r metal4 [expr {$xr - 0.3}] [expr {$v1 - 0.05}] [expr {$x_cas + $vcas_root / 2}] [expr {$v1 - 0.05 + $vcas_root}]
+r metal4 [expr {$x_cas - $vcas_root / 2}] [expr {$v1 - 0.05}] [expr {$x_cas + $vcas_root / 2}] $yc2
 stack [expr {$x_cas - 0.45}] $yc1 [expr {$x_cas + 0.45}] $yc2 2 4
-rise vcas [expr {$x_cas - 0.15}] $yc1 [expr {$x_cas + 0.15}]
+rise vcas [expr {$x_cas - $vcas_rise / 2}] $yc1 [expr {$x_cas + $vcas_rise / 2}]
 r metal5 [expr {$x_gnd - 0.5}] $rr_bottom [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
 r metal5 [expr {$xr - 0.45}] $yc1 [expr {$x_gnd + 0.5}] [expr {$yc1 + 1.0}]
 stack [expr {$xr - 0.45}] $yc1 [expr {$xr + 0.45}] $yc2 2 5
@@ -843,6 +863,54 @@ set top_edge [lindex [box values] 3]
 puts "pa_core.tcl: top edge at $top_edge um"
 r metal7 [expr {$xr - $lead / 2}] $coll_trunk [expr {$xr + $lead / 2}] $top_edge
 text coll metal7 [expr {$xr - $lead / 2}] [expr {$top_edge - 1.5}] [expr {$xr + $lead / 2}] $top_edge
+
+# STRAP FIGURES
+# Each tree level runs from its branch's centre to the centre it joins; a stub, link or lead is
+# taken between the edges of what it joins, and a bend on its centre line.
+set to_half   [expr {abs($centre([lindex $names 0]) - [lindex $pairs 0])}]
+set to_pair   [expr {abs([lindex $quads 0] - [lindex $pairs 0])}]
+set to_quad   [expr {$xr - [lindex $quads 0]}]
+set halves_n  [llength $names]
+set pairs_n   [llength $pairs]
+set quads_n   [llength $quads]
+set strap_parts {}
+
+strap rfb "pair bar, pair centre to a half cell" Metal3 [expr {$bar_hi - $bar_lo}] $to_half $halves_n
+strap rfb "link, pair bar to the second level" Metal2 $rfb_link [expr {$bar_lo - $second_hi}] $pairs_n
+strap rfb "second level" Metal2 [expr {$second_hi - $second_lo}] $to_pair $pairs_n
+strap rfb "first level" Metal3 [expr {[lindex $rfb_first 1] - [lindex $rfb_first 0]}] $to_quad $quads_n
+strap rfb "lead, past Rr and XRf" Metal3 [expr {[lindex $rfb_neck 1] - [lindex $rfb_neck 0]}] [expr {$rfb_lo - $lead_top}] 1
+strap rfb "lead, between the bypass caps" Metal3+Metal4 $rfb_lead [expr {$lead_top - $jog - $rfb_tail / 2}] 1
+strap rfb "lead, aside under the emitter tree" Metal3+Metal4 $rfb_tail [expr {$rfb_x - $xr}] 1
+strap rfb "lead, down to the bottom edge" Metal3+Metal4 $rfb_tail [expr {$jog + $rfb_tail / 2 - $bottom}] 1
+
+strap emit "pair bar, pair centre to a half cell" TopMetal1 $pair_bar $to_half $halves_n
+strap emit "second level" TopMetal2 $pair_bar $to_pair $pairs_n
+strap emit "stub, second level to the first" TopMetal2 $trunk [expr {$e_lo - $e_trunk_hi}] $quads_n
+strap emit "first level" TopMetal2 $trunk $to_quad $quads_n
+strap emit "lead to the bottom edge" TopMetal2 $lead [expr {$e_trunk_lo - $bottom}] 1
+
+strap coll "pair bar, pair centre to a half cell" TopMetal1 $pair_bar $to_half $halves_n
+strap coll "second level" TopMetal2 $pair_bar $to_pair $pairs_n
+strap coll "stub, second level to the first" TopMetal2 $trunk [expr {$coll_trunk - $coll_hi}] $quads_n
+strap coll "first level" TopMetal2 $trunk $to_quad $quads_n
+strap coll "lead to the top edge" TopMetal2 $lead [expr {$top_edge - $coll_trunk - $trunk}] 1
+
+strap vcas "pair track, pair centre to an XRd" Metal2 $vcas_track [expr {abs([lindex $vpairs 0] - [lindex $vcas_leaves 0])}] $halves_n
+strap vcas "link to the second level" Metal2 $vcas_link [expr {$v2 - $v3 - $vcas_track}] $pairs_n
+strap vcas "second level" Metal2 $vcas_track [expr {abs([lindex $vquads 0] - [lindex $vpairs 0])}] $pairs_n
+strap vcas "link to the first level" Metal2 $vcas_link [expr {$v1 - $v2 - $vcas_track}] $quads_n
+strap vcas "first level" Metal2 $vcas_track [expr {$xr - [lindex $vquads 0]}] $quads_n
+strap vcas "root, across to the riser" Metal4 $vcas_root [expr {$x_cas - $xr}] 1
+strap vcas "root, up to the bias block" Metal4 $vcas_root [expr {$yc1 - $v1 + 0.05 - $vcas_root / 2}] 1
+strap vcas "riser across the channel to its track" Metal2 $vcas_rise [expr {$track_y(vcas) - $yc1}] 1
+
+set file [open $work/straps.txt w]
+puts $file "# net\tpart\tmetal\twidth_um\tlength_um\tbranches"
+foreach part $strap_parts {
+    puts $file [format "%s\t%s\t%s\t%.3f\t%.3f\t%d" {*}$part]
+}
+close $file
 
 # FILL EXCLUSION
 # Magic's fillblock, written as NoMetFiller (160/0), keeps the kit's Metal1 to TopMetal2 fill off

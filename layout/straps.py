@@ -1,4 +1,6 @@
+import argparse
 import math
+import sys
 
 # Thickness (um) and sheet resistance (ohm/sq), typical, from the kit's
 # libs.tech/parasitics/itf/sg13g2_typ.itf
@@ -12,43 +14,11 @@ METALS = {
     # (1.03 um of oxide between them), each layer carrying half
     "Metal3+Metal4": (2.01, 0.044),
 }
-
-# STRAPS
-# Drawn in layout/pa_core.tcl: part, metal, width (um), length (um), branches in parallel.
-# With equal branches the array sees the common part in series with each level's branches in
-# parallel.
-STRAPS = {
-    "rfb": [
-        ("pair bar, pair centre to a half cell", "Metal3", 1.0, 8.7, 8),
-        ("second level, pair connector", "Metal2", 1.0, 1.5, 4),
-        ("second level", "Metal2", 2.75, 17.4, 4),
-        ("first level, connector", "Metal2", 1.0, 1.3, 2),
-        ("first level", "Metal3", 2.5, 37.7, 2),
-        ("common lead, past Rr and XRf", "Metal3", 1.3, 5.0, 1),
-        ("common lead, between the bypass caps", "Metal3+Metal4", 4.4, 47.3, 1),
-        ("common lead, aside and down to the edge", "Metal3+Metal4", 2.0, 14.5, 1),
-    ],
-    "emit": [
-        ("pair bar, pair centre to a half cell", "TopMetal1", 3.0, 8.7, 8),
-        ("second level", "TopMetal2", 3.0, 17.4, 4),
-        ("second level, stub to the first level", "TopMetal2", 3.0, 5.0, 2),
-        ("first level", "TopMetal2", 3.0, 37.7, 2),
-        ("common lead to the bottom edge", "TopMetal2", 6.0, 4.5, 1),
-    ],
-    "coll": [
-        ("pair bar, pair centre to a half cell", "TopMetal1", 3.0, 8.7, 8),
-        ("second level", "TopMetal2", 3.0, 17.4, 4),
-        ("second level, stub to the first level", "TopMetal2", 3.0, 5.0, 2),
-        ("first level", "TopMetal2", 3.0, 37.7, 2),
-        ("common lead to the top edge", "TopMetal2", 6.0, 85.3, 1),
-    ],
-    "vcas": [
-        ("pair track, pair centre to an XRd", "Metal2", 0.5, 8.7, 8),
-        ("second level with its connector", "Metal2", 0.5, 18.4, 4),
-        ("first level with its connector", "Metal2", 0.5, 41.6, 2),
-        ("common part, over to the riser and up to the bias block", "Metal4", 0.6, 6.4, 1),
-    ],
-}
+NETS = ("rfb", "emit", "coll", "vcas")
+PLACED = ("rfb", "emit", "coll")
+HEADER = "# net\tpart\tmetal\twidth_um\tlength_um\tbranches"
+BEGIN = "* BEGIN STRAPS"
+END = "* END STRAPS"
 
 
 def strip(width, length, thickness):
@@ -57,19 +27,98 @@ def strip(width, length, thickness):
     return 1e3 * 0.2 * l * (math.log(2 * l / s) + 0.5 + 0.2235 * s / l)
 
 
-def main():
-    for net, parts in STRAPS.items():
-        print(f"{net}:")
+def read_parts(path):
+    """The strap parts that layout/pa_core.tcl printed while drawing them."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        sys.exit(f"straps.py: {error}; run make layout first")
+    if not lines or lines[0] != HEADER:
+        sys.exit(f"straps.py: {path} does not begin with the header line {HEADER!r}")
+    parts = {net: [] for net in NETS}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split("\t")
+        if len(fields) != 6:
+            sys.exit(f"straps.py: {path}:{number}: six tab-separated fields expected")
+        net, part, metal, width, length, branches = fields
+        if net not in parts or metal not in METALS:
+            sys.exit(f"straps.py: {path}:{number}: unknown net {net!r} or metal {metal!r}")
+        try:
+            width, length, branches = float(width), float(length), int(branches)
+        except ValueError:
+            sys.exit(f"straps.py: {path}:{number}: width, length or branches is no number")
+        if not (0 < width < math.inf and 0 < length < math.inf and branches >= 1):
+            sys.exit(f"straps.py: {path}:{number}: width and length must be positive, branches >= 1")
+        parts[net].append((part, metal, width, length, branches))
+    missing = [net for net in NETS if not parts[net]]
+    if missing:
+        sys.exit(f"straps.py: {path} holds no part of {', '.join(missing)}")
+    return parts
+
+
+def figures(parts):
+    """Each part's L (pH) and R (ohm), and what the array sees through the whole strap.
+
+    With equal branches the array sees the common part in series with each level's branches in
+    parallel.
+    """
+    rows, totals = {}, {}
+    for net, net_parts in parts.items():
+        rows[net] = []
         total_l = total_r = 0.0
-        for part, metal, width, length, branches in parts:
+        for part, metal, width, length, branches in net_parts:
             thickness, sheet = METALS[metal]
             inductance = strip(width, length, thickness)
             resistance = sheet * length / width
             total_l += inductance / branches
             total_r += resistance / branches
-            print(f"  {part:55s} {metal:9s} w {width:4.1f} l {length:5.1f} "
-                  f"L {inductance:6.1f} pH  R {resistance * 1e3:7.1f} mohm  x{branches}")
-        print(f"  seen by the array: L {total_l:.1f} pH, R {total_r * 1e3:.0f} mohm")
+            rows[net].append((part, metal, width, length, branches, inductance, resistance))
+        totals[net] = (total_l, total_r)
+    return rows, totals
+
+
+def ohms(value):
+    return f"{value:.3g} ohm" if value >= 1 else f"{value * 1e3:.0f} mohm"
+
+
+def print_tables(rows, totals):
+    print("| strap | part | drawn | L | R | branches |")
+    print("|---|---|---|---|---|---|")
+    for net, net_rows in rows.items():
+        for part, metal, width, length, branches, inductance, resistance in net_rows:
+            metal = metal.replace("+", " and ")
+            print(f"| {net} | {part} | {metal}, {width:g} x {length:g} um | {inductance:.1f} pH "
+                  f"| {ohms(resistance)} | {branches} |")
+    print()
+    print("| port | seen by the array | placed as |")
+    print("|---|---|---|")
+    for net, (inductance, resistance) in totals.items():
+        placed = f"l_{net}_strap, r_{net}_strap" if net in PLACED else "not placed"
+        print(f"| {net} | {inductance:.1f} pH, {ohms(resistance)} | {placed} |")
+
+
+def write_params(path, totals):
+    """Replaces the strap .param lines of the top deck between its two marker comments."""
+    lines = open(path).read().splitlines()
+    if lines.count(BEGIN) != 1 or lines.count(END) != 1 or lines.index(BEGIN) > lines.index(END):
+        sys.exit(f"straps.py: {path} needs one {BEGIN!r} line before one {END!r} line")
+    block = [BEGIN, "* Generated by layout/straps.py from the drawing (build/layout/straps.txt)."]
+    for net in PLACED:
+        inductance, resistance = totals[net]
+        block.append(f".param l_{net}_strap={inductance:.1f}p r_{net}_strap={resistance:.3g}")
+    lines = lines[:lines.index(BEGIN)] + block + lines[lines.index(END):]
+    open(path, "w").write("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("parts", help="build/layout/straps.txt from make layout")
+    parser.add_argument("--write", metavar="DECK", help="the deck whose strap .param lines are rewritten")
+    args = parser.parse_args()
+    rows, totals = figures(read_parts(args.parts))
+    print_tables(rows, totals)
+    if args.write:
+        write_params(args.write, totals)
 
 
 if __name__ == "__main__":
