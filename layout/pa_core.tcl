@@ -94,6 +94,8 @@ set tm2_gap  2.0
 # Each ballast's Metal4 strap from the emitter bus carries the DC and the part of the RF that the
 # bypass cap leaves to the ballast, about 5.2 mA at the peak (2.6 um at 2 mA/um).
 set ballast_strap 4.0
+# Both collectors' Via1 band, 3.2 um across the kit's 1.85 um bar
+set collector 2.0
 set track      0.6
 set track_gap  0.4
 
@@ -189,6 +191,20 @@ proc base_pad {x y} {
 proc collector_pad {x y} {
     r via1 [expr {$x - 0.8}] [expr {$y + 1.03}] [expr {$x + 0.8}] [expr {$y + 1.23}]
     r metal2 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 1.25}]
+}
+
+# Via1 onto a collector from the kit's bar up to top: one row of cuts over the bar in a band that
+# reaches past the bar's ends, at the small arrays' 0.41 um pitch (the 1.42 um arrays' 0.48 um
+# pitch leaves only four cuts on the bar), then rows on Metal1 as wide as the bar. The band's row
+# keeps 0.29 um from the rows above, so that no array has four rows at 0.22 um (V1.b1).
+proc collector_vias {x y top} {
+    global collector
+    set half [expr {$collector / 2}]
+    r metal1 [expr {$x - $half}] [expr {$y + 1.01}] [expr {$x + $half}] [expr {$y + 1.45}]
+    r metal2 [expr {$x - $half}] [expr {$y + 1.01}] [expr {$x + $half}] [expr {$y + 1.45}]
+    r via1 [expr {$x - $half + 0.075}] [expr {$y + 1.03}] [expr {$x + $half - 0.075}] [expr {$y + 1.42}]
+    r metal1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + $top}]
+    r via1 [expr {$x - 0.85}] [expr {$y + 1.62}] [expr {$x + 0.85}] [expr {$y + $top - 0.05}]
 }
 
 # A dummy: base, emitter and collector shorted on Metal2 and tied to the substrate ring.
@@ -324,21 +340,17 @@ foreach name $names {
         r via4 [expr {$x - 0.85}] -0.7 [expr {$x + 0.85}] 0.68
         r metal5 [expr {$x - 0.925}] -0.85 [expr {$x + 0.925}] 0.85
         r via5 [expr {$x - 0.8}] -0.8 [expr {$x + 0.8}] 0.8
-        # collector: Metal1 drawn up to the substrate line for four rows of Via1, and a 3 um
-        # Metal2 up to the common-base emitter, for the 2.5 mA peak of the column
-        collector_pad $x 0
-        r metal1 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] 2.9
-        r via1 [expr {$x - 0.85}] 1.03 [expr {$x + 0.85}] 2.85
+        # collector: Via1 over the bar and on Metal1 drawn up to the substrate line, and a 3 um
+        # Metal2 up to the common-base emitter
+        collector_vias $x 0 2.9
         r metal2 [expr {$x - 1.5}] 1.01 [expr {$x + 1.5}] [expr {$row - 0.785}]
         r via2 [expr {$x - 0.6}] 2.5 [expr {$x + 0.6}] 3.3
 
-        # common-base device: base on the cb line, collector up to the pair bar. Its Metal1 is
-        # drawn up off the device, so that the Via1 and Metal2 above it keep 0.6 um from the
-        # emitter's Metal2 (mid).
+        # common-base device: base on the cb line, collector up to the pair bar. Above the Via1
+        # band its Metal1 and Metal2 stay 1.85 um wide and end 0.43 um under the substrate line.
         hbt $x $row
-        r metal1 [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] [expr {$row + 2.7}]
-        r via1 [expr {$x - 0.85}] [expr {$row + 1.4}] [expr {$x + 0.85}] [expr {$row + 2.65}]
-        r metal2 [expr {$x - 0.925}] [expr {$row + 1.35}] [expr {$x + 0.925}] [expr {$row + 2.7}]
+        collector_vias $x $row 2.7
+        r metal2 [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] [expr {$row + 2.7}]
         stack [expr {$x - 0.9}] [expr {$ys - 0.75}] [expr {$x + 0.9}] [expr {$ys + 1.05}] 2 5
         r via5 [expr {$x - 0.9}] [expr {$ys - 0.75}] [expr {$x + 0.9}] [expr {$ys + 1.05}]
     }
