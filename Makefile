@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps fill-trial picture crossings stress clean
+.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps vias fill-trial picture crossings stress clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -43,7 +43,7 @@ layout: build/gds/pa_core.gds
 
 build/gds/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@mkdir -p build/layout
-	rm -f $@ build/layout/straps.txt
+	rm -f $@ build/layout/straps.txt build/layout/paths.txt
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	$(PY) layout/extblock.py $@
 
@@ -61,6 +61,10 @@ fill-trial: build/gds/pa_core.gds
 # The strap .param lines of cells/pa28.sp, from the strap parts that make layout prints.
 straps: build/gds/pa_core.gds
 	$(PY) layout/straps.py build/layout/straps.txt --write cells/pa28.sp
+
+# The cuts on the current table's paths, counted in pa_core.gds inside the boxes that make layout prints.
+vias: build/gds/pa_core.gds
+	$(PY) layout/vias.py build/layout/paths.txt $<
 
 # The model's sweeps at tt, ss_hot and ff_cold against transistor check points, outside CI (about
 # 30 minutes); writes doc/sweeps.md and doc/sweeps_*.png, failed runs included.

@@ -101,6 +101,7 @@ set track_gap  0.4
 
 set work build/layout
 file mkdir $work build/gds
+set path_boxes {}
 
 # HELPERS
 proc r {layer x1 y1 x2 y2} {
@@ -129,6 +130,12 @@ proc topvia1 {x1 y1 x2 y2} {
 proc strap {net part metal width length branches} {
     global strap_parts
     lappend strap_parts [list $net $part $metal $width $length $branches]
+}
+
+# A box whose cuts layout/vias.py counts in the GDS: those inside it, or those touching it
+proc path {name mode x1 y1 x2 y2} {
+    global path_boxes
+    lappend path_boxes [list $name $mode $x1 $y1 $x2 $y2]
 }
 
 proc text {name layer x1 y1 x2 y2} {
@@ -353,6 +360,14 @@ foreach name $names {
         r metal2 [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] [expr {$row + 2.7}]
         stack [expr {$x - 0.9}] [expr {$ys - 0.75}] [expr {$x + 0.9}] [expr {$ys + 1.05}] 2 5
         r via5 [expr {$x - 0.9}] [expr {$ys - 0.75}] [expr {$x + 0.9}] [expr {$ys + 1.05}]
+
+        if {$name eq [lindex $names 0] && $x == $xf} {
+            path "CE emitter" inside [expr {$x - 1.0}] -0.9 [expr {$x + 1.0}] 0.9
+            path "CE collector, on the kit's bar" touching [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] 1.25
+            path "CE collector" inside [expr {$x - 1.5}] 1.0 [expr {$x + 1.5}] 2.95
+            path "CB collector, on the kit's bar" touching [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] [expr {$row + 1.25}]
+            path "CB collector" inside [expr {$x - 1.0}] [expr {$row + 1.0}] [expr {$x + 1.0}] [expr {$ys + 1.1}]
+        }
     }
 
     # emitter bus (eb) on Metal3 to Metal5 and TopMetal1 along the row
@@ -376,6 +391,12 @@ foreach name $names {
 
     # ballast: eb onto its top head, its bottom head down to the bypass cap's Metal5 plate
     ballast_stack [lindex $ballast_cell 0] $xu $yb $bw $bl $pieces $ballast_strap
+    if {$name eq [lindex $names 0]} {
+        set head [expr {$yb + $bl + 0.055}]
+        path "ballast top head" inside [expr {$xu - $bw - 0.1}] [expr {$head - 0.05}] [expr {$xu + $bw + 0.1}] [expr {$head + 0.42}]
+        set head [expr {$yb - ($pieces - 1) * (2 * $bl + 1.57) - $bl - 0.055}]
+        path "ballast bottom head" inside [expr {$xu - $bw - 0.1}] [expr {$head - 0.42}] [expr {$xu + $bw + 0.1}] [expr {$head + 0.05}]
+    }
     r metal4 [expr {$xu - $ballast_strap / 2}] [expr {$yb + $bl + 0.055}] [expr {$xu + $ballast_strap / 2}] -0.785
     r metal5 [expr {$xu - $bw}] [expr {$ycap + $cap_l / 2.0 - 0.4}] [expr {$xu + $bw}] [expr {$yb - $bl - 0.055}]
 
@@ -444,6 +465,7 @@ foreach xp $pairs {
     r metal6 [expr {$xp - $pitch / 2 - $pair_reach}] $coll_lo [expr {$xp + $pitch / 2 + $pair_reach}] $coll_hi
     r via6 [expr {$xp - 3.0}] [expr {$coll_lo + 0.5}] [expr {$xp + 3.0}] [expr {$coll_hi - 0.5}]
 }
+path "coll second level to a pair bar" inside [expr {[lindex $pairs 0] - 3.5}] $coll_lo [expr {[lindex $pairs 0] + 3.5}] $coll_hi
 foreach {p q} $pairs xq $quads {
     r metal7 [expr {$p - 3.5}] $coll_lo [expr {$q + 3.5}] $coll_hi
     r metal7 [expr {$xq - $trunk / 2}] $coll_lo [expr {$xq + $trunk / 2}] [expr {$coll_trunk + $trunk}]
@@ -467,6 +489,9 @@ foreach xp $pairs {
     r via5 [expr {$xp - $reach + 0.5}] [expr {$e_lo + 0.5}] [expr {$xp + $reach - 0.5}] [expr {$e_hi - 0.5}]
     r via6 [expr {$xp - 3.0}] [expr {$e_lo + 0.5}] [expr {$xp + 3.0}] [expr {$e_hi - 0.5}]
 }
+set xu $centre([lindex $names 0])
+path "emit pair bar to a cap plate" inside [expr {$xu - $cap_w / 2.0}] $e_lo [lindex $pairs 0] $e_hi
+path "emit second level to a pair bar" inside [expr {[lindex $pairs 0] - 3.5}] $e_lo [expr {[lindex $pairs 0] + 3.5}] $e_hi
 foreach {p q} $pairs xq $quads {
     r metal7 [expr {$p - 3.5}] $e_lo [expr {$q + 3.5}] $e_hi
     r metal7 [expr {$xq - $trunk / 2}] $e_trunk_lo [expr {$xq + $trunk / 2}] $e_hi
@@ -921,6 +946,13 @@ set file [open $work/straps.txt w]
 puts $file "# net\tpart\tmetal\twidth_um\tlength_um\tbranches"
 foreach part $strap_parts {
     puts $file [format "%s\t%s\t%s\t%.3f\t%.3f\t%d" {*}$part]
+}
+close $file
+
+set file [open $work/paths.txt w]
+puts $file "# path\tcount\tx1\ty1\tx2\ty2"
+foreach box $path_boxes {
+    puts $file [format "%s\t%s\t%.3f\t%.3f\t%.3f\t%.3f" {*}$box]
 }
 close $file
 
