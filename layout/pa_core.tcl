@@ -854,14 +854,29 @@ stack [expr {$xv + $half + 1.0}] [expr {$yt - 0.8}] [expr {$xv + $half + 2.2}] [
 drop vcc [expr {$xv + $half + 1.3}] [expr {$yt + 0.3}] [expr {$xv + $half + 1.9}]
 set x [expr {$xv + $half + 4.5}]
 
-# The bias block's own caps right of it, the vx cap and then the nr cap, both dropping from their
-# bottom edges onto the tracks. Side by side they stay under the supply cap's top edge, which keeps
-# the coll lead short. Their facing plates are 2 um further apart than the rule asks.
+# The vx cap right of it, over the channel in the same way and level with its bottom edge, so that
+# the supply cap's top edge stays the block's and sets the coll lead's length. Its gnd plate drops
+# straight onto the gnd track and its top plate through a tab on the right onto vx. It keeps 1.9 um
+# from the supply cap's vcc tab (TM1.b).
 set cx [device cap_cmim w [lindex $vx_cap 0] l [lindex $vx_cap 1] wmax 0 lmax 0]
 set w [lindex $vx_cap 0]
-set x [expr {$x + $w / 2.0 + 1.0}]
-cap_drops $cx $x [expr {$t2 + 3.6 + $w / 2.0}] $w vx gnd 1
-set x [expr {$x + $w / 2.0 + 0.6 + 2.0}]
+set half [expr {$w / 2.0 + 0.6}]
+set xx [expr {$x + $half + 0.8}]
+set yx [expr {$yc1 + 1.6 + $half}]
+place [lindex $cx 0] $xx $yx
+lappend cap_boxes [list [expr {$xx - $half}] [expr {$yx - $half}] [expr {$xx + $half}] [expr {$yx + $half}]]
+set xg [expr {$xx - $half + 4.0}]
+stack [expr {$xg - 0.6}] [expr {$track_y(gnd) - 0.3}] [expr {$xg + 0.6}] [expr {$track_y(gnd) + 0.3}] 4 5
+drop gnd [expr {$xg - 0.6}] [expr {$track_y(gnd) + 0.3}] [expr {$xg + 0.6}]
+set xt [expr {$xx + $w / 2.0 - 0.2}]
+set yt $track_y(vx)
+r metal6 [expr {$xt - 2.0}] [expr {$yt - 1.4}] [expr {$xx + $half + 3.4}] [expr {$yt + 1.4}]
+topvia1 [expr {$xx + $half + 1.0}] [expr {$yt - 0.8}] [expr {$xx + $half + 2.2}] [expr {$yt + 0.8}]
+stack [expr {$xx + $half + 1.0}] [expr {$yt - 0.8}] [expr {$xx + $half + 2.2}] [expr {$yt + 0.8}] 4 5
+drop vx [expr {$xx + $half + 1.3}] [expr {$yt + 0.3}] [expr {$xx + $half + 1.9}]
+set x [expr {$xx + $half + 4.5}]
+
+# The nr cap beyond the vx cap's tab, above the channel, dropping from its bottom edge
 set comp [device cap_cmim w [lindex $comp_cap 0] l [lindex $comp_cap 1] wmax 0 lmax 0]
 set w [lindex $comp_cap 0]
 set x [expr {$x + $w / 2.0 + 0.6}]
