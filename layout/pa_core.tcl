@@ -132,10 +132,11 @@ proc strap {net part metal width length branches} {
     lappend strap_parts [list $net $part $metal $width $length $branches]
 }
 
-# A box whose cuts layout/vias.py counts in the GDS: those inside it, or those touching it
-proc path {name mode x1 y1 x2 y2} {
+# A box whose cuts of the given layers layout/vias.py counts in the GDS: those inside it, or those
+# touching it
+proc path {name mode layers x1 y1 x2 y2} {
     global path_boxes
-    lappend path_boxes [list $name $mode $x1 $y1 $x2 $y2]
+    lappend path_boxes [list $name $mode [join $layers ,] $x1 $y1 $x2 $y2]
 }
 
 proc text {name layer x1 y1 x2 y2} {
@@ -362,11 +363,11 @@ foreach name $names {
         r via5 [expr {$x - 0.9}] [expr {$ys - 0.75}] [expr {$x + 0.9}] [expr {$ys + 1.05}]
 
         if {$name eq [lindex $names 0] && $x == $xf} {
-            path "CE emitter" inside [expr {$x - 1.0}] -0.9 [expr {$x + 1.0}] 0.9
-            path "CE collector, on the kit's bar" touching [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] 1.25
-            path "CE collector" inside [expr {$x - 1.5}] 1.0 [expr {$x + 1.5}] 2.95
-            path "CB collector, on the kit's bar" touching [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] [expr {$row + 1.25}]
-            path "CB collector" inside [expr {$x - 1.0}] [expr {$row + 1.0}] [expr {$x + 1.0}] [expr {$ys + 1.1}]
+            path "CE emitter" inside {Via1 Via2 Via3 Via4 TopVia1} [expr {$x - 1.0}] -0.9 [expr {$x + 1.0}] 0.9
+            path "CE collector, on the kit's bar" touching Via1 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] 1.25
+            path "CE collector" inside Via1 [expr {$x - 1.5}] 1.0 [expr {$x + 1.5}] 2.95
+            path "CB collector, on the kit's bar" touching Via1 [expr {$x - 0.925}] [expr {$row + 1.01}] [expr {$x + 0.925}] [expr {$row + 1.25}]
+            path "CB collector" inside {Via1 Via2 Via3 Via4 TopVia1} [expr {$x - 1.0}] [expr {$row + 1.0}] [expr {$x + 1.0}] [expr {$ys + 1.1}]
         }
     }
 
@@ -393,9 +394,9 @@ foreach name $names {
     ballast_stack [lindex $ballast_cell 0] $xu $yb $bw $bl $pieces $ballast_strap
     if {$name eq [lindex $names 0]} {
         set head [expr {$yb + $bl + 0.055}]
-        path "ballast top head" inside [expr {$xu - $bw - 0.1}] [expr {$head - 0.05}] [expr {$xu + $bw + 0.1}] [expr {$head + 0.42}]
+        path "ballast top head" inside {Cont Via1 Via2 Via3} [expr {$xu - $bw - 0.1}] [expr {$head - 0.05}] [expr {$xu + $bw + 0.1}] [expr {$head + 0.42}]
         set head [expr {$yb - ($pieces - 1) * (2 * $bl + 1.57) - $bl - 0.055}]
-        path "ballast bottom head" inside [expr {$xu - $bw - 0.1}] [expr {$head - 0.42}] [expr {$xu + $bw + 0.1}] [expr {$head + 0.05}]
+        path "ballast bottom head" inside {Cont Via1 Via2 Via3 Via4} [expr {$xu - $bw - 0.1}] [expr {$head - 0.42}] [expr {$xu + $bw + 0.1}] [expr {$head + 0.05}]
     }
     r metal4 [expr {$xu - $ballast_strap / 2}] [expr {$yb + $bl + 0.055}] [expr {$xu + $ballast_strap / 2}] -0.785
     r metal5 [expr {$xu - $bw}] [expr {$ycap + $cap_l / 2.0 - 0.4}] [expr {$xu + $bw}] [expr {$yb - $bl - 0.055}]
@@ -465,7 +466,7 @@ foreach xp $pairs {
     r metal6 [expr {$xp - $pitch / 2 - $pair_reach}] $coll_lo [expr {$xp + $pitch / 2 + $pair_reach}] $coll_hi
     r via6 [expr {$xp - 3.0}] [expr {$coll_lo + 0.5}] [expr {$xp + 3.0}] [expr {$coll_hi - 0.5}]
 }
-path "coll second level to a pair bar" inside [expr {[lindex $pairs 0] - 3.5}] $coll_lo [expr {[lindex $pairs 0] + 3.5}] $coll_hi
+path "coll second level to a pair bar" inside TopVia2 [expr {[lindex $pairs 0] - 3.5}] $coll_lo [expr {[lindex $pairs 0] + 3.5}] $coll_hi
 foreach {p q} $pairs xq $quads {
     r metal7 [expr {$p - 3.5}] $coll_lo [expr {$q + 3.5}] $coll_hi
     r metal7 [expr {$xq - $trunk / 2}] $coll_lo [expr {$xq + $trunk / 2}] [expr {$coll_trunk + $trunk}]
@@ -490,8 +491,8 @@ foreach xp $pairs {
     r via6 [expr {$xp - 3.0}] [expr {$e_lo + 0.5}] [expr {$xp + 3.0}] [expr {$e_hi - 0.5}]
 }
 set xu $centre([lindex $names 0])
-path "emit pair bar to a cap plate" inside [expr {$xu - $cap_w / 2.0}] $e_lo [lindex $pairs 0] $e_hi
-path "emit second level to a pair bar" inside [expr {[lindex $pairs 0] - 3.5}] $e_lo [expr {[lindex $pairs 0] + 3.5}] $e_hi
+path "emit pair bar to a cap plate" inside TopVia1 [expr {$xu - $cap_w / 2.0}] $e_lo [lindex $pairs 0] $e_hi
+path "emit second level to a pair bar" inside TopVia2 [expr {[lindex $pairs 0] - 3.5}] $e_lo [expr {[lindex $pairs 0] + 3.5}] $e_hi
 foreach {p q} $pairs xq $quads {
     r metal7 [expr {$p - 3.5}] $e_lo [expr {$q + 3.5}] $e_hi
     r metal7 [expr {$xq - $trunk / 2}] $e_trunk_lo [expr {$xq + $trunk / 2}] $e_hi
@@ -965,9 +966,9 @@ foreach part $strap_parts {
 close $file
 
 set file [open $work/paths.txt w]
-puts $file "# path\tcount\tx1\ty1\tx2\ty2"
+puts $file "# path\tcount\tlayers\tx1\ty1\tx2\ty2"
 foreach box $path_boxes {
-    puts $file [format "%s\t%s\t%.3f\t%.3f\t%.3f\t%.3f" {*}$box]
+    puts $file [format "%s\t%s\t%s\t%.3f\t%.3f\t%.3f\t%.3f" {*}$box]
 }
 close $file
 

@@ -11,7 +11,7 @@ CUTS = {
     "TopVia1": (125, 0),
     "TopVia2": (133, 0),
 }
-HEADER = "# path\tcount\tx1\ty1\tx2\ty2"
+HEADER = "# path\tcount\tlayers\tx1\ty1\tx2\ty2"
 
 
 def read_paths(path):
@@ -25,13 +25,16 @@ def read_paths(path):
     boxes = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split("\t")
-        if len(fields) != 6 or fields[1] not in ("inside", "touching"):
-            sys.exit(f"vias.py: {path}:{number}: name, inside or touching, and four coordinates expected")
+        if len(fields) != 7 or fields[1] not in ("inside", "touching"):
+            sys.exit(f"vias.py: {path}:{number}: name, inside or touching, layers and four coordinates expected")
+        layers = fields[2].split(",")
+        if not all(layer in CUTS for layer in layers):
+            sys.exit(f"vias.py: {path}:{number}: unknown cut layer in {fields[2]!r}")
         try:
-            corners = [float(value) for value in fields[2:]]
+            corners = [float(value) for value in fields[3:]]
         except ValueError:
             sys.exit(f"vias.py: {path}:{number}: a coordinate is no number")
-        boxes.append((fields[0], fields[1], corners))
+        boxes.append((fields[0], fields[1], layers, corners))
     return boxes
 
 
@@ -48,14 +51,14 @@ def main():
         cuts[name].merged_semantics = False   # each cut on its own, even where cuts touch
     print("| path | cuts |")
     print("|---|---|")
-    for name, mode, (x1, y1, x2, y2) in boxes:
+    for name, mode, layers, (x1, y1, x2, y2) in boxes:
         box = db.Region(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
         counts = []
-        for layer, region in cuts.items():
+        for layer in layers:
+            region = cuts[layer]
             found = (region.inside(box) if mode == "inside" else region.interacting(box)).count()
-            if found:
-                counts.append(f"{found} {layer}")
-        print(f"| {name} | {', '.join(counts) or 'none'} |")
+            counts.append(f"{found} {layer}")
+        print(f"| {name} | {', '.join(counts)} |")
 
 
 if __name__ == "__main__":
