@@ -168,6 +168,9 @@ Others, outside CI:
 - `make plots`: the datasheet's plots from the last whole sign-off run in build/signoff/pa.
 - `make layout`: the drawn core, build/gds/pa_core.gds, from `layout/pa_core.tcl` (Magic) and
   `layout/extblock.py`; `make picture` redraws doc/pa_core_layout.png from it.
+- `make straps`: the strap params of cells/pa28.sp from the drawing's strap parts, and the strap
+  tables of doc/layout-notes.md. `make vias` counts the cuts of the current table's paths in the
+  GDS, and `make fill-trial` runs the kit's metal filler on a framed copy of it.
 - `make crossings`: each block's shortest bench at the crossings of the specification's ranges,
   and the power bench at the five corners; it prints the output's spread at rated drive over all
   nine (doc/crossings.md).

@@ -4,8 +4,11 @@ The core is drawn by one Magic script, `layout/pa_core.tcl`, from the kit's devi
 generators for the rppd resistors, the cap_cmim capacitors and the HV MOS, and the kit's own
 npn13G2 cell from sg13g2_pr.gds (read with `gds readonly true`). `make layout` runs it and then
 `layout/extblock.py`, which adds the EXTBlock layer that Magic leaves out of its rppd cells.
+build/gds/pa_core.gds is the view that is signed off and taped out, fill exclusion included.
 Every size sits at the top of the script, as in cells/*.sp, so a change of the schematic is a
-change of a few numbers there.
+change of a few numbers there. While drawing, the script also writes the strap parts
+(build/layout/straps.txt) and the boxes of the current paths (build/layout/paths.txt) from the
+same variables that draw them.
 
 ![pa_core](pa_core_layout.png)
 
@@ -46,57 +49,95 @@ so LVS drops it.
   as tracks of their own.
 - XCcas (25.8 um, 1 pF) lies over the bias block left of the reference column, mirroring the
   63 um supply cap on the right. Its TopMetal1 tab lands on the vcas tree's first level 6 um from
-  the root, just clear of the coll lead. XCx (44.7 um, 3 pF) and XCc stand side by side right
-  of the supply cap, under its top edge.
+  the root, just clear of the coll lead. XCx (44.7 um, 3 pF) lies over the channel right of
+  the supply cap, level with its bottom edge, with its gnd plate straight down onto the gnd
+  track and a TopMetal1 tab on its right down onto vx. XCc stands beyond that tab.
 - The coll lead rises on TopMetal2 from the collector tree's centre over the bias block's
   channel to the top edge. The rfb lead runs down between Rr and XRf, between the two middle
   bypass caps, and 6 um aside under the emitter tree's first level, so that the rfb and emit
   ports sit side by side on the bottom edge.
 
-| port | layer | place |
-|---|---|---|
-| coll | TopMetal2, 6 um | top edge, over the reference column |
-| emit | TopMetal2, 6 um | bottom edge, under the reference column |
-| rfb | Metal3 and Metal4, 2 um | bottom edge, 6 um right of emit |
-| vcc, gnd, pd, idet, idet_ref | Metal3 | left end of their tracks |
+The block is 255.7 x 164.0 um (x from -46.7 to 209.0 um and y from -66.6 to 97.4 um, with the
+origin at the left dummy's common-emitter device).
+
+| port | layer | place | lead from its tree |
+|---|---|---|---|
+| coll | TopMetal2, 6 um | top edge (y 97.4 um), over the reference column | 82.3 um |
+| emit | TopMetal2, 6 um | bottom edge, under the reference column | 3.0 um |
+| rfb | Metal3 and Metal4, 2 um | bottom edge, 6 um right of emit | 66.8 um |
+| vcc, gnd, pd, idet, idet_ref | Metal3 | left end of their tracks | |
+
+### The collector port
+
+The coll port stays at the top edge, 82.3 um above the collector tree's first level (y 15.1 um),
+because the bias block covers the whole top side of the array. The reference column at
+x = 75.4 um is both the root of the three trees and the bias block's tap (nr, vb, vcas and gnd
+rise from it), so the block must stand on that axis. It spans x = -46.7 to 209.0 um over the
+array's -3.4 to 154.2 um and y = 33.2 to 97.4 um, and the cascode-base parts and the vcas tree
+fill the 18 um between the collector tree and the block. The other edges are further from the
+first level's centre: 122 um to the left edge, 134 um to the right edge (either way the lead
+would also pass the bias block's tracks), and 80 um to the bottom edge through the column of
+bypass caps, between the emit and rfb ports. A port within about 20 um of the array would need
+the bias block beside the array, a block about 410 um wide with nr, vb and vcas run more than
+80 um from the reference column, so we kept the top edge.
+
+What we did instead was to lower that edge. XCx had stood above the channel and set the top
+edge at 113.7 um (a 98.6 um lead). Over the channel beside the supply cap it leaves the supply
+cap's top at 97.4 um as the edge, so the lead is 82.3 um (56.5 pH) and the block 3,640 um2
+smaller. The lead's L and R stay in the benches through cells/pa28.sp.
 
 ## Current margins
 
 Every via and strap is sized for the ff_cold peak at rated drive with 1.5 times margin against
 the process specification's current-density table (11 years at 105 C), with room for the
-redesign that follows: 60 mA peak (25 mA DC) on coll and emit, 7.5 mA peak (3.1 mA DC) a half
-cell, 2.5 mA peak a column. Via counts are the cuts in build/gds/pa_core.gds. The ballast path
-carries the DC and the part of the RF that the bypass cap leaves it. With 21.5 ohm against the
-cap's 5.7 ohm at 28 GHz that part is 0.21 of the 4.4 mA RF peak, so the path carries about
-4.0 mA at the peak (5.2 mA with the 10.7 ohm of an earlier sizing). This is a hand figure from
-the divider and ignores the via and bar resistance, which would lower it.
+redesign that follows: 60 mA peak (25 mA DC) on coll and emit, 7.5 mA peak (3.1 mA DC and
+4.4 mA of RF) a half cell, 2.5 mA peak a column. `make vias` counts the cuts of each path in
+build/gds/pa_core.gds, inside boxes that the script prints where it draws the path.
+
+The ballast path carries the DC and the part of the RF that the bypass cap leaves it. The cap is
+1/(2 pi x 28 GHz x 1 pF) = 5.68 ohm, and the part is the divider's magnitude:
+
+    |Zc| / |R + Zc| = 5.68 / |21.5 - j5.68| = 5.68 / 22.24 = 0.26
+
+so the path carries 3.1 + 0.26 x 4.4 = 4.2 mA at the peak. The 4.7 ohm of via and bar
+resistance that a trial extraction found in series with each ballast would lower the divider to
+5.68 / |26.2 - j5.68| = 0.21, and we keep 0.26, the higher of the two.
 
 | path | drawn | limit | peak | margin |
 |---|---|---|---|---|
 | coll and emit common leads | TopMetal2, 6 um | 96 mA | 60 mA | 1.6 |
 | first level, each side | TopMetal2, 3 um | 48 mA | 30 mA | 1.6 |
 | second level, each pair | TopMetal2, 3 um | 48 mA | 15 mA | 3.2 |
-| second level to pair bar | three TopVia2 | 30 mA | 15 mA | 2.0 |
+| second level to pair bar | 3 TopVia2 | 30 mA | 15 mA | 2.0 |
 | pair bar at its centre | TopMetal1, 3 um | 45 mA | 15 mA | 3.0 |
 | emit pair bar to a cap plate | 26 TopVia1 | 36 mA | 7.5 mA | 4.9 |
 | eb to the bypass cap | TopMetal1 sheet, 13.6 um | 204 mA | 7.5 mA | 27 |
-| ballast strap | Metal4, 4 um | 8.0 mA | 4.0 mA | 2.0 |
-| ballast head | 29 each of Via1 to Via3 | 7.2 mA | 4.0 mA | 1.8 |
-| ballast head contacts (generator) | 35 | 10.5 mA | 4.0 mA | 2.6 |
-| ballast | rppd, 12 um | 14.4 mA | 4.0 mA | 3.6 |
-| CB collector, Via1 / Via2 to Via4 / TopVia1 | 12 / 16 each / 4 | 4.8 / 6.4 / 5.6 mA | 2.5 mA | 1.9 / 2.6 / 2.2 |
-| CB collector Metal1, off the kit's bar | 1.85 um | 1.85 mA | 2.5 mA | 0.74 |
+| ballast strap | Metal4, 4 um | 8.0 mA | 4.2 mA | 1.9 |
+| ballast head | 29 each of Via1 to Via3 (Via4 at the bottom head) | 11.6 mA | 4.2 mA | 2.7 |
+| ballast head contacts (generator) | 35 | 10.5 mA | 4.2 mA | 2.5 |
+| ballast | rppd, 12 um | 14.4 mA | 4.2 mA | 3.4 |
+| CB collector off the kit's bar | 5 Via1 on the bar, Metal1 across its 1.85 um edge | 3.85 mA | 2.5 mA | 1.54 |
+| CB collector, Via1 / Via2 to Via4 / TopVia1 | 17 / 16 each / 4 | 6.8 / 6.4 / 5.6 mA | 2.5 mA | 2.7 / 2.6 / 2.2 |
 | mid, CE collector to CB emitter | Metal2, 3 um | 6 mA | 2.5 mA | 2.4 |
-| CE collector Via1 | 16, four over the contact | about 3.4 mA | 2.5 mA | 1.4 |
+| CE collector off the kit's bar | 5 Via1 on the bar, Metal1 across its 1.85 um edge | 3.85 mA | 2.5 mA | 1.54 |
+| CE collector Via1 | 17 | 6.8 mA | 2.5 mA | 2.7 |
 | CE emitter, Via2 to Via4 / TopVia1 | 12 each / 4 | 4.8 / 5.6 mA | 2.5 mA | 1.9 / 2.2 |
 | kit cell's own emitter Via1 (CE and CB) | 8 | 3.2 mA | 2.5 mA | 1.3 |
 
-Four rows stay under 1.5 on the peak, and each is set by the kit's npn13G2 cell. Its collector
-Metal1 bar is 1.85 um long and its emitter has eight Via1, so no Nx=1 device carries 2.5 mA
-with 1.5 times margin. On the DC of a column (1.03 mA at rated drive) the least margin is 1.8.
-The CB collector's Via1 starts 0.4 um off the kit's bar to keep coll 0.6 um from mid. The ballast
-head contacts are the generator's and each head is as wide as its piece. The strap was widened
-from 3.86 to 4 um to hold 1.5 at the new peak.
+A collector leaves the kit's npn13G2 cell on a Metal1 bar 1.85 um long and 0.24 um tall, over
+one contact bar. The current leaves the bar either up through the Via1 on it or in Metal1 across
+its long edge, so the bar alone allows 1.85 mA (0.74 times the peak), which is what the
+common-base collector had with its Via1 drawn off the bar. Each collector now has one row of
+Via1 over the bar at the small arrays' 0.41 um pitch, five cuts on the bar (2.0 mA) in a
+Metal1 and Metal2 band 2 um wide that reaches past the bar's ends. With the edge's 1.85 mA that
+is 3.85 mA, 1.54 times the peak, and the bar's two 0.24 um ends add 0.48 mA more into the band. The
+common-base collector's Metal2 then comes within 0.24 um of the emitter's pad (mid), which added
+0.5 fF from coll to each half cell's mid.
+
+One row stays under 1.5: the kit cell's own eight emitter Via1, which fill its 0.7 um emitter
+Metal1. It holds 1.3 times the peak and 3.1 times the column's DC at rated drive (1.03 mA).
+Note that the table gives a current for one 0.16 um contact, and the kit cell's collector and
+base contacts are bars (1.65 um and 1.52 um), which it does not rate.
 
 ## Straps
 
@@ -104,82 +145,124 @@ Magic extracts no inductance, so every RF strap is worked out by the strip formu
 width w, thickness t and length l, L = 0.2 l [ln(2 l/(w + t)) + 0.5 + 0.2235 (w + t)/l] nH with l
 in mm, and its DC resistance from the sheet resistance. Thicknesses and sheets are the kit's
 typical values in libs.tech/parasitics/itf/sg13g2_typ.itf: Metal2 to Metal5 0.49 um and
-88 mohm/sq, TopMetal1 2.0 um and 18 mohm/sq, TopMetal2 3.0 um and 11 mohm/sq. `layout/straps.py`
-holds the drawn widths and lengths and prints the table. With equal branches the array sees the
-common part in series with each level's branches in parallel, and that equivalent is placed as
-a series L and R at each port of the core, in cells/pa28.sp and in the power, bias and loops
-benches.
+88 mohm/sq, TopMetal1 2.0 um and 18 mohm/sq, TopMetal2 3.0 um and 11 mohm/sq. Metal3 and Metal4
+joined along their length count as one bar 2.01 um thick at half the sheet.
+
+`layout/pa_core.tcl` prints each strap part's metal, width, length and branch count from the
+variables that draw it, into build/layout/straps.txt. A tree level runs from its branch's centre
+to the centre it joins, a stub, link or lead between the edges of what it joins, and a bend is
+taken on its centre line. `make straps` runs `layout/straps.py` on that file. It prints the
+tables below and writes the l_*_strap and r_*_strap lines of cells/pa28.sp between the BEGIN
+STRAPS and END STRAPS markers, and it fails on a missing or garbled file. With equal branches the
+array sees the common part in series with each level's branches in parallel, and that
+equivalent is placed as a series L and R at each port of the core, in cells/pa28.sp and through
+it in the benches.
 
 | strap | part | drawn | L | R | branches |
 |---|---|---|---|---|---|
-| rfb | pair bar, to a half cell | Metal3, 1.0 x 8.7 um | 5.2 pH | 0.77 ohm | 8 |
-| rfb | second level | Metal2, 2.75 x 17.4 um | 10.1 pH | 0.56 ohm | 4 |
+| rfb | pair bar, pair centre to a half cell | Metal3, 1 x 8.7 um | 5.2 pH | 766 mohm | 8 |
+| rfb | link, pair bar to the second level | Metal2, 1 x 0.25 um | 0.0 pH | 22 mohm | 4 |
+| rfb | second level | Metal2, 2.75 x 17.4 um | 10.1 pH | 557 mohm | 4 |
 | rfb | first level | Metal3, 2.5 x 37.7 um | 28.2 pH | 1.33 ohm | 2 |
-| rfb | lead, between the caps | Metal3 and Metal4, 4.4 x 47.3 um | 30.5 pH | 0.47 ohm | 1 |
-| rfb | lead, the rest | Metal3 (and Metal4), 1.3 to 2 um, 19.5 um | 9.7 pH | 0.66 ohm | 1 |
-| emit | pair bar, to a half cell | TopMetal1, 3 x 8.7 um | 3.3 pH | 52 mohm | 8 |
-| emit | second level and stub | TopMetal2, 3 x 17.4 and 3 x 5 um | 9.4 pH | 82 mohm | 4 and 2 |
+| rfb | lead, past Rr and XRf | Metal3, 1.3 x 2.69 um | 0.9 pH | 182 mohm | 1 |
+| rfb | lead, between the bypass caps | Metal3 and Metal4, 4.4 x 50.61 um | 33.3 pH | 506 mohm | 1 |
+| rfb | lead, aside under the emitter tree | Metal3 and Metal4, 2 x 6 um | 2.1 pH | 132 mohm | 1 |
+| rfb | lead, down to the bottom edge | Metal3 and Metal4, 2 x 7.5 um | 2.9 pH | 165 mohm | 1 |
+| emit | pair bar, pair centre to a half cell | TopMetal1, 3 x 8.7 um | 3.3 pH | 52 mohm | 8 |
+| emit | second level | TopMetal2, 3 x 17.4 um | 8.1 pH | 64 mohm | 4 |
+| emit | stub, second level to the first | TopMetal2, 3 x 2 um | 0.3 pH | 7 mohm | 2 |
 | emit | first level | TopMetal2, 3 x 37.7 um | 23.1 pH | 138 mohm | 2 |
-| emit | lead | TopMetal2, 6 x 4.5 um | 0.9 pH | 8 mohm | 1 |
-| coll | pair bar, to a half cell | TopMetal1, 3 x 8.7 um | 3.3 pH | 52 mohm | 8 |
-| coll | second level and stub | TopMetal2, 3 x 17.4 and 3 x 5 um | 9.4 pH | 82 mohm | 4 and 2 |
+| emit | lead to the bottom edge | TopMetal2, 6 x 3 um | 0.5 pH | 6 mohm | 1 |
+| coll | pair bar, pair centre to a half cell | TopMetal1, 3 x 8.7 um | 3.3 pH | 52 mohm | 8 |
+| coll | second level | TopMetal2, 3 x 17.4 um | 8.1 pH | 64 mohm | 4 |
+| coll | stub, second level to the first | TopMetal2, 3 x 2 um | 0.3 pH | 7 mohm | 2 |
 | coll | first level | TopMetal2, 3 x 37.7 um | 23.1 pH | 138 mohm | 2 |
-| coll | lead to the top edge | TopMetal2, 6 x 85.3 um | 59.1 pH | 156 mohm | 1 |
-| vcas | pair track, to an XRd | Metal2, 0.5 x 8.7 um | 5.9 pH | 1.5 ohm | 8 |
-| vcas | second level | Metal2, 0.5 x 18.4 um | 15.2 pH | 3.2 ohm | 4 |
-| vcas | first level | Metal2, 0.5 x 41.6 um | 41.1 pH | 7.3 ohm | 2 |
-| vcas | common part to the bias block | Metal4, 0.6 x 6.4 um | 3.8 pH | 0.94 ohm | 1 |
+| coll | lead to the top edge | TopMetal2, 6 x 82.34 um | 56.5 pH | 151 mohm | 1 |
+| vcas | pair track, pair centre to an XRd | Metal2, 0.5 x 8.7 um | 5.9 pH | 1.53 ohm | 8 |
+| vcas | link to the second level | Metal2, 0.6 x 0.5 um | 0.1 pH | 73 mohm | 4 |
+| vcas | second level | Metal2, 0.5 x 17.4 um | 14.2 pH | 3.06 ohm | 4 |
+| vcas | link to the first level | Metal2, 0.6 x 0.5 um | 0.1 pH | 73 mohm | 2 |
+| vcas | first level | Metal2, 0.5 x 40.6 um | 39.9 pH | 7.15 ohm | 2 |
+| vcas | root, across to the riser | Metal4, 0.6 x 3.7 um | 1.8 pH | 543 mohm | 1 |
+| vcas | root, up to the bias block | Metal4, 0.6 x 2.09 um | 0.8 pH | 307 mohm | 1 |
+| vcas | riser across the channel to its track | Metal2, 0.3 x 30.98 um | 30.2 pH | 9.09 ohm | 1 |
 
 | port | seen by the array | placed as |
 |---|---|---|
-| rfb | 57.7 pH, 2.12 ohm | l_rfb_strap, r_rfb_strap |
-| emit | 15.5 pH, 0.109 ohm | l_emit_strap, r_emit_strap |
-| coll | 73.8 pH, 0.257 ohm | l_coll_strap, r_coll_strap |
-| vcas | 28.9 pH, 5.6 ohm | not placed: vcas is no port, and each half cell ends it in XRd and XCcb |
+| rfb | 56.5 pH, 1.89 ohm | l_rfb_strap, r_rfb_strap |
+| emit | 14.6 pH, 101 mohm | l_emit_strap, r_emit_strap |
+| coll | 70.7 pH, 246 mohm | l_coll_strap, r_coll_strap |
+| vcas | 57.1 pH, 14.5 ohm | not placed |
 
 The coll lead is most of the collector's strap, because the bias block lies between the array
-and the top edge. It grew by 5.6 um with the longer XRd and the larger supply-side caps. Each half cell's own path from eb through its TopMetal1 sheet and bypass cap
-(about 19 pH for the 43 um cap) is inside the half cell and is not placed.
+and the top edge (the collector port above). Each half cell's own path from eb through its
+TopMetal1 sheet and bypass cap (about 19 pH for the 43 um cap) is inside the half cell and is
+not placed. vcas is no port, and each half cell ends it in XRd and XCcb. Its figure runs up to
+the buffer's track, while at RF the half cells see the tree only as far as XCcas on its first
+level.
 
 ## Fill exclusion
 
-The kit's no-fill layers are drawn in a cell of their own, pa_core_nofill, which Magic paints
-as its obstruction types (obsactive, obspoly, obsm1 to obsm7, written as Activ to TopMetal2
-nofill, datatype 23). Metal1 to TopMetal2 nofill cover the array with its trees and cascode-base
-parts, the coll lead and every capacitor. Activ and GatPoly nofill cover only the bypass caps
-and XCcb, where no device lies. `make layout` writes two views: build/gds/pa_core.gds, which is
-signed off, and build/gds/pa_core_tapeout.gds, which adds the no-fill cell. DRC was clean with
-the no-fill cell placed in pa_core.
+Magic's fillblock type is painted in pa_core itself over the array with its trees, the coll
+lead and every capacitor, and is written to the GDS as NoMetFiller (160/0): one box from the
+left end of the array to its right end and from the bottom edge to the top of the vcas tree,
+one 8 um wide along the coll lead, and one over each cap's outline, 22,785 um2 in all. The kit's
+metal fillers keep Metal1 to TopMetal2 fill out of it. Activ and GatPoly fill keep to their own
+rules around the HBTs and rppd, so the block draws no Activ or GatPoly exclusion.
 
-Note that the no-fill cell must stay out of the signed-off view. Magic's extraction counts the
-obstruction types as shields, and with them in pa_core.gds the extracted coll fell from 71 to
-7 fF and rfb from 80 to 17 fF while LVS still matched.
+fillblock lies on Magic's comment plane, at the top of the extraction's plane order, so it
+shields nothing. Note that the kit's own obstruction types (obsm1 to obsm7, obsactive, obspoly)
+lie on the metal and active planes, and must not be drawn here: they cut the extracted coll from
+71 to 7 fF. With fillblock the extracted netlist was the same to the last digit as without it
+(coll 73.09 fF, rfb 85.25 fF, emit 168.20 fF, vcas 67.78 fF), and DRC and LVS passed.
+
+`make fill-trial` shows what the kit's filler would place. It copies pa_core.gds under a
+temporary top cell with an EdgeSeal (39/0) ring 10 um wide, 20 um outside the block, because
+the kit's filler fills only inside such a frame. It then runs the kit's own script,
+
+    PDK=ihp-sg13g2 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+      klayout -n sg13g2 -zz -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/scripts/filler.py \
+      -rd output_file=build/fill/filled.gds -rd no_activ build/fill/framed.gds
+
+and counts the fill pieces (x/22) inside the block's NoMetFiller zone with
+`layout/fill_trial.py`. Nothing of its output is kept. On the present drawing:
+
+| layer | pieces placed | in the zone | in the zone without fillblock |
+|---|---|---|---|
+| Metal1 | 1617 | 0 | 870 |
+| Metal2 | 1544 | 0 | 793 |
+| Metal3 | 1117 | 0 | 570 |
+| Metal4 | 1131 | 0 | 584 |
+| Metal5 | 1114 | 0 | 165 |
+| TopMetal1 | 211 | 0 | 0 |
+| TopMetal2 | 217 | 0 | 94 |
+
+No piece touches the zone either. The last column is the same run on a copy with the 160/0
+shapes removed.
 
 ## Results
 
 From `signoff run signoff/pa_core.toml` on the extracted core: DRC clean, LVS matched, area
-45,577 um2, settling within 0.6 % at 50 ns (the limit is 5 %). Both layout faults (a missing Via3
-under a ballast's head, and Xu3b's ballast drawn at another width in the layout only) are caught
-by LVS. The bias block grew with the flipped follower: eight sinks at the ends of the HBT row,
-fourteen more PMOS pieces in the well, the upright string resistors, the 1 pF vcas cap and the
-3 pF cap at vx.
+41,936 um2, settling within 0.29 % at 50 ns at the worst of tt, ss_cold and ff_hot (the limit
+is 5 %). Both layout faults (the Via3 under Xu2a's ballast head left out, and Xu3b's ballast
+drawn 8 um wide in the layout only) are caught by LVS.
 
 Extracted capacitance of the RF nets (`signoff extract signoff/pa_core.toml pa_core`, Magic,
-capacitance only), read on the drawing with two 12 um ballast pieces a half cell and 1 pF at vx;
-the present drawing (one 12 um piece, 3 pF at vx) was not tabled again:
+capacitance only), on the present drawing and on the drawing before the fill exclusion, the
+collector Via1 and the vx cap's move:
 
-| net | total | to gnd | notes |
-|---|---|---|---|
-| coll | 72 fF | 43 fF | 1.6 fF to each mid, 1.9 fF to vcc, 1.1 fF to vcas |
-| rfb | 85 fF | 30 fF | 6.3 to 7.3 fF to the eb of half cells 2 to 4, 5.1 fF to emit |
-| emit | 232 fF | 99 fF | the bypass caps' bottom plates, 14.7 to 15.3 fF to each eb |
-| vcas | 58 fF | 27 fF | 17 fF to vcc, 6.2 fF to vx, 2.8 fF to vg |
-| xu1a_mid | 10 fF | 4.2 fF | |
+| net | total | to gnd | before | notes |
+|---|---|---|---|---|
+| coll | 76.3 fF | 42.8 fF | 73.1 fF | 2.0 to 2.1 fF to each mid, 2.4 fF to vcc, 1.2 fF to vcas |
+| rfb | 85.2 fF | 29.8 fF | 85.2 fF | 6.3 to 7.3 fF to the eb of half cells 2 to 4, 5.1 fF to emit |
+| emit | 168.2 fF | 90.7 fF | 168.2 fF | the bypass caps' bottom plates, 8.2 to 8.8 fF to each eb |
+| vcas | 67.8 fF | 26.6 fF | 67.8 fF | 26.7 fF to vcc, 7.2 fF to vx, 2.4 fF to vg |
+| xu1a_mid | 10.8 fF | 4.2 fF | 10.2 fF | 2.0 fF to coll |
 
-The two ballast pieces and their Metal5 sheet added to emit and to the eb buses, and the wider
-strap about 1 fF to each rfb to eb coupling. Coll couples at most 0.26 fF into any bias net
-other than vcas (nr, under the lead). vcas carries XCcas, so its 58 fF of wiring is under 6 %
-of its load.
+fillblock changed none of these. The collector's Via1 on the kit's bar added 4.6 fF to coll,
+nearly all of it to the mids, and the 16.3 um shorter lead took 1.3 fF off. Coll couples at most
+0.26 fF into any bias net other than vcas (nr, under the lead). vcas carries XCcas, so its
+68 fF of wiring is under 7 % of its load.
 
 The whole amplifier on this extraction, with the straps placed, is tabled in the README (the
 clean-clone sign-off run). At tt the common-base Vce runs 0.18 to 2.31 V and the common-emitter
@@ -272,3 +355,26 @@ share row.
   lead is 85 um.
 - The power bench still probed xbias.m, a node of the earlier vcas string, and every figure of
   the run was lost. Fix: the bias Vce check reads the Qs sinks' collector (vx) in its place.
+- The no-fill cell lived only in a second view, build/gds/pa_core_tapeout.gds, so the GDS taped
+  out was not the one signed off. Fix: Magic's fillblock (NoMetFiller) in pa_core itself. It
+  lies on the comment plane, and the extracted netlist stayed the same to the last digit.
+- The typed strap table still held the coll lead at 85.3 um after the 3 pF vx cap had raised
+  the top edge to 113.7 um. The drawn lead was 98.6 um (71 pH against 59 pH), and rfb's lead
+  pieces had drifted from the drawing too. Fix: the script prints every strap part from the
+  variables that draw it, and `layout/straps.py` reads that file and writes pa28's params.
+- The ballast divider was written as 0.21, the scalar sum 5.7/(21.5 + 5.7) of a resistance and a
+  reactance, and the heads' 29 cuts a layer were rated at 7.2 mA. Fix: the magnitude
+  5.68/|21.5 - j5.68| = 0.26, so a 4.2 mA peak, and 29 x 0.4 = 11.6 mA for the heads.
+- A 1.62 um Via1 area over the common-base collector put no cut on the kit's bar, because Magic
+  centres its cuts in an area, and a 1.82 um area put four there at the 0.48 um pitch of arrays
+  over 1.42 um. Fix: a one-row area over the bar, at the 0.41 um pitch of small arrays, with
+  five cuts on the bar.
+- With both collectors' Metal1 and Metal2 3.2 um wide and drawn up to 0.23 um under the
+  substrate line, coll rose from 73.1 to 89.8 fF, 11.4 fF of it to gnd. Fix: only the band over
+  the bar is wide (2 um), and above it the metal keeps the bar's 1.85 um and ends 0.43 um under
+  the line; 77.7 fF.
+- The band's row of Via1 and the three rows above it, 0.27 um apart, formed one array of four
+  rows at 0.22 um (V1.b1 asks 0.29 um in one direction). Fix: the rows above start 0.31 um from
+  the band's.
+- After the vx cap moved, the ballast-width fault patch no longer applied and the faults check
+  reported ERROR. Fix: both patches regenerated against the present script.
