@@ -92,9 +92,9 @@ set trunk    3.0               ;# TopMetal2 first level (45 mA)
 set lead     6.0               ;# TopMetal2 common lead of coll and emit (90 mA)
 set tm2_gap  2.0
 # Each ballast's Metal4 strap from the emitter bus carries the DC and the part of the RF that the
-# bypass cap leaves to the ballast, about 5.2 mA at the peak (2.6 um at 2 mA/um).
+# bypass cap leaves to the ballast, about 4.2 mA at the peak (2.1 um at 2 mA/um).
 set ballast_strap 4.0
-# Both collectors' Via1 band, 3.2 um across the kit's 1.85 um bar
+# Both collectors' Via1 band, 2 um across the kit's 1.85 um bar
 set collector 2.0
 set track      0.6
 set track_gap  0.4
@@ -918,8 +918,8 @@ r metal7 [expr {$xr - $lead / 2}] $coll_trunk [expr {$xr + $lead / 2}] $top_edge
 text coll metal7 [expr {$xr - $lead / 2}] [expr {$top_edge - 1.5}] [expr {$xr + $lead / 2}] $top_edge
 
 # STRAP FIGURES
-# Each tree level runs from its branch's centre to the centre it joins; a stub, link or lead is
-# taken between the edges of what it joins, and a bend on its centre line.
+# A tree level runs from its branch's centre to the centre it joins. A stub, link or lead runs
+# between the edges of what it joins, and a bend is taken on its centre line.
 set to_half   [expr {abs($centre([lindex $names 0]) - [lindex $pairs 0])}]
 set to_pair   [expr {abs([lindex $quads 0] - [lindex $pairs 0])}]
 set to_quad   [expr {$xr - [lindex $quads 0]}]
