@@ -72,8 +72,8 @@ origin at the left dummy's common-emitter device).
 The coll port stays at the top edge, 82.3 um above the collector tree's first level (y 15.1 um),
 because the bias block covers the whole top side of the array. The reference column at
 x = 75.4 um is both the root of the three trees and the bias block's tap (nr, vb, vcas and gnd
-rise from it), so the block must stand on that axis. It spans x = -46.7 to 209.0 um over the
-array's -3.4 to 154.2 um and y = 33.2 to 97.4 um, and the cascode-base parts and the vcas tree
+rise from it), so the block must stand on that axis. It spans x = -46.7 to 209.0 um, wider than
+the array (-3.4 to 154.2 um), and y = 33.2 to 97.4 um, and the cascode-base parts and the vcas tree
 fill the 18 um between the collector tree and the block. The other edges are further from the
 first level's centre: 122 um to the left edge, 134 um to the right edge (either way the lead
 would also pass the bias block's tracks), and 80 um to the bottom edge through the column of
@@ -124,15 +124,15 @@ resistance that a trial extraction found in series with each ballast would lower
 | CE emitter, Via2 to Via4 / TopVia1 | 12 each / 4 | 4.8 / 5.6 mA | 2.5 mA | 1.9 / 2.2 |
 | kit cell's own emitter Via1 (CE and CB) | 8 | 3.2 mA | 2.5 mA | 1.3 |
 
-A collector leaves the kit's npn13G2 cell on a Metal1 bar 1.85 um long and 0.24 um tall, over
-one contact bar. The current leaves the bar either up through the Via1 on it or in Metal1 across
-its long edge, so the bar alone allows 1.85 mA (0.74 times the peak), which is what the
-common-base collector had with its Via1 drawn off the bar. Each collector now has one row of
-Via1 over the bar at the small arrays' 0.41 um pitch, five cuts on the bar (2.0 mA) in a
-Metal1 and Metal2 band 2 um wide that reaches past the bar's ends. With the edge's 1.85 mA that
-is 3.85 mA, 1.54 times the peak, and the bar's two 0.24 um ends add 0.48 mA more into the band. The
-common-base collector's Metal2 then comes within 0.24 um of the emitter's pad (mid), which added
-0.5 fF from coll to each half cell's mid.
+A collector leaves the kit's npn13G2 cell on a Metal1 bar 1.85 um long and 0.24 um tall, over one
+contact bar. The current leaves the bar either up through the Via1 on it or in Metal1 across its
+long edge, so the bar alone allows 1.85 mA (0.74 times the peak), which is what the common-base
+collector had with its Via1 drawn off the bar. Each collector now has one row of Via1 over the bar
+at the small arrays' 0.41 um pitch, five cuts on the bar (2.0 mA) in a Metal1 and Metal2 band 2 um
+wide that reaches past the bar's ends. With the edge's 1.85 mA that is 3.85 mA, 1.54 times the
+peak, and the bar's two 0.24 um ends add 0.48 mA more into the band. The common-base collector's
+Metal2 then comes within 0.24 um of the emitter's pad (mid), which added 0.5 fF from coll to each
+half cell's mid.
 
 One row stays under 1.5: the kit cell's own eight emitter Via1, which fill its 0.7 um emitter
 Metal1. It holds 1.3 times the peak and 3.1 times the column's DC at rated drive (1.03 mA).
