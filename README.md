@@ -192,14 +192,14 @@ and fails on any non-finite output.
 
 ## Layout of the repository
 
-cells/ (one block a file), layout/ (the core's Magic script, its GDS fix, the strap figures and
-the picture), benches/ (ngspice decks, their post steps and the model bench's command), meas/
-(waveform, power, twoport, steps, linearity, twotone, loadpull: Python product code), model/ (the
-SystemVerilog model, its testbench, the fit and the sweeps), tests/ (pytest; cases in
-tests/cases/, planted faults in tests/faults/), signoff/ (configurations, the locked limits, the
-pending list, the crossings and stress configurations), doc/ (datasheet and its plot script,
-model, sweeps, measurements, design notes, review table, layout, bench and loop notes,
-crossings, stress, load-pull).
+cells/ (one block a file), layout/ (the core's Magic script, its GDS fix, the strap figures, the
+via counts, the fill trial and the picture), benches/ (ngspice decks, their post steps and the
+model bench's command), meas/ (waveform, power, twoport, steps, linearity, twotone, loadpull:
+Python product code), model/ (the SystemVerilog model, its testbench, the fit and the sweeps),
+tests/ (pytest; cases in tests/cases/, planted faults in tests/faults/), signoff/ (configurations,
+the locked limits, the pending list, the crossings and stress configurations), doc/ (datasheet and
+its plot script, model, sweeps, measurements, design notes, review table, layout, bench and loop
+notes, crossings, stress, load-pull).
 
 ## Not done
 
