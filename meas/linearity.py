@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from .waveform import RecordError
+from .waveform import RecordError, text_lines
 
 R_REF = 50.0                  # ohm
 SWEEP_HEADER = ("pav_dbm", "pout_dbm", "phase_deg")
@@ -30,23 +30,6 @@ def dbm(amplitude):
     if np.any(power <= 0):
         raise RecordError("zero amplitude; no dBm")
     return 10.0 * np.log10(power / 1e-3)
-
-
-def _lines(path):
-    """Non-blank lines of a record as (line number, tokens)."""
-    path = os.fspath(path)
-    try:
-        with open(path, "r", encoding="ascii", errors="replace") as fh:
-            text = fh.read()
-    except FileNotFoundError:
-        raise RecordError(f"{path}: no such record (did the testbench run?)") from None
-    except OSError as exc:
-        raise RecordError(f"{path}: cannot read the record: {exc}") from None
-    lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), start=1)
-             if line.strip()]
-    if not lines:
-        raise RecordError(f"{path}: empty record")
-    return lines
 
 
 def _numbers(path, lineno, tokens, count):
@@ -100,7 +83,7 @@ def read_sweep(path):
     in pav.
     """
     path = os.fspath(path)
-    lines = _lines(path)
+    lines = text_lines(path, "record", " (did the testbench run?)")
     lineno, tokens = lines[0]
     if tuple(tokens) != SWEEP_HEADER:
         raise RecordError(
@@ -133,7 +116,7 @@ def read_twotone(path):
     order.
     """
     path = os.fspath(path)
-    lines = _lines(path)
+    lines = text_lines(path, "record", " (did the testbench run?)")
     lineno, tokens = lines[0]
     if len(tokens) != 5 or tokens[0] != "twotone" or tokens[1] != "df_hz" or tokens[3] != "samples":
         raise RecordError(

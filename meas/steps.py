@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waveform import MIN_PERIODS, RecordError, mean, phasor, read_wrdata, require_stop
+from .waveform import (MIN_PERIODS, RecordError, mean, phasor, read_wrdata, require_stop,
+                       schedule_lines, schedule_numbers)
 
 F0 = 28e9
 R0 = 50.0
@@ -43,36 +44,11 @@ def dbm(p_w):
 def read_schedule(path, f0=F0):
     """The drive levels and their windows, in the file's order."""
     path = os.fspath(path)
-    try:
-        with open(path, "r", encoding="ascii", errors="replace") as fh:
-            lines = fh.read().splitlines()
-    except FileNotFoundError:
-        raise RecordError(f"{path}: no such schedule") from None
-    except OSError as exc:
-        raise RecordError(f"{path}: cannot read the schedule: {exc}") from None
-
-    # HEADER
-    numbered = [(n, line.split()) for n, line in enumerate(lines, start=1) if line.strip()]
-    if not numbered:
-        raise RecordError(f"{path}: empty schedule")
-    lineno, tokens = numbered[0]
-    if [tok.lower() for tok in tokens] != SCHEDULE_HEADER:
-        raise RecordError(
-            f"{path}:{lineno}: garbled schedule header {' '.join(tokens)[:80]!r}; "
-            f"expected {' '.join(SCHEDULE_HEADER)!r}")
 
     # ONE LINE PER LEVEL
     windows = []
-    for lineno, tokens in numbered[1:]:
-        try:
-            values = [float(tok) for tok in tokens]
-        except ValueError:
-            values = []
-        if len(values) != 3 or not all(math.isfinite(v) for v in values):
-            raise RecordError(
-                f"{path}:{lineno}: garbled schedule line {' '.join(tokens)[:80]!r}; "
-                f"expected three numbers")
-        level, t0, t1 = values
+    for lineno, tokens in schedule_lines(path, SCHEDULE_HEADER):
+        level, t0, t1 = schedule_numbers(path, lineno, tokens, 3)
         periods = (t1 - t0) * f0
         whole = round(periods)
         if abs(periods - whole) > PERIOD_TOLERANCE:

@@ -8,7 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waveform import RecordError, phasor, read_wrdata, require_stop
+from .waveform import (RecordError, phasor, read_wrdata, require_stop, schedule_lines,
+                       schedule_numbers)
 
 R0 = 50.0
 LEVEL_TOLERANCE_DB = 0.05
@@ -56,33 +57,11 @@ def dbm(power_w):
 def read_schedule(path):
     """One line: the level a tone, both tone frequencies and the measured window."""
     path = os.fspath(path)
-    try:
-        with open(path, "r", encoding="ascii", errors="replace") as fh:
-            lines = [(n, line.split()) for n, line in enumerate(fh.read().splitlines(), start=1)
-                     if line.strip()]
-    except FileNotFoundError:
-        raise RecordError(f"{path}: no such schedule") from None
-    except OSError as exc:
-        raise RecordError(f"{path}: cannot read the schedule: {exc}") from None
-    if not lines:
-        raise RecordError(f"{path}: empty schedule")
+    lines = schedule_lines(path, SCHEDULE_HEADER)
+    if len(lines) != 1:
+        raise RecordError(f"{path}: {len(lines)} schedule lines; exactly one is expected")
     lineno, tokens = lines[0]
-    if [tok.lower() for tok in tokens] != SCHEDULE_HEADER:
-        raise RecordError(
-            f"{path}:{lineno}: garbled schedule header {' '.join(tokens)[:80]!r}; expected "
-            f"{' '.join(SCHEDULE_HEADER)!r}")
-    if len(lines) != 2:
-        raise RecordError(f"{path}: {len(lines) - 1} schedule lines; exactly one is expected")
-    lineno, tokens = lines[1]
-    try:
-        values = [float(tok) for tok in tokens]
-    except ValueError:
-        values = []
-    if len(values) != 5 or not all(math.isfinite(v) for v in values):
-        raise RecordError(
-            f"{path}:{lineno}: garbled schedule line {' '.join(tokens)[:80]!r}; expected five "
-            f"numbers")
-    level, f_low, f_high, t0, t1 = values
+    level, f_low, f_high, t0, t1 = schedule_numbers(path, lineno, tokens, 5)
     if not 0 < f_low < f_high:
         raise RecordError(f"{path}:{lineno}: tones at {f_low:g} and {f_high:g} Hz; the lower first")
     if not t1 > t0 >= 0:

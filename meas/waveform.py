@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 MIN_PERIODS = 10
+COUNT_WORDS = {3: "three", 5: "five"}
 
 
 class RecordError(ValueError):
@@ -148,6 +149,48 @@ def _vector_names(header, first, step, nvec, skip_scale=False):
         i = first + step * k + (1 if skip_scale else 0)
         out.append(header[i] if i < len(header) else f"v{k + 1}")
     return out
+
+
+def text_lines(path, what="record", hint=""):
+    """Non-blank lines of a text file as (line number, tokens); refuses a missing or empty file."""
+    path = os.fspath(path)
+    try:
+        with open(path, "r", encoding="ascii", errors="replace") as fh:
+            text = fh.read()
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such {what}{hint}") from None
+    except OSError as exc:
+        raise RecordError(f"{path}: cannot read the {what}: {exc}") from None
+    lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise RecordError(f"{path}: empty {what}")
+    return lines
+
+
+def schedule_lines(path, header):
+    """The lines of a schedule after its header, which must name the columns ``header``."""
+    path = os.fspath(path)
+    lines = text_lines(path, "schedule")
+    lineno, tokens = lines[0]
+    if [tok.lower() for tok in tokens] != header:
+        raise RecordError(
+            f"{path}:{lineno}: garbled schedule header {' '.join(tokens)[:80]!r}; "
+            f"expected {' '.join(header)!r}")
+    return lines[1:]
+
+
+def schedule_numbers(path, lineno, tokens, count):
+    """One schedule line as ``count`` finite numbers."""
+    try:
+        values = [float(tok) for tok in tokens]
+    except ValueError:
+        values = []
+    if len(values) != count or not all(math.isfinite(v) for v in values):
+        raise RecordError(
+            f"{path}:{lineno}: garbled schedule line {' '.join(tokens)[:80]!r}; "
+            f"expected {COUNT_WORDS[count]} numbers")
+    return values
 
 
 def require_stop(t, tstop, path=""):
