@@ -17,20 +17,16 @@ FIGURES = ("k_min", "k_min_freq", "delta_max", "mu_min", "s11_max_db",
 def read_sp(path):
     """Frequency (rising) and S (n, 2, 2) from a wrdata record of the four S-parameters.
 
-    S[:, i, j] is S_(i+1)(j+1). Without wr_vecnames names the columns are taken as s_1_1 s_2_1
-    s_1_2 s_2_2; with them, in any order.
+    S[:, i, j] is S_(i+1)(j+1). The columns are s_1_1 s_2_1 s_1_2 s_2_2 in the sparam bench's
+    order, and a wr_vecnames header must name exactly those.
     """
     rec = read_wrdata(path, 4, complex_values=True)
-    names = [n.lower() for n in rec.names]
-    if names and sorted(names) == sorted(ORDER):
-        order = names
-    elif names and any(n.startswith("s_") for n in names):
-        raise RecordError(f"{rec.path}: the header names {rec.names}, not the four of {ORDER}")
-    else:
-        order = list(ORDER)
+    if rec.names and [n.lower() for n in rec.names] != list(ORDER):
+        raise RecordError(
+            f"{rec.path}: vectors {' '.join(rec.names)!r}; expected {' '.join(ORDER)!r}")
     f = rec.x
     s = np.zeros((f.size, 2, 2), dtype=complex)
-    for name, col in zip(order, rec.columns):
+    for name, col in zip(ORDER, rec.columns):
         i, j = INDEX[name]
         s[:, i, j] = col
     idx = np.argsort(f, kind="stable")

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -29,12 +30,13 @@ SWAPPED = {"k_min": 0.508, "k_min_freq": 45e9, "delta_max": 0.36, "mu_min": 0.62
            "mag_db": -20.8365}
 
 
-def write_record(path, rows, single_scale, swap=False, reverse=False, header=False):
-    """A wrdata record of s_1_1 s_2_1 s_1_2 s_2_2, in either wrdata layout."""
+def write_record(path, rows, single_scale, swap=False, reverse=False, header=False,
+                 vectors=("s_1_1", "s_2_1", "s_1_2", "s_2_2")):
+    """A wrdata record of four complex vectors, S-parameters unless named otherwise."""
     lines = []
     if header:
         names = ["frequency"] if single_scale else []
-        for n in ("s_1_1", "s_2_1", "s_1_2", "s_2_2"):
+        for n in vectors:
             names += ([n, n] if single_scale else ["frequency", n, n])
         lines.append(" ".join(names))
     rows = list(reversed(rows)) if reverse else list(rows)
@@ -110,6 +112,24 @@ def test_hand_cli_with_header(tmp_path):
                   "--f0", 28e9)
     assert cli.returncode == 0, cli.stderr
     check(figures(cli.stdout), AS_GIVEN)
+
+
+@pytest.mark.parametrize("single_scale", [False, True])
+@pytest.mark.parametrize("vectors", [
+    ("v(rfout)", "v(rfin)", "v(vcc)", "v(det)"),
+    ("s_2_1", "s_1_1", "s_1_2", "s_2_2"),
+    ("s_1_1", "s_2_1", "s_1_2", "v(rfout)"),
+])
+def test_other_vectors_refused(tmp_path, single_scale, vectors):
+    """The hand-worked sweep under other names, which read as S would give k_min 0.508."""
+    rec = write_record(tmp_path / "record.txt", HAND, single_scale, header=True, vectors=vectors)
+    with refused(f"vectors '{re.escape(' '.join(vectors))}'; expected 's_1_1 s_2_1 s_1_2 s_2_2'",
+                 rec):
+        read_sp(rec)
+    cli = run_cli("meas.twoport", rec)
+    assert cli.returncode == 2
+    assert "expected 's_1_1 s_2_1 s_1_2 s_2_2'" in cli.stderr
+    assert "k_min" not in cli.stdout
 
 
 def test_cut_at_40ghz_refused(tmp_path):

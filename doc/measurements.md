@@ -23,10 +23,12 @@ layout from the column count. Repeated scale columns must agree.
 | record | vectors, in this order |
 |---|---|
 | power | v(rfout), the load's current (positive into the load), v(vcc), i(vcc source) |
-| S-parameters | s_1_1, s_2_1, s_1_2, s_2_2 (any order when the names are written) |
+| S-parameters | s_1_1, s_2_1, s_1_2, s_2_2 |
 | load-pull point | v(coll), v(rl), i(vsense), v(vcc), i(vcc) |
 
-A frequency sweep may be written rising or falling and is sorted. A time record must rise.
+An S-parameter record written with its names must name exactly these four in this order, so
+that a record of other vectors is never read as S. A frequency sweep may be written rising or
+falling and is sorted. A time record must rise.
 
 ## Integrals over real time
 
@@ -224,6 +226,7 @@ status.
 | a token that is not a number | garbled line (not numbers) |
 | a line with a different column count, as in a record cut while being written | garbled line |
 | a column count that fits no layout of the expected vectors | N columns, but n real vector(s) take |
+| a header naming other vectors, or the same in another order | expected 'name name ...' |
 | repeated scale columns that differ | not one wrdata record |
 | scale not monotonic | scale not monotonic |
 | NaN or infinity | non-finite value |
