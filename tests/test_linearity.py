@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import figures, run_cli
+from conftest import figures, refused, run_cli
 from meas.linearity import (compression_point, intercept, products, rated_output, read_sweep,
                             read_twotone)
 from meas.waveform import RecordError
@@ -184,6 +184,15 @@ def test_rated_point_missing(tmp_path):
         rated_output(*read_sweep(path)[:2], 2.0)
 
 
+def test_shortest_sweep(tmp_path):
+    """Seven points are the least: the five that give the small-signal gain and two beyond."""
+    path = write_sweep(tmp_path / "sweep.txt", SWEEP_DBM[:7], SWEEP_DBM[:7] + 10.0)
+    assert len(read_sweep(path)[0]) == 7
+    path = write_sweep(tmp_path / "sweep.txt", SWEEP_DBM[:6], SWEEP_DBM[:6] + 10.0)
+    with refused(r"^<record>: 6 points; at least 7 are needed$", path):
+        read_sweep(path)
+
+
 def test_duplicated_point_refused(tmp_path):
     pav = SWEEP_DBM.copy()
     pav[40] = pav[39]
@@ -229,6 +238,17 @@ def test_short_level_refused(cubic_record):
     del lines[2 + 2 * (SAMPLES + 1)]
     cubic_record.write_text("\n".join(lines) + "\n")
     with pytest.raises(RecordError, match="truncated level ptone_dbm = -38: 255 of 256 samples"):
+        read_twotone(cubic_record)
+
+
+def test_short_last_level_refused(cubic_record):
+    """The last level cut short inside its samples, with its 'end' line still in place."""
+    lines = cubic_record.read_text().splitlines()
+    lineno = len(lines) - SAMPLES - 1
+    assert lines[lineno - 1] == "ptone_dbm 5"
+    cubic_record.write_text("\n".join(lines[:-SAMPLES // 2 - 1] + ["end"]) + "\n")
+    with refused(f"^<record>:{lineno}: truncated level ptone_dbm = 5: 128 of 256 samples$",
+                 cubic_record):
         read_twotone(cubic_record)
 
 

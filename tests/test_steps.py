@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from conftest import refused
 from meas.steps import measure, read_schedule
 from meas.waveform import RecordError
 from stepped_drive import LEVELS, expected, write_case
@@ -119,6 +120,19 @@ def test_record_without_names(tmp_path):
     record, schedule = write_case(tmp_path)
     rewrite(record, lines_of(record)[1:])
     with pytest.raises(RecordError, match="vectors 'no header'; expected"):
+        measure(record, schedule)
+
+
+def test_supply_sinking_power(tmp_path):
+    """i(vvcc) positive from the last level's ramp on, as if the source were turned round."""
+    record, schedule = write_case(tmp_path)
+    level, t0, _ = lines_of(schedule)[-1].split()
+    rows = np.loadtxt(record, skiprows=1)
+    late = rows[:, 0] >= float(t0) - 3 / 28e9
+    rows[late, 4] = -rows[late, 4]
+    rewrite(record, lines_of(record)[:1] + [" ".join(f"{v:.12e}" for v in row) for row in rows])
+    with refused(f"the supply sinks power in the window of {level} dBm; i\\(vvcc\\) must be "
+                 "negative while it delivers", record):
         measure(record, schedule)
 
 

@@ -19,21 +19,23 @@ def amplitude(dbm):
     return math.sqrt(2.0 * R0 * 1e-3 * 10.0 ** (dbm / 10.0))
 
 
-def write_run(folder, level, tones, im3, window=(T0, T1), stop=T1 + 40e-12, seed=1):
+def write_run(folder, level, tones, im3, window=(T0, T1), stop=T1 + 40e-12, seed=1,
+              source_db=(0.0, 0.0), points=200):
     """A two-tone record whose output holds given tones and IM3 products (dBm, lower first).
 
-    The EMF carries both tones at ``level`` dBm available. The grid is uneven, about 200 points a
-    period, as ngspice's is; a second harmonic is added so that a window which is not whole
-    cycles would show it.
+    The EMF carries each tone at ``level`` dBm available plus its ``source_db``. The grid is
+    uneven, about ``points`` a period of the upper tone, as ngspice's is; a second harmonic is
+    added so that a window which is not whole cycles would show it.
     """
     folder.mkdir(parents=True, exist_ok=True)
     rng = np.random.default_rng(seed)
-    step = 1.0 / F_HIGH / 200.0
+    step = 1.0 / F_HIGH / points
     t = np.cumsum(rng.uniform(0.6, 1.4, int((stop - 14.5e-9) / step) + 10) * step) + 14.5e-9
     t = t[t <= stop]
     t = np.append(t, stop)
-    emf_peak = math.sqrt(8.0 * R0 * 1e-3 * 10.0 ** (level / 10.0))
-    emf = emf_peak * (np.sin(2 * math.pi * F_LOW * t) + np.sin(2 * math.pi * F_HIGH * t))
+    emf_low, emf_high = (math.sqrt(8.0 * R0 * 1e-3 * 10.0 ** ((level + d) / 10.0))
+                         for d in source_db)
+    emf = emf_low * np.sin(2 * math.pi * F_LOW * t) + emf_high * np.sin(2 * math.pi * F_HIGH * t)
     parts = [(F_LOW, tones[0], 0.3), (F_HIGH, tones[1], 1.1),
              (2 * F_LOW - F_HIGH, im3[0], 2.0), (2 * F_HIGH - F_LOW, im3[1], -0.7),
              (2 * F_LOW, tones[0] - 20.0, 0.0)]
@@ -87,6 +89,59 @@ def test_weaker_tone_and_stronger_im3_either_side(tmp_path, swap):
     res = twotone.intercept([low, high])
     assert res["oip3_tr_dbm"] == pytest.approx(oip3(-15.0, -66.0), abs=0.03)
     assert res["im3_slope_tr"] == pytest.approx(3.0, abs=0.02)
+
+
+@pytest.mark.parametrize("weaker", ["lower", "upper"])
+@pytest.mark.parametrize("stronger_im3", ["lower", "upper"])
+def test_weaker_tone_and_stronger_im3_each_side(tmp_path, weaker, stronger_im3):
+    """Tones 1 dB apart and IM3 sides 4 dB apart, each way round: OIP3 = -15 + (-15 + 66) / 2."""
+    tones = (-15.0, -14.0) if weaker == "lower" else (-14.0, -15.0)
+    im3 = (-66.0, -70.0) if stronger_im3 == "lower" else (-70.0, -66.0)
+    low = read(write_run(tmp_path / "a", -25, tones, im3))
+    assert low.tone_dbm == pytest.approx(-15.0, abs=0.01)
+    assert low.im3_dbm == pytest.approx(-66.0, abs=0.01)
+    assert low.oip3_dbm == pytest.approx(10.5, abs=0.01)
+    high = read(write_run(tmp_path / "b", -20, tuple(t + 5 for t in tones),
+                          tuple(i + 15 for i in im3)))
+    for levels in ([low, high], [high, low]):
+        res = twotone.intercept(levels)
+        assert res["oip3_tr_dbm"] == pytest.approx(10.5, abs=0.01)
+        assert res["im3_slope_tr"] == pytest.approx(3.0, abs=0.004)
+
+
+def test_available_power_is_the_mean_of_the_tones(tmp_path):
+    """Source tones 0.08 dB apart, the other way round at the upper level.
+
+    The level reads the mean of its two tones' available power, -25.00 and -19.98 dBm, so IM3
+    rising 15 dB gives 15 / 5.02 = 2.988 dB/dB. Either tone alone, the weaker or the stronger,
+    or the scheduled levels would read 2.953, 3.024, 2.976, 3.000 or 3.000 dB/dB.
+    """
+    low = read(write_run(tmp_path / "a", -25, (-14.0, -14.0), (-68.0, -68.0),
+                         source_db=(-0.04, 0.04)))
+    high = read(write_run(tmp_path / "b", -20, (-9.0, -9.0), (-53.0, -53.0),
+                          source_db=(0.04, 0.0)))
+    assert low.pav_low_dbm == pytest.approx(-25.04, abs=0.001)
+    assert low.pav_high_dbm == pytest.approx(-24.96, abs=0.001)
+    assert low.pav_dbm == pytest.approx(-25.0, abs=0.001)
+    assert high.pav_dbm == pytest.approx(-19.98, abs=0.001)
+    res = twotone.intercept([high, low])
+    assert res["im3_slope_tr"] == pytest.approx(15.0 / 5.02, abs=0.004)
+    assert res["oip3_tr_dbm"] == pytest.approx(13.0, abs=0.01)
+
+
+def test_intercept_at_the_lowest_of_three_levels(tmp_path):
+    """OIP3 comes from the lowest level and the slope spans the lowest to the highest.
+
+    The middle level reads 13.5 dBm and its neighbours' slopes 2.6 and 3.4 dB/dB, so a figure
+    taken from it, or a slope from one pair of neighbours, would show.
+    """
+    low = read(write_run(tmp_path / "a", -25, (-14.0, -14.0), (-68.0, -68.0)))
+    middle = read(write_run(tmp_path / "b", -22.5, (-11.5, -11.5), (-61.5, -61.5)))
+    high = read(write_run(tmp_path / "c", -20, (-9.0, -9.0), (-53.0, -53.0)))
+    for levels in ([middle, high, low], [high, low, middle]):
+        res = twotone.intercept(levels)
+        assert res["oip3_tr_dbm"] == pytest.approx(13.0, abs=0.01)
+        assert res["im3_slope_tr"] == pytest.approx(3.0, abs=0.004)
 
 
 # SLOPE WINDOW
@@ -165,6 +220,22 @@ def test_garbled_schedule_refused(tmp_path):
 def test_window_not_whole_cycles_refused(tmp_path):
     folder = write_run(tmp_path, -25, (-14.0, -14.0), (-68.0, -68.0), window=(T0, T0 + 10e-9))
     with refused("not a whole number", folder):
+        read(folder)
+
+
+def test_window_not_whole_cycles_of_upper_tone_refused(tmp_path):
+    """140 cycles of the lower tone (5.009 ns) are 140.50 of the upper one."""
+    folder = write_run(tmp_path, -25, (-14.0, -14.0), (-68.0, -68.0),
+                       window=(T0, T0 + 140 / F_LOW))
+    with refused(r"holds 140\.501 cycles of 2\.805e\+10 Hz, not a whole number", folder):
+        read(folder)
+
+
+def test_too_few_samples_a_period_refused(tmp_path):
+    """15 samples a period of the upper tone, against the 20 that are needed."""
+    folder = write_run(tmp_path, -25, (-14.0, -14.0), (-68.0, -68.0), points=15)
+    with refused(r"^<record>/twotone.txt: 8[34][0-9][0-9] samples in the window, fewer than 20 "
+                 r"a period$", folder):
         read(folder)
 
 
