@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, figures
-from model.fit import (FitError, am_pm, fit_am_am, fit_am_pm, power_dbm, rapp, run,
-                       turning_level)
+from meas.steps import Step
+from model.fit import (Fit, FitError, am_pm, fit_am_am, fit_am_pm, fit_steps, power_dbm, rapp,
+                       run, turning_level)
 from stepped_drive import LEVELS, TRUTH, wave_amplitude, write_case
 
 NUMBER = r"-?[0-9.]+(e[-+][0-9]+)?"
@@ -104,6 +105,15 @@ def test_turning_level():
     assert turning_level(a, shallow) == 10
 
 
+@pytest.mark.parametrize("dip_deg, count", [(0.6, 4), (0.4, 8)])
+def test_turn_is_a_move_back_of_half_a_degree(dip_deg, count):
+    """A dip after the fourth level, then a rise past it: a turn only when the dip passes 0.5 deg."""
+    a = np.linspace(0.05, 1.0, 8)
+    phase = np.radians([0, 1, 2, 3, 3 - dip_deg, 4, 5, 6])
+    assert turning_level(a, phase) == count
+    assert turning_level(a, -phase) == count
+
+
 def test_turning_phase_fitted_up_to_its_turn():
     a = np.array([wave_amplitude(level) for level in LEVELS])
     phase = am_pm(a, 0.08, 0.5)
@@ -115,6 +125,48 @@ def test_turning_phase_fitted_up_to_its_turn():
     phi_sat, a_phi, _ = fit_am_pm(a[kept], phase[kept])
     assert phi_sat == pytest.approx(0.08, rel=1e-3)
     assert a_phi == pytest.approx(0.5, rel=1e-3)
+
+
+def test_fit_steps_keeps_the_levels_up_to_the_turn():
+    """The phase rises as the AM-PM law up to 4 dBm, then falls 1 and 3 degrees at 5 and 6 dBm.
+
+    The steps come in falling order. The ten levels from -12 to 4 dBm are fitted for the AM-PM,
+    and all twelve for the AM-AM.
+    """
+    steps = []
+    for level in sorted(LEVELS, reverse=True):
+        a = wave_amplitude(level)
+        y = rapp(a, TRUTH["gain"], TRUTH["vsat"], TRUTH["p"])
+        phase = 175.0 + np.degrees(am_pm(min(a, wave_amplitude(4)), TRUTH["phi_sat"],
+                                         TRUTH["a_phi"]))
+        phase -= {5: 1.0, 6: 3.0}.get(level, 0.0)
+        steps.append(Step(level, level, float(power_dbm(y)), float(phase), 50.0,
+                          complex(0.0, 2.0 * a), complex(y, 0.0), 0.0, 0.0))
+    fit = fit_steps(steps)
+
+    fitted = [s.level_dbm for s, r in zip(steps, fit.am_pm_residual_deg) if np.isfinite(r)]
+    assert fit.figures()["am_pm_levels"] == 10
+    assert sorted(fitted) == [-12, -10, -8, -6, -4, -2, 0, 1, 3, 4]
+    assert np.all(np.isfinite(fit.am_am_residual_db)) and len(fit.am_am_residual_db) == 12
+    assert fit.phi_sat == pytest.approx(TRUTH["phi_sat"], rel=1e-3)
+    assert fit.a_phi == pytest.approx(TRUTH["a_phi"], rel=1e-3)
+    assert fit.gain == pytest.approx(TRUTH["gain"], rel=1e-3)
+    assert fit.figures()["am_pm_max_deg"] < 0.01
+
+
+def test_figures_of_known_residuals():
+    """AM-AM residuals 0.3, -0.4, 0, 0 dB: rms 0.25, worst 0.4. AM-PM residuals 0.6 and -0.8
+    degrees at the two fitted levels, none at the others: rms 0.7071, worst 0.8."""
+    fit = Fit(3.5, 1.25, 2.5, -0.25, 0.75, np.array([0.3, -0.4, 0.0, 0.0]),
+              np.array([0.6, np.nan, -0.8, np.nan]))
+    assert fit.figures() == {
+        "GAIN": 3.5, "VSAT": 1.25, "P": 2.5, "PHI_SAT": -0.25, "A_PHI": 0.75,
+        "am_am_rms_db": pytest.approx(0.25, abs=1e-12),
+        "am_am_max_db": pytest.approx(0.4, abs=1e-12),
+        "am_pm_rms_deg": pytest.approx(0.5 ** 0.5, abs=1e-12),
+        "am_pm_max_deg": pytest.approx(0.8, abs=1e-12),
+        "am_pm_levels": 2,
+    }
 
 
 # THE FILES AND PRINTOUT
