@@ -63,11 +63,11 @@ def _write_record(path, t, cols, names=lp.RECORD_VECTORS):
             fh.write(" ".join(f"{v:.12e}" for v in [t[k]] + [c[k] for c in cols]) + "\n")
 
 
-def _uneven_time(tstop, periods):
+def _uneven_time(tstop, periods, points=64):
     rng = np.random.default_rng(3)
     period = 1 / F0
     t0 = tstop - (periods + 1) * period
-    steps = period / 64 * rng.uniform(0.3, 1.7, size=int(64 * (periods + 2) * 1.2))
+    steps = period / points * rng.uniform(0.3, 1.7, size=int(points * (periods + 2) * 1.2))
     t = t0 + np.concatenate(([0], np.cumsum(steps)))
     t = t[t < tstop]
     return np.append(t, tstop)
@@ -96,6 +96,35 @@ def test_measure_known_power(tmp_path):
     assert res["pdc_mw"] == pytest.approx(vcc * idc * 1e3, rel=1e-6)
     assert res["idc_ma"] == pytest.approx(12.0, rel=1e-6)
     assert res["pae_pct"] == pytest.approx(100 * (pout - pin) / (vcc * idc), rel=5e-3)
+
+
+def _swing_record(tmp_path, points=64):
+    """v(coll) = 2.5 + 1.2 cos(wt) + 0.3 cos(2 wt) over the window, 4.0 to 1.6 V; a larger swing
+    (1.6 V fundamental, 4.4 to 1.2 V) in the settling period before it."""
+    tstop, periods = 25.714e-9, 20
+    t = _uneven_time(tstop, periods, points)
+    w = 2 * math.pi * F0
+    settling = t < tstop - periods / F0
+    v_coll = 2.5 + np.where(settling, 1.6, 1.2) * np.cos(w * t) + 0.3 * np.cos(2 * w * t)
+    v = 0.9 * np.cos(w * t + 0.3)
+    cols = [v_coll, v, v / 80.0, np.full_like(t, 2.5), np.full_like(t, -12e-3)]
+    path = tmp_path / "record.txt"
+    _write_record(path, t, cols)
+    return path, tstop, periods
+
+
+def test_collector_swing(tmp_path):
+    path, tstop, periods = _swing_record(tmp_path)
+    res = lp.measure_record(str(path), F0, tstop, periods, 0.796)
+    assert res["vcoll_max"] == pytest.approx(4.0, abs=0.01)
+    assert res["vcoll_min"] == pytest.approx(1.6, abs=0.01)
+
+
+def test_coarse_grid_refused(tmp_path):
+    """15 points a period where the measurement needs 20."""
+    path, tstop, periods = _swing_record(tmp_path, points=15)
+    with refused(r"^<record>: 29[0-9] points in 20 periods: too coarse$", path):
+        lp.measure_record(str(path), F0, tstop, periods, 0.796)
 
 
 def test_supply_sign_checked(tmp_path):
