@@ -91,57 +91,63 @@ def test_weaker_tone_and_stronger_im3_either_side(tmp_path, swap):
     assert res["im3_slope_tr"] == pytest.approx(3.0, abs=0.02)
 
 
+def raised(level, pav_db, tone_db, im3_db):
+    """The same level with its available power, tones and IM3 raised."""
+    return twotone.Level(level.level_dbm + pav_db, level.pav_low_dbm + pav_db,
+                         level.pav_high_dbm + pav_db, level.tone_low_dbm + tone_db,
+                         level.tone_high_dbm + tone_db, level.im3_low_dbm + im3_db,
+                         level.im3_high_dbm + im3_db)
+
+
 @pytest.mark.parametrize("weaker", ["lower", "upper"])
 @pytest.mark.parametrize("stronger_im3", ["lower", "upper"])
 def test_weaker_tone_and_stronger_im3_each_side(tmp_path, weaker, stronger_im3):
     """Tones 1 dB apart and IM3 sides 4 dB apart, each way round: OIP3 = -15 + (-15 + 66) / 2."""
     tones = (-15.0, -14.0) if weaker == "lower" else (-14.0, -15.0)
     im3 = (-66.0, -70.0) if stronger_im3 == "lower" else (-70.0, -66.0)
-    low = read(write_run(tmp_path / "a", -25, tones, im3))
+    low = read(write_run(tmp_path, -25, tones, im3))
     assert low.tone_dbm == pytest.approx(-15.0, abs=0.01)
     assert low.im3_dbm == pytest.approx(-66.0, abs=0.01)
     assert low.oip3_dbm == pytest.approx(10.5, abs=0.01)
-    high = read(write_run(tmp_path / "b", -20, tuple(t + 5 for t in tones),
-                          tuple(i + 15 for i in im3)))
+    high = raised(low, 5.0, 5.0, 15.0)
     for levels in ([low, high], [high, low]):
         res = twotone.intercept(levels)
         assert res["oip3_tr_dbm"] == pytest.approx(10.5, abs=0.01)
-        assert res["im3_slope_tr"] == pytest.approx(3.0, abs=0.004)
+        assert res["im3_slope_tr"] == pytest.approx(3.0, abs=1e-9)
 
 
 def test_available_power_is_the_mean_of_the_tones(tmp_path):
-    """Source tones 0.08 dB apart, the other way round at the upper level.
+    """Source tones 0.08 dB apart at the lower level, 0.04 dB the other way at the upper one.
 
-    The level reads the mean of its two tones' available power, -25.00 and -19.98 dBm, so IM3
-    rising 15 dB gives 15 / 5.02 = 2.988 dB/dB. Either tone alone, the weaker or the stronger,
-    or the scheduled levels would read 2.953, 3.024, 2.976, 3.000 or 3.000 dB/dB.
+    The levels read the mean of their tones' available power, -25.00 and -19.98 dBm, so IM3
+    rising 15 dB gives 15 / 5.02 = 2.988 dB/dB. The lower tone alone, the upper alone, the
+    weaker or the stronger, or the scheduled levels would read 2.953, 3.024, 2.976, 3.000 or
+    3.000 dB/dB.
     """
-    low = read(write_run(tmp_path / "a", -25, (-14.0, -14.0), (-68.0, -68.0),
-                         source_db=(-0.04, 0.04)))
-    high = read(write_run(tmp_path / "b", -20, (-9.0, -9.0), (-53.0, -53.0),
-                          source_db=(0.04, 0.0)))
+    low = read(write_run(tmp_path, -25, (-14.0, -14.0), (-68.0, -68.0), source_db=(-0.04, 0.04)))
     assert low.pav_low_dbm == pytest.approx(-25.04, abs=0.001)
     assert low.pav_high_dbm == pytest.approx(-24.96, abs=0.001)
     assert low.pav_dbm == pytest.approx(-25.0, abs=0.001)
-    assert high.pav_dbm == pytest.approx(-19.98, abs=0.001)
+    high = twotone.Level(-20.0, -19.96, -20.0, -9.0, -9.0, -53.0, -53.0)
     res = twotone.intercept([high, low])
     assert res["im3_slope_tr"] == pytest.approx(15.0 / 5.02, abs=0.004)
     assert res["oip3_tr_dbm"] == pytest.approx(13.0, abs=0.01)
 
 
-def test_intercept_at_the_lowest_of_three_levels(tmp_path):
+def test_intercept_at_the_lowest_of_three_levels():
     """OIP3 comes from the lowest level and the slope spans the lowest to the highest.
 
     The middle level reads 13.5 dBm and its neighbours' slopes 2.6 and 3.4 dB/dB, so a figure
     taken from it, or a slope from one pair of neighbours, would show.
     """
-    low = read(write_run(tmp_path / "a", -25, (-14.0, -14.0), (-68.0, -68.0)))
-    middle = read(write_run(tmp_path / "b", -22.5, (-11.5, -11.5), (-61.5, -61.5)))
-    high = read(write_run(tmp_path / "c", -20, (-9.0, -9.0), (-53.0, -53.0)))
+    low = twotone.Level(-25.0, -25.0, -25.0, -14.0, -14.0, -68.0, -68.0)
+    middle = raised(low, 2.5, 2.5, 6.5)
+    high = raised(low, 5.0, 5.0, 15.0)
+    assert middle.oip3_dbm == pytest.approx(13.5, abs=1e-9)
     for levels in ([middle, high, low], [high, low, middle]):
         res = twotone.intercept(levels)
-        assert res["oip3_tr_dbm"] == pytest.approx(13.0, abs=0.01)
-        assert res["im3_slope_tr"] == pytest.approx(3.0, abs=0.004)
+        assert res["oip3_tr_dbm"] == pytest.approx(13.0, abs=1e-9)
+        assert res["im3_slope_tr"] == pytest.approx(3.0, abs=1e-9)
 
 
 # SLOPE WINDOW
