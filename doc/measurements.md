@@ -147,13 +147,15 @@ products at 27.85 and 28.15 GHz are read as phasors over 20 ns, two beat periods
 and 561 cycles of the tones, so that every mixing product falls on a whole number of cycles and
 no bin leaks into another. A schedule file (`level_dbm f_low_hz f_high_hz t0_s t1_s`) gives the
 level and the window, and `meas.twotone` checks each tone's available power against it within
-0.05 dB. The step is at most a 200th of a 28 GHz period.
+0.05 dB. The step is at most a 200th of a 28 GHz period. A level's available power is the mean
+of its two tones' measured available powers.
 
-The intercept is read at the lower level only when the IM3 slope between the two levels lies
-within 2.5 to 3.5 dB/dB. Otherwise the levels are not in the third-order region, and the bench
-exits non-zero with the message that the IM3 slope lies outside 2.5 to 3.5 dB per dB. A record
-that is missing, cut short or garbled, with other vectors, a window that does not hold whole
-cycles of both tones or fewer than 20 samples a period, is refused as in the table below.
+The intercept is read at the lowest level, and only when the IM3 slope from the lowest level to
+the highest lies within 2.5 to 3.5 dB/dB. Otherwise the levels are not in the third-order
+region, and the bench exits non-zero with the message that the IM3 slope lies outside 2.5 to 3.5
+dB per dB. A record that is missing, cut short or garbled, with other vectors, a window that
+does not hold whole cycles of both tones or fewer than 20 samples a period, is refused as in the
+table below.
 
 ## HBT stress
 
@@ -241,6 +243,10 @@ status.
 | IM3 slope outside 2.5 to 3.5 dB/dB | the IM3 slope lies outside 2.5 to 3.5 dB per dB |
 | two-tone window not whole cycles of both tones | not a whole number |
 | tone off its scheduled level by more than 0.05 dB | scheduled |
+| two-tone window with fewer than 20 samples a period of the upper tone | fewer than 20 a period |
+| load-pull record with fewer than 20 points a period | too coarse |
+| single-tone sweep of fewer than 7 points | at least 7 are needed |
+| two-tone level with fewer samples than its header gives | truncated level |
 
 ## Command lines
 
