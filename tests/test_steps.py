@@ -163,6 +163,17 @@ def test_missing_schedule(tmp_path):
         measure(record, tmp_path / "absent.sched")
 
 
+@pytest.mark.parametrize("body, message", [
+    ("\n\n", "empty schedule"),
+    ("level_dbm t0_s t1_s\n", "the schedule holds no drive levels"),
+])
+def test_schedule_without_levels(tmp_path, body, message):
+    schedule = tmp_path / "steps.sched"
+    schedule.write_text(body)
+    with refused(f"^<record>: {message}$", schedule):
+        read_schedule(schedule)
+
+
 def test_garbled_schedule_header(tmp_path):
     _, schedule = write_case(tmp_path)
     lines = lines_of(schedule)

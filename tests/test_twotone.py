@@ -223,6 +223,17 @@ def test_garbled_schedule_refused(tmp_path):
         read(folder)
 
 
+@pytest.mark.parametrize("body, message", [
+    ("", "empty schedule"),
+    (" ".join(twotone.SCHEDULE_HEADER), "0 schedule lines; exactly one is expected"),
+])
+def test_schedule_without_its_line_refused(tmp_path, body, message):
+    schedule = tmp_path / "twotone.sched"
+    schedule.write_text(body + "\n")
+    with refused(f"^<record>: {message}$", schedule):
+        twotone.read_schedule(schedule)
+
+
 def test_window_not_whole_cycles_refused(tmp_path):
     folder = write_run(tmp_path, -25, (-14.0, -14.0), (-68.0, -68.0), window=(T0, T0 + 10e-9))
     with refused("not a whole number", folder):
