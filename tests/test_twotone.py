@@ -242,10 +242,12 @@ def test_window_not_whole_cycles_refused(tmp_path):
 
 def test_window_not_whole_cycles_of_upper_tone_refused(tmp_path):
     """140 cycles of the lower tone (5.009 ns) are 140.50 of the upper one."""
-    folder = write_run(tmp_path, -25, (-14.0, -14.0), (-68.0, -68.0),
-                       window=(T0, T0 + 140 / F_LOW))
-    with refused(r"holds 140\.501 cycles of 2\.805e\+10 Hz, not a whole number", folder):
-        read(folder)
+    schedule = tmp_path / "twotone.sched"
+    schedule.write_text(" ".join(twotone.SCHEDULE_HEADER) + "\n"
+                        f"-25 {F_LOW:.6e} {F_HIGH:.6e} {T0:.12e} {T0 + 140 / F_LOW:.12e}\n")
+    with refused(r"^<record>:2: the window holds 140\.501 cycles of 2\.805e\+10 Hz, not a whole "
+                 r"number$", schedule):
+        twotone.read_schedule(schedule)
 
 
 def test_too_few_samples_a_period_refused(tmp_path):
