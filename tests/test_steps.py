@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from conftest import refused
 from meas.steps import measure, read_schedule
 from meas.waveform import RecordError
 from stepped_drive import LEVELS, expected, write_case
@@ -122,6 +123,19 @@ def test_record_without_names(tmp_path):
         measure(record, schedule)
 
 
+def test_supply_sinking_power(tmp_path):
+    """i(vvcc) positive from the last level's ramp on, as if the source were turned round."""
+    record, schedule = write_case(tmp_path)
+    level, t0, _ = lines_of(schedule)[-1].split()
+    rows = np.loadtxt(record, skiprows=1)
+    late = rows[:, 0] >= float(t0) - 3 / 28e9
+    rows[late, 4] = -rows[late, 4]
+    rewrite(record, lines_of(record)[:1] + [" ".join(f"{v:.12e}" for v in row) for row in rows])
+    with refused(f"the supply sinks power in the window of {level} dBm; i\\(vvcc\\) must be "
+                 "negative while it delivers", record):
+        measure(record, schedule)
+
+
 # SCHEDULE REFUSALS
 
 def test_misaligned_schedule(tmp_path):
@@ -147,6 +161,17 @@ def test_missing_schedule(tmp_path):
     record, _ = write_case(tmp_path)
     with pytest.raises(RecordError, match="no such schedule"):
         measure(record, tmp_path / "absent.sched")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("\n\n", "empty schedule"),
+    ("level_dbm t0_s t1_s\n", "the schedule holds no drive levels"),
+])
+def test_schedule_without_levels(tmp_path, body, message):
+    schedule = tmp_path / "steps.sched"
+    schedule.write_text(body)
+    with refused(f"^<record>: {message}$", schedule):
+        read_schedule(schedule)
 
 
 def test_garbled_schedule_header(tmp_path):

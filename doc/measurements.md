@@ -23,10 +23,12 @@ layout from the column count. Repeated scale columns must agree.
 | record | vectors, in this order |
 |---|---|
 | power | v(rfout), the load's current (positive into the load), v(vcc), i(vcc source) |
-| S-parameters | s_1_1, s_2_1, s_1_2, s_2_2 (any order when the names are written) |
+| S-parameters | s_1_1, s_2_1, s_1_2, s_2_2 |
 | load-pull point | v(coll), v(rl), i(vsense), v(vcc), i(vcc) |
 
-A frequency sweep may be written rising or falling and is sorted. A time record must rise.
+An S-parameter record written with its names must name exactly these four in this order, so
+that a record of other vectors is never read as S. A frequency sweep may be written rising or
+falling and is sorted. A time record must rise.
 
 ## Integrals over real time
 
@@ -145,13 +147,15 @@ products at 27.85 and 28.15 GHz are read as phasors over 20 ns, two beat periods
 and 561 cycles of the tones, so that every mixing product falls on a whole number of cycles and
 no bin leaks into another. A schedule file (`level_dbm f_low_hz f_high_hz t0_s t1_s`) gives the
 level and the window, and `meas.twotone` checks each tone's available power against it within
-0.05 dB. The step is at most a 200th of a 28 GHz period.
+0.05 dB. The step is at most a 200th of a 28 GHz period. A level's available power is the mean
+of its two tones' measured available powers.
 
-The intercept is read at the lower level only when the IM3 slope between the two levels lies
-within 2.5 to 3.5 dB/dB. Otherwise the levels are not in the third-order region, and the bench
-exits non-zero with the message that the IM3 slope lies outside 2.5 to 3.5 dB per dB. A record
-that is missing, cut short or garbled, with other vectors, a window that does not hold whole
-cycles of both tones or fewer than 20 samples a period, is refused as in the table below.
+The intercept is read at the lowest level, and only when the IM3 slope from the lowest level to
+the highest lies within 2.5 to 3.5 dB/dB. Otherwise the levels are not in the third-order
+region, and the bench exits non-zero with the message that the IM3 slope lies outside 2.5 to 3.5
+dB per dB. A record that is missing, cut short or garbled, with other vectors, a window that
+does not hold whole cycles of both tones or fewer than 20 samples a period, is refused as in the
+table below.
 
 ## HBT stress
 
@@ -224,6 +228,7 @@ status.
 | a token that is not a number | garbled line (not numbers) |
 | a line with a different column count, as in a record cut while being written | garbled line |
 | a column count that fits no layout of the expected vectors | N columns, but n real vector(s) take |
+| a header naming other vectors, or the same in another order | expected 'name name ...' |
 | repeated scale columns that differ | not one wrdata record |
 | scale not monotonic | scale not monotonic |
 | NaN or infinity | non-finite value |
@@ -238,6 +243,10 @@ status.
 | IM3 slope outside 2.5 to 3.5 dB/dB | the IM3 slope lies outside 2.5 to 3.5 dB per dB |
 | two-tone window not whole cycles of both tones | not a whole number |
 | tone off its scheduled level by more than 0.05 dB | scheduled |
+| two-tone window with fewer than 20 samples a period of the upper tone | fewer than 20 a period |
+| load-pull record with fewer than 20 points a period | too coarse |
+| single-tone sweep of fewer than 7 points | at least 7 are needed |
+| two-tone level with fewer samples than its header gives | truncated level |
 
 ## Command lines
 
