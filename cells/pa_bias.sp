@@ -57,7 +57,7 @@ XMpd4 ctn pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * The reference is 150 uA PTAT and 105 uA Vbe/R (255 uA at tt). The PTAT weight makes the array's
 * gm fall less at ss_hot. The array's quiescent current is 5.4 to 7.0 mA over the corners.
 * M3 = 6 x M1 (150 uA).
-XM3 nr pg vcc vcc sg13_hv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XM3 nr pg vcc vcc sg13_hv_pmos w=28u l=1u as=9.52p ad=9.52p ps=56.68u pd=56.68u
 
 * BETA-HELPER MIRROR
 * The reference cell copies one emitter of the array's 24.

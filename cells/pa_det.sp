@@ -13,7 +13,7 @@ Xcm  mid gnd cap_cmim w=18u l=18u             $ 0.5 pF: holds mid against the ba
 * DETECTOR SIDE
 * Cost at tt (det bench, extracted core): 0.005 dB of the output at 28 GHz small-signal, 0.008 dB at
 * +10 dBm, and 129 uA from vcc (sinks 2 x 52 uA, divider 25 uA).
-Xct  sense bd cap_cmim w=2.6u l=2.6u          $ tap, 10 fF: about half the output swing reaches the base
+Xct  sense bd cap_cmim w=1.3u l=1.3u          $ tap, 10 fF: about half the output swing reaches the base
 Xrbd mid bd gnd rppd w=0.5u l=39u             $ 20 kohm: base feed, 35 times the tap's reactance at 28 GHz
 Xqd  vcc bd idet gnd npn13G2 Nx=1             $ follower; pulses below 1 mA, inside 3 mA x Nx
 Xchd idet gnd cap_cmim w=8u l=8u              $ 100 fF hold: droops 18 mV a period at 50 uA
@@ -23,7 +23,7 @@ Xcfd det gnd cap_cmim w=18u l=18u             $ 0.5 pF: takes the ripple's charg
 * IDLE REPLICA
 * The same devices and sizes. The replica's tap capacitor goes to ground, so its base sees the
 * detector's capacitance and DC, and det - det_ref cancels Vbe over process, supply and temperature.
-Xcr  br gnd cap_cmim w=2.6u l=2.6u            $ tap's twin to ground: the same base capacitance
+Xcr  br gnd cap_cmim w=1.3u l=1.3u            $ tap's twin to ground: the same base capacitance
 Xrbr mid br gnd rppd w=0.5u l=39u             $ 20 kohm
 Xqr  vcc br idet_ref gnd npn13G2 Nx=1         $ replica follower
 Xchr idet_ref gnd cap_cmim w=8u l=8u          $ 100 fF hold

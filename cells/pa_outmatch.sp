@@ -15,6 +15,10 @@ Xc1 coll t cap_cmim w=36.5u l=36.5u           $ 2.0 pF DC block, nearly a short 
 Xlt t gnd coil_q15 l=541p                     $ shunt arm, +j95 ohm
 Xc2 t out cap_cmim w=13.95u l=13.95u          $ 292 fF series arm, -j19 ohm
 
+Xrtr out tr gnd rppd w=2u l=0.4u
+Xltr tr gnd coil_q15 l=2000p
+Xctr tr gnd cap_cmim w=3.27u l=3.27u
+
 * ESTIMATED WIRE LOADS
 cw_coll coll gnd 5f                           $ 40 um of TopMetal2 to the choke and C1
 cw_t t gnd 3f                                 $ 20 um between C1, the shunt coil and C2

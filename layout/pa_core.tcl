@@ -29,6 +29,7 @@ set pmos {
     M4   4     1    x    pg   vcc
     M3a  12    1    nr   pg   vcc
     M3b  12    1    nr   pg   vcc
+    M3c  4     1    nr   pg   vcc
     M6a  11    1    nr   ctn  vcc
     M5a  11    1    ctn  ctn  vcc
     M5b  11    1    ctn  ctn  vcc
