@@ -46,22 +46,23 @@ XQa x y gnd gnd npn13G2 Nx=1
 XQb ctn x y gnd npn13G2 Nx=1
 * R3: 7.0 kohm rppd (w 1 um, l 27 um): 0.74 V / 7.0 k = 105 uA at typical.
 XR3 y gnd gnd rppd w=1u l=27u
-* M5/M6: 1:1 HV-PMOS mirror, w/l 22/1 for 105 uA; the width keeps ctn high enough for Qb's Vce.
+* M5/M6: HV-PMOS mirror, M5 w/l 22/1 for 105 uA; the width keeps ctn high enough for Qb's Vce.
+* M6 copies two thirds of it (70 uA).
 XM5 ctn ctn vcc vcc sg13_hv_pmos w=22u l=1u as=7.48p ad=7.48p ps=44.68u pd=44.68u
-XM6 nr ctn vcc vcc sg13_hv_pmos w=22u l=1u as=7.48p ad=7.48p ps=44.68u pd=44.68u
+XM6 nr ctn vcc vcc sg13_hv_pmos w=14.7u l=1u as=5.0p ad=5.0p ps=30.08u pd=30.08u
 * pd: x to gnd (Qb off), ctn to vcc (M5, M6 off).
 XMpd3 x pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpd4 ctn pdb vcc vcc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PTAT PART OF THE REFERENCE
-* The reference is 150 uA PTAT and 105 uA Vbe/R (255 uA at tt). The PTAT weight makes the array's
+* The reference is 210 uA PTAT and 70 uA Vbe/R (280 uA at tt). The PTAT weight makes the array's
 * gm fall less at ss_hot. The array's quiescent current is 5.4 to 7.0 mA over the corners.
-* M3 = 6 x M1 (150 uA).
-XM3 nr pg vcc vcc sg13_hv_pmos w=28u l=1u as=9.52p ad=9.52p ps=56.68u pd=56.68u
+* M3 = 8.4 x M1 (210 uA).
+XM3 nr pg vcc vcc sg13_hv_pmos w=33.6u l=1u as=11.42p ad=11.42p ps=67.88u pd=67.88u
 
 * BETA-HELPER MIRROR
 * The reference cell copies one emitter of the array's 24.
-* Qr: npn13G2 Nx=1 at 255 uA, the unit cell's current density.
+* Qr: npn13G2 Nx=1 at 280 uA, the unit cell's current density.
 XQr nr vb er gnd npn13G2 Nx=1
 * Rr: a half cell's ballast scaled by 3 (w 12/3 um, same l): 64 ohm, the same 16 mV drop.
 XRr er gnd gnd rppd w=4u l=0.73u
@@ -93,9 +94,9 @@ XMr vg vg vr vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRb vg nbot gnd rppd w=0.5u l=56u             $ 29 kohm, 17 uA in the string
 XMcas nbot pdb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMf vx vg vcas vcc sg13_hv_pmos w=36u l=1u as=12.24p ad=12.24p ps=72.68u pd=72.68u
-* Mu has only 0.3 to 0.5 V of Vsd: at 20 um it ran out at about 1 mA, which the common-base bases
-* draw when they saturate under 10 dBm of drive.
-XMu vcas vx vcc vcc sg13_hv_pmos w=60u l=0.45u as=20.4p ad=20.4p ps=120.68u pd=120.68u
+* Mu has only 0.3 to 0.5 V of Vsd: at 60 um vcas still sagged 88 mV at ss_hot under 10 dBm of
+* drive, where the common-base bases draw about 1 mA as they saturate.
+XMu vcas vx vcc vcc sg13_hv_pmos w=120u l=0.45u as=40.8p ad=40.8p ps=240.68u pd=240.68u
 * Qs: eight Nx=1 on nb, 200 uA at tt (PTAT), Mf's bias and the buffer's sink capability.
 XQsa vx nb gnd gnd npn13G2 Nx=1
 XQsb vx nb gnd gnd npn13G2 Nx=1

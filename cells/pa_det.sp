@@ -11,11 +11,16 @@ Xrb  mid gnd gnd rppd w=0.5u l=132u           $ 68 kohm: divider ratio 0.68
 Xcm  mid gnd cap_cmim w=18u l=18u             $ 0.5 pF: holds mid against the bases' RF, pole at 14 MHz
 
 * DETECTOR SIDE
-* Cost at tt (det bench, extracted core): 0.005 dB of the output at 28 GHz small-signal, 0.008 dB at
-* +10 dBm, and 129 uA from vcc (sinks 2 x 52 uA, divider 25 uA).
-Xct  sense bd cap_cmim w=1.3u l=1.3u          $ tap, 10 fF: about half the output swing reaches the base
-Xrbd mid bd gnd rppd w=0.5u l=39u             $ 20 kohm: base feed, 35 times the tap's reactance at 28 GHz
-Xqd  vcc bd idet gnd npn13G2 Nx=1             $ follower; pulses below 1 mA, inside 3 mA x Nx
+* The tap is small so that the base's trough stays within 0.4 V of the held emitter at 10 dBm
+* drive (ff_cold): a 10 fF tap on one follower reversed its Vbe by 1.62 V there, past BVebo. Each
+* follower is four Nx=1 instances, which halves the offset's sigma against det_ref.
+* Cost at tt (det bench, extracted core): 0.004 dB of the output at +10 dBm and 126 uA from vcc.
+Xct  sense bd cap_cmim w=2.3u l=2.3u          $ tap, 8 fF: about a third of the output swing at bd
+Xrbd mid bd gnd rppd w=0.5u l=39u             $ 20 kohm: base feed, 28 times the tap's reactance
+Xqda vcc bd idet gnd npn13G2 Nx=1             $ follower, four instances
+Xqdb vcc bd idet gnd npn13G2 Nx=1
+Xqdc vcc bd idet gnd npn13G2 Nx=1
+Xqdd vcc bd idet gnd npn13G2 Nx=1
 Xchd idet gnd cap_cmim w=8u l=8u              $ 100 fF hold: droops 18 mV a period at 50 uA
 Xrfd idet det gnd rppd w=0.5u l=3.6u          $ 2 kohm: with the 1 pF ADC and 0.5 pF here, 3 ns (53 MHz)
 Xcfd det gnd cap_cmim w=18u l=18u             $ 0.5 pF: takes the ripple's charge ahead of the ADC
@@ -23,9 +28,12 @@ Xcfd det gnd cap_cmim w=18u l=18u             $ 0.5 pF: takes the ripple's charg
 * IDLE REPLICA
 * The same devices and sizes. The replica's tap capacitor goes to ground, so its base sees the
 * detector's capacitance and DC, and det - det_ref cancels Vbe over process, supply and temperature.
-Xcr  br gnd cap_cmim w=1.3u l=1.3u            $ tap's twin to ground: the same base capacitance
+Xcr  br gnd cap_cmim w=2.3u l=2.3u            $ tap's twin to ground: the same base capacitance
 Xrbr mid br gnd rppd w=0.5u l=39u             $ 20 kohm
-Xqr  vcc br idet_ref gnd npn13G2 Nx=1         $ replica follower
+Xqra vcc br idet_ref gnd npn13G2 Nx=1             $ replica follower, four instances
+Xqrb vcc br idet_ref gnd npn13G2 Nx=1
+Xqrc vcc br idet_ref gnd npn13G2 Nx=1
+Xqrd vcc br idet_ref gnd npn13G2 Nx=1
 Xchr idet_ref gnd cap_cmim w=8u l=8u          $ 100 fF hold
 Xrfr idet_ref det_ref gnd rppd w=0.5u l=3.6u  $ 2 kohm
 Xcfr det_ref gnd cap_cmim w=18u l=18u         $ 0.5 pF

@@ -29,11 +29,11 @@ set pmos {
     M4   4     1    x    pg   vcc
     M3a  12    1    nr   pg   vcc
     M3b  12    1    nr   pg   vcc
-    M3c  4     1    nr   pg   vcc
-    M6a  11    1    nr   ctn  vcc
+    M3c  9.6   1    nr   pg   vcc
+    M6a  7.35  1    nr   ctn  vcc
     M5a  11    1    ctn  ctn  vcc
     M5b  11    1    ctn  ctn  vcc
-    M6b  11    1    nr   ctn  vcc
+    M6b  7.35  1    nr   ctn  vcc
     Mpd4 1     0.4  ctn  pdb  vcc
     Mr   4     1    vg   vg   vr
     Mfa  9     1    vx   vg   vcas
@@ -46,6 +46,12 @@ set pmos {
     Mud  10    0.45 vcas vx   vcc
     Mue  10    0.45 vcas vx   vcc
     Muf  10    0.45 vcas vx   vcc
+    Mug  10    0.45 vcas vx   vcc
+    Muh  10    0.45 vcas vx   vcc
+    Mui  10    0.45 vcas vx   vcc
+    Muj  10    0.45 vcas vx   vcc
+    Muk  10    0.45 vcas vx   vcc
+    Mul  10    0.45 vcas vx   vcc
     Mxo  4     0.4  vx   pdb  vcc
     Mha  0.35  10   vcas vcas vcc
     Mhb  0.35  10   gnd  gnd  vcas
