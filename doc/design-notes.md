@@ -139,6 +139,55 @@ neither two nor three HBTs hold the window, 9 dBm and 21 % at ss_hot together; a
 loses 0.4 V of trough at ss_hot. A third HBT was not built. The Vce rows stay open until the gain
 spread itself is narrowed (pending `vce_range`, `gain_spread`).
 
+## Slow-corner margin, stack share, detector junction and off-band damping
+The runs below are `signoff sim` runs of scratch copies of the power, drive10, det and sparam decks
+on the extracted core, one corner each, with the blocks around the core as schematics. The power
+copy also printed each half cell's peak-to-peak Vce of both HBTs and the detector followers'
+reverse Vbe, as the power bench now does.
+
+- **Stack share against gain.** The cascode-base RC decides the split. On the floorplan of the
+  third cut (ss_hot and ff_cold, 2 dBm):
+
+  | XCcb | Vce ratio, ss_hot / ff_cold | Pout and PAE at ss_hot | S21 at ss_hot |
+  |---|---|---|---|
+  | 20 fF (kept) | 2.36 / 2.33 | 8.48 dBm, 19.6 % | 7.48 dB |
+  | 14 fF | 2.01 / 2.02 | 8.03 dBm, 17.5 % | |
+  | 10 fF | 1.69 / 1.77 | 7.52 dBm, 15.1 % | 6.24 dB |
+
+  With 10 fF S22 at ss_hot fell from -9.1 to -11.9 dB. Once the bases follow the collector the
+  common-base HBT's output conductance rises and takes current from the load, so a third attempt
+  retuned the T-match around the 10 fF core (shunt arm 450 to 650 pH, series arm 234 to 360 fF):
+  S21 at ss_hot stayed within 6.23 to 6.43 dB. A ratio of 1.3 would need the bases to float
+  further still, and each step costs the slow corner about 0.5 dB, which the 8 dBm row does not
+  have. 20 fF is kept and the row stays open (pending `vce_ratio`).
+- **Slow-corner margin.** With the new drawing (straps read from the script, the collector's
+  Via1 on the kit's bar, 76 fF at coll) ss_hot gave 8.59 dBm and 20.1 %. Attempts: a PTAT part of
+  175 uA in place of 150 uA (iq 6.25 to 6.78 mA at tt) +0.14 dB; 210 uA PTAT with 70 uA Vbe/R at
+  the same iq +0.03 dB more; vcas lowered by the string (mid 1.29 to 1.19 V at ss_hot) +0.07 dB
+  but 2.72 V of common-base Vce at ff_cold, not kept. The emitter coil is the strong handle:
+  38, 32 and 25 pH gave 8.99, 9.19 and 9.37 dBm at ss_hot with K at ff_cold 1.35, 1.43 and 1.48
+  (the output's damping branch in place). 32 pH is kept: 9.19 dBm and 21.1 % at ss_hot, at the
+  price of 12.37 dBm and 2.81 V of common-base Vce at ff_cold. An earlier trial of 30 pH had been
+  turned back for that stress; the fast corners' swing is now left to the transceiver's power
+  control through the detector, at the output recorded in doc/window.md.
+- **vcas headroom.** At 60 um Mu ran out of Vsd at ss_hot and vcas sagged 88 mV at 10 dBm drive.
+  At 120 um (twelve 10 um pieces in the drawing): 35 mV at ss_hot. The rows now read the eight
+  cascode-base nodes behind their 2 kohm feeds, which still fall with the rectified base current
+  of the saturating common-base HBTs (pending `vcas_sag`).
+- **Detector junction.** The 10 fF tap on one follower reversed its Vbe by 0.60 V at rated drive
+  and 1.62 V at 10 dBm (ff_cold), past BVebo's 1.0 V minimum. A 3.4 fF tap left 0.57 V at 10 dBm
+  and a 2.5 fF tap 0.32 V, but cut the -10 dBm reading from 23 mV to 5.7 mV (det bench, tt), under
+  twice the offset's sigma. Fix: each follower is four Nx=1 instances, which halves the offset's
+  sigma, behind an 8 fF tap: 0.40 V at 10 dBm at ff_cold and ff_hot, 6.3 mV at -10 dBm.
+- **Off-band damping.** Below the band C1 and the choke resonate near 7.8 GHz and short t, so
+  the output port reflected fully from 5 to 15 GHz. A supply resistor cannot damp it, because
+  the benches' vcc is an ideal source. A branch at the output port, 75 ohm in series with a 2 nH
+  and 16 fF tank open at 28 GHz, lifts mu to 1.08 and more from 1 to 40 GHz and |delta| from
+  0.985 to 0.79, for 0.05 dB at ss_hot. A 1 nH tank cost 0.1 dB, and the same branch at t did
+  nothing. From 45 to 60 GHz the port still reflects 0.95 to 0.96 behind C2, and mu stays 1.007
+  (ff_cold) to 1.044 (ss_hot) at 60 GHz. 6 and 8.6 ohm base stoppers with the branch moved it to
+  1.018 and 1.023 at ff_cold for 0.25 and 0.6 dB of S21 (pending `mu`, `mu_band`).
+
 ## pa_unit, pa_bias, pa_core
 - Start-up took 30 ns after enable. Cause: the PTAT mirror's gate node carried 112 um2 of HV-PMOS
   gate, discharged by the start-up's 10 uA alone. Fix: mirrors cut to w/l 4/1, start-up device
@@ -176,8 +225,8 @@ spread itself is narrowed (pending `vce_range`, `gain_spread`).
   target Z_coll = 35.8 + j43.3 ohm, since the higher-R optimum needed a network losing 0.9 to
   1.2 dB. On the second cut's extracted core the present match gives 23.5 + j41.1 ohm, within
   0.04 dB and 0.9 points of PAE of the load-pull optimum (doc/loadpull.md).
-- Still open: |delta| is 0.985 from 1 to 4 GHz (both ports nearly lossless there): the row (< 1)
-  holds, the design target (<= 0.9 at ff_cold) does not.
+- |delta| was 0.985 from 1 to 4 GHz (both ports nearly lossless there) against the design
+  target of 0.9 at ff_cold. Fix: the output's damping branch (above); 0.79.
 - Output power of the first cut (schematic): about 8.2 dBm and 18 % at tt, short at the slow
   corners. Attempts on the stabiliser then: bypass 0.45 pF gave K 1.68 at ff_cold and 7.8 dBm at
   tt, 0.7 pF 8.5 dBm and K 1.0, 0.55 pF with the T-match retargeted 8.2 dBm and K 1.28. The core's
