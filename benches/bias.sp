@@ -15,21 +15,10 @@ Vpd  pds 0 PWL(0 {ph} 10n {ph} 10.1n 0 200n 0 200.1n {ph})
 Rpd  pds pd 1k                        $ the level shifter's output resistance
 
 * AMPLIFIER, 50 OHM SOURCE WITH NO DRIVE, 50 OHM LOAD, ADC INPUTS
-* The blocks of pa28 are placed here, as in pa28, so that the drawn core is an instance of the deck
-* and its half cells' nets are found once extracted (xcore.xu1a.eb becomes xcore.xu1a_eb). The deck
-* includes the blocks around the core itself for signoff/pa_core.toml, which lists only the core.
+* The deck includes the blocks around the core itself for signoff/pa_core.toml, which lists only
+* the core.
 Rs    rfin 0 50
-Xin   rfin rfb 0 pa_inmatch
-Xcore core_rfb core_emit core_coll vcc 0 pd idet idet_ref pa_core
-Lrfb  rfb rfb_s {l_rfb_strap}
-Rrfb  rfb_s core_rfb {r_rfb_strap}
-Lemit core_emit emit_s {l_emit_strap}
-Remit emit_s emit {r_emit_strap}
-Lcoll core_coll coll_s {l_coll_strap}
-Rcoll coll_s coll {r_coll_strap}
-Xle   emit 0 coil_q15 l={l_emit}
-Xout  coll rfout vcc 0 pa_outmatch
-Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
+Xdut  rfin rfout vcc 0 pd det det_ref pa28
 Rld   rfout 0 50
 Cdet det 0 1p
 Cdrf det_ref 0 1p
@@ -39,9 +28,9 @@ Vzero zero 0 0                        $ ground as a node, for the probes
 set num_threads=1
 
 * The array's current is the choke's, read as the branch current of its inner inductor: a source
-* in the collector feed would have to sit inside pa_outmatch. Each unit's share is read as its
-* cell's share is read as the sum of its two half cells' ballast drops, since their nets keep
-* their names in the extracted core where single HBTs do not. The eight ballasts are alike, so the
+* in the collector feed would have to sit inside pa_outmatch. Each cell's share is read as the
+* sum of its two half cells' ballast drops, since their nets keep their names in the extracted
+* core where single HBTs do not. The eight ballasts are alike, so the
 * spread needs no resistor value. Note that the drop cannot see the part of a cell's deviation
 * that its own ballasts' mismatch causes. Every node is kept (no save), so that the probes below
 * name each node once.
@@ -50,38 +39,39 @@ set num_threads=1
 * Judged from 60 ns, exactly 50 ns after pd falls, to 180 ns; the final value is the mean over
 * 180 to 200 ns. The off current is taken before enable and from 50 ns after pd rises.
 tran 20p 300n 0 200p
+rusage trantime tranpoints
 
 * PROBES
 * Every HBT as its group, collector, base and emitter: 0 common-emitter, 1 common-base, 2 bias
-* block, 3 detector; zero is ground. Each unit's prefix ends in a dot, so that signoff's renaming
-* of xcore.xu1a.mid to xcore.xu1a_mid in the extracted core applies to it too. Cell k is the pair
-* xukA and xukB.
-set units = ( xcore.xu1a. xcore.xu1b. xcore.xu2a. xcore.xu2b. xcore.xu3a. xcore.xu3b. xcore.xu4a. xcore.xu4b. )
+* block, 3 detector; zero is ground. The half cells are read under pa28 by their extracted names
+* (xdut.xcore.xu1a_mid), because signoff renames a drawn cell's inner nets only below an instance
+* that the deck itself places. Cell k is the pair xukA and xukB.
+set units = ( xdut.xcore.xu1a_ xdut.xcore.xu1b_ xdut.xcore.xu2a_ xdut.xcore.xu2b_ xdut.xcore.xu3a_ xdut.xcore.xu3b_ xdut.xcore.xu4a_ xdut.xcore.xu4b_ )
 set mid = mid
 set eb = eb
 set cb = cb
 set hbts = ( )
 foreach u $units
-  set hbts = ( $hbts 0 $u$mid core_rfb $u$eb )
-  set hbts = ( $hbts 1 core_coll $u$cb $u$mid )
+  set hbts = ( $hbts 0 $u$mid xdut.core_rfb $u$eb )
+  set hbts = ( $hbts 1 xdut.core_coll $u$cb $u$mid )
 end
 * Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbla-b, Qd1a-b, Qd2a-b, Qsa-h
-set hbts = ( $hbts 2 xcore.xbias.nb xcore.xbias.nb zero )
-set hbts = ( $hbts 2 xcore.xbias.pg xcore.xbias.nb xcore.xbias.ne2 )
-set hbts = ( $hbts 2 xcore.xbias.x xcore.xbias.y zero )
-set hbts = ( $hbts 2 xcore.xbias.ctn xcore.xbias.x xcore.xbias.y )
-set hbts = ( $hbts 2 xcore.xbias.nr xcore.vb xcore.xbias.er )
-set hbts = ( $hbts 2 vcc xcore.xbias.nr xcore.vb )
-set hbts = ( $hbts 2 xcore.vb xcore.xbias.nb zero )
-set hbts = ( $hbts 2 idet xcore.xbias.nb zero )
-set hbts = ( $hbts 2 idet_ref xcore.xbias.nb zero )
-set hbts = ( $hbts 2 xcore.xbias.vx xcore.xbias.nb zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_nb xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_pg xdut.xcore.xbias_nb xdut.xcore.xbias_ne2 )
+set hbts = ( $hbts 2 xdut.xcore.xbias_x xdut.xcore.xbias_y zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_ctn xdut.xcore.xbias_x xdut.xcore.xbias_y )
+set hbts = ( $hbts 2 xdut.xcore.xbias_nr xdut.xcore.vb xdut.xcore.xbias_er )
+set hbts = ( $hbts 2 vcc xdut.xcore.xbias_nr xdut.xcore.vb )
+set hbts = ( $hbts 2 xdut.xcore.vb xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.idet xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.idet_ref xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_vx xdut.xcore.xbias_nb zero )
 * Xqd, Xqr
-set hbts = ( $hbts 3 vcc xdet.bd idet )
-set hbts = ( $hbts 3 vcc xdet.br idet_ref )
+set hbts = ( $hbts 3 vcc xdut.xdet.bd xdut.idet )
+set hbts = ( $hbts 3 vcc xdut.xdet.br xdut.idet_ref )
 
 let isup = -i(vsup)
-let iarr = -l.xout.xch.l1#branch
+let iarr = -l.xdut.xout.xch.l1#branch
 meas tran r1_iq avg isup from=180n to=200n
 meas tran r1_ia avg iarr from=180n to=200n
 meas tran r1_amax max iarr from=60n to=180n
@@ -93,13 +83,13 @@ meas tran r1_iaoff_b avg iarr from=250n to=300n
 let drop = vector(4)*0
 let n = 0
 foreach u $units
-  let ballast = v($u$eb) - v(core_emit)
+  let ballast = v($u$eb) - v(xdut.core_emit)
   meas tran r1_drop avg ballast from=180n to=200n
   let drop[floor(n/2)] = drop[floor(n/2)] + r1_drop
   let n = n + 1
 end
-meas tran r1_vb find v(xcore.vb) at=199n
-meas tran r1_vcas find v(xcore.vcas) at=199n
+meas tran r1_vb find v(xdut.xcore.vb) at=199n
+meas tran r1_vcas find v(xdut.xcore.vcas) at=199n
 
 * Held as variables: the next run makes a new plot.
 let iq_ma = 1e3*r1_iq
@@ -161,7 +151,8 @@ alterparam tr=1u
 alterparam ph=0
 reset
 tran 100p 1.4u 0 2n
-let iarr = -l.xout.xch.l1#branch
+rusage trantime tranpoints
+let iarr = -l.xdut.xout.xch.l1#branch
 meas tran r2_fin avg iarr from=1.3u to=1.4u
 meas tran r2_amax max iarr from=1.05u to=1.3u
 meas tran r2_amin min iarr from=1.05u to=1.3u

@@ -10,19 +10,7 @@ Vpd  pdd 0 0
 Rpd  pdd pd 1k
 Bsrc emf 0 v = '{drive*vemf}*min(time/0.5n, 1)*sin(2*3.141592653589793*{f0}*time)'
 Rs   emf rfin 50
-* The blocks of pa28, placed here so that the drawn core is an instance of the deck and its inner
-* nets can be reached, as in the power bench.
-Xin   rfin rfb 0 pa_inmatch
-Xcore core_rfb core_emit core_coll vcc 0 pd idet idet_ref pa_core
-Lrfb  rfb rfb_s {l_rfb_strap}
-Rrfb  rfb_s core_rfb {r_rfb_strap}
-Lemit core_emit emit_s {l_emit_strap}
-Remit emit_s emit {r_emit_strap}
-Lcoll core_coll coll_s {l_coll_strap}
-Rcoll coll_s coll {r_coll_strap}
-Xle   emit 0 coil_q15 l={l_emit}
-Xout  coll rfout vcc 0 pa_outmatch
-Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
+Xdut rfin rfout vcc 0 pd det det_ref pa28
 Rld  rfout 0 50
 Cdet det 0 1p
 Cdrf det_ref 0 1p
@@ -33,9 +21,9 @@ Cdrf det_ref 0 1p
 *   vcas    10 uA drawn from vcas at rest, 50 uA under drive, read at vcas
 *   mirror  5 uA into nr (2 % of the reference), read at vb
 *   ptat    1 uA into nb (4 % of Q1's current), read at pg
-Ivcas xcore.vcas 0 PWL(0 0 {ta} 0 {ta+10p} {ivcas})
-Imirr 0 xcore.xbias.nr PWL(0 0 {ta+wa} 0 {ta+wa+10p} 5u)
-Iptat 0 xcore.xbias.nb PWL(0 0 {ta+wa+wb} 0 {ta+wa+wb+10p} 1u)
+Ivcas xdut.xcore.vcas 0 PWL(0 0 {ta} 0 {ta+10p} {ivcas})
+Imirr 0 xdut.xcore.xbias_nr PWL(0 0 {ta+wa} 0 {ta+wa+10p} 5u)
+Iptat 0 xdut.xcore.xbias_nb PWL(0 0 {ta+wa+wb} 0 {ta+wa+wb+10p} 1u)
 
 .control
 set num_threads=1
@@ -46,7 +34,7 @@ let tstep = 1/f0/50
 let wa = 3n
 let wb = 5n
 let wc = 10n
-save v(xcore.vcas) v(xcore.vb) v(xcore.xbias.pg)
+save v(xdut.xcore.vcas) v(xdut.xcore.vb) v(xdut.xcore.xbias_pg)
 
 set states = ( rest drive )
 foreach run 1 2
@@ -71,15 +59,16 @@ foreach run 1 2
   let tc = tb + wb
   let tstop = tc + wc
   tran $&tstep $&tstop 0 $&tmax
+  rusage trantime tranpoints
 
 * ONE-PERIOD MOVING AVERAGES
-  linearize v(xcore.vcas) v(xcore.vb) v(xcore.xbias.pg)
+  linearize v(xdut.xcore.vcas) v(xdut.xcore.vb) v(xdut.xcore.xbias_pg)
   let n = length(time)
-  let s = avg(v(xcore.vcas))*(vector(n) + 1)
+  let s = avg(v(xdut.xcore.vcas))*(vector(n) + 1)
   let m_vcas = (s[50,n-1] - s[0,n-51])/50
-  let s = avg(v(xcore.vb))*(vector(n) + 1)
+  let s = avg(v(xdut.xcore.vb))*(vector(n) + 1)
   let m_mirror = (s[50,n-1] - s[0,n-51])/50
-  let s = avg(v(xcore.xbias.pg))*(vector(n) + 1)
+  let s = avg(v(xdut.xcore.xbias_pg))*(vector(n) + 1)
   let m_ptat = (s[50,n-1] - s[0,n-51])/50
   let t0_vcas = ta
   let t0_mirror = tb

@@ -25,6 +25,7 @@ let tstop = drive_tstop
 let tstart = drive_tstart
 save v(emf) v(rfout)
 tran 0.2p $&tstop $&tstart $&tmax
+rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata twotone.txt v(emf) v(rfout)

@@ -24,6 +24,7 @@ let tmax = 1/28e9/100
 let tstop = drive_tstop
 save v(emf) v(rfout) v(vcc) i(vvcc)
 tran 0.2p $&tstop 0 $&tmax
+rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata steps.txt v(emf) v(rfout) v(vcc) i(vvcc)

@@ -10,17 +10,7 @@ Vpd  pdd 0 PWL(0 0 {tedge} 0 {tedge + 0.1n} {vdd})
 Rpd  pdd pd 1k                        $ the level shifter's output resistance
 Bsrc emf 0 v = '{vemf}*min(time/0.5n, 1)*sin(2*3.141592653589793*{f0}*time)'
 Rs   emf rfin 50                      $ 50 ohm source
-Xin   rfin rfb 0 pa_inmatch
-Xcore core_rfb core_emit core_coll vcc 0 pd idet idet_ref pa_core
-Lrfb  rfb rfb_s {l_rfb_strap}
-Rrfb  rfb_s core_rfb {r_rfb_strap}
-Lemit core_emit emit_s {l_emit_strap}
-Remit emit_s emit {r_emit_strap}
-Lcoll core_coll coll_s {l_coll_strap}
-Rcoll coll_s coll {r_coll_strap}
-Xle   emit 0 coil_q15 l={l_emit}
-Xout  coll rfout vcc 0 pa_outmatch
-Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
+Xdut rfin rfout vcc 0 pd det det_ref pa28
 Rld  rfout 0 50                       $ 50 ohm load
 Cdet det 0 1p                         $ the ADC's input
 Cdrf det_ref 0 1p
@@ -41,32 +31,32 @@ let tmax = tper/25
 
 * PROBES
 * Every HBT as its group, collector, base and emitter: 0 common-emitter, 1 common-base, 2 bias
-* block, 3 detector; zero is ground. Each unit's prefix ends in a dot, so that signoff's renaming
-* of xcore.xu1a.mid to xcore.xu1a_mid in the extracted core applies to it too. The HBTs are read
-* at the core's own ports, inside the straps.
-set units = ( xcore.xu1a. xcore.xu1b. xcore.xu2a. xcore.xu2b. xcore.xu3a. xcore.xu3b. xcore.xu4a. xcore.xu4b. )
+* block, 3 detector; zero is ground. The half cells are read under pa28 by their extracted names
+* (xdut.xcore.xu1a_mid), because signoff renames a drawn cell's inner nets only below an instance
+* that the deck itself places. The HBTs are read at the core's own ports, inside the straps.
+set units = ( xdut.xcore.xu1a_ xdut.xcore.xu1b_ xdut.xcore.xu2a_ xdut.xcore.xu2b_ xdut.xcore.xu3a_ xdut.xcore.xu3b_ xdut.xcore.xu4a_ xdut.xcore.xu4b_ )
 set mid = mid
 set eb = eb
 set cb = cb
 set hbts = ( )
 foreach u $units
-  set hbts = ( $hbts 0 $u$mid core_rfb $u$eb )
-  set hbts = ( $hbts 1 core_coll $u$cb $u$mid )
+  set hbts = ( $hbts 0 $u$mid xdut.core_rfb $u$eb )
+  set hbts = ( $hbts 1 xdut.core_coll $u$cb $u$mid )
 end
 * Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbla-b, Qd1a-b, Qd2a-b, Qsa-h
-set hbts = ( $hbts 2 xcore.xbias.nb xcore.xbias.nb zero )
-set hbts = ( $hbts 2 xcore.xbias.pg xcore.xbias.nb xcore.xbias.ne2 )
-set hbts = ( $hbts 2 xcore.xbias.x xcore.xbias.y zero )
-set hbts = ( $hbts 2 xcore.xbias.ctn xcore.xbias.x xcore.xbias.y )
-set hbts = ( $hbts 2 xcore.xbias.nr xcore.vb xcore.xbias.er )
-set hbts = ( $hbts 2 vcc xcore.xbias.nr xcore.vb )
-set hbts = ( $hbts 2 xcore.vb xcore.xbias.nb zero )
-set hbts = ( $hbts 2 idet xcore.xbias.nb zero )
-set hbts = ( $hbts 2 idet_ref xcore.xbias.nb zero )
-set hbts = ( $hbts 2 xcore.xbias.vx xcore.xbias.nb zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_nb xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_pg xdut.xcore.xbias_nb xdut.xcore.xbias_ne2 )
+set hbts = ( $hbts 2 xdut.xcore.xbias_x xdut.xcore.xbias_y zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_ctn xdut.xcore.xbias_x xdut.xcore.xbias_y )
+set hbts = ( $hbts 2 xdut.xcore.xbias_nr xdut.xcore.vb xdut.xcore.xbias_er )
+set hbts = ( $hbts 2 vcc xdut.xcore.xbias_nr xdut.xcore.vb )
+set hbts = ( $hbts 2 xdut.xcore.vb xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.idet xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.idet_ref xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_vx xdut.xcore.xbias_nb zero )
 * Xqd, Xqr
-set hbts = ( $hbts 3 vcc xdet.bd idet )
-set hbts = ( $hbts 3 vcc xdet.br idet_ref )
+set hbts = ( $hbts 3 vcc xdut.xdet.bd xdut.idet )
+set hbts = ( $hbts 3 vcc xdut.xdet.br xdut.idet_ref )
 
 * SAVED FROM THE EDGE ON
 * 100 ns of RF at this step would not fit in memory with every node kept.
@@ -83,6 +73,7 @@ while k le $#hbts
 end
 save v(pd)
 tran 0.2p $&tstop $&tedge $&tmax
+rusage trantime tranpoints
 
 * STRESS OVER THE EDGE AND AFTER IT
 * A forward-biased junction reads as no reverse Vbe (0 V).

@@ -9,19 +9,7 @@ Vpd  pdd 0 0                          $ pd held low (enabled) by the transceiver
 Rpd  pdd pd 1k                        $ the driver's output resistance
 Bsrc emf 0 v = '{vemf}*min(time/0.5n, 1)*sin(2*3.141592653589793*{f0}*time)'
 Rs   emf rfin 50                      $ 50 ohm source
-* The blocks of pa28, placed here rather than through it so that the drawn core is an instance of
-* the deck: signoff finds xcore.xu1a.mid (xcore.xu1a_mid once extracted) only below such an instance.
-Xin   rfin rfb 0 pa_inmatch
-Xcore core_rfb core_emit core_coll vcc 0 pd idet idet_ref pa_core
-Lrfb  rfb rfb_s {l_rfb_strap}
-Rrfb  rfb_s core_rfb {r_rfb_strap}
-Lemit core_emit emit_s {l_emit_strap}
-Remit emit_s emit {r_emit_strap}
-Lcoll core_coll coll_s {l_coll_strap}
-Rcoll coll_s coll {r_coll_strap}
-Xle   emit 0 coil_q15 l={l_emit}
-Xout  coll rfout vcc 0 pa_outmatch
-Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
+Xdut rfin rfout vcc 0 pd det det_ref pa28
 Vld  rfout ld 0                       $ senses the load's current (positive into the load)
 Rld  ld 0 50                          $ 50 ohm load
 Cdet det 0 1p                         $ the ADC's input
@@ -37,67 +25,95 @@ let tper = 1/f0
 let tsettle = 15n
 let tstop = tsettle + 21*tper
 let tmax = tper/100
+let tmeas = tstop - 20*tper
 let vemf = sqrt(8*50*1e-3*10^(2/10))
-save v(rfout) i(vld) v(vcc) i(vvcc) v(det) v(det_ref) v(core_coll) v(idet) v(idet_ref)
-+ v(xcore.xu1a.mid) v(xcore.xu1a.eb) v(xcore.xu2a.mid) v(xcore.xu2a.eb)
-+ v(xcore.xu3a.mid) v(xcore.xu3a.eb) v(xcore.xu4a.mid) v(xcore.xu4a.eb)
-+ v(xcore.xu4b.mid) v(xcore.xu4b.eb) v(xcore.xu3b.mid) v(xcore.xu3b.eb)
-+ v(xcore.xu2b.mid) v(xcore.xu2b.eb) v(xcore.xu1b.mid) v(xcore.xu1b.eb)
-+ v(xcore.vb) v(xcore.vcas) v(xcore.xbias.nb) v(xcore.xbias.pg) v(xcore.xbias.ne2)
-+ v(xcore.xbias.x) v(xcore.xbias.ctn) v(xcore.xbias.y) v(xcore.xbias.nr) v(xcore.xbias.er)
-+ v(xcore.xbias.vx)
+
+* PROBES
+* The half cells are read under pa28 by their extracted names (xdut.xcore.xu1a_mid), because
+* signoff renames a drawn cell's inner nets only below an instance that the deck itself places.
+set cells = ( u1a u2a u3a u4a u4b u3b u2b u1b )
+set mid = mid
+set eb = eb
+set units = ( )
+foreach c $cells
+  set units = ( $units xdut.xcore.x{$c}_ )
+end
+set saved = ( )
+foreach u $units
+  set saved = ( $saved $u$mid $u$eb )
+end
+save v(rfout) i(vld) v(vcc) i(vvcc) v(det) v(det_ref) v(xdut.core_coll) v(xdut.idet) v(xdut.idet_ref)
++ v(xdut.xdet.bd) v(xdut.xdet.br) $saved
++ v(xdut.xcore.vb) v(xdut.xcore.vcas) v(xdut.xcore.xbias_nb) v(xdut.xcore.xbias_pg)
++ v(xdut.xcore.xbias_ne2) v(xdut.xcore.xbias_x) v(xdut.xcore.xbias_ctn) v(xdut.xcore.xbias_y)
++ v(xdut.xcore.xbias_nr) v(xdut.xcore.xbias_er) v(xdut.xcore.xbias_vx)
 tran 0.2p $&tstop $&tsettle $&tmax
+rusage trantime tranpoints
 
 * VCE OF EVERY HBT, WORST OF EACH ROLE
 * The common-base collectors are read at the core's own port, inside the coll strap.
-let ce1 = v(xcore.xu1a.mid) - v(xcore.xu1a.eb)
-let ce2 = v(xcore.xu2a.mid) - v(xcore.xu2a.eb)
-let ce3 = v(xcore.xu3a.mid) - v(xcore.xu3a.eb)
-let ce4 = v(xcore.xu4a.mid) - v(xcore.xu4a.eb)
-let ce5 = v(xcore.xu4b.mid) - v(xcore.xu4b.eb)
-let ce6 = v(xcore.xu3b.mid) - v(xcore.xu3b.eb)
-let ce7 = v(xcore.xu2b.mid) - v(xcore.xu2b.eb)
-let ce8 = v(xcore.xu1b.mid) - v(xcore.xu1b.eb)
-let vce_pk_ce_v = vecmax(ce1)
-let vce_min_ce_v = vecmin(ce1)
-foreach k 2 3 4 5 6 7 8
-  let vce_pk_ce_v = max(vce_pk_ce_v, vecmax(ce$k))
-  let vce_min_ce_v = min(vce_min_ce_v, vecmin(ce$k))
+let vce_pk_ce_v = -1e3
+let vce_min_ce_v = 1e3
+let vce_pk_cb_v = -1e3
+let vce_min_cb_v = 1e3
+foreach u $units
+  let ce = v($u$mid) - v($u$eb)
+  let cb = v(xdut.core_coll) - v($u$mid)
+  let vce_pk_ce_v = max(vce_pk_ce_v, vecmax(ce))
+  let vce_min_ce_v = min(vce_min_ce_v, vecmin(ce))
+  let vce_pk_cb_v = max(vce_pk_cb_v, vecmax(cb))
+  let vce_min_cb_v = min(vce_min_cb_v, vecmin(cb))
 end
-let cb1 = v(core_coll) - v(xcore.xu1a.mid)
-let cb2 = v(core_coll) - v(xcore.xu2a.mid)
-let cb3 = v(core_coll) - v(xcore.xu3a.mid)
-let cb4 = v(core_coll) - v(xcore.xu4a.mid)
-let cb5 = v(core_coll) - v(xcore.xu4b.mid)
-let cb6 = v(core_coll) - v(xcore.xu3b.mid)
-let cb7 = v(core_coll) - v(xcore.xu2b.mid)
-let cb8 = v(core_coll) - v(xcore.xu1b.mid)
-let vce_pk_cb_v = vecmax(cb1)
-let vce_min_cb_v = vecmin(cb1)
-foreach k 2 3 4 5 6 7 8
-  let vce_pk_cb_v = max(vce_pk_cb_v, vecmax(cb$k))
-  let vce_min_cb_v = min(vce_min_cb_v, vecmin(cb$k))
-end
+
 * bias block: Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbl, Qd1, Qd2, Qs
-let b1 = v(xcore.xbias.nb)
-let b2 = v(xcore.xbias.pg) - v(xcore.xbias.ne2)
-let b3 = v(xcore.xbias.x)
-let b4 = v(xcore.xbias.ctn) - v(xcore.xbias.y)
-let b5 = v(xcore.xbias.nr) - v(xcore.xbias.er)
-let b6 = v(vcc) - v(xcore.vb)
-let b7 = v(xcore.vb)
-let b8 = v(idet)
-let b9 = v(idet_ref)
-let b10 = v(xcore.xbias.vx)
-let bias_pk = max(max(max(vecmax(b1), vecmax(b2)), max(vecmax(b3), vecmax(b4))), max(max(vecmax(b5), vecmax(b6)), max(vecmax(b7), vecmax(b8))))
-let vce_pk_bias_v = max(bias_pk, max(vecmax(b9), vecmax(b10)))
-let bias_min = min(min(min(vecmin(b1), vecmin(b2)), min(vecmin(b3), vecmin(b4))), min(min(vecmin(b5), vecmin(b6)), min(vecmin(b7), vecmin(b8))))
-let vce_min_bias_v = min(bias_min, min(vecmin(b9), vecmin(b10)))
+let b1 = v(xdut.xcore.xbias_nb)
+let b2 = v(xdut.xcore.xbias_pg) - v(xdut.xcore.xbias_ne2)
+let b3 = v(xdut.xcore.xbias_x)
+let b4 = v(xdut.xcore.xbias_ctn) - v(xdut.xcore.xbias_y)
+let b5 = v(xdut.xcore.xbias_nr) - v(xdut.xcore.xbias_er)
+let b6 = v(vcc) - v(xdut.xcore.vb)
+let b7 = v(xdut.xcore.vb)
+let b8 = v(xdut.idet)
+let b9 = v(xdut.idet_ref)
+let b10 = v(xdut.xcore.xbias_vx)
+let vce_pk_bias_v = vecmax(b1)
+let vce_min_bias_v = vecmin(b1)
+foreach k 2 3 4 5 6 7 8 9 10
+  let vce_pk_bias_v = max(vce_pk_bias_v, vecmax(b$k))
+  let vce_min_bias_v = min(vce_min_bias_v, vecmin(b$k))
+end
+
 * detector followers
-let d1 = v(vcc) - v(idet)
-let d2 = v(vcc) - v(idet_ref)
+let d1 = v(vcc) - v(xdut.idet)
+let d2 = v(vcc) - v(xdut.idet_ref)
 let vce_pk_det_v = max(vecmax(d1), vecmax(d2))
 let vce_min_det_v = min(vecmin(d1), vecmin(d2))
+
+* SWING OF EACH HALF CELL
+* Peak to peak over the 20 periods that the post step measures, common-base against
+* common-emitter; vce_ratio is the largest ratio of the eight.
+let vce_pp_ce_v = 0
+let vce_pp_cb_v = 0
+let vce_ratio = 0
+foreach c $cells
+  let ce = v(xdut.xcore.x{$c}_mid) - v(xdut.xcore.x{$c}_eb)
+  let cb = v(xdut.core_coll) - v(xdut.xcore.x{$c}_mid)
+  meas tran pp_ce pp ce from=$&tmeas to=$&tstop
+  meas tran pp_cb pp cb from=$&tmeas to=$&tstop
+  echo "vce_pp_ce_{$c}_v = $&pp_ce"
+  echo "vce_pp_cb_{$c}_v = $&pp_cb"
+  let vce_pp_ce_v = max(vce_pp_ce_v, pp_ce)
+  let vce_pp_cb_v = max(vce_pp_cb_v, pp_cb)
+  let vce_ratio = max(vce_ratio, pp_cb/pp_ce)
+end
+
+* DETECTOR FOLLOWERS, REVERSE VBE
+* Over the measured periods; a forward-biased junction reads as no reverse Vbe (0 V).
+let rev_qd = v(xdut.idet) - v(xdut.xdet.bd)
+let rev_qr = v(xdut.idet_ref) - v(xdut.xdet.br)
+meas tran rev_qd_pk max rev_qd from=$&tmeas to=$&tstop
+meas tran rev_qr_pk max rev_qr from=$&tmeas to=$&tstop
+let det_vbe_rev_v = max(0, max(rev_qd_pk, rev_qr_pk))
 
 let ddet = v(det) - v(det_ref)
 meas tran det_v avg ddet from=$&tsettle to=$&tstop
@@ -109,6 +125,10 @@ echo "vce_pk_bias_v = $&vce_pk_bias_v"
 echo "vce_min_bias_v = $&vce_min_bias_v"
 echo "vce_pk_det_v = $&vce_pk_det_v"
 echo "vce_min_det_v = $&vce_min_det_v"
+echo "vce_pp_ce_v = $&vce_pp_ce_v"
+echo "vce_pp_cb_v = $&vce_pp_cb_v"
+echo "vce_ratio = $&vce_ratio"
+echo "det_vbe_rev_v = $&det_vbe_rev_v"
 echo "det_v = $&det_v"
 echo "tstop_s = $&tstop"
 echo "f0_hz = $&f0"

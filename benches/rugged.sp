@@ -10,17 +10,7 @@ Rpd  pdd pd 1k                        $ the driver's output resistance
 Vdrv drv 0 1                          $ 0 for the idle run
 Bsrc emf 0 v = 'v(drv)*{vemf}*min(time/0.5n, 1)*sin(2*3.141592653589793*{f0}*time)'
 Rs   emf rfin 50                      $ 50 ohm source
-Xin   rfin rfb 0 pa_inmatch
-Xcore core_rfb core_emit core_coll vcc 0 pd idet idet_ref pa_core
-Lrfb  rfb rfb_s {l_rfb_strap}
-Rrfb  rfb_s core_rfb {r_rfb_strap}
-Lemit core_emit emit_s {l_emit_strap}
-Remit emit_s emit {r_emit_strap}
-Lcoll core_coll coll_s {l_coll_strap}
-Rcoll coll_s coll {r_coll_strap}
-Xle   emit 0 coil_q15 l={l_emit}
-Xout  coll rfout vcc 0 pa_outmatch
-Xdet  rfout det det_ref vcc 0 idet idet_ref pd pa_det
+Xdut rfin rfout vcc 0 pd det det_ref pa28
 Cdet det 0 1p                         $ the ADC's input
 Cdrf det_ref 0 1p
 Vzero zero 0 0                        $ ground as a node, for the probes
@@ -46,37 +36,38 @@ let gamma = 0.5
 
 * PROBES
 * Every HBT as its group, collector, base and emitter: 0 common-emitter, 1 common-base, 2 bias
-* block, 3 detector; zero is ground. Each unit's prefix ends in a dot, so that signoff's renaming
-* of xcore.xu1a.mid to xcore.xu1a_mid in the extracted core applies to it too. The HBTs are read
-* at the core's own ports, inside the straps.
-set units = ( xcore.xu1a. xcore.xu1b. xcore.xu2a. xcore.xu2b. xcore.xu3a. xcore.xu3b. xcore.xu4a. xcore.xu4b. )
+* block, 3 detector; zero is ground. The half cells are read under pa28 by their extracted names
+* (xdut.xcore.xu1a_mid), because signoff renames a drawn cell's inner nets only below an instance
+* that the deck itself places. The HBTs are read at the core's own ports, inside the straps.
+set units = ( xdut.xcore.xu1a_ xdut.xcore.xu1b_ xdut.xcore.xu2a_ xdut.xcore.xu2b_ xdut.xcore.xu3a_ xdut.xcore.xu3b_ xdut.xcore.xu4a_ xdut.xcore.xu4b_ )
 set mid = mid
 set eb = eb
 set cb = cb
 set hbts = ( )
 foreach u $units
-  set hbts = ( $hbts 0 $u$mid core_rfb $u$eb )
-  set hbts = ( $hbts 1 core_coll $u$cb $u$mid )
+  set hbts = ( $hbts 0 $u$mid xdut.core_rfb $u$eb )
+  set hbts = ( $hbts 1 xdut.core_coll $u$cb $u$mid )
 end
 * Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbla-b, Qd1a-b, Qd2a-b, Qsa-h
-set hbts = ( $hbts 2 xcore.xbias.nb xcore.xbias.nb zero )
-set hbts = ( $hbts 2 xcore.xbias.pg xcore.xbias.nb xcore.xbias.ne2 )
-set hbts = ( $hbts 2 xcore.xbias.x xcore.xbias.y zero )
-set hbts = ( $hbts 2 xcore.xbias.ctn xcore.xbias.x xcore.xbias.y )
-set hbts = ( $hbts 2 xcore.xbias.nr xcore.vb xcore.xbias.er )
-set hbts = ( $hbts 2 vcc xcore.xbias.nr xcore.vb )
-set hbts = ( $hbts 2 xcore.vb xcore.xbias.nb zero )
-set hbts = ( $hbts 2 idet xcore.xbias.nb zero )
-set hbts = ( $hbts 2 idet_ref xcore.xbias.nb zero )
-set hbts = ( $hbts 2 xcore.xbias.vx xcore.xbias.nb zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_nb xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_pg xdut.xcore.xbias_nb xdut.xcore.xbias_ne2 )
+set hbts = ( $hbts 2 xdut.xcore.xbias_x xdut.xcore.xbias_y zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_ctn xdut.xcore.xbias_x xdut.xcore.xbias_y )
+set hbts = ( $hbts 2 xdut.xcore.xbias_nr xdut.xcore.vb xdut.xcore.xbias_er )
+set hbts = ( $hbts 2 vcc xdut.xcore.xbias_nr xdut.xcore.vb )
+set hbts = ( $hbts 2 xdut.xcore.vb xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.idet xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.idet_ref xdut.xcore.xbias_nb zero )
+set hbts = ( $hbts 2 xdut.xcore.xbias_vx xdut.xcore.xbias_nb zero )
 * Xqd, Xqr
-set hbts = ( $hbts 3 vcc xdet.bd idet )
-set hbts = ( $hbts 3 vcc xdet.br idet_ref )
+set hbts = ( $hbts 3 vcc xdut.xdet.bd xdut.idet )
+set hbts = ( $hbts 3 vcc xdut.xdet.br xdut.idet_ref )
 
 * IDLE
 alter vdrv = 0
 tran 10p 20n 0 50p
-meas tran vcas_idle avg v(xcore.vcas) from=15n to=20n
+rusage trantime tranpoints
+meas tran vcas_idle avg v(xdut.xcore.vcas) from=15n to=20n
 set vcas_idle_v = "$&vcas_idle"
 destroy all
 alter vdrv = 1
@@ -115,7 +106,8 @@ foreach phase 0 45 90 135 180 225 270 315
   alter cld = $&cv
 
   tran 0.2p $&tstop $&tsettle $&tmax
-  meas tran vcas_drive avg v(xcore.vcas) from=$&tsettle to=$&tstop
+  rusage trantime tranpoints
+  meas tran vcas_drive avg v(xdut.xcore.vcas) from=$&tsettle to=$&tstop
 
   * PEAKS OF EACH GROUP
   let vce_pk = vector(4)*0 - 1e3
@@ -146,11 +138,11 @@ foreach phase 0 45 90 135 180 225 270 315
   * The array's base current is the emitter coil's DC current less the choke's (both HBT groups);
   * the cascode bases' own is read across the eight XRd at their typical 2.0 kohm, so it is good to
   * the sheet's 10 % at the corners.
-  let ibase = l.xle.l1#branch + l.xout.xch.l1#branch
+  let ibase = l.xdut.xle.l1#branch + l.xdut.xout.xch.l1#branch
   meas tran ibase_a avg ibase from=$&tsettle to=$&tstop
   let icas = 0*time
   foreach u $units
-    let icas = icas + (v(xcore.vcas) - v($u$cb))/2.0e3
+    let icas = icas + (v(xdut.xcore.vcas) - v($u$cb))/2.0e3
   end
   meas tran icas_a avg icas from=$&tsettle to=$&tstop
   let icas_ua = 1e6*icas_a
