@@ -35,13 +35,15 @@ RATED_PERIODS = 20
 # whole cycles of both tones (559 and 561), so every mixing product is orthogonal to the bins.
 # IM3 lies 55 dB under the tones, so the step is twice as fine as the power bench's: halving it
 # from a 200th of a period moved the IM3 by 0.22 dB at tt, from a 100th by 1.0 dB (bench notes).
+# The window starts 5 ns after the ramp begins: against 15 ns, OIP3 moved by 0.023 dB at tt and
+# 0.017 dB at ss_cold (bench notes).
 TWOTONE_DBM = [-25.0, -20.0]
 F_LOW = 27.95e9
 F_HIGH = 28.05e9
 TWOTONE_RAMP = 0.5e-9
-TWOTONE_SETTLE = 15e-9
+TWOTONE_SETTLE = 5e-9
 TWOTONE_WINDOW = 20e-9
-TWOTONE_RECORD_FROM = 14.5e-9
+TWOTONE_RECORD_FROM = TWOTONE_SETTLE - 0.5e-9
 TWOTONE_STEPS = 200                  # a period of 28 GHz
 
 # Every ngspice run of the bench at once, one thread each; PA28_MODEL_JOBS caps them.

@@ -24,14 +24,16 @@ blocks around the core are always schematics.
   The array's current is read as the branch current of the choke's inner inductor, which equals
   the sum of the cells' collector currents to within the common-base devices' base current
   (3.844 mA against 4 x 0.962 mA at tt, schematic core of the first cut).
-- Below an instance of pa28 the extracted core's unit nets are not found, because signoff renames
-  xcore.xu1.eb to xcore.xu1_eb only below an instance of the deck. The bias bench therefore
-  places pa28's five blocks itself, as the power bench does, and reads each unit's share as its
-  ballast's drop. That reading is blind to the share of a unit's current deviation that its own
-  ballast's mismatch causes: a low ballast passes more current at the same drop. At 21.5 ohm and
-  12 um width that part is an estimated 0.3 % sigma of current, against about 1.9 % from the HBTs,
-  so the worst of 30 samples (3.8 %) understates the true figure by a few tenths of a point. Not
-  yet mended: the extracted core gives the ballasts no names a probe can reach.
+- Every bench places pa28 itself (`Xdut rfin rfout vcc 0 pd det det_ref pa28`), so that a change
+  to cells/pa28.sp reaches all of them. The probes below pa28 use the extracted core's own net
+  names (xdut.xcore.xu1a_eb, xdut.xcore.xbias_vx), because signoff turns xcore.xu1a.eb into
+  xcore.xu1a_eb only below an instance of the drawn cell that the deck itself places. Those
+  benches therefore run on the extraction only. The extracted core's parallel HBTs and ballasts
+  carry numbers rather than names, so each unit's share is still read as its ballast's drop. That
+  reading is blind to the share of a unit's current deviation that its own ballast's mismatch
+  causes: a low ballast passes more current at the same drop. At 21.5 ohm and 12 um width that
+  part is an estimated 0.3 % sigma of current, against about 1.9 % from the HBTs, so the worst of
+  30 samples (3.8 %) understates the true figure by a few tenths of a point.
 - With the real input network on rfb the array reached 90 % of its current about 17 ns after pd
   fell (tt, schematic core of the first cut), against about 10 ns with the 0.3 pF stand-in. The
   base feed (1.04 kohm) now charges the input match's capacitance as well. Settling at 50 ns is
@@ -66,15 +68,55 @@ blocks around the core are always schematics.
 - A window of one beat period (10 ns) holds 279.5 cycles of each tone, so the second harmonics
   and the products near 56 GHz do not fall on whole cycles and leak into the IM3 bins. The window
   is two beat periods (20 ns), where every product of the two tones does.
-- At tt the IM3 rose 3.09 dB/dB from -25 to -20 dBm a tone (3.04 at a 100th of a period), inside the 2.5 to 3.5 dB/dB that the
-  measurement accepts.
+- At tt the IM3 rose 3.09 dB/dB from -25 to -20 dBm a tone (3.04 at a 100th of a period), inside
+  the 2.5 to 3.5 dB/dB that the measurement accepts.
+- The two-tone runs settled 15 ns before their window and took most of the bench's time. The
+  window now starts 5 ns after the ramp begins. Both settings were run through `signoff sim` on
+  the extracted core (the old one as the bench's run of 80bc03b):
+
+  | figure | tt, 15 ns | tt, 5 ns | ss_cold, 15 ns | ss_cold, 5 ns |
+  |---|---|---|---|---|
+  | oip3_tr_dbm | 15.296 | 15.273 | 13.051 | 13.034 |
+  | im3_slope_tr | 3.006 | 2.994 | 3.005 | 2.998 |
+  | IM3 at -25 dBm, stronger product (dBm) | -77.679 | -77.632 | -75.315 | -75.281 |
+  | lower tone at -25 dBm (dBm) | -15.649 | -15.649 | -16.355 | -16.356 |
+
+  At tt a window from 8 ns (the bench's run folder copied and run by hand) read 15.283 dBm, so
+  the reading still creeps up by about 0.01 dB per 3 ns of settling. The residual at 5 ns is a
+  fifth of the 0.11 dB that halving the step moves OIP3. The stepped and rated runs are
+  unchanged, and so are the model's own figures.
+- The stepped run's first level was also tried at 3 ns instead of 10 ns, since its gain at -20 dBm
+  lies within 0.001 dB of the 10 ns value from 1 ns on. At ss_cold the trapezoidal run then
+  stopped with "timestep too small" at the 10 dBm level (a common-base HBT of xu4a) and fell back
+  to gear, which took longer than the time saved, so the first level keeps its 10 ns.
+
+## Loops bench
+
+- A step of a 25th of a period in the driven run, against a 50th, raised the mirror loop's
+  overshoot at tt from 10.1 % to 11.2 % and the vcas step from 34.5 to 42.3 mV, so the driven
+  run stays at a 50th. Its 20 ns wait and the three windows are kept as they were, because the
+  creep at 12 ns (ff_cold) and the PTAT loop's 2.5 to 3.1 ns time constant leave no margin to
+  cut. The bench takes about 2 minutes a corner, almost all of it the driven run.
+
+## Half cells and detector under drive
+
+- The power and drive10 benches print each half cell's peak-to-peak Vce over the measured
+  periods, common-base (the core's coll port less mid) and common-emitter (mid less eb), and
+  vce_ratio, the largest ratio of the two in one half cell. At tt (extracted core) the ratio is
+  2.38 at 2 dBm and 2.40 at 10 dBm: the common-base HBT swings 2.13 V and 3.16 V peak to peak
+  against 0.91 V and 1.32 V.
+- At 10 dBm the cascode bases' DC falls by 273 mV at tt, against 35 mV at vcas, because the
+  common-base HBTs' base current flows through each half cell's 2 kohm. drive10 prints it as
+  cb_sag_mv beside vcas_sag_mv.
+- The detector followers' largest reverse Vbe (det_vbe_rev_v) reads 0.43 V at 2 dBm and 1.28 V
+  at 10 dBm at tt, the latter past the 1.0 V BVebo. It is Xqd's, whose base takes the tap's
+  swing while its emitter is held by the 100 fF hold capacitor.
 
 ## Stress benches
 
-- The units' nets are written in the decks as prefixes ending in a dot (`xcore.xu1.`), since
-  signoff renames xcore.xu1.mid to xcore.xu1_mid only where a name ends in a dot after the unit,
-  and ngspice joins `$u$mid` into one name. Each deck lists every HBT once and derives all its
-  figures from that list.
+- The units' nets are written in the decks as prefixes of their extracted names
+  (`xdut.xcore.xu1a_`), and ngspice joins `$u$mid` into one name. Each deck lists every HBT once
+  and derives all its figures from that list.
 - A mismatched load with a series capacitor leaves rfout without a DC path, so a 1 Mohm resistor
   holds it at ground. It takes 0.005 % of the power at 150 ohm.
 - pd_edge keeps only the nets of the HBT list, because 100 ns of RF with every node kept would
