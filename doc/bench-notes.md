@@ -4,6 +4,16 @@ Every figure here is from ngspice through `signoff sim signoff/pa.toml BENCH --c
 Each note says whether the core was the schematic or its extraction (capacitance only); the
 blocks around the core are always schematics.
 
+## Probes under pa28
+
+- Every bench places pa28 itself (`Xdut rfin rfout vcc 0 pd det det_ref pa28`), so that a change
+  to cells/pa28.sp reaches all of them. The probes below pa28 use the extracted core's own net
+  names (xdut.xcore.xu1a_eb, xdut.xcore.xbias_vx), because signoff turns xcore.xu1a.eb into
+  xcore.xu1a_eb only below an instance of the drawn cell that the deck itself places. The benches
+  that probe the core therefore run on the extraction only (not with `--schematic`). Nodes of
+  pa28 that are not ports are read through it too (xdut.core_coll, the collector inside the coll
+  strap).
+
 ## Power-down
 
 - With pd high the whole amplifier drew 26.6 uA at tt (bias bench on pa28, schematic core). The
@@ -24,13 +34,8 @@ blocks around the core are always schematics.
   The array's current is read as the branch current of the choke's inner inductor, which equals
   the sum of the cells' collector currents to within the common-base devices' base current
   (3.844 mA against 4 x 0.962 mA at tt, schematic core of the first cut).
-- Every bench places pa28 itself (`Xdut rfin rfout vcc 0 pd det det_ref pa28`), so that a change
-  to cells/pa28.sp reaches all of them. The probes below pa28 use the extracted core's own net
-  names (xdut.xcore.xu1a_eb, xdut.xcore.xbias_vx), because signoff turns xcore.xu1a.eb into
-  xcore.xu1a_eb only below an instance of the drawn cell that the deck itself places. Those
-  benches therefore run on the extraction only. The extracted core's parallel HBTs and ballasts
-  carry numbers rather than names, so each unit's share is still read as its ballast's drop. That
-  reading is blind to the share of a unit's current deviation that its own ballast's mismatch
+- The extracted core's parallel HBTs and ballasts carry numbers rather than names, so each
+  unit's share is read as its ballast's drop. That reading is blind to the share of a unit's current deviation that its own ballast's mismatch
   causes: a low ballast passes more current at the same drop. At 21.5 ohm and 12 um width that
   part is an estimated 0.3 % sigma of current, against about 1.9 % from the HBTs, so the worst of
   30 samples (3.8 %) understates the true figure by a few tenths of a point.
@@ -130,14 +135,37 @@ blocks around the core are always schematics.
 
 ## Time a corner
 
-Wall time of `signoff sim signoff/pa.toml BENCH --corner CORNER` on this machine, one ngspice
-process at a time unless stated, extracted core.
+Wall time of `signoff sim signoff/pa.toml BENCH --corner CORNER -j 1` on this machine, extracted
+core, while other jobs shared its 8 cores, and for the model bench ngspice's own time of each run
+(`rusage` in each log). Before is the benches of 80bc03b, after is this cut's; the deck change that
+places pa28 moves no time.
 
-| bench | corner | time |
-|---|---|---|
-| drive10 | tt, ff_cold | 76 s, 107 s (the four-cell core); 157 s at tt on the half-cell core beside other runs |
-| rugged | ff_cold | 9.3 and 9.8 min in two runs (eight phases of about 70 s, and the idle run); 1442 s in `make stress` beside CI |
-| pd_edge | tt, ff_cold | 17.8 min, 18.2 min with 400 ns after the edge; 447 s with 100 ns in `make stress` beside CI |
-| bias | tt | 38 s for the nominal run and its 30 mismatch samples, which signoff runs side by side |
-| model | tt | 10.4 min with its four ngspice runs one after another (`PA28_MODEL_JOBS=1`); 6.4 min side by side (`PA28_MODEL_JOBS=4`, ff_cold) |
-| model, two-tone run at a 200th | tt | 3.0 min each, alone |
+| bench | corner | before | after |
+|---|---|---|---|
+| power | tt | 83 s | 80 s |
+| sparam | tt | 3 s | 3 s |
+| bias | tt | 6 s a run (31 runs with its mismatch samples) | 6 s a run, 172 s for all 31 one at a time |
+| det | tt | 111 s a run (35 runs in a sign-off) | 111 s a run |
+| loops | tt, ff_cold | 106 s, 117 s (3 s of it the rest run) | 128 s at tt |
+| drive10 | tt | 109 s | 140 s (busier machine, same work) |
+| model | tt | 299 s; ngspice 99 s rated, 256 s stepped, 295 s and 288 s two-tone | 237 s; ngspice 89 s, 232 s, 205 s and 197 s |
+| model | ss_cold | 307 s; ngspice 108 s, 260 s, 302 s, 283 s | two-tone runs 287 s and 280 s beside other jobs |
+| pd_edge | ff_cold | 447 s in `make stress` beside CI | 495 s |
+| rugged | ff_cold | 1442 s in `make stress` beside CI | RUGGED_AFTER |
+
+A two-tone run now takes 140,211 time points instead of 196,211, so the model bench's slowest run
+is the stepped one (129,572 points). Earlier figures: drive10 76 s and 107 s at tt and ff_cold on
+the four-cell core; rugged 9.3 and 9.8 min alone; pd_edge 17.8 and 18.2 min at tt and ff_cold with
+400 ns after the edge; the model bench 10.4 min with its runs one after another
+(`PA28_MODEL_JOBS=1`).
+
+`signoff run` queues every run of every row and runs as many at once as it has cores (`-j`, all 8
+by default), one core each. The model bench counts as one run, but starts four ngspice processes,
+so while its five corners run the machine carries up to 23 ngspice processes on 8 cores. The
+sign-off's time is therefore set by its total ngspice time over 8 cores rather than by any one
+bench. From the times above that total is about 10,500 s before and 9,400 s after: the model
+bench 940 s and 720 s a corner, the det bench's 30 mismatch samples about 3,300 s, the other
+benches about 440 s a corner. A sign-off that took 1530 s before should take about 1370 s now.
+Each det sample runs the whole transfer curve, although its row judges only the idle offset and
+the curves serve the datasheet's detector plot. A bench for that row that stops after the idle
+offset would save about 3,000 s and bring the sign-off near 16 minutes.
