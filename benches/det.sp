@@ -36,6 +36,7 @@ save v(rfout) v(det) v(det_ref) v(xdut.xdet.xct.1) @r.xdut.xdet.xct.r1[i]
 
 * DETECTOR CURRENT FROM VCC, IDLE
 op
+rusage time
 let idet_ua = 1e6*(@n.xdut.xdet.xmh.nsg13_hv_pmos[ids] + @q.xdut.xdet.xqd.qnpn13g2[ic] + @q.xdut.xdet.xqr.qnpn13g2[ic])
 echo "idet_ua = $&idet_ua"
 
@@ -43,6 +44,7 @@ echo "idet_ua = $&idet_ua"
 * The tap's current is read across the 55 mohm series resistor inside its cap_cmim. The loss is
 * the power the tap takes against the power of the same peak in the 50 ohm load.
 ac lin 1 28e9 28e9
+rusage time
 let vtap = v(rfout)
 let itap = (v(rfout) - v(xdut.xdet.xct.1))/55m
 let ptap = 0.5*(real(vtap)*real(itap) + imag(vtap)*imag(itap))
@@ -52,6 +54,7 @@ echo "tap_loss_db = $&tap_loss_db"
 * TRANSFER CURVE
 * A step of a twelfth of a period: halving it moved no reading by more than 0.3 %.
 tran 0.2p 135n 0 3p
+rusage time trantime tranpoints
 let dd = v(det) - v(det_ref)
 let prf = v(rfout)*@r.xdut.xdet.xct.r1[i]
 meas tran d_off avg dd from=5n to=10n
