@@ -60,6 +60,9 @@ blocks around the core are always schematics.
   error of integrating its reactive power on the time grid, and it came out negative. The
   small-signal tap loss is now taken from an ac run at 28 GHz; the transient gives it only at
   +10 dBm, where rectification makes it larger.
+- The transfer curve's step is set by ngspice's error control rather than by its 3 ps limit. At
+  tt a 4.5 ps limit took 44,076 time points against 45,243 and the same 82 s, while det_mv_m5
+  moved by 0.85 %, so the limit stays at 3 ps.
 
 ## Two tones in the model bench
 
@@ -145,13 +148,13 @@ places pa28 moves no time.
 | power | tt | 83 s | 80 s |
 | sparam | tt | 3 s | 3 s |
 | bias | tt | 6 s a run (31 runs with its mismatch samples) | 6 s a run, 172 s for all 31 one at a time |
-| det | tt | 111 s a run (35 runs in a sign-off) | 111 s a run |
+| det | tt | 111 s a run (35 runs in a sign-off) | 85 s a run, the same deck (82 s of it the transient) |
 | loops | tt, ff_cold | 106 s, 117 s (3 s of it the rest run) | 128 s at tt |
 | drive10 | tt | 109 s | 140 s (busier machine, same work) |
 | model | tt | 299 s; ngspice 99 s rated, 256 s stepped, 295 s and 288 s two-tone | 237 s; ngspice 89 s, 232 s, 205 s and 197 s |
 | model | ss_cold | 307 s; ngspice 108 s, 260 s, 302 s, 283 s | two-tone runs 287 s and 280 s beside other jobs |
 | pd_edge | ff_cold | 447 s in `make stress` beside CI | 495 s |
-| rugged | ff_cold | 1442 s in `make stress` beside CI | RUGGED_AFTER |
+| rugged | ff_cold | 1442 s in `make stress` beside CI | 733 s |
 
 A two-tone run now takes 140,211 time points instead of 196,211, so the model bench's slowest run
 is the stepped one (129,572 points). Earlier figures: drive10 76 s and 107 s at tt and ff_cold on
