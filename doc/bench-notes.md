@@ -4,6 +4,16 @@ Every figure here is from ngspice through `signoff sim signoff/pa.toml BENCH --c
 Each note says whether the core was the schematic or its extraction (capacitance only); the
 blocks around the core are always schematics.
 
+## Probes under pa28
+
+- Every bench places pa28 itself (`Xdut rfin rfout vcc 0 pd det det_ref pa28`), so that a change
+  to cells/pa28.sp reaches all of them. The probes below pa28 use the extracted core's own net
+  names (xdut.xcore.xu1a_eb, xdut.xcore.xbias_vx), because signoff turns xcore.xu1a.eb into
+  xcore.xu1a_eb only below an instance of the drawn cell that the deck itself places. The benches
+  that probe the core therefore run on the extraction only (not with `--schematic`). Nodes of
+  pa28 that are not ports are read through it too (xdut.core_coll, the collector inside the coll
+  strap).
+
 ## Power-down
 
 - With pd high the whole amplifier drew 26.6 uA at tt (bias bench on pa28, schematic core). The
@@ -24,14 +34,11 @@ blocks around the core are always schematics.
   The array's current is read as the branch current of the choke's inner inductor, which equals
   the sum of the cells' collector currents to within the common-base devices' base current
   (3.844 mA against 4 x 0.962 mA at tt, schematic core of the first cut).
-- Below an instance of pa28 the extracted core's unit nets are not found, because signoff renames
-  xcore.xu1.eb to xcore.xu1_eb only below an instance of the deck. The bias bench therefore
-  places pa28's five blocks itself, as the power bench does, and reads each unit's share as its
-  ballast's drop. That reading is blind to the share of a unit's current deviation that its own
-  ballast's mismatch causes: a low ballast passes more current at the same drop. At 21.5 ohm and
-  12 um width that part is an estimated 0.3 % sigma of current, against about 1.9 % from the HBTs,
-  so the worst of 30 samples (3.8 %) understates the true figure by a few tenths of a point. Not
-  yet mended: the extracted core gives the ballasts no names a probe can reach.
+- The extracted core's parallel HBTs and ballasts carry numbers rather than names, so each
+  unit's share is read as its ballast's drop. That reading is blind to the share of a unit's current deviation that its own ballast's mismatch
+  causes: a low ballast passes more current at the same drop. At 21.5 ohm and 12 um width that
+  part is an estimated 0.3 % sigma of current, against about 1.9 % from the HBTs, so the worst of
+  30 samples (3.8 %) understates the true figure by a few tenths of a point.
 - With the real input network on rfb the array reached 90 % of its current about 17 ns after pd
   fell (tt, schematic core of the first cut), against about 10 ns with the 0.3 pF stand-in. The
   base feed (1.04 kohm) now charges the input match's capacitance as well. Settling at 50 ns is
@@ -53,6 +60,9 @@ blocks around the core are always schematics.
   error of integrating its reactive power on the time grid, and it came out negative. The
   small-signal tap loss is now taken from an ac run at 28 GHz; the transient gives it only at
   +10 dBm, where rectification makes it larger.
+- The transfer curve's step is set by ngspice's error control rather than by its 3 ps limit. At
+  tt a 4.5 ps limit took 44,076 time points against 45,243 and the same 82 s, while det_mv_m5
+  moved by 0.85 %, so the limit stays at 3 ps.
 
 ## Two tones in the model bench
 
@@ -66,15 +76,55 @@ blocks around the core are always schematics.
 - A window of one beat period (10 ns) holds 279.5 cycles of each tone, so the second harmonics
   and the products near 56 GHz do not fall on whole cycles and leak into the IM3 bins. The window
   is two beat periods (20 ns), where every product of the two tones does.
-- At tt the IM3 rose 3.09 dB/dB from -25 to -20 dBm a tone (3.04 at a 100th of a period), inside the 2.5 to 3.5 dB/dB that the
-  measurement accepts.
+- At tt the IM3 rose 3.09 dB/dB from -25 to -20 dBm a tone (3.04 at a 100th of a period), inside
+  the 2.5 to 3.5 dB/dB that the measurement accepts.
+- The two-tone runs settled 15 ns before their window and took most of the bench's time. The
+  window now starts 5 ns after the ramp begins. Both settings were run through `signoff sim` on
+  the extracted core (the old one as the bench's run of 80bc03b):
+
+  | figure | tt, 15 ns | tt, 5 ns | ss_cold, 15 ns | ss_cold, 5 ns |
+  |---|---|---|---|---|
+  | oip3_tr_dbm | 15.296 | 15.273 | 13.051 | 13.034 |
+  | im3_slope_tr | 3.006 | 2.994 | 3.005 | 2.998 |
+  | IM3 at -25 dBm, stronger product (dBm) | -77.679 | -77.632 | -75.315 | -75.281 |
+  | lower tone at -25 dBm (dBm) | -15.649 | -15.649 | -16.355 | -16.356 |
+
+  At tt a window from 8 ns (the bench's run folder copied and run by hand) read 15.283 dBm, so
+  the reading still creeps up by about 0.01 dB per 3 ns of settling. The residual at 5 ns is a
+  fifth of the 0.11 dB that halving the step moves OIP3. The stepped and rated runs are
+  unchanged, and so are the model's own figures.
+- The stepped run's first level was also tried at 3 ns instead of 10 ns, since its gain at -20 dBm
+  lies within 0.001 dB of the 10 ns value from 1 ns on. At ss_cold the trapezoidal run then
+  stopped with "timestep too small" at the 10 dBm level (a common-base HBT of xu4a) and fell back
+  to gear, which took longer than the time saved, so the first level keeps its 10 ns.
+
+## Loops bench
+
+- A step of a 25th of a period in the driven run, against a 50th, raised the mirror loop's
+  overshoot at tt from 10.1 % to 11.2 % and the vcas step from 34.5 to 42.3 mV, so the driven
+  run stays at a 50th. Its 20 ns wait and the three windows are kept as they were, because the
+  creep at 12 ns (ff_cold) and the PTAT loop's 2.5 to 3.1 ns time constant leave no margin to
+  cut. The bench takes about 2 minutes a corner, almost all of it the driven run.
+
+## Half cells and detector under drive
+
+- The power and drive10 benches print each half cell's peak-to-peak Vce over the measured
+  periods, common-base (the core's coll port less mid) and common-emitter (mid less eb), and
+  vce_ratio, the largest ratio of the two in one half cell. At tt (extracted core) the ratio is
+  2.38 at 2 dBm and 2.40 at 10 dBm: the common-base HBT swings 2.13 V and 3.16 V peak to peak
+  against 0.91 V and 1.32 V.
+- At 10 dBm the cascode bases' DC falls by 273 mV at tt, against 35 mV at vcas, because the
+  common-base HBTs' base current flows through each half cell's 2 kohm. drive10 prints it as
+  cb_sag_mv beside vcas_sag_mv.
+- The detector followers' largest reverse Vbe (det_vbe_rev_v) reads 0.43 V at 2 dBm and 1.28 V
+  at 10 dBm at tt, the latter past the 1.0 V BVebo. It is Xqd's, whose base takes the tap's
+  swing while its emitter is held by the 100 fF hold capacitor.
 
 ## Stress benches
 
-- The units' nets are written in the decks as prefixes ending in a dot (`xcore.xu1.`), since
-  signoff renames xcore.xu1.mid to xcore.xu1_mid only where a name ends in a dot after the unit,
-  and ngspice joins `$u$mid` into one name. Each deck lists every HBT once and derives all its
-  figures from that list.
+- The units' nets are written in the decks as prefixes of their extracted names
+  (`xdut.xcore.xu1a_`), and ngspice joins `$u$mid` into one name. Each deck lists every HBT once
+  and derives all its figures from that list.
 - A mismatched load with a series capacitor leaves rfout without a DC path, so a 1 Mohm resistor
   holds it at ground. It takes 0.005 % of the power at 150 ohm.
 - pd_edge keeps only the nets of the HBT list, because 100 ns of RF with every node kept would
@@ -88,14 +138,37 @@ blocks around the core are always schematics.
 
 ## Time a corner
 
-Wall time of `signoff sim signoff/pa.toml BENCH --corner CORNER` on this machine, one ngspice
-process at a time unless stated, extracted core.
+Wall time of `signoff sim signoff/pa.toml BENCH --corner CORNER -j 1` on this machine, extracted
+core, while other jobs shared its 8 cores, and for the model bench ngspice's own time of each run
+(`rusage` in each log). Before is the benches of 80bc03b, after is this cut's; the deck change that
+places pa28 moves no time.
 
-| bench | corner | time |
-|---|---|---|
-| drive10 | tt, ff_cold | 76 s, 107 s (the four-cell core); 157 s at tt on the half-cell core beside other runs |
-| rugged | ff_cold | 9.3 and 9.8 min in two runs (eight phases of about 70 s, and the idle run); 1442 s in `make stress` beside CI |
-| pd_edge | tt, ff_cold | 17.8 min, 18.2 min with 400 ns after the edge; 447 s with 100 ns in `make stress` beside CI |
-| bias | tt | 38 s for the nominal run and its 30 mismatch samples, which signoff runs side by side |
-| model | tt | 10.4 min with its four ngspice runs one after another (`PA28_MODEL_JOBS=1`); 6.4 min side by side (`PA28_MODEL_JOBS=4`, ff_cold) |
-| model, two-tone run at a 200th | tt | 3.0 min each, alone |
+| bench | corner | before | after |
+|---|---|---|---|
+| power | tt | 83 s | 80 s |
+| sparam | tt | 3 s | 3 s |
+| bias | tt | 6 s a run (31 runs with its mismatch samples) | 6 s a run, 172 s for all 31 one at a time |
+| det | tt | 111 s a run (35 runs in a sign-off) | 85 s a run, the same deck (82 s of it the transient) |
+| loops | tt, ff_cold | 106 s, 117 s (3 s of it the rest run) | 128 s at tt |
+| drive10 | tt | 109 s | 140 s (busier machine, same work) |
+| model | tt | 299 s; ngspice 99 s rated, 256 s stepped, 295 s and 288 s two-tone | 237 s; ngspice 89 s, 232 s, 205 s and 197 s |
+| model | ss_cold | 307 s; ngspice 108 s, 260 s, 302 s, 283 s | two-tone runs 287 s and 280 s beside other jobs |
+| pd_edge | ff_cold | 447 s in `make stress` beside CI | 495 s |
+| rugged | ff_cold | 1442 s in `make stress` beside CI | 733 s |
+
+A two-tone run now takes 140,211 time points instead of 196,211, so the model bench's slowest run
+is the stepped one (129,572 points). Earlier figures: drive10 76 s and 107 s at tt and ff_cold on
+the four-cell core; rugged 9.3 and 9.8 min alone; pd_edge 17.8 and 18.2 min at tt and ff_cold with
+400 ns after the edge; the model bench 10.4 min with its runs one after another
+(`PA28_MODEL_JOBS=1`).
+
+`signoff run` queues every run of every row and runs as many at once as it has cores (`-j`, all 8
+by default), one core each. The model bench counts as one run, but starts four ngspice processes,
+so while its five corners run the machine carries up to 23 ngspice processes on 8 cores. The
+sign-off's time is therefore set by its total ngspice time over 8 cores rather than by any one
+bench. From the times above that total is about 10,500 s before and 9,400 s after: the model
+bench 940 s and 720 s a corner, the det bench's 30 mismatch samples about 3,300 s, the other
+benches about 440 s a corner. A sign-off that took 1530 s before should take about 1370 s now.
+Each det sample runs the whole transfer curve, although its row judges only the idle offset and
+the curves serve the datasheet's detector plot. A bench for that row that stops after the idle
+offset would save about 3,000 s and bring the sign-off near 16 minutes.
