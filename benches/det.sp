@@ -25,19 +25,18 @@ Vamp amp 0 pwl(0 0  10n 0  10.5n 0.1  35n 0.1  35.5n 0.17783  60n 0.17783  60.5n
 Brf  emf 0 v = 'v(amp)*sin(2*3.141592653589793*{f0}*time)'
 Vac  rfout emf dc 0 ac 1
 
-* The offset with no RF has a sigma of 4.0 mV over 30 mismatch samples at tt (extracted core,
-* sign-off run of 8e6c59e), against 23.0 mV read at -10 dBm: a reading there is uncertain by
-* about 17 % (one sigma) unless the idle offset is taken off.
-
 .control
 set num_threads=1
 save v(rfout) v(det) v(det_ref) v(xdut.xdet.xct.1) @r.xdut.xdet.xct.r1[i]
-+ @n.xdut.xdet.xmh.nsg13_hv_pmos[ids] @q.xdut.xdet.xqd.qnpn13g2[ic] @q.xdut.xdet.xqr.qnpn13g2[ic]
++ @n.xdut.xdet.xmh.nsg13_hv_pmos[ids]
++ @q.xdut.xdet.xqda.qnpn13g2[ic] @q.xdut.xdet.xqdb.qnpn13g2[ic] @q.xdut.xdet.xqdc.qnpn13g2[ic] @q.xdut.xdet.xqdd.qnpn13g2[ic] @q.xdut.xdet.xqra.qnpn13g2[ic] @q.xdut.xdet.xqrb.qnpn13g2[ic] @q.xdut.xdet.xqrc.qnpn13g2[ic] @q.xdut.xdet.xqrd.qnpn13g2[ic]
 
 * DETECTOR CURRENT FROM VCC, IDLE
 op
 rusage time
-let idet_ua = 1e6*(@n.xdut.xdet.xmh.nsg13_hv_pmos[ids] + @q.xdut.xdet.xqd.qnpn13g2[ic] + @q.xdut.xdet.xqr.qnpn13g2[ic])
+* the header and both four-instance followers
+let ifollow = @q.xdut.xdet.xqda.qnpn13g2[ic] + @q.xdut.xdet.xqdb.qnpn13g2[ic] + @q.xdut.xdet.xqdc.qnpn13g2[ic] + @q.xdut.xdet.xqdd.qnpn13g2[ic] + @q.xdut.xdet.xqra.qnpn13g2[ic] + @q.xdut.xdet.xqrb.qnpn13g2[ic] + @q.xdut.xdet.xqrc.qnpn13g2[ic] + @q.xdut.xdet.xqrd.qnpn13g2[ic]
+let idet_ua = 1e6*(@n.xdut.xdet.xmh.nsg13_hv_pmos[ids] + ifollow)
 echo "idet_ua = $&idet_ua"
 
 * TAP LOSS, SMALL SIGNAL
@@ -57,21 +56,18 @@ tran 0.2p 135n 0 3p
 rusage time trantime tranpoints
 let dd = v(det) - v(det_ref)
 let prf = v(rfout)*@r.xdut.xdet.xct.r1[i]
-meas tran d_off avg dd from=5n to=10n
 meas tran d_m10 avg dd from=30n to=35n
 meas tran d_m5 avg dd from=55n to=60n
 meas tran d_0 avg dd from=80n to=85n
 meas tran d_p5 avg dd from=105n to=110n
 meas tran d_p10 avg dd from=130n to=135n
 meas tran ptap_p10 avg prf from=130n to=135n
-let det_mv_offset = 1e3*d_off
 let det_mv_m10 = 1e3*d_m10
 let det_mv_m5 = 1e3*d_m5
 let det_mv_0 = 1e3*d_0
 let det_mv_p5 = 1e3*d_p5
 let det_mv_p10 = 1e3*d_p10
 let tap_loss_p10_db = 10*log10(1 + ptap_p10/10m)
-echo "det_mv_offset = $&det_mv_offset"
 echo "det_mv_m10 = $&det_mv_m10"
 echo "det_mv_m5 = $&det_mv_m5"
 echo "det_mv_0 = $&det_mv_0"
