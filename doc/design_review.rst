@@ -456,3 +456,175 @@ no part in it, who ran schematic cases in a scratch folder and stopped at five f
      - high
      - The ballast at half its first value (21.5 ohm a half cell): 7.3 %.
      - bias bench ``share``, sign-off.
+
+Review of the safe-and-linear work, first part
+----------------------------------------------
+
+Run on the extracted core at five corners, stress cases at ff_cold. Figures marked *sign-off*
+come from ``signoff run signoff/pa.toml`` on the sources named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - Pout 8.48 dBm and PAE 19.6 % at ss_hot, 0.48 dB over the 8 dBm row; crossings not rerun.
+     - high
+     - Emitter coil 45 to 32 pH, PTAT part of the reference 150 to 210 uA with the Vbe/R part
+       105 to 70 uA (attempts in the design notes). @E1FIG@
+     - power bench ``pout_target``, ``pae_target``; bias bench ``iq_target``; ``make crossings``
+       (doc/crossings.md).
+   * - E2
+     - The stack does not share: the common-base Vce swings 2.2 to 2.6 times the common-emitter
+       one.
+     - high
+     - Three attempts on the cascode-base RC and the T-match (design notes): a ratio of 1.3 costs
+       the slow corner more than the 8 dBm row allows. Not fixed.
+     - power bench ``vce_ratio`` (pending); drive10 prints it.
+   * - E3
+     - The sag row read vcas while the cascode bases, behind their 2 kohm feeds, fell 184 mV.
+     - high
+     - The row reads the worst of the eight cb nodes, vcas beside it. Mu doubled for vcas's own
+       headroom (88 to 35 mV at ss_hot). The bases' rectified current is not cut yet.
+     - drive10 ``vcas_sag`` (pending) and ``vcas_sag_mv``.
+   * - E4
+     - Detector follower reversed by 0.60 V at rated drive and 1.62 V at 10 dBm (ff_cold).
+     - high
+     - Four-instance followers behind an 8 fF tap. @E4FIG@
+     - power ``det_vbe_rev``, drive10 ``det_vbe_rev_drive10``, five corners.
+   * - E5
+     - Fill exclusion only in a tape-out view that no check read.
+     - high
+     - Magic's fillblock (NoMetFiller, 160/0) in pa_core itself; the second view is gone. The
+       kit's filler places no metal fill in the 22,785 um2 zone of the signed-off GDS (870 to
+       94 pieces a layer with the zone removed); the extraction is unchanged.
+     - ``signoff run signoff/pa_core.toml``; ``make fill-trial`` (layout notes).
+   * - E6
+     - Strap lengths copied by hand; the coll lead was drawn 98.6 um, not 85.3 um.
+     - medium
+     - pa_core.tcl prints every strap part from its own variables, layout/straps.py reads them
+       and writes the strap parameters of cells/pa28.sp. The coll lead is now 82.3 um, the top
+       edge lowered.
+     - ``make straps``; tests/test_straps.py.
+   * - E7
+     - The common-base collector's Metal1 carried 0.74 times the 2.5 mA column peak.
+     - medium
+     - Five Via1 on the kit's collector bar and Metal1 across its edge: 3.85 mA, 1.54 times.
+       The kit cell's own eight emitter Via1 stay at 1.3 times.
+     - ``make vias``; layout notes, current table; pending ``current_margin``.
+   * - E8
+     - mu 1.006 to 1.009 at 6.5 to 8 GHz with |S22| 0.99, 1.0018 at 1 GHz.
+     - medium
+     - A 75 ohm branch with a tank open at 28 GHz on the output port. @E8FIG@
+     - sparam ``mu``, ``mu_band`` (pending at 45 to 60 GHz).
+   * - E9
+     - 18 of 28 mutants of meas/ and model/fit.py lived; twoport took other vectors.
+     - medium
+     - Tests on unequal tones in both orders, the fit's figures, the AM-PM level count, each
+       refusal, the load-pull swing and coarse grid; twoport checks its vector names.
+     - unit tests (199).
+   * - E10
+     - CI took 26 to 34 minutes on 8 cores.
+     - medium
+     - Two-tone windows start 5 ns after the ramp; the detector's mismatch samples run a 10 ns
+       idle deck instead of the whole curve. @E10FIG@
+     - clean-clone ``.ci/run`` (README).
+   * - E11
+     - model.md, the datasheet and the layout fault patches carried earlier figures.
+     - low
+     - @E11FIX@
+     - reading.
+   * - E12
+     - Six benches retyped pa28's top level.
+     - medium
+     - Every bench places pa28 and probes through its hierarchy, with the extracted core's flat
+       names below it. Every figure at tt came out the same as before.
+     - bench notes; every bench.
+
+Review of the balanced-stack and clamp plan (read only)
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P6
+     - A 4.0 V clamp would be engaged at rated drive at tt and the fast corners.
+     - high
+     - No clamp is built. The output at which the first HBT reaches 2.0 V is recorded at each
+       corner for the transceiver's power control.
+     - ``make window`` (doc/window.md).
+   * - P7
+     - A capacitive tap passes no DC, so a clamp's threshold would move with vcc.
+     - medium
+     - No clamp is built.
+     - none.
+   * - P8
+     - A base feed low enough to hold 50 mV (about 440 ohm) makes each base 129 - j201 ohm and
+       burns 3.8 mW; vcas itself sagged 88 mV at ss_hot.
+     - high
+     - The feed stays 2 kohm. Mu doubled for vcas's headroom. Cutting the rectified current at its
+       cause needs the stack to share, which the slow corner cannot pay for yet.
+     - drive10 ``vcas_sag`` (pending).
+   * - P9
+     - Cutting the mirror's reference to clamp took 14 ns and reversed the common-emitter Vbe.
+     - medium
+     - No clamp is built.
+     - none.
+   * - P10
+     - CI was 26 to 34 minutes before any clamp.
+     - medium
+     - As E10.
+     - clean-clone ``.ci/run`` (README).
+
+Review of the output damping branch (read and simulated before it was kept)
+---------------------------------------------------------------------------
+
+The branch (rppd in series with a 2 nH, 16 fF tank from rfout to gnd) was given with the
+specification alone to a reader who had no part in it. It ran the sparam bench at five corners,
+the det and power benches, its own stress deck at 10 dBm into a 3:1 load and a DC deck of the
+resistor, and stopped at four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - mu stays under 1.05 from 45 GHz up at ff_cold and ff_hot (1.007 at 60 GHz), so the claim of
+       1.08 to 45 GHz was wrong; the branch is 87 - j238 ohm at 56 GHz and barely loads the port.
+     - medium
+     - Claim corrected in the design notes (1.08 to 40 GHz). The 45 to 60 GHz part stays open
+       after three attempts.
+     - sparam ``mu``, ``mu_band`` (pending).
+   * - F2
+     - The 2.5 fF tap of the same trial cut the detector's -10 dBm reading from 23.2 to 5.7 mV,
+       under twice the offset's sigma.
+     - medium
+     - Four-instance followers (half the offset's sigma) behind an 8 fF tap: 6.3 mV at -10 dBm,
+       0.40 V of reverse Vbe at 10 dBm.
+     - det bench; det_idle ``det_offset`` (30 samples).
+   * - F3
+     - The 2 x 0.4 um rppd is 87 ohm with its heads, not 52 ohm.
+     - low
+     - 3 x 0.6 um, 75 ohm with its heads, and the comment gives that value.
+     - reading; sparam bench.
+   * - F4
+     - At 10 dBm into 3:1 (ff_hot) the 2 um rppd carries 2.68 mA peak against 2.4 mA.
+     - low
+     - 3 um wide: 3.6 mA.
+     - reading.
