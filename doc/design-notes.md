@@ -181,10 +181,12 @@ reverse Vbe, as the power bench now does.
   sigma, behind an 8 fF tap: 0.40 V at 10 dBm at ff_cold and ff_hot, 6.3 mV at -10 dBm.
 - **Off-band damping.** Below the band C1 and the choke resonate near 7.8 GHz and short t, so
   the output port reflected fully from 5 to 15 GHz. A supply resistor cannot damp it, because
-  the benches' vcc is an ideal source. A branch at the output port, 75 ohm in series with a 2 nH
-  and 16 fF tank open at 28 GHz, lifts mu to 1.08 and more from 1 to 40 GHz and |delta| from
-  0.985 to 0.79, for 0.05 dB at ss_hot. A 1 nH tank cost 0.1 dB, and the same branch at t did
-  nothing. From 45 to 60 GHz the port still reflects 0.95 to 0.96 behind C2, and mu stays 1.007
+  the benches' vcc is an ideal source. A branch at the output port, 75 ohm in series with a tank
+  open at 28 GHz, damps it. With a 2 nH and 16 fF tank mu rose to 1.08 and more from 1 to 40 GHz
+  and |delta| fell from 0.985 to 0.73, but PAE at ss_hot fell 0.4 points, because the branch
+  loads the second harmonic (0.26 points short of 21 % in a sign-off run). A 4 nH and 8 fF tank
+  gave 9.19 dBm and 21.0 % at ss_hot, with mu at least 1.057 from 4 to 40 GHz. A 1 nH tank cost
+  0.1 dB, and the same branch at t did nothing. From 45 to 60 GHz the port still reflects 0.95 to 0.96 behind C2, and mu stays 1.007
   (ff_cold) to 1.044 (ss_hot) at 60 GHz. 6 and 8.6 ohm base stoppers with the branch moved it to
   1.018 and 1.023 at ff_cold for 0.25 and 0.6 dB of S21 (pending `mu`, `mu_band`).
 
