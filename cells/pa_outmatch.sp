@@ -18,11 +18,12 @@ Xc2 t out cap_cmim w=13.95u l=13.95u          $ 292 fF series arm, -j19 ohm
 * OFF-BAND DAMPING
 * Below the band C1 and the choke resonate near 7.8 GHz and short t, so the output port was
 * nearly lossless there (|S22| 0.99, mu 1.002 to 1.009 from 1 to 8 GHz). The tank is open at
-* 28 GHz and elsewhere leaves the resistor on the port. A 2 nH tank cost 0.4 points of PAE at
-* ss_hot by loading the second harmonic; 4 nH gave 0.2 points of it back.
+* 28 GHz and elsewhere leaves the resistor on the port. It loads the second harmonic too, which
+* costs 0.4 points of PAE at ss_hot. A 4 nH tank gave 0.2 points back, but the model bench's
+* stepped run then stalled at 10 dBm at ss_hot.
 Xrtr out tr gnd rppd w=3u l=0.6u              $ 75 ohm with its heads; 3.6 mA rating for 2.7 mA peak
-Xltr tr gnd coil_q15 l=4n                     $ with Xctr, resonant at 28 GHz
-Xctr tr gnd cap_cmim w=2.31u l=2.31u          $ 8 fF
+Xltr tr gnd coil_q15 l=2n                     $ with Xctr, resonant at 28 GHz
+Xctr tr gnd cap_cmim w=3.27u l=3.27u          $ 16 fF
 
 * ESTIMATED WIRE LOADS
 cw_coll coll gnd 5f                           $ 40 um of TopMetal2 to the choke and C1

@@ -5,9 +5,10 @@ for the transmit chain of a 5G millimetre-wave transceiver. It delivers at least
 at 2 dBm available drive at every corner of 2.375 to 2.625 V and -20 to 85 C, with its core drawn
 and extracted. The core (unit array, cascode, bias) is laid out in Magic; the matching networks,
 whose coils are lumped Q = 15 models, stay outside it. The common-base HBTs take their bases from
-a stiff buffered vcas through a small RC in each half cell, so the two HBTs of each stack share
-the collector swing, and the core's straps are fed from their centres with their inductance in
-every bench.
+a stiff buffered vcas through a small RC in each half cell, so their bases follow part of the
+collector swing, and the core's straps are fed from their centres with their inductance, read
+from the drawing's own script, in every bench. The slow hot corner is designed for 9 dBm; the
+fast corners' swing is left to the transceiver's power control through the detector.
 
 ## Block diagram
 
@@ -16,19 +17,22 @@ every bench.
                                                                    │
                                                                   L_C choke (Q15, 210 pH)
                                                                    │
- rfin ── shunt L ── C_blk ── stabiliser ── Rbs ── rfb ─┬─────────┬─ coll ─┴─ C1 ──┬── C2 ──┬── rfout
- 50 ohm  └────────────── pa_inmatch ──────────┘        │ pa_core │                L_T      │   50 ohm
-                                                       │ (drawn) │                 │     pa_det (tap)
- pd ───────────────────────────────────────────────────┤         │                gnd    det, det_ref
-                                                       └─ emit ──┘    └──── pa_outmatch ───┘
-                                                            │
-                                                           L_E (Q15, 45 pH) to gnd
+ rfin ── shunt L ── C_blk ── stabiliser ── Rbs ── rfb ─┬─────────┬─ coll ─┴─ C1 ──┬── C2 ──┬───────┬── rfout
+ 50 ohm  └────────────── pa_inmatch ──────────┘        │ pa_core │                L_T      │       │   50 ohm
+                                                       │ (drawn) │                 │     75 ohm  pa_det (tap)
+ pd ───────────────────────────────────────────────────┤         │                gnd      │     det, det_ref
+                                                       └─ emit ──┘                   2 nH || 16 fF
+                                                            │                            │
+                                                           L_E (Q15, 32 pH) to gnd      gnd
+                                                                  └──────── pa_outmatch ───┘
 
  pa_core = 8 x pa_unit, interleaved half cells (three npn13G2 Nx=1 on a 21.5 ohm rppd ballast with
            1 pF across it, under three npn13G2 Nx=1 common-base devices whose bases sit on a 2 kohm,
            20 fF RC from vcas) + pa_bias (PTAT and Vbe/R reference with start-up, beta-helper
            mirror, flipped-follower vcas buffer, pd switches, detector sinks) + decoupling
- The core's rfb, emit and coll straps are placed as series L and R at its ports (layout/straps.py).
+ The core's rfb, emit and coll straps are placed as series L and R at its ports; layout/straps.py
+ writes them from the strap table that layout/pa_core.tcl prints. The output's damping branch
+ (75 ohm in series with a tank open at 28 GHz) loads the port off-band only.
 ```
 
 ## Ports (`cells/pa28.sp`)
@@ -127,13 +131,13 @@ amplifier for 5G handsets, an undergraduate thesis in Portuguese, chapters 2 and
 | published | here | reason |
 |---|---|---|
 | MOS device | npn13G2 (VBIC, self-heating on), each emitter its own Nx=1 instance | the kit's MOS are too slow at 28 GHz; Nx=1 is the kit's drawn device, and six instances average six area draws |
-| one device, 2.7 V | stacked cascode of npn13G2 on 2.5 V, the common-base bases on a flipped-follower vcas through 2 kohm and 20 fF in each half cell | BVceo 1.4 V minimum: the bases follow part of the swing while their DC is held, so the stack shares the collector swing |
-| source inductor | emitter degeneration: a 45 pH Q=15 coil from the array's common emitter to ground; rppd ballast per half cell, bypassed at RF by cap_cmim | the coil for stability, as the source inductor was; the ballast for DC current sharing only, at 0.6 VT of DC drop so that it self-biases the array little under drive |
-| bias from the load line, ideal feeds | PTAT-weighted reference (150 uA PTAT, 105 uA Vbe/R) into a beta-helper mirror, Q=15 choke and cap_cmim decoupling | real parts; the PTAT weight holds the array's gm at ss_hot |
+| one device, 2.7 V | stacked cascode of npn13G2 on 2.5 V, the common-base bases on a flipped-follower vcas through 2 kohm and 20 fF in each half cell | BVceo 1.4 V minimum: the bases follow part of the swing while their DC is held; a larger share cost the slow corner more gain than it has |
+| source inductor | emitter degeneration: a 32 pH Q=15 coil from the array's common emitter to ground; rppd ballast per half cell, bypassed at RF by cap_cmim | the coil sets the gain at the slow corner and, with the stabiliser, K at the fast one; the ballast for DC current sharing only, at 0.6 VT of DC drop so that it self-biases the array little under drive |
+| bias from the load line, ideal feeds | PTAT-weighted reference (210 uA PTAT, 70 uA Vbe/R) into a beta-helper mirror, Q=15 choke and cap_cmim decoupling | real parts; the PTAT weight holds the array's gm at ss_hot |
 | ideal L and C | coil model `coil_q15` (metal DC resistance, loss resistor for Q=15 at 28 GHz) outside the drawn core; cap_cmim, rppd | the kit has no coil model for ngspice |
-| load-pull in a commercial simulator | load-pull in ngspice transient (`meas/loadpull.py`), then the output match resized on the extracted core | open flow; the drawn collector carries 71 fF with its lead to the core's top edge |
+| load-pull in a commercial simulator | load-pull in ngspice transient (`meas/loadpull.py`), then the output match resized on the extracted core | open flow; the drawn collector carries 76 fF with its lead to the core's top edge |
 | plain input match | L-match with a stabiliser (series rppd bypassed by 0.8 pF, shunt rppd-cmim) and a 4.3 ohm base stopper | K > 1 from 1 to 60 GHz at ff_cold, where gain is highest; the stopper damps the 57 pH base strap near 60 GHz |
-| two-capacitor T-match | T-match whose collector-side capacitor (2 pF) is mostly a DC block | the choke and the shunt coil resonate the extracted collector at the lowest loss |
+| two-capacitor T-match | T-match whose collector-side capacitor (2 pF) is mostly a DC block, and a damping branch on the output port (75 ohm behind a tank open at 28 GHz) | the choke and the shunt coil resonate the extracted collector at the lowest loss; off-band the T-match alone left the port lossless (mu 1.002) |
 
 The second cut, against the first: unit ballast 65 to 21.5 ohm on six Nx=1 instances a side,
 reference 170 to 255 uA and PTAT-weighted, base feed 1.04 kohm to 584 ohm, vcas decoupling 70 to
@@ -147,6 +151,15 @@ with a 2 kohm, 20 fF RC at each half cell's cascode bases, a 4.3 ohm base stoppe
 match for the 71 fF collector (choke 210 pH, shunt arm 541 pH, series arm 292 fF), detector
 pull-downs and a held vcas in power-down. The transistors' OP1dB rose from 4.8 to 9.4 dBm at tt
 and the common-base Vce peak at ff_cold fell from 3.05 to 2.66 V.
+
+The fourth cut, against the third: the emitter coil 45 to 32 pH and the reference 255 to 280 uA
+with a larger PTAT part, for 9 dBm at ss_hot; a damping branch on the output port; the detector
+on four-instance followers behind an 8 fF tap, so that no follower's junction sees more than
+0.5 V of reverse Vbe at 10 dBm drive; Mu 60 to 120 um for vcas's headroom at the low supply. The
+layout draws its fill exclusion (Magic's fillblock) in the signed-off view, prints its straps for
+layout/straps.py, lands the collectors' Via1 on the kit's bar and lowers its top edge. Every
+bench now places pa28. The stack's share of the swing, the cascode bases' sag under overdrive
+and mu above 45 GHz stay open after three attempts each (signoff/pending).
 
 ## Commands
 
@@ -174,6 +187,8 @@ Others, outside CI:
 - `make crossings`: each block's shortest bench at the crossings of the specification's ranges,
   and the power bench at the five corners; it prints the output's spread at rated drive over all
   nine (doc/crossings.md).
+- `make window`: the power bench's stepped drive at each corner, with the output at which the
+  first HBT reaches 2.0 V of Vce and the detector's reading there (doc/window.md).
 - `make stress`: the rugged bench (3:1 mismatch at eight phases) and the pd edge under drive at
   ff_cold, about 15 minutes, from signoff/stress/pa_stress.toml (doc/stress.md).
 - `make loadpull`: the load-pull sweep on the extracted core at tt (about 10 minutes on 4 ngspice

@@ -185,8 +185,11 @@ reverse Vbe, as the power bench now does.
   open at 28 GHz, damps it. With a 2 nH and 16 fF tank mu rose to 1.08 and more from 1 to 40 GHz
   and |delta| fell from 0.985 to 0.73, but PAE at ss_hot fell 0.4 points, because the branch
   loads the second harmonic (0.26 points short of 21 % in a sign-off run). A 4 nH and 8 fF tank
-  gave 9.19 dBm and 21.0 % at ss_hot, with mu at least 1.057 from 4 to 40 GHz. A 1 nH tank cost
-  0.1 dB, and the same branch at t did nothing. From 45 to 60 GHz the port still reflects 0.95 to 0.96 behind C2, and mu stays 1.007
+  gave 9.19 dBm and 21.0 % at ss_hot, with mu at least 1.057 from 4 to 40 GHz, but in the
+  sign-off run the model bench's stepped run at ss_hot stopped with 'timestep too small' at the
+  ramp to 10 dBm after 3009 s of ngspice time, and the gear rerun did not finish within the
+  command's time-out. The 2 nH tank is kept, and PAE at ss_hot stays 0.16 points short of 21 %
+  (pending `pae_target`). A 1 nH tank cost 0.1 dB, and the same branch at t did nothing. From 45 to 60 GHz the port still reflects 0.95 to 0.96 behind C2, and mu stays 1.007
   (ff_cold) to 1.044 (ss_hot) at 60 GHz. 6 and 8.6 ohm base stoppers with the branch moved it to
   1.018 and 1.023 at ff_cold for 0.25 and 0.6 dB of S21 (pending `mu`, `mu_band`).
 

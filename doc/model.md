@@ -27,7 +27,9 @@ its own.
 
 The `model` bench (`benches/model.py`, a command bench of `signoff/pa.toml`) runs at every
 corner on the same netlists as the other benches: the drawn core extracted, the networks as
-schematics, 50 ohm source and load, pd driven low through 1 kohm. It makes two ngspice runs.
+schematics, 50 ohm source and load, pd driven low through 1 kohm. It makes four ngspice runs at
+once: the two below and the two two-tone runs of the transistors (tones 100 MHz apart at -25 and
+-20 dBm a tone, their window from 5 ns after the ramp).
 
 - A stepped-drive run of 14 levels from -20 to +10 dBm available, never at the rated 2 dBm
   (the nearest are 1 and 3 dBm). The first level settles for 10 ns and each later one for 2 ns
