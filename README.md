@@ -48,57 +48,68 @@ fast corners' swing is left to the transceiver's power control through the detec
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 9377cbe with an empty HOME:
-`signoff run signoff/pa.toml` on the drawn core's Magic extraction (capacitance only,
-`build/gds/pa_core.gds`), with the core's straps placed at its ports and the blocks around it as
-schematics. It ends SIGNOFF OPEN: every binding row is met at every corner, and the project rows
-that miss stand in `signoff/pending` with their figures. The model rows are the SystemVerilog
-model, fitted at each corner to the same run's stepped-drive transistor run (doc/model.md).
+The figures are from `signoff run signoff/pa.toml` on commit db403f4, whose circuit, benches and
+configuration are those of @CICOMMIT@, where `.ci/run` on a clean clone with an empty HOME gave
+the same verdict (@CIRESULT@). The core is the drawn core's Magic extraction (capacitance only,
+`build/gds/pa_core.gds`), with its straps placed at its ports and the blocks around it as
+schematics. signoff words such rows "met on the schematic", because the networks around the core
+are schematics. The run ends SIGNOFF OPEN: every binding row is met at every corner, and the
+project rows that miss stand in `signoff/pending` with their figures. The model rows are the
+SystemVerilog model, fitted at each corner to the same run's stepped-drive transistor run
+(doc/model.md).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 10.19 | 9.54 | 8.48 | 11.41 | 10.72 | met |
-| pae (%) | >= 18 | 26.3 | 25.3 | 19.6 | 31.2 | 26.1 | met |
-| k, least Rollett K, 1 to 60 GHz | > 1 | 1.64 | 1.79 | 1.95 | 1.24 | 1.33 | met |
-| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | met |
-| s11, worst 27 to 29 GHz (dB) | <= -7 | -22.5 | -19.4 | -17.7 | -31.0 | -28.8 | met |
-| iq, quiescent supply current (mA) | <= 8 | 6.25 | | | | | met |
-| settle, bias error from 50 ns after enable (%) | <= 5 | 0.20 | 0.29 | 0.12 | 0.16 | 0.02 | met |
-| share, worst cell of 30 samples (%) | <= 10 | 6.52 | | | | | met |
-| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.09 | 0.05 | 0.15 | 0.01 | 0.15 | met |
-| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 9.40 | 8.06 | 8.85 | 8.67 | 9.20 | open |
-| oip3_tr, two tones 100 MHz apart at -25 dBm a tone, transistors (dBm), project row | >= 17 | 15.3 | 13.1 | 13.3 | 16.7 | 17.8 | open |
-| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 11.15 | 10.88 | 10.48 | 11.09 | 10.60 | met |
-| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 17.9 | 14.3 | 13.2 | 20.0 | 20.9 | missed at ss |
-| mu, least Edwards-Sinsky mu, 1 to 60 GHz, project row | >= 1.05 | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 | open |
-| vcas_sag, vcas from idle to 10 dBm in (mV), project row | <= 50 | 34 | 34 | 88 | 12 | 53 | open |
-| vcb_pk_drive10, largest Vcb at 10 dBm in (V), project row | <= 2.5 | 2.63 | 2.37 | 2.25 | 3.00 | 2.88 | open |
-| ioff, supply current with pd high (uA), project row | <= 10 | 1.94 | 1.53 | 2.33 | 1.57 | 1.47 | met |
-| pd_vbe_rev, largest reverse Vbe with pd high (V), project row | <= 0.5 | 0.15 | 0.16 | 0.15 | 0.14 | 0.14 | met |
+| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 11.02 | 10.26 | 9.15 | 12.35 | 11.65 | met |
+| pae (%) | >= 18 | 28.1 | 26.9 | 20.8 | 33.6 | 28.1 | met |
+| k, least Rollett K, 1 to 60 GHz | > 1 | 1.63 | 1.81 | 1.94 | 1.43 | 1.46 | met |
+| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.733 | 0.738 | 0.735 | 0.731 | 0.728 | met |
+| s11, worst 27 to 29 GHz (dB) | <= -7 | -16.7 | -15.1 | -14.3 | -20.7 | -19.3 | met |
+| iq, quiescent supply current (mA) | <= 8 | 6.80 | | | | | met |
+| settle, bias error from 50 ns after enable (%) | <= 5 | 0.13 | 0.29 | 0.70 | 0.17 | 0.05 | met |
+| share, worst cell of 30 samples (%) | <= 10 | 7.16 | | | | | met |
+| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.11 | 0.04 | 0.16 | 0.02 | 0.17 | met |
+| pout_target, output power at 2 dBm in (dBm), project row | >= 9 | 11.02 | 10.26 | 9.15 | 12.35 | 11.65 | met |
+| pae_target (%), project row | >= 21 | 28.1 | 26.9 | 20.8 | 33.6 | 28.1 | open at ss_hot |
+| iq_target (mA), project row | <= 7 | 6.80 | | | | | met |
+| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 8.52 | 6.33 | 6.19 | 9.42 | 8.86 | open |
+| oip3_tr, two tones 100 MHz apart at -25 dBm a tone, transistors (dBm), project row | >= 17 | 15.2 | 13.2 | 13.7 | 16.6 | 18.1 | open |
+| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 11.09 | 10.90 | 9.81 | 11.44 | 10.34 | missed at ss_hot |
+| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 18.7 | 15.1 | 14.7 | 20.4 | 21.8 | missed at ss |
+| mu, least Edwards-Sinsky mu, 1 to 60 GHz, project row | >= 1.05 | 1.031 | 1.038 | 1.041 | 1.021 | 1.023 | open |
+| mu_band, least mu, 4 to 60 GHz, project row | >= 1.05 | 1.031 | 1.038 | 1.041 | 1.021 | 1.023 | open |
+| vce_ratio, common-base over common-emitter peak-to-peak Vce, project row | <= 1.3 | 2.48 | 2.53 | 2.21 | 2.37 | 2.27 | open |
+| vcas_sag, worst cascode-base node from idle to 10 dBm in (mV), project row | <= 50 | 248 | 180 | 282 | 191 | 361 | open |
+| vcas itself from idle to 10 dBm in (mV), printed | | 14 | 6 | 34 | 30 | 65 | |
+| vcb_pk_drive10, largest Vcb at 10 dBm in (V), project row | <= 2.5 | 2.56 | 2.29 | 2.15 | 3.00 | 2.85 | open |
+| det_vbe_rev, detector followers' reverse Vbe at 2 dBm in (V), project row | <= 0.5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| det_vbe_rev_drive10, the same at 10 dBm in (V), project row | <= 0.5 | 0.21 | 0.04 | 0.07 | 0.40 | 0.40 | met |
+| ioff, supply current with pd high (uA), project row | <= 10 | 2.08 | 1.80 | 2.82 | 1.70 | 1.64 | met |
+| pd_vbe_rev, largest reverse Vbe with pd high (V), project row | <= 0.5 | 0.14 | 0.15 | 0.15 | 0.13 | 0.13 | met |
 | pd_vce, largest Vce with pd high (V), project row | <= 2.0 | 2.50 | 2.38 | 2.38 | 2.63 | 2.63 | open |
-| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 10.1 | 8.8 | 8.3 | 13.7 | 11.0 | met |
-| det_current, detector idle current (uA), project row | <= 200 | 125 | 97 | 125 | 125 | 168 | met |
-| det_tap_loss, output taken by the detector's tap at +10 dBm (dB), project row | <= 0.1 | 0.008 | 0.009 | 0.010 | 0.007 | 0.007 | met |
-| det_offset, sigma of det - det_ref, 30 samples (mV), stretch | <= 4.6 | 3.69 | | | | | met |
+| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 8.8 | 9.7 | 7.2 | 12.9 | 13.9 | met |
+| det_current, detector idle current (uA), project row | <= 200 | 126 | 97 | 126 | 126 | 173 | met |
+| det_tap_loss, output taken by the detector's tap at +10 dBm (dB), project row | <= 0.1 | 0.004 | 0.005 | 0.005 | 0.003 | 0.003 | met |
+| det_offset, sigma of det - det_ref, 30 samples (mV), stretch | <= 4.6 | 2.88 | | | | | met |
 
-The transistors' own 1 dB point rose from 4.8 to 9.4 dBm at tt with the ballast halved and the
-cascode bases on a stiff source, and their OIP3 at -25 dBm a tone reads 13.1 to 17.8 dBm. Both
-stay under their rows, most at the slow corners (signoff/pending). The model's AM-PM is fitted up
-to the level where the transistors' phase turns back (doc/model.md). The planted circuit fault
+The emitter coil of 32 pH gives ss_hot 9.15 dBm, while the transistors' own 1 dB point fell at
+the slow corners (6.2 dBm at ss_hot against 8.85 dBm on the third cut, with 45 pH). PAE at ss_hot is 0.16 points
+short of its 21 % target. The common-base HBT still takes 2.2 to 2.5 times the common-emitter
+one's swing, and under 10 dBm drive its rectified base current pulls the cascode bases 180 to
+360 mV down behind their feeds, while vcas itself holds within 65 mV. The planted circuit fault
 (pa_outmatch's series capacitor a tenth of its size) is caught by `pout_tt`, and the planted bias
-fault (Rr with w and l exchanged) by `iq` (59 mA at tt).
+fault (Rr with w and l exchanged) by `iq`.
 
 `signoff run signoff/pa_core.toml` on the drawn core alone ends SIGNOFF PASS: DRC clean, LVS
-matched, area 45,577 um2, the locked settle row met at tt, ss_cold and ff_hot, and both layout
+matched, area 41,936 um2, the locked settle row met at tt, ss_cold and ff_hot, and both layout
 faults (a missing via under a ballast, one ballast drawn at another width) caught by LVS.
 
-Other figures of the same run at tt: S21 at 28 GHz 9.35 dB, S22 -9.7 dB, S12 -24.0 dB, power gain
-at 2 dBm in 8.2 dB, Pdc 33.8 mW, vcas 2.10 V; the detector reads 0.540 V (det - det_ref) at rated
-drive. The output at rated drive spreads 2.9 dB over the corners (8.48 dBm at ss_hot to 11.41 dBm
-at ff_cold). `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges and prints the spread over corners and crossings; it was not run again on
-this cut, so doc/crossings.md is still the second cut's (signoff/pending).
-`make stress` runs the 3:1 mismatch and the pd edge under drive at ff_cold (doc/stress.md).
+Other figures of the same run at tt: S21 at 28 GHz 10.5 dB, S22 -10.7 dB, S12 -25.3 dB, power
+gain at 2 dBm in 9.0 dB, Pdc 39.3 mW, vcas 2.11 V; the detector reads 0.261 V (det - det_ref) at
+rated drive and 6.3 mV at -10 dBm output. The output at rated drive spreads 3.2 dB over the
+corners (9.15 dBm at ss_hot to 12.35 dBm at ff_cold). `make crossings` runs each block's shortest
+bench at the crossings of the specification's ranges (doc/crossings.md), and `make window` records
+the output at which the first HBT reaches 2.0 V (doc/window.md).
 
 ### Vce of each HBT group at 2 dBm drive (V)
 
@@ -109,10 +120,10 @@ under 0.4 V are open (`signoff/pending`).
 
 | group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| common-emitter, peak / least | 1.62 / 0.71 | 1.43 / 0.62 | 1.54 / 0.81 | 1.72 / 0.63 | 1.83 / 0.81 |
-| common-base, peak / least | 2.31 / 0.18 | 2.23 / 0.22 | 1.92 / 0.23 | 2.66 / 0.15 | 2.36 / 0.15 |
-| bias block, peak / least | 1.71 / 0.54 | 1.69 / 0.30 | 1.62 / 0.46 | 1.81 / 0.64 | 1.89 / 0.68 |
-| detector, peak / least | 1.60 / 1.03 | 1.61 / 1.09 | 1.52 / 1.09 | 1.68 / 0.99 | 1.58 / 0.98 |
+| common-emitter, peak / least | 1.57 / 0.63 | 1.41 / 0.56 | 1.58 / 0.75 | 1.69 / 0.55 | 1.79 / 0.73 |
+| common-base, peak / least | 2.45 / 0.17 | 2.33 / 0.21 | 2.02 / 0.22 | 2.82 / 0.14 | 2.52 / 0.14 |
+| bias block, peak / least | 1.69 / 0.54 | 1.69 / 0.30 | 1.60 / 0.46 | 1.79 / 0.64 | 1.87 / 0.69 |
+| detector, peak / least | 1.56 / 1.27 | 1.58 / 1.31 | 1.48 / 1.27 | 1.65 / 1.27 | 1.54 / 1.21 |
 
 ### Time on this machine (8 cores)
 

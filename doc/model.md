@@ -40,8 +40,8 @@ once: the two below and the two two-tone runs of the transistors (tones 100 MHz 
 
 `model/fit.py` fits the parameters to the stepped run (doc/measurements.md). On the stacked
 cascode the transistors' phase rises by a few degrees and then turns back once the common-base
-HBTs saturate (at tt +5.2 degrees at 1 dBm, then +1.7 degrees at 10 dBm; at ff_cold +4.4 and
-then -10.1 degrees). The saturating AM-PM cannot follow that, so its fit takes the levels up to
+HBTs saturate (on the third cut, at tt +5.2 degrees at 1 dBm, then +1.7 degrees at 10 dBm; at
+ff_cold +4.4 and then -10.1 degrees). The saturating AM-PM cannot follow that, so its fit takes the levels up to
 the one where the phase has moved back by more than 0.5 degree, and the bench prints how many
 (`am_pm_levels`). A stepped run that the trapezoidal rule stops with 'timestep too small' is run
 again with gear integration, and the bench says so. Above that level the model's phase keeps rising while the transistors' falls.
@@ -55,29 +55,30 @@ corner on an idle machine, most of it the stepped run.
 
 ## Results
 
-From `signoff run signoff/pa.toml` in `.ci/run` on a clean clone of commit 9377cbe (extracted
-core, third cut). Psat is the model's VSAT as power. The AM-AM residuals are rms / largest over
+From `signoff run signoff/pa.toml` on commit db403f4 (extracted core, fourth cut; README). Psat
+is the model's VSAT as power. The AM-AM residuals are rms / largest over
 the 14 levels, the AM-PM ones over the levels up to the phase's turn.
 
 | corner | GAIN | VSAT (Psat) | P | PHI_SAT (deg) | A_PHI (V) | AM-AM fit (dB) | AM-PM fit (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.827 (9.03 dB) | 1.917 V (15.65 dBm) | 1.30 | 13.5 | 0.427 | 0.20 / 0.30 | 0.22 / 0.32 (8 levels) |
-| ss_cold | 2.575 (8.22 dB) | 1.724 V (14.73 dBm) | 1.43 | 10.7 | 0.275 | 0.24 / 0.40 | 0.39 / 0.61 (9 levels) |
-| ss_hot | 2.270 (7.12 dB) | 1.627 V (14.23 dBm) | 1.46 | 9.2 | 0.256 | 0.21 / 0.33 | 0.43 / 0.84 (14 levels) |
-| ff_cold | 3.347 (10.49 dB) | 2.389 V (17.56 dBm) | 1.04 | 43.2 | 0.916 | 0.17 / 0.30 | 0.21 / 0.31 (7 levels) |
-| ff_hot | 3.142 (9.94 dB) | 2.253 V (17.05 dBm) | 1.04 | 23.6 | 0.951 | 0.14 / 0.25 | 0.11 / 0.16 (7 levels) |
+| tt | 3.215 (10.14 dB) | 1.819 V (15.20 dBm) | 1.38 | 14.8 | 0.430 | 0.21 / 0.33 | 0.21 / 0.34 (7 levels) |
+| ss_cold | 2.842 (9.07 dB) | 1.620 V (14.19 dBm) | 1.57 | 12.9 | 0.300 | 0.25 / 0.45 | 0.26 / 0.49 (8 levels) |
+| ss_hot | 2.556 (8.15 dB) | 1.569 V (13.91 dBm) | 1.38 | 8.5 | 0.258 | 0.25 / 0.36 | 0.47 / 0.99 (14 levels) |
+| ff_cold | 3.852 (11.71 dB) | 2.191 V (16.81 dBm) | 1.17 | 23.4 | 0.554 | 0.16 / 0.29 | 0.21 / 0.35 (6 levels) |
+| ff_hot | 3.695 (11.35 dB) | 2.136 V (16.59 dBm) | 1.06 | 74.1 | 1.976 | 0.15 / 0.23 | 0.09 / 0.15 (6 levels) |
 
 | corner | Pout at 2 dBm, transistors (dBm) | model (dBm) | model_pout (dB, limit 0.5) | OP1dB, model (dBm) | OP1dB, transistors (dBm) | OIP3, model (dBm) | OIP3, transistors (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 10.20 | 10.28 | 0.09 | 11.15 | 9.40 | 17.9 | 15.3 |
-| ss_cold | 9.54 | 9.60 | 0.05 | 10.88 | 8.06 | 14.3 | 13.1 |
-| ss_hot | 8.48 | 8.63 | 0.15 | 10.48 | 8.85 | 13.2 | 13.3 |
-| ff_cold | 11.41 | 11.40 | 0.01 | 11.09 | 8.67 | 20.0 | 16.7 |
-| ff_hot | 10.72 | 10.87 | 0.15 | 10.60 | 9.20 | 20.9 | 17.8 |
+| tt | 11.02 | 11.13 | 0.11 | 11.09 | 8.52 | 18.7 | 15.2 |
+| ss_cold | 10.26 | 10.30 | 0.04 | 10.90 | 6.33 | 15.1 | 13.2 |
+| ss_hot | 9.16 | 9.32 | 0.16 | 9.81 | 6.19 | 14.7 | 13.7 |
+| ff_cold | 12.35 | 12.37 | 0.02 | 11.44 | 9.42 | 20.4 | 16.6 |
+| ff_hot | 11.65 | 11.82 | 0.17 | 10.34 | 8.86 | 21.8 | 18.1 |
 
-The locked row `model_pout` is met at every corner, with 0.15 dB the largest error. The model's
-OP1dB lies 1.4 to 2.8 dB above the transistors', because the Rapp curve saturates harder than the
-stack compresses. The transistors' OIP3 is read from tones 100 MHz apart at -25 dBm a tone.
+The locked row `model_pout` is met at every corner, with 0.17 dB the largest error. The model's
+OP1dB lies 1.5 to 4.6 dB above the transistors', because the Rapp curve saturates harder than the
+stack compresses; the gap is largest at the slow corners, where the 32 pH emitter coil left the
+transistors' gain falling early. The transistors' OIP3 is read from tones 100 MHz apart at -25 dBm a tone.
 Earlier cuts' tables are in the history of this file.
 
 ## What the model does not follow
@@ -97,11 +98,12 @@ Earlier cuts' tables are in the history of this file.
   would miss by far more on the transistors.
 - **OIP3.** With P above 1, the Rapp curve adds no third-order term, so the model's small-signal
   IM3 comes from its AM-PM alone, through PHI_SAT / A_PHI^2. The stepped drive fixes the phase
-  curve's size but leaves its knee loosely bound: at ff_cold the transistors' phase rises 7
-  degrees and then falls 5, which the saturating curve cannot follow, so A_PHI sinks to 0.08 V
-  and the model's OIP3 to 10.7 dBm. Transistor two-tone runs at -20 dBm a tone read 13.4 (tt),
-  11.4 (ss_hot) and 15.0 dBm (ff_cold), against the model's 13.9, 12.9 and 10.7 dBm, and the
-  transistors' IM3 flattens above -12 dBm a tone, which the model does not (doc/sweeps.md).
+  curve's size but leaves its knee loosely bound, and the fit stops at the phase's turn (6 to 8
+  levels, 14 at ss_hot). The model's OIP3 therefore lies 1.1 to 3.7 dB above the transistors'
+  two-tone figure (14.7 against 13.7 dBm at ss_hot, 20.4 against 16.6 dBm at ff_cold). On the
+  second cut the same fit ended with A_PHI at 0.08 V at ff_cold and put the model's OIP3 10.7 dBm
+  there, under the transistors'; the table above is the present fit. The transistors' IM3
+  flattens above -12 dBm a tone, which the model does not (doc/sweeps.md, second cut).
 - **Memory.** The model has none. The bias loops settle in nanoseconds, so two tones 10 MHz
   apart see a bias that follows the envelope, which the model does not hold.
 
