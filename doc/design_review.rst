@@ -476,7 +476,7 @@ come from ``signoff run signoff/pa.toml`` on the sources named in the README.
      - Pout 8.48 dBm and PAE 19.6 % at ss_hot, 0.48 dB over the 8 dBm row; crossings not rerun.
      - high
      - Emitter coil 45 to 32 pH, PTAT part of the reference 150 to 210 uA with the Vbe/R part
-       105 to 70 uA (attempts in the design notes). @E1FIG@
+       105 to 70 uA (attempts in the design notes). Sign-off run of db403f4: 9.15 dBm at ss_hot and 9.15 to 12.35 dBm over the corners; PAE at ss_hot 20.84 %, 0.16 points short of 21 % (pending); iq 6.80 mA at tt.
      - power bench ``pout_target``, ``pae_target``; bias bench ``iq_target``; ``make crossings``
        (doc/crossings.md).
    * - E2
@@ -495,7 +495,7 @@ come from ``signoff run signoff/pa.toml`` on the sources named in the README.
    * - E4
      - Detector follower reversed by 0.60 V at rated drive and 1.62 V at 10 dBm (ff_cold).
      - high
-     - Four-instance followers behind an 8 fF tap. @E4FIG@
+     - Four-instance followers behind an 8 fF tap. Largest reverse Vbe 0.40 V at 10 dBm (ff_hot), none at rated drive; the -10 dBm reading fell from 23 to 6.3 mV.
      - power ``det_vbe_rev``, drive10 ``det_vbe_rev_drive10``, five corners.
    * - E5
      - Fill exclusion only in a tape-out view that no check read.
@@ -520,7 +520,7 @@ come from ``signoff run signoff/pa.toml`` on the sources named in the README.
    * - E8
      - mu 1.006 to 1.009 at 6.5 to 8 GHz with |S22| 0.99, 1.0018 at 1 GHz.
      - medium
-     - A 75 ohm branch with a tank open at 28 GHz on the output port. @E8FIG@
+     - A 75 ohm branch with a tank open at 28 GHz on the output port. mu at least 1.05 from 1 to 40 GHz and |delta| 0.73; from 45 to 60 GHz the port still reflects and mu is 1.021 to 1.041.
      - sparam ``mu``, ``mu_band`` (pending at 45 to 60 GHz).
    * - E9
      - 18 of 28 mutants of meas/ and model/fit.py lived; twoport took other vectors.
@@ -532,12 +532,12 @@ come from ``signoff run signoff/pa.toml`` on the sources named in the README.
      - CI took 26 to 34 minutes on 8 cores.
      - medium
      - Two-tone windows start 5 ns after the ramp; the detector's mismatch samples run a 10 ns
-       idle deck instead of the whole curve. @E10FIG@
+       idle deck instead of the whole curve. The README gives the clean-clone time.
      - clean-clone ``.ci/run`` (README).
    * - E11
      - model.md, the datasheet and the layout fault patches carried earlier figures.
      - low
-     - @E11FIX@
+     - doc/model.md and the datasheet restated from the sign-off run of db403f4; the fault patches' first lines describe the one-piece ballast.
      - reading.
    * - E12
      - Six benches retyped pa28's top level.

@@ -42,7 +42,7 @@ GENERIC = "0.55"        # legend entries that stand for every corner
 LIMIT = "tab:orange"
 DET_LEVELS = ((-10, "det_mv_m10"), (-5, "det_mv_m5"), (0, "det_mv_0"), (5, "det_mv_p5"),
               (10, "det_mv_p10"))
-DET_NAMES = [name for _, name in DET_LEVELS] + ["det_mv_offset"]
+DET_NAMES = [name for _, name in DET_LEVELS]
 MIN_SAMPLES = 10        # mismatch samples for a sigma
 STEPS_HEADER = ["pav_dbm", "pout_dbm", "phase_deg", "pdc_mw"]
 MIN_STEPS = 6
@@ -249,20 +249,21 @@ def load_det(run):
                            "mv": printed(os.path.join(folder, "run.log"), DET_NAMES),
                            "label": conditions(folder, corner)}
     # MISMATCH SAMPLES, NUMBERED FROM 1 WITHOUT A GAP
+    # The offset's samples come from the det_idle bench, which runs the det bench's setup idle.
     found = sorted(int(m.group(1)) for m in (
         re.fullmatch(r"tt_sample_(\d+)", os.path.basename(p))
-        for p in glob.glob(os.path.join(run.spec, "det", "tt_sample_*"))) if m)
+        for p in glob.glob(os.path.join(run.spec, "det_idle", "tt_sample_*"))) if m)
     missing = sorted(set(range(1, max(found, default=0) + 1)) - set(found))
     if missing:
-        raise PlotError(f"{os.path.join(run.spec, 'det')}: mismatch sample(s) {missing} missing "
-                        f"of 1 to {max(found)}")
+        raise PlotError(f"{os.path.join(run.spec, 'det_idle')}: mismatch sample(s) {missing} "
+                        f"missing of 1 to {max(found)}")
     if len(found) < MIN_SAMPLES:
-        raise PlotError(f"{os.path.join(run.spec, 'det')}: {len(found)} mismatch samples at tt; at "
-                        f"least {MIN_SAMPLES} are needed for the offset's sigma")
+        raise PlotError(f"{os.path.join(run.spec, 'det_idle')}: {len(found)} mismatch samples at "
+                        f"tt; at least {MIN_SAMPLES} are needed for the offset's sigma")
     samples = []
     for k in found:
-        folder = run.bench("det", f"tt_sample_{k}")
-        samples.append(printed(os.path.join(folder, "run.log"), DET_NAMES))
+        folder = run.bench("det_idle", f"tt_sample_{k}")
+        samples.append(printed(os.path.join(folder, "run.log"), ["det_mv_offset"]))
     return {"corners": corners, "samples": samples}
 
 
@@ -459,9 +460,6 @@ def plot_ampm(pw, netlist, out, note):
 def plot_det(det, netlist, out, note):
     fig, ax = new_figure()
     levels = [level for level, _ in DET_LEVELS]
-    for k, sample in enumerate(det["samples"]):
-        ax.semilogy(levels, [sample[name] for _, name in DET_LEVELS], color="0.75", lw=0.6,
-                    label=f"tt, {len(det['samples'])} mismatch samples" if k == 0 else None)
     for corner in EXTREMES:
         d = det["corners"][corner]
         ax.semilogy(levels, [d["mv"][name] for _, name in DET_LEVELS], "o-", color=COLOURS[corner],
@@ -471,7 +469,7 @@ def plot_det(det, netlist, out, note):
             f"{offsets.mean():.2f} mV, sigma {offsets.std(ddof=1):.2f} mV",
             transform=ax.transAxes, ha="right", fontsize=8)
     ax.set_xticks(levels)
-    ax.set_yticks([10, 20, 50, 100, 200, 500])
+    ax.set_yticks([5, 10, 20, 50, 100, 200, 500])
     ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     ax.set_xlabel("28 GHz level at rfout (dBm)")
@@ -580,11 +578,8 @@ def det_figures(det):
     for c in EXTREMES:
         out += [(f"{name}.{c}", det["corners"][c]["mv"][name]) for _, name in DET_LEVELS]
     offsets = np.array([s["det_mv_offset"] for s in det["samples"]])
-    lowest = np.array([s["det_mv_m10"] for s in det["samples"]])
     out += [("det_mv_offset_mean.tt_samples", offsets.mean()),
-            ("det_mv_offset_sigma.tt_samples", offsets.std(ddof=1)),
-            ("det_mv_m10_least.tt_samples", lowest.min()),
-            ("det_mv_m10_most.tt_samples", lowest.max())]
+            ("det_mv_offset_sigma.tt_samples", offsets.std(ddof=1))]
     return out
 
 

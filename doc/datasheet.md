@@ -10,8 +10,8 @@ drive at every corner of 2.375 to 2.625 V and -20 to 85 C, with its core drawn a
 
 Every figure below names its source:
 
-- **extracted**: `signoff run signoff/pa.toml` in `.ci/run` on a clean clone of commit 9377cbe
-  (SIGNOFF OPEN, every binding row met), with the drawn core's Magic extraction (capacitance
+- **extracted**: `signoff run signoff/pa.toml` on commit db403f4 (every binding row met; the
+  README names the clean-clone run of the same circuit), with the drawn core's Magic extraction (capacitance
   only), its straps placed at its ports, and the networks around it as schematics;
 - **schematic**: `signoff sim signoff/pa.toml BENCH --corner tt --schematic`, the core without
   wire loads;
@@ -33,13 +33,15 @@ The plots are written by `doc/plots.py` (`make plots`) from that run's records.
  pd ────────────────────────────────────────────┤         │                gnd    det, det_ref
                                                 └─ emit ──┘    └──── pa_outmatch ───┘
                                                      │
-                                                    L_E (Q15, 45 pH) to gnd
+                                                    L_E (Q15, 32 pH) to gnd
 ```
 
 pa_core holds the eight half cells (three common-emitter npn13G2 Nx=1 on a 21.5 ohm rppd ballast
 with 1 pF across it, under three common-base npn13G2 Nx=1 whose bases sit on a 2 kohm, 20 fF RC
 from vcas), the bias block with its flipped-follower vcas buffer, and the on-core decoupling.
-pa_inmatch ends in a 4.3 ohm base stopper. The coils are outside the drawn core.
+pa_inmatch ends in a 4.3 ohm base stopper. pa_outmatch carries a damping branch on rfout (75 ohm
+in series with a 2 nH and 16 fF tank that is open at 28 GHz). The detector's followers are four
+Nx=1 instances each, behind an 8 fF tap. The coils are outside the drawn core.
 
 ## Pins
 
@@ -76,41 +78,43 @@ largest are over the five corners.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | least | largest | unit | source |
 |---|---|---|---|---|---|---|---|---|---|
-| output power at 2 dBm | 10.19 | 9.54 | 8.48 | 11.41 | 10.72 | 8.48 | 11.41 | dBm | extracted, power |
-| transducer gain at 2 dBm | 8.19 | 7.54 | 6.48 | 9.41 | 8.72 | 6.48 | 9.41 | dB | extracted, power |
-| PAE at 2 dBm | 26.3 | 25.3 | 19.6 | 31.2 | 26.1 | 19.6 | 31.2 | % | extracted, power |
-| supply power at 2 dBm | 33.8 | 29.4 | 27.9 | 39.3 | 39.2 | 27.9 | 39.3 | mW | extracted, power |
-| output power at 10 dBm | 14.42 | 13.71 | 13.06 | 15.71 | 15.15 | 13.06 | 15.71 | dBm | extracted, model bench's stepped run |
-| output 1 dB compression point | 9.40 | 8.06 | 8.85 | 8.67 | 9.20 | 8.06 | 9.40 | dBm | extracted, stepped run |
-| output third-order intercept, -25 dBm a tone, tones 100 MHz apart | 15.3 | 13.1 | 13.3 | 16.7 | 17.8 | 13.1 | 17.8 | dBm | extracted, model bench's two-tone runs |
-| small-signal S21 | 9.35 | 8.65 | 7.48 | 10.73 | 10.10 | 7.48 | 10.73 | dB | extracted, sparam |
-| S11, worst over 27 to 29 GHz | -22.5 | -19.4 | -17.7 | -31.0 | -28.8 | -31.0 | -17.7 | dB | extracted, sparam |
-| S22 | -9.7 | -9.6 | -9.1 | -9.9 | -9.6 | -9.9 | -9.1 | dB | extracted, sparam |
-| S12 | -24.0 | -23.9 | -24.6 | -23.6 | -24.0 | -24.6 | -23.6 | dB | extracted, sparam |
-| Rollett K, least over 1 to 60 GHz | 1.64 | 1.79 | 1.95 | 1.24 | 1.33 | 1.24 | 1.95 | | extracted, sparam |
-| \|delta\|, largest over 1 to 60 GHz | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 | | extracted, sparam |
-| mu, least over 1 to 60 GHz | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 | | extracted, sparam |
-| quiescent supply current | 6.25 | 5.17 | 5.68 | 6.69 | 7.98 | 5.17 | 7.98 | mA | extracted, bias |
-| supply current, pd high | 1.94 | 1.53 | 2.33 | 1.57 | 1.47 | 1.47 | 2.33 | uA | extracted, bias |
-| bias error 50 ns after enable | 0.20 | 0.29 | 0.12 | 0.16 | 0.02 | 0.02 | 0.29 | % | extracted, bias |
-| worst cell's share, 30 mismatch samples | 6.52 | | | | | | | % | extracted, bias |
-| vcas, idle | 2.10 | 2.00 | 2.08 | 2.14 | 2.25 | 2.00 | 2.25 | V | extracted, bias |
-| vcas shift from idle at 10 dBm in | 34 | 34 | 88 | 12 | 53 | 12 | 88 | mV | extracted, drive10 |
-| detector current, idle | 125 | 97 | 125 | 125 | 168 | 97 | 168 | uA | extracted, det |
-| output taken by the detector's tap at +10 dBm | 0.008 | 0.009 | 0.010 | 0.007 | 0.007 | 0.007 | 0.010 | dB | extracted, det |
-| det - det_ref at 2 dBm drive | 0.540 | 0.493 | 0.405 | 0.662 | 0.578 | 0.405 | 0.662 | V | extracted, power |
-| det - det_ref offset, sigma of 30 samples | 3.69 | | | | | | | mV | extracted, det |
-| output power at 2 dBm | 10.28 | 9.60 | 8.63 | 11.40 | 10.87 | 8.63 | 11.40 | dBm | model |
-| output 1 dB compression point | 11.15 | 10.88 | 10.48 | 11.09 | 10.60 | 10.48 | 11.15 | dBm | model |
-| output third-order intercept | 17.9 | 14.3 | 13.2 | 20.0 | 20.9 | 13.2 | 20.9 | dBm | model |
-| saturated output power (VSAT) | 15.65 | 14.73 | 14.23 | 17.56 | 17.05 | 14.23 | 17.56 | dBm | model |
+| output power at 2 dBm | 11.02 | 10.26 | 9.15 | 12.35 | 11.65 | 9.15 | 12.35 | dBm | extracted, power |
+| transducer gain at 2 dBm | 9.02 | 8.26 | 7.16 | 10.35 | 9.65 | 7.16 | 10.35 | dB | extracted, power |
+| PAE at 2 dBm | 28.1 | 26.9 | 20.8 | 33.6 | 28.1 | 20.8 | 33.6 | % | extracted, power |
+| supply power at 2 dBm | 39.3 | 33.6 | 31.9 | 46.4 | 46.4 | 31.9 | 46.4 | mW | extracted, power |
+| output power at 10 dBm | 14.41 | 13.59 | 12.89 | 15.81 | 15.25 | 12.89 | 15.81 | dBm | extracted, model bench's stepped run |
+| output 1 dB compression point | 8.52 | 6.33 | 6.19 | 9.42 | 8.86 | 6.19 | 9.42 | dBm | extracted, stepped run |
+| output third-order intercept, -25 dBm a tone, tones 100 MHz apart | 15.2 | 13.2 | 13.7 | 16.6 | 18.1 | 13.2 | 18.1 | dBm | extracted, model bench's two-tone runs |
+| small-signal S21 | 10.50 | 9.57 | 8.55 | 11.99 | 11.50 | 8.55 | 11.99 | dB | extracted, sparam |
+| S11, worst over 27 to 29 GHz | -16.7 | -15.1 | -14.3 | -20.7 | -19.3 | -20.7 | -14.3 | dB | extracted, sparam |
+| S22 | -10.7 | -10.3 | -9.6 | -11.4 | -11.0 | -11.4 | -9.6 | dB | extracted, sparam |
+| S12 | -25.3 | -25.4 | -25.9 | -25.0 | -25.2 | -25.9 | -25.0 | dB | extracted, sparam |
+| Rollett K, least over 1 to 60 GHz | 1.63 | 1.81 | 1.94 | 1.43 | 1.46 | 1.43 | 1.94 | | extracted, sparam |
+| \|delta\|, largest over 1 to 60 GHz | 0.733 | 0.738 | 0.735 | 0.731 | 0.728 | 0.728 | 0.738 | | extracted, sparam |
+| mu, least over 1 to 60 GHz | 1.031 | 1.038 | 1.041 | 1.021 | 1.023 | 1.021 | 1.041 | | extracted, sparam |
+| quiescent supply current | 6.80 | 5.41 | 6.33 | 7.05 | 9.15 | 5.41 | 9.15 | mA | extracted, bias |
+| supply current, pd high | 2.08 | 1.80 | 2.82 | 1.70 | 1.64 | 1.64 | 2.82 | uA | extracted, bias |
+| bias error 50 ns after enable | 0.13 | 0.29 | 0.70 | 0.17 | 0.05 | 0.05 | 0.70 | % | extracted, bias |
+| worst cell's share, 30 mismatch samples | 7.16 | | | | | | | % | extracted, bias |
+| vcas, idle | 2.11 | 2.00 | 2.09 | 2.15 | 2.28 | 2.00 | 2.28 | V | extracted, bias |
+| vcas shift from idle at 10 dBm in | 14 | 6 | 34 | 30 | 65 | 6 | 65 | mV | extracted, drive10 |
+| detector current, idle | 126 | 97 | 126 | 126 | 173 | 97 | 173 | uA | extracted, det |
+| output taken by the detector's tap at +10 dBm | 0.004 | 0.005 | 0.005 | 0.003 | 0.003 | 0.003 | 0.005 | dB | extracted, det |
+| det - det_ref at 2 dBm drive | 0.261 | 0.232 | 0.182 | 0.341 | 0.289 | 0.182 | 0.341 | V | extracted, power |
+| det - det_ref offset, sigma of 30 samples | 2.88 | | | | | | | mV | extracted, det_idle |
+| output power at 2 dBm | 11.13 | 10.30 | 9.32 | 12.37 | 11.82 | 9.32 | 12.37 | dBm | model |
+| output 1 dB compression point | 11.09 | 10.90 | 9.81 | 11.44 | 10.34 | 9.81 | 11.44 | dBm | model |
+| output third-order intercept | 18.7 | 15.1 | 14.7 | 20.4 | 21.8 | 14.7 | 21.8 | dBm | model |
+| saturated output power (VSAT) | 15.20 | 14.19 | 13.91 | 16.81 | 16.59 | 13.91 | 16.81 | dBm | model |
 
-The transistors' output 1 dB compression point stays 0.6 to 1.9 dB under the 10 dBm that the
-project aims at, and their OIP3 under 17 dBm except at ff_hot (signoff/pending). The model's
-OP1dB is the Rapp curve's and lies 1.4 to 2.8 dB above the transistors'. Its AM-PM is fitted up
-to the level where the transistors' phase turns back (doc/model.md), so its OIP3 is the fitted
-curve's. mu stays at 1.002 at 1 GHz, where the output port sees only the series arm of the
-T-match and is nearly lossless.
+The transistors' output 1 dB compression point stays 0.6 to 3.8 dB under the 10 dBm that the
+project aims at, lowest at the slow corners, where the 32 pH emitter coil that gives 9 dBm at the
+rated drive lets the gain fall early. Their OIP3 stays under 17 dBm except at ff_hot
+(signoff/pending). The model's OP1dB is the Rapp curve's and lies 1.5 to 4.6 dB above the
+transistors'. Its AM-PM is fitted up to the level where the transistors' phase turns back
+(doc/model.md), so its OIP3 is the fitted curve's. mu is least at 56 to 60 GHz, where the output
+port reflects 0.95 to 0.96 behind the T-match's series arm; the damping branch holds it above
+1.05 from 1 to 40 GHz.
 
 ## Small-signal response
 
@@ -120,8 +124,8 @@ T-match and is nearly lossless.
 
 ![Rollett K and |delta|](ds_stability.png)
 
-K is least near 12.5 GHz at every corner but ff_hot, where it is least at 60 GHz, the sweep's
-end. |delta| is largest (0.985) at 1 GHz, where both ports reflect almost fully.
+K is least at 56 to 60 GHz at every corner. |delta| is largest (0.74) near 11 GHz; the output's
+damping branch took it from 0.985 at 1 GHz, where both ports used to reflect almost fully.
 
 ## Large-signal response
 
@@ -132,8 +136,8 @@ end. |delta| is largest (0.985) at 1 GHz, where both ports reflect almost fully.
 ![AM-PM against input power](ds_ampm.png)
 
 The points are the transistors in the model bench's stepped-drive run, the lines the model, and
-the star the power bench's own run at 2 dBm. At ff_cold the transistors' phase rises 4.4 degrees
-up to 0 dBm and falls to -10 degrees at 10 dBm, which the model's saturating curve follows only
+the star the power bench's own run at 2 dBm. The transistors' phase rises a few degrees and
+turns back once the common-base HBTs saturate, which the model's saturating curve follows only
 up to the turn.
 
 ## Detector
@@ -145,15 +149,17 @@ below is from the whole amplifier, idle, with the level set at rfout.
 
 | level at rfout (dBm) | -10 | -5 | 0 | 5 | 10 |
 |---|---|---|---|---|---|
-| tt (mV) | 23.2 | 58.6 | 130.7 | 268.2 | 522.3 |
-| ss_cold (mV) | 26.3 | 63.6 | 137.5 | 276.6 | 532.3 |
-| ss_hot (mV) | 20.1 | 53.0 | 122.5 | 257.4 | 509.8 |
-| ff_cold (mV) | 26.4 | 63.8 | 137.8 | 277.0 | 533.8 |
-| ff_hot (mV) | 19.9 | 52.5 | 121.9 | 256.6 | 507.0 |
+| tt (mV) | 6.3 | 18.1 | 46.6 | 106.3 | 221.5 |
+| ss_cold (mV) | 7.1 | 20.0 | 49.7 | 109.8 | 224.6 |
+| ss_hot (mV) | 5.1 | 15.2 | 40.9 | 97.2 | 208.4 |
+| ff_cold (mV) | 7.6 | 21.2 | 52.4 | 115.0 | 234.2 |
+| ff_hot (mV) | 5.4 | 16.0 | 42.9 | 101.4 | 216.6 |
 
-With no RF, det - det_ref has a sigma of 3.69 mV over 30 mismatch samples at tt, so a -10 dBm
-reading carries about 16 % of error (one sigma) unless the idle offset is taken off. The plot
-shows tt, ss_hot and ff_cold; the other two corners lie on them (table).
+The tap is 8 fF, so that no follower's junction sees more than 0.5 V of reverse Vbe at 10 dBm
+drive (0.40 V at ff_cold and ff_hot). With no RF, det - det_ref has a sigma of 2.88 mV over 30
+mismatch samples at tt (det_idle bench), against 6.3 mV read at -10 dBm: the transceiver must
+take the idle offset off before it reads the lowest levels. The plot shows tt, ss_hot and
+ff_cold; the other two corners lie on them (table).
 
 ## Load-pull
 
@@ -171,7 +177,8 @@ there, for 11.68 dBm and 32.3 % (doc/loadpull.md, `make loadpull`).
 
 ![pa_core layout](pa_core_layout.png)
 
-pa_core covers 45,577 um2. It is DRC clean and matches its schematic by LVS
+pa_core covers 41,936 um2, with Magic's fill-exclusion layer drawn over the array, the RF
+straps and the capacitors, so the kit's filler places no metal fill there. It is DRC clean and matches its schematic by LVS
 (`signoff run signoff/pa_core.toml`). The coils and the matching networks are placed outside it.
 rfb and emit leave at the bottom edge near the centre, coll at the top edge (doc/layout-notes.md).
 
@@ -183,10 +190,10 @@ open-base figure, while the common-base bases are held by their own RC here.
 
 | group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| common-emitter, peak / least | 1.62 / 0.71 | 1.43 / 0.62 | 1.54 / 0.81 | 1.72 / 0.63 | 1.83 / 0.81 |
-| common-base, peak / least | 2.31 / 0.18 | 2.23 / 0.22 | 1.92 / 0.23 | 2.66 / 0.15 | 2.36 / 0.15 |
-| bias block, peak / least | 1.71 / 0.54 | 1.69 / 0.30 | 1.62 / 0.46 | 1.81 / 0.64 | 1.89 / 0.68 |
-| detector, peak / least | 1.60 / 1.03 | 1.61 / 1.09 | 1.52 / 1.09 | 1.68 / 0.99 | 1.58 / 0.98 |
+| common-emitter, peak / least | 1.57 / 0.63 | 1.41 / 0.56 | 1.58 / 0.75 | 1.69 / 0.55 | 1.79 / 0.73 |
+| common-base, peak / least | 2.45 / 0.17 | 2.33 / 0.21 | 2.02 / 0.22 | 2.82 / 0.14 | 2.52 / 0.14 |
+| bias block, peak / least | 1.69 / 0.54 | 1.69 / 0.30 | 1.60 / 0.46 | 1.79 / 0.64 | 1.87 / 0.69 |
+| detector, peak / least | 1.56 / 1.27 | 1.58 / 1.31 | 1.48 / 1.27 | 1.65 / 1.27 | 1.54 / 1.21 |
 
 The common-emitter devices now stay inside the measured range at every corner. The common-base
 devices still leave it, most at ff_cold, where the gain is highest at the fixed drive; their
@@ -196,8 +203,9 @@ figures past it are the model card's extrapolation.
 
 - Noise. ngspice's devices are silent in transient, and no noise figure was simulated.
 - A ruggedness rating. `make stress` runs a 3:1 mismatch at eight phases at ff_cold only
-  (doc/stress.md: the common-base Vcb reaches 2.88 V against 2.5 V); every other figure is into
-  50 ohm.
+  on the third cut (doc/stress.md: the common-base Vcb reached 2.88 V against 2.5 V); it was not
+  run again on this cut, and every other figure is into 50 ohm. The output at which the first HBT
+  reaches 2.0 V at each corner is in doc/window.md.
 - Thermal coupling across the array. Each HBT heats itself only (the kit's self-heating model);
   no coupling between the cells was modelled.
 - Memory of the bias network under modulation. The model is memoryless, and no modulated
