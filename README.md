@@ -198,8 +198,9 @@ Others, outside CI:
 - `make crossings`: each block's shortest bench at the crossings of the specification's ranges,
   and the power bench at the five corners; it prints the output's spread at rated drive over all
   nine (doc/crossings.md).
-- `make window`: the power bench's stepped drive at each corner, with the output at which the
-  first HBT reaches 2.0 V of Vce and the detector's reading there (doc/window.md).
+- `make window`: one stepped-drive transient a corner (-10 to +6 dBm available in 1 dB levels,
+  about 11 minutes a corner), with the output at which the first HBT reaches 2.0 V of Vce and the
+  detector's reading there (doc/window.md).
 - `make stress`: the rugged bench (3:1 mismatch at eight phases) and the pd edge under drive at
   ff_cold, about 15 minutes, from signoff/stress/pa_stress.toml (doc/stress.md).
 - `make loadpull`: the load-pull sweep on the extracted core at tt (about 10 minutes on 4 ngspice

@@ -116,6 +116,25 @@ transistors'. Its AM-PM is fitted up to the level where the transistors' phase t
 port reflects 0.95 to 0.96 behind the T-match's series arm; the damping branch holds it above
 1.05 from 1 to 40 GHz.
 
+## Highest output inside the model's range
+
+The common-base HBTs reach the top of the npn13G2 model's measured range (2.0 V of Vce) first.
+The output at which the first of them does so is the highest output that the transceiver's power
+control should hold, through the detector's reading there (extracted, `make window`,
+doc/window.md):
+
+| corner | Pout at 2.0 V (dBm) | available drive (dBm) | det - det_ref there (V) |
+|---|---|---|---|
+| tt | 7.68 | -1.85 | 0.159 |
+| ss_cold | 7.41 | -1.07 | 0.154 |
+| ss_hot | 9.00 | 1.80 | 0.179 |
+| ff_cold | 6.08 | -5.13 | 0.135 |
+| ff_hot | 8.55 | -2.02 | 0.178 |
+
+At the rated 2 dBm drive every corner but ss_hot is past it. A power control that holds
+det - det_ref at 0.135 V keeps ff_cold at its crossing (6.08 dBm), and the other corners, which
+read more at their own crossings, inside the range.
+
 ## Small-signal response
 
 ![S21 from 1 to 60 GHz](ds_s21.png)
