@@ -139,6 +139,16 @@ neither two nor three HBTs hold the window, 9 dBm and 21 % at ss_hot together; a
 loses 0.4 V of trough at ss_hot. A third HBT was not built. The Vce rows stay open until the gain
 spread itself is narrowed (pending `vce_range`, `gain_spread`).
 
+On the fourth cut the load (95 ohm at the core's coll port) and the array (eight half cells of
+three emitters) are kept, and the degeneration is chosen for the slow corner. 9 dBm at ss_hot
+needs 1.32 V of collector peak there, inside the 1.525 V that its window allows, so the load
+holds it once the gain is there. The gain was the limit: with 45 pH the transducer gain at rated
+drive at ss_hot was 6.6 dB on the new drawing, and 9 dBm needs 7.0 dB. 32 pH gives 7.16 dB and
+9.15 dBm, and the fast corners then swing past the window (12.35 dBm and 2.82 V on the
+common-base HBT at ff_cold). The output at which the first HBT reaches 2.0 V is 6.1 dBm at
+ff_cold and 9.0 dBm at ss_hot (doc/window.md), so a power control through the detector, not the
+load, holds the fast corners.
+
 ## Slow-corner margin, stack share, detector junction and off-band damping
 The runs below are `signoff sim` runs of scratch copies of the power, drive10, det and sparam decks
 on the extracted core, one corner each, with the blocks around the core as schematics. The power
