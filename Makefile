@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps vias fill-trial picture crossings stress clean
+.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps vias fill-trial picture crossings stress window clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -147,6 +147,31 @@ stress: layout
 	  echo "stress bench $$b: $$(tail -n 1 build/stress/$$b.log)"; \
 	done
 	$(PY) benches/stress_table.py $(shell echo $(STRESS_BENCHES) | tr ' ' ',')
+
+# The highest output inside the model's Vce range at each corner, outside CI (about ten minutes a
+# corner, two at a time); writes doc/window.md, failures included. A corner that stops with
+# 'timestep too small' is run again with gear integration, and its first folder is kept as .trap.
+WINDOW_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+WINDOW_JOBS ?= 2
+WINDOW_CONFIG := signoff/window/pa_window.toml
+window: layout
+	@mkdir -p build/window
+	@git describe --always --dirty > build/window/commit
+	@$(MAKE) --no-print-directory -j$(WINDOW_JOBS) $(addprefix window-,$(WINDOW_CORNERS))
+	$(PY) benches/window_table.py $(shell echo $(WINDOW_CORNERS) | tr ' ' ',')
+
+window-%:
+	@rm -rf build/window/$* build/window/$*.trap build/window/$*.seconds
+	@t0=$$(date +%s); \
+	$(SIGNOFF) sim $(WINDOW_CONFIG) window --corner $* --out build/window/$* \
+	  > build/window/$*.log 2>&1; \
+	if grep -qi 'timestep too small' build/window/$*/spec/window/$*/run.log 2>/dev/null; then \
+	  mv build/window/$* build/window/$*.trap; \
+	  $(SIGNOFF) sim $(WINDOW_CONFIG) window --corner $* -D method=gear --out build/window/$* \
+	    > build/window/$*.log 2>&1; \
+	fi; \
+	echo $$(( $$(date +%s) - t0 )) > build/window/$*.seconds; \
+	echo "window $*: $$(tail -n 1 build/window/$*.log)"
 
 clean:
 	rm -rf build
