@@ -49,8 +49,14 @@ class CornerRun:
                or "timestep too small" in line.lower() or line.rstrip().endswith("failed!")]
         if bad:
             raise RecordError(f"ngspice: {bad[0].strip()[:120]}")
-        self.method = "gear" if re.search(r"^\.option.*method=gear", read(self.folder, "run.sp"),
-                                          flags=re.M | re.I) else "trapezoidal"
+        gear = re.search(r"^\.option.*method=gear", read(self.folder, "run.sp"), flags=re.M | re.I)
+        self.method = "gear" if gear else "trapezoidal"
+        if gear:
+            stall = re.search(r"timestep too small.*?time\s*=\s*([-+0-9.eE]+)",
+                              read(os.path.join(RUNS, f"{self.corner}.trap", "spec", "window",
+                                                self.corner), "run.log"), flags=re.I | re.S)
+            if stall:
+                self.method += f" (trapezoidal stopped at {float(stall.group(1)) * 1e9:.2f} ns)"
 
         # FIGURES THE DECK PRINTS
         values = {}
@@ -114,6 +120,7 @@ class CornerRun:
             "pav_dbm": at("pav_dbm"),
             "det_v": at("det_v"),
             "hbt": over["worst_hbt"],
+            "det_held": below["det_held"] and over["det_held"],
             "drift_mv": 1e3 * max(abs(lv["det_v"] - lv["det_early_v"]) for lv in (below, over)),
             "between": (below["level_dbm"], over["level_dbm"]),
         }, ""
@@ -135,6 +142,38 @@ def commit():
     return open(path).read().strip() if os.path.isfile(path) else "unknown (build/window/commit missing)"
 
 
+def schedule(runs):
+    """The paragraph on how the runs were made, with the drive schedule of the first run that
+    finished."""
+    done = [run for run in runs if not run.error]
+    if done:
+        levels = done[0].levels
+        lengths = [1e9 * (b["t1"] - a["t1"]) for a, b in zip(levels, levels[1:])]
+        held = [lv["level_dbm"] for lv in levels if lv["det_held"]]
+        steps = (f"with the drive stepped in {levels[1]['level_dbm'] - levels[0]['level_dbm']:g} dB "
+                 f"levels from {levels[0]['level_dbm']:g} to {levels[-1]['level_dbm']:g} dBm "
+                 f"available (benches/window.sp). The first level ends at "
+                 f"{1e9 * levels[0]['t1']:.2f} ns, and each later one lasts {min(lengths):.2f} ns, "
+                 f"or {max(lengths):.2f} ns from {min(held):g} to {max(held):g} dBm, where the "
+                 f"detector's 4 ns output filter is given time to settle.")
+    else:
+        steps = "with the drive stepped in level (benches/window.sp); no run finished."
+    return [
+        "The runs are one transient a corner of the whole amplifier at 28 GHz, from a 50 ohm "
+        "source into a 50 ohm load, " + steps + " Every level begins with a ramp of its "
+        "amplitude (0.2 ns, 0.5 ns for the first) and every figure is taken over its last ten "
+        "whole periods. Pout is the fundamental into the load (meas.steps), each peak Vce is "
+        "read across the HBT's own nodes (mid - eb for a common-emitter HBT, the core's "
+        "collector port inside the strap minus mid for a common-base one), and the detector's "
+        "reading is the mean of det - det_ref into the 1 pF ADC inputs. The crossing is "
+        "interpolated linearly in the worst peak between the two levels around it, for Pout "
+        "and drive in dBm and for the detector in volts. The drift column is the largest change "
+        "of the detector's reading over the last 2 ns of those two levels. The core is its "
+        "Magic extraction (capacitance only) with its straps at its ports, and the blocks "
+        "around it are schematics.", "",
+    ]
+
+
 def main(argv):
     """doc/window.md from the runs of `make window`, failures included."""
     corners = argv[0].split(",")
@@ -152,17 +191,7 @@ def main(argv):
         "with the available drive that gives it and the detector's reading there. That output "
         "is the most that a limit on the fast corners can hold through the transceiver's power "
         "control while every HBT stays inside the model.", "",
-        "The runs are one transient a corner of the whole amplifier at 28 GHz, from a 50 ohm "
-        "source into a 50 ohm load, with the drive stepped in 1 dB levels from -10 to +6 dBm "
-        "available (benches/window.sp). The first level is held 10 ns and each later one 6 ns "
-        "after a 0.2 ns ramp, and every figure is taken over the last ten whole periods of its "
-        "level. Pout is the fundamental into the load (meas.steps), each peak Vce is read "
-        "across the HBT's own nodes (mid - eb for a common-emitter HBT, the core's collector "
-        "port inside the strap minus mid for a common-base one), and the detector's reading is "
-        "the mean of det - det_ref into the 1 pF ADC inputs. The crossing is interpolated "
-        "linearly in the worst peak between the two levels around it, for Pout and drive in "
-        "dBm and for the detector in volts. The core is its Magic extraction (capacitance "
-        "only) with its straps at its ports, and the blocks around it are schematics.", "",
+        *schedule(runs),
         "| corner | Pout at 2.0 V (dBm) | available drive (dBm) | det - det_ref (V) | first HBT "
         "at 2.0 V | worst peak Vce at 2 dBm drive (V) | detector drift over 2 ns (mV) | "
         "integration | run time |",
@@ -185,10 +214,12 @@ def main(argv):
             lines.append(f"| {run.corner} | {words} | | | | {rated_text} | | {run.method} | "
                          f"{took} |")
             continue
+        det = f"{cross['det_v']:.3f}"
+        if not cross["det_held"]:
+            det += ", not held for the detector"
         lines.append(
-            f"| {run.corner} | {cross['pout_dbm']:.2f} | {cross['pav_dbm']:.2f} | "
-            f"{cross['det_v']:.3f} | {cross['hbt']} | {rated_text} | {cross['drift_mv']:.1f} | "
-            f"{run.method} | {took} |")
+            f"| {run.corner} | {cross['pout_dbm']:.2f} | {cross['pav_dbm']:.2f} | {det} | "
+            f"{cross['hbt']} | {rated_text} | {cross['drift_mv']:.1f} | {run.method} | {took} |")
 
     # EVERY LEVEL
     done = [run for run in runs if not run.error]
