@@ -62,7 +62,10 @@ set num_threads=1
 option reltol=1e-4 trtol=1
 let tper = 1/f0
 let tmax = tper/100
-let tstop = (periods_first + (levels - 1)*periods_level + det_levels*(periods_det - periods_level) + 1)*tper
+* one period past the last window, so that the record's rounding cannot cut it
+let k = levels - 1
+let held = min(max(k - det_first + 1, 0), det_levels)
+let tstop = (periods_first + k*periods_level + held*(periods_det - periods_level) + 1)*tper
 
 * PROBES
 * The extracted core's inner nets are flat below pa28, so they are named as extracted. The
