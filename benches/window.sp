@@ -7,12 +7,12 @@ pa28 window bench: 28 GHz drive stepped in level from 50 ohm into 50 ohm, peak V
 * every level ends on a whole period from t = 0. The first level takes a 0.5 ns ramp and 10 ns for
 * enable, bias and self-heating (304 periods), and each later one a 0.2 ns ramp. The HBTs settle
 * within 2 ns of a step, as in benches/model.py, so most levels are held that long (72 periods). The
-* nine from -5 to +3 dBm, where the 2.0 V crossing lies at every corner, are held 8 ns (240
+* ten from -6 to +3 dBm, where the 2.0 V crossing lies at every corner, are held 8 ns (240
 * periods) because the detector's output filter has a time constant of about 4 ns.
 .param f0=28e9 tper='1/f0'
 .param level_first=-10 level_step=1 levels=17
 .param periods_first=304 periods_level=72 periods_window=10
-.param det_first=5 det_levels=9 periods_det=240
+.param det_first=4 det_levels=10 periods_det=240
 .func level(k) = {level_first + k*level_step}
 .func amp(k) = {sqrt(8*50*1e-3*10**(level(k)/10))}
 .func det_held(k) = {min(max(k - det_first + 1, 0), det_levels)}
