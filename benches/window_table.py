@@ -168,7 +168,9 @@ def schedule(runs):
         "reading is the mean of det - det_ref into the 1 pF ADC inputs. The crossing is "
         "interpolated linearly in the worst peak between the two levels around it, for Pout "
         "and drive in dBm and for the detector in volts. The drift column is the largest change "
-        "of the detector's reading over the last 2 ns of those two levels. The core is its "
+        "of the detector's reading over the last 2 ns of those two levels. With a single 4 ns "
+        "time constant a reading still lies under its settled value by about one and a half "
+        "times that drift. The core is its "
         "Magic extraction (capacitance only) with its straps at its ports, and the blocks "
         "around it are schematics.", "",
     ]
