@@ -49,8 +49,8 @@ fast corners' swing is left to the transceiver's power control through the detec
 ## Results
 
 The figures are from `signoff run signoff/pa.toml` on commit db403f4, whose circuit, benches and
-configuration are those of @CICOMMIT@, where `.ci/run` on a clean clone with an empty HOME gave
-the same verdict (@CIRESULT@). The core is the drawn core's Magic extraction (capacitance only,
+configuration are those of 634bcc8, where `.ci/run` on a clean clone with an empty HOME gave
+the same figures to the last digit (SIGNOFF OPEN on pa, SIGNOFF PASS on pa_core, 1278 s). The core is the drawn core's Magic extraction (capacitance only,
 `build/gds/pa_core.gds`), with its straps placed at its ports and the blocks around it as
 schematics. signoff words such rows "met on the schematic", because the networks around the core
 are schematics. The run ends SIGNOFF OPEN: every binding row is met at every corner, and the
@@ -108,7 +108,8 @@ Other figures of the same run at tt: S21 at 28 GHz 10.5 dB, S22 -10.7 dB, S12 -2
 gain at 2 dBm in 9.0 dB, Pdc 39.3 mW, vcas 2.11 V; the detector reads 0.261 V (det - det_ref) at
 rated drive and 6.3 mV at -10 dBm output. The output at rated drive spreads 3.2 dB over the
 corners (9.15 dBm at ss_hot to 12.35 dBm at ff_cold). `make crossings` runs each block's shortest
-bench at the crossings of the specification's ranges (doc/crossings.md), and `make window` records
+bench at the crossings of the specification's ranges (doc/crossings.md, not yet run on this
+cut), and `make window` records
 the output at which the first HBT reaches 2.0 V (doc/window.md).
 
 ### Vce of each HBT group at 2 dBm drive (V)
@@ -127,12 +128,12 @@ under 0.4 V are open (`signoff/pending`).
 
 ### Time on this machine (8 cores)
 
-`signoff sim signoff/pa.toml power --corner tt` takes about 65 s on the extracted core. The whole
-of `.ci/run` on a clean clone of commit 9377cbe with an empty HOME took 1569 s: 24 s of unit
-tests, 1530 s for `signoff run signoff/pa.toml` (the det bench's 30 mismatch samples and the
-model bench, four ngspice runs a corner, take most of it; 98 s of faults) and 12 s for
-`signoff run signoff/pa_core.toml`. The rugged bench (1442 s at ff_cold) and the pd edge
-(447 s) run outside CI in `make stress`.
+`signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted core. The whole
+of `.ci/run` on a clean clone of commit 634bcc8 with an empty HOME took 1278 s: 29 s of unit
+tests, 1234 s for `signoff run signoff/pa.toml` (the model bench, four ngspice runs a corner,
+takes most of it; 101 s of faults) and 11 s for `signoff run signoff/pa_core.toml`. Each bench's
+time a corner is in doc/bench-notes.md. Outside CI: the rugged bench (733 s at ff_cold) and the
+pd edge (495 s) in `make stress`, and `make window` at about 11 minutes a corner.
 
 ## Changes from the published design
 
@@ -230,8 +231,9 @@ notes, crossings, stress, load-pull).
 
 ## Not done
 
-Everything in `signoff/pending`, each with its figure: the transistors' OP1dB (8.2 to 9.4 dBm)
-and OIP3 against 10 and 17 dBm, mu against 1.05, the vcas sag and Vcb at 10 dBm drive at some
-corners, the Vce of the bias block's HBTs in power-down, the common-base Vce range at rated
-drive, the output's 2.9 dB spread over the corners against the 1.8 dB that the window allows,
-the stress rows outside CI, fill exclusion in the signed-off view, and the crossings not rerun.
+Everything in `signoff/pending`, each with its figure: the transistors' OP1dB (6.2 to 9.4 dBm)
+and OIP3 against 10 and 17 dBm, PAE at ss_hot (20.8 % against the 21 % target), mu above 45 GHz,
+the stack's share of the swing, the cascode bases' sag and Vcb at 10 dBm drive, the Vce of the
+bias block's HBTs in power-down, the common-base Vce range at rated drive, the output's 3.2 dB
+spread over the corners, the stress rows outside CI (not run on this cut) and the crossings (not
+run on this cut).
