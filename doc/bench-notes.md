@@ -172,3 +172,10 @@ benches about 440 s a corner. A sign-off that took 1530 s before should take abo
 Each det sample runs the whole transfer curve, although its row judges only the idle offset and
 the curves serve the datasheet's detector plot. A bench for that row that stops after the idle
 offset would save about 3,000 s and bring the sign-off near 16 minutes.
+
+## Detector followers
+
+- With each follower four instances, the det bench summed their currents in a `foreach` over the
+  instance names, and ngspice read `$q.qnpn13g2` as one variable name, so every run lost
+  det_current and det_tap_loss. Fix: the eight device currents are written out in one `let`.
+
