@@ -8,9 +8,8 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LOADPULL_JOBS ?= 4
 all: typical
 
-# The whole amplifier at typical, each bench on its own cores, then signoff's table of rows:
-# row, limit, figure, unit and status. An escaped bar inside a row's text is kept whole.
-TABLE_COLUMNS = sed 's/\\|/@BAR@/g' | cut -d'|' -f1-5,9- | sed 's/@BAR@/\\|/g'
+# The whole amplifier at typical, each bench on its own cores, then one line a row of signoff's
+# tables: row, limit, figure, unit, corner and status.
 typical: layout
 	@mkdir -p build/typical
 	@for b in $(BENCHES); do \
@@ -20,9 +19,9 @@ typical: layout
 	@for b in $(BENCHES); do \
 	  [ -f build/typical/$$b/spec/table.md ] || { cat build/typical/$$b.log; exit 1; }; \
 	done
-	@echo "pa28 at typical (tt, 2.5 V, 27 C), signoff sim, the drawn core extracted:"
-	@head -n 2 build/typical/power/spec/table.md | $(TABLE_COLUMNS)
-	@for b in $(BENCHES); do tail -n +3 build/typical/$$b/spec/table.md | $(TABLE_COLUMNS); done
+	@echo "pa28 at typical (tt, 2.5 V, 27 C), signoff sim, the drawn blocks extracted. signoff says"
+	@echo "'on the schematic' because the networks around them (matches, coils) are schematics."
+	@$(PY) benches/typical_table.py signoff/pa.toml $(foreach b,$(BENCHES),build/typical/$(b)/spec/table.md)
 
 test: unit signoff
 

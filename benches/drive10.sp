@@ -1,6 +1,7 @@
 pa28 drive10 bench: 28 GHz, 10 dBm available from 50 ohm, 50 ohm load, stress of every HBT
 .param f0=28e9 pin_dbm=10
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 2.0 V peak: 10 dBm available from 50 ohm
+.csparam f0={f0}
 .include cells/pa_core.sp
 .include cells/pa28.sp
 
@@ -19,7 +20,6 @@ Vzero zero 0 0                        $ ground as a node, for the probes
 .control
 set num_threads=1
 option reltol=1e-4 trtol=1
-let f0 = 28e9
 let tper = 1/f0
 let tsettle = 15n
 let tstop = tsettle + 21*tper

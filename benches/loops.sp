@@ -1,6 +1,7 @@
 pa28 loops bench: step response of the three bias loops, at rest and at 2 dBm drive
 .param f0=28e9 pin_dbm=2
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
+.csparam f0={f0}
 .param drive=0 ta=0 wa=0 wb=0 wc=0 ivcas=10u    $ set by the control section before each run
 .include cells/pa_core.sp
 .include cells/pa28.sp
@@ -29,7 +30,6 @@ Iptat 0 xdut.xcore.xbias_nb PWL(0 0 {ta+wa+wb} 0 {ta+wa+wb+10p} 1u)
 set num_threads=1
 * The power bench's tolerances: with the defaults the driven state drifts with the step count.
 option reltol=1e-4 trtol=1
-let f0 = 28e9
 let tstep = 1/f0/50
 let wa = 3n
 let wb = 5n

@@ -1,6 +1,7 @@
 pa28 pd_edge bench: pd raised under 2 dBm available drive at 28 GHz, 50 ohm source and load
 .param f0=28e9 pin_dbm=2
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
+.csparam f0={f0}
 .param tedge=10n
 .include cells/pa_core.sp
 .include cells/pa28.sp
@@ -19,7 +20,6 @@ Vzero zero 0 0                        $ ground as a node, for the probes
 .control
 set num_threads=1
 option reltol=1e-4 trtol=1
-let f0 = 28e9
 let tper = 1/f0
 let tedge = 10n
 * 100 ns after the edge is three time constants of the detector's base divider (68 kohm, 0.5 pF),

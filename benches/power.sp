@@ -1,6 +1,8 @@
 pa28 power bench: 28 GHz, 2 dBm available from 50 ohm, 50 ohm load, large signal
-.param f0=28e9 pin_dbm=2                           $ the control block's f0 and vemf are these
+.param f0=28e9 pin_dbm=2
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
+.csparam f0={f0}
+.csparam vemf={vemf}
 .include cells/pa_core.sp
 .include cells/pa28.sp
 
@@ -20,13 +22,11 @@ set num_threads=1
 * Newton tolerance 10x tighter than the default and LTE control at face value: with the defaults
 * the error of each step accumulates, so Pout grew with every halving of the step.
 option reltol=1e-4 trtol=1
-let f0 = 28e9
 let tper = 1/f0
 let tsettle = 15n
 let tstop = tsettle + 21*tper
 let tmax = tper/100
 let tmeas = tstop - 20*tper
-let vemf = sqrt(8*50*1e-3*10^(2/10))
 
 * PROBES
 * The half cells are read under pa28 by their extracted names (xdut.xcore.xu1a_mid), because
