@@ -1,8 +1,31 @@
-# Design notes: failures met, with cause and fix
+# Design notes
+
+The present cut's sizes are tabled below with the figures they give, from the sign-off run of
+db403f4, whose clean-clone CI run of 634bcc8 printed the same digits (`signoff run
+signoff/pa.toml`, extracted core with the networks around it as schematics). Earlier sizes and
+their figures are kept only in the failure notes that follow, each with its cause and fix. The layout's own failures are in layout-notes.md, the benches' in
+bench-notes.md and the bias loops' in loop-notes.md.
+
+## Sizes and what they give
+
+| block | part | size | reason | figure (db403f4) |
+|---|---|---|---|---|
+| pa_unit | common-emitter HBTs | three Nx=1 a half cell, eight half cells | 1.7 mA an emitter at rated drive, under 2 mA | share 7.16 % at tt, worst of 30 samples |
+| pa_unit | ballast XrE | 21.5 ohm (rppd 12/0.73 um) with a 1 pF bypass | 0.6 VT at quiescent current, so it does not pull the array to class B | op1db_tr 8.52 dBm at tt |
+| pa_unit | cascode base | XRd 2 kohm, XCcb 20 fF | the bases follow part of the collector swing | vce_ratio 2.21 to 2.53 |
+| pa_core | base feed XRf | 584 ohm | takes about 4 % of the drive | |
+| pa_bias | reference | 210 uA PTAT (M3 33.6 um) with 70 uA Vbe/R (M6 14.7 um) | PTAT weight for the slow hot corner | iq 6.80 mA at tt |
+| pa_bias | vcas follower | Mu 120 um, Mf 36 um, sinks 8 x Qs, XCx 3 pF | headroom at 2.375 V | vcas moves 6 to 65 mV at 10 dBm drive |
+| pa28 | emitter coil | 32 pH | the transducer gain that 9 dBm at ss_hot needs | Pout 9.15 dBm, PAE 20.8 % at ss_hot |
+| pa_inmatch | L-match and stabiliser | 320 pH shunt, 1 pF block, 60 ohm with 0.8 pF, 600 ohm with 0.1 pF, 4.3 ohm stopper | match with K above 1 at ff_cold | S11 at most -14.3 dB, K at least 1.43 |
+| pa_outmatch | choke and T-match | 210 pH, 2 pF, 541 pH, 292 fF | 95 ohm at the core's coll port | Pout 9.15 to 12.35 dBm |
+| pa_outmatch | damping branch | 75 ohm with 2 nH and 16 fF | damps the output port from 4 to 40 GHz | delta at most 0.738, mu_band 1.021 at worst (56 to 60 GHz) |
+| pa_det | tap and followers | 8 fF, four Nx=1 a side | reverse Vbe under 0.5 V at 10 dBm | 0.40 V at 10 dBm, 6.3 mV at -10 dBm, offset sigma 2.88 mV |
+
+# Failures met, with cause and fix
 
 Each note names the run that showed it and whether it ran on the schematic or on the extracted
-core. The layout's own failures are in layout-notes.md, the benches' in bench-notes.md and the
-bias loops' in loop-notes.md.
+core. Sizes and figures in a note are those of the cut that it names.
 
 ## Power bench convergence
 - Pout moved with the power bench's step and did not converge. On the first-cut sizes with Nx=1
@@ -49,7 +72,7 @@ bias loops' in loop-notes.md.
   collector strap lightened to 36 fF and the choke retuned to 276 pH (9.43 to 9.52 dBm at ss_hot).
 - With the 30 pH emitter coil tried for gain, the extracted core overdrove the fast corners (12.9
   dBm and a common-base Vce of 3.3 V at ff_cold) and the bias block's Qd went into reverse. Fix:
-  45 pH again, which still leaves 9.5 dBm at ss_hot. The common-base Vce at the fast corners
+  45 pH again, which still left 9.5 dBm at ss_hot on that cut. The common-base Vce at the fast corners
   stays past 2 V: the gain at ff_cold is about 3 dB above ss_hot at the fixed 2 dBm drive, so
   the swing that holds 9 dBm at ss_hot is too much at ff_cold (pending `vce_range`).
 
@@ -99,7 +122,8 @@ extraction of the earlier floorplan, "half-cell core" that of the interleaved on
   1.5 kohm shunt at the output lifted mu at 1 GHz to 1.07 but left 1.01 at 60 GHz at ff_cold and
   1.04 at 10.5 GHz at ss_hot, for 0.14 dB of output; the 6 ohm base stopper alone left the
   1 GHz figure; an 8 ohm stopper with the shunt gave 1.019 at ff_cold and cost 0.15 dB more. None
-  is kept, since each cost output at ss_hot, where the margin is 0.5 dB (pending `mu`).
+  was kept, since each cost output at ss_hot, where the margin was then 0.5 dB. The damping
+  branch of the fourth cut took its place (Off-band damping).
 - **Power-down.** Pulling every branch's base to ground leaves vcc across the collector and
   emitter of the bias block's HBTs (Qb, Qh, Q2, the vcas sinks): 2.38 to 2.63 V against the 2.0 V
   row. The stack itself now stays under 2 V, and the detector followers' reverse Vbe fell from
@@ -204,7 +228,8 @@ reverse Vbe, as the power bench now does.
   ramp to 10 dBm after 3009 s of ngspice time, and the gear rerun did not finish within the
   command's time-out. The 2 nH tank is kept, and PAE at ss_hot stays 0.16 points short of 21 %
   (pending `pae_target`). A 1 nH tank cost 0.1 dB, and the same branch at t did nothing. From 45 to 60 GHz the port still reflects 0.95 to 0.96 behind C2, and mu stays 1.007
-  (ff_cold) to 1.044 (ss_hot) at 60 GHz. 6 and 8.6 ohm base stoppers with the branch moved it to
+  (ff_cold) to 1.044 (ss_hot) at 60 GHz in those trial runs; the sign-off run of the kept branch
+  gives 1.021 (ff_cold) to 1.041 (ss_hot) at 56 to 60 GHz. 6 and 8.6 ohm base stoppers with the branch moved it to
   1.018 and 1.023 at ff_cold for 0.25 and 0.6 dB of S21 (pending `mu`, `mu_band`).
 
 ## pa_unit, pa_bias, pa_core
@@ -214,11 +239,13 @@ reverse Vbe, as the power bench now does.
 - Off current read between -4 and +5 uA across mismatch samples. Cause: taken at one instant on
   the decoupling's ringing. Fix: averaged over 8 to 9.9 ns and 190 to 200 ns; reads 0.06 uA.
 - With 1 pF on vcas the common-base device took nearly all the swing (Vce 0.16 to 2.18 V) and vcas
-  sagged 0.2 V under drive. Cause: a hard RF ground at the common-base bases (review R2). Fix: 70 fF,
-  so the bases follow about 40 % of the collector swing; Rtop 2.6 kohm.
+  sagged 0.2 V under drive. Cause: a hard RF ground at the common-base bases (review R2). Fix on the
+  first cut: 70 fF, so the bases follow about 40 % of the collector swing, and Rtop 2.6 kohm. Each
+  half cell now ends the vcas feed in its own 20 fF (Safe and linear).
 - An 89 mV ballast cost 0.33 V of collector trough at rated drive. Cause: DC drop at the class-AB
-  current. Fix: each cell's common-emitter side is two instances (area sigma 7.1 %), so 65 mV gives
-  a cell sigma of 1.9 %; worst of 30 samples 5.3 % (bias bench, tt).
+  current. Fix on the first cut: each cell's common-emitter side was two instances (area sigma 7.1 %), so
+  65 mV gave a cell sigma of 1.9 % and the worst of 30 samples 5.3 % (bias bench, tt). The present
+  half cells hold three instances each behind 21.5 ohm (7.16 %, Safe and linear).
 - A PTAT-only reference moved the array current -23 % to +31 % over the corners, outside 0.75 to
   1.35. Fix: a Vbe/R current added to the PTAT current; 0.86 to 1.21 of typical (bias bench, five
   corners).
@@ -237,12 +264,13 @@ reverse Vbe, as the power bench now does.
   heads. Fix: R = 257 l/w + 70/w (um), read off the kit's model at tt.
 - K fell to 0.38 at 8 GHz at ff_cold with the L-match alone. Cause: both ports reflect almost fully
   there while the array still has gain. Fix: series 60 ohm rppd bypassed by 0.55 pF, a shunt
-  600 ohm + 0.1 pF branch, small series capacitors as a high-pass, L_E 45 pH; K 1.28 at ff_cold.
+  600 ohm + 0.1 pF branch, small series capacitors as a high-pass, L_E 45 pH; K 1.28 at ff_cold
+  (first cut; the present 32 pH gives K 1.43 there).
 - The load-pull optimum found behind an ideal input match did not carry over: the real input
   network gives about 2 dB less drive and moves the optimum to higher R. Fix: the load-pull runs
   through cells/pa_inmatch.sp (`make loadpull`); the first cut's T-match kept the lower-loss
   target Z_coll = 35.8 + j43.3 ohm, since the higher-R optimum needed a network losing 0.9 to
-  1.2 dB. On the second cut's extracted core the present match gives 23.5 + j41.1 ohm, within
+  1.2 dB. On the second cut's extracted core its match gave 23.5 + j41.1 ohm, within
   0.04 dB and 0.9 points of PAE of the load-pull optimum (doc/loadpull.md).
 - |delta| was 0.985 from 1 to 4 GHz (both ports nearly lossless there) against the design
   target of 0.9 at ff_cold. Fix: the output's damping branch (above); 0.79.
@@ -253,7 +281,9 @@ reverse Vbe, as the power bench now does.
 
 ## pa_det
 - With a 5 fF tap the -10 dBm reading was 12 mV against a 3.4 mV sigma offset between the two
-  sides. Fix: a 10 fF tap: 23 mV at -10 dBm, for 0.007 dB of output (the first cut's det_curve bench, ideal sinks).
+  sides. Fix on the first cut: a 10 fF tap, 23 mV at -10 dBm, for 0.007 dB of output (the first
+  cut's det_curve bench, ideal sinks). That tap reversed the follower's Vbe past BVebo at 10 dBm,
+  and the present 8 fF tap on four followers a side replaced it (Detector junction, above).
 
 ## Measurements and benches
 - twoport judged band coverage by the sweep's span alone, so points at 1 and 28 GHz "covered"
