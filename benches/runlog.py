@@ -21,3 +21,12 @@ def deck_value(run, name):
     if not m:
         raise RecordError(f"run.log has no line '{name} = number'")
     return float(m[-1])
+
+
+def sources():
+    """The commit that a table's runs ran on, marked when the tree held uncommitted changes."""
+    import subprocess
+    rev = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    if rev.returncode != 0:
+        raise RecordError(f"git describe failed: {rev.stderr.strip()}")
+    return rev.stdout.strip()
