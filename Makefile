@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps vias fill-trial picture crossings stress window clean
+.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps vias fill-trial picture crossings stress rugged window clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -131,6 +131,18 @@ crossings: layout
 	done; done
 	$(PY) benches/crossings_table.py $(shell echo $(CROSSINGS) | tr ' ' ',') $(shell echo $(CROSS_BENCHES) | tr ' ' ',') \
 	  $(shell echo $(MAIN_CORNERS) | tr ' ' ',')
+
+# The ruggedness rating, outside CI: the rugged bench at every corner at once, 6 dBm available into
+# the 3:1 mismatch at eight phases, supply 2.625 V (about 40 minutes on 5 cores); writes
+# doc/rugged.md, failures included.
+RUGGED_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+rugged: layout
+	@rm -rf build/rugged; mkdir -p build/rugged
+	@t0=$$(date +%s); \
+	$(SIGNOFF) sim signoff/stress/pa_stress.toml rugged --corner $(RUGGED_CORNERS) -j 5 \
+	  --at vdd=2.625 --at pin_dbm=6 --out build/rugged/run > build/rugged/run.log 2>&1; \
+	echo $$? > build/rugged/rc; echo $$(( $$(date +%s) - t0 )) > build/rugged/seconds
+	$(PY) benches/rugged_table.py $(RUGGED_CORNERS)
 
 # The rugged and pd-edge benches at ff_cold, outside CI (about 20 minutes); writes doc/stress.md,
 # failures included.

@@ -1,6 +1,7 @@
-pa28 rugged bench: 28 GHz, 2 dBm available from 50 ohm into a 3:1 mismatch at eight phases
+pa28 rugged bench: 28 GHz from 50 ohm (pin_dbm available, 2 dBm unless set) into a 3:1 mismatch at eight phases
 .param f0=28e9 pin_dbm=2
 .param vemf='sqrt(8*50*1e-3*10**(pin_dbm/10))'     $ 0.796 V peak: 2 dBm available from 50 ohm
+.csparam f0={f0}
 .include cells/pa_core.sp
 .include cells/pa28.sp
 
@@ -26,7 +27,6 @@ Rbl  rfout 0 1meg                     $ DC path for rfout behind the series C
 .control
 set num_threads=1
 option reltol=1e-4 trtol=1
-let f0 = 28e9
 let w0 = 2*pi*f0
 let tper = 1/f0
 let tsettle = 15n
@@ -83,6 +83,7 @@ set worst_vce_det = -1e3
 set worst_sag = 0
 set worst_ibase = 0
 set worst_icas = 0
+set worst_vbe_rev = 0
 
 foreach phase 0 45 90 135 180 225 270 315
 
@@ -112,6 +113,7 @@ foreach phase 0 45 90 135 180 225 270 315
   * PEAKS OF EACH GROUP
   let vce_pk = vector(4)*0 - 1e3
   let vcb_pk = vector(4)*0 - 1e3
+  let vbe_rev = 0
   let k = 1
   while k le $#hbts
     set g = $hbts[$&k]
@@ -124,6 +126,7 @@ foreach phase 0 45 90 135 180 225 270 315
     let k = k + 1
     let vce_pk[$g] = max(vce_pk[$g], vecmax(v($c) - v($e)))
     let vcb_pk[$g] = max(vcb_pk[$g], vecmax(v($c) - v($b)))
+    let vbe_rev = max(vbe_rev, vecmax(v($e) - v($b)))
   end
   let vce_ce = vce_pk[0]
   let vcb_ce = vcb_pk[0]
@@ -148,7 +151,7 @@ foreach phase 0 45 90 135 180 225 270 315
   let icas_ua = 1e6*icas_a
   let sag = 1e3*abs(vcas_drive - $vcas_idle_v)
   let ibase_ua = 1e6*ibase_a
-  echo "phase $phase deg, load $&rl ohm and $&xl ohm: Vcb CE $&vcb_ce CB $&vcb_cb bias $&vcb_bias det $&vcb_det V, Vce CE $&vce_ce CB $&vce_cb bias $&vce_bias det $&vce_det V, vcas sag $&sag mV, base current $&ibase_ua uA, cascode bases $&icas_ua uA"
+  echo "phase $phase deg, load $&rl ohm and $&xl ohm: reverse Vbe $&vbe_rev V, Vcb CE $&vcb_ce CB $&vcb_cb bias $&vcb_bias det $&vcb_det V, Vce CE $&vce_ce CB $&vce_cb bias $&vce_bias det $&vce_det V, vcas sag $&sag mV, base current $&ibase_ua uA, cascode bases $&icas_ua uA"
 
   * WORST SO FAR
   * Held as variables, because every phase makes a new plot.
@@ -174,10 +177,13 @@ foreach phase 0 45 90 135 180 225 270 315
   set worst_ibase = "$&w"
   let w = max($worst_icas, abs(icas_ua))
   set worst_icas = "$&w"
+  let w = max($worst_vbe_rev, vbe_rev)
+  set worst_vbe_rev = "$&w"
   destroy all
 end
 
 let vcb_pk_v = max(max($worst_vcb_ce, $worst_vcb_cb), max($worst_vcb_bias, $worst_vcb_det))
+let vce_pk_v = max(max($worst_vce_ce, $worst_vce_cb), max($worst_vce_bias, $worst_vce_det))
 echo "vcas_idle_v = $vcas_idle_v"
 echo "vcb_pk_ce_v = $worst_vcb_ce"
 echo "vce_pk_ce_v = $worst_vce_ce"
@@ -188,6 +194,8 @@ echo "vce_pk_bias_v = $worst_vce_bias"
 echo "vcb_pk_det_v = $worst_vcb_det"
 echo "vce_pk_det_v = $worst_vce_det"
 echo "vcb_pk_v = $&vcb_pk_v"
+echo "vce_pk_v = $&vce_pk_v"
+echo "vbe_rev_pk_v = $worst_vbe_rev"
 echo "vcas_sag_mv = $worst_sag"
 echo "ibase_array_ua = $worst_ibase"
 echo "ibase_cas_ua = $worst_icas"
