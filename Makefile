@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps vias fill-trial picture crossings stress rugged window clean
+.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps vias fill-trial picture networks crossings stress rugged window clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -82,6 +82,10 @@ sweeps: layout
 # The datasheet's plots, doc/ds_*.png, from the last whole sign-off run in build/signoff/pa.
 plots:
 	$(PY) doc/plots.py --run build/signoff/pa --out doc
+
+# The datasheet's table of the networks around the drawn blocks, read from their cells.
+networks:
+	$(PY) doc/networks.py doc/networks.md
 
 picture: build/gds/pa_core.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/pa_core_layout.png
