@@ -143,7 +143,7 @@ RUGGED_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 rugged: layout
 	@rm -rf build/rugged; mkdir -p build/rugged
 	@t0=$$(date +%s); \
-	$(SIGNOFF) sim signoff/stress/pa_stress.toml rugged --corner $(RUGGED_CORNERS) -j 5 \
+	$(SIGNOFF) sim signoff/stress/pa_rating.toml rugged --corner $(RUGGED_CORNERS) -j 5 \
 	  --at vdd=2.625 --at pin_dbm=6 --out build/rugged/run > build/rugged/run.log 2>&1; \
 	echo $$? > build/rugged/rc; echo $$(( $$(date +%s) - t0 )) > build/rugged/seconds
 	$(PY) benches/rugged_table.py $(RUGGED_CORNERS)

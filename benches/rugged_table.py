@@ -7,7 +7,7 @@ import tomllib
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from runlog import sources  # noqa: E402
 
-CONFIG = "signoff/stress/pa_stress.toml"
+CONFIG = "signoff/stress/pa_rating.toml"
 RUN = "build/rugged/run/spec/rugged"
 CONDITION = "pin_dbm_6.0_vdd_2.625"
 PHASE = re.compile(r"^phase (\d+) deg, load (\S+) ohm and (\S+) ohm: reverse Vbe (\S+) V, "
