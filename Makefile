@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := power sparam bias det loops model
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps vias fill-trial picture crossings stress window clean
+.PHONY: all typical test unit signoff model sweeps plots loadpull layout straps vias fill-trial picture pins crossings stress window clean
 LOADPULL_JOBS ?= 4
 all: typical
 
@@ -38,14 +38,30 @@ unit:
 	@t0=$$(date +%s); $(PY) -m pytest -q tests; rc=$$?; \
 	echo "step unit tests: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
-# pa_core.gds is signed off and taped out as it is, fill exclusion included.
-layout: build/gds/pa_core.gds
+# pa_core.gds is signed off and taped out as it is, fill exclusion included. Each drawn block also
+# gets a LEF abstract, its schematic's ports as pins and all other metal as obstruction.
+DRAWN := pa_core pa_det
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lef/%.lef)
 
 build/gds/pa_core.gds: layout/pa_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	rm -f $@ build/layout/straps.txt build/layout/paths.txt
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	$(PY) layout/extblock.py $@
+
+build/gds/pa_det.gds: layout/pa_det.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_det.tcl > build/layout/pa_det.log 2>&1
+	$(PY) layout/extblock.py $@
+
+build/lef/%.lef: build/gds/%.gds cells/%.sp layout/lef.py
+	rm -f $@
+	$(PY) layout/lef.py $* $< $@
+
+# The blocks' pins for the integrator, doc/pins.md, from the LEF abstracts.
+pins: $(DRAWN:%=build/lef/%.lef)
+	$(PY) layout/pins.py $^ --out doc/pins.md
 
 # The kit's own metal filler on a copy of pa_core.gds in a temporary EdgeSeal frame (it fills only
 # inside one), and the count of its pieces inside the block's NoMetFiller zone. Nothing of it is kept.
@@ -84,8 +100,10 @@ sweeps: layout
 plots:
 	$(PY) doc/plots.py --run build/signoff/pa --out doc
 
-picture: build/gds/pa_core.gds
-	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/pa_core_layout.png
+picture: build/gds/pa_core.gds build/gds/pa_det.gds
+	klayout -zz -r layout/picture.py -rd gds=build/gds/pa_core.gds -rd png=doc/pa_core_layout.png
+	klayout -zz -r layout/picture.py -rd gds=build/gds/pa_det.gds -rd png=doc/pa_det_layout.png \
+	  -rd width=800 -rd ports=1
 
 # signoff run whole on each configuration; its exit is 1 on SIGNOFF FAIL and 2 on ERROR.
 signoff: layout

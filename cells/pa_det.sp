@@ -45,14 +45,4 @@ Xcfr det_ref gnd cap_cmim w=18u l=18u         $ 0.5 pF
 XMpdd idet pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpdr idet_ref pd gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ESTIMATED WIRE LOADS
-cw_sense sense gnd 1f          $ 15 um tap stub from the output line, 0.07 fF/um
-cw_bd    bd gnd 0.3f           $ base node, 5 um of Metal2 beside the tap
-cw_br    br gnd 0.3f           $ the replica's base node, the same
-cw_top   top gnd 0.3f          $ header drain beside the top resistor
-cw_mid   mid gnd 2f            $ 30 um divider run to both bases
-cw_idet  idet gnd 3f           $ 40 um to the core's sink
-cw_idr   idet_ref gnd 3f       $ 40 um to the core's sink
-cw_det   det gnd 10f           $ 150 um route to the ADC's input
-cw_detr  det_ref gnd 10f       $ 150 um route to the ADC's input
 .ends pa_det
