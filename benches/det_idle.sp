@@ -13,6 +13,8 @@ Rin  rfin 0 50
 Xdut rfin rfout vcc 0 pd det det_ref pa28
 Cdet det 0 1p                         $ the ADC's inputs
 Cdrf det_ref 0 1p
+Cwdet det 0 10f                       $ 150 um routes to the ADC, 0.07 fF/um
+Cwdrf det_ref 0 10f
 Vac  rfout 0 dc 0                     $ the det bench's RF source, at zero
 
 .control

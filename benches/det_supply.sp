@@ -21,8 +21,10 @@ Vpd  pdd 0 0
 Rpd  pdd pd 1k
 Rout sense 0 50
 Xdet sense det det_ref vdet 0 idet idet_ref pd pa_det
-Cdet det 0 1.01p
-Cdrf det_ref 0 1.01p
+Cdet det 0 1p
+Cdrf det_ref 0 1p
+Cwdet det 0 10f                       $ 150 um routes to the ADC, 0.07 fF/um
+Cwdrf det_ref 0 10f
 
 .control
 set num_threads=1

@@ -14,6 +14,8 @@ Xdut rfin rfout vcc 0 pd det det_ref pa28
 Rld  rfout 0 50
 Cdet det 0 1p
 Cdrf det_ref 0 1p
+Cwdet det 0 10f                       $ 150 um routes to the ADC, 0.07 fF/um
+Cwdrf det_ref 0 10f
 
 * STEPS, ONE LOOP AT A TIME
 * ngspice has no small-signal analysis about a driven periodic state, and a loop inside pa_bias

@@ -14,6 +14,8 @@ Xdut rfin rfout vcc 0 pd det det_ref pa28
 Rld  rfout 0 50                       $ 50 ohm load
 Cdet det 0 1p                         $ the ADC's input
 Cdrf det_ref 0 1p
+Cwdet det 0 10f                       $ 150 um routes to the ADC, 0.07 fF/um
+Cwdrf det_ref 0 10f
 Vzero zero 0 0                        $ ground as a node, for the probes
 
 .control

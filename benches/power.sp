@@ -14,6 +14,8 @@ Vld  rfout ld 0                       $ senses the load's current (positive into
 Rld  ld 0 50                          $ 50 ohm load
 Cdet det 0 1p                         $ the ADC's input
 Cdrf det_ref 0 1p
+Cwdet det 0 10f                       $ 150 um routes to the ADC, 0.07 fF/um
+Cwdrf det_ref 0 10f
 
 .control
 set num_threads=1

@@ -11,6 +11,8 @@ V2   rfout 0 dc 0 ac 1 portnum 2 z0 50
 Xdut rfin rfout vcc 0 pd det det_ref pa28
 Cdet det 0 1p                         $ the ADC's input
 Cdrf det_ref 0 1p
+Cwdet det 0 10f                       $ 150 um routes to the ADC, 0.07 fF/um
+Cwdrf det_ref 0 10f
 
 .control
 set num_threads=1

@@ -201,8 +201,10 @@ set row_right [expr {($columns - 1) * $pitch + 3.35}]
 set vcc_bus  {4.2 5.2}
 set idet_bus {6.4 7.4}
 set iref_bus {8.0 9.0}
+# mid, held by Xcm, runs between the two base tracks, so that the tap's swing on bd does not couple
+# into br: side by side they shared 4.2 fF, half of Xcr.
 set ty -4.0
-foreach net {bd br mid top gnd} {
+foreach net {bd mid br top gnd} {
     set track_y($net) [expr {$ty - $track / 2}]
     set ty [expr {$ty - $track - $track_gap}]
 }
@@ -264,8 +266,8 @@ set tap [device cap_cmim w [lindex $tap_cap 0] l [lindex $tap_cap 1] wmax 0 lmax
 set tap_half [expr {[lindex $tap_cap 0] / 2.0 + 0.6}]
 set xt -8.0
 set axis [expr {($track_y(bd) + $track_y(br)) / 2.0}]
-set yct [expr {$axis + 4.0}]
-set ycr [expr {$axis - 4.0}]
+set yct [expr {$axis + 4.6}]
+set ycr [expr {$axis - 4.6}]
 place [lindex $tap 0] $xt $yct
 place [lindex $tap 0] $xt $ycr
 set left_edge [expr {$xt - $tap_half - 3.0}]
@@ -279,9 +281,8 @@ stack [expr {$xs - 0.4}] [expr {$track_y(br) - 0.3}] [expr {$xs + 0.4}] [expr {$
 r metal6 [expr {$xs - 0.85}] [expr {$track_y(br) - 0.75}] [expr {$xs + 0.85}] $ycr
 r metal6 [expr {$xt - 0.95}] [expr {$ycr - 0.95}] [expr {$xs + 0.85}] [expr {$ycr + 0.95}]
 set xg [expr {$xt - $tap_half - 1.0}]
-r metal5 $xg [expr {$ycr - 0.6}] $xt [expr {$ycr + 0.6}]
 stack $xg [expr {$track_y(gnd) - 0.3}] [expr {$xg + 0.8}] [expr {$track_y(gnd) + 0.3}] 3 5
-r metal5 $xg [expr {$track_y(gnd) - 0.3}] [expr {$xg + 0.8}] [expr {$ycr + 0.6}]
+r metal5 $xg [expr {min($track_y(gnd) - 0.3, $ycr - 0.6)}] $xt [expr {max($track_y(gnd) + 0.3, $ycr + 0.6)}]
 
 # BASE FEEDS AND DIVIDER
 # Xrbd and Xrbr side by side at the row's left end, Xrb next, Xcm on the row's centre and Xrt

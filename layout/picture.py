@@ -3,7 +3,6 @@ import sys
 
 import pya
 
-WIDTH = 1400
 
 kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 if not os.environ.get("PDK_ROOT") or not os.path.isdir(kit):
@@ -11,7 +10,12 @@ if not os.environ.get("PDK_ROOT") or not os.path.isdir(kit):
     print("picture.py: PDK_ROOT must name the folder that holds ihp-sg13g2", file=sys.stderr)
     sys.exit(1)
 
-view = pya.LayoutView()
+# -rd width=N sets the picture's width in pixels (1400 by default); -rd ports=1 shows the labels
+# of the top cell, which a small block can carry at a readable size.
+WIDTH = int(globals().get("width", 1400))
+PORTS = globals().get("ports", "0") == "1"
+
+view = pya.LayoutView(PORTS)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.load_layout(gds, 0)  # noqa: F821 (given with -rd)
@@ -21,6 +25,24 @@ view.load_layer_props(os.path.join(kit, "libs.tech/klayout/tech/sg13g2.lyp"))
 for layer in view.each_layer():
     if layer.source_layer == 63:
         layer.visible = False
+
+if PORTS:
+    # only the top cell's labels: the devices' own pin names would crowd them out
+    layout = view.active_cellview().layout()
+    top = view.active_cellview().cell
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for index in layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(index).each(pya.Shapes.STexts)]
+            for shape in texts:
+                cell.shapes(index).erase(shape)
+    view.set_config("text-visible", "true")
+    view.set_config("default-text-size", "1.5")
+    view.set_config("text-font", "0")
+    view.set_config("apply-text-trans", "false")
+else:
+    view.set_config("text-visible", "false")
 
 view.max_hier()
 box = view.active_cellview().cell.dbbox().enlarged(2, 2)
