@@ -1,4 +1,3 @@
-"""Writes a LEF abstract of each drawn block with Magic, from its GDS and its schematic's ports."""
 import os
 import subprocess
 import sys
@@ -65,4 +64,5 @@ def main():
         sys.exit(f"lef.py: {lef} holds {pins} pins, the schematic {len(names)}")
 
 
-main()
+if __name__ == "__main__":
+    main()

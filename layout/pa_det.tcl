@@ -128,12 +128,14 @@ proc dummy {x y side} {
     r psc [expr {$tx - 0.08}] [expr {$y + 1.05}] [expr {$tx + 0.08}] [expr {$y + 1.21}]
 }
 
-# Metal3 tracks: a Metal4 riser from below (rise) or a drop from above (drop), with Via3 on the track.
+# Tracks: a Metal4 riser from below (rise) or a drop from above (drop), with Via3 on a Metal3 track
+# and Via4 on a Metal5 one.
 proc rise {net x1 y x2} {
-    global track_y
+    global track_y track_metal
     set t $track_y($net)
     r metal4 $x1 $y $x2 [expr {$t + 0.3}]
-    r via3 $x1 [expr {$t - 0.2}] $x2 [expr {$t + 0.2}]
+    set via [expr {$track_metal($net) eq "metal5" ? "via4" : "via3"}]
+    r $via $x1 [expr {$t - 0.2}] $x2 [expr {$t + 0.2}]
 }
 proc drop {net x1 y x2} {
     global track_y
@@ -201,10 +203,12 @@ set row_right [expr {($columns - 1) * $pitch + 3.35}]
 set vcc_bus  {4.2 5.2}
 set idet_bus {6.4 7.4}
 set iref_bus {8.0 9.0}
-# mid, held by Xcm, runs between the two base tracks, so that the tap's swing on bd does not couple
-# into br: side by side they shared 4.2 fF, half of Xcr.
+# The base tracks run on Metal5, where they load the tap least, with mid and top between them so that
+# the tap's swing on bd does not couple into br. Side by side on Metal3 they shared 4.2 fF, half of
+# Xcr.
 set ty -4.0
-foreach net {bd mid br top gnd} {
+foreach net {bd mid top br gnd} {
+    set track_metal($net) [expr {$net in {bd br} ? "metal5" : "metal3"}]
     set track_y($net) [expr {$ty - $track / 2}]
     set ty [expr {$ty - $track - $track_gap}]
 }
@@ -241,7 +245,7 @@ foreach side $order {
     set net [expr {$side eq "d" ? "bd" : "br"}]
     set t $track_y($net)
     r metal2 [expr {$x - 0.3}] [expr {$t - 0.3}] [expr {$x + 0.3}] -1.03
-    r via2 [expr {$x - 0.2}] [expr {$t - 0.2}] [expr {$x + 0.2}] [expr {$t + 0.2}]
+    stack [expr {$x - 0.3}] [expr {$t - 0.3}] [expr {$x + 0.3}] [expr {$t + 0.3}] 2 5
     incr k
 }
 # vcc bus and the emitter buses, out to the right edge
@@ -275,9 +279,7 @@ r metal6 $left_edge [expr {$yct - 1.0}] $xt [expr {$yct + 1.0}]
 text sense metal6 $left_edge [expr {$yct - 1.0}] [expr {$left_edge + 1.0}] [expr {$yct + 1.0}]
 set xs [expr {$xt + 0.8}]
 r metal5 [expr {$xs - 0.5}] [expr {$track_y(bd) - 0.3}] [expr {$xs + 0.5}] [expr {$yct - $tap_half}]
-stack [expr {$xs - 0.5}] [expr {$track_y(bd) - 0.3}] [expr {$xs + 0.5}] [expr {$track_y(bd) + 0.3}] 3 5
 topvia1 [expr {$xs - 0.5}] [expr {$track_y(br) - 0.4}] [expr {$xs + 0.5}] [expr {$track_y(br) + 0.4}]
-stack [expr {$xs - 0.4}] [expr {$track_y(br) - 0.3}] [expr {$xs + 0.4}] [expr {$track_y(br) + 0.3}] 3 5
 r metal6 [expr {$xs - 0.85}] [expr {$track_y(br) - 0.75}] [expr {$xs + 0.85}] $ycr
 r metal6 [expr {$xt - 0.95}] [expr {$ycr - 0.95}] [expr {$xs + 0.85}] [expr {$ycr + 0.95}]
 set xg [expr {$xt - $tap_half - 1.0}]
@@ -450,10 +452,10 @@ set reach(top) [list [expr {$xrt - 0.2}] [expr {$xh + $dx + 0.15}]]
 set reach(gnd) [list $xg [expr {$gnd_spine + 0.6}]]
 foreach net {bd br mid top gnd} {
     lassign $reach($net) a b
-    r metal3 $a [expr {$track_y($net) - $track / 2}] $b [expr {$track_y($net) + $track / 2}]
+    r $track_metal($net) $a [expr {$track_y($net) - $track / 2}] $b [expr {$track_y($net) + $track / 2}]
 }
 r via3 [expr {$gnd_spine - 0.4}] [expr {$track_y(gnd) - 0.2}] [expr {$gnd_spine + 0.4}] [expr {$track_y(gnd) + 0.2}]
-foreach net {bd br mid top} { name $net metal3 {*}[list [lindex $reach($net) 0] [expr {$track_y($net) - 0.3}] [expr {[lindex $reach($net) 0] + 0.6}] [expr {$track_y($net) + 0.3}]] }
+foreach net {bd br mid top} { name $net $track_metal($net) {*}[list [lindex $reach($net) 0] [expr {$track_y($net) - 0.3}] [expr {[lindex $reach($net) 0] + 0.6}] [expr {$track_y($net) + 0.3}]] }
 
 # PORTS ON THE RIGHT EDGE
 text vcc metal3 [expr {$right_edge - 1.0}] [lindex $vcc_bus 0] $right_edge [lindex $vcc_bus 1]

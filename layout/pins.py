@@ -1,4 +1,3 @@
-"""Tables of each block's pins from its LEF abstract: layer, centre, width and height in um."""
 import argparse
 import os
 import sys
@@ -69,4 +68,5 @@ def main():
         file.write("\n".join(lines))
 
 
-main()
+if __name__ == "__main__":
+    main()
