@@ -3,7 +3,6 @@ import sys
 
 import pya
 
-
 kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 if not os.environ.get("PDK_ROOT") or not os.path.isdir(kit):
     # klayout exits with status 0 on sys.exit("text"), so the message goes out first.
@@ -15,7 +14,7 @@ if not os.environ.get("PDK_ROOT") or not os.path.isdir(kit):
 WIDTH = int(globals().get("width", 1400))
 PORTS = globals().get("ports", "0") == "1"
 
-view = pya.LayoutView(PORTS)
+view = pya.LayoutView(PORTS)  # editable where the devices' texts are dropped below
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.load_layout(gds, 0)  # noqa: F821 (given with -rd)
@@ -41,8 +40,6 @@ if PORTS:
     view.set_config("default-text-size", "1.5")
     view.set_config("text-font", "0")
     view.set_config("apply-text-trans", "false")
-else:
-    view.set_config("text-visible", "false")
 
 view.max_hier()
 box = view.active_cellview().cell.dbbox().enlarged(2, 2)

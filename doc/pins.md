@@ -25,7 +25,7 @@ The block is 81.150 x 66.625 um (build/lef/pa_det.lef).
 
 | pin | layer | x | y | width | height |
 |---|---|---|---|---|---|
-| sense | TopMetal1 | 2.090 | 34.025 | 4.180 | 2.000 |
+| sense | TopMetal1 | 2.090 | 33.425 | 4.180 | 2.000 |
 | det | TopMetal1 | 15.850 | 65.455 | 2.000 | 2.340 |
 | det_ref | TopMetal1 | 61.850 | 65.455 | 2.000 | 2.340 |
 | gnd | Metal4 | 78.350 | 12.862 | 1.200 | 25.725 |
