@@ -1,4 +1,4 @@
-# Layout notes: pa_core
+# Layout notes: pa_core and pa_det
 
 The core is drawn by one Magic script, `layout/pa_core.tcl`, from the kit's devices: Magic's
 generators for the rppd resistors, the cap_cmim capacitors and the HV MOS, and the kit's own
@@ -378,3 +378,156 @@ share row.
   the band's.
 - After the vx cap moved, the ballast-width fault patch no longer applied and the faults check
   reported ERROR. Fix: both patches regenerated against the present script.
+
+# pa_det
+
+The detector is drawn by `layout/pa_det.tcl` in the same way as the core: Magic's generators for
+the rppd resistors, the cap_cmim capacitors and the HV MOS, and the kit's npn13G2 cell from
+sg13g2_pr.gds, with `layout/extblock.py` adding EXTBlock to the resistors. Every size sits at the
+top of the script, as in cells/pa_det.sp. `make layout` writes build/gds/pa_det.gds beside
+pa_core.gds, and then has Magic write a LEF abstract of each drawn block into build/lef
+(`layout/lef.py`): the schematic's ports are the pins and all other metal is obstruction.
+`make pins` writes doc/pins.md from those two files.
+
+![pa_det](pa_det_layout.png)
+
+## Floorplan
+
+The block is 81.15 x 66.63 um (5,407 um2). The eight followers stand in one row of npn13G2 at the
+core's 5.8 um pitch, between two dummies. Above the row run the vcc bus (Metal3) and the two
+emitter buses (Metal5), and above those the hold and filter parts. Below the row run the tracks
+and the divider hangs under them.
+
+- Each collector rises on Metal2 to the vcc bus. Each emitter climbs to Metal4 and a Metal4 stub
+  takes it up to its own bus, idet or idet_ref, which run out to the right edge as ports. Each base
+  goes down on Metal2 to its own track, bd or br.
+- The tracks below the row are, from the top, bd (Metal5), mid and top (Metal3), br (Metal5) and
+  gnd (Metal3). mid and top lie between the two base tracks. Every resistor end reaches its track
+  on a Metal4 riser.
+- Xrbd and Xrbr hang side by side at the row's left end, each as two 19.5 um pieces, Xrb next as
+  six 22 um pieces, Xcm under the row's middle and Xrt as four 15.5 um pieces beside the header at
+  the right end. XMh has its own n-well with a tap on its right.
+- The hold caps stand on their buses with a TopMetal1 tab and TopVia1, the filter resistors' lower
+  heads drop onto the same buses on Metal4, and a TopMetal1 sheet joins each upper head to its
+  filter cap. det and det_ref leave the filter caps on TopMetal1 at the top edge. A Metal5 strip
+  along the top edge holds the four caps' bottom plates.
+- XMpdd and XMpdr sit right of the filter caps over a substrate tap, their drains dropping onto
+  the two buses. gnd and pd run down the right edge on Metal4 spines to their ports at the bottom
+  edge.
+
+| port | layer | place |
+|---|---|---|
+| sense | TopMetal1, 2 um | left edge, level with the base tracks |
+| det, det_ref | TopMetal1, 2 um | top edge, over the filter caps |
+| vcc | Metal3, 1 um | right edge, the bus over the row |
+| idet, idet_ref | Metal5, 1 um | right edge, the emitter buses |
+| gnd, pd | Metal4, 1.2 and 0.6 um | bottom edge, the spines |
+
+The pins' positions and sizes, read from the LEF abstracts, are in doc/pins.md.
+
+## Matching
+
+The row is d r r d d r r d between the dummies (d the detector's followers, r the replica's), so
+both sides have their centroid on the row's centre and see the same neighbours. Every column is
+drawn alike except for the track its base drops to and the bus its emitter climbs to. The taps,
+Xct and Xcr, are the same cell, placed as mirror images about the middle between bd and br at the
+left edge. Xrbd and Xrbr are the same two pieces side by side. The hold caps, the filter resistors
+and the filter caps are mirror images about the row's centre.
+
+Two things are not alike. The idet bus lies under the idet_ref bus, so the replica's emitter stubs
+are 1.6 um longer and cross the idet bus. bd lies nearer the row than br, so the replica's base
+stubs cross mid and top. The extraction below shows what this costs.
+
+## The tap
+
+The tap stands at the left edge, which is the edge that faces the output line. Xct's top plate
+is sense and leaves on a 4.2 um TopMetal1 lead to the edge. Its bottom plate drops straight onto
+the bd track.
+
+## Wire loads
+
+The drawn detector lost the estimated wire loads of its schematic, and the benches simulate its
+extraction. The ADC's two 150 um routes (10 fF each) lie outside the block, so every bench that
+loads det and det_ref with the ADC's 1 pF places them beside it. The tap's stub from the output
+line (1 fF) and the two 40 um routes to the core's sinks (3 fF each) lie between the blocks inside
+pa28 and are not placed yet.
+
+## Extracted capacitance
+
+From `signoff extract signoff/pa_det.toml pa_det` (Magic, capacitance only) at 175e176:
+
+| net | total | to gnd | largest coupling |
+|---|---|---|---|
+| sense | 0.86 fF | 0.55 fF | 0.26 fF to bd |
+| bd | 10.18 fF | 5.15 fF | 2.20 fF to idet, 1.22 fF to br, 1.14 fF to mid |
+| br | 11.74 fF | 6.50 fF | 2.14 fF to idet_ref, 1.59 fF to mid |
+| idet | 22.03 fF | 7.46 fF | 7.84 fF to idet_ref, 3.86 fF to vcc |
+| idet_ref | 21.67 fF | 7.49 fF | 3.29 fF to vcc |
+| det | 5.42 fF | 4.95 fF | 0.34 fF to idet |
+| det_ref | 5.45 fF | 4.90 fF | 0.42 fF to idet_ref |
+| mid | 12.64 fF | 8.87 fF | |
+
+The schematic had held 0.3 fF on each base node. The drawn bd carries 10.2 fF, about as much as
+the followers' own base, and the tap's share of the output swing at bd falls with it (see the
+results below). On Metal3 the base tracks had given bd 12.3 fF, 4.2 fF of it to br, which puts the
+tap's swing onto the replica's base. On Metal5 with mid and top between them bd-br is 1.2 fF.
+
+## Results
+
+`signoff run signoff/pa_det.toml` at f9fdb90 (the layout of 175e176): DRC clean, LVS matched, the
+LEF abstract true of the layout, and the idle current 124.3 uA at tt, 120.6 uA at ss_cold and
+128.6 uA at ff_hot on the extracted layout against 200 uA. The planted fault
+(tests/faults/det_layout_replica_column.patch, a replica column drawn on the detector's side) is
+caught by LVS. `signoff run signoff/pa_core.toml --only lef` passes on pa_core's abstract.
+
+The idle-current row has its own bench, benches/det_supply.sp. It places the drawn detector alone
+with the core's sinks (two Nx=1 npn13G2 a side off a diode fed with 25 uA) and meters vcc, so the
+figure is the detector's own at the core's nominal sink current.
+
+The whole amplifier with both drawn blocks extracted, at tt, against the same benches on d02686e
+with pa_det's schematic and its estimated wire loads:
+
+| figure | d02686e, schematic | 175e176, extracted |
+|---|---|---|
+| det.idet_ua | 126.2 uA | 125.9 uA |
+| det.tap_loss_db (small signal) | 0.0016 dB | 0.0013 dB |
+| det.tap_loss_p10_db | 0.0036 dB | 0.0025 dB |
+| det.det_mv_m10 | 6.27 mV | 3.92 mV |
+| det.det_mv_m5 | 18.07 mV | 11.62 mV |
+| det.det_mv_0 | 46.65 mV | 31.52 mV |
+| det.det_mv_p5 | 106.28 mV | 75.37 mV |
+| det.det_mv_p10 | 221.49 mV | 161.76 mV |
+| det_idle.det_mv_offset, sigma of 30 samples | 2.88 mV | 3.48 mV |
+| power.pout_dbm | 11.019 dBm | 11.017 dBm |
+| power.det_v | 261.2 mV | 191.6 mV |
+| power.det_vbe_rev_v | 0 V | 0 V |
+
+Each is `signoff sim signoff/pa.toml BENCH --corner tt`, with pa_core extracted in both columns. The
+readings fall by 27 to 37 %, because bd now carries 10.2 fF of wiring beside the 8 fF tap. The
+tap's swing at bd falls with them, so the followers' reverse Vbe falls too (the power bench's
+largest on the detector side went from -0.14 to -0.28 V, still forward). Restoring the readings
+needs a larger tap, and its share of the swing then comes back to what the schematic's 8 fF tap
+gave, with the same stress on the followers' junctions at 10 dBm. We left the tap's size to a
+circuit change with the drive10 bench at ff_cold. The offset's sigma moved by about 1.6 times the
+spread of a 30-sample estimate. The extracted netlist draws its mismatch in a different order, so
+the samples are not the same draws as before.
+
+## Failures met and mended
+
+- The rppd pieces came out 2 um wide. Cause: Magic's generator kept wmin and lmin from the cap_cmim
+  generated before them (2 um), and widened 0.5 um to that. Fix: the script passes the kit's rppd
+  minimums (wmin 0.5, lmin 0.5) with every resistor.
+- LVS found Xcr's and Xcm's top plates open. Cause: the TopVia1 islands were 0.6 um tall, under
+  the 0.62 um a cut needs with its Metal5 enclosure, so Magic wrote no cut. Fix: 0.8 um islands.
+- det, det_ref, idet, idet_ref and gnd came out as one net. Cause: a sign in the mirrored placement
+  put the filter caps of both sides over the hold caps. Fix: each side's parts are placed outward
+  from the centre.
+- TopMetal1 strips of 1.4 and 1.5 um and a 1.5 um gap to a hold cap's plate (TM1.a, TM1.b, 1.64
+  um). Fix: 1.7 um strips, and the filter resistors 2 um from the hold caps.
+- The det bench read the tap's current inside Xct and the detector's supply from each device's
+  current, and the extraction keeps no device names. Fix: the bench places pa28's blocks itself
+  (pa28_metered, which must follow cells/pa28.sp) with a 0 V meter in the tap and one in the
+  detector's supply.
+- Magic, reading a GDS back, makes every label a port, so the first LEF abstracts held the inner
+  nets (pa_core's unit nets, pa_det's bd and br) as pins. Fix: `layout/lef.py` takes the port
+  status off every label that is not in the schematic's .subckt line.
