@@ -194,8 +194,8 @@ load pa_det
 # FLOORPLAN
 # The follower row lies along y = 0 with vcc above it on Metal3 and the emitter buses above that on
 # Metal5. The hold and filter parts stand above the buses, mirrored about the row's centre. Below
-# the row run the Metal3 tracks (bd, br, mid, top, gnd) with the divider and the base feeds hanging
-# under them. The taps stand at the left edge, which faces the output line. gnd and pd come down two
+# the row run the tracks (bd, mid, top, br, gnd) with the divider and the base feeds hanging under
+# them. The taps stand at the left edge, which faces the output line. gnd and pd come down two
 # Metal4 spines at the right edge.
 set columns [expr {[llength $order] + 2}]
 set xc [expr {($columns - 1) * $pitch / 2.0}]
@@ -287,8 +287,8 @@ stack $xg [expr {$track_y(gnd) - 0.3}] [expr {$xg + 0.8}] [expr {$track_y(gnd) +
 r metal5 $xg [expr {min($track_y(gnd) - 0.3, $ycr - 0.6)}] $xt [expr {max($track_y(gnd) + 0.3, $ycr + 0.6)}]
 
 # BASE FEEDS AND DIVIDER
-# Xrbd and Xrbr side by side at the row's left end, Xrb next, Xcm on the row's centre and Xrt
-# beside the header at the right end.
+# Xrbd and Xrbr side by side at the row's left end, Xrb and Xcm next, and Xrt beside the header at
+# the right end.
 lassign $base_res w l n
 set x [hanging 2.0 $feet $w $l $n bd mid]
 set x [hanging [expr {$x + 0.4}] $feet $w $l $n br mid]
