@@ -3,33 +3,13 @@ pa28 detector bench: det - det_ref against the 28 GHz level at rfout, the amplif
 .include cells/pa28.sp
 .param f0=28e9
 
-* PA28 WITH METERS
-* pa28's netlist with the detector's tap and supply brought out, so that the bench meters the tap's
-* current and the detector's own supply. The drawn detector's extraction keeps no device names to
-* probe. It must follow cells/pa28.sp.
-.subckt pa28_metered rfin rfout vcc gnd pd det det_ref sense vcc_det
-Xin   rfin rfb gnd pa_inmatch
-Xcore core_rfb core_emit core_coll vcc gnd pd idet idet_ref pa_core
-Lrfb  rfb rfb_s {l_rfb_strap}
-Rrfb  rfb_s core_rfb {r_rfb_strap}
-Lemit core_emit emit_s {l_emit_strap}
-Remit emit_s emit {r_emit_strap}
-Lcoll core_coll coll_s {l_coll_strap}
-Rcoll coll_s coll {r_coll_strap}
-Xle   emit gnd coil_q15 l={l_emit}
-Xout  coll rfout vcc gnd pa_outmatch
-Xdet  sense det det_ref vcc_det gnd idet idet_ref pd pa_det
-.ends pa28_metered
-
 * AMPLIFIER, ENABLED AND IDLE, INPUT TERMINATED IN 50 OHM
 * The detector's sinks are the core's own, biased by pa_bias.
 Vvcc vcc 0 {vdd}
 Vpd  pdd 0 0                          $ pd held low by the transceiver's CMOS driver
 Rpd  pdd pd 1k
 Rin  rfin 0 50
-Xdut rfin rfout vcc 0 pd det det_ref sense vcc_det pa28_metered
-Vtap rfout sense 0                    $ the tap's current
-Vsup vcc vcc_det 0                    $ the detector's supply current
+Xdut rfin rfout vcc 0 pd det det_ref pa28
 Cdet det 0 1p                         $ the ADC's inputs
 Cdrf det_ref 0 1p
 Cwdet det 0 10f                       $ 150 um routes to the ADC, 0.07 fF/um
@@ -49,12 +29,12 @@ Vac  rfout emf dc 0 ac 1
 
 .control
 set num_threads=1
-save v(rfout) v(det) v(det_ref) i(vtap) i(vsup)
+save v(rfout) v(det) v(det_ref) i(v.xdut.vsense) i(v.xdut.vdet)
 
 * DETECTOR CURRENT FROM VCC, IDLE
 op
 rusage time
-let idet_ua = 1e6*i(vsup)
+let idet_ua = 1e6*i(v.xdut.vdet)
 echo "idet_ua = $&idet_ua"
 
 * TAP LOSS, SMALL SIGNAL
@@ -62,7 +42,7 @@ echo "idet_ua = $&idet_ua"
 ac lin 1 28e9 28e9
 rusage time
 let vtap = v(rfout)
-let itap = i(vtap)
+let itap = i(v.xdut.vsense)
 let ptap = 0.5*(real(vtap)*real(itap) + imag(vtap)*imag(itap))
 let tap_loss_db = 10*log10(1 + ptap/(mag(vtap)^2/100))
 echo "tap_loss_db = $&tap_loss_db"
@@ -72,7 +52,7 @@ echo "tap_loss_db = $&tap_loss_db"
 tran 0.2p 135n 0 3p
 rusage time trantime tranpoints
 let dd = v(det) - v(det_ref)
-let prf = v(rfout)*i(vtap)
+let prf = v(rfout)*i(v.xdut.vsense)
 meas tran d_m10 avg dd from=30n to=35n
 meas tran d_m5 avg dd from=55n to=60n
 meas tran d_0 avg dd from=80n to=85n
