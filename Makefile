@@ -175,3 +175,49 @@ window-%:
 
 clean:
 	rm -rf build
+
+# Datasheet runs for the transceiver's integration, outside CI: every corner on the extracted core,
+# two ngspice runs at a time. Each target rewrites doc/integration-runs.md from whatever runs
+# build/datasheet holds, failures included; touchstone also writes doc/touchstone/pa28_CORNER.s2p.
+.PHONY: touchstone harmonics pdtiming dettiming datasheet-runs
+DS_CONFIG := signoff/datasheet/pa_datasheet.toml
+DS_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+DS_JOBS ?= 2
+DS_TABLE = $(PY) benches/integration_runs.py --corners $(shell echo $(DS_CORNERS) | tr ' ' ',')
+
+touchstone: layout
+	@$(MAKE) --no-print-directory ds-bench DS_BENCH=sparam
+	$(DS_TABLE) --touchstone
+
+harmonics: layout
+	@$(MAKE) --no-print-directory ds-bench DS_BENCH=harmonics
+	$(DS_TABLE)
+
+pdtiming: layout
+	@$(MAKE) --no-print-directory ds-bench DS_BENCH=pd_timing
+	$(DS_TABLE)
+
+dettiming: layout
+	@$(MAKE) --no-print-directory ds-bench DS_BENCH=det_timing
+	$(DS_TABLE)
+
+datasheet-runs: layout
+	@for b in sparam harmonics pd_timing det_timing; do \
+	  $(MAKE) --no-print-directory ds-bench DS_BENCH=$$b; \
+	done
+	$(DS_TABLE) --touchstone
+
+ds-bench:
+	@mkdir -p build/datasheet/$(DS_BENCH)
+	@git describe --always --dirty > build/datasheet/$(DS_BENCH)/commit
+	@t0=$$(date +%s); \
+	$(MAKE) --no-print-directory -j$(DS_JOBS) $(addprefix ds/$(DS_BENCH)/,$(DS_CORNERS)); \
+	echo $$(( $$(date +%s) - t0 )) > build/datasheet/$(DS_BENCH)/seconds
+
+ds/%:
+	@b=$(word 1,$(subst /, ,$*)); c=$(word 2,$(subst /, ,$*)); d=build/datasheet/$$b; \
+	rm -rf $$d/$$c $$d/$$c.seconds; \
+	t0=$$(date +%s); \
+	$(SIGNOFF) sim $(DS_CONFIG) $$b --corner $$c --out $$d/$$c > $$d/$$c.log 2>&1; \
+	echo $$(( $$(date +%s) - t0 )) > $$d/$$c.seconds; \
+	echo "$$b $$c: $$(tail -n 1 $$d/$$c.log)"
