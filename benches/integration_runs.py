@@ -67,6 +67,8 @@ class Run:
                 self.error = str(exc)
 
     def read(self):
+        if not self.seconds:
+            raise RecordError("the run did not finish: no time recorded")
         log = os.path.join(self.folder, "run.log")
         if not os.path.isfile(log):
             raise RecordError(f"{log} is missing")
@@ -125,7 +127,7 @@ def save(fig, name, note):
 
 
 def source_note(runs, bench):
-    done = [run for run in runs if not run.error]
+    done = [run for run in runs if run.ran and not run.error]
     commits = sorted({run.commit for run in done}) or ["none"]
     cores = sorted({run.core for run in done}) or ["none"]
     return (f"{bench} bench, signoff sim {CONFIG}, corners {', '.join(r.corner for r in done)}, "
@@ -253,7 +255,8 @@ def harmonics(runs):
             right.plot(pav, [lv[5] for lv in rows], color=colour, lw=1, marker="o", ms=2.5,
                        label=corner)
         left.set_xlabel("available drive (dBm)")
-        left.set_ylabel("harmonic (dBc): H2 solid, H3 dashed")
+        left.set_ylabel("harmonic (dBc)")
+        left.set_title("H2 solid, H3 dashed", fontsize=8)
         right.set_xlabel("available drive (dBm)")
         right.set_ylabel("supply current (mA)")
         for ax in (left, right):
@@ -265,15 +268,21 @@ def harmonics(runs):
 
 # PD
 
+def picoamperes(value):
+    """Below ngspice's current tolerance (abstol, 1 pA) a current reads as no more than that."""
+    return "under 1" if abs(value) < 1.0 else f"{value:.3g}"
+
+
 PD_ROWS = [
     ("threshold, pd falling (V)", "vth_pd_falling_v", "{:.3f}"),
     ("threshold, pd rising (V)", "vth_pd_rising_v", "{:.3f}"),
+    ("threshold, rising less falling (mV)", "vth_pd_hyst_mv", "{:.1f}"),
     ("threshold, mean of both ramps (V)", "vth_pd_v", "{:.3f}"),
     ("threshold as a share of vcc", "vth_pd_frac", "{:.3f}"),
     ("supply current, pd low, idle (mA)", "ramp_icc_on_ma", "{:.3f}"),
     ("supply current, pd high, idle (uA)", "ramp_icc_off_ua", "{:.3f}"),
-    ("pd input current, pd high (pA)", "pd_iin_high_pa", "{:.3g}"),
-    ("pd input current, pd low (pA)", "pd_iin_low_pa", "{:.3g}"),
+    ("pd input current, pd high (pA)", "pd_iin_high_pa", picoamperes),
+    ("pd input current, pd low (pA)", "pd_iin_low_pa", picoamperes),
     ("on time, supply current, idle (ns)", "t_on_icc_idle_ns", "{:.1f}"),
     ("off time, supply current, idle (ns)", "t_off_icc_idle_ns", "{:.1f}"),
     ("on time, supply current, 2 dBm drive (ns)", "t_on_icc_ns", "{:.1f}"),
@@ -313,7 +322,8 @@ def parameter_table(runs, rows):
             elif name not in run.values:
                 cells.append("missing")
             else:
-                cells.append(form.format(run.values[name]))
+                value = run.values[name]
+                cells.append(form(value) if callable(form) else form.format(value))
         lines.append(f"| {title} | " + " | ".join(cells) + " |")
     return lines
 
@@ -463,9 +473,11 @@ def main(argv):
         "holds it for 200 ns and ramps it back, with no drive. A transient takes the place of a "
         "DC sweep because a failed operating point turns silently into a transient one in "
         "ngspice. The threshold is the voltage at the pd pin at which the supply current crosses "
-        "half its enabled value, on each ramp. The bias follows pd within about 20 ns, so the "
-        "ramps lag it by some 10 mV in opposite directions, and their mean is the threshold. "
-        "The input current is the current from the driver into pd, averaged over each hold. The "
+        "half its enabled value, on each ramp. The bias follows pd within some 20 ns, so the "
+        "ramps lag it in opposite directions, and their mean is the threshold. "
+        "The input current is the current from the driver into pd, averaged over each hold. pd "
+        "drives only MOS gates, and a current under ngspice's tolerance of 1 pA reads as under "
+        "1 pA. The "
         "second and third transients step pd down and up with 100 ps edges, with no drive and "
         "at 2 dBm available. Each time runs from pd's 50 % crossing at the pin until the supply "
         "current's period mean stays within 10 % of the step from its final value, or the "
@@ -478,7 +490,8 @@ def main(argv):
         "## Detector", "",
         "The det_timing bench holds the amplifier enabled and steps the 50 ohm source from off "
         "to 2 dBm available at 10 ns and back off at 50 ns, each edge a 0.5 ns ramp. The "
-        "response is det - det_ref averaged over each period. Its 10 and 90 % points lie "
+        "response is det - det_ref averaged over each period, and the delays count from the "
+        "start of each ramp. Its 10 and 90 % points lie "
         "between its idle value (5 to 10 ns), its value at the end of the step (45 to 50 ns) "
         "and its value at the end of the run (95 to 100 ns). The output impedance is taken at "
         "the idle operating point with an ac current into det, and the ADC's 1 pF is taken off "
@@ -494,7 +507,7 @@ def main(argv):
         lines += [f"- {run.bench} at {run.corner}: {run.error}" for run in failed]
         lines.append("")
     with open(DOC, "w") as fh:
-        fh.write("\n".join(lines))
+        fh.write("\n".join(lines) + "\n")
     if failed:
         print(f"integration runs: {len(failed)} failed run(s)", file=sys.stderr)
         return 1

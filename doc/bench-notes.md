@@ -179,3 +179,18 @@ offset would save about 3,000 s and bring the sign-off near 16 minutes.
   instance names, and ngspice read `$q.qnpn13g2` as one variable name, so every run lost
   det_current and det_tap_loss. Fix: the eight device currents are written out in one `let`.
 
+
+## Integration runs
+
+- The pd_timing deck read the supply as `let vdd_v = vdd` in its control section, where the
+  netlist's parameters are not vectors, so ngspice printed "Error: RHS "vdd" invalid" and the run
+  would have been void. Fix: `.csparam vdd_v={vdd}`.
+- The harmonics bench first held every level 4 ns. From 2 dBm on, the supply current dips after
+  each step and creeps back up for several nanoseconds (tt, extracted core): at 10 dBm it read
+  24.00 mA 1.5 ns after the step and 24.81 mA at 4 ns, still rising by 0.38 mA a nanosecond. Fix:
+  2 dBm is held 6 ns and 5 and 10 dBm 10 ns, and each level's change over its last nanosecond is
+  printed beside its current (icc_drift_ma).
+- A DC sweep of pd was not used for its threshold, because a failed operating point turns silently
+  into a transient one. The pd_timing bench ramps pd over 5 us each way instead. At tt the two
+  ramps cross half the enabled current 28.6 mV apart (0.828 V falling, 0.856 V rising), about
+  what a 20 ns lag gives at 0.5 mV/ns, so their mean is taken as the threshold.
