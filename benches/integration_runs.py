@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import sys
@@ -163,7 +162,8 @@ def touchstone(runs, write):
                 f"only, straps at its ports) with schematic matching networks and detector, from "
                 f"signoff sim {CONFIG} sparam --corner {run.corner} on commit {run.commit}, "
                 f"written by {GENERATOR}",
-                "Ports: 1 rfin, 2 rfout, 50 ohm each; the amplifier enabled (pd low through 1 kohm), "
+                "Ports: 1 rfin, 2 rfout, 50 ohm each; the amplifier enabled (pd low through "
+                "1 kohm), "
                 "det and det_ref into 1 pF each",
             ])
         s21 = np.array([db(x) for x in s[:, 1, 0]])
@@ -180,7 +180,8 @@ def touchstone(runs, write):
         mu = stability(s)["mu"]
         k = int(np.argmin(np.where(sel, mu, np.inf)))
         rows.append(
-            f"| {run.corner} | {db(s0[1, 0]):.2f} | {s21[peak]:.2f} at {f[peak] / 1e9:.2f} | {bands[0]} | {bands[1]} | "
+            f"| {run.corner} | {db(s0[1, 0]):.2f} | {s21[peak]:.2f} at {f[peak] / 1e9:.2f} | "
+            f"{bands[0]} | {bands[1]} | "
             f"{db(s0[0, 0]):.2f} | {db(s0[1, 1]):.2f} | {mu[k]:.3f} | {f[k] / 1e9:.2f} |")
         curves[run.corner] = (f, s21, mu)
 
@@ -384,6 +385,45 @@ def det_plot(runs):
          + ", each period's mean, written by " + GENERATOR)
 
 
+# BUDGETS
+
+def budgets(runs):
+    """The architecture's budgets beside the figures of these runs that bear on them."""
+    def figure(bench, corner, name, form):
+        run = next(r for r in runs[bench] if r.corner == corner)
+        if not run.ran:
+            return "not run"
+        if run.error:
+            return "failed"
+        return form.format(run.values[name]) if name in run.values else "missing"
+
+    def rated(corner):
+        run = next(r for r in runs["harmonics"] if r.corner == corner)
+        if not run.ran or run.error:
+            return "not run" if not run.ran else "failed"
+        for k in range(int(run.values.get("levels", 0))):
+            if abs(run.values.get(f"level_dbm_{k}", 99) - 2.0) < 1e-6:
+                return f"{run.values[f'pout_dbm_{k}']:.2f}"
+        return "no 2 dBm level"
+
+    corners = [run.corner for run in runs["harmonics"]]
+    lines = [
+        "## Against the budgets", "",
+        "pa28 is budgeted at most 8 mA of quiescent current (5 mA by design) and at least 8 "
+        "dBm out at 2 dBm drive at every corner. These runs read them as the supply current "
+        "with pd low and no drive (pd_timing, the ramp's hold) and the output at 2 dBm "
+        "(harmonics). The detector's own budget (0.2 mA, 0.1 dB) is judged by the det bench "
+        "of signoff/pa.toml.",
+        "",
+        "| corner | quiescent current (mA) | budget (mA) | output at 2 dBm (dBm) | budget (dBm) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        lines.append(f"| {corner} | {figure('pd_timing', corner, 'ramp_icc_on_ma', '{:.2f}')} | "
+                     f"at most 8 | {rated(corner)} | at least 8 |")
+    return lines + [""]
+
+
 # DOCUMENT
 
 def seconds_text(run):
@@ -402,7 +442,8 @@ def main(argv):
     harmonic_tables = harmonics(runs["harmonics"])
     for run in runs["det_timing"]:
         if not run.error and run.ran:
-            for name, scale in (("zdet_dc_ohm", "zdet_dc_kohm"), ("zdet_10m_mag_ohm", "zdet_10m_kohm"),
+            for name, scale in (("zdet_dc_ohm", "zdet_dc_kohm"),
+                                ("zdet_10m_mag_ohm", "zdet_10m_kohm"),
                                 ("zdet_10m_load_ohm", "zdet_10m_load_kohm")):
                 if name in run.values:
                     run.values[scale] = run.values[name] / 1e3
@@ -450,7 +491,8 @@ def main(argv):
         "are the band around the peak in which S21 stays within 1 dB and 3 dB of it, edges "
         "interpolated linearly, in GHz with the width in parentheses. mu is Edwards-Sinsky's "
         "load-side factor over 1 to 60 GHz.", "",
-        "| corner | S21 at 28 GHz (dB) | peak S21 (dB at GHz) | -1 dB band (GHz) | -3 dB band (GHz) | S11 at 28 GHz (dB) "
+        "| corner | S21 at 28 GHz (dB) | peak S21 (dB at GHz) | -1 dB band (GHz) "
+        "| -3 dB band (GHz) | S11 at 28 GHz (dB) "
         "| S22 at 28 GHz (dB) | least mu | at (GHz) |",
         "|---|---|---|---|---|---|---|---|---|",
         *sparam_rows, "",
@@ -500,6 +542,8 @@ def main(argv):
         *parameter_table(runs["det_timing"], DET_ROWS), "",
         "![det - det_ref on an RF step](ds_det_step.png)", "",
     ]
+
+    lines += budgets(runs)
 
     failed = [run for bench in runs.values() for run in bench if run.error]
     if failed:

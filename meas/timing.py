@@ -78,7 +78,8 @@ def crossing(t, y, level, after=None, direction=0):
         hits = np.flatnonzero(((below < 0) & (above >= 0)) | ((below > 0) & (above <= 0)))
     if hits.size == 0:
         span = f"{np.min(y[idx]):.6g} to {np.max(y[idx]):.6g}"
-        raise RecordError(f"no crossing of {level:.6g} after {ts[0]:.6g} s (the record spans {span})")
+        raise RecordError(
+            f"no crossing of {level:.6g} after {ts[0]:.6g} s (the record spans {span})")
     k = int(hits[0])
     return float(ts[k] - ys[k] * (ts[k + 1] - ts[k]) / (ys[k + 1] - ys[k]))
 
