@@ -86,13 +86,17 @@ class Run:
 
         # FIGURES OF THE DECK AND ITS POST STEP
         post = read_text(os.path.join(self.folder, "post.log"))
-        for name, value in re.findall(r"^(\w+) = ([-+0-9.eEinfa]+)\s*$", text + "\n" + post,
-                                      flags=re.M):
-            self.values[name] = float(value)
+        for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text + "\n" + post, flags=re.M):
+            try:
+                self.values[name] = float(value)
+            except ValueError:
+                continue
         refused = re.search(r"refused: (.*)", post + read_text(
             os.path.join(RUNS, self.bench, f"{self.corner}.log")))
         if refused:
             raise RecordError(refused.group(1).strip()[:160])
+        if not post.strip():
+            raise RecordError("the post step printed no figures")
 
     def need(self, *names):
         missing = [name for name in names if name not in self.values]
@@ -231,6 +235,7 @@ def harmonics(runs):
     names = [("output power (dBm)", 2, "{:.2f}"), ("second harmonic (dBc)", 3, "{:.1f}"),
              ("third harmonic (dBc)", 4, "{:.1f}"), ("supply current (mA)", 5, "{:.2f}"),
              ("supply current's change over the last 1 ns (mA)", 6, "{:+.3f}")]
+    unconverged = {10.0}     # levels whose figures moved when the step was halved
     for title, index, form in names:
         lines = ["| available drive (dBm) | " + " | ".join(r.corner for r in runs) + " |",
                  "|---|" + "---|" * len(runs)]
@@ -241,8 +246,12 @@ def harmonics(runs):
                     cells.append("failed" if run.error else "not run")
                     continue
                 row = next((lv for lv in levels[run.corner] if abs(lv[0] - drive) < 1e-6), None)
-                cells.append("" if row is None else form.format(row[index]))
-            lines.append(f"| {drive:g} | " + " | ".join(cells) + " |")
+                value = None if row is None else row[index]
+                if value is not None and index == 6:
+                    value = round(value, 3) + 0.0      # no signed zero
+                cells.append("" if value is None else form.format(value))
+            label = f"{drive:g}" + (", not converged" if drive in unconverged else "")
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
         tables[title] = lines
 
     if levels:
@@ -505,6 +514,10 @@ def main(argv):
         "at rfout, and the mean supply current. The levels up to 0 dBm are held 4 ns, 2 dBm 6 "
         "ns, and 5 and 10 dBm 10 ns. The last table gives each level's supply current less its "
         "mean over the ten periods 1 ns earlier, which shows how far it was still moving.", "",
+        "The step was checked at tt at -20, 2 and 10 dBm (bench notes, integration runs). Up to "
+        "2 dBm halving it moves the harmonics by under 0.5 dB. The 10 dBm figures are not "
+        "converged: halving the step moved Pout by 0.5 dB, H2 by 3.4 dB and the supply current "
+        "by 2.8 mA there. 5 dBm was not checked.", "",
     ]
     for title, table in harmonic_tables.items():
         lines += [f"{title[0].upper()}{title[1:]}:", "", *table, ""]

@@ -194,3 +194,21 @@ offset would save about 3,000 s and bring the sign-off near 16 minutes.
   into a transient one. The pd_timing bench ramps pd over 5 us each way instead. At tt the two
   ramps cross half the enabled current 28.6 mV apart (0.828 V falling, 0.856 V rising), about
   what a 20 ns lag gives at 0.5 mV/ns, so their mean is taken as the threshold.
+- The harmonics bench's step was checked at tt on a copy of its run folder (commit 23bdeab,
+  extracted core), run by hand with only -20, 2 and 10 dBm, held as in the bench, at a hundredth
+  and a two-hundredth of a period:
+
+  | level | step | Pout (dBm) | H2 (dBc) | H3 (dBc) | supply current (mA) |
+  |---|---|---|---|---|---|
+  | -20 dBm | 1/100 | -9.539 | -42.65 | -62.44 | 6.855 |
+  | -20 dBm | 1/200 | -9.534 | -42.67 | -62.08 | 6.859 |
+  | 2 dBm | 1/100 | 11.045 | -29.16 | -25.90 | 15.706 |
+  | 2 dBm | 1/200 | 11.064 | -28.94 | -26.37 | 15.716 |
+  | 10 dBm | 1/100 | 14.434 | -20.66 | -20.46 | 25.532 |
+  | 10 dBm | 1/200 | 13.928 | -24.03 | -20.97 | 22.748 |
+
+  Up to 2 dBm halving the step moves the harmonics by under 0.5 dB and the current by 0.01 mA.
+  At 10 dBm it moves Pout by 0.51 dB, H2 by 3.4 dB and the current by 2.8 mA, so the 10 dBm
+  figures are not converged at a hundredth of a period. The two-hundredth run took 315 s for
+  27 ns, so the whole bench at that step would take about 12 minutes a corner, past the 10
+  minutes that these runs are held to. It stays at a hundredth, and its 10 dBm row is marked.
