@@ -289,6 +289,10 @@ PD_ROWS = [
     ("threshold, rising less falling (mV)", "vth_pd_hyst_mv", "{:.1f}"),
     ("threshold, mean of both ramps (V)", "vth_pd_v", "{:.3f}"),
     ("threshold as a share of vcc", "vth_pd_frac", "{:.3f}"),
+    ("supply current's largest step back, pd falling (mA)", "ramp_back_falling_ma", "{:.2f}"),
+    ("supply current's largest step back, pd rising (mA)", "ramp_back_rising_ma", "{:.2f}"),
+    ("pd where it steps back by over 10 %, from (V)", "ramp_back_from_v", "{:.3f}"),
+    ("pd where it steps back by over 10 %, to (V)", "ramp_back_to_v", "{:.3f}"),
     ("supply current, pd low, idle (mA)", "ramp_icc_on_ma", "{:.3f}"),
     ("supply current, pd high, idle (uA)", "ramp_icc_off_ua", "{:.3f}"),
     ("pd input current, pd high (pA)", "pd_iin_high_pa", picoamperes),
@@ -529,7 +533,11 @@ def main(argv):
         "DC sweep because a failed operating point turns silently into a transient one in "
         "ngspice. The threshold is the voltage at the pd pin at which the supply current crosses "
         "half its enabled value, on each ramp. The bias follows pd within some 20 ns, so the "
-        "ramps lag it in opposite directions, and their mean is the threshold. "
+        "ramps lag it in opposite directions, and their mean is the threshold. On a ramp the "
+        "current should move one way only. The step-back rows give its largest move the other "
+        "way, from its running extreme, and the range of pd over which it moves back by more "
+        "than 10 % of its enabled value: there the bias cycles on and off every few tens of "
+        "nanoseconds (the plot below). "
         "The input current is the current from the driver into pd, averaged over each hold. pd "
         "drives only MOS gates, and a current under ngspice's tolerance of 1 pA reads as under "
         "1 pA. The "

@@ -29,6 +29,7 @@ def ramp(run, vdd):
     rec = record(run, "pd_ramp.txt", ["v(pdd)", "v(pd)", "i(vvcc)", "i(vpd)"])
     t = rec.x
     _, pd, icc, ipd = rec.columns
+    pd = np.asarray(pd)
     isup = -np.asarray(icc)
     t1, t2, t3, t4 = (deck_value(run, f"ramp_t{k}_s") for k in (1, 2, 3, 4))
     i_on = mean(t, isup, t2 + SETTLE_AFTER_S, t3)
@@ -38,6 +39,15 @@ def ramp(run, vdd):
     t_down = crossing(t, isup, half, t3, -1)
     v_fall = float(np.interp(t_up, t, pd))
     v_rise = float(np.interp(t_down, t, pd))
+
+    # RELAXATION NEAR THE THRESHOLD
+    # The current should rise steadily as pd falls and fall as it rises. The largest step back
+    # from its running extreme shows a bias that cycles on and off while pd crosses its threshold.
+    down = (t >= t1) & (t <= t2)
+    up = (t >= t3) & (t <= t4)
+    back_down = np.maximum.accumulate(isup[down]) - isup[down]
+    back_up = isup[up] - np.minimum.accumulate(isup[up])
+    cycling = np.concatenate((pd[down][back_down > 0.1 * i_on], pd[up][back_up > 0.1 * i_on]))
 
     # pd's input current, from the driver into the pin
     iin_high = -mean(t, ipd, 10e-9, t1)
@@ -50,6 +60,10 @@ def ramp(run, vdd):
         "vth_pd_v": 0.5 * (v_fall + v_rise),
         "vth_pd_hyst_mv": 1e3 * (v_rise - v_fall),
         "vth_pd_frac": 0.5 * (v_fall + v_rise) / vdd,
+        "ramp_back_falling_ma": 1e3 * float(np.max(back_down)),
+        "ramp_back_rising_ma": 1e3 * float(np.max(back_up)),
+        "ramp_back_from_v": float(np.min(cycling)) if cycling.size else 0.0,
+        "ramp_back_to_v": float(np.max(cycling)) if cycling.size else 0.0,
         "pd_iin_high_pa": 1e12 * iin_high,
         "pd_iin_low_pa": 1e12 * iin_low,
     }

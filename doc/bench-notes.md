@@ -212,3 +212,10 @@ offset would save about 3,000 s and bring the sign-off near 16 minutes.
   figures are not converged at a hundredth of a period. The two-hundredth run took 315 s for
   27 ns, so the whole bench at that step would take about 12 minutes a corner, past the 10
   minutes that these runs are held to. It stays at a hundredth, and its 10 dBm row is marked.
+- On the pd_timing bench's slow ramps the supply current does not pass its threshold smoothly. At
+  every corner (extracted core) it cycles between about 0.2 and 3 to 5 mA, with a period of 25
+  to 35 ns, while pd lies between about 0.74 and 1.05 V (tt: 0.83 to 1.01 V, ff_cold: 0.74 to
+  0.98 V), on both ramps. The bench prints the largest step back of the current against the
+  ramp's direction and the range of pd where it exceeds 10 % of the enabled current. A driver
+  with 100 ps edges crosses that range in picoseconds; a pd held inside it, such as a level
+  shifter's output while its own supply rises, would leave the amplifier pulsing.
