@@ -562,6 +562,9 @@ def main(argv):
         "for DC).", "",
         *parameter_table(runs["det_timing"], DET_ROWS), "",
         "![det - det_ref on an RF step](ds_det_step.png)", "",
+        "The rise follows the filter's exponential. The fall begins with a straight slope, as "
+        "of a capacitor discharged by a constant current, and ends in the same exponential, so "
+        "it takes longer than the rise.", "",
     ]
 
     lines += budgets(runs)
