@@ -537,11 +537,11 @@ def main(argv):
         "current should move one way only. The step-back rows give its largest move the other "
         "way, from its running extreme, and the range of pd over which it moves back by more "
         "than 10 % of its enabled value: there the bias cycles on and off every few tens of "
-        "nanoseconds (the plot below). "
+        "nanoseconds (the plot below).", "",
         "The input current is the current from the driver into pd, averaged over each hold. pd "
         "drives only MOS gates, and a current under ngspice's tolerance of 1 pA reads as under "
-        "1 pA. The "
-        "second and third transients step pd down and up with 100 ps edges, with no drive and "
+        "1 pA.", "",
+        "The second and third transients step pd down and up with 100 ps edges, with no drive and "
         "at 2 dBm available. Each time runs from pd's 50 % crossing at the pin until the supply "
         "current's period mean stays within 10 % of the step from its final value, or the "
         "output's fundamental within 1 dB of its final value. Every final value is the mean over "

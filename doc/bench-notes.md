@@ -219,3 +219,7 @@ offset would save about 3,000 s and bring the sign-off near 16 minutes.
   ramp's direction and the range of pd where it exceeds 10 % of the enabled current. A driver
   with 100 ps edges crosses that range in picoseconds; a pd held inside it, such as a level
   shifter's output while its own supply rises, would leave the amplifier pulsing.
+- The det_timing run at ss_hot took 738 s, past the 10 minutes a corner that these runs are held
+  to, with ngspice's transient at 733 s for 167,505 time points against 331 s for 163,740 at tt.
+  The machine was running other jobs beside it, so the deck's own work was about that of the
+  other corners. It was not run again.
