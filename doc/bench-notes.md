@@ -179,3 +179,47 @@ offset would save about 3,000 s and bring the sign-off near 16 minutes.
   instance names, and ngspice read `$q.qnpn13g2` as one variable name, so every run lost
   det_current and det_tap_loss. Fix: the eight device currents are written out in one `let`.
 
+
+## Integration runs
+
+- The pd_timing deck read the supply as `let vdd_v = vdd` in its control section, where the
+  netlist's parameters are not vectors, so ngspice printed "Error: RHS "vdd" invalid" and the run
+  would have been void. Fix: `.csparam vdd_v={vdd}`.
+- The harmonics bench first held every level 4 ns. From 2 dBm on, the supply current dips after
+  each step and creeps back up for several nanoseconds (tt, extracted core): at 10 dBm it read
+  24.00 mA 1.5 ns after the step and 24.81 mA at 4 ns, still rising by 0.38 mA a nanosecond. Fix:
+  2 dBm is held 6 ns and 5 and 10 dBm 10 ns, and each level's change over its last nanosecond is
+  printed beside its current (icc_drift_ma).
+- A DC sweep of pd was not used for its threshold, because a failed operating point turns silently
+  into a transient one. The pd_timing bench ramps pd over 5 us each way instead. At tt the two
+  ramps cross half the enabled current 28.6 mV apart (0.828 V falling, 0.856 V rising), about
+  what a 20 ns lag gives at 0.5 mV/ns, so their mean is taken as the threshold.
+- The harmonics bench's step was checked at tt on a copy of its run folder (commit 23bdeab,
+  extracted core), run by hand with only -20, 2 and 10 dBm, held as in the bench, at a hundredth
+  and a two-hundredth of a period:
+
+  | level | step | Pout (dBm) | H2 (dBc) | H3 (dBc) | supply current (mA) |
+  |---|---|---|---|---|---|
+  | -20 dBm | 1/100 | -9.539 | -42.65 | -62.44 | 6.855 |
+  | -20 dBm | 1/200 | -9.534 | -42.67 | -62.08 | 6.859 |
+  | 2 dBm | 1/100 | 11.045 | -29.16 | -25.90 | 15.706 |
+  | 2 dBm | 1/200 | 11.064 | -28.94 | -26.37 | 15.716 |
+  | 10 dBm | 1/100 | 14.434 | -20.66 | -20.46 | 25.532 |
+  | 10 dBm | 1/200 | 13.928 | -24.03 | -20.97 | 22.748 |
+
+  Up to 2 dBm halving the step moves the harmonics by under 0.5 dB and the current by 0.01 mA.
+  At 10 dBm it moves Pout by 0.51 dB, H2 by 3.4 dB and the current by 2.8 mA, so the 10 dBm
+  figures are not converged at a hundredth of a period. The two-hundredth run took 315 s for
+  27 ns, so the whole bench at that step would take about 12 minutes a corner, past the 10
+  minutes that these runs are held to. It stays at a hundredth, and its 10 dBm row is marked.
+- On the pd_timing bench's slow ramps the supply current does not pass its threshold smoothly. At
+  every corner (extracted core) it cycles between about 0.2 and 3 to 5 mA, with a period of 25
+  to 35 ns, while pd lies between about 0.74 and 1.05 V (tt: 0.83 to 1.01 V, ff_cold: 0.74 to
+  0.98 V), on both ramps. The bench prints the largest step back of the current against the
+  ramp's direction and the range of pd where it exceeds 10 % of the enabled current. A driver
+  with 100 ps edges crosses that range in picoseconds; a pd held inside it, such as a level
+  shifter's output while its own supply rises, would leave the amplifier pulsing.
+- The det_timing run at ss_hot took 738 s, past the 10 minutes a corner that these runs are held
+  to, with ngspice's transient at 733 s for 167,505 time points against 331 s for 163,740 at tt.
+  The machine was running other jobs beside it, so the deck's own work was about that of the
+  other corners. It was not run again.
