@@ -11,12 +11,13 @@ Xrb  mid gnd gnd rppd w=0.5u l=132u           $ 68 kohm: divider ratio 0.68
 Xcm  mid gnd cap_cmim w=18u l=18u             $ 0.5 pF: holds mid against the bases' RF, pole at 14 MHz
 
 * DETECTOR SIDE
-* The tap is small so that the base's trough stays within 0.4 V of the held emitter at 10 dBm
-* drive (ff_cold): a 10 fF tap on one follower reversed its Vbe by 1.62 V there, past BVebo. Each
-* follower is four Nx=1 instances, which halves the offset's sigma against det_ref.
-* Cost at tt (det bench, extracted core): 0.004 dB of the output at +10 dBm and 126 uA from vcc.
-Xct  sense bd cap_cmim w=2.3u l=2.3u          $ tap, 8 fF: about a third of the output swing at bd
-Xrbd mid bd gnd rppd w=0.5u l=39u             $ 20 kohm: base feed, 28 times the tap's reactance
+* The tap sets bd's swing against the base node's own capacitance, the followers' and about 10 fF
+* of drawn base track. It is small so that the base's trough stays within 0.45 V of the held
+* emitter at 10 dBm drive (ff_cold): a 10 fF tap on one follower reversed its Vbe by 1.62 V there,
+* past BVebo. Each follower is four Nx=1 instances, which halves the offset's sigma against det_ref.
+* Cost at tt (det bench, both blocks extracted): 0.005 dB of the output at +10 dBm and 126 uA.
+Xct  sense bd cap_cmim w=2.9u l=2.9u          $ tap, 12.6 fF: about a third of the output swing at bd
+Xrbd mid bd gnd rppd w=0.5u l=39u             $ 20 kohm: base feed, 44 times the tap's reactance
 Xqda vcc bd idet gnd npn13G2 Nx=1             $ follower, four instances
 Xqdb vcc bd idet gnd npn13G2 Nx=1
 Xqdc vcc bd idet gnd npn13G2 Nx=1
@@ -28,7 +29,7 @@ Xcfd det gnd cap_cmim w=18u l=18u             $ 0.5 pF: takes the ripple's charg
 * IDLE REPLICA
 * The same devices and sizes. The replica's tap capacitor goes to ground, so its base sees the
 * detector's capacitance and DC, and det - det_ref cancels Vbe over process, supply and temperature.
-Xcr  br gnd cap_cmim w=2.3u l=2.3u            $ tap's twin to ground: the same base capacitance
+Xcr  br gnd cap_cmim w=2.9u l=2.9u            $ tap's twin to ground: the same base capacitance
 Xrbr mid br gnd rppd w=0.5u l=39u             $ 20 kohm
 Xqra vcc br idet_ref gnd npn13G2 Nx=1             $ replica follower, four instances
 Xqrb vcc br idet_ref gnd npn13G2 Nx=1

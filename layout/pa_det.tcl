@@ -1,7 +1,7 @@
 # SIZES
 # They must match cells/pa_det.sp. Long resistors are drawn as upright pieces in series, an even
 # number, joined alternately at their bottoms and their feet, so that both ends sit at the top.
-set tap_cap    {2.3 2.3}       ;# Xct, Xcr w l
+set tap_cap    {2.9 2.9}       ;# Xct, Xcr w l
 set base_res   {0.5 39 2}      ;# Xrbd, Xrbr w l pieces
 set top_res    {0.5 62 4}      ;# Xrt w l pieces
 set bottom_res {0.5 132 6}     ;# Xrb w l pieces
