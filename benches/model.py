@@ -4,11 +4,15 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from meas.waveform import RecordError  # noqa: E402
 from meas.steps import compression_point, measure  # noqa: E402
+from meas.linearity import read_sweep  # noqa: E402
 from meas import twotone  # noqa: E402
 
 F0 = 28e9
@@ -176,6 +180,22 @@ def run(cmd, what):
     return res.stdout
 
 
+def against_steps(steps, model_path):
+    """Model minus transistors at each stepped level: Pout in dB and AM-PM in degrees.
+
+    Both phases are referred to their own value at the lowest level, as the fit refers them.
+    """
+    pav, pout, phase = read_sweep(model_path)
+    ordered = sorted(steps, key=lambda s: s.pav_dbm)
+    if len(pav) != len(ordered) or any(abs(p - s.pav_dbm) > 1e-9 for p, s in zip(pav, ordered)):
+        raise BenchError(f"{model_path} does not hold the stepped levels")
+    measured = np.array([s.phase_deg for s in ordered])
+    am_am = pout - np.array([s.pout_dbm for s in ordered])
+    am_pm = (phase - phase[0]) - (measured - measured[0])
+    levels = [SimpleNamespace(pav_dbm=p, pout_dbm=q) for p, q in zip(pav, pout)]
+    return am_am, am_pm, levels
+
+
 def figures(text):
     out = {}
     for line in text.splitlines():
@@ -221,10 +241,13 @@ def main():
     print(fit_out.strip())
 
     # MODEL IN ICARUS
+    levels_path = os.path.join(model_dir, "levels.txt")
+    with open(levels_path, "w") as fh:
+        fh.writelines(f"{s.pav_dbm:.17g}\n" for s in steps)
     run(["iverilog", "-g2012", "-I", model_dir, "-o", os.path.join(model_dir, "tb.vvp"),
          "model/pa_model.sv", "model/pa_model_tb.sv"], "iverilog")
-    tb_out = run(["vvp", "-n", os.path.join(model_dir, "tb.vvp"), f"+outdir={model_dir}"],
-                 "the model's testbench")
+    tb_out = run(["vvp", "-n", os.path.join(model_dir, "tb.vvp"), f"+outdir={model_dir}",
+                  f"+levels={levels_path}"], "the model's testbench")
     print(tb_out.strip().splitlines()[-1])
     lin_out = run([sys.executable, "-m", "meas.linearity",
                    "--sweep", os.path.join(model_dir, "pa_model_sweep.txt"),
@@ -235,12 +258,25 @@ def main():
         if " = " not in line:
             print(line)
 
+    # MODEL AGAINST TRANSISTORS AT THE STEPPED LEVELS
+    am_am, am_pm, model_levels = against_steps(
+        steps, os.path.join(model_dir, "pa_model_steps.txt"))
+    print("level (dBm)  Pout transistors (dBm)  model - transistors (dB)  AM-PM transistors "
+          "(deg)  model - transistors (deg)")
+    for s, error_db, error_deg in zip(steps, am_am, am_pm):
+        print(f"{s.pav_dbm:11.2f}  {s.pout_dbm:22.3f}  {error_db:+24.3f}  "
+              f"{s.phase_deg - steps[0].phase_deg:17.2f}  {error_deg:+25.2f}")
+    print(f"am_am_err_db = {np.max(np.abs(am_am)):.4f}")
+    print(f"am_pm_err_deg = {np.max(np.abs(am_pm)):.3f}")
+    op1db_steps = compression_point(model_levels)
+
     pout_model = lin["pout_rated_dbm"]
     print(f"pout_tran_dbm = {rated.pout_dbm:.4f}")
     print(f"pout_model_dbm = {pout_model:.4f}")
     print(f"pout_err_db = {abs(pout_model - rated.pout_dbm):.4f}")
     print(f"op1db_dbm = {lin['op1db_dbm']:.3f}")
     print(f"op1db_tr_dbm = {op1db_tr:.3f}")
+    print(f"op1db_steps_dbm = {op1db_steps:.3f}")
     print(f"oip3_dbm = {lin['oip3_dbm']:.3f}")
 
     # TRANSISTORS' TWO TONES
@@ -253,6 +289,13 @@ def main():
     im3 = twotone.intercept(levels)
     print(f"oip3_tr_dbm = {im3['oip3_tr_dbm']:.3f}")
     print(f"im3_slope_tr = {im3['im3_slope_tr']:.3f}")
+
+    # SIDE BY SIDE
+    # The model's OP1dB is read once from its own sweep, referred to -30 dBm, and once at the
+    # stepped levels referred to -20 dBm as the transistors' is.
+    print(f"OP1dB: model {lin['op1db_dbm']:.2f} dBm ({op1db_steps:.2f} dBm at the stepped "
+          f"levels), transistors {op1db_tr:.2f} dBm")
+    print(f"OIP3: model {lin['oip3_dbm']:.2f} dBm, transistors {im3['oip3_tr_dbm']:.2f} dBm")
     return 0
 
 

@@ -23,24 +23,28 @@ MIN_LEVELS = 6
 RATED_GAP_DB = 0.5
 REACH_BELOW_DB = 10.0
 REACH_ABOVE_DB = 3.0
-MAX_EVALUATIONS = 2000
+MAX_EVALUATIONS = 4000
 
 # Bounds of the fitted parameters; a fit that ends on one is refused.
 GAIN_BOUNDS = (0.01, 100.0)
 VSAT_BOUNDS = (0.01, 10.0)       # V peak
 P_BOUNDS = (0.2, 20.0)
-PHI_SAT_BOUNDS = (-math.pi, math.pi)
-A_PHI_BOUNDS = (1e-3, 10.0)      # V peak
+DROOP_BOUNDS = (1e-3, 0.9)
+KNEE_BOUNDS = (1e-3, 10.0)       # V peak, A_DROOP and A_SOFT
+PHI_BOUNDS = (-math.pi, math.pi)
 PINNED = 1e-4                    # distance to a bound, in log units or radians
-TURN = math.radians(0.5)         # the phase's move back that marks its turning level
 FLAT = 1e-6                      # smallest to largest singular value of the fit's Jacobian
+STARTS = 12                      # knees tried a decade, for the solver's start
 
 PARAMS = [
     ("GAIN", "small-signal voltage gain |y|/|x|"),
     ("VSAT", "saturated output amplitude, V peak into 50 ohm"),
     ("P", "Rapp smoothness"),
-    ("PHI_SAT", "AM-PM at saturation, rad"),
-    ("A_PHI", "input amplitude at half of PHI_SAT, V peak"),
+    ("DROOP", "small-signal compression, fraction of the drive"),
+    ("A_DROOP", "input amplitude at half of DROOP, V peak"),
+    ("PHI_SOFT", "AM-PM below saturation, rad"),
+    ("A_SOFT", "input amplitude at half of PHI_SOFT, V peak"),
+    ("PHI_SAT", "AM-PM added in full saturation, rad"),
 ]
 TABLE_HEADER = "pav_dbm,pout_dbm,phase_deg,pdc_mw"
 
@@ -54,38 +58,61 @@ class Fit:
     gain: float
     vsat: float
     p: float
+    droop: float
+    a_droop: float
+    phi_soft: float
+    a_soft: float
     phi_sat: float
-    a_phi: float
     am_am_residual_db: np.ndarray
-    am_pm_residual_deg: np.ndarray       # NaN at the levels past the phase's turn
+    am_pm_residual_deg: np.ndarray
+
+    def values(self):
+        return [self.gain, self.vsat, self.p, self.droop, self.a_droop, self.phi_soft,
+                self.a_soft, self.phi_sat]
 
     def figures(self):
         am_am = self.am_am_residual_db
-        am_pm = self.am_pm_residual_deg[np.isfinite(self.am_pm_residual_deg)]
-        return {
-            "GAIN": self.gain,
-            "VSAT": self.vsat,
-            "P": self.p,
-            "PHI_SAT": self.phi_sat,
-            "A_PHI": self.a_phi,
+        am_pm = self.am_pm_residual_deg
+        out = {name: value for (name, _), value in zip(PARAMS, self.values())}
+        out.update({
             "am_am_rms_db": float(np.sqrt(np.mean(am_am ** 2))),
             "am_am_max_db": float(np.max(np.abs(am_am))),
             "am_pm_rms_deg": float(np.sqrt(np.mean(am_pm ** 2))),
             "am_pm_max_deg": float(np.max(np.abs(am_pm))),
-            "am_pm_levels": float(len(am_pm)),
-        }
+        })
+        return out
 
 
 # MODEL EQUATIONS
 
 def rapp(a, gain, vsat, p):
-    """|y| for an input amplitude a (V peak)."""
+    """Rapp's curve: |y| for a drive amplitude a (V peak)."""
     return gain * a / (1.0 + (gain * a / vsat) ** (2.0 * p)) ** (1.0 / (2.0 * p))
 
 
-def am_pm(a, phi_sat, a_phi):
-    """Phase of y against x in radians, zero at small signal."""
-    return phi_sat * a ** 2 / (a ** 2 + a_phi ** 2)
+def knee(a, a_half):
+    """Saleh's shape, rising from 0 to 1 in a^2 and at 1/2 for a = a_half."""
+    return a ** 2 / (a ** 2 + a_half ** 2)
+
+
+def drive(a, droop, a_droop):
+    """The input amplitude after the small-signal compression."""
+    return a * (1.0 - droop * knee(a, a_droop))
+
+
+def am_am(a, gain, vsat, p, droop, a_droop):
+    return rapp(drive(a, droop, a_droop), gain, vsat, p)
+
+
+def compression(a, gain, vsat, p, droop, a_droop):
+    """1 - |y| / (GAIN u) of the Rapp curve, from 0 at small signal to 1 in full saturation."""
+    ratio = gain * drive(a, droop, a_droop) / vsat
+    return 1.0 - (1.0 + ratio ** (2.0 * p)) ** (-1.0 / (2.0 * p))
+
+
+def am_pm(a, phi_soft, a_soft, phi_sat, saturation):
+    """Phase of y against x in radians, zero at small signal; saturation is compression(a)."""
+    return phi_soft * knee(a, a_soft) + phi_sat * saturation
 
 
 def power_dbm(y):
@@ -161,7 +188,7 @@ def solve(what, names, natural, residual, start, bounds, max_evaluations):
 
 
 def fit_am_am(a, pout_dbm, max_evaluations=MAX_EVALUATIONS):
-    """GAIN, VSAT, P by least squares on the output power in dB."""
+    """GAIN, VSAT, P, DROOP, A_DROOP by least squares on the output power in dB."""
     a = np.asarray(a, dtype=float)
     pout_dbm = np.asarray(pout_dbm, dtype=float)
     check_data("AM-AM", a, pout_dbm)
@@ -169,19 +196,29 @@ def fit_am_am(a, pout_dbm, max_evaluations=MAX_EVALUATIONS):
     lowest = np.argmin(a)
 
     def residual(theta):
-        gain, vsat, p = np.exp(theta)
-        return power_dbm(rapp(a, gain, vsat, p)) - pout_dbm
+        return power_dbm(am_am(a, *np.exp(theta))) - pout_dbm
 
-    start = np.log([y[lowest] / a[lowest], 1.2 * y.max(), 2.0])
-    bounds = [np.log(GAIN_BOUNDS), np.log(VSAT_BOUNDS), np.log(P_BOUNDS)]
-    res = solve("AM-AM", ["GAIN", "VSAT", "P"], np.exp, residual, start, bounds,
+    # Start from the best droop knee on a grid over the levels' amplitudes, because the solver
+    # alone can settle with the droop folded into the Rapp knee.
+    best = None
+    for a_droop in np.geomspace(a.min(), a.max(), STARTS):
+        start = np.log([y[lowest] / a[lowest], 1.2 * y.max(), 2.0, 0.1, a_droop])
+        cost = float(np.sum(residual(start) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, start)
+    bounds = [np.log(GAIN_BOUNDS), np.log(VSAT_BOUNDS), np.log(P_BOUNDS), np.log(DROOP_BOUNDS),
+              np.log(KNEE_BOUNDS)]
+    res = solve("AM-AM", [name for name, _ in PARAMS[:5]], np.exp, residual, best[1], bounds,
                 max_evaluations)
-    gain, vsat, p = np.exp(res.x)
-    return gain, vsat, p, res.fun
+    return (*np.exp(res.x), res.fun)
 
 
-def fit_am_pm(a, phase_rad, max_evaluations=MAX_EVALUATIONS):
-    """PHI_SAT, A_PHI on the phase referred to the lowest level's; so is the model's phase."""
+def fit_am_pm(a, phase_rad, amplitude_params, max_evaluations=MAX_EVALUATIONS):
+    """PHI_SOFT, A_SOFT, PHI_SAT on the phase referred to the lowest level's; so is the model's.
+
+    amplitude_params are GAIN, VSAT, P, DROOP, A_DROOP from the AM-AM fit. The start is the best
+    A_SOFT on a grid, with both PHI solved for directly, as the phase is linear in them.
+    """
     a = np.asarray(a, dtype=float)
     phase_rad = np.asarray(phase_rad, dtype=float)
     check_data("AM-PM", a, phase_rad)
@@ -189,79 +226,54 @@ def fit_am_pm(a, phase_rad, max_evaluations=MAX_EVALUATIONS):
     a = a[order]
     shift = phase_rad[order]
     shift = shift - shift[0]
+    saturation = compression(a, *amplitude_params)
 
     def natural(theta):
-        return theta[0], math.exp(theta[1])
+        return theta[0], math.exp(theta[1]), theta[2]
 
     def residual(theta):
-        phi_sat, a_phi = natural(theta)
-        return am_pm(a, phi_sat, a_phi) - am_pm(a[0], phi_sat, a_phi) - shift
+        phi_soft, a_soft, phi_sat = natural(theta)
+        curve = am_pm(a, phi_soft, a_soft, phi_sat, saturation)
+        return curve - curve[0] - shift
 
-    # Start from the best A_PHI on a coarse grid, with PHI_SAT solved for directly, because the
-    # solver alone can stall on a flat stretch of A_PHI.
+    # STARTING KNEE
     best = None
-    for a_phi in np.geomspace(A_PHI_BOUNDS[0] * 2, A_PHI_BOUNDS[1] / 2, 60):
-        shape = am_pm(a, 1.0, a_phi) - am_pm(a[0], 1.0, a_phi)
-        phi_sat = float(shape @ shift / (shape @ shape)) if shape @ shape > 0 else 0.0
-        phi_sat = min(max(phi_sat, 0.9 * PHI_SAT_BOUNDS[0]), 0.9 * PHI_SAT_BOUNDS[1])
-        cost = float(np.sum((phi_sat * shape - shift) ** 2))
+    for a_soft in np.geomspace(a[0], a[-1], STARTS):
+        shapes = np.column_stack([knee(a, a_soft) - knee(a[0], a_soft),
+                                  saturation - saturation[0]])
+        phis, *_ = np.linalg.lstsq(shapes, shift, rcond=None)
+        phis = np.clip(phis, 0.9 * PHI_BOUNDS[0], 0.9 * PHI_BOUNDS[1])
+        cost = float(np.sum((shapes @ phis - shift) ** 2))
         if best is None or cost < best[0]:
-            best = (cost, phi_sat, a_phi)
-    start = np.array([best[1], math.log(best[2])])
-    bounds = [PHI_SAT_BOUNDS, np.log(A_PHI_BOUNDS)]
-    res = solve("AM-PM", ["PHI_SAT", "A_PHI"], natural, residual, start, bounds,
-                max_evaluations)
-    phi_sat, a_phi = natural(res.x)
+            best = (cost, [phis[0], math.log(a_soft), phis[1]])
+
+    bounds = [PHI_BOUNDS, np.log(KNEE_BOUNDS), PHI_BOUNDS]
+    res = solve("AM-PM", [name for name, _ in PARAMS[5:]], natural, residual,
+                np.array(best[1]), bounds, max_evaluations)
     residual_rad = np.empty_like(res.fun)
     residual_rad[order] = res.fun
-    return phi_sat, a_phi, residual_rad
-
-
-def turning_level(a, phase_rad):
-    """Count of levels, in rising amplitude, up to the one where the phase turns back.
-
-    The phase is referred to the lowest level's. It turns once it has moved back from its
-    extreme by more than TURN; a phase that never turns keeps every level.
-    """
-    order = np.argsort(a)
-    shift = np.asarray(phase_rad, dtype=float)[order]
-    shift = shift - shift[0]
-    extreme = 0
-    for k in range(1, len(shift)):
-        if abs(shift[k]) > abs(shift[extreme]) and (shift[extreme] == 0 or shift[k] * shift[extreme] > 0):
-            extreme = k
-        elif abs(shift[k] - shift[extreme]) > TURN:
-            return extreme + 1
-    return len(shift)
+    return (*natural(res.x), residual_rad)
 
 
 def fit_steps(steps, max_evaluations=MAX_EVALUATIONS):
-    """Both fits on the measured steps; the input amplitude is half the measured EMF.
-
-    The saturating AM-PM cannot follow a phase that turns back, as the stacked cascode's does
-    once its common-base HBT saturates, so it is fitted on the levels up to the turn.
-    """
+    """Both fits on every measured step; the input amplitude is half the measured EMF."""
     a = np.array([abs(s.emf) / 2.0 for s in steps])
     pout_dbm = np.array([s.pout_dbm for s in steps])
     phase_rad = np.radians([s.phase_deg for s in steps])
-    gain, vsat, p, am_am_residual = fit_am_am(a, pout_dbm, max_evaluations)
-    order = np.argsort(a)
-    kept = order[:turning_level(a, phase_rad)]
-    phi_sat, a_phi, kept_residual = fit_am_pm(a[kept], phase_rad[kept], max_evaluations)
-    am_pm_residual = np.full(len(a), np.nan)
-    am_pm_residual[kept] = kept_residual
-    return Fit(float(gain), float(vsat), float(p), float(phi_sat), float(a_phi),
+    *amplitude_params, am_am_residual = fit_am_am(a, pout_dbm, max_evaluations)
+    *phase_params, am_pm_residual = fit_am_pm(a, phase_rad, amplitude_params, max_evaluations)
+    return Fit(*(float(v) for v in (*amplitude_params, *phase_params)),
                np.asarray(am_am_residual), np.degrees(am_pm_residual))
 
 
 # OUTPUT FILES
 
 def params_text(corner, fit):
-    values = [fit.gain, fit.vsat, fit.p, fit.phi_sat, fit.a_phi]
+    values = fit.values()
     lines = [f"// Written by model/fit.py from the stepped-drive run at corner {corner}; "
              f"not edited by hand."]
     for (name, comment), value in zip(PARAMS, values):
-        lines.append(f"localparam real {name:<7} = {value:.10g};  // {comment}")
+        lines.append(f"localparam real {name:<8} = {value:.10g};  // {comment}")
     return "\n".join(lines) + "\n"
 
 
@@ -295,7 +307,7 @@ def run(record, schedule, corner, rated, params_path, table_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="model/fit.py",
-        description="Rapp AM-AM and saturating AM-PM fitted to a stepped-drive transistor run.")
+        description="AM-AM and AM-PM of the envelope model fitted to a stepped-drive transistor run.")
     parser.add_argument("--record", required=True, help="wrdata record of the stepped drive")
     parser.add_argument("--schedule", required=True, help="levels and their windows")
     parser.add_argument("--corner", required=True)

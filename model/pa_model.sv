@@ -9,23 +9,32 @@ module pa_model (
   `include "pa_model_params.svh"
 
   real amplitude;
+  real drive;
+  real ratio;
+  real compression;
   real magnitude;
   real scale;
   real phase;
 
-  // AM-AM (Rapp)
+  // SMALL-SIGNAL COMPRESSION
   assign amplitude = $sqrt(in_i * in_i + in_q * in_q);
-  assign magnitude = GAIN * amplitude
-                     / (1.0 + (GAIN * amplitude / VSAT) ** (2.0 * P)) ** (1.0 / (2.0 * P));
+  assign drive = amplitude
+                 * (1.0 - DROOP * amplitude ** 2 / (amplitude ** 2 + A_DROOP ** 2));
 
-  // Zero input gives zero output. Both ratios are guarded, so no 0/0 reaches the output.
+  // RAPP CURVE
+  assign ratio = GAIN * drive / VSAT;
+  assign compression = 1.0 - (1.0 + ratio ** (2.0 * P)) ** (-1.0 / (2.0 * P));
+  assign magnitude = GAIN * drive * (1.0 - compression);
+
+  // Zero input gives zero output, so no 0/0 reaches the output.
   assign scale = (amplitude > 0.0) ? magnitude / amplitude : 0.0;
 
   // AM-PM
-  assign phase = (amplitude > 0.0) ? PHI_SAT * amplitude ** 2 / (amplitude ** 2 + A_PHI ** 2)
+  assign phase = (amplitude > 0.0) ? PHI_SOFT * amplitude ** 2 / (amplitude ** 2 + A_SOFT ** 2)
+                                     + PHI_SAT * compression
                                    : 0.0;
 
-  // Input phasor scaled and turned
+  // OUTPUT PHASOR
   assign out_i = scale * (in_i * $cos(phase) - in_q * $sin(phase));
   assign out_q = scale * (in_i * $sin(phase) + in_q * $cos(phase));
 

@@ -1,4 +1,4 @@
-// Self-checking testbench of pa_model: power sweep and two-tone sweep.
+// Self-checking testbench of pa_model: power sweep, two-tone sweep and the measured levels.
 module pa_model_tb;
 
   `include "pa_model_params.svh"
@@ -19,6 +19,9 @@ module pa_model_tb;
   string outdir;
   int    sweep_file;
   int    twotone_file;
+  string levels_path;
+  int    levels_file;
+  int    steps_file;
 
   pa_model dut (.in_i(in_i), .in_q(in_q), .out_i(out_i), .out_q(out_q));
 
@@ -71,6 +74,7 @@ module pa_model_tb;
     real  turn;
     real  y_i;
     real  y_q;
+    int   count;
 
     if (!$value$plusargs("outdir=%s", outdir)) outdir = ".";
 
@@ -136,8 +140,36 @@ module pa_model_tb;
     $fwrite(twotone_file, "end\n");
     $fclose(twotone_file);
 
-    $display("pa_model_tb PASS: GAIN %.6g, VSAT %.6g V, P %.6g, PHI_SAT %.6g rad, A_PHI %.6g V",
-             GAIN, VSAT, P, PHI_SAT, A_PHI);
+    // MEASURED LEVELS
+
+    // The model at each level of a transistor run, read one available power a line.
+    if ($value$plusargs("levels=%s", levels_path)) begin
+      levels_file = $fopen(levels_path, "r");
+      if (levels_file == 0) fail({"cannot read ", levels_path});
+      steps_file = $fopen(record_path("pa_model_steps.txt"), "w");
+      if (steps_file == 0) fail({"cannot write ", record_path("pa_model_steps.txt")});
+      $fwrite(steps_file, "pav_dbm pout_dbm phase_deg\n");
+      last_deg = 0.0;
+      while ($fscanf(levels_file, "%f", pav_dbm) == 1) begin
+        drive(amplitude_of(pav_dbm), 0.0, $sformatf("level pav_dbm = %g", pav_dbm));
+        phase_deg = $atan2(out_q, out_i) * 180.0 / PI;
+        while (phase_deg - last_deg > 180.0) phase_deg = phase_deg - 360.0;
+        while (phase_deg - last_deg < -180.0) phase_deg = phase_deg + 360.0;
+        last_deg = phase_deg;
+        $fwrite(steps_file, "%.17g %.17g %.17g\n", pav_dbm,
+                dbm_of(magnitude_of(out_i, out_q)), phase_deg);
+        count++;
+      end
+      if (!$feof(levels_file)) fail({"unreadable line in ", levels_path});
+      if (count == 0) fail({"no levels in ", levels_path});
+      $fwrite(steps_file, "end\n");
+      $fclose(steps_file);
+      $fclose(levels_file);
+    end
+
+    $display({"pa_model_tb PASS: GAIN %.6g, VSAT %.6g V, P %.6g, DROOP %.6g, A_DROOP %.6g V, ",
+              "PHI_SOFT %.6g rad, A_SOFT %.6g V, PHI_SAT %.6g rad"},
+             GAIN, VSAT, P, DROOP, A_DROOP, PHI_SOFT, A_SOFT, PHI_SAT);
   end
 
 endmodule
