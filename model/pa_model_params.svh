@@ -1,9 +1,9 @@
 // Written by model/fit.py from the stepped-drive run at corner tt; not edited by hand.
-localparam real GAIN     = 3.364340092;  // small-signal voltage gain |y|/|x|
+localparam real GAIN     = 3.364340091;  // small-signal voltage gain |y|/|x|
 localparam real VSAT     = 1.670539072;  // saturated output amplitude, V peak into 50 ohm
-localparam real P        = 2.53140125;  // Rapp smoothness
-localparam real DROOP    = 0.141516146;  // small-signal compression, fraction of the drive
-localparam real A_DROOP  = 0.1488380874;  // input amplitude at half of DROOP, V peak
-localparam real PHI_SOFT = 0.09357754043;  // AM-PM below saturation, rad
-localparam real A_SOFT   = 0.1718285158;  // input amplitude at half of PHI_SOFT, V peak
-localparam real PHI_SAT  = -0.1693826205;  // AM-PM added in full saturation, rad
+localparam real P        = 2.531401257;  // Rapp smoothness
+localparam real DROOP    = 0.1415161473;  // small-signal compression, fraction of the drive
+localparam real A_DROOP  = 0.1488380896;  // input amplitude at half of DROOP, V peak
+localparam real PHI_SOFT = 0.0935775394;  // AM-PM below saturation, rad
+localparam real A_SOFT   = 0.1718285125;  // input amplitude at half of PHI_SOFT, V peak
+localparam real PHI_SAT  = -0.1693826181;  // AM-PM added in full saturation, rad

@@ -6,16 +6,20 @@ F0 = 28e9
 VCC = 2.5
 LEVELS = [-12, -10, -8, -6, -4, -2, 0, 1, 3, 4, 5, 6]     # dBm available, none near 2 dBm
 
-# A tt-like amplifier: 11.1 dB small signal, about 1.8 dB compressed at 2 dBm
-TRUTH = {"gain": 3.59, "vsat": 1.34, "p": 2.0, "phi_sat": 0.35, "a_phi": 0.5}
+# A tt-like amplifier: 11.1 dB small signal, a droop of 0.7 dB by -4 dBm, 2.2 dB compressed at
+# 2 dBm, and a phase that rises by 5 degrees and then turns back
+TRUTH = {"gain": 3.59, "vsat": 1.34, "p": 2.5, "droop": 0.12, "a_droop": 0.15,
+         "phi_soft": 0.1, "a_soft": 0.2, "phi_sat": -0.15}
 
 
-def rapp(a, gain, vsat, p):
-    return gain * a / (1.0 + (gain * a / vsat) ** (2.0 * p)) ** (1.0 / (2.0 * p))
-
-
-def am_pm(a, phi_sat, a_phi):
-    return phi_sat * a ** 2 / (a ** 2 + a_phi ** 2)
+def envelope(a, truth):
+    """|y| and the phase in radians of the model's equations."""
+    u = a * (1.0 - truth["droop"] * a ** 2 / (a ** 2 + truth["a_droop"] ** 2))
+    ratio = truth["gain"] * u / truth["vsat"]
+    compression = 1.0 - (1.0 + ratio ** (2.0 * truth["p"])) ** (-1.0 / (2.0 * truth["p"]))
+    phase = (truth["phi_soft"] * a ** 2 / (a ** 2 + truth["a_soft"] ** 2)
+             + truth["phi_sat"] * compression)
+    return truth["gain"] * u * (1.0 - compression), phase
 
 
 def wave_amplitude(level_dbm):
@@ -62,11 +66,10 @@ def write_case(folder, levels=LEVELS, truth=TRUTH, schedule_order=None, periods=
     # WAVEFORMS
     a = np.interp(t, knots_t, knots_a)
     wt = 2.0 * math.pi * F0 * t + 0.4
+    y, phase = envelope(a, truth)
     if linear:
         y = truth["gain"] * a
-    else:
-        y = rapp(a, truth["gain"], truth["vsat"], truth["p"])
-    phase = math.radians(phase_offset_deg) + am_pm(a, truth["phi_sat"], truth["a_phi"])
+    phase = phase + math.radians(phase_offset_deg)
     emf = 2.0 * a * np.cos(wt)
     out = y * np.cos(wt + phase)
     vcc = VCC + 0.01 * np.cos(2.0 * wt)
@@ -90,8 +93,8 @@ def write_case(folder, levels=LEVELS, truth=TRUTH, schedule_order=None, periods=
 def expected(level, truth=TRUTH, phase_offset_deg=175.0):
     """Pout (dBm), phase (deg, before unwrapping) and Pdc (mW) of the ideal amplifier."""
     a = wave_amplitude(level)
-    y = rapp(a, truth["gain"], truth["vsat"], truth["p"])
+    y, phase = envelope(a, truth)
     pout = 10.0 * math.log10(y * y / 100.0 / 1e-3)
-    phase = phase_offset_deg + math.degrees(am_pm(a, truth["phi_sat"], truth["a_phi"]))
+    phase = phase_offset_deg + math.degrees(phase)
     pdc = VCC * supply_current(a) * 1e3
     return pout, phase, pdc

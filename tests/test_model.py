@@ -15,11 +15,14 @@ SOURCES = [ROOT / "model" / "pa_model.sv", ROOT / "model" / "pa_model_tb.sv"]
 GAIN = 3.16227766
 VSAT = 1.0
 P = 2.0
-PHI_SAT = 0.3
-A_PHI = 0.316227766
+DROOP = 0.1
+A_DROOP = 0.1
+PHI_SOFT = 0.1
+A_SOFT = 0.316227766
+PHI_SAT = -0.2
 
 
-def run_testbench(case, workdir):
+def run_testbench(case, workdir, levels=None):
     """Compile the model and testbench with the case's parameter file, then run it in workdir.
 
     Icarus looks for an include in the working folder before the -I folders, so both steps run
@@ -34,7 +37,8 @@ def run_testbench(case, workdir):
          *map(str, SOURCES)], cwd=workdir, capture_output=True, text=True, timeout=60)
     assert build.returncode == 0, f"iverilog failed:\n{build.stdout}\n{build.stderr}"
     assert "warning" not in (build.stdout + build.stderr).lower(), build.stderr
-    return subprocess.run(["vvp", "-n", str(image), f"+outdir={workdir}"], cwd=workdir,
+    extra = [] if levels is None else [f"+levels={levels}"]
+    return subprocess.run(["vvp", "-n", str(image), f"+outdir={workdir}", *extra], cwd=workdir,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -45,8 +49,10 @@ def amplitude(power_dbm):
 def envelope_model(x):
     """The interface's equations in numpy."""
     a = np.abs(x)
-    magnitude = GAIN * a / (1 + (GAIN * a / VSAT) ** (2 * P)) ** (1 / (2 * P))
-    phase = PHI_SAT * a ** 2 / (a ** 2 + A_PHI ** 2)
+    drive = a * (1 - DROOP * a ** 2 / (a ** 2 + A_DROOP ** 2))
+    compression = 1 - (1 + (GAIN * drive / VSAT) ** (2 * P)) ** (-1 / (2 * P))
+    magnitude = GAIN * drive * (1 - compression)
+    phase = PHI_SOFT * a ** 2 / (a ** 2 + A_SOFT ** 2) + PHI_SAT * compression
     return np.where(a > 0, x / np.where(a > 0, a, 1) * magnitude * np.exp(1j * phase), 0)
 
 
@@ -65,16 +71,17 @@ def test_known_passes(known):
     assert (workdir / "pa_model_twotone.txt").exists()
 
 
-# Hand values with G A = 10^(pav / 20) V (GAIN = sqrt(10), A = sqrt(0.1) 10^(pav / 20)):
-#   -30 dBm: G A = 31.6 mV, compression (G A)^4 / 4 = 2.5e-7, so -20.000 dBm out; phase
-#            0.3 * 1e-4 / (1e-4 + 0.1) rad = 0.0172 deg
-#     0 dBm: G A = VSAT, so |y| = VSAT / 2^(1/(2P)) = 2^(-1/4) V and Pout = 10 - 10 log10(2) / P
-#            = 8.495 dBm; A = A_PHI, so the phase is PHI_SAT / 2 = 8.594 deg
-#   +10 dBm: G A = 3.162 V, |y| = 3.162 / 101^(1/4) = 0.99752 V, 9.978 dBm; phase
-#            0.3 * 1 / 1.1 rad = 15.626 deg
-@pytest.mark.parametrize("pav, pout, phase", [(-30.0, -20.0000, 0.0172),
-                                              (0.0, 8.4949, 8.5944),
-                                              (10.0, 9.9784, 15.626)])
+# Hand values with G A = 10^(pav / 20) V (GAIN = sqrt(10), A = sqrt(0.1) 10^(pav / 20)), drive
+# u = A (1 - 0.1 A^2 / (A^2 + 0.01)), compression c = 1 - (1 + (G u)^4)^(-1/4):
+#   -30 dBm: A = 0.01 V, u = 0.99901 A, so -20.0086 dBm out; phase 0.1 * 1e-4 / 0.1001 rad
+#            = 0.0057 deg, c = 2.5e-7 adds nothing
+#     0 dBm: A = A_SOFT, u = A / 1.1, G u = 0.90909 V, c = 0.12203, |y| = 0.79815 V, 8.0417 dBm;
+#            phase 0.05 - 0.2 c = 0.025594 rad = 1.4664 deg
+#   +10 dBm: A = 1 V, u = 0.90099 V, G u = 2.84918 V, c = 0.65035, |y| = 0.99622 V, 9.9673 dBm;
+#            phase 0.1 / 1.1 - 0.2 c = -0.039161 rad = -2.2437 deg
+@pytest.mark.parametrize("pav, pout, phase", [(-30.0, -20.0086, 0.0057),
+                                              (0.0, 8.0417, 1.4664),
+                                              (10.0, 9.9673, -2.2437)])
 def test_sweep_hand_points(known, pav, pout, phase):
     pav_read, pout_read, phase_read = read_sweep(known[1] / "pa_model_sweep.txt")
     i = int(np.flatnonzero(pav_read == pav)[0])
@@ -98,12 +105,25 @@ def test_twotone_against_equations(known):
     assert np.max(np.abs(samples - envelope_model(x))) < 1e-12
 
 
-# At small signal the AM-PM gives y = G x (1 + j k |x|^2), k = PHI_SAT / A_PHI^2 = 3 V^-2, and
-# the Rapp curve (P = 2) adds nothing at third order. So A1 = G, |A3| = G k and
-# OIP3 = G^2 / (k * 2 * 50) = 10 / 300 W = 15.23 dBm. P1dB: the gain is 1 dB down where
-# (1 + r^4)^(1/4) = 10^(1/20), and there |y| = VSAT (1 - 10^-0.2)^(1/4) = 0.7794 V, 7.835 dBm.
-OIP3_DBM = 10 * math.log10(GAIN ** 2 * A_PHI ** 2 / PHI_SAT / 100 / 1e-3)
-OP1DB_DBM = 10 * math.log10(VSAT ** 2 * (1 - 10 ** (-0.1 * P)) ** (1 / P) / 100 / 1e-3)
+# At small signal y = G x (1 - (DROOP / A_DROOP^2) |x|^2) (1 + j (PHI_SOFT / A_SOFT^2) |x|^2), so
+# the third-order coefficient is G k with k = -10 + 1j V^-2, and the Rapp curve (P = 2) adds
+# nothing at third order. OIP3 = G^2 / (|k| * 2 * 50) = 10 / (100 sqrt(101)) W = 9.978 dBm.
+OIP3_DBM = 10 * math.log10(GAIN ** 2 / abs(complex(-DROOP / A_DROOP ** 2, PHI_SOFT / A_SOFT ** 2))
+                           / 100 / 1e-3)
+
+
+def op1db_of_equations():
+    """Output where the gain is 1 dB under its mean from -30 to -29 dBm, by bisection."""
+    def gain_db(pav):
+        y = abs(envelope_model(np.array([amplitude(pav) + 0j]))[0])
+        return 10 * math.log10(y ** 2 / 0.1) - pav
+
+    g0 = np.mean([gain_db(-30 + 0.25 * k) for k in range(5)])
+    low, high = -10.0, 15.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if gain_db(middle) > g0 - 1 else (low, middle)
+    return low + g0 - 1
 
 
 def test_linearity_of_the_model(known):
@@ -112,19 +132,41 @@ def test_linearity_of_the_model(known):
                   "--twotone", workdir / "pa_model_twotone.txt", "--rated", 2)
     assert cli.returncode == 0, cli.stderr
     out = figures(cli.stdout)
-    assert OIP3_DBM == pytest.approx(15.23, abs=0.01)
-    assert OP1DB_DBM == pytest.approx(7.835, abs=0.001)
-    assert out["op1db_dbm"] == pytest.approx(OP1DB_DBM, abs=0.01)
+    assert OIP3_DBM == pytest.approx(9.978, abs=0.001)
+    assert out["op1db_dbm"] == pytest.approx(op1db_of_equations(), abs=0.01)
     y_rated = abs(envelope_model(amplitude(2.0) + 0j))
     assert out["pout_rated_dbm"] == pytest.approx(10 * math.log10(y_rated ** 2 / 0.1), abs=1e-4)
 
-    # The region runs on to -15 dBm a tone, where the phase curve's fifth-order term has moved
-    # the reading 0.6 dB up; its lowest three levels read the hand value.
     res = intercept(*read_twotone(workdir / "pa_model_twotone.txt"))
     first = res["pfund_dbm"][0] + (res["pfund_dbm"][0] - res["pim3_dbm"][0]) / 2
-    assert first == pytest.approx(OIP3_DBM, abs=0.01)
-    assert out["oip3_dbm"] == pytest.approx(OIP3_DBM, abs=0.01)
-    assert "IM3 region: -40 to -15 dBm a tone in (26 levels)" in cli.stdout
+
+    # The droop's fifth-order term lifts the reading by 0.017 dB at -40 dBm a tone.
+    assert first == pytest.approx(OIP3_DBM + 0.017, abs=0.002)
+    assert out["oip3_dbm"] == pytest.approx(OIP3_DBM, abs=0.05)
+
+
+def test_levels_against_equations(tmp_path):
+    """The model at levels read from a file, as the model bench passes the transistors' own."""
+    levels = [-20.00000859, -10.00000857, -6.000089682, -3.000132968, -0.0001317427644,
+              0.9998811246, 4.000019033, 10.00090516]
+    path = tmp_path / "levels.txt"
+    path.write_text("".join(f"{level:.10g}\n" for level in levels))
+    run = run_testbench("model_known", tmp_path, levels=path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    pav, pout, phase = read_sweep(tmp_path / "pa_model_steps.txt")
+    assert pav == pytest.approx(levels, abs=1e-12)
+    y = envelope_model(amplitude(pav).astype(complex))
+    assert pout == pytest.approx(10 * np.log10(np.abs(y) ** 2 / 100 / 1e-3), abs=1e-9)
+    assert phase == pytest.approx(np.degrees(np.angle(y)), abs=1e-9)
+
+
+def test_unreadable_levels_fail(tmp_path):
+    path = tmp_path / "levels.txt"
+    path.write_text("-20\n-10\nten\n")
+    run = run_testbench("model_known", tmp_path, levels=path)
+    assert run.returncode != 0, run.stdout
+    assert "FAIL: unreadable line in" in run.stdout
+    assert "PASS" not in run.stdout
 
 
 @pytest.mark.parametrize("case, reason", [

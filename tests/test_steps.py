@@ -32,12 +32,12 @@ def test_known_steps(tmp_path):
 
 
 def test_phase_unwrapped_across_levels(tmp_path):
-    """The output's phase crosses 180 degrees as the AM-PM grows, and must not jump back."""
-    record, schedule = write_case(tmp_path, phase_offset_deg=175.0)
-    phase = [s.phase_deg for s in measure(record, schedule)]
-    assert phase[0] < 180.0 < phase[-1]
-    assert np.all(np.diff(phase) > 0)
-    assert np.all(np.diff(phase) < 5.0)
+    """The output's phase crosses 180 degrees as the AM-PM grows and again as it turns back,
+    and must not jump by a turn either time."""
+    record, schedule = write_case(tmp_path, phase_offset_deg=177.0)
+    phase = np.array([s.phase_deg for s in measure(record, schedule)])
+    assert phase[0] < 180.0 < phase.max() and phase[-1] < 180.0
+    assert np.all(np.abs(np.diff(phase)) < 1.0)
 
 
 def test_schedule_order_free(tmp_path):

@@ -190,6 +190,22 @@ def test_truncated_record_refused(tmp_path):
         read(folder)
 
 
+def test_last_level_cut_short_refused(tmp_path):
+    """The higher level's run, read last, stops 5 ps before its window ends."""
+    write_run(tmp_path / "a", -25, (-14.0, -14.0), (-68.0, -68.0))
+    record = write_run(tmp_path / "b", -20, (-9.0, -9.0), (-53.0, -53.0)) / "twotone.txt"
+    header, *rows = record.read_text().splitlines()
+    kept = [row for row in rows if float(row.split()[0]) <= T1 - 5e-12]
+    assert len(rows) - len(kept) > 10
+    record.write_text("\n".join([header, *kept]) + "\n")
+
+    res = run_cli("meas.twotone", tmp_path / "a", tmp_path / "b")
+    assert res.returncode == 2, res.stdout
+    assert f"{record}: truncated record: ends at" in res.stderr
+    assert f"before the expected stop {T1:.6g} s" in res.stderr
+    assert "oip3_tr_dbm" not in res.stdout
+
+
 def test_record_cut_mid_line_refused(tmp_path):
     folder = write_run(tmp_path, -25, (-14.0, -14.0), (-68.0, -68.0))
     lines = (folder / "twotone.txt").read_text().splitlines()
