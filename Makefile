@@ -67,7 +67,8 @@ vias: build/gds/pa_core.gds
 	$(PY) layout/vias.py build/layout/paths.txt $<
 
 # The model's sweeps at tt, ss_hot and ff_cold against transistor check points, outside CI (about
-# 30 minutes); writes doc/sweeps.md and doc/sweeps_*.png, failed runs included.
+# 30 minutes); writes the tables doc/sweeps_tables.md and the plots doc/sweeps_*.png, failed runs
+# included. The findings in doc/sweeps.md are written by hand from them.
 SWEEP_CORNERS ?= tt,ss_hot,ff_cold
 SWEEP_JOBS ?= 4
 sweeps: layout

@@ -34,7 +34,7 @@ KNEE_BOUNDS = (1e-3, 10.0)       # V peak, A_DROOP and A_SOFT
 PHI_BOUNDS = (-math.pi, math.pi)
 PINNED = 1e-4                    # distance to a bound, in log units or radians
 FLAT = 1e-6                      # smallest to largest singular value of the fit's Jacobian
-STARTS = 12                      # knees tried a decade, for the solver's start
+STARTS = 12                      # knees tried over the levels, for the solver's start
 
 PARAMS = [
     ("GAIN", "small-signal voltage gain |y|/|x|"),
@@ -42,7 +42,7 @@ PARAMS = [
     ("P", "Rapp smoothness"),
     ("DROOP", "small-signal compression, fraction of the drive"),
     ("A_DROOP", "input amplitude at half of DROOP, V peak"),
-    ("PHI_SOFT", "AM-PM below saturation, rad"),
+    ("PHI_SOFT", "AM-PM of the Saleh term, rad"),
     ("A_SOFT", "input amplitude at half of PHI_SOFT, V peak"),
     ("PHI_SAT", "AM-PM added in full saturation, rad"),
 ]

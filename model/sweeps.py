@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Writes doc/sweeps.md and doc/sweeps_*.png: the model's sweeps against transistor check points.
+# Writes doc/sweeps_tables.md and doc/sweeps_*.png: the model's sweeps against transistor check points.
 from __future__ import annotations
 
 import argparse
@@ -23,7 +23,7 @@ if str(ROOT) not in sys.path:
 from meas import linearity  # noqa: E402
 from meas.steps import measure as measure_steps  # noqa: E402
 from meas.waveform import RecordError, phasor, read_wrdata, require_stop  # noqa: E402
-from model.fit import am_pm, rapp  # noqa: E402
+from model.fit import PARAMS  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(_spec)
@@ -196,8 +196,9 @@ def read_params(path):
         parts = line.split()
         if len(parts) >= 5 and parts[:2] == ["localparam", "real"] and parts[3] == "=":
             values[parts[2]] = float(parts[4].rstrip(";"))
-    if sorted(values) != sorted(["GAIN", "VSAT", "P", "PHI_SAT", "A_PHI"]):
-        raise SweepError(f"{path}: parameters {sorted(values)}; expected the model's five")
+    names = [name for name, _ in PARAMS]
+    if sorted(values) != sorted(names):
+        raise SweepError(f"{path}: parameters {sorted(values)}; expected {', '.join(names)}")
     return values
 
 
@@ -472,9 +473,8 @@ def figure_twotone(record, models, path):
     plt.close(fig)
 
 
-# DOCUMENT
+# TABLES
 
-POUT_LIMIT_DB = 0.5                      # the model_pout row's limit, used at every level here
 COMPRESSION_DB = 1.0
 
 
@@ -498,385 +498,144 @@ def stepped_op1db(m):
     return float(pin + gain[0] - COMPRESSION_DB)
 
 
-def split_im3(m, ptone):
-    """IM3 of the model's equations with AM-PM alone and with AM-AM alone, at one tone power."""
-    p = m["params"]
-    count = 256
-    theta = math.pi * np.arange(count) / count
-    a = math.sqrt(2.0 * R0 * 1e-3 * 10.0 ** (ptone / 10.0))
-    x = a * (np.exp(-1j * theta) + np.exp(1j * theta))
-    amplitude = np.abs(x)
-    unit = np.where(amplitude > 0, x / np.where(amplitude > 0, amplitude, 1.0), 0.0)
-    only_pm = unit * p["GAIN"] * amplitude * np.exp(1j * am_pm(amplitude, p["PHI_SAT"], p["A_PHI"]))
-    only_am = unit * rapp(amplitude, p["GAIN"], p["VSAT"], p["P"])
-    line = np.exp(-3j * theta)
-    return dbm(np.mean(only_pm * line)), dbm(np.mean(only_am * line))
-
-
-def compare(record, models):
-    """Per corner: the check-point rows, model against transistors."""
-    table = {}
-    for corner, m in models.items():
-        rows = []
-        for level in TONE_DBM:
-            key = (corner, "tone", level)
-            row = {"kind": "tone", "level": level}
-            if key in record["results"]:
-                r = record["results"][key]
-                pout, ampm = model_tone(m, r["pav_dbm"])
-                row.update(pav=r["pav_dbm"], pout_model=pout, pout_tran=r["pout_dbm"],
-                           gain_model=pout - r["pav_dbm"], gain_tran=r["pout_dbm"] - r["pav_dbm"],
-                           ampm_model=ampm,
-                           ampm_tran=wrap_deg(r["phase_deg"] - m["steps_reference_deg"]))
-            else:
-                row["failed"] = record["failures"].get(key, "not run")
-            rows.append(row)
-        for level in TWOTONE_DBM:
-            key = (corner, "twotone", level)
-            row = {"kind": "twotone", "level": level}
-            if key in record["results"]:
-                r = record["results"][key]
-                tone, im3 = model_twotone(m, level)
-                tone_tran = min(r["out_low_dbm"], r["out_high_dbm"])
-                im3_tran = max(r["out_im3_low_dbm"], r["out_im3_high_dbm"])
-                row.update(tone_model=tone, tone_tran=tone_tran, im3_model=im3, im3_tran=im3_tran,
-                           im3_spread=abs(r["out_im3_low_dbm"] - r["out_im3_high_dbm"]),
-                           oip3_model=intercept(tone, im3),
-                           oip3_tran=intercept(tone_tran, im3_tran))
-            else:
-                row["failed"] = record["failures"].get(key, "not run")
-            rows.append(row)
-        table[corner] = rows
-    return table
-
-
-def corner_table(m, rows):
-    lines = ["| check point | figure | model | transistors | model - transistors |",
-             "|---|---|---|---|---|"]
-
-    def add(point, figure, model, transistors, digits=2):
-        lines.append(f"| {point} | {figure} | {number(model, digits)} | "
-                     f"{number(transistors, digits)} | "
-                     f"{number(model - transistors, digits, sign=True)} |")
-
-    for row in rows:
-        if row["kind"] == "tone":
-            point = f"one tone, {row['level']:g} dBm"
-            if "failed" in row:
-                lines.append(f"| {point} | all | | run failed | |")
-                continue
-            add(point, "Pout (dBm)", row["pout_model"], row["pout_tran"])
-            add("", "gain (dB)", row["gain_model"], row["gain_tran"])
-            add("", "AM-PM (deg)", row["ampm_model"], row["ampm_tran"], 1)
-        else:
-            point = f"two tones, {row['level']:g} dBm a tone"
-            if "failed" in row:
-                lines.append(f"| {point} | all | | run failed | |")
-                continue
-            add(point, "weaker tone out (dBm)", row["tone_model"], row["tone_tran"])
-            add("", "stronger IM3 out (dBm)", row["im3_model"], row["im3_tran"], 1)
-    first = next((r for r in rows if r["kind"] == "twotone" and r["level"] == TWOTONE_DBM[0]
-                  and "failed" not in r), None)
-    op1db = stepped_op1db(m)
-    lines.append(f"| OP1dB | output (dBm) | {number(m['op1db_dbm'])} | "
-                 f"{number(op1db) if op1db is not None else 'not reached'} | |")
-    lines.append(f"| OIP3 | output (dBm) | {number(m['oip3_dbm'])} | "
-                 f"{number(first['oip3_tran']) if first else 'run failed'} | |")
-    return "\n".join(lines)
-
-
-def span(values, digits=2):
-    low, high = min(values), max(values)
-    if abs(high - low) < 0.5 * 10 ** -digits:
-        return f"{low:.{digits}f}"
-    return f"{low:.{digits}f} to {high:.{digits}f}"
-
-
-def findings(table, models, record):
-    """The bullets of what agrees and what does not, from the numbers."""
-    agree, disagree = [], []
-    tones = [(c, r) for c, rows in table.items() for r in rows
-             if r["kind"] == "tone" and "failed" not in r]
-    pairs = [(c, r) for c, rows in table.items() for r in rows
-             if r["kind"] == "twotone" and "failed" not in r]
-
-    # POUT AND GAIN
-    if tones:
-        worst_c, worst = max(tones, key=lambda cr: abs(cr[1]["pout_model"] - cr[1]["pout_tran"]))
-        err = abs(worst["pout_model"] - worst["pout_tran"])
-        outside = [(c, r) for c, r in tones
-                   if abs(r["pout_model"] - r["pout_tran"]) > POUT_LIMIT_DB]
-        text = (f"With one tone the model's Pout and gain lie within {err:.2f} dB of the "
-                f"transistors' at all {len(tones)} check points (largest at {worst_c}, "
-                f"{worst['level']:g} dBm)")
-        if outside:
-            disagree.append(text + ". That is more than the 0.5 dB of the model_pout row at " +
-                            ", ".join(f"{c} {r['level']:g} dBm" for c, r in outside) + ".")
-        else:
-            agree.append(text + ", inside the 0.5 dB that the model_pout row allows at 2 dBm.")
-        rated = [(c, r) for c, r in tones if abs(r["level"] - bench.RATED_DBM) < 1e-9]
-        if rated:
-            repeat = max(abs(r["pout_tran"] - models[c]["rated_pout_dbm"]) for c, r in rated)
-            agree.append(f"The check run at 2 dBm repeats the model bench's rated run (the same "
-                         f"deck and drive) and reads its Pout to within "
-                         f"{max(repeat, 0.001):.3f} dB at every corner.")
-
-    # AM-PM
-    for corner in table:
-        got = [r for c, r in tones if c == corner]
-        if not got:
+def tone_rows(record, corner, m):
+    lines = []
+    for level in TONE_DBM:
+        key = (corner, "tone", level)
+        if key not in record["results"]:
+            lines.append(f"| one tone, {level:g} dBm | run failed | | | |")
             continue
-        worst = max(got, key=lambda r: abs(r["ampm_model"] - r["ampm_tran"]))
-        err = abs(worst["ampm_model"] - worst["ampm_tran"])
-        largest = max(abs(r["ampm_tran"]) for r in got)
-        text = (f"At {corner} the model's AM-PM is off by up to {err:.1f} degrees (at "
-                f"{worst['level']:g} dBm), where the transistors' AM-PM reaches {largest:.1f} "
-                f"degrees.")
-        (agree if err <= 0.25 * largest else disagree).append(text)
-    for corner, m in models.items():
-        ampm = m["steps_ampm_deg"]
-        peak = int(np.argmax(ampm))
-        if ampm[peak] - ampm[-1] > 1.0:
-            disagree.append(
-                f"At {corner} the transistors' AM-PM in the fitted stepped run peaks at "
-                f"{ampm[peak]:.1f} degrees at {m['steps_pav_dbm'][peak]:.0f} dBm and falls to "
-                f"{ampm[-1]:.1f} degrees at {m['steps_pav_dbm'][-1]:.0f} dBm. The model's AM-PM "
-                f"can only rise towards PHI_SAT, so the fit passes between the two.")
-
-    # SMALL-SIGNAL GAIN
-    low = [(c, r) for c, r in pairs if r["level"] == TWOTONE_DBM[0]]
-    if low:
-        gaps = [r["tone_model"] - r["tone_tran"] for _, r in low]
-        if max(gaps) < 0:
-            disagree.append(
-                f"At {TWOTONE_DBM[0]:g} dBm a tone the model's tones come out "
-                f"{span([-g for g in gaps])} dB under the transistors'. The transistors' gain "
-                f"falls slowly from small signal and then holds before it compresses, which a Rapp "
-                f"curve cannot follow, so the fit sets GAIN under the small-signal gain.")
-
-    # OP1DB
-    readings = [(c, m["op1db_dbm"], stepped_op1db(m)) for c, m in models.items()]
-    readings = [(c, model, tran) for c, model, tran in readings if tran is not None]
-    if readings and max(model - tran for _, model, tran in readings) > POUT_LIMIT_DB:
-        disagree.append(
-            "The model's OP1dB (" + ", ".join(f"{c} {model:.1f}" for c, model, _ in readings) +
-            " dBm) is not the transistors'. In the fitted stepped run the gain is 1 dB under its "
-            f"value at {TWOTONE_DBM[0]:g} dBm already at " +
-            ", ".join(f"{c} {tran:.1f}" for c, _, tran in readings) +
-            " dBm out. The model counts its compression from its own GAIN, which lies under the "
-            "transistors' small-signal gain, so the op1db row read from the model overstates "
-            "the amplifier's compression point.")
-
-    # IM3
-    slopes = []
-    if pairs:
-        diffs = [(c, r, r["im3_model"] - r["im3_tran"]) for c, r in pairs]
-        worst = max(diffs, key=lambda d: abs(d[2]))
-        text = (f"The model's IM3 differs from the transistors' by {min(d[2] for d in diffs):+.1f} "
-                f"to {max(d[2] for d in diffs):+.1f} dB over the two-tone check points (worst at "
-                f"{worst[0]}, {worst[1]['level']:g} dBm a tone).")
-        (disagree if abs(worst[2]) > 1.0 else agree).append(text)
-        for c, rows in table.items():
-            got = {r["level"]: r for r in rows if r["kind"] == "twotone" and "failed" not in r}
-            if all(level in got for level in TWOTONE_DBM):
-                slopes.append((c, [(got[b]["im3_tran"] - got[a]["im3_tran"]) / (b - a)
-                                   for a, b in zip(TWOTONE_DBM, TWOTONE_DBM[1:])]))
-        if slopes:
-            text = ("The transistors' IM3 rises " + ", ".join(
-                f"{s[0]:.2f} then {s[1]:.2f} dB/dB at {c}" for c, s in slopes) +
-                f", from {TWOTONE_DBM[0]:g} to {TWOTONE_DBM[1]:g} and from {TWOTONE_DBM[1]:g} to "
-                f"{TWOTONE_DBM[2]:g} dBm a tone.")
-            if all(s[1] < 2.0 for _, s in slopes):
-                text += (" It nearly stops rising in the upper step, over the drive where the "
-                         "transistors' gain holds flat before it compresses, and the model has "
-                         "no such turn.")
-            disagree.append(text)
-        split = [(c, *split_im3(m, TWOTONE_DBM[0])) for c, m in models.items()]
-        if all(pm > am + 10.0 for _, pm, am in split):
-            orders = [2.0 * m["params"]["P"] + 1.0 for m in models.values()]
-            disagree.append(
-                f"At {TWOTONE_DBM[0]:g} dBm a tone the model's IM3 comes from its AM-PM term. Its "
-                f"equations give " + ", ".join(f"{c} {pm:.1f}" for c, pm, _ in split) +
-                " dBm of IM3 with AM-PM alone and " +
-                ", ".join(f"{c} {am:.1f}" for c, _, am in split) +
-                " dBm with the Rapp curve alone. The Rapp curve's lowest distortion is of order "
-                f"2P + 1 ({span(orders, 1)} here), not 3, so the model's OIP3 is the intercept "
-                f"of its AM-PM term alone.")
-        if low:
-            text = (f"The model's OIP3 against the transistors' at {TWOTONE_DBM[0]:g} dBm a tone "
-                    f"is " + ", ".join(f"{c} {models[c]['oip3_dbm']:.1f} against "
-                                        f"{r['oip3_tran']:.1f} dBm" for c, r in low) +
-                    ". The model's figure is read where its IM3 rises 3 dB/dB (" +
-                    ", ".join(f"{c} {m['im3_region_dbm'][0]:g} to {m['im3_region_dbm'][1]:g}"
-                              for c, m in models.items()) + " dBm a tone).")
-            if slopes:
-                text += (f" The transistors' figure is read at {TWOTONE_DBM[0]:g} dBm a tone "
-                         f"alone, where their IM3 rises {span([s[0] for _, s in slopes])} dB/dB "
-                         f"to the next level, so it is an estimate.")
-            if max(r["oip3_tran"] for _, r in low) < 17.0 and \
-                    max(m["oip3_dbm"] for m in models.values()) < 17.0:
-                text += " Both miss the 17 dBm of the oip3 row."
-            disagree.append(text)
-        asym = max(r["im3_spread"] for _, r in pairs)
-        if asym < 1.0:
-            agree.append(f"The transistors' lower and upper IM3 products differ by {asym:.2f} dB "
-                         f"at most, so the memory in the amplifier that the model leaves out "
-                         f"makes little asymmetry at 10 MHz spacing.")
-        else:
-            disagree.append(f"The transistors' lower and upper IM3 products differ by up to "
-                            f"{asym:.2f} dB, an asymmetry that a memoryless model cannot show.")
-    return agree, disagree
+        r = record["results"][key]
+        pout, ampm = model_tone(m, r["pav_dbm"])
+        tran = wrap_deg(r["phase_deg"] - m["steps_reference_deg"])
+        lines += [
+            f"| one tone, {level:g} dBm | Pout (dBm) | {number(pout)} | {number(r['pout_dbm'])} | "
+            f"{number(pout - r['pout_dbm'], sign=True)} |",
+            f"| | AM-PM (deg) | {number(ampm, 1)} | {number(tran, 1)} | "
+            f"{number(ampm - tran, 1, sign=True)} |"]
+    return lines
 
 
-def below_tones(result, side):
-    """The stronger IM3 product against the weaker tone, dB, on the output or the source."""
-    return (max(result[f"{side}_im3_low_dbm"], result[f"{side}_im3_high_dbm"])
-            - min(result[f"{side}_low_dbm"], result[f"{side}_high_dbm"]))
+def twotone_rows(record, corner, m):
+    lines = []
+    for level in TWOTONE_DBM:
+        key = (corner, "twotone", level)
+        if key not in record["results"]:
+            lines.append(f"| two tones, {level:g} dBm a tone | run failed | | | |")
+            continue
+        r = record["results"][key]
+        tone, im3 = model_twotone(m, level)
+        tone_tran = min(r["out_low_dbm"], r["out_high_dbm"])
+        im3_tran = max(r["out_im3_low_dbm"], r["out_im3_high_dbm"])
+        lines += [
+            f"| two tones, {level:g} dBm a tone | weaker tone (dBm) | {number(tone)} | "
+            f"{number(tone_tran)} | {number(tone - tone_tran, sign=True)} |",
+            f"| | stronger IM3 (dBm) | {number(im3, 1)} | {number(im3_tran, 1)} | "
+            f"{number(im3 - im3_tran, 1, sign=True)} |",
+            f"| | IM3 low - high, transistors (dB) | | "
+            f"{number(r['out_im3_low_dbm'] - r['out_im3_high_dbm'])} | |"]
+    return lines
+
+
+def floor_rows(record):
+    corner = record["floor_corner"]
+    level = TWOTONE_DBM[0]
+    results = record["results"]
+
+    def missing(kind):
+        return "run failed" if (corner, kind, level) in record["failures"] else "not run"
+
+    base = results.get((corner, "twotone", level))
+    lines = ["| figure | value |", "|---|---|"]
+    floor = results.get((corner, "onetone", level))
+    if floor is not None and base is not None:
+        reading = max(floor["out_high_dbm"], floor["out_im3_low_dbm"], floor["out_im3_high_dbm"])
+        least = min(max(r["out_im3_low_dbm"], r["out_im3_high_dbm"])
+                    for k, r in results.items() if k[1] == "twotone")
+        lines += [f"| lower tone alone at {level:g} dBm ({corner}): most in the upper tone's and "
+                  f"IM3 bins (dBm) | {reading:.1f} |",
+                  f"| least IM3 of the check points (dBm) | {least:.1f} |"]
+    else:
+        lines.append(f"| one-tone floor run | {missing('onetone')} |")
+    halved = results.get((corner, "halved", level))
+    if halved is not None and base is not None:
+        tone_move = max(abs(halved[f"out_{k}_dbm"] - base[f"out_{k}_dbm"]) for k in ("low", "high"))
+        im3_move = max(abs(halved[f"out_{k}_dbm"] - base[f"out_{k}_dbm"])
+                       for k in ("im3_low", "im3_high"))
+        lines += [f"| half the step at {level:g} dBm a tone ({corner}): tones moved (dB) | "
+                  f"{tone_move:.3f} |",
+                  f"| the same: IM3 moved (dB) | {im3_move:.2f} |"]
+    else:
+        lines.append(f"| halved-step run | {missing('halved')} |")
+    return lines
 
 
 def report(record, models, doc):
     doc.mkdir(parents=True, exist_ok=True)
-    table = compare(record, models)
     prov = record["provenance"]
     corners = record["corners"]
-    ok_corners = [c for c in corners if c in models]
-    if ok_corners:
+    if models:
         figure_power(record, models, doc / "sweeps_power.png")
         figure_ampm(record, models, doc / "sweeps_ampm.png")
         figure_twotone(record, models, doc / "sweeps_twotone.png")
 
+    # RUN
+    changed = (f"uncommitted changes to {', '.join(prov['changed'])}" if prov["changed"]
+               else "no uncommitted change to the cells, benches, model, measurements, layout or "
+                    "sign-off configuration")
     out = ["<!-- Written by model/sweeps.py (make sweeps) with doc/sweeps_*.png; "
            "not edited by hand. -->",
-           "# Model sweeps against the transistors", ""]
-    out += [
-        "The AM-AM and AM-PM model of pa28 is fitted at each corner to a stepped-drive run of "
-        "the whole amplifier (the model bench). We sweep the model from -20 to +10 dBm available "
-        "input and in a two-tone test with tones 10 MHz apart, and set it against transistor runs "
-        "at levels that the fit did not use. The corners are tt, ss_hot (least output) and "
-        "ff_cold (most gain). The transistor runs use each "
-        "corner's models, the extracted core (capacitance only) and the schematics of the "
-        "matching networks, coils and detector, as the model bench does.", ""]
+           "# Model sweeps: tables", "",
+           "| run | |", "|---|---|",
+           f"| model runs | `{record['model_run']}` |",
+           f"| commit | {prov['commit']}, {changed} |",
+           f"| ngspice | {prov['ngspice']}, one thread, {record['jobs']} check-point runs at once |",
+           f"| check points | {record['seconds'] / 60:.1f} minutes |", ""]
+    if "model_seconds" in record:
+        out[-1:-1] = [f"| model runs | {record['model_seconds'] / 60:.1f} minutes |"]
 
-    # RUN
-    changed = (f"with uncommitted changes to {', '.join(prov['changed'])}" if prov["changed"]
-               else "with no uncommitted change to the cells, benches, model, measurements, "
-                    "layout or sign-off configuration")
-    model_time = (f"{record['model_seconds'] / 60:.1f} minutes for the model run and "
-                  if "model_seconds" in record else "")
-    out += ["## Run", "",
-            "Every figure and number here is from one `make sweeps`, which runs "
-            f"`signoff sim signoff/pa.toml model --corner {','.join(corners)} -j 3 --out "
-            "build/sweeps/model` and then `python3 model/sweeps.py --run build/sweeps/model`.", "",
-            f"- commit {prov['commit']}, {changed}",
-            f"- {prov['ngspice']}, one thread a process, {record['jobs']} check-point runs at once",
-            f"- {model_time}{record['seconds'] / 60:.1f} minutes for the transistor check points",
-            ""]
-
-    # METHOD
-    out += ["## Check points", "",
-            f"- One tone at {', '.join(f'{v:g}' for v in TONE_DBM)} dBm available, a run each, "
-            f"held {bench.RATED_SETTLE * 1e9:g} ns and then measured over {bench.RATED_PERIODS} "
-            f"periods as the model bench's rated run is (`meas.steps`).",
-            f"- Two tones at {F_LOW / 1e9:.3f} and {F_HIGH / 1e9:.3f} GHz with equal available "
-            f"power from 50 ohm, {', '.join(f'{v:g}' for v in TWOTONE_DBM)} dBm a tone "
-            f"(`benches/model_twotone.sp`). After {TWOTONE_SETTLE * 1e9:g} ns the tones and the "
-            f"IM3 products at {F_IM3_LOW / 1e9:.3f} and {F_IM3_HIGH / 1e9:.3f} GHz are read as "
-            f"phasors over one {TWOTONE_WINDOW * 1e9:g} ns window, which holds whole cycles of "
-            f"all four, by the trapezoid rule on ngspice's time stamps.",
-            "- Every run uses reltol=1e-4 and trtol=1 with a step of at most a hundredth of a "
-            "period, as the power bench does.",
-            "- AM-PM is the output phase against the phase at the fit's lowest level "
-            f"({models[ok_corners[0]]['reference_dbm']:.0f} dBm), for the transistors and the "
-            "model alike, because the fit refers it there." if ok_corners else
-            "- AM-PM is referred to the fit's lowest level.",
-            "- The model's IM3 and tone are the stronger product and the weaker tone, as "
-            "`meas.linearity` reads them. Its OP1dB and OIP3 are that module's figures.",
-            ""]
-
-    # TABLES
+    # PARAMETERS
+    names = [name for name, _ in PARAMS]
     out += ["## Model parameters", "",
-            "| corner | GAIN | VSAT (V) | P | PHI_SAT (rad) | A_PHI (V) | OP1dB (dBm) "
-            "| OIP3 (dBm) |",
-            "|---|---|---|---|---|---|---|---|"]
-    for c in ok_corners:
-        p = models[c]["params"]
-        out.append(f"| {c} | {p['GAIN']:.4f} | {p['VSAT']:.4f} | {p['P']:.4f} | "
-                   f"{p['PHI_SAT']:.4f} | {p['A_PHI']:.4f} | {models[c]['op1db_dbm']:.2f} | "
-                   f"{models[c]['oip3_dbm']:.2f} |")
-    out += ["", "## Check points against the model", "",
-            "The transistors' OP1dB is read from the fitted stepped run, 1 dB under its gain at "
-            f"{TWOTONE_DBM[0]:g} dBm. Their OIP3 is read at {TWOTONE_DBM[0]:g} dBm a tone, as "
-            "tone + (tone - IM3) / 2.", ""]
+            "| corner | " + " | ".join(names) + " | OP1dB (dBm) | OIP3 (dBm) |",
+            "|---" * (len(names) + 3) + "|"]
+    for c, m in models.items():
+        p = m["params"]
+        out.append(f"| {c} | " + " | ".join(f"{p[n]:.4g}" for n in names) +
+                   f" | {m['op1db_dbm']:.2f} | {m['oip3_dbm']:.2f} |")
+
+    # CHECK POINTS
     for c in corners:
-        out += [f"### {c}", ""]
-        if c in models:
-            out += [corner_table(models[c], table[c]), ""]
-        else:
-            out += [f"No model at {c}: {record['model_failures'].get(c, 'not run')}", ""]
+        out += ["", f"## {c}", ""]
+        if c not in models:
+            out.append(f"No model at {c}: {record['model_failures'].get(c, 'not run')}")
+            continue
+        m = models[c]
+        op1db = stepped_op1db(m)
+        base = record["results"].get((c, "twotone", TWOTONE_DBM[0]))
+        oip3 = (intercept(min(base["out_low_dbm"], base["out_high_dbm"]),
+                          max(base["out_im3_low_dbm"], base["out_im3_high_dbm"]))
+                if base else None)
+        out += ["| check point | figure | model | transistors | model - transistors |",
+                "|---|---|---|---|---|"]
+        out += tone_rows(record, c, m) + twotone_rows(record, c, m)
+        out += [f"| OP1dB, from {m['steps_pav_dbm'][0]:.0f} dBm | output (dBm) | "
+                f"{number(m['op1db_dbm'])} | {number(op1db) if op1db else 'not reached'} | |",
+                f"| OIP3, at {TWOTONE_DBM[0]:g} dBm a tone | output (dBm) | "
+                f"{number(m['oip3_dbm'])} | {number(oip3)} | |"]
 
-    # FIGURES
-    if ok_corners:
-        out += ["## Figures", "",
-                "The lines are the model in Icarus, the open circles the transistors' stepped run "
-                "that the model is fitted to, and the filled markers the check points. Every "
-                "transistor point is from the extracted core with schematic networks.", "",
-                "![Output power and gain](sweeps_power.png)", "",
-                "![AM-PM](sweeps_ampm.png)", "",
-                "![Two tones](sweeps_twotone.png)", ""]
-
-    # FINDINGS
-    agree, disagree = findings(table, models, record)
-    nothing = ["Nothing was compared."]
-    out += ["## What agrees", ""] + ([f"- {line}" for line in agree] or nothing) + [""]
-    out += ["## What does not", ""] + ([f"- {line}" for line in disagree] or nothing) + [""]
-    # FLOOR
-    floor_key = (record["floor_corner"], "onetone", TWOTONE_DBM[0])
-    halved_key = (record["floor_corner"], "halved", TWOTONE_DBM[0])
-    base_key = (record["floor_corner"], "twotone", TWOTONE_DBM[0])
-    out += ["## Numeric floor", ""]
-    if floor_key in record["results"] and base_key in record["results"]:
-        f = record["results"][floor_key]
-        base = record["results"][base_key]
-        floor = max(f["out_high_dbm"], f["out_im3_low_dbm"], f["out_im3_high_dbm"])
-        least = min(max(r["out_im3_low_dbm"], r["out_im3_high_dbm"])
-                    for k, r in record["results"].items() if k[1] == "twotone")
-        grid = min(below_tones(r, "out") - below_tones(r, "src")
-                   for k, r in record["results"].items() if k[1] == "twotone")
-        out += [
-            f"A run with the lower tone alone at {TWOTONE_DBM[0]:g} dBm ({record['floor_corner']}) "
-            f"reads at most {floor:.1f} dBm in the bins of the upper tone and of both IM3 "
-            f"products, {least - floor:.0f} dB under the least IM3 of the check points "
-            f"({least:.1f} dBm). The same bins read on the source EMF, which is exact at every "
-            f"time stamp, hold only the error of integrating on the uneven grid. Referred to "
-            f"the tones, that error lies at least {grid:.0f} dB under the output's IM3 in every "
-            f"two-tone run."]
-        if halved_key in record["results"]:
-            h = record["results"][halved_key]
-            tone_move = max(abs(h["out_low_dbm"] - base["out_low_dbm"]),
-                            abs(h["out_high_dbm"] - base["out_high_dbm"]))
-            im3_move = max(abs(h["out_im3_low_dbm"] - base["out_im3_low_dbm"]),
-                           abs(h["out_im3_high_dbm"] - base["out_im3_high_dbm"]))
-            out += ["",
-                    f"The two-tone run at {TWOTONE_DBM[0]:g} dBm a tone ({record['floor_corner']}) "
-                    f"was repeated with half the step. The tones moved by {tone_move:.3f} dB and "
-                    f"the IM3 products by {im3_move:.2f} dB, so we read the transistors' IM3 to "
-                    f"about {max(im3_move, 0.1):.1f} dB."]
-    else:
-        out += ["The one-tone floor run or its two-tone partner did not run or failed, so the "
-                "IM3 readings are unchecked."]
-    out += [""]
-
+    # FLOOR AND FAILURES
+    out += ["", "## Numeric floor", ""] + floor_rows(record)
     failed = {**{(c, "model", 0.0): v for c, v in record["model_failures"].items()},
               **record["failures"]}
-    out += ["## Failed runs", ""]
+    out += ["", "## Failed runs", ""]
     if failed:
-        out += [f"- {k[0]}, {k[1]}" + (f" at {k[2]:g} dBm" if k[1] != "model" else "") +
-                f": {v}" for k, v in failed.items()]
+        out += ["| run | reason |", "|---|---|"]
+        out += [f"| {k[0]}, {k[1]}" + (f" at {k[2]:g} dBm" if k[1] != "model" else "") +
+                f" | {v} |" for k, v in failed.items()]
     else:
-        runs = len(record["results"])
-        out += [f"None. All {runs} transistor runs finished and were measured, and the model "
-                f"run gave parameters and sweeps at {', '.join(ok_corners)}."]
-    (doc / "sweeps.md").write_text("\n".join(out) + "\n")
+        out.append(f"None of {len(record['results'])} transistor runs.")
+    (doc / "sweeps_tables.md").write_text("\n".join(out) + "\n")
 
 
 # RUN RECORD
@@ -931,7 +690,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="model/sweeps.py",
         description="Transistor check points against the model's sweeps at each corner; "
-                    "writes doc/sweeps.md and doc/sweeps_*.png.")
+                    "writes doc/sweeps_tables.md and doc/sweeps_*.png.")
     parser.add_argument("--run", required=True,
                         help="folder of `signoff sim signoff/pa.toml model --out FOLDER`")
     parser.add_argument("--out", default="build/sweeps/checks", help="folder for the runs")
@@ -939,7 +698,7 @@ def main(argv=None):
     parser.add_argument("--floor-corner", default="tt",
                         help="corner of the one-tone and halved-step runs")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice processes at once")
-    parser.add_argument("--doc", default="doc", help="folder for sweeps.md and the figures")
+    parser.add_argument("--doc", default="doc", help="folder for the tables and the figures")
     parser.add_argument("--model-seconds", help="file holding the model run's time in seconds")
     parser.add_argument("--no-run", action="store_true",
                         help="rewrite the document from the last run's results")
@@ -953,7 +712,7 @@ def main(argv=None):
         corners = record["corners"]
     else:
         start = time.monotonic()
-        record = {"provenance": provenance(), "corners": corners,
+        record = {"provenance": provenance(), "corners": corners, "model_run": args.run,
                   "floor_corner": args.floor_corner, "jobs": args.jobs,
                   "model_failures": {}}
         inputs = {}

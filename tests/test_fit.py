@@ -19,7 +19,7 @@ PARAM_LINES = [
     ("P       ", "Rapp smoothness"),
     ("DROOP   ", "small-signal compression, fraction of the drive"),
     ("A_DROOP ", "input amplitude at half of DROOP, V peak"),
-    ("PHI_SOFT", "AM-PM below saturation, rad"),
+    ("PHI_SOFT", "AM-PM of the Saleh term, rad"),
     ("A_SOFT  ", "input amplitude at half of PHI_SOFT, V peak"),
     ("PHI_SAT ", "AM-PM added in full saturation, rad"),
 ]

@@ -5,31 +5,55 @@ input is the incident wave on 50 ohm, half the source EMF, so the available inpu
 |x|^2 / (2 * 50 ohm). Its output is the load voltage on 50 ohm, so Pout = |y|^2 / (2 * 50 ohm).
 With A = |x|:
 
-    |y|    = GAIN A / (1 + (GAIN A / VSAT)^(2 P))^(1 / (2 P))       AM-AM, Rapp
-    phi(A) = PHI_SAT A^2 / (A^2 + A_PHI^2)                          AM-PM, saturating in power
+    u      = A (1 - DROOP A^2 / (A^2 + A_DROOP^2))                  drive after the droop
+    c      = 1 - (1 + (GAIN u / VSAT)^(2 P))^(-1 / (2 P))            compression of the Rapp curve
+    |y|    = GAIN u (1 - c)                                          AM-AM
+    phi(A) = PHI_SOFT A^2 / (A^2 + A_SOFT^2) + PHI_SAT c             AM-PM
     y      = (x / A) |y| exp(j phi(A)),  and y = 0 for A = 0
 
-The small-signal phase is taken as zero, so the AM-PM is the phase change from small signal.
-The real-number arithmetic is all in the one module `pa_model`, written as continuous
-assignments. The parameters come from `pa_model_params.svh`, which `model/fit.py` writes; the
-committed copy in model/ holds the typical corner's fit, so that `make model` runs the model on
-its own.
+The AM-AM is Rapp's solid-state amplifier curve, GAIN u / (1 + (GAIN u / VSAT)^(2P))^(1/(2P)),
+from C. Rapp, "Effects of HPA-nonlinearity on 4-DPSK/OFDM-signal for a digital sound
+broadcasting system", Proceedings of the Second European Conference on Satellite Communications
+(1991), in its model of the solid-state amplifier. The droop and the first AM-PM term both use the
+rational shape in A^2 of Saleh's AM/PM law, alpha r^2 / (1 + beta r^2), from A. A. M. Saleh,
+"Frequency-independent and frequency-dependent nonlinear models of TWT amplifiers", IEEE
+Transactions on Communications (1981), in its frequency-independent model. The composition is
+ours. The drive passes through a Saleh-shaped droop before the Rapp curve, and a second phase
+term follows the Rapp curve's own compression c.
+
+We chose it because the transistors compress in two steps that one Rapp curve cannot hold. The
+gain falls about 1 dB from -20 to 0 dBm available and then holds (the class-AB self-bias), and the
+common-base HBT saturates hard above about 4 dBm. DROOP and A_DROOP take the first step, and P and
+VSAT the second. The phase also moves in two steps. It rises by 5 to 7 degrees up to about 0 dBm
+and then turns back as the common-base HBT saturates, by 37 degrees at ff_cold. A phase term tied
+to c turns back exactly where the Rapp curve compresses, so one more parameter (PHI_SAT) follows
+the turn at every corner. Two free Saleh terms fitted the phase no better and ran to two knees of
+equal size with opposite phases, which the fit refuses. The model keeps |y| under VSAT, is zero
+at zero input, and its small-signal distortion is of third order (the droop and PHI_SOFT). The
+Rapp curve and the term in c add nothing below order 2P + 1.
+
+The small-signal phase is taken as zero, so the AM-PM is the phase change from small signal. The
+parameters come from `pa_model_params.svh`, which `model/fit.py` writes. The committed copy in
+model/ holds the tt fit of the model bench run below, so that `make model` runs the model on its
+own.
 
 | parameter | meaning | unit |
 |---|---|---|
 | GAIN | small-signal voltage gain, \|y\| / \|x\| | |
 | VSAT | saturated output amplitude; Psat = VSAT^2 / (2 * 50 ohm) | V peak |
 | P | Rapp smoothness | |
-| PHI_SAT | AM-PM at saturation | rad |
-| A_PHI | input amplitude at half of PHI_SAT | V peak |
+| DROOP | fraction by which the drive droops at large A | |
+| A_DROOP | input amplitude at half of DROOP | V peak |
+| PHI_SOFT | AM-PM of the Saleh term | rad |
+| A_SOFT | input amplitude at half of PHI_SOFT | V peak |
+| PHI_SAT | AM-PM added when the Rapp curve is fully compressed (c = 1) | rad |
 
 ## Where the parameters come from
 
 The `model` bench (`benches/model.py`, a command bench of `signoff/pa.toml`) runs at every
 corner on the same netlists as the other benches: the drawn core extracted, the networks as
-schematics, 50 ohm source and load, pd driven low through 1 kohm. It makes four ngspice runs at
-once: the two below and the two two-tone runs of the transistors (tones 100 MHz apart at -25 and
--20 dBm a tone, their window from 5 ns after the ramp).
+schematics, 50 ohm source and load, pd driven low through 1 kohm. It runs four ngspice jobs, at
+most `PA28_MODEL_JOBS` at once (4 by default).
 
 - A stepped-drive run of 14 levels from -20 to +10 dBm available, never at the rated 2 dBm
   (the nearest are 1 and 3 dBm). The first level settles for 10 ns and each later one for 2 ns
@@ -37,81 +61,89 @@ once: the two below and the two two-tone runs of the transistors (tones 100 MHz 
   3, 6 and 10 dBm gave the same Pout within 0.006 dB and the same phase within 0.04 degrees.
 - A run held at 2 dBm for 15 ns and measured over 20 periods, as the power bench is. This is the
   transistors' own figure at the rated drive.
+- Two two-tone runs, tones 100 MHz apart at -25 and -20 dBm a tone, read from 5 ns after the ramp.
 
-`model/fit.py` fits the parameters to the stepped run (doc/measurements.md). On the stacked
-cascode the transistors' phase rises by a few degrees and then turns back once the common-base
-HBTs saturate (on the third cut, at tt +5.2 degrees at 1 dBm, then +1.7 degrees at 10 dBm; at
-ff_cold +4.4 and then -10.1 degrees). The saturating AM-PM cannot follow that, so its fit takes the levels up to
-the one where the phase has moved back by more than 0.5 degree, and the bench prints how many
-(`am_pm_levels`). A stepped run that the trapezoidal rule stops with 'timestep too small' is run
-again with gear integration, and the bench says so. Above that level the model's phase keeps rising while the transistors' falls.
-With every level the fit at ff_cold ended with PHI_SAT on its bound and was refused. The model
-and its
-testbench then run in Icarus: a power sweep from -30 to +15 dBm, with 2 dBm as one of its
-points, and a two-tone sweep with tones 10 MHz apart. The testbench stops with an error on a
-non-finite output, an output above VSAT or a small-signal gain off GAIN. `meas.linearity` reads
-the model's output P1dB, its OIP3 and its Pout at 2 dBm. The bench takes about 3 minutes a
-corner on an idle machine, most of it the stepped run.
+`model/fit.py` fits the AM-AM parameters to the output power in dB at all 14 levels, then the
+three AM-PM parameters to the phase at all 14 levels, both referred to the lowest level's, with
+c taken from the AM-AM fit. Each fit starts from the best knee on a grid and is refused if it
+ends on a bound, does not converge or leaves a parameter undetermined. A design whose gain does
+not droop is therefore refused (DROOP on its lower bound). A stepped run that the trapezoidal
+rule stops with 'timestep too small' is run again with gear integration, and the bench says so.
+
+The model and its testbench then run in Icarus: a power sweep from -30 to +15 dBm with 2 dBm as
+one of its points, a two-tone sweep with tones 10 MHz apart, and the model at the stepped run's
+own measured levels. The testbench stops with an error on a non-finite output, an output above
+VSAT or a small-signal gain off GAIN. The bench then prints, at each level, the model's Pout
+against the transistors' and the model's AM-PM against theirs. The largest differences are the
+figures `am_am_err_db` and `am_pm_err_deg` of the rows `model_am_am` (0.3 dB) and `model_am_pm`
+(2 degrees). `meas.linearity` reads the model's OP1dB (referred to its gain at -30 dBm), OIP3 and
+Pout at 2 dBm. The bench also reads the model's OP1dB at the stepped levels by the same rule as
+the transistors' (`op1db_steps_dbm`, referred to -20 dBm). The new figures come from the runs
+the bench already made, and the Icarus steps take about a second. At tt the bench took 6.0
+minutes with three ngspice jobs at once on the shared machine.
 
 ## Results
 
-From `signoff run signoff/pa.toml` on commit db403f4 (extracted core, fourth cut; README). Psat
-is the model's VSAT as power. The AM-AM residuals are rms / largest over
-the 14 levels, the AM-PM ones over the levels up to the phase's turn.
+Parameters and errors from the offline fit of the stepped records of the sign-off run on commit
+696f31a (extracted core, the circuit of d02686e). The fit is `model/fit.py`'s, and the model's
+figures are from the model in Icarus. The model bench runs on commit 42b2df3 at tt, ss_hot and
+ff_cold gave the same transistor records and the same figures to the printed digits.
 
-| corner | GAIN | VSAT (Psat) | P | PHI_SAT (deg) | A_PHI (V) | AM-AM fit (dB) | AM-PM fit (deg) |
-|---|---|---|---|---|---|---|---|
-| tt | 3.215 (10.14 dB) | 1.819 V (15.20 dBm) | 1.38 | 14.8 | 0.430 | 0.21 / 0.33 | 0.21 / 0.34 (7 levels) |
-| ss_cold | 2.842 (9.07 dB) | 1.620 V (14.19 dBm) | 1.57 | 12.9 | 0.300 | 0.25 / 0.45 | 0.26 / 0.49 (8 levels) |
-| ss_hot | 2.556 (8.15 dB) | 1.569 V (13.91 dBm) | 1.38 | 8.5 | 0.258 | 0.25 / 0.36 | 0.47 / 0.99 (14 levels) |
-| ff_cold | 3.852 (11.71 dB) | 2.191 V (16.81 dBm) | 1.17 | 23.4 | 0.554 | 0.16 / 0.29 | 0.21 / 0.35 (6 levels) |
-| ff_hot | 3.695 (11.35 dB) | 2.136 V (16.59 dBm) | 1.06 | 74.1 | 1.976 | 0.15 / 0.23 | 0.09 / 0.15 (6 levels) |
+| corner | GAIN | VSAT (Psat) | P | DROOP | A_DROOP (V) | PHI_SOFT (deg) | A_SOFT (V) | PHI_SAT (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.364 (10.54 dB) | 1.671 V (14.46 dBm) | 2.53 | 0.142 | 0.149 | 5.4 | 0.172 | -9.7 |
+| ss_cold | 3.034 (9.64 dB) | 1.509 V (13.58 dBm) | 2.87 | 0.140 | 0.112 | 8.5 | 0.193 | -12.3 |
+| ss_hot | 2.680 (8.56 dB) | 1.399 V (12.91 dBm) | 3.43 | 0.166 | 0.184 | 8.0 | 0.238 | 2.0 |
+| ff_cold | 4.007 (12.06 dB) | 2.008 V (16.05 dBm) | 1.78 | 0.121 | 0.118 | 6.2 | 0.176 | -37.4 |
+| ff_hot | 3.764 (11.51 dB) | 1.847 V (15.33 dBm) | 2.90 | 0.269 | 0.313 | 0.7 | 0.058 | -9.3 |
 
-| corner | Pout at 2 dBm, transistors (dBm) | model (dBm) | model_pout (dB, limit 0.5) | OP1dB, model (dBm) | OP1dB, transistors (dBm) | OIP3, model (dBm) | OIP3, transistors (dBm) |
-|---|---|---|---|---|---|---|---|
-| tt | 11.02 | 11.13 | 0.11 | 11.09 | 8.52 | 18.7 | 15.2 |
-| ss_cold | 10.26 | 10.30 | 0.04 | 10.90 | 6.33 | 15.1 | 13.2 |
-| ss_hot | 9.16 | 9.32 | 0.16 | 9.81 | 6.19 | 14.7 | 13.7 |
-| ff_cold | 12.35 | 12.37 | 0.02 | 11.44 | 9.42 | 20.4 | 16.6 |
-| ff_hot | 11.65 | 11.82 | 0.17 | 10.34 | 8.86 | 21.8 | 18.1 |
+The model against the transistors at the 14 stepped levels, rms / largest, and at the rated drive:
 
-The locked row `model_pout` is met at every corner, with 0.17 dB the largest error. The model's
-OP1dB lies 1.5 to 4.6 dB above the transistors', because the Rapp curve saturates harder than the
-stack compresses; the gap is largest at the slow corners, where the 32 pH emitter coil left the
-transistors' gain falling early. The transistors' OIP3 is read from tones 100 MHz apart at -25 dBm a tone.
-Earlier cuts' tables are in the history of this file.
+| corner | AM-AM (dB, row 0.3) | AM-PM (deg, row 2) | Pout at 2 dBm, transistors (dBm) | model (dBm) | model_pout (dB) |
+|---|---|---|---|---|---|
+| tt | 0.033 / 0.073 | 0.75 / 1.20 | 11.02 | 11.12 | 0.10 |
+| ss_cold | 0.045 / 0.077 | 0.63 / 0.93 | 10.26 | 10.26 | 0.00 |
+| ss_hot | 0.022 / 0.048 | 0.46 / 0.90 | 9.16 | 9.22 | 0.06 |
+| ff_cold | 0.044 / 0.071 | 0.75 / 1.23 | 12.35 | 12.41 | 0.06 |
+| ff_hot | 0.026 / 0.069 | 0.79 / 1.51 | 11.65 | 11.79 | 0.13 |
+
+The previous Rapp model left 0.23 to 0.45 dB of AM-AM at worst and followed the phase only up
+to its turn. The AM-AM error now stays under 0.08 dB and the AM-PM error under 1.6 degrees at
+every level and corner.
+
+| corner | OP1dB, model (dBm) | model at the stepped levels (dBm) | transistors (dBm) | OIP3, model (dBm) | transistors (dBm) |
+|---|---|---|---|---|---|
+| tt | 7.72 | 8.25 | 8.52 | 12.0 | 15.2 |
+| ss_cold | 5.17 | 6.54 | 6.33 | 8.9 | 13.2 |
+| ss_hot | 5.65 | 6.06 | 6.19 | 11.2 | 13.7 |
+| ff_cold | 8.63 | 9.17 | 9.42 | 12.4 | 16.6 |
+| ff_hot | 8.65 | 8.72 | 8.86 | 15.1 | 18.1 |
+
+The model's OP1dB read at the stepped levels lies within 0.25 dB of the transistors'. Read from
+its own sweep, it lies 0.2 to 1.2 dB lower, because the droop has already taken 0.05 dB at
+-20 dBm and the gain is nearly flat around the 1 dB point. From -3 to 0 dBm at tt the gain falls
+only 0.19 dB, so a 0.05 dB shift of the reference moves the crossing by about 1 dB of drive. The
+old model's OP1dB lay 1.5 to 4.6 dB above the transistors', because its GAIN lay under their
+small-signal gain.
 
 ## What the model does not follow
 
-- **Soft compression (second cut).** The third cut removed most of it (the ballast halved and
-  the cascode base held): the transistors' 1 dB point rose from 4.8 to 9.4 dBm at tt, and the
-  Rapp fit now leaves 0.14 to 0.24 dB rms. On the second cut the transistors' gain fell slowly
-  from small signal (0.4 dB by
-  -10 dBm in at tt) and then saturates hard above about 4 dBm in. We take the slow part for the
-  class-AB self-bias that the first cut measured (DC Vbe 125 mV lower under drive); it was not
-  separated by a run on the second cut. In the same stepped runs the gain is 1 dB
-  under its -20 dBm value at 4.8 dBm output at tt (2.6 at ss_cold, 3.5 at ss_hot, 5.3 at
-  ff_cold, 6.7 at ff_hot). One Rapp curve cannot hold both, so the fit trades the two ends and
-  leaves 0.3 dB rms. The model's small-signal gain lies 0.3 to 0.6 dB under the transistors'
-  at -20 dBm, and its OP1dB lies 3.6 to 7.2 dB above the transistors' own 1 dB point. The model's
-  OP1dB is therefore the Rapp curve's figure and not the amplifier's; the OP1dB stretch row
-  would miss by far more on the transistors.
-- **OIP3.** With P above 1, the Rapp curve adds no third-order term, so the model's small-signal
-  IM3 comes from its AM-PM alone, through PHI_SAT / A_PHI^2. The stepped drive fixes the phase
-  curve's size but leaves its knee loosely bound, and the fit stops at the phase's turn (6 to 8
-  levels, 14 at ss_hot). The model's OIP3 therefore lies 1.1 to 3.7 dB above the transistors'
-  two-tone figure (14.7 against 13.7 dBm at ss_hot, 20.4 against 16.6 dBm at ff_cold). On the
-  second cut the same fit ended with A_PHI at 0.08 V at ff_cold and put the model's OIP3 10.7 dBm
-  there, under the transistors'; the table above is the present fit. The transistors' IM3
-  flattens above -12 dBm a tone, which the model does not (doc/sweeps.md, second cut).
+- **OIP3.** The model's OIP3 lies 2.5 to 4.3 dB under the transistors'. Its IM3 comes from the
+  droop and PHI_SOFT, which the single-tone steps fix, so a memoryless curve that follows those
+  steps makes more IM3 than the transistors do with tones 100 MHz apart. We take this for the
+  self-bias not following a 10 ns beat fully, which the model cannot hold. It was not separated
+  by a run. The old model's OIP3 lay 1.1 to 3.7 dB above the transistors', set by a phase curve
+  fitted only up to its turn.
 - **Memory.** The model has none. The bias loops settle in nanoseconds, so two tones 10 MHz
   apart see a bias that follows the envelope, which the model does not hold.
+- **Above 10 dBm.** The fit ends at the highest stepped level. Beyond it |y| tends to VSAT and the
+  phase to PHI_SOFT + PHI_SAT, which no transistor run has checked.
 
 ## Planted fault
 
 The fault `tests/faults/outmatch_c2_tenth.patch` draws the T-match's series capacitor a tenth
 of its size. Run as `signoff sim signoff/pa.toml model power --corner tt` on a patched copy of
-commit 8e6c59e (second cut), it gave:
+commit 8e6c59e (second cut, the previous Rapp model), it gave:
 
 | figure | design | with the fault |
 |---|---|---|
@@ -121,4 +153,4 @@ commit 8e6c59e (second cut), it gave:
 | model_pout | 0.13 dB | 0.78 dB |
 
 In the sign-off run the fault is caught by `pout_tt`, and its effect reaches every figure of
-the model.
+the model. It was not run again with the present model.
