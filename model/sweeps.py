@@ -498,12 +498,16 @@ def stepped_op1db(m):
     return float(pin + gain[0] - COMPRESSION_DB)
 
 
+def missing(record, key):
+    return "run failed" if key in record["failures"] else "not run"
+
+
 def tone_rows(record, corner, m):
     lines = []
     for level in TONE_DBM:
         key = (corner, "tone", level)
         if key not in record["results"]:
-            lines.append(f"| one tone, {level:g} dBm | run failed | | | |")
+            lines.append(f"| one tone, {level:g} dBm | {missing(record, key)} | | | |")
             continue
         r = record["results"][key]
         pout, ampm = model_tone(m, r["pav_dbm"])
@@ -521,7 +525,7 @@ def twotone_rows(record, corner, m):
     for level in TWOTONE_DBM:
         key = (corner, "twotone", level)
         if key not in record["results"]:
-            lines.append(f"| two tones, {level:g} dBm a tone | run failed | | | |")
+            lines.append(f"| two tones, {level:g} dBm a tone | {missing(record, key)} | | | |")
             continue
         r = record["results"][key]
         tone, im3 = model_twotone(m, level)
@@ -542,9 +546,6 @@ def floor_rows(record):
     level = TWOTONE_DBM[0]
     results = record["results"]
 
-    def missing(kind):
-        return "run failed" if (corner, kind, level) in record["failures"] else "not run"
-
     base = results.get((corner, "twotone", level))
     lines = ["| figure | value |", "|---|---|"]
     floor = results.get((corner, "onetone", level))
@@ -556,7 +557,7 @@ def floor_rows(record):
                   f"IM3 bins (dBm) | {reading:.1f} |",
                   f"| least IM3 of the check points (dBm) | {least:.1f} |"]
     else:
-        lines.append(f"| one-tone floor run | {missing('onetone')} |")
+        lines.append(f"| one-tone floor run | {missing(record, (corner, 'onetone', level))} |")
     halved = results.get((corner, "halved", level))
     if halved is not None and base is not None:
         tone_move = max(abs(halved[f"out_{k}_dbm"] - base[f"out_{k}_dbm"]) for k in ("low", "high"))
@@ -566,7 +567,7 @@ def floor_rows(record):
                   f"{tone_move:.3f} |",
                   f"| the same: IM3 moved (dB) | {im3_move:.2f} |"]
     else:
-        lines.append(f"| halved-step run | {missing('halved')} |")
+        lines.append(f"| halved-step run | {missing(record, (corner, 'halved', level))} |")
     return lines
 
 
@@ -619,7 +620,8 @@ def report(record, models, doc):
         out += ["| check point | figure | model | transistors | model - transistors |",
                 "|---|---|---|---|---|"]
         out += tone_rows(record, c, m) + twotone_rows(record, c, m)
-        out += [f"| OP1dB, from {m['steps_pav_dbm'][0]:.0f} dBm | output (dBm) | "
+        out += [f"| OP1dB, model from -30 dBm, transistors from {m['steps_pav_dbm'][0]:.0f} dBm "
+                f"| output (dBm) | "
                 f"{number(m['op1db_dbm'])} | {number(op1db) if op1db else 'not reached'} | |",
                 f"| OIP3, at {TWOTONE_DBM[0]:g} dBm a tone | output (dBm) | "
                 f"{number(m['oip3_dbm'])} | {number(oip3)} | |"]
