@@ -79,15 +79,18 @@ figures `am_am_err_db` and `am_pm_err_deg` of the rows `model_am_am` (0.3 dB) an
 (2 degrees). `meas.linearity` reads the model's OP1dB (referred to its gain at -30 dBm), OIP3 and
 Pout at 2 dBm. The bench also reads the model's OP1dB at the stepped levels by the same rule as
 the transistors' (`op1db_steps_dbm`, referred to -20 dBm). The new figures come from the runs
-the bench already made, and the Icarus steps take about a second. At tt the bench took 6.0
-minutes with three ngspice jobs at once on the shared machine.
+the bench already made, and the Icarus steps take about a second. With three ngspice jobs at
+once on a shared machine the bench took 6.1 minutes at tt, 7.5 at ff_cold and 17 at ss_hot,
+where the load stood at 11 to 12 on 8 cores.
 
 ## Results
 
 Parameters and errors from the offline fit of the stepped records of the sign-off run on commit
 696f31a (extracted core, the circuit of d02686e). The fit is `model/fit.py`'s, and the model's
-figures are from the model in Icarus. The model bench runs on commit 42b2df3 at tt, ss_hot and
-ff_cold gave the same transistor records and the same figures to the printed digits.
+figures are from the model in Icarus. The model bench, run as `signoff sim signoff/pa.toml model
+--corner CORNER` with `PA28_MODEL_JOBS=3` on commit 42b2df3 at tt, ss_hot and ff_cold, gave the
+same stepped records and the same figures to the printed digits. The ss_hot and ff_cold runs
+took model/fit.py with the comment text of b94a1bc, which changes no number.
 
 | corner | GAIN | VSAT (Psat) | P | DROOP | A_DROOP (V) | PHI_SOFT (deg) | A_SOFT (V) | PHI_SAT (deg) |
 |---|---|---|---|---|---|---|---|---|
