@@ -131,12 +131,15 @@ small-signal gain.
 
 ## What the model does not follow
 
-- **OIP3.** The model's OIP3 lies 2.5 to 4.3 dB under the transistors'. Its IM3 comes from the
-  droop and PHI_SOFT, which the single-tone steps fix, so a memoryless curve that follows those
-  steps makes more IM3 than the transistors do with tones 100 MHz apart. We take this for the
-  self-bias not following a 10 ns beat fully, which the model cannot hold. It was not separated
-  by a run. The old model's OIP3 lay 1.1 to 3.7 dB above the transistors', set by a phase curve
-  fitted only up to its turn.
+- **OIP3.** The model's OIP3 lies 2.5 to 4.3 dB under the transistors'. Its small-signal IM3
+  comes from the droop and PHI_SOFT, whose A^2 shape sets a third-order term from the stepped
+  levels, the lowest of which is -20 dBm. The transistors make less IM3 at small signal than that
+  term. In two-tone check runs with tones 10 MHz apart (doc/sweeps.md) the model's IM3 lies
+  4.3 dB above the transistors' at -20 dBm a tone and within 0.5 dB at -12 dBm a tone at tt. The
+  transistors' IM3 at 10 and at 100 MHz spacing differs by 0.4 dB (tt) and 0.5 dB (ss_hot) at
+  -20 dBm a tone, so we take the gap for the droop's onset, which rises faster than A^2, rather
+  than for memory. The old model's OIP3 lay 1.1 to 3.7 dB above the transistors', set by a phase
+  curve fitted only up to its turn.
 - **Memory.** The model has none. The bias loops settle in nanoseconds, so two tones 10 MHz
   apart see a bias that follows the envelope, which the model does not hold.
 - **Above 10 dBm.** The fit ends at the highest stepped level. Beyond it |y| tends to VSAT and the

@@ -25,6 +25,33 @@ findings below are written by hand from those tables.
 - AM-PM is the output phase against the phase at the fit's lowest level (-20 dBm), for the
   transistors and the model alike, because the fit refers it there.
 
+## Check points of the present model
+
+The check points were started for the present model on commit 01e9e35 (fourth cut), from the
+model bench runs of doc/model.md at tt, ss_hot and ff_cold, with 3 runs at once on a shared
+machine. The run was stopped after 44 minutes, before its tables were written, so only the
+two-tone runs that had finished were read, by hand with the script's own measurement. A two-tone
+run took 11 minutes at tt and 22 at ss_hot.
+
+| corner | a tone (dBm) | weaker tone, model (dBm) | transistors (dBm) | stronger IM3, model (dBm) | transistors (dBm) |
+|---|---|---|---|---|---|
+| tt | -20 | -9.61 | -9.61 | -54.2 | -58.5 |
+| tt | -12 | -2.03 | -2.02 | -36.8 | -36.3 |
+| tt | -4 | 5.31 | 5.26 | -26.7 | -25.0 |
+| ss_hot | -20 | -11.55 | -11.55 | -57.8 | -60.5 |
+| ss_hot | -12 | -3.95 | -3.96 | -38.5 | -38.4 |
+
+- The tones agree within 0.05 dB at every level.
+- The model's IM3 lies 4.3 dB (tt) and 2.7 dB (ss_hot) above the transistors' at -20 dBm a tone,
+  and within 0.5 dB at -12 dBm a tone. The transistors' IM3 rises 2.8 dB/dB from -20 to -12 dBm a
+  tone at tt and the model's 2.2 dB/dB, so the droop's A^2 onset is too soft at small signal.
+- The transistors' lower and upper IM3 products differ by 0.04 dB at most up to -12 dBm a tone
+  and by 0.81 dB at -4 dBm a tone (tt).
+- The tt run at -20 dBm a tone repeated with half the step moved the tones by 0.006 dB and the
+  IM3 by 0.21 dB.
+- The one-tone check points, the ff_cold and ss_hot -4 dBm two-tone runs and the one-tone floor
+  run were not made.
+
 ## Findings
 
 The last `make sweeps` ran on commit 7c130c3 (second cut), with the previous model: a single Rapp
@@ -51,8 +78,8 @@ What the present model changes:
 
 - With one tone the old model lay within 0.25 dB of the transistors' Pout at all 9 check points,
   and up to 1.3 degrees off in AM-PM, worst at -8 dBm. At the fitted levels of the fourth cut the
-  present model lies within 0.08 dB and 1.6 degrees (doc/model.md). Its check points have not been
-  run.
+  present model lies within 0.08 dB and 1.6 degrees (doc/model.md). Its one-tone check points
+  have not been run.
 - At -20 dBm a tone the old model's tones came out 0.28 to 0.43 dB under the transistors', because
   one Rapp curve set GAIN under the small-signal gain. The present model's DROOP term holds the
   small-signal gain, and at -20 dBm its Pout lies within 0.03 dB of the transistors'.
