@@ -56,7 +56,8 @@ run took 11 minutes at tt and 22 at ss_hot.
 
 The last `make sweeps` ran on commit 7c130c3 (second cut), with the previous model: a single Rapp
 curve and a saturating AM-PM fitted up to the level where the phase turns back. Its tables were
-part of this file then and are in its history. The findings that describe the transistors or the
+part of this file then and are in its history, and the plots doc/sweeps_*.png are still
+that run's, with the previous model. The findings that describe the transistors or the
 bench still hold for that cut. Those that describe the model are marked with what the present
 model changes. The present model's errors at the fitted levels are in doc/model.md.
 
