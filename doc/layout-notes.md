@@ -393,7 +393,7 @@ pa_core.gds, and then has Magic write a LEF abstract of each drawn block into bu
 
 ## Floorplan
 
-The block is 81.15 x 66.63 um (5,407 um2). The eight followers stand in one row of npn13G2 at the
+The block is 81.45 x 66.63 um (5,427 um2). The eight followers stand in one row of npn13G2 at the
 core's 5.8 um pitch, between two dummies. Above the row run the vcc bus (Metal3) and the two
 emitter buses (Metal5), and above those the hold and filter parts. Below the row run the tracks
 and the divider hangs under them.
@@ -505,12 +505,16 @@ with pa_det's schematic and its estimated wire loads:
 Each is `signoff sim signoff/pa.toml BENCH --corner tt`, with pa_core extracted in both columns. The
 readings fall by 27 to 37 %, because bd now carries 10.2 fF of wiring beside the 8 fF tap. The
 tap's swing at bd falls with them, so the followers' reverse Vbe falls too (the power bench's
-largest on the detector side went from -0.14 to -0.28 V, still forward). Restoring the readings
-needs a larger tap, and its share of the swing then comes back to what the schematic's 8 fF tap
-gave, with the same stress on the followers' junctions at 10 dBm. We left the tap's size to a
-circuit change with the drive10 bench at ff_cold. The offset's sigma moved by about 1.6 times the
-spread of a 30-sample estimate. The extracted netlist draws its mismatch in a different order, so
-the samples are not the same draws as before.
+largest on the detector side went from -0.14 to -0.28 V, still forward). The offset's sigma moved
+by about 1.6 times the spread of a 30-sample estimate. The extracted netlist draws its mismatch in a
+different order, so the samples are not the same draws as before.
+
+The tap was then grown to 12.6 fF (2.9 um square, Xct and Xcr alike), which brings bd's share of
+the output swing back to about a third. At tt the det bench reads 7.28 mV at -10 dBm and 240.3 mV
+at +10 dBm, and the tap takes 0.0049 dB at +10 dBm. The drive10 bench at ff_cold reads 0.437 V of
+reverse Vbe on the followers, under the 0.5 V row. The block grew to 81.45 x 66.63 um (5,427 um2).
+In the sign-off run of b34cf4e the followers' reverse Vbe at 10 dBm is at most 0.442 V (ff_hot)
+and the offset's sigma 3.48 mV.
 
 ## Failures met and mended
 
@@ -525,9 +529,8 @@ the samples are not the same draws as before.
 - TopMetal1 strips of 1.4 and 1.5 um and a 1.5 um gap to a hold cap's plate (TM1.a, TM1.b, 1.64
   um). Fix: 1.7 um strips, and the filter resistors 2 um from the hold caps.
 - The det bench read the tap's current inside Xct and the detector's supply from each device's
-  current, and the extraction keeps no device names. Fix: the bench places pa28's blocks itself
-  (pa28_metered, which must follow cells/pa28.sp) with a 0 V meter in the tap and one in the
-  detector's supply.
+  current, and the extraction keeps no device names. Fix: pa28 itself holds a 0 V meter in the
+  tap's lead and one in the detector's supply, which the bench reads through its pa28 instance.
 - Magic, reading a GDS back, makes every label a port, so the first LEF abstracts held the inner
   nets (pa_core's unit nets, pa_det's bd and br) as pins. Fix: `layout/lef.py` takes the port
   status off every label that is not in the schematic's .subckt line.

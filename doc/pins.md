@@ -21,15 +21,15 @@ The block is 255.710 x 164.000 um (build/lef/pa_core.lef).
 
 ## pa_det
 
-The block is 81.150 x 66.625 um (build/lef/pa_det.lef).
+The block is 81.450 x 66.625 um (build/lef/pa_det.lef).
 
 | pin | layer | x | y | width | height |
 |---|---|---|---|---|---|
-| sense | TopMetal1 | 2.090 | 33.425 | 4.180 | 2.000 |
-| det | TopMetal1 | 15.850 | 65.455 | 2.000 | 2.340 |
-| det_ref | TopMetal1 | 61.850 | 65.455 | 2.000 | 2.340 |
-| gnd | Metal4 | 78.350 | 12.862 | 1.200 | 25.725 |
-| pd | Metal4 | 79.950 | 8.700 | 0.600 | 17.400 |
-| vcc | Metal3 | 76.233 | 39.625 | 9.835 | 1.000 |
-| idet | Metal5 | 77.043 | 41.825 | 8.215 | 1.000 |
-| idet_ref | Metal5 | 78.343 | 43.425 | 5.615 | 1.000 |
+| sense | TopMetal1 | 1.925 | 33.425 | 3.850 | 2.000 |
+| det | TopMetal1 | 16.150 | 65.455 | 2.000 | 2.340 |
+| det_ref | TopMetal1 | 62.150 | 65.455 | 2.000 | 2.340 |
+| gnd | Metal4 | 78.650 | 12.862 | 1.200 | 25.725 |
+| pd | Metal4 | 80.250 | 8.700 | 0.600 | 17.400 |
+| vcc | Metal3 | 76.532 | 39.625 | 9.835 | 1.000 |
+| idet | Metal5 | 77.343 | 41.825 | 8.215 | 1.000 |
+| idet_ref | Metal5 | 78.642 | 43.425 | 5.615 | 1.000 |
