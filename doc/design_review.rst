@@ -628,3 +628,135 @@ resistor, and stopped at four findings.
      - low
      - 3 um wide: 3.6 mA.
      - reading.
+
+Review of the fourth cut as an integrator reads it
+--------------------------------------------------
+
+Read from main at d02686e: the model bench's records, the datasheet, the code and the documents.
+Figures marked *sign-off* come from ``signoff run signoff/pa.toml`` on b34cf4e, with both drawn
+blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - I1
+     - The model's gain was 1 dB down at 10.29 dBm out at tt against the transistors' 4.9 dBm;
+       the Rapp fit left 0.25 to 0.34 dB rms over the stepped levels and the small-signal gain
+       0.3 to 0.6 dB under the transistors'. The datasheet's OP1dB was the model's.
+     - high
+     - A Rapp curve on a drooping drive, and an AM-PM term tied to the Rapp curve's compression so
+       that the phase turns back where the transistors' does (doc/model.md). The bench prints the
+       worst AM-AM and AM-PM error over every stepped level, and the datasheet's OP1dB and OIP3
+       are the transistors', with the model's beside them.
+     - model bench, rows ``model_am_am`` (0.074 dB at worst) and ``model_am_pm`` (1.51 degrees),
+       ``model_pout_target`` (0.14 dB), five corners, sign-off.
+   * - I2
+     - No absolute maximum ratings and no reliability statement.
+     - high
+     - ``make rugged``: 6 dBm into 3:1 at eight phases, 2.625 V, every corner, against the
+       breakdown minima; a ratings table in the datasheet, each limit with its run.
+     - doc/rugged.md, rows ``rating_vcb`` and ``rating_vbe_rev`` (signoff/stress/pa_rating.toml).
+   * - I3
+     - Nothing on the networks outside the core: values, Q, DC resistance, placement.
+     - medium
+     - doc/networks.md, generated from the cells by ``make networks``.
+     - tests/test_networks.py.
+   * - I4
+     - No pin positions, and only the core drawn.
+     - medium
+     - pa_det drawn (layout/pa_det.tcl) with its own configuration; LEF abstracts of both blocks
+       from ``make layout``, checked by signoff; doc/pins.md from them (``make pins``).
+     - ``signoff run signoff/pa_det.toml`` and ``signoff/pa_core.toml``: SIGNOFF PASS, lef
+       checked; planted fault (a replica column on the detector's side) caught by LVS.
+   * - I5
+     - S-parameters only at 28 GHz: no Touchstone file, bandwidth or mu plot.
+     - medium
+     - ``make touchstone``: doc/touchstone/pa28_CORNER.s2p with a header naming the run, bands
+       and mu in doc/integration-runs.md.
+     - tests/test_touchstone.py; the run of b34cf4e.
+   * - I6
+     - No harmonics or supply current against drive.
+     - low
+     - ``make harmonics``, -20 to +10 dBm at every corner.
+     - doc/integration-runs.md; the 10 dBm level is not converged (pending ``harmonics_10dbm``).
+   * - I7
+     - Nothing on pd's threshold, input current or on and off times.
+     - medium
+     - ``make pdtiming``: 5 us ramps for the threshold, 100 ps steps for the times. It found a band
+       of pd, about 0.74 to 1.05 V, in which the bias relaxes on and off every 25 to 35 ns.
+     - doc/integration-runs.md; the band stays open (pending ``pd_band``), and the datasheet asks
+       for full-swing edges.
+   * - I8
+     - Nothing on the detector's response time or output impedance.
+     - low
+     - ``make dettiming``: 10 to 90 % on an RF step, and the impedance at det at DC and 10 MHz.
+     - tests/test_timing.py; doc/integration-runs.md.
+   * - I9
+     - The plots show three corners of five without saying where the other two lie, and the
+       temperature range is not said to be ambient or junction.
+     - low
+     - The datasheet says for each curve where ss_cold and ff_hot lie, and that -20 to 85 C is
+       ambient, with the self-heating estimate beside the junction rating.
+     - reading.
+   * - I10
+     - A mutant that drops the check of a short last two-tone level survived.
+     - low
+     - A test cuts the -20 dBm record 5 ps short and expects the refusal.
+     - tests/test_twotone.py.
+   * - I11
+     - model/sweeps.py wrote about 300 lines of prose findings into doc/sweeps.md.
+     - low
+     - The script writes tables (doc/sweeps_tables.md) and plots only; the findings are written
+       by hand.
+     - reading; the last ``make sweeps`` was stopped unfinished (doc/sweeps.md).
+   * - I12
+     - benches/power.sp set f0 and vemf twice, in .param and in the control section.
+     - low
+     - Each is a .param, handed to the control section by .csparam (power, drive10, loops,
+       pd_edge, rugged).
+     - power bench at tt: 11.0186 dBm before and after.
+   * - I13
+     - The design notes carried figures of earlier sizings as if current (two instances, 5.3 %).
+     - low
+     - A table of the present sizes with their sign-off figures opens the notes; earlier sizes
+       stay in the failure notes, marked as such.
+     - reading.
+   * - I14
+     - SystemVerilog section labels not in capitals; ``make`` printed rows of about 200 columns
+       under a heading that called the core extracted, with no word on "met on the schematic".
+     - low
+     - Labels in capitals; ``make`` prints one line a row of at most 120 columns
+       (benches/typical_table.py) under a heading that says why signoff writes "on the
+       schematic", and the README says it too.
+     - tests/test_typical_table.py.
+
+Findings while building the above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - I15
+     - With pa_det drawn, bd carries 10.2 fF of base track, and the detector's readings fell by
+       27 to 37 % (3.9 mV at -10 dBm against an offset sigma of 3.5 mV).
+     - medium
+     - Tap 8 to 12.6 fF: 7.3 mV at -10 dBm at tt, 0.44 V of reverse Vbe at 10 dBm (ff_cold,
+       ff_hot).
+     - det, drive10 and det_idle benches, sign-off; row ``det_vbe_rev_drive10``.
+   * - I16
+     - The drawn detector keeps no device names, and the det bench then carried its own copy of
+       pa28's netlist to meter the tap and the supply, the fault the six-copy finding named.
+     - medium
+     - pa28 holds two 0 V meters and the wires between its blocks; the det bench places pa28.
+     - det bench: 125.9 uA at tt with both.

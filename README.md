@@ -48,69 +48,79 @@ fast corners' swing is left to the transceiver's power control through the detec
 
 ## Results
 
-The figures are from `signoff run signoff/pa.toml` on commit db403f4, whose circuit, benches and
-configuration are those of 634bcc8, where `.ci/run` on a clean clone with an empty HOME gave
-the same figures to the last digit (SIGNOFF OPEN on pa, SIGNOFF PASS on pa_core, 1278 s). The core is the drawn core's Magic extraction (capacitance only,
-`build/gds/pa_core.gds`), with its straps placed at its ports and the blocks around it as
-schematics. signoff words such rows "met on the schematic", because the networks around the core
-are schematics. The run ends SIGNOFF OPEN: every binding row is met at every corner, and the
-project rows that miss stand in `signoff/pending` with their figures. The model rows are the
-SystemVerilog model, fitted at each corner to the same run's stepped-drive transistor run
-(doc/model.md).
+The figures are from `signoff run signoff/pa.toml` on commit b34cf4e (1806 s on a machine shared
+with other runs). Both drawn blocks are simulated from their Magic extractions (capacitance only,
+`build/gds/pa_core.gds` and `build/gds/pa_det.gds`), with the core's straps placed at its ports,
+and the matching networks and coils around them as schematics. signoff words such rows "met on
+the schematic", because the networks around the drawn blocks are schematics. The run ends SIGNOFF
+OPEN: every binding row is met at every corner, and the project rows that miss stand in
+`signoff/pending` with their figures. The model rows are the SystemVerilog model, fitted at each
+corner to the same run's stepped-drive transistor run (doc/model.md).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 11.02 | 10.26 | 9.15 | 12.35 | 11.65 | met |
-| pae (%) | >= 18 | 28.1 | 26.9 | 20.8 | 33.6 | 28.1 | met |
+| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 10.99 | 10.23 | 9.12 | 12.32 | 11.63 | met |
+| pae (%) | >= 18 | 27.9 | 26.6 | 20.6 | 33.4 | 27.9 | met |
 | k, least Rollett K, 1 to 60 GHz | > 1 | 1.63 | 1.81 | 1.94 | 1.43 | 1.46 | met |
-| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.733 | 0.738 | 0.735 | 0.731 | 0.728 | met |
-| s11, worst 27 to 29 GHz (dB) | <= -7 | -16.7 | -15.1 | -14.3 | -20.7 | -19.3 | met |
+| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.735 | 0.740 | 0.736 | 0.732 | 0.729 | met |
+| s11, worst 27 to 29 GHz (dB) | <= -7 | -16.7 | -15.2 | -14.3 | -20.6 | -19.3 | met |
 | iq, quiescent supply current (mA) | <= 8 | 6.80 | | | | | met |
-| settle, bias error from 50 ns after enable (%) | <= 5 | 0.13 | 0.29 | 0.70 | 0.17 | 0.05 | met |
+| settle, bias error from 50 ns after enable (%) | <= 5 | 0.14 | 0.30 | 0.69 | 0.17 | 0.05 | met |
 | share, worst cell of 30 samples (%) | <= 10 | 7.16 | | | | | met |
-| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.11 | 0.04 | 0.16 | 0.02 | 0.17 | met |
-| pout_target, output power at 2 dBm in (dBm), project row | >= 9 | 11.02 | 10.26 | 9.15 | 12.35 | 11.65 | met |
-| pae_target (%), project row | >= 21 | 28.1 | 26.9 | 20.8 | 33.6 | 28.1 | open at ss_hot |
+| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.11 | 0.01 | 0.07 | 0.07 | 0.14 | met |
+| model_pout_target, the same, project row | <= 0.2 | 0.11 | 0.01 | 0.07 | 0.07 | 0.14 | met |
+| model_am_am, model against transistors, -20 to +10 dBm (dB), project row | <= 0.3 | 0.074 | 0.073 | 0.048 | 0.068 | 0.072 | met |
+| model_am_pm, the same for AM-PM (degrees), project row | <= 2 | 1.18 | 0.90 | 0.86 | 1.21 | 1.51 | met |
+| pout_target, output power at 2 dBm in (dBm), project row | >= 9 | 10.99 | 10.23 | 9.12 | 12.32 | 11.63 | met |
+| pae_target (%), project row | >= 21 | 27.9 | 26.6 | 20.6 | 33.4 | 27.9 | open at ss_hot |
 | iq_target (mA), project row | <= 7 | 6.80 | | | | | met |
-| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 8.52 | 6.33 | 6.19 | 9.42 | 8.86 | open |
-| oip3_tr, two tones 100 MHz apart at -25 dBm a tone, transistors (dBm), project row | >= 17 | 15.2 | 13.2 | 13.7 | 16.6 | 18.1 | open |
-| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 11.09 | 10.90 | 9.81 | 11.44 | 10.34 | missed at ss_hot |
-| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 18.7 | 15.1 | 14.7 | 20.4 | 21.8 | missed at ss |
-| mu, least Edwards-Sinsky mu, 1 to 60 GHz, project row | >= 1.05 | 1.031 | 1.038 | 1.041 | 1.021 | 1.023 | open |
-| mu_band, least mu, 4 to 60 GHz, project row | >= 1.05 | 1.031 | 1.038 | 1.041 | 1.021 | 1.023 | open |
-| vce_ratio, common-base over common-emitter peak-to-peak Vce, project row | <= 1.3 | 2.48 | 2.53 | 2.21 | 2.37 | 2.27 | open |
-| vcas_sag, worst cascode-base node from idle to 10 dBm in (mV), project row | <= 50 | 248 | 180 | 282 | 191 | 361 | open |
+| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 8.55 | 6.45 | 6.17 | 9.52 | 8.82 | open |
+| oip3_tr, two tones 100 MHz apart at -25 dBm a tone, transistors (dBm), project row | >= 17 | 15.1 | 12.7 | 13.5 | 16.4 | 18.3 | open |
+| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 7.75 | 5.25 | 5.63 | 8.70 | 8.61 | missed |
+| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 12.1 | 9.0 | 11.2 | 12.4 | 15.2 | missed |
+| mu, least Edwards-Sinsky mu, 1 to 60 GHz, project row | >= 1.05 | 1.030 | 1.037 | 1.041 | 1.021 | 1.023 | open |
+| mu_band, least mu, 4 to 60 GHz, project row | >= 1.05 | 1.030 | 1.037 | 1.041 | 1.021 | 1.023 | open |
+| vce_ratio, common-base over common-emitter peak-to-peak Vce, project row | <= 1.3 | 2.48 | 2.53 | 2.21 | 2.41 | 2.30 | open |
+| vcas_sag, worst cascode-base node from idle to 10 dBm in (mV), project row | <= 50 | 252 | 185 | 286 | 195 | 365 | open |
 | vcas itself from idle to 10 dBm in (mV), printed | | 14 | 6 | 34 | 30 | 65 | |
-| vcb_pk_drive10, largest Vcb at 10 dBm in (V), project row | <= 2.5 | 2.56 | 2.29 | 2.15 | 3.00 | 2.85 | open |
-| det_vbe_rev, detector followers' reverse Vbe at 2 dBm in (V), project row | <= 0.5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| det_vbe_rev_drive10, the same at 10 dBm in (V), project row | <= 0.5 | 0.21 | 0.04 | 0.07 | 0.40 | 0.40 | met |
-| ioff, supply current with pd high (uA), project row | <= 10 | 2.08 | 1.80 | 2.82 | 1.70 | 1.64 | met |
+| vcb_pk_drive10, largest Vcb at 10 dBm in (V), project row | <= 2.5 | 2.57 | 2.29 | 2.15 | 3.00 | 2.85 | open |
+| det_vbe_rev, detector followers' reverse Vbe at 2 dBm in (V), project row | <= 0.5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.02 | met |
+| det_vbe_rev_drive10, the same at 10 dBm in (V), project row | <= 0.5 | 0.27 | 0.12 | 0.14 | 0.44 | 0.44 | met |
+| ioff, supply current with pd high (uA), project row | <= 10 | 2.11 | 1.82 | 3.22 | 1.72 | 2.24 | met |
 | pd_vbe_rev, largest reverse Vbe with pd high (V), project row | <= 0.5 | 0.14 | 0.15 | 0.15 | 0.13 | 0.13 | met |
 | pd_vce, largest Vce with pd high (V), project row | <= 2.0 | 2.50 | 2.38 | 2.38 | 2.63 | 2.63 | open |
-| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 8.8 | 9.7 | 7.2 | 12.9 | 13.9 | met |
+| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 9.0 | 6.6 | 8.7 | 15.8 | 19.0 | met |
 | det_current, detector idle current (uA), project row | <= 200 | 126 | 97 | 126 | 126 | 173 | met |
-| det_tap_loss, output taken by the detector's tap at +10 dBm (dB), project row | <= 0.1 | 0.004 | 0.005 | 0.005 | 0.003 | 0.003 | met |
-| det_offset, sigma of det - det_ref, 30 samples (mV), stretch | <= 4.6 | 2.88 | | | | | met |
+| det_tap_loss, output taken by the detector's tap at +10 dBm (dB), project row | <= 0.1 | 0.005 | 0.007 | 0.007 | 0.004 | 0.004 | met |
+| det_offset, sigma of det - det_ref, 30 samples (mV), stretch | <= 4.6 | 3.48 | | | | | met |
 
-The emitter coil of 32 pH gives ss_hot 9.15 dBm, while the transistors' own 1 dB point fell at
-the slow corners (6.2 dBm at ss_hot against 8.85 dBm on the third cut, with 45 pH). PAE at ss_hot is 0.16 points
-short of its 21 % target. The common-base HBT still takes 2.2 to 2.5 times the common-emitter
-one's swing, and under 10 dBm drive its rectified base current pulls the cascode bases 180 to
-360 mV down behind their feeds, while vcas itself holds within 65 mV. The planted circuit fault
-(pa_outmatch's series capacitor a tenth of its size) is caught by `pout_tt`, and the planted bias
-fault (Rr with w and l exchanged) by `iq`.
+The emitter coil of 32 pH gives ss_hot 9.12 dBm, while the transistors' own 1 dB point is low at
+the slow corners (6.2 dBm at ss_hot). PAE at ss_hot is 0.42 points short of its 21 % target; the
+drawn detector with its larger tap took 0.26 points of it against the sign-off run of the
+schematic detector. The common-base HBT still takes 2.2 to 2.5 times the common-emitter one's
+swing, and under 10 dBm drive its rectified base current pulls the cascode bases 185 to 365 mV
+down behind their feeds, while vcas itself holds within 65 mV. The model now follows the
+transistors within 0.08 dB and 1.5 degrees over the stepped levels, so its own OP1dB and OIP3
+rows read what the transistors do. The planted circuit fault (pa_outmatch's series capacitor a
+tenth of its size) is caught by `pout_tt`, and the planted bias fault (Rr with w and l
+exchanged) by `iq`.
 
 `signoff run signoff/pa_core.toml` on the drawn core alone ends SIGNOFF PASS: DRC clean, LVS
-matched, area 41,936 um2, the locked settle row met at tt, ss_cold and ff_hot, and both layout
-faults (a missing via under a ballast, one ballast drawn at another width) caught by LVS.
+matched, area 41,936 um2, its LEF abstract checked, the locked settle row met at tt, ss_cold and
+ff_hot, and both layout faults (a missing via under a ballast, one ballast drawn at another
+width) caught by LVS. `signoff run signoff/pa_det.toml` on the drawn detector ends SIGNOFF PASS:
+DRC clean, LVS matched, area 5,427 um2, its LEF abstract checked, its idle current 124 to 129 uA
+at tt, ss_cold and ff_hot against 200 uA, and a replica column drawn on the detector's side caught
+by LVS.
 
-Other figures of the same run at tt: S21 at 28 GHz 10.5 dB, S22 -10.7 dB, S12 -25.3 dB, power
-gain at 2 dBm in 9.0 dB, Pdc 39.3 mW, vcas 2.11 V; the detector reads 0.261 V (det - det_ref) at
-rated drive and 6.3 mV at -10 dBm output. The output at rated drive spreads 3.2 dB over the
-corners (9.15 dBm at ss_hot to 12.35 dBm at ff_cold). `make crossings` runs each block's shortest
-bench at the crossings of the specification's ranges (doc/crossings.md, not yet run on this
-cut), and `make window` records
-the output at which the first HBT reaches 2.0 V (doc/window.md).
+Other figures of the same run at tt: S21 at 28 GHz 10.5 dB, S22 -10.6 dB, S12 -25.3 dB, power
+gain at 2 dBm in 9.0 dB, Pdc 39.4 mW, vcas 2.11 V; the detector reads 0.281 V (det - det_ref) at
+rated drive and 7.3 mV at -10 dBm output. The output at rated drive spreads 3.2 dB over the
+corners (9.12 dBm at ss_hot to 12.32 dBm at ff_cold). `make crossings` runs each block's shortest
+bench at the crossings of the specification's ranges (doc/crossings.md, on d02686e: no crossing
+under 9 dBm or 21 %), `make window` records the output at which the first HBT reaches 2.0 V
+(doc/window.md), and `make rugged` the ruggedness runs behind the datasheet's absolute maximum
+ratings (doc/rugged.md).
 
 ### Vce of each HBT group at 2 dBm drive (V)
 
@@ -121,19 +131,12 @@ under 0.4 V are open (`signoff/pending`).
 
 | group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| common-emitter, peak / least | 1.57 / 0.63 | 1.41 / 0.56 | 1.58 / 0.75 | 1.69 / 0.55 | 1.79 / 0.73 |
-| common-base, peak / least | 2.45 / 0.17 | 2.33 / 0.21 | 2.02 / 0.22 | 2.82 / 0.14 | 2.52 / 0.14 |
-| bias block, peak / least | 1.69 / 0.54 | 1.69 / 0.30 | 1.60 / 0.46 | 1.79 / 0.64 | 1.87 / 0.69 |
-| detector, peak / least | 1.56 / 1.27 | 1.58 / 1.31 | 1.48 / 1.27 | 1.65 / 1.27 | 1.54 / 1.21 |
+| common-emitter, peak / least | 1.57 / 0.64 | 1.42 / 0.56 | 1.58 / 0.75 | 1.68 / 0.55 | 1.78 / 0.73 |
+| common-base, peak / least | 2.45 / 0.17 | 2.34 / 0.21 | 2.02 / 0.21 | 2.82 / 0.14 | 2.53 / 0.14 |
 
 ### Time on this machine (8 cores)
 
-`signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted core. The whole
-of `.ci/run` on a clean clone of commit 634bcc8 with an empty HOME took 1278 s: 29 s of unit
-tests, 1234 s for `signoff run signoff/pa.toml` (the model bench, four ngspice runs a corner,
-takes most of it; 101 s of faults) and 11 s for `signoff run signoff/pa_core.toml`. Each bench's
-time a corner is in doc/bench-notes.md. Outside CI: the rugged bench (733 s at ff_cold) and the
-pd edge (495 s) in `make stress`, and `make window` at about 11 minutes a corner.
+TIME_PARAGRAPH
 
 ## Changes from the published design
 
@@ -173,13 +176,20 @@ layout/straps.py, lands the collectors' Via1 on the kit's bar and lowers its top
 bench now places pa28. The stack's share of the swing, the cascode bases' sag under overdrive
 and mu above 45 GHz stay open after three attempts each (signoff/pending).
 
+The present cut, against the fourth: the detector is drawn (layout/pa_det.tcl) and simulated from
+its extraction, with its tap grown from 8 to 12.6 fF because the drawn base track adds 10 fF at
+the followers' bases; pa28 holds the wires between the blocks and two 0 V meters that the det
+bench reads; the model is a Rapp curve on a drooping drive with an AM-PM that follows the
+transistors' turn (doc/model.md); `make layout` writes LEF abstracts of both drawn blocks.
+
 ## Commands
 
 The two commands that do all on a fresh machine:
 
 - `make`: the whole amplifier at typical. It runs the power, sparam, bias, det, loops and model
   benches through `signoff sim` on the extracted core and ends with signoff's table of rows at
-  tt (row, limit, figure, unit, met or not). It took 6 minutes on this machine's 8 cores.
+  tt, one line a row of at most 120 columns (row, limit, figure, unit, corner, status). It took
+  6 minutes on this machine's 8 cores.
 - `make test`: what CI runs (`.ci/run` installs what it needs and calls it): the unit tests, the
   layout, then `signoff run` whole on each configuration in `signoff/`. It fails on SIGNOFF FAIL
   or ERROR.
@@ -189,10 +199,15 @@ Others, outside CI:
 - `make model`: the model alone in Icarus with the typical corner's committed parameters, and its
   OP1dB, OIP3 and Pout at 2 dBm.
 - `make sweeps`: the model's full power and two-tone sweeps at tt, ss_hot and ff_cold with
-  transistor check points (doc/sweeps.md).
+  transistor check points, writing doc/sweeps_tables.md and the sweeps' plots; the findings in
+  doc/sweeps.md are written by hand. Its last run was stopped unfinished (doc/sweeps.md).
 - `make plots`: the datasheet's plots from the last whole sign-off run in build/signoff/pa.
-- `make layout`: the drawn core, build/gds/pa_core.gds, from `layout/pa_core.tcl` (Magic) and
-  `layout/extblock.py`; `make picture` redraws doc/pa_core_layout.png from it.
+- `make layout`: the drawn blocks, build/gds/pa_core.gds and build/gds/pa_det.gds, from
+  `layout/pa_core.tcl` and `layout/pa_det.tcl` (Magic) and `layout/extblock.py`, and their LEF
+  abstracts in build/lef; `make picture` redraws doc/pa_core_layout.png and doc/pa_det_layout.png,
+  and `make pins` writes doc/pins.md from the LEF abstracts.
+- `make networks`: doc/networks.md, every part of the networks around the drawn blocks, read from
+  their cells.
 - `make straps`: the strap params of cells/pa28.sp from the drawing's strap parts, and the strap
   tables of doc/layout-notes.md. `make vias` counts the cuts of the current table's paths in the
   GDS, and `make fill-trial` runs the kit's metal filler on a framed copy of it.
@@ -203,7 +218,13 @@ Others, outside CI:
   about 11 minutes a corner), with the output at which the first HBT reaches 2.0 V of Vce and the
   detector's reading there (doc/window.md).
 - `make stress`: the rugged bench (3:1 mismatch at eight phases) and the pd edge under drive at
-  ff_cold, about 15 minutes, from signoff/stress/pa_stress.toml (doc/stress.md).
+  ff_cold, from signoff/stress/pa_stress.toml (doc/stress.md).
+- `make rugged`: the rugged bench at every corner at 6 dBm available and 2.625 V, five corners at
+  once, from signoff/stress/pa_rating.toml (doc/rugged.md).
+- `make touchstone`, `make harmonics`, `make pdtiming`, `make dettiming` (all four:
+  `make datasheet-runs`): the integrator's runs at every corner from
+  signoff/datasheet/pa_datasheet.toml, writing doc/integration-runs.md and
+  doc/touchstone/pa28_CORNER.s2p.
 - `make loadpull`: the load-pull sweep on the extracted core at tt (about 10 minutes on 4 ngspice
   processes; doc/loadpull.md).
 
@@ -220,20 +241,22 @@ and fails on any non-finite output.
 
 ## Layout of the repository
 
-cells/ (one block a file), layout/ (the core's Magic script, its GDS fix, the strap figures, the
-via counts, the fill trial and the picture), benches/ (ngspice decks, their post steps and the
+cells/ (one block a file), layout/ (the drawn blocks' Magic scripts, the GDS fix, the LEF
+abstracts and pin table, the strap figures, the via counts, the fill trial and the pictures), benches/ (ngspice decks, their post steps and the
 model bench's command), meas/ (waveform, power, twoport, steps, linearity, twotone, loadpull:
 Python product code), model/ (the SystemVerilog model, its testbench, the fit and the sweeps),
 tests/ (pytest; cases in tests/cases/, planted faults in tests/faults/), signoff/ (configurations,
-the locked limits, the pending list, the crossings and stress configurations), doc/ (datasheet and
-its plot script, model, sweeps, measurements, design notes, review table, layout, bench and loop
-notes, crossings, stress, load-pull).
+the locked limits, the pending list, the crossings, stress, rating, window and datasheet-run
+configurations), doc/ (datasheet and its plot script, networks and pins tables, integration runs
+and Touchstone files, model, sweeps, measurements, design notes, review table, layout, bench and
+loop notes, crossings, stress, rugged, window, load-pull).
 
 ## Not done
 
-Everything in `signoff/pending`, each with its figure: the transistors' OP1dB (6.2 to 9.4 dBm)
-and OIP3 against 10 and 17 dBm, PAE at ss_hot (20.8 % against the 21 % target), mu above 45 GHz,
-the stack's share of the swing, the cascode bases' sag and Vcb at 10 dBm drive, the Vce of the
-bias block's HBTs in power-down, the common-base Vce range at rated drive, the output's 3.2 dB
-spread over the corners, the stress rows outside CI (not run on this cut) and the crossings (not
-run on this cut).
+Everything in `signoff/pending`, each with its figure: the transistors' OP1dB (6.2 to 9.5 dBm)
+and OIP3 against 10 and 17 dBm, and the model's own, which now follow them; PAE at ss_hot (20.6 %
+against the 21 % target); mu above 45 GHz; the stack's share of the swing, the cascode bases' sag
+and Vcb at 10 dBm drive; the Vce of the bias block's HBTs in power-down; the common-base Vce range
+at rated drive and the output's 3.2 dB spread over the corners; a band of pd between about 0.74
+and 1.05 V in which the bias relaxes on and off; the quiescent current at ff_hot (9.15 mA); the
+window's detector readings, taken before the detector was drawn; and the stress rows outside CI.

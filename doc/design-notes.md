@@ -1,26 +1,26 @@
 # Design notes
 
 The present cut's sizes are tabled below with the figures they give, from the sign-off run of
-db403f4, whose clean-clone CI run of 634bcc8 printed the same digits (`signoff run
-signoff/pa.toml`, extracted core with the networks around it as schematics). Earlier sizes and
-their figures are kept only in the failure notes that follow, each with its cause and fix. The layout's own failures are in layout-notes.md, the benches' in
+b34cf4e (`signoff run signoff/pa.toml`, both drawn blocks extracted, the networks around them as
+schematics). Earlier sizes and their figures are kept only in the failure notes that follow,
+each with its cause and fix. The layout's own failures are in layout-notes.md, the benches' in
 bench-notes.md and the bias loops' in loop-notes.md.
 
 ## Sizes and what they give
 
-| block | part | size | reason | figure (db403f4) |
+| block | part | size | reason | figure (b34cf4e) |
 |---|---|---|---|---|
 | pa_unit | common-emitter HBTs | three Nx=1 a half cell, eight half cells | 1.7 mA an emitter at rated drive, under 2 mA | share 7.16 % at tt, worst of 30 samples |
-| pa_unit | ballast XrE | 21.5 ohm (rppd 12/0.73 um) with a 1 pF bypass | 0.6 VT at quiescent current, so it does not pull the array to class B | op1db_tr 8.52 dBm at tt |
+| pa_unit | ballast XrE | 21.5 ohm (rppd 12/0.73 um) with a 1 pF bypass | 0.6 VT at quiescent current, so it does not pull the array to class B | op1db_tr 8.55 dBm at tt |
 | pa_unit | cascode base | XRd 2 kohm, XCcb 20 fF | the bases follow part of the collector swing | vce_ratio 2.21 to 2.53 |
 | pa_core | base feed XRf | 584 ohm | takes about 4 % of the drive | |
 | pa_bias | reference | 210 uA PTAT (M3 33.6 um) with 70 uA Vbe/R (M6 14.7 um) | PTAT weight for the slow hot corner | iq 6.80 mA at tt |
 | pa_bias | vcas follower | Mu 120 um, Mf 36 um, sinks 8 x Qs, XCx 3 pF | headroom at 2.375 V | vcas moves 6 to 65 mV at 10 dBm drive |
-| pa28 | emitter coil | 32 pH | the transducer gain that 9 dBm at ss_hot needs | Pout 9.15 dBm, PAE 20.8 % at ss_hot |
+| pa28 | emitter coil | 32 pH | the transducer gain that 9 dBm at ss_hot needs | Pout 9.12 dBm, PAE 20.6 % at ss_hot |
 | pa_inmatch | L-match and stabiliser | 320 pH shunt, 1 pF block, 60 ohm with 0.8 pF, 600 ohm with 0.1 pF, 4.3 ohm stopper | match with K above 1 at ff_cold | S11 at most -14.3 dB, K at least 1.43 |
-| pa_outmatch | choke and T-match | 210 pH, 2 pF, 541 pH, 292 fF | 95 ohm at the core's coll port | Pout 9.15 to 12.35 dBm |
-| pa_outmatch | damping branch | 75 ohm with 2 nH and 16 fF | damps the output port from 4 to 40 GHz | delta at most 0.738, mu_band 1.021 at worst (56 to 60 GHz) |
-| pa_det | tap and followers | 8 fF, four Nx=1 a side | reverse Vbe under 0.5 V at 10 dBm | 0.40 V at 10 dBm, 6.3 mV at -10 dBm, offset sigma 2.88 mV |
+| pa_outmatch | choke and T-match | 210 pH, 2 pF, 541 pH, 292 fF | 95 ohm at the core's coll port | Pout 9.12 to 12.32 dBm |
+| pa_outmatch | damping branch | 75 ohm with 2 nH and 16 fF | damps the output port from 4 to 40 GHz | delta at most 0.740, mu_band 1.021 at worst (56 to 60 GHz) |
+| pa_det | tap and followers | 12.6 fF, four Nx=1 a side | a third of the output swing at bd, reverse Vbe under 0.5 V at 10 dBm | 0.44 V at 10 dBm, 7.3 mV at -10 dBm, offset sigma 3.48 mV |
 
 # Failures met, with cause and fix
 
@@ -134,7 +134,8 @@ extraction of the earlier floorplan, "half-cell core" that of the interleaved on
   (the 1 um Mxo charging it). Mxo at 4 um: 2.3 uA.
 - **Model fit.** With the stack sharing the swing the transistors' phase rises a few degrees and
   turns back; the saturating AM-PM then ended on its bound at ff_cold and the bench was refused.
-  The AM-PM is now fitted up to the turning level (doc/model.md). The stepped run at ss_cold
+  The AM-PM was then fitted up to the turning level; the present model follows the turn (Model,
+  below). The stepped run at ss_cold
   stopped with 'timestep too small' at 10 dBm in a saturated common-base HBT. Gear integration
   passed there but stopped at 5 dBm at ff_hot. Ending the run at 8 dBm left the Rapp P at 0.84 at
   ff_hot, under 1, so the model's IM3 had no 3 dB/dB region and the bench was refused. Fix: the
@@ -280,10 +281,23 @@ reverse Vbe, as the power bench now does.
   gain was the limit; the second cut's fixes are under "Margin at every corner".
 
 ## pa_det
+- Drawn, the detector read 27 to 37 % less than its schematic (3.9 mV at -10 dBm at tt, against
+  a 3.5 mV offset sigma). Cause: the base node bd carries 10.2 fF of drawn track beside the
+  followers' own capacitance, so the 8 fF tap put less of the output swing on it. Fix: the tap
+  grown to 12.6 fF, which brings bd's share back to about a third: 7.3 mV at -10 dBm at tt and
+  0.44 V of reverse Vbe at 10 dBm at ff_cold and ff_hot (sign-off run of b34cf4e).
 - With a 5 fF tap the -10 dBm reading was 12 mV against a 3.4 mV sigma offset between the two
   sides. Fix on the first cut: a 10 fF tap, 23 mV at -10 dBm, for 0.007 dB of output (the first
   cut's det_curve bench, ideal sinks). That tap reversed the follower's Vbe past BVebo at 10 dBm,
   and the present 8 fF tap on four followers a side replaced it (Detector junction, above).
+
+## Power-down
+- A slow ramp of pd (5 us) leaves the bias relaxing on and off every 25 to 35 ns while pd lies
+  between about 0.74 and 1.05 V, at every corner (pd_timing bench on d02686e's circuit,
+  doc/integration-runs.md). Cause: pd drives the bias block's switches directly, with no
+  hysteresis, and the PTAT loop's start-up and the switches fight near the threshold. Not
+  mended: an input with hysteresis is an architecture change that was not made in this cut. The
+  datasheet asks for full-swing edges (pending `pd_band`).
 
 ## Measurements and benches
 - twoport judged band coverage by the sweep's span alone, so points at 1 and 28 GHz "covered"
@@ -302,9 +316,9 @@ reverse Vbe, as the power bench now does.
   the hand value. Fix: the intercept is read at the region's lowest three levels.
 - One Rapp curve cannot follow both the slow gain droop of the class-AB array and its hard
   saturation: 0.3 dB rms over the 14 levels, and a model OP1dB 3.6 to 7.2 dB above the
-  transistors' own 1 dB point (doc/model.md). Not mended, since the model's form is fixed; the
-  model still meets model_pout with 0.25 dB at worst, because 2 dBm lies between two fitted
-  levels on the steep part of the curve.
+  transistors' own 1 dB point (third cut). Fix: the Rapp curve is driven through a droop of
+  Saleh's shape, and a second phase term follows the Rapp curve's compression (doc/model.md);
+  0.074 dB and 1.51 degrees at worst over the stepped levels (sign-off run of b34cf4e).
 - A trial fit on the schematic core gave a Rapp P of 0.49. With P under 1 the model's IM3 rises
   at 2P + 1 dB/dB at small signal, so no 3 dB/dB region exists and the OIP3 reading is refused
   and the bench fails. The extracted core gives P of 1.23 to 1.63 at the five corners.
