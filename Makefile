@@ -138,6 +138,7 @@ CROSS_BENCHES ?= power sparam bias det
 MAIN_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 crossings: layout
 	@mkdir -p build/crossings
+	@git describe --always --dirty > build/crossings/commit
 	@for c in $(MAIN_CORNERS); do \
 	  rm -f build/crossings/power.$$c.csv; \
 	  $(SIGNOFF) sim signoff/pa.toml power --corner $$c --samples 0 \
@@ -161,6 +162,7 @@ crossings: layout
 RUGGED_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 rugged: layout
 	@rm -rf build/rugged; mkdir -p build/rugged
+	@git describe --always --dirty > build/rugged/commit
 	@t0=$$(date +%s); \
 	$(SIGNOFF) sim signoff/stress/pa_rating.toml rugged --corner $(RUGGED_CORNERS) -j 5 \
 	  --at vdd=2.625 --at pin_dbm=6 --out build/rugged/run > build/rugged/run.log 2>&1; \
@@ -172,6 +174,7 @@ rugged: layout
 STRESS_BENCHES ?= rugged pd_edge
 stress: layout
 	@mkdir -p build/stress
+	@git describe --always --dirty > build/stress/commit
 	@for b in $(STRESS_BENCHES); do \
 	  rm -f build/stress/$$b.csv; \
 	  t0=$$(date +%s); \

@@ -53,7 +53,7 @@ def main(argv):
             f"{CONFIG} rugged --corner {','.join(corners)} --at vdd=2.625 --at pin_dbm=6`: "
             "6 dBm available, 4 dB over the rated drive, into a 3:1 mismatch at eight phases with the "
             "supply at 2.625 V, on the drawn core's extraction with the blocks around it as schematics. "
-            f"The run took {seconds} s on five cores, on the sources of {sources()}, and signoff "
+            f"The run took {seconds} s on five cores, on the sources of {sources('build/rugged/commit')}, and signoff "
             f"sim exited {rc}.", "",
             "| corner | Vcb peak | Vce peak | reverse Vbe | worst phase (Vcb) | vcas sag | "
             + " | ".join(f"{r['name']} (max {r['max']} {r['unit']})" for r in rows) + " |",

@@ -23,10 +23,9 @@ def deck_value(run, name):
     return float(m[-1])
 
 
-def sources():
-    """The commit that a table's runs ran on, marked when the tree held uncommitted changes."""
-    import subprocess
-    rev = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if rev.returncode != 0:
-        raise RecordError(f"git describe failed: {rev.stderr.strip()}")
-    return rev.stdout.strip()
+def sources(record):
+    """The commit that a table's runs ran on, as the make target wrote it when they began."""
+    if not os.path.isfile(record):
+        raise RecordError(f"{record} is missing: the runs' commit was not recorded")
+    with open(record) as fh:
+        return fh.read().strip()
