@@ -85,30 +85,31 @@ where the load stood at 11 to 12 on 8 cores.
 
 ## Results
 
-Parameters and errors from the offline fit of the stepped records of the sign-off run on commit
-696f31a (extracted core, the circuit of d02686e). The fit is `model/fit.py`'s, and the model's
-figures are from the model in Icarus. The model bench, run as `signoff sim signoff/pa.toml model
---corner CORNER` with `PA28_MODEL_JOBS=3` on commit 42b2df3 at tt, ss_hot and ff_cold, gave the
-same stepped records and the same figures to the printed digits. The ss_hot and ff_cold runs
-took model/fit.py with the comment text of b94a1bc, which changes no number.
+Parameters and errors from the model bench in the sign-off run of b34cf4e (`signoff run
+signoff/pa.toml`, both drawn blocks extracted). The fit is `model/fit.py`'s, and the model's
+figures are from the model in Icarus. The model's first figures, from the offline fit of the stepped
+records of 696f31a and the model bench on 42b2df3 (tt, ss_hot, ff_cold), were taken before the
+detector was drawn. They differ from these by up to 0.5 dB in OIP3 and 0.12 dB in OP1dB, the
+transistors' own included, because the drawn detector and its larger tap load the output
+otherwise.
 
 | corner | GAIN | VSAT (Psat) | P | DROOP | A_DROOP (V) | PHI_SOFT (deg) | A_SOFT (V) | PHI_SAT (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.364 (10.54 dB) | 1.671 V (14.46 dBm) | 2.53 | 0.142 | 0.149 | 5.4 | 0.172 | -9.7 |
-| ss_cold | 3.034 (9.64 dB) | 1.509 V (13.58 dBm) | 2.87 | 0.140 | 0.112 | 8.5 | 0.193 | -12.3 |
-| ss_hot | 2.680 (8.56 dB) | 1.399 V (12.91 dBm) | 3.43 | 0.166 | 0.184 | 8.0 | 0.238 | 2.0 |
-| ff_cold | 4.007 (12.06 dB) | 2.008 V (16.05 dBm) | 1.78 | 0.121 | 0.118 | 6.2 | 0.176 | -37.4 |
-| ff_hot | 3.764 (11.51 dB) | 1.847 V (15.33 dBm) | 2.90 | 0.269 | 0.313 | 0.7 | 0.058 | -9.3 |
+| tt | 3.360 (10.53 dB) | 1.667 V (14.44 dBm) | 2.49 | 0.141 | 0.150 | 5.4 | 0.175 | -9.8 |
+| ss_cold | 3.025 (9.61 dB) | 1.503 V (13.54 dBm) | 2.84 | 0.139 | 0.112 | 8.6 | 0.195 | -12.0 |
+| ss_hot | 2.672 (8.54 dB) | 1.393 V (12.88 dBm) | 3.40 | 0.166 | 0.185 | 8.2 | 0.242 | 2.0 |
+| ff_cold | 4.008 (12.06 dB) | 2.000 V (16.02 dBm) | 1.74 | 0.118 | 0.118 | 6.2 | 0.179 | -36.7 |
+| ff_hot | 3.765 (11.51 dB) | 1.838 V (15.29 dBm) | 2.92 | 0.277 | 0.320 | 0.6 | 0.057 | -8.9 |
 
 The model against the transistors at the 14 stepped levels, rms / largest, and at the rated drive:
 
 | corner | AM-AM (dB, row 0.3) | AM-PM (deg, row 2) | Pout at 2 dBm, transistors (dBm) | model (dBm) | model_pout (dB) |
 |---|---|---|---|---|---|
-| tt | 0.033 / 0.073 | 0.75 / 1.20 | 11.02 | 11.12 | 0.10 |
-| ss_cold | 0.045 / 0.077 | 0.63 / 0.93 | 10.26 | 10.26 | 0.00 |
-| ss_hot | 0.022 / 0.048 | 0.46 / 0.90 | 9.16 | 9.22 | 0.06 |
-| ff_cold | 0.044 / 0.071 | 0.75 / 1.23 | 12.35 | 12.41 | 0.06 |
-| ff_hot | 0.026 / 0.069 | 0.79 / 1.51 | 11.65 | 11.79 | 0.13 |
+| tt | 0.032 / 0.074 | 0.72 / 1.18 | 10.99 | 11.10 | 0.11 |
+| ss_cold | 0.044 / 0.073 | 0.61 / 0.90 | 10.23 | 10.23 | 0.01 |
+| ss_hot | 0.022 / 0.048 | 0.44 / 0.86 | 9.12 | 9.19 | 0.07 |
+| ff_cold | 0.043 / 0.068 | 0.72 / 1.21 | 12.32 | 12.40 | 0.07 |
+| ff_hot | 0.027 / 0.072 | 0.77 / 1.51 | 11.63 | 11.77 | 0.14 |
 
 The previous Rapp model left 0.23 to 0.45 dB of AM-AM at worst and followed the phase only up
 to its turn. The AM-AM error now stays under 0.08 dB and the AM-PM error under 1.6 degrees at
@@ -116,11 +117,11 @@ every level and corner.
 
 | corner | OP1dB, model (dBm) | model at the stepped levels (dBm) | transistors (dBm) | OIP3, model (dBm) | transistors (dBm) |
 |---|---|---|---|---|---|
-| tt | 7.72 | 8.25 | 8.52 | 12.0 | 15.2 |
-| ss_cold | 5.17 | 6.54 | 6.33 | 8.9 | 13.2 |
-| ss_hot | 5.65 | 6.06 | 6.19 | 11.2 | 13.7 |
-| ff_cold | 8.63 | 9.17 | 9.42 | 12.4 | 16.6 |
-| ff_hot | 8.65 | 8.72 | 8.86 | 15.1 | 18.1 |
+| tt | 7.75 | 8.26 | 8.55 | 12.1 | 15.1 |
+| ss_cold | 5.25 | 6.61 | 6.45 | 9.0 | 12.7 |
+| ss_hot | 5.63 | 6.03 | 6.17 | 11.2 | 13.5 |
+| ff_cold | 8.70 | 9.20 | 9.52 | 12.4 | 16.4 |
+| ff_hot | 8.61 | 8.68 | 8.82 | 15.2 | 18.3 |
 
 The model's OP1dB read at the stepped levels lies within 0.25 dB of the transistors'. Read from
 its own sweep, it lies 0.2 to 1.2 dB lower, because the droop has already taken 0.05 dB at
