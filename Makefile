@@ -42,13 +42,13 @@ unit:
 DRAWN := pa_core pa_det
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lef/%.lef)
 
-build/gds/pa_core.gds: layout/pa_core.tcl layout/extblock.py
+build/gds/pa_core.gds: layout/pa_core.tcl layout/drawing.tcl layout/extblock.py
 	@mkdir -p build/layout
 	rm -f $@ build/layout/straps.txt build/layout/paths.txt
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl > build/layout/magic.log 2>&1
 	$(PY) layout/extblock.py $@
 
-build/gds/pa_det.gds: layout/pa_det.tcl layout/extblock.py
+build/gds/pa_det.gds: layout/pa_det.tcl layout/drawing.tcl layout/extblock.py
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_det.tcl > build/layout/pa_det.log 2>&1
