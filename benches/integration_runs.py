@@ -29,7 +29,8 @@ BAND = (1e9, 60e9)
 COLOURS = {"tt": "black", "ss_cold": "tab:purple", "ss_hot": "tab:red",
            "ff_cold": "tab:blue", "ff_hot": "tab:green"}
 MAX_PNG_BYTES = 100_000
-EXTRACTED = "* pa_core, extracted by Magic"
+EXTRACTED = "* {cell}, extracted by Magic"
+DRAWN = ("pa_core", "pa_det")
 
 # bench, make target, deck
 BENCHES = [
@@ -82,7 +83,7 @@ class Run:
         head = read_text(os.path.join(self.folder, "run.sp")).splitlines()
         self.where = head[0].lstrip("* ").replace("run at ", "") if head else ""
         cells = read_text(os.path.join(self.folder, "cells.spice"))
-        self.core = "extracted" if EXTRACTED in cells else "schematic"
+        self.core = ", ".join(c for c in DRAWN if EXTRACTED.format(cell=c) in cells) or "none"
 
         # FIGURES OF THE DECK AND ITS POST STEP
         post = read_text(os.path.join(self.folder, "post.log"))
@@ -134,7 +135,7 @@ def source_note(runs, bench):
     commits = sorted({run.commit for run in done}) or ["none"]
     cores = sorted({run.core for run in done}) or ["none"]
     return (f"{bench} bench, signoff sim {CONFIG}, corners {', '.join(r.corner for r in done)}, "
-            f"commit {', '.join(commits)}, {' and '.join(cores)} core")
+            f"commit {', '.join(commits)}, extracted: {' and '.join(cores)}")
 
 
 # S-PARAMETERS
@@ -162,8 +163,9 @@ def touchstone(runs, write):
         if write:
             os.makedirs(TOUCHSTONE, exist_ok=True)
             write_s2p(os.path.join(TOUCHSTONE, f"pa28_{run.corner}.s2p"), f, s, comments=[
-                f"pa28 at corner {run.corner} ({run.where}), extracted core (Magic, capacitance "
-                f"only, straps at its ports) with schematic matching networks and detector, from "
+                f"pa28 at corner {run.corner} ({run.where}), drawn blocks extracted by Magic "
+                f"({run.core}; capacitance only, straps at the core's ports) with schematic "
+                f"matching networks and coils, from "
                 f"signoff sim {CONFIG} sparam --corner {run.corner} on commit {run.commit}, "
                 f"written by {GENERATOR}",
                 "Ports: 1 rfin, 2 rfout, 50 ohm each; the amplifier enabled (pd low through "
@@ -469,12 +471,13 @@ def main(argv):
         f"`make pdtiming` and `make dettiming` in {RUNS}. Do not edit by hand.", "",
         "These runs characterise pa28 for the transceiver's integration, outside CI. Each is "
         f"`signoff sim {CONFIG} BENCH --corner CORNER`, one run a corner and two at a time, with "
-        "the drawn core's Magic extraction (capacitance only, straps placed at its ports) and the "
-        "matching networks, coils and detector as schematics. Every bench places pa28 with a 50 "
+        "the Magic extractions (capacitance only, the core's straps placed at its ports) of the "
+        "drawn blocks that the extracted column names, and the matching networks and coils as "
+        "schematics. Every bench places pa28 with a 50 "
         "ohm source and load, pd driven through 1 kohm, and 1 pF on det and det_ref. A run that "
         "failed is listed as failed, with the reason.", "",
         "## Runs", "",
-        "| bench | deck | corner | conditions | commit | core | status | time |",
+        "| bench | deck | corner | conditions | commit | extracted | status | time |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for bench, _, deck in BENCHES:
