@@ -136,7 +136,13 @@ under 0.4 V are open (`signoff/pending`).
 
 ### Time on this machine (8 cores)
 
-TIME_PARAGRAPH
+`signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted blocks. CI_SENTENCE
+Each bench's time a corner is in doc/bench-notes.md. Outside CI, on a machine shared with other
+runs: `make rugged` 1798 s on five cores, `make stress` 1473 s (rugged) and 766 s (pd edge),
+`make crossings` 1660 s, `make touchstone` under a minute, `make harmonics`, `make pdtiming` and
+`make dettiming` about 14, 8 and 20 minutes on four cores (doc/integration-runs.md gives each
+run's time), `make window` about 11 minutes a corner, and `make sweeps` more than 44 minutes (its
+last run was stopped unfinished).
 
 ## Changes from the published design
 

@@ -223,3 +223,6 @@ offset would save about 3,000 s and bring the sign-off near 16 minutes.
   to, with ngspice's transient at 733 s for 167,505 time points against 331 s for 163,740 at tt.
   The machine was running other jobs beside it, so the deck's own work was about that of the
   other corners. It was not run again.
+- In `make datasheet-runs` on b34cf4e the det_timing run at ss_hot stopped at the bench's
+  20-minute limit, with about ten other ngspice runs on the machine. Run again alone
+  (`make ds/det_timing/ss_hot`) it took 1035 s. The limit is now 40 minutes.
