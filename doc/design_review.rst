@@ -760,3 +760,11 @@ Findings while building the above:
      - medium
      - pa28 holds two 0 V meters and the wires between its blocks; the det bench places pa28.
      - det bench: 125.9 uA at tt with both.
+   * - I17
+     - With both blocks drawn, `.ci/run` on a clean clone took 2095 s, over its 25 minutes: the
+       detector's extraction (ten HBTs with the dummies, sixteen rppd pieces, 145 capacitors)
+       makes each timepoint about 45 % dearer (power bench at tt: 166 s against 118 s).
+     - high
+     - Not mended: one-piece resistors in the drawing, or fewer model-bench runs at once, were
+       not tried.
+     - signoff/pending ``ci_time``.

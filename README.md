@@ -136,7 +136,14 @@ under 0.4 V are open (`signoff/pending`).
 
 ### Time on this machine (8 cores)
 
-`signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted blocks. CI_SENTENCE
+`signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted blocks. The whole of `.ci/run` on a clean clone of
+commit 934d08d with an empty HOME took 2095 s, over the 25 minutes that CI must hold: 30 s of
+unit tests, 2030 s for `signoff run signoff/pa.toml` (SIGNOFF OPEN, with the same figures as the
+sign-off run of b34cf4e), 17 s for pa_core and 12 s for pa_det (both SIGNOFF PASS). The model
+bench at ss_hot is the longest path (1698 s for its stepped run). The drawn detector's extraction
+made every timepoint about 45 % dearer: the power bench at tt on an idle machine took 166 s of
+transient time with it and 118 s with the detector's schematic, for the same 46,000 timepoints
+(signoff/pending, `ci_time`).
 Each bench's time a corner is in doc/bench-notes.md. Outside CI, on a machine shared with other
 runs: `make rugged` 1798 s on five cores, `make stress` 1473 s (rugged) and 766 s (pd edge),
 `make crossings` 1660 s, `make touchstone` under a minute, `make harmonics`, `make pdtiming` and
