@@ -83,3 +83,14 @@ proc collector_pad {x y} {
     r via1 [expr {$x - 0.8}] [expr {$y + 1.03}] [expr {$x + 0.8}] [expr {$y + 1.23}]
     r metal2 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 1.25}]
 }
+
+# A dummy: base, emitter and collector shorted on Metal2 and tied to the substrate ring.
+proc dummy {x y side} {
+    hbt $x $y
+    base_pad $x $y
+    collector_pad $x $y
+    r metal2 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
+    set tx [expr {$x + $side * 2.9}]
+    r metal1 [expr {$x + $side * 0.9}] [expr {$y + 1.01}] [expr {$tx + $side * 0.2}] [expr {$y + 1.25}]
+    r psc [expr {$tx - 0.08}] [expr {$y + 1.05}] [expr {$tx + 0.08}] [expr {$y + 1.21}]
+}

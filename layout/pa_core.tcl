@@ -140,17 +140,6 @@ proc collector_vias {x y top} {
     r via1 [expr {$x - 0.85}] [expr {$y + 1.62}] [expr {$x + 0.85}] [expr {$y + $top - 0.05}]
 }
 
-# A dummy: base, emitter and collector shorted on Metal2 and tied to the substrate ring.
-proc dummy {x y side} {
-    hbt $x $y
-    base_pad $x $y
-    collector_pad $x $y
-    r metal2 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
-    set tx [expr {$x + $side * 2.9}]
-    r metal1 [expr {$x + $side * 0.9}] [expr {$y + 1.01}] [expr {$tx + $side * 0.2}] [expr {$y + 1.25}]
-    r psc [expr {$tx - 0.08}] [expr {$y + 1.05}] [expr {$tx + 0.08}] [expr {$y + 1.21}]
-}
-
 # Ballast pieces in parallel, one under the other from y0 down: every top head on Metal4, every
 # bottom head on Metal5. A Metal4 strap of width gap runs down the middle to each top head, so the
 # bottom heads above the last reach Metal5 only through their outer parts.

@@ -34,17 +34,6 @@ proc name {net layer x1 y1 x2 y2} {
     label $net c $layer
 }
 
-# A dummy: base, emitter and collector shorted on Metal2 and tied to the substrate ring.
-proc dummy {x y side} {
-    hbt $x $y
-    base_pad $x $y
-    collector_pad $x $y
-    r metal2 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
-    set tx [expr {$x + $side * 2.9}]
-    r metal1 [expr {$x + $side * 0.9}] [expr {$y + 1.01}] [expr {$tx + $side * 0.2}] [expr {$y + 1.25}]
-    r psc [expr {$tx - 0.08}] [expr {$y + 1.05}] [expr {$tx + 0.08}] [expr {$y + 1.21}]
-}
-
 # Tracks: a Metal4 riser from below (rise) or a drop from above (drop), with Via3 on a Metal3 track
 # and Via4 on a Metal5 one.
 proc rise {net x1 y x2} {
