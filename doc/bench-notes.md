@@ -226,3 +226,12 @@ offset would save about 3,000 s and bring the sign-off near 16 minutes.
 - In `make datasheet-runs` on b34cf4e the det_timing run at ss_hot stopped at the bench's
   20-minute limit, with about ten other ngspice runs on the machine. Run again alone
   (`make ds/det_timing/ss_hot`) it took 1035 s. The limit is now 40 minutes.
+- `make stress` on b34cf4e: the rugged run at ff_cold passed signoff's 30-minute limit with about
+  ten other ngspice runs on the machine, and doc/stress.md then listed pd_edge alone, because the
+  table printed only the rows that had a value. Fix: a row with no value is printed as not
+  measured, the rugged bench may take 60 minutes, and the run on ccc74e2 finished in 1473 s.
+- The tables of `make crossings`, `make rugged` and `make stress` named the commit at the time
+  they were written, so a table written after a later commit named that one (580739f-dirty for
+  runs of b34cf4e). Fix: each target records `git describe` when its runs begin, and the tables
+  read it.
+

@@ -531,6 +531,10 @@ and the offset's sigma 3.48 mV.
 - The det bench read the tap's current inside Xct and the detector's supply from each device's
   current, and the extraction keeps no device names. Fix: pa28 itself holds a 0 V meter in the
   tap's lead and one in the detector's supply, which the bench reads through its pa28 instance.
+- When the helpers that both drawings use moved into layout/drawing.tcl, pa_core stopped with
+  "couldn't figure out package name for 26.315". Cause: the shared device generator loaded the
+  top cell by a global named top, which pa_core.tcl also sets to a y coordinate. Fix: the global
+  is drawn_cell. Both GDS files hold the same records as before, dates aside.
 - Magic, reading a GDS back, makes every label a port, so the first LEF abstracts held the inner
   nets (pa_core's unit nets, pa_det's bd and br) as pins. Fix: `layout/lef.py` takes the port
   status off every label that is not in the schematic's .subckt line.
