@@ -150,6 +150,10 @@ extraction of the earlier floorplan, "half-cell core" that of the interleaved on
   hundredth (tt, extracted core, `signoff sim` of a scratch copy on the sources of 634bcc8) read
   11.027 dBm against 11.019 dBm and 28.16 % against 28.14 %: the step moves Pout by 0.008 dB.
 
+- **Convergence with both blocks drawn.** The power deck at a 200th of a period (tt, `signoff
+  sim` of a scratch copy on the sources of a544061, both blocks extracted) read 10.9914 dBm
+  against the sign-off run's 10.9902 dBm and 27.89 % against 27.89 %: 0.001 dB.
+
 ### Load line and stack height
 Each HBT may use 0.4 to 2.0 V, the emitter node sits near 0.05 V and the collector's DC is vcc
 less a few mV in the choke. The collector's peak swing is therefore at most vcc - 0.85 V (both
