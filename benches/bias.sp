@@ -30,12 +30,12 @@ Vzero zero 0 0                        $ ground as a node, for the probes
 set num_threads=1
 
 * The array's current is the choke's, read as the branch current of its inner inductor: a source
-* in the collector feed would have to sit inside pa_outmatch. Each cell's share is read as the
-* sum of its two half cells' ballast drops, since their nets keep their names in the extracted
-* core where single HBTs do not. The eight ballasts are alike, so the
-* spread needs no resistor value. Note that the drop cannot see the part of a cell's deviation
-* that its own ballasts' mismatch causes. Every node is kept (no save), so that the probes below
-* name each node once.
+* in the collector feed would have to sit inside pa_outmatch. Each half cell's share is read as
+* its own ballast's drop against the mean drop of the eight, since the ballast nets keep their
+* names in the extracted core where single HBTs do not. The eight ballasts are alike, so the
+* spread needs no resistor value. Note that the drop cannot see the part of a half cell's
+* deviation that its own ballast's mismatch causes. Every node is kept (no save), so that the
+* probes below name each node once.
 
 * RUN 1: ENABLE FROM PD WITH VCC UP
 * Judged from 60 ns, exactly 50 ns after pd falls, to 180 ns; the final value is the mean over
@@ -47,7 +47,7 @@ rusage trantime tranpoints
 * Every HBT as its group, collector, base and emitter: 0 common-emitter, 1 common-base, 2 bias
 * block, 3 detector; zero is ground. The half cells are read under pa28 by their extracted names
 * (xdut.xcore.xu1a_mid), because signoff renames a drawn cell's inner nets only below an instance
-* that the deck itself places. Cell k is the pair xukA and xukB.
+* that the deck itself places. Each pa_unit instance is a unit of the share row.
 set units = ( xdut.xcore.xu1a_ xdut.xcore.xu1b_ xdut.xcore.xu2a_ xdut.xcore.xu2b_ xdut.xcore.xu3a_ xdut.xcore.xu3b_ xdut.xcore.xu4a_ xdut.xcore.xu4b_ )
 set mid = mid
 set eb = eb
@@ -82,12 +82,12 @@ meas tran r1_ioff_a avg isup from=8n to=9.9n
 meas tran r1_ioff_b avg isup from=250n to=300n
 meas tran r1_iaoff_a avg iarr from=8n to=9.9n
 meas tran r1_iaoff_b avg iarr from=250n to=300n
-let drop = vector(4)*0
+let drop = vector(8)*0
 let n = 0
 foreach u $units
   let ballast = v($u$eb) - v(xdut.core_emit)
   meas tran r1_drop avg ballast from=180n to=200n
-  let drop[floor(n/2)] = drop[floor(n/2)] + r1_drop
+  let drop[n] = r1_drop
   let n = n + 1
 end
 meas tran r1_vb find v(xdut.xcore.vb) at=199n
