@@ -1,16 +1,12 @@
 .subckt pa_core rfb emit coll vcc gnd pd idet idet_ref
 
 * UNIT ARRAY
-* Four cells, each two half cells of three emitters (Xuka and Xukb, drawn on either side of the
-* reference column): 5.7 mA quiescent at tt, about 14 mA DC and 40 mA peak at rated drive.
-Xu1a rfb coll emit vcas gnd pa_unit
-Xu2a rfb coll emit vcas gnd pa_unit
-Xu3a rfb coll emit vcas gnd pa_unit
-Xu4a rfb coll emit vcas gnd pa_unit
-Xu4b rfb coll emit vcas gnd pa_unit
-Xu3b rfb coll emit vcas gnd pa_unit
-Xu2b rfb coll emit vcas gnd pa_unit
-Xu1b rfb coll emit vcas gnd pa_unit
+* Four cells of six emitters, each drawn as two halves on either side of the reference column:
+* 5.7 mA quiescent at tt, about 14 mA DC and 40 mA peak at rated drive.
+Xu1 rfb coll emit vcas gnd pa_unit
+Xu2 rfb coll emit vcas gnd pa_unit
+Xu3 rfb coll emit vcas gnd pa_unit
+Xu4 rfb coll emit vcas gnd pa_unit
 
 * BIAS
 Xbias vb vcas idet idet_ref vcc gnd pd pa_bias

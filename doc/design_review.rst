@@ -768,3 +768,9 @@ Findings while building the above:
      - Not mended: one-piece resistors in the drawing, or fewer model-bench runs at once, were
        not tried.
      - signoff/pending ``ci_time``.
+   * - I18
+     - The share row summed two mirrored half cells that shared no node; the worst half read
+       11.80 % against 10 %.
+     - high
+     - The halves of each cell share eb (a TopMetal2 track): six draws on 10.75 ohm.
+     - bias bench ``share``: 7.14 %, 30 samples.

@@ -2,8 +2,8 @@
 # They must match cells/pa_core.sp, cells/pa_unit.sp and cells/pa_bias.sp. Every half below is
 # taken with / 2.0, because Tcl's / truncates between integers and a 1 um device would lose its
 # pins.
-set units       4              ;# cells 1..4, each the half cells Xuka and Xukb
-set emitters    3              ;# XqE1..3 under XqC1..3 in each half cell
+set units       4              ;# cells Xu1..Xu4, each drawn as halves a and b
+set emitters    3              ;# XqE1..3 under XqC1..3 in each half
 set ballast     {12 0.73 1}    ;# XrE w l, drawn in parallel pieces
 set bypass      {15.6 42.7}    ;# XcE w l, 1 pF under its own half cell
 set base_res    {1 7.5}        ;# XRd w l
@@ -290,10 +290,13 @@ foreach name $names {
         r $layer [expr {$xf - 0.925}] -0.785 [expr {$xl + 0.925}] 0.77
     }
     r metal6 [expr {$xf - 1.3}] -1.25 [expr {$xl + 1.3}] 1.25
-    # mid bar on Metal3. The inner nets carry the schematic's names, for the benches' probes.
+    # mid bar on Metal3. The inner nets carry the schematic's names, for the benches' probes; eb
+    # is one net of both halves and is labelled on the a half alone.
+    set unit [string range $name 0 end-1]
+    set side [string index $name end]
     r metal3 [expr {$xf - 0.925}] 2.3 [expr {$xl + 0.925}] 3.5
-    text ${name}_mid metal3 [expr {$xf + 1}] 2.3 [expr {$xf + 2}] 3.5
-    text ${name}_eb metal3 [expr {$xf + 1}] -0.785 [expr {$xf + 2}] 0.77
+    text ${unit}_mid$side metal3 [expr {$xf + 1}] 2.3 [expr {$xf + 2}] 3.5
+    if {$side eq "a"} { text ${unit}_eb metal3 [expr {$xf + 1}] -0.785 [expr {$xf + 2}] 0.77 }
     # cb line on Metal1, a stack in each inner gap, and a Metal4 bar
     r metal1 [expr {$xf - 0.975}] [expr {$row - 1.26}] [expr {$xl + 0.975}] [expr {$row - 1.02}]
     foreach x [lrange $xs 0 end-1] {
@@ -302,7 +305,7 @@ foreach name $names {
         stack [expr {$g - 0.4}] [expr {$row - 1.41}] [expr {$g + 0.4}] [expr {$row - 0.87}] 1 4
     }
     r metal4 [expr {$xf - 0.975}] 4.6 [expr {$xl + 0.975}] 5.6
-    text ${name}_cb metal4 [expr {$xf + 1}] 4.6 [expr {$xf + 2}] 5.6
+    text ${unit}_cb$side metal4 [expr {$xf + 1}] 4.6 [expr {$xf + 2}] 5.6
 
     # ballast: eb onto its top head, its bottom head down to the bypass cap's Metal5 plate
     ballast_stack [lindex $ballast_cell 0] $xu $yb $bw $bl $pieces $ballast_strap
@@ -337,6 +340,19 @@ foreach name $names {
     r metal6 [expr {min($xd, $xk - 1.4)}] [expr {$island_y - 0.95}] [expr {max($xd, $xk + 1.4)}] [expr {$island_y + 0.95}]
     # the vcas head up to the lowest track
     r metal2 [expr {$xd - 0.3}] $top [expr {$xd + 0.3}] [expr {$vcas_y + 0.5}]
+}
+
+# CELL LINKS (eb)
+# The two halves of a cell share eb through a TopMetal2 track over the bypass caps, with TopVia2
+# onto the TopMetal1 of each half's cap. It carries only the difference of the halves' DC. Under
+# the tracks lie only eb nets and the rfb lead's Metal4 between the middle caps.
+set link_y {-34 -28 -22 -16}
+for {set u 1} {$u <= $units} {incr u} {
+    set y [lindex $link_y [expr {$u - 1}]]
+    set xa $centre(xu${u}a)
+    set xb $centre(xu${u}b)
+    r metal7 [expr {$xa - 1.5}] [expr {$y - 1.0}] [expr {$xb + 1.5}] [expr {$y + 1.0}]
+    foreach x [list $xa $xb] { r via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}] }
 }
 
 # Substrate ties: Metal1 with contacts along the middle and top rows of npn13G2 rings, joined to

@@ -26,10 +26,12 @@ fast corners' swing is left to the transceiver's power control through the detec
                                                            L_E (Q15, 32 pH) to gnd      gnd
                                                                   └──────── pa_outmatch ───┘
 
- pa_core = 8 x pa_unit, interleaved half cells (three npn13G2 Nx=1 on a 21.5 ohm rppd ballast with
-           1 pF across it, under three npn13G2 Nx=1 common-base devices whose bases sit on a 2 kohm,
-           20 fF RC from vcas) + pa_bias (PTAT and Vbe/R reference with start-up, beta-helper
-           mirror, flipped-follower vcas buffer, pd switches, detector sinks) + decoupling
+ pa_core = 4 x pa_unit, cells of six npn13G2 Nx=1 drawn as two halves on either side of the
+           reference column and joined at their emitter node (a 21.5 ohm rppd ballast piece with
+           1 pF across it under each half), under six npn13G2 Nx=1 common-base devices whose bases
+           sit on a 2 kohm, 20 fF RC from vcas in each half) + pa_bias (PTAT and Vbe/R reference
+           with start-up, beta-helper mirror, flipped-follower vcas buffer, pd switches, detector
+           sinks) + decoupling
  The core's rfb, emit and coll straps are placed as series L and R at its ports; layout/straps.py
  writes them from the strap table that layout/pa_core.tcl prints. The output's damping branch
  (75 ohm in series with a tank open at 28 GHz) loads the port off-band only.
@@ -49,7 +51,9 @@ fast corners' swing is left to the transceiver's power control through the detec
 ## Results
 
 The figures are from `signoff run signoff/pa.toml` on commit b34cf4e (1806 s on a machine shared
-with other runs). Both drawn blocks are simulated from their Magic extractions (capacitance only,
+with other runs), but for the share row, which is `signoff sim signoff/pa.toml bias --corner tt` on
+the present cut, whose cells share their emitter node; the present cut's links moved Pout at tt by
+0.016 dB (doc/design-notes.md). Both drawn blocks are simulated from their Magic extractions (capacitance only,
 `build/gds/pa_core.gds` and `build/gds/pa_det.gds`), with the core's straps placed at its ports,
 and the matching networks and coils around them as schematics. signoff words such rows "met on
 the schematic", because the networks around the drawn blocks are schematics. The run ends SIGNOFF
@@ -66,7 +70,7 @@ corner to the same run's stepped-drive transistor run (doc/model.md).
 | s11, worst 27 to 29 GHz (dB) | <= -7 | -16.7 | -15.2 | -14.3 | -20.6 | -19.3 | met |
 | iq, quiescent supply current (mA) | <= 8 | 6.80 | | | | | met |
 | settle, bias error from 50 ns after enable (%) | <= 5 | 0.14 | 0.30 | 0.69 | 0.17 | 0.05 | met |
-| share, worst cell of 30 samples (%) | <= 10 | 7.16 | | | | | met |
+| share, worst of the four cells, 30 samples (%) | <= 10 | 7.14 | | | | | met |
 | model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.11 | 0.01 | 0.07 | 0.07 | 0.14 | met |
 | model_pout_target, the same, project row | <= 0.2 | 0.11 | 0.01 | 0.07 | 0.07 | 0.14 | met |
 | model_am_am, model against transistors, -20 to +10 dBm (dB), project row | <= 0.3 | 0.074 | 0.073 | 0.048 | 0.068 | 0.072 | met |
@@ -160,7 +164,7 @@ amplifier for 5G handsets, an undergraduate thesis in Portuguese, chapters 2 and
 |---|---|---|
 | MOS device | npn13G2 (VBIC, self-heating on), each emitter its own Nx=1 instance | the kit's MOS are too slow at 28 GHz; Nx=1 is the kit's drawn device, and six instances average six area draws |
 | one device, 2.7 V | stacked cascode of npn13G2 on 2.5 V, the common-base bases on a flipped-follower vcas through 2 kohm and 20 fF in each half cell | BVceo 1.4 V minimum: the bases follow part of the swing while their DC is held; a larger share cost the slow corner more gain than it has |
-| source inductor | emitter degeneration: a 32 pH Q=15 coil from the array's common emitter to ground; rppd ballast per half cell, bypassed at RF by cap_cmim | the coil sets the gain at the slow corner and, with the stabiliser, K at the fast one; the ballast for DC current sharing only, at 0.6 VT of DC drop so that it self-biases the array little under drive |
+| source inductor | emitter degeneration: a 32 pH Q=15 coil from the array's common emitter to ground; rppd ballast per cell of six emitters, bypassed at RF by cap_cmim | the coil sets the gain at the slow corner and, with the stabiliser, K at the fast one; the ballast for DC current sharing only, at 0.6 VT of DC drop so that it self-biases the array little under drive |
 | bias from the load line, ideal feeds | PTAT-weighted reference (210 uA PTAT, 70 uA Vbe/R) into a beta-helper mirror, Q=15 choke and cap_cmim decoupling | real parts; the PTAT weight holds the array's gm at ss_hot |
 | ideal L and C | coil model `coil_q15` (metal DC resistance, loss resistor for Q=15 at 28 GHz) outside the drawn core; cap_cmim, rppd | the kit has no coil model for ngspice |
 | load-pull in a commercial simulator | load-pull in ngspice transient (`meas/loadpull.py`), then the output match resized on the extracted core | open flow; the drawn collector carries 76 fF with its lead to the core's top edge |
@@ -189,11 +193,17 @@ layout/straps.py, lands the collectors' Via1 on the kit's bar and lowers its top
 bench now places pa28. The stack's share of the swing, the cascode bases' sag under overdrive
 and mu above 45 GHz stay open after three attempts each (signoff/pending).
 
-The present cut, against the fourth: the detector is drawn (layout/pa_det.tcl) and simulated from
+The fifth cut, against the fourth: the detector is drawn (layout/pa_det.tcl) and simulated from
 its extraction, with its tap grown from 8 to 12.6 fF because the drawn base track adds 10 fF at
 the followers' bases; pa28 holds the wires between the blocks and two 0 V meters that the det
 bench reads; the model is a Rapp curve on a drooping drive with an AM-PM that follows the
 transistors' turn (doc/model.md); `make layout` writes LEF abstracts of both drawn blocks.
+
+The present cut, against the fifth: the two halves of each cell share their emitter node through
+a TopMetal2 track over the bypass caps, so the array is four ballasted cells of six emitters, and
+the share row reads each of them. A half of three emitters on its own ballast had read 11.80 %,
+past the share row, and a larger ballast that held it took the transistors' OP1dB at tt from
+8.55 to 4.86 dBm (doc/design-notes.md).
 
 ## Commands
 

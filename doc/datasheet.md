@@ -1,10 +1,10 @@
 # pa28 datasheet
 
 pa28 is a 28 GHz single-stage class-AB power amplifier, hard IP on IHP SG13G2 for the transmit
-chain of a 5G millimetre-wave transceiver. It is a stacked cascode of npn13G2 HBTs in eight
-interleaved half cells with rppd emitter ballast, fed by a PTAT-weighted beta-helper bias, with
-the cascode bases on a buffered vcas, and a power-down pin. An
-L-match with a stabiliser matches the input and a T-match the output, both to 50 ohm, and an
+chain of a 5G millimetre-wave transceiver. It is a stacked cascode of npn13G2 HBTs in four cells
+of six emitters with rppd emitter ballast, each drawn as two mirrored halves, fed by a
+PTAT-weighted beta-helper bias, with the cascode bases on a buffered vcas, and a power-down pin.
+An L-match with a stabiliser matches the input and a T-match the output, both to 50 ohm, and an
 HBT envelope detector taps the output. It gives at least 8 dBm into 50 ohm at 2 dBm available
 drive at every corner of 2.375 to 2.625 V and -20 to 85 C ambient, with its core and its
 detector drawn and extracted.
@@ -40,9 +40,9 @@ absolute maximum ratings).
                                                     L_E (Q15, 32 pH) to gnd
 ```
 
-pa_core holds the eight half cells (three common-emitter npn13G2 Nx=1 on a 21.5 ohm rppd ballast
-with 1 pF across it, under three common-base npn13G2 Nx=1 whose bases sit on a 2 kohm, 20 fF RC
-from vcas), the bias block with its flipped-follower vcas buffer, and the on-core decoupling.
+pa_core holds the four cells, each of two mirrored halves joined at their emitter node (three
+common-emitter npn13G2 Nx=1 a half on a 21.5 ohm rppd ballast piece with 1 pF across it, under
+three common-base npn13G2 Nx=1 whose bases sit on a 2 kohm, 20 fF RC from vcas), the bias block with its flipped-follower vcas buffer, and the on-core decoupling.
 pa_inmatch ends in a 4.3 ohm base stopper. pa_outmatch carries a damping branch on rfout (75 ohm
 in series with a 2 nH and 16 fF tank that is open at 28 GHz). The detector's followers are four
 Nx=1 instances each, behind a 12.6 fF tap, and pa_det is drawn as a block of its own. The coils,
@@ -156,7 +156,7 @@ largest are over the five corners.
 | quiescent supply current | 6.80 | 5.41 | 6.33 | 7.05 | 9.15 | 5.41 | 9.15 | mA | extracted, bias |
 | supply current, pd high | 2.11 | 1.82 | 3.22 | 1.72 | 2.24 | 1.72 | 3.22 | uA | extracted, bias |
 | bias error 50 ns after enable | 0.14 | 0.30 | 0.69 | 0.17 | 0.05 | 0.05 | 0.69 | % | extracted, bias |
-| worst cell's share, 30 mismatch samples | 7.16 |  |  |  |  |  |  | % | extracted, bias |
+| worst cell's share, 30 mismatch samples | 7.14 |  |  |  |  |  |  | % | extracted, bias |
 | vcas, idle | 2.11 | 2.00 | 2.09 | 2.15 | 2.28 | 2.00 | 2.28 | V | extracted, bias |
 | vcas shift from idle at 10 dBm in | 14 | 6 | 34 | 30 | 65 | 6 | 65 | mV | extracted, drive10 |
 | detector current, idle | 126 | 97 | 126 | 126 | 173 | 97 | 173 | uA | extracted, det |

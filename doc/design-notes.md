@@ -10,8 +10,8 @@ bench-notes.md and the bias loops' in loop-notes.md.
 
 | block | part | size | reason | figure (b34cf4e) |
 |---|---|---|---|---|
-| pa_unit | common-emitter HBTs | three Nx=1 a half cell, eight half cells | 1.7 mA an emitter at rated drive, under 2 mA | share 7.16 % at tt, worst of 30 samples |
-| pa_unit | ballast XrE | 21.5 ohm (rppd 12/0.73 um) with a 1 pF bypass | 0.6 VT at quiescent current, so it does not pull the array to class B | op1db_tr 8.55 dBm at tt |
+| pa_unit | common-emitter HBTs | six Nx=1 a cell in two halves of three, joined at eb, four cells | six area draws on one ballast node; 1.7 mA an emitter at rated drive, under 2 mA | share 7.14 % at tt, worst of 30 samples |
+| pa_unit | ballast XrEa, XrEb | 21.5 ohm (rppd 12/0.73 um) under each half, 10.75 ohm a cell, each with a 1 pF bypass | 0.6 VT at quiescent current, so it does not pull the array to class B | op1db_tr 8.55 dBm at tt |
 | pa_unit | cascode base | XRd 2 kohm, XCcb 20 fF | the bases follow part of the collector swing | vce_ratio 2.21 to 2.53 |
 | pa_core | base feed XRf | 584 ohm | takes about 4 % of the drive | |
 | pa_bias | reference | 210 uA PTAT (M3 33.6 um) with 70 uA Vbe/R (M6 14.7 um) | PTAT weight for the slow hot corner | iq 6.80 mA at tt |
@@ -250,7 +250,27 @@ reverse Vbe, as the power bench now does.
 - An 89 mV ballast cost 0.33 V of collector trough at rated drive. Cause: DC drop at the class-AB
   current. Fix on the first cut: each cell's common-emitter side was two instances (area sigma 7.1 %), so
   65 mV gave a cell sigma of 1.9 % and the worst of 30 samples 5.3 % (bias bench, tt). The present
-  half cells hold three instances each behind 21.5 ohm (7.16 %, Safe and linear).
+  cells hold six instances each behind 10.75 ohm (see the next note).
+- A half cell of three emitters on its own 21.5 ohm ballast missed the share row: 11.80 % at
+  sample 26 against 10 % (bias bench at tt, 30 samples, each of the eight ballast drops against
+  their mean, extracted; the HBTs' currents read 12.37 % there). The bench had summed the two
+  mirrored halves' drops before it took the worst, which read 7.16 %. Cause: three area draws of
+  10 % sigma over 0.6 VT of ballast leave a half 3.6 % sigma, and the HBTs' self-heating (about
+  28 ohm an Nx=1 device at 1.25 V of Vce) cancels their own emitter resistance. Attempts, each on
+  scratch copies of the extracted netlist with the eight halves kept:
+  - The ballast 32, 43 and 49 ohm with Rr scaled alike: 10.18, 8.61 (43 ohm drawn 6 um wide) and
+    8.24 %, but Pout at ss_hot 8.95, 8.80 and 8.70 dBm against the 9 dBm target.
+  - 43 ohm with the slow corner's gain bought back (base feed 434 ohm, XCcb 24 fF, emitter coil
+    30 pH, Rr trimmed for iq 6.87 mA): 8.55 %, 9.06 dBm and 20.58 % at ss_hot, but the
+    transistors' OP1dB at tt fell from 8.55 to 4.86 dBm (model bench) and vce_ratio rose to 2.64.
+  - A fourth emitter in each half with the reference scaled by three quarters: 8.22 %, but
+    7.07 dBm and 11.7 % at ss_hot with the matches unchanged.
+  Fix: the two halves of each cell share eb, so a cell is one ballasted unit of six draws over
+  10.75 ohm (2.6 % sigma) and no drop or device changes. Each cell keeps its two ballast pieces
+  and bypass caps under its halves, and the halves are joined by a TopMetal2 track over the caps.
+  Worst cell 7.14 % at sample 18 of 30 and 7.69 % in 300 samples (bias bench at tt, extracted).
+  Joining the halves of the old extraction by 1 mohm moved Pout at tt by nothing (10.9902 dBm),
+  and the drawn tracks by 0.016 dB.
 - A PTAT-only reference moved the array current -23 % to +31 % over the corners, outside 0.75 to
   1.35. Fix: a Vbe/R current added to the PTAT current; 0.86 to 1.21 of typical (bias bench, five
   corners).

@@ -15,30 +15,37 @@ same variables that draw them.
 ## Floorplan
 
 The array is one row of npn13G2 columns at a 5.8 um pitch, the common-emitter row under the
-common-base row (6.21 um apart, their substrate rings shared). Each cell is two half cells of
-three columns, Xuka and Xukb, placed mirror-wise about the reference column. From left to right
-the row holds a dummy column, Xu1a to Xu4a, the reference column (Qr with Rr below it and a dummy
-above), Xu4b to Xu1b, and a dummy column, so every cell's centroid lies on the reference cell.
+common-base row (6.21 um apart, their substrate rings shared). Each cell Xuk is drawn as two
+halves of three columns, a and b, placed mirror-wise about the reference column and joined at
+their emitter node. From left to right the row holds a dummy column, the a halves of Xu1 to Xu4,
+the reference column (Qr with Rr below it and a dummy above), the b halves of Xu4 to Xu1, and a
+dummy column, so every cell's centroid lies on the reference cell.
 The b halves are drawn as mirror images of the a halves, so every tree below is symmetric about
 the reference column. Every dummy has its base, emitter and collector shorted to the substrate,
 so LVS drops it.
 
-- Each half cell's emitters climb to its own Metal3 to TopMetal1 bus (eb). A 4 um Metal4 strap
-  takes the DC to the ballast below the rows, and a TopMetal1 sheet takes the RF to the top
-  plate of the half cell's 1 pF bypass cap (15.6 x 42.7 um), which lies straight below it.
-- The 12 um ballast is one piece under the half cell. A ballast wider than the half cell's
+- Each half's emitters climb to its own Metal3 to TopMetal1 bus. A 4 um Metal4 strap takes the
+  DC to the half's ballast piece below the rows, and a TopMetal1 sheet takes the RF to the top
+  plate of the half's 1 pF bypass cap (15.6 x 42.7 um), which lies straight below it.
+- The two halves of a cell share eb through a 2 um TopMetal2 track over the bypass caps, with a
+  TopVia2 onto the TopMetal1 of each half's cap. The four tracks lie 6 um apart (y = -34 to
+  -16 um), over only eb nets and the rfb lead's Metal4 between the middle caps. A track carries
+  only the difference of its halves' DC. Their extracted capacitance moved Pout at tt by
+  0.016 dB (power bench, 10.974 against 10.990 dBm); joining the old extraction's halves by
+  1 mohm moved nothing.
+- Each half's 12 um ballast piece is drawn whole under it. A piece wider than the half's
   17.4 um is drawn as parallel pieces one under the other, 2.3 um apart (LVS merges them), as the
   24 um one of an earlier sizing was; the script takes the count from the SIZES block. Rr is one
-  4 um piece, a third of a half cell's ballast.
-- Each half cell's common-base bases sit on a Metal1 line and a Metal4 bar (cb). A Metal4 riser
+  4 um piece, a third of a half's piece.
+- Each half's common-base bases sit on a Metal1 line and a Metal4 bar (cb). A Metal4 riser
   climbs from that bar in the inner gap on the outer side of the middle column, past the
   collector tree, to XRd (7.5 um long). XCcb (3.65 um) lies beside it, its top plate joined to the
   riser through a TopVia1 island and a TopMetal1 sheet that covers the whole cap, its bottom
   plate on a Metal5 gnd strip along the caps' top edge.
-- Three equal-branch trees feed the half cells from the reference column: rfb below the rows,
-  coll above them and emit along the bypass caps' bottom edge. Each has pair bars over two half
-  cells, a second level joining two pairs and a first level joining the two sides, so every half
-  cell sees the same path to the centre. vcas is fed the same way to the eight XRd, on three
+- Three equal-branch trees feed the halves from the reference column: rfb below the rows,
+  coll above them and emit along the bypass caps' bottom edge. Each has pair bars over two
+  halves, a second level joining two pairs and a first level joining the two sides, so every half
+  sees the same path to the centre. vcas is fed the same way to the eight XRd, on three
   Metal2 tracks above them.
 - The bias block sits above the cascode-base parts, which the longer XRd lifts by 4.1 um. nr,
   gnd, vb and vcas come up from the reference column through a gap in its HBT row. The eight vx
@@ -244,32 +251,25 @@ shapes removed.
 
 From `signoff run signoff/pa_core.toml` on the extracted core: DRC clean, LVS matched, area
 41,936 um2, settling within 0.29 % at 50 ns at the worst of tt, ss_cold and ff_hot (the limit
-is 5 %). Both layout faults (the Via3 under Xu2a's ballast head left out, and Xu3b's ballast
-drawn 8 um wide in the layout only) are caught by LVS.
+is 5 %). Both layout faults (the Via3 under the ballast head of Xu2's a half left out, and the
+ballast piece under Xu3's b half drawn 8 um wide in the layout only) are caught by LVS.
 
-Extracted capacitance of the RF nets (`signoff extract signoff/pa_core.toml pa_core`, Magic,
-capacitance only), on the present drawing and on the drawing before the fill exclusion, the
-collector Via1 and the vx cap's move:
+Extracted capacitance of the RF nets (Magic, capacitance only, the extraction that the benches
+simulate):
 
-| net | total | to gnd | before | notes |
-|---|---|---|---|---|
-| coll | 76.3 fF | 42.8 fF | 73.1 fF | 2.0 to 2.1 fF to each mid, 2.4 fF to vcc, 1.2 fF to vcas |
-| rfb | 85.2 fF | 29.8 fF | 85.2 fF | 6.3 to 7.3 fF to the eb of half cells 2 to 4, 5.1 fF to emit |
-| emit | 168.2 fF | 90.7 fF | 168.2 fF | the bypass caps' bottom plates, 8.2 to 8.8 fF to each eb |
-| vcas | 67.8 fF | 26.6 fF | 67.8 fF | 26.7 fF to vcc, 7.2 fF to vx, 2.4 fF to vg |
-| xu1a_mid | 10.8 fF | 4.2 fF | 10.2 fF | 2.0 fF to coll |
+| net | total | to gnd | notes |
+|---|---|---|---|
+| coll | 76.3 fF | 42.6 fF | 2.0 to 2.1 fF to each mid, 2.4 fF to vcc, 1.2 fF to vcas |
+| rfb | 85.8 fF | 29.8 fF | 7.1 to 14.8 fF to the eb of each cell, 5.1 fF to emit |
+| emit | 169.2 fF | 90.7 fF | the bypass caps' bottom plates, 16.7 to 17.9 fF to each cell's eb |
+| vcas | 89.7 fF | 28.7 fF | 43.4 fF to vcc, 10.3 fF to vx, 2.4 fF to vg |
+| xu1_mida | 10.8 fF | 4.2 fF | 2.7 fF to eb, 2.0 fF to coll, 1.6 fF to cba |
 
-fillblock changed none of these. The collector's Via1 on the kit's bar added 4.6 fF to coll,
-nearly all of it to the mids, and the 16.3 um shorter lead took 1.3 fF off. Coll couples at most
-0.26 fF into any bias net other than vcas (nr, under the lead). vcas carries XCcas, so its
-68 fF of wiring is under 7 % of its load.
+Coll couples at most 0.26 fF into any bias net other than vcas (nr, under the lead). vcas
+carries XCcas, so its 90 fF of wiring is under 9 % of its load.
 
 The whole amplifier on this extraction, with the straps placed, is tabled in the README (the
-clean-clone sign-off run). At tt the common-base Vce runs 0.18 to 2.31 V and the common-emitter
-Vce 0.71 to 1.62 V, against 0.14 to 3.16 V and 0.36 to 1.08 V with the 100 fF cascode-base caps
-and the vcas string of the first interleaved drawing. The worst cell of 30 samples is 6.5 %; the
-quarter ballast of an intermediate sizing (10.7 ohm a half cell) left it at 11.9 %, past the
-share row.
+sign-off run).
 
 ## Failures met and mended
 
