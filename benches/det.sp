@@ -1,15 +1,27 @@
-pa28 detector bench: det - det_ref against the 28 GHz level at rfout, the amplifier idle
+pa28 detector bench: det - det_ref against the 28 GHz level at rfout, the core idle
 .include cells/pa_core.sp
-.include cells/pa28.sp
+.include cells/pa_det.sp
 .param f0=28e9
 
-* AMPLIFIER, ENABLED AND IDLE, INPUT TERMINATED IN 50 OHM
-* The detector's sinks are the core's own, biased by pa_bias.
+* CORE, ENABLED AND IDLE
+* The core is placed for its detector sinks, the PTAT mirrors in pa_bias. Its RF ports sit at the
+* DC that pa28 gives them: coll at vcc (the choke drops about 1 mV), emit at gnd, and rfb on the
+* core's own feed, as behind the input match's DC block.
 Vvcc vcc 0 {vdd}
 Vpd  pdd 0 0                          $ pd held low by the transceiver's CMOS driver
 Rpd  pdd pd 1k
-Rin  rfin 0 50
-Xdut rfin rfout vcc 0 pd det det_ref pa28
+Xcore rfb 0 vcc vcc 0 pd idet idet_ref pa_core
+
+* DETECTOR ON ITS METERS
+* pa28 holds no meter, so the detector is placed here with pa28's wires to it: the tap's 1 fF stub
+* from rfout and the 3 fF routes to the core's sinks. Vsense meters the tap's current from rfout
+* and Vdet the detector's supply.
+Vsense rfout sense 0
+Vdet   vcc vcc_det 0
+cw_sense sense 0 1f
+cw_idet  idet 0 3f
+cw_idr   idet_ref 0 3f
+Xdet sense det det_ref vcc_det 0 idet idet_ref pd pa_det
 Cdet det 0 1p                         $ the ADC's inputs
 Cdrf det_ref 0 1p
 Cwdet det 0 10f                       $ 150 um routes to the ADC, 0.07 fF/um
@@ -29,12 +41,12 @@ Vac  rfout emf dc 0 ac 1
 
 .control
 set num_threads=1
-save v(rfout) v(det) v(det_ref) i(v.xdut.vsense) i(v.xdut.vdet)
+save v(rfout) v(det) v(det_ref) i(vsense) i(vdet)
 
 * DETECTOR CURRENT FROM VCC, IDLE
 op
 rusage time
-let idet_ua = 1e6*i(v.xdut.vdet)
+let idet_ua = 1e6*i(vdet)
 echo "idet_ua = $&idet_ua"
 
 * TAP LOSS, SMALL SIGNAL
@@ -42,7 +54,7 @@ echo "idet_ua = $&idet_ua"
 ac lin 1 28e9 28e9
 rusage time
 let vtap = v(rfout)
-let itap = i(v.xdut.vsense)
+let itap = i(vsense)
 let ptap = 0.5*(real(vtap)*real(itap) + imag(vtap)*imag(itap))
 let tap_loss_db = 10*log10(1 + ptap/(mag(vtap)^2/100))
 echo "tap_loss_db = $&tap_loss_db"
@@ -52,7 +64,7 @@ echo "tap_loss_db = $&tap_loss_db"
 tran 0.2p 135n 0 3p
 rusage time trantime tranpoints
 let dd = v(det) - v(det_ref)
-let prf = v(rfout)*i(v.xdut.vsense)
+let prf = v(rfout)*i(vsense)
 meas tran d_m10 avg dd from=30n to=35n
 meas tran d_m5 avg dd from=55n to=60n
 meas tran d_0 avg dd from=80n to=85n

@@ -3,9 +3,8 @@ pa28 detector offset: det - det_ref with no RF, the amplifier idle
 .include cells/pa28.sp
 
 * AMPLIFIER, ENABLED AND IDLE
-* The same setup as the det bench with its source at zero, so that the offset is the one its
-* transfer curve carries. The mismatch samples run this deck alone: the whole curve took about
-* 100 s a sample.
+* The det bench's loads with no RF, on the whole amplifier. The mismatch samples run this deck
+* alone: the whole curve took about 100 s a sample.
 Vvcc vcc 0 {vdd}
 Vpd  pdd 0 0                          $ pd held low by the transceiver's CMOS driver
 Rpd  pdd pd 1k

@@ -774,3 +774,9 @@ Findings while building the above:
      - high
      - The halves of each cell share eb (a TopMetal2 track): six draws on 10.75 ohm.
      - bias bench ``share``: 7.14 %, 30 samples.
+   * - I19
+     - pa28, the netlist the integrator places, held two ideal 0 V sources between its blocks,
+       and no check read it.
+     - low
+     - Both removed; the det bench places pa_det beside the core on its own meters.
+     - tests/test_pa28_netlist.py; det bench.

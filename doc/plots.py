@@ -249,7 +249,7 @@ def load_det(run):
                            "mv": printed(os.path.join(folder, "run.log"), DET_NAMES),
                            "label": conditions(folder, corner)}
     # MISMATCH SAMPLES, NUMBERED FROM 1 WITHOUT A GAP
-    # The offset's samples come from the det_idle bench, which runs the det bench's setup idle.
+    # The offset's samples come from the det_idle bench, the det bench's loads with no RF.
     found = sorted(int(m.group(1)) for m in (
         re.fullmatch(r"tt_sample_(\d+)", os.path.basename(p))
         for p in glob.glob(os.path.join(run.spec, "det_idle", "tt_sample_*"))) if m)
@@ -474,7 +474,7 @@ def plot_det(det, netlist, out, note):
     ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     ax.set_xlabel("28 GHz level at rfout (dBm)")
     ax.set_ylabel("det - det_ref (mV)")
-    ax.set_title(f"Detector transfer, whole amplifier idle ({netlist})", fontsize=10)
+    ax.set_title(f"Detector transfer, beside the idle core ({netlist})", fontsize=10)
     ax.legend(fontsize=8, loc="upper left")
     return save(fig, out, "ds_det.png", note)
 

@@ -34,7 +34,9 @@ fast corners' swing is left to the transceiver's power control through the detec
            sinks) + decoupling
  The core's rfb, emit and coll straps are placed as series L and R at its ports; layout/straps.py
  writes them from the strap table that layout/pa_core.tcl prints. The output's damping branch
- (75 ohm in series with a tank open at 28 GHz) loads the port off-band only.
+ (75 ohm in series with a tank open at 28 GHz) loads the port off-band only. pa28 holds the blocks,
+ the straps and the wires between the blocks (the tap's 1 fF stub, 3 fF routes to the core's
+ sinks), and no source.
 ```
 
 ## Ports (`cells/pa28.sp`)
@@ -195,15 +197,15 @@ and mu above 45 GHz stay open after three attempts each (signoff/pending).
 
 The fifth cut, against the fourth: the detector is drawn (layout/pa_det.tcl) and simulated from
 its extraction, with its tap grown from 8 to 12.6 fF because the drawn base track adds 10 fF at
-the followers' bases; pa28 holds the wires between the blocks and two 0 V meters that the det
-bench reads; the model is a Rapp curve on a drooping drive with an AM-PM that follows the
+the followers' bases; the model is a Rapp curve on a drooping drive with an AM-PM that follows the
 transistors' turn (doc/model.md); `make layout` writes LEF abstracts of both drawn blocks.
 
 The present cut, against the fifth: the two halves of each cell share their emitter node through
 a TopMetal2 track over the bypass caps, so the array is four ballasted cells of six emitters, and
 the share row reads each of them. A half of three emitters on its own ballast had read 11.80 %,
 past the share row, and a larger ballast that held it took the transistors' OP1dB at tt from
-8.55 to 4.86 dBm (doc/design-notes.md).
+8.55 to 4.86 dBm (doc/design-notes.md). pa28 holds its blocks and the wires between them and no
+source: the det bench places the detector beside the core on meters of its own.
 
 ## Commands
 

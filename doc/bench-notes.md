@@ -6,8 +6,8 @@ blocks around the core are always schematics.
 
 ## Probes under pa28
 
-- Every bench places pa28 itself (`Xdut rfin rfout vcc 0 pd det det_ref pa28`), so that a change
-  to cells/pa28.sp reaches all of them. The probes below pa28 use the extracted core's own net
+- Every bench but det places pa28 itself (`Xdut rfin rfout vcc 0 pd det det_ref pa28`), so that
+  a change to cells/pa28.sp reaches all of them. The probes below pa28 use the extracted core's own net
   names (xdut.xcore.xu1a_eb, xdut.xcore.xbias_vx), because signoff turns xcore.xu1a.eb into
   xcore.xu1a_eb only below an instance of the drawn cell that the deck itself places. The benches
   that probe the core therefore run on the extraction only (not with `--schematic`). Nodes of
@@ -51,8 +51,16 @@ blocks around the core are always schematics.
 
 ## Detector bench
 
-- The transfer curve used ideal 50 uA sinks in place of the core's. It now runs the whole
-  amplifier, enabled and idle, so the sinks are the PTAT mirrors in pa_bias.
+- The transfer curve used ideal 50 uA sinks in place of the core's. It now runs the core,
+  enabled and idle, so the sinks are the PTAT mirrors in pa_bias.
+- pa28 holds no source, so the bench meters the tap and the detector's supply outside it: it
+  places the core and the detector with pa28's wires between them (the tap's 1 fF stub and the
+  sinks' 3 fF routes), a 0 V source in the tap's lead and one in the detector's supply, and holds
+  the core's RF ports at their DC (coll at vcc, emit at gnd). Against the deck that placed pa28
+  with the two meters inside it (tt, extracted): idle current 125.93 and 125.92 uA, tap loss
+  0.00255 and 0.00252 dB small-signal and 0.00494 and 0.00488 dB at +10 dBm, det readings within
+  0.15 %. The cause of the 1 % in the tap's loss was not traced. A change to pa28's wires must be
+  made in this deck too.
 - Driving rfout from a 50 ohm source into the idle amplifier left the +10 dBm level 0.37 dB
   short (0.958 V peak for 1 V aimed), because the collector clamps under the reverse drive. An
   ideal source at rfout now sets each level exactly, and the tap's loss is taken from the tap's

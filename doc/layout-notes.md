@@ -529,8 +529,10 @@ and the offset's sigma 3.48 mV.
 - TopMetal1 strips of 1.4 and 1.5 um and a 1.5 um gap to a hold cap's plate (TM1.a, TM1.b, 1.64
   um). Fix: 1.7 um strips, and the filter resistors 2 um from the hold caps.
 - The det bench read the tap's current inside Xct and the detector's supply from each device's
-  current, and the extraction keeps no device names. Fix: pa28 itself holds a 0 V meter in the
-  tap's lead and one in the detector's supply, which the bench reads through its pa28 instance.
+  current, and the extraction keeps no device names. Fix: the det bench places the drawn detector
+  beside the core, with pa28's wires between them, on a meter in the tap's lead and one in the
+  detector's supply. Two 0 V meters inside pa28 had served first, but they were ideal sources in
+  the netlist that the integrator places.
 - When the helpers that both drawings use moved into layout/drawing.tcl, pa_core stopped with
   "couldn't figure out package name for 26.315". Cause: the shared device generator loaded the
   top cell by a global named top, which pa_core.tcl also sets to a y coordinate. Fix: the global
