@@ -52,10 +52,8 @@ fast corners' swing is left to the transceiver's power control through the detec
 
 ## Results
 
-The figures are from `signoff run signoff/pa.toml` on commit b34cf4e (1806 s on a machine shared
-with other runs), but for the share row, which is `signoff sim signoff/pa.toml bias --corner tt` on
-the present cut, whose cells share their emitter node; the present cut's links moved Pout at tt by
-0.016 dB (doc/design-notes.md). Both drawn blocks are simulated from their Magic extractions (capacitance only,
+The figures are from `signoff run signoff/pa.toml` on commit f9850ea (2050 s on this machine's
+8 cores). Both drawn blocks are simulated from their Magic extractions (capacitance only,
 `build/gds/pa_core.gds` and `build/gds/pa_det.gds`), with the core's straps placed at its ports,
 and the matching networks and coils around them as schematics. signoff words such rows "met on
 the schematic", because the networks around the drawn blocks are schematics. The run ends SIGNOFF
@@ -65,64 +63,66 @@ corner to the same run's stepped-drive transistor run (doc/model.md).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 10.99 | 10.23 | 9.12 | 12.32 | 11.63 | met |
-| pae (%) | >= 18 | 27.9 | 26.6 | 20.6 | 33.4 | 27.9 | met |
-| k, least Rollett K, 1 to 60 GHz | > 1 | 1.63 | 1.81 | 1.94 | 1.43 | 1.46 | met |
-| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.735 | 0.740 | 0.736 | 0.732 | 0.729 | met |
-| s11, worst 27 to 29 GHz (dB) | <= -7 | -16.7 | -15.2 | -14.3 | -20.6 | -19.3 | met |
+| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 10.97 | 10.21 | 9.11 | 12.30 | 11.61 | met |
+| pae (%) | >= 18 | 27.9 | 26.6 | 20.6 | 33.3 | 27.9 | met |
+| k, least Rollett K, 1 to 60 GHz | > 1 | 1.62 | 1.80 | 1.93 | 1.41 | 1.45 | met |
+| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.734 | 0.740 | 0.736 | 0.732 | 0.729 | met |
+| s11, worst 27 to 29 GHz (dB) | <= -7 | -16.8 | -15.2 | -14.4 | -20.8 | -19.4 | met |
 | iq, quiescent supply current (mA) | <= 8 | 6.80 | | | | | met |
 | settle, bias error from 50 ns after enable (%) | <= 5 | 0.14 | 0.30 | 0.69 | 0.17 | 0.05 | met |
 | share, worst of the four cells, 30 samples (%) | <= 10 | 7.14 | | | | | met |
 | model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.11 | 0.01 | 0.07 | 0.07 | 0.14 | met |
 | model_pout_target, the same, project row | <= 0.2 | 0.11 | 0.01 | 0.07 | 0.07 | 0.14 | met |
-| model_am_am, model against transistors, -20 to +10 dBm (dB), project row | <= 0.3 | 0.074 | 0.073 | 0.048 | 0.068 | 0.072 | met |
-| model_am_pm, the same for AM-PM (degrees), project row | <= 2 | 1.18 | 0.90 | 0.86 | 1.21 | 1.51 | met |
-| pout_target, output power at 2 dBm in (dBm), project row | >= 9 | 10.99 | 10.23 | 9.12 | 12.32 | 11.63 | met |
-| pae_target (%), project row | >= 21 | 27.9 | 26.6 | 20.6 | 33.4 | 27.9 | open at ss_hot |
+| model_am_am, model against transistors, -20 to +10 dBm (dB), project row | <= 0.3 | 0.075 | 0.067 | 0.050 | 0.070 | 0.069 | met |
+| model_am_pm, the same for AM-PM (degrees), project row | <= 2 | 1.21 | 0.96 | 0.87 | 1.21 | 1.51 | met |
+| pout_target, output power at 2 dBm in (dBm), project row | >= 9 | 10.97 | 10.21 | 9.11 | 12.30 | 11.61 | met |
+| pae_target (%), project row | >= 21 | 27.9 | 26.6 | 20.6 | 33.3 | 27.9 | open at ss_hot |
 | iq_target (mA), project row | <= 7 | 6.80 | | | | | met |
-| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 8.55 | 6.45 | 6.17 | 9.52 | 8.82 | open |
-| oip3_tr, two tones 100 MHz apart at -25 dBm a tone, transistors (dBm), project row | >= 17 | 15.1 | 12.7 | 13.5 | 16.4 | 18.3 | open |
-| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 7.75 | 5.25 | 5.63 | 8.70 | 8.61 | missed |
+| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 8.57 | 6.61 | 6.22 | 9.52 | 8.83 | open |
+| oip3_tr, two tones 100 MHz apart at -25 dBm a tone, transistors (dBm), project row | >= 17 | 15.5 | 13.0 | 13.6 | 16.8 | 18.4 | open |
+| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 7.77 | 5.38 | 5.68 | 8.70 | 8.62 | missed |
 | oip3, model's two-tone sweep (dBm), stretch | >= 17 | 12.1 | 9.0 | 11.2 | 12.4 | 15.2 | missed |
-| mu, least Edwards-Sinsky mu, 1 to 60 GHz, project row | >= 1.05 | 1.030 | 1.037 | 1.041 | 1.021 | 1.023 | open |
-| mu_band, least mu, 4 to 60 GHz, project row | >= 1.05 | 1.030 | 1.037 | 1.041 | 1.021 | 1.023 | open |
-| vce_ratio, common-base over common-emitter peak-to-peak Vce, project row | <= 1.3 | 2.48 | 2.53 | 2.21 | 2.41 | 2.30 | open |
-| vcas_sag, worst cascode-base node from idle to 10 dBm in (mV), project row | <= 50 | 252 | 185 | 286 | 195 | 365 | open |
+| mu, least Edwards-Sinsky mu, 1 to 60 GHz, project row | >= 1.05 | 1.030 | 1.037 | 1.041 | 1.020 | 1.022 | open |
+| mu_band, least mu, 4 to 60 GHz, project row | >= 1.05 | 1.030 | 1.037 | 1.041 | 1.020 | 1.022 | open |
+| vce_ratio, common-base over common-emitter peak-to-peak Vce, project row | <= 1.3 | 2.49 | 2.54 | 2.21 | 2.39 | 2.29 | open |
+| vcas_sag, worst cascode-base node from idle to 10 dBm in (mV), project row | <= 50 | 251 | 185 | 285 | 195 | 365 | open |
 | vcas itself from idle to 10 dBm in (mV), printed | | 14 | 6 | 34 | 30 | 65 | |
-| vcb_pk_drive10, largest Vcb at 10 dBm in (V), project row | <= 2.5 | 2.57 | 2.29 | 2.15 | 3.00 | 2.85 | open |
+| vcb_pk_drive10, largest Vcb at 10 dBm in (V), project row | <= 2.5 | 2.56 | 2.29 | 2.15 | 3.00 | 2.85 | open |
 | det_vbe_rev, detector followers' reverse Vbe at 2 dBm in (V), project row | <= 0.5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.02 | met |
 | det_vbe_rev_drive10, the same at 10 dBm in (V), project row | <= 0.5 | 0.27 | 0.12 | 0.14 | 0.44 | 0.44 | met |
-| ioff, supply current with pd high (uA), project row | <= 10 | 2.11 | 1.82 | 3.22 | 1.72 | 2.24 | met |
+| ioff, supply current with pd high (uA), project row | <= 10 | 2.10 | 1.82 | 3.23 | 1.72 | 2.24 | met |
 | pd_vbe_rev, largest reverse Vbe with pd high (V), project row | <= 0.5 | 0.14 | 0.15 | 0.15 | 0.13 | 0.13 | met |
 | pd_vce, largest Vce with pd high (V), project row | <= 2.0 | 2.50 | 2.38 | 2.38 | 2.63 | 2.63 | open |
-| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 9.0 | 6.6 | 8.7 | 15.8 | 19.0 | met |
+| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 8.7 | 5.8 | 8.7 | 16.2 | 21.3 | met, see below |
 | det_current, detector idle current (uA), project row | <= 200 | 126 | 97 | 126 | 126 | 173 | met |
-| det_tap_loss, output taken by the detector's tap at +10 dBm (dB), project row | <= 0.1 | 0.005 | 0.007 | 0.007 | 0.004 | 0.004 | met |
+| det_tap_loss, output taken by the detector's tap at +10 dBm (dB), project row | <= 0.1 | 0.005 | 0.006 | 0.007 | 0.004 | 0.004 | met |
 | det_offset, sigma of det - det_ref, 30 samples (mV), stretch | <= 4.6 | 3.48 | | | | | met |
 
-The emitter coil of 32 pH gives ss_hot 9.12 dBm, while the transistors' own 1 dB point is low at
-the slow corners (6.2 dBm at ss_hot). PAE at ss_hot is 0.42 points short of its 21 % target; the
+The emitter coil of 32 pH gives ss_hot 9.11 dBm, while the transistors' own 1 dB point is low at
+the slow corners (6.2 dBm at ss_hot). PAE at ss_hot is 0.41 points short of its 21 % target; the
 drawn detector with its larger tap took 0.26 points of it against the sign-off run of the
 schematic detector. The common-base HBT still takes 2.2 to 2.5 times the common-emitter one's
 swing, and under 10 dBm drive its rectified base current pulls the cascode bases 185 to 365 mV
 down behind their feeds, while vcas itself holds within 65 mV. The model now follows the
 transistors within 0.08 dB and 1.5 degrees over the stepped levels, so its own OP1dB and OIP3
-rows read what the transistors do. The planted circuit fault (pa_outmatch's series capacitor a
+rows read what the transistors do. The driven loop steps are not converged in the bench's time
+step: a 2 % smaller step limit took the worst of them at ff_hot from 21.3 to 10.3 % (pending
+`loops_drive_step`). The planted circuit fault (pa_outmatch's series capacitor a
 tenth of its size) is caught by `pout_tt`, and the planted bias fault (Rr with w and l
 exchanged) by `iq`.
 
 `signoff run signoff/pa_core.toml` on the drawn core alone ends SIGNOFF PASS: DRC clean, LVS
 matched, area 41,936 um2, its LEF abstract checked, the locked settle row met at tt, ss_cold and
-ff_hot, and both layout faults (a missing via under a ballast, one ballast drawn at another
+ff_hot, and both layout faults (a missing via under a ballast piece, one piece drawn at another
 width) caught by LVS. `signoff run signoff/pa_det.toml` on the drawn detector ends SIGNOFF PASS:
 DRC clean, LVS matched, area 5,427 um2, its LEF abstract checked, its idle current 124 to 129 uA
 at tt, ss_cold and ff_hot against 200 uA, and a replica column drawn on the detector's side caught
 by LVS.
 
-Other figures of the same run at tt: S21 at 28 GHz 10.5 dB, S22 -10.6 dB, S12 -25.3 dB, power
-gain at 2 dBm in 9.0 dB, Pdc 39.4 mW, vcas 2.11 V; the detector reads 0.281 V (det - det_ref) at
+Other figures of the same run at tt: S21 at 28 GHz 10.5 dB, S22 -10.5 dB, S12 -25.3 dB, power
+gain at 2 dBm in 9.0 dB, Pdc 39.2 mW, vcas 2.11 V; the detector reads 0.280 V (det - det_ref) at
 rated drive and 7.3 mV at -10 dBm output. The output at rated drive spreads 3.2 dB over the
-corners (9.12 dBm at ss_hot to 12.32 dBm at ff_cold). `make crossings` runs each block's shortest
+corners (9.11 dBm at ss_hot to 12.30 dBm at ff_cold). `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges (doc/crossings.md, on d02686e: no crossing
 under 9 dBm or 21 %), `make window` records the output at which the first HBT reaches 2.0 V
 (doc/window.md), and `make rugged` the ruggedness runs behind the datasheet's absolute maximum
@@ -137,8 +137,8 @@ under 0.4 V are open (`signoff/pending`).
 
 | group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| common-emitter, peak / least | 1.57 / 0.64 | 1.42 / 0.56 | 1.58 / 0.75 | 1.68 / 0.55 | 1.78 / 0.73 |
-| common-base, peak / least | 2.45 / 0.17 | 2.34 / 0.21 | 2.02 / 0.21 | 2.82 / 0.14 | 2.53 / 0.14 |
+| common-emitter, peak / least | 1.57 / 0.63 | 1.41 / 0.56 | 1.58 / 0.75 | 1.68 / 0.55 | 1.78 / 0.72 |
+| common-base, peak / least | 2.45 / 0.17 | 2.33 / 0.21 | 2.02 / 0.21 | 2.82 / 0.14 | 2.52 / 0.14 |
 
 ### Time on this machine (8 cores)
 

@@ -11,11 +11,13 @@ detector drawn and extracted.
 
 Every figure below names its source:
 
-- **extracted**: `signoff run signoff/pa.toml` on commit b34cf4e (every binding row met), with
+- **extracted**: `signoff run signoff/pa.toml` on commit f9850ea (every binding row met), with
   the Magic extractions of both drawn blocks, pa_core and pa_det (capacitance only), the core's
   straps placed at its ports, and the networks and coils around them as schematics;
-- **integration runs**: `make datasheet-runs` and `make rugged` on the same commit and the same
-  netlists, outside CI (doc/integration-runs.md, doc/rugged.md);
+- **integration runs**: `make datasheet-runs` and `make rugged` on commit b34cf4e, outside CI
+  (doc/integration-runs.md, doc/rugged.md). That core drew each cell's two halves apart, on
+  ballasts of their own, and its output at rated drive lay 0.01 to 0.02 dB above the present
+  one's; pa28 then held two 0 V meters, which the runs did not read;
 - **model**: the SystemVerilog model (`model/pa_model.sv`) with its parameters fitted at that
   corner in the sign-off run (doc/model.md).
 
@@ -120,7 +122,7 @@ an open-base figure. Their bases are held by 20 fF and a 2 kohm feed, so Vcb set
 and it stays under BVcbo's minimum with 0.47 V to spare at the worst corner and phase.
 
 The junction's rise above the ambient is an estimate. At ff_hot and rated drive the power bench
-gives 46.4 mW from the supply for 14.6 mW out and 1.6 mW in, so the 48 HBTs dissipate at most
+gives 46.3 mW from the supply for 14.5 mW out and 1.6 mW in, so the 48 HBTs dissipate at most
 33 mW between them, 0.69 mW each. With the kit's thermal resistance for an Nx=1 device (11.4 kK/W)
 each runs about 8 K above the ambient, 93 C at 85 C. Thermal coupling between devices was not
 modelled. The kit's own cell holds its emitter current at 1.3 times the column's peak against the
@@ -133,35 +135,35 @@ largest are over the five corners.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | least | largest | unit | source |
 |---|---|---|---|---|---|---|---|---|---|
-| output power at 2 dBm | 10.99 | 10.23 | 9.12 | 12.32 | 11.63 | 9.12 | 12.32 | dBm | extracted, power |
-| transducer gain at 2 dBm | 8.99 | 8.23 | 7.12 | 10.32 | 9.63 | 7.12 | 10.32 | dB | extracted, power |
-| PAE at 2 dBm | 27.9 | 26.6 | 20.6 | 33.4 | 27.9 | 20.6 | 33.4 | % | extracted, power |
-| supply power at 2 dBm | 39.4 | 33.7 | 32.0 | 46.5 | 46.4 | 32.0 | 46.5 | mW | extracted, power |
-| output power at 10 dBm | 14.38 | 13.55 | 12.85 | 15.76 | 15.21 | 12.85 | 15.76 | dBm | extracted, model bench's stepped run |
-| output 1 dB compression point, transistors | 8.55 | 6.45 | 6.17 | 9.52 | 8.82 | 6.17 | 9.52 | dBm | extracted, stepped run |
-| output 1 dB compression point, model beside them | 7.75 | 5.25 | 5.63 | 8.70 | 8.61 | 5.25 | 8.70 | dBm | model |
-| output third-order intercept, transistors, -25 dBm a tone, tones 100 MHz apart | 15.1 | 12.7 | 13.5 | 16.4 | 18.3 | 12.7 | 18.3 | dBm | extracted, two-tone runs |
+| output power at 2 dBm | 10.97 | 10.21 | 9.11 | 12.30 | 11.61 | 9.11 | 12.30 | dBm | extracted, power |
+| transducer gain at 2 dBm | 8.97 | 8.21 | 7.11 | 10.30 | 9.61 | 7.11 | 10.30 | dB | extracted, power |
+| PAE at 2 dBm | 27.9 | 26.6 | 20.6 | 33.3 | 27.9 | 20.6 | 33.3 | % | extracted, power |
+| supply power at 2 dBm | 39.2 | 33.5 | 31.8 | 46.2 | 46.3 | 31.8 | 46.3 | mW | extracted, power |
+| output power at 10 dBm | 14.37 | 13.52 | 12.85 | 15.76 | 15.19 | 12.85 | 15.76 | dBm | extracted, model bench's stepped run |
+| output 1 dB compression point, transistors | 8.57 | 6.61 | 6.22 | 9.52 | 8.83 | 6.22 | 9.52 | dBm | extracted, stepped run |
+| output 1 dB compression point, model beside them | 7.77 | 5.38 | 5.68 | 8.70 | 8.62 | 5.38 | 8.70 | dBm | model |
+| output third-order intercept, transistors, -25 dBm a tone, tones 100 MHz apart | 15.5 | 13.0 | 13.6 | 16.8 | 18.4 | 13.0 | 18.4 | dBm | extracted, two-tone runs |
 | output third-order intercept, model beside them | 12.1 | 9.0 | 11.2 | 12.4 | 15.2 | 9.0 | 15.2 | dBm | model |
-| output power at 2 dBm, model | 11.10 | 10.23 | 9.19 | 12.40 | 11.77 | 9.19 | 12.40 | dBm | model |
-| saturated output power (VSAT), model | 14.44 | 13.54 | 12.88 | 16.02 | 15.29 | 12.88 | 16.02 | dBm | model |
-| model error over -20 to +10 dBm, AM-AM | 0.074 | 0.073 | 0.048 | 0.068 | 0.072 | 0.048 | 0.074 | dB | model against extracted |
-| model error over -20 to +10 dBm, AM-PM | 1.18 | 0.90 | 0.86 | 1.21 | 1.51 | 0.86 | 1.51 | degrees | model against extracted |
-| small-signal S21 | 10.48 | 9.54 | 8.52 | 11.99 | 11.50 | 8.52 | 11.99 | dB | extracted, sparam |
-| S11, worst over 27 to 29 GHz | -16.7 | -15.2 | -14.3 | -20.6 | -19.3 | -20.6 | -14.3 | dB | extracted, sparam |
-| S22 | -10.6 | -10.1 | -9.4 | -11.4 | -11.0 | -11.4 | -9.4 | dB | extracted, sparam |
-| S12 | -25.3 | -25.4 | -25.9 | -24.9 | -25.2 | -25.9 | -24.9 | dB | extracted, sparam |
-| Rollett K, least over 1 to 60 GHz | 1.63 | 1.81 | 1.94 | 1.43 | 1.46 | 1.43 | 1.94 |  | extracted, sparam |
-| \|delta\|, largest over 1 to 60 GHz | 0.735 | 0.740 | 0.736 | 0.732 | 0.729 | 0.729 | 0.740 |  | extracted, sparam |
-| mu, least over 1 to 60 GHz | 1.030 | 1.037 | 1.041 | 1.021 | 1.023 | 1.021 | 1.041 |  | extracted, sparam |
+| output power at 2 dBm, model | 11.08 | 10.20 | 9.17 | 12.37 | 11.75 | 9.17 | 12.37 | dBm | model |
+| saturated output power (VSAT), model | 14.41 | 13.52 | 12.87 | 16.02 | 15.27 | 12.87 | 16.02 | dBm | model |
+| model error over -20 to +10 dBm, AM-AM | 0.075 | 0.067 | 0.050 | 0.070 | 0.069 | 0.050 | 0.075 | dB | model against extracted |
+| model error over -20 to +10 dBm, AM-PM | 1.21 | 0.96 | 0.87 | 1.21 | 1.51 | 0.87 | 1.51 | degrees | model against extracted |
+| small-signal S21 | 10.46 | 9.52 | 8.50 | 11.96 | 11.47 | 8.50 | 11.96 | dB | extracted, sparam |
+| S11, worst over 27 to 29 GHz | -16.8 | -15.2 | -14.4 | -20.8 | -19.4 | -20.8 | -14.4 | dB | extracted, sparam |
+| S22 | -10.5 | -10.1 | -9.4 | -11.4 | -11.0 | -11.4 | -9.4 | dB | extracted, sparam |
+| S12 | -25.3 | -25.3 | -25.9 | -24.9 | -25.2 | -25.9 | -24.9 | dB | extracted, sparam |
+| Rollett K, least over 1 to 60 GHz | 1.62 | 1.80 | 1.93 | 1.41 | 1.45 | 1.41 | 1.93 |  | extracted, sparam |
+| \|delta\|, largest over 1 to 60 GHz | 0.734 | 0.740 | 0.736 | 0.732 | 0.729 | 0.729 | 0.740 |  | extracted, sparam |
+| mu, least over 1 to 60 GHz | 1.030 | 1.037 | 1.041 | 1.020 | 1.022 | 1.020 | 1.041 |  | extracted, sparam |
 | quiescent supply current | 6.80 | 5.41 | 6.33 | 7.05 | 9.15 | 5.41 | 9.15 | mA | extracted, bias |
-| supply current, pd high | 2.11 | 1.82 | 3.22 | 1.72 | 2.24 | 1.72 | 3.22 | uA | extracted, bias |
+| supply current, pd high | 2.10 | 1.82 | 3.23 | 1.72 | 2.24 | 1.72 | 3.23 | uA | extracted, bias |
 | bias error 50 ns after enable | 0.14 | 0.30 | 0.69 | 0.17 | 0.05 | 0.05 | 0.69 | % | extracted, bias |
 | worst cell's share, 30 mismatch samples | 7.14 |  |  |  |  |  |  | % | extracted, bias |
 | vcas, idle | 2.11 | 2.00 | 2.09 | 2.15 | 2.28 | 2.00 | 2.28 | V | extracted, bias |
 | vcas shift from idle at 10 dBm in | 14 | 6 | 34 | 30 | 65 | 6 | 65 | mV | extracted, drive10 |
 | detector current, idle | 126 | 97 | 126 | 126 | 173 | 97 | 173 | uA | extracted, det |
-| output taken by the detector's tap at +10 dBm | 0.005 | 0.007 | 0.007 | 0.004 | 0.004 | 0.004 | 0.007 | dB | extracted, det |
-| det - det_ref at 2 dBm drive | 0.281 | 0.255 | 0.202 | 0.353 | 0.301 | 0.202 | 0.353 | V | extracted, power |
+| output taken by the detector's tap at +10 dBm | 0.005 | 0.006 | 0.007 | 0.004 | 0.004 | 0.004 | 0.007 | dB | extracted, det |
+| det - det_ref at 2 dBm drive | 0.280 | 0.255 | 0.202 | 0.352 | 0.300 | 0.202 | 0.352 | V | extracted, power |
 | det - det_ref offset, sigma of 30 samples | 3.48 |  |  |  |  |  |  | mV | extracted, det_idle |
 
 The transistors' output 1 dB compression point stays 0.5 to 3.8 dB under the 10 dBm that the
@@ -169,7 +171,7 @@ project aims at, lowest at the slow corners, where the 32 pH emitter coil that g
 rated drive lets the gain fall early. Their OIP3 stays under 17 dBm except at ff_hot
 (signoff/pending). The model follows the transistors within 0.08 dB and 1.5 degrees over every
 stepped level. Its OP1dB, read from its own sweep against its gain at -30 dBm, lies 0.2 to 1.2 dB
-under the transistors' because the gain is nearly flat near the 1 dB point, and its OIP3 lies 2.5
+under the transistors' because the gain is nearly flat near the 1 dB point, and its OIP3 lies 2.4
 to 4.3 dB under theirs because its droop starts softer at small signal (doc/model.md). mu is least
 at 56 to 60 GHz, where the output port reflects 0.95 to 0.96 behind the T-match's series arm; the
 damping branch holds it above 1.05 from 1 to 40 GHz. The quiescent current at ff_hot (9.15 mA)
@@ -280,17 +282,18 @@ less, and must not hold it between the rails (signoff/pending, `pd_band`).
 ## Detector
 
 The detector reads the 28 GHz level at rfout as det - det_ref, each into a 1 pF load. The curve
-below is from the whole amplifier, idle, with the level set at rfout.
+below is from the drawn detector beside the idle core, whose sinks bias it, with the level set at
+rfout (det bench).
 
 ![Detector transfer curve](ds_det.png)
 
 | level at rfout (dBm) | -10 | -5 | 0 | 5 | 10 |
 |---|---|---|---|---|---|
-| tt (mV) | 7.3 | 20.7 | 52.3 | 116.9 | 240.3 |
-| ss_cold (mV) | 8.6 | 23.6 | 57.1 | 123.8 | 249.5 |
-| ss_hot (mV) | 6.2 | 18.1 | 47.8 | 110.7 | 233.2 |
-| ff_cold (mV) | 8.4 | 23.1 | 56.2 | 121.8 | 245.5 |
-| ff_hot (mV) | 6.0 | 17.5 | 46.4 | 108.2 | 228.3 |
+| tt (mV) | 7.3 | 20.7 | 52.3 | 117.1 | 240.6 |
+| ss_cold (mV) | 8.6 | 23.7 | 57.3 | 124.0 | 249.9 |
+| ss_hot (mV) | 6.2 | 18.1 | 47.8 | 110.9 | 233.2 |
+| ff_cold (mV) | 8.4 | 23.1 | 56.3 | 121.9 | 245.6 |
+| ff_hot (mV) | 6.0 | 17.6 | 46.5 | 108.3 | 228.4 |
 
 The tap is 12.6 fF, so that the followers' bases see about a third of the output swing and no
 follower's junction sees more than 0.5 V of reverse Vbe at 10 dBm drive (0.44 V at ff_cold and

@@ -1,25 +1,25 @@
 # Design notes
 
 The present cut's sizes are tabled below with the figures they give, from the sign-off run of
-b34cf4e (`signoff run signoff/pa.toml`, both drawn blocks extracted, the networks around them as
+f9850ea (`signoff run signoff/pa.toml`, both drawn blocks extracted, the networks around them as
 schematics). Earlier sizes and their figures are kept only in the failure notes that follow,
 each with its cause and fix. The layout's own failures are in layout-notes.md, the benches' in
 bench-notes.md and the bias loops' in loop-notes.md.
 
 ## Sizes and what they give
 
-| block | part | size | reason | figure (b34cf4e) |
+| block | part | size | reason | figure (f9850ea) |
 |---|---|---|---|---|
 | pa_unit | common-emitter HBTs | six Nx=1 a cell in two halves of three, joined at eb, four cells | six area draws on one ballast node; 1.7 mA an emitter at rated drive, under 2 mA | share 7.14 % at tt, worst of 30 samples |
-| pa_unit | ballast XrEa, XrEb | 21.5 ohm (rppd 12/0.73 um) under each half, 10.75 ohm a cell, each with a 1 pF bypass | 0.6 VT at quiescent current, so it does not pull the array to class B | op1db_tr 8.55 dBm at tt |
-| pa_unit | cascode base | XRd 2 kohm, XCcb 20 fF | the bases follow part of the collector swing | vce_ratio 2.21 to 2.53 |
+| pa_unit | ballast XrEa, XrEb | 21.5 ohm (rppd 12/0.73 um) under each half, 10.75 ohm a cell, each with a 1 pF bypass | 0.6 VT at quiescent current, so it does not pull the array to class B | op1db_tr 8.57 dBm at tt |
+| pa_unit | cascode base | XRd 2 kohm, XCcb 20 fF | the bases follow part of the collector swing | vce_ratio 2.21 to 2.54 |
 | pa_core | base feed XRf | 584 ohm | takes about 4 % of the drive | |
 | pa_bias | reference | 210 uA PTAT (M3 33.6 um) with 70 uA Vbe/R (M6 14.7 um) | PTAT weight for the slow hot corner | iq 6.80 mA at tt |
 | pa_bias | vcas follower | Mu 120 um, Mf 36 um, sinks 8 x Qs, XCx 3 pF | headroom at 2.375 V | vcas moves 6 to 65 mV at 10 dBm drive |
-| pa28 | emitter coil | 32 pH | the transducer gain that 9 dBm at ss_hot needs | Pout 9.12 dBm, PAE 20.6 % at ss_hot |
-| pa_inmatch | L-match and stabiliser | 320 pH shunt, 1 pF block, 60 ohm with 0.8 pF, 600 ohm with 0.1 pF, 4.3 ohm stopper | match with K above 1 at ff_cold | S11 at most -14.3 dB, K at least 1.43 |
-| pa_outmatch | choke and T-match | 210 pH, 2 pF, 541 pH, 292 fF | 95 ohm at the core's coll port | Pout 9.12 to 12.32 dBm |
-| pa_outmatch | damping branch | 75 ohm with 2 nH and 16 fF | damps the output port from 4 to 40 GHz | delta at most 0.740, mu_band 1.021 at worst (56 to 60 GHz) |
+| pa28 | emitter coil | 32 pH | the transducer gain that 9 dBm at ss_hot needs | Pout 9.11 dBm, PAE 20.6 % at ss_hot |
+| pa_inmatch | L-match and stabiliser | 320 pH shunt, 1 pF block, 60 ohm with 0.8 pF, 600 ohm with 0.1 pF, 4.3 ohm stopper | match with K above 1 at ff_cold | S11 at most -14.4 dB, K at least 1.41 |
+| pa_outmatch | choke and T-match | 210 pH, 2 pF, 541 pH, 292 fF | 95 ohm at the core's coll port | Pout 9.11 to 12.30 dBm |
+| pa_outmatch | damping branch | 75 ohm with 2 nH and 16 fF | damps the output port from 4 to 40 GHz | delta at most 0.740, mu_band 1.020 at worst (56 to 60 GHz) |
 | pa_det | tap and followers | 12.6 fF, four Nx=1 a side | a third of the output swing at bd, reverse Vbe under 0.5 V at 10 dBm | 0.44 V at 10 dBm, 7.3 mV at -10 dBm, offset sigma 3.48 mV |
 
 # Failures met, with cause and fix

@@ -84,3 +84,10 @@ well damped at every corner, with or without drive, and no compensation capacito
   the 10 uA step moved it by only 0.3 mV in that window. Fix: the driven steps wait 20 ns, the
   driven vcas step is 50 uA, and the bench runs at the power bench's tolerances (reltol 1e-4,
   trtol 1). At ff_cold it then read 0.07 % for a 36 mV step.
+- The driven steps at ff_hot are not converged in the bench's step. With the step limit at 0.98 of
+  a fiftieth of a period the driven vcas step read 10.3 % against 21.3 %, and the driven mirror
+  step 14.8 % against 8.2 % (f9850ea, extracted; 10.6 and 14.9 % against 20.2 and 8.2 % on
+  7d14792). Removing two 0 V sources from pa28, an exact short, moved the vcas figure from 20.2 to
+  21.3 %. Cause: not traced; halving and quartering the step at ff_cold had moved the driven
+  figures by under 2 points. Not mended: every reading stays under the 23 % rows, and the rows'
+  figures stand as undecided in signoff/pending (`loops_drive_step`).

@@ -85,31 +85,33 @@ where the load stood at 11 to 12 on 8 cores.
 
 ## Results
 
-Parameters and errors from the model bench in the sign-off run of b34cf4e (`signoff run
+Parameters and errors from the model bench in the sign-off run of f9850ea (`signoff run
 signoff/pa.toml`, both drawn blocks extracted). The fit is `model/fit.py`'s, and the model's
 figures are from the model in Icarus. The model's first figures, from the offline fit of the stepped
 records of 696f31a and the model bench on 42b2df3 (tt, ss_hot, ff_cold), were taken before the
-detector was drawn. They differ from these by up to 0.5 dB in OIP3 and 0.12 dB in OP1dB, the
-transistors' own included, because the drawn detector and its larger tap load the output
-otherwise.
+detector was drawn. They differ from the sign-off run of b34cf4e by up to 0.5 dB in OIP3 and
+0.12 dB in OP1dB, the transistors' own included, because the drawn detector and its larger tap
+load the output otherwise. Against that run the present core, whose cells' halves share their
+emitter node, moves the transistors' OIP3 by up to 0.4 dB (tt, ff_cold) and their OP1dB by up to
+0.16 dB (ss_cold), while its Pout at 2 dBm moves by 0.02 dB at most.
 
 | corner | GAIN | VSAT (Psat) | P | DROOP | A_DROOP (V) | PHI_SOFT (deg) | A_SOFT (V) | PHI_SAT (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.360 (10.53 dB) | 1.667 V (14.44 dBm) | 2.49 | 0.141 | 0.150 | 5.4 | 0.175 | -9.8 |
-| ss_cold | 3.025 (9.61 dB) | 1.503 V (13.54 dBm) | 2.84 | 0.139 | 0.112 | 8.6 | 0.195 | -12.0 |
-| ss_hot | 2.672 (8.54 dB) | 1.393 V (12.88 dBm) | 3.40 | 0.166 | 0.185 | 8.2 | 0.242 | 2.0 |
-| ff_cold | 4.008 (12.06 dB) | 2.000 V (16.02 dBm) | 1.74 | 0.118 | 0.118 | 6.2 | 0.179 | -36.7 |
-| ff_hot | 3.765 (11.51 dB) | 1.838 V (15.29 dBm) | 2.92 | 0.277 | 0.320 | 0.6 | 0.057 | -8.9 |
+| tt | 3.350 (10.50 dB) | 1.662 V (14.41 dBm) | 2.50 | 0.141 | 0.150 | 5.5 | 0.175 | -9.4 |
+| ss_cold | 3.010 (9.57 dB) | 1.500 V (13.52 dBm) | 2.87 | 0.138 | 0.114 | 8.6 | 0.190 | -11.2 |
+| ss_hot | 2.665 (8.51 dB) | 1.392 V (12.87 dBm) | 3.40 | 0.165 | 0.184 | 8.3 | 0.243 | 2.2 |
+| ff_cold | 3.995 (12.03 dB) | 1.999 V (16.02 dBm) | 1.74 | 0.118 | 0.118 | 6.3 | 0.179 | -37.0 |
+| ff_hot | 3.753 (11.49 dB) | 1.834 V (15.27 dBm) | 2.95 | 0.278 | 0.321 | 0.7 | 0.058 | -8.8 |
 
 The model against the transistors at the 14 stepped levels, rms / largest, and at the rated drive:
 
 | corner | AM-AM (dB, row 0.3) | AM-PM (deg, row 2) | Pout at 2 dBm, transistors (dBm) | model (dBm) | model_pout (dB) |
 |---|---|---|---|---|---|
-| tt | 0.032 / 0.074 | 0.72 / 1.18 | 10.99 | 11.10 | 0.11 |
-| ss_cold | 0.044 / 0.073 | 0.61 / 0.90 | 10.23 | 10.23 | 0.01 |
-| ss_hot | 0.022 / 0.048 | 0.44 / 0.86 | 9.12 | 9.19 | 0.07 |
-| ff_cold | 0.043 / 0.068 | 0.72 / 1.21 | 12.32 | 12.40 | 0.07 |
-| ff_hot | 0.027 / 0.072 | 0.77 / 1.51 | 11.63 | 11.77 | 0.14 |
+| tt | 0.033 / 0.075 | 0.73 / 1.21 | 10.97 | 11.08 | 0.11 |
+| ss_cold | 0.041 / 0.067 | 0.65 / 0.96 | 10.21 | 10.20 | 0.01 |
+| ss_hot | 0.022 / 0.050 | 0.44 / 0.87 | 9.11 | 9.17 | 0.07 |
+| ff_cold | 0.043 / 0.070 | 0.73 / 1.21 | 12.30 | 12.37 | 0.07 |
+| ff_hot | 0.026 / 0.069 | 0.77 / 1.51 | 11.61 | 11.75 | 0.14 |
 
 The previous Rapp model left 0.23 to 0.45 dB of AM-AM at worst and followed the phase only up
 to its turn. The AM-AM error now stays under 0.08 dB and the AM-PM error under 1.6 degrees at
@@ -117,11 +119,11 @@ every level and corner.
 
 | corner | OP1dB, model (dBm) | model at the stepped levels (dBm) | transistors (dBm) | OIP3, model (dBm) | transistors (dBm) |
 |---|---|---|---|---|---|
-| tt | 7.75 | 8.26 | 8.55 | 12.1 | 15.1 |
-| ss_cold | 5.25 | 6.61 | 6.45 | 9.0 | 12.7 |
-| ss_hot | 5.63 | 6.03 | 6.17 | 11.2 | 13.5 |
-| ff_cold | 8.70 | 9.20 | 9.52 | 12.4 | 16.4 |
-| ff_hot | 8.61 | 8.68 | 8.82 | 15.2 | 18.3 |
+| tt | 7.77 | 8.28 | 8.57 | 12.1 | 15.5 |
+| ss_cold | 5.38 | 6.71 | 6.61 | 9.0 | 13.0 |
+| ss_hot | 5.68 | 6.07 | 6.22 | 11.2 | 13.6 |
+| ff_cold | 8.70 | 9.20 | 9.52 | 12.4 | 16.8 |
+| ff_hot | 8.62 | 8.68 | 8.83 | 15.2 | 18.4 |
 
 The model's OP1dB read at the stepped levels lies within 0.25 dB of the transistors'. Read from
 its own sweep, it lies 0.2 to 1.2 dB lower, because the droop has already taken 0.05 dB at
