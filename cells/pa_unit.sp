@@ -16,8 +16,8 @@ XqE3b midb b eb gnd npn13G2 Nx=1
 * BALLAST
 * 10.75 ohm, a 21.5 ohm piece under each half, drops 16 mV = 0.6 VT at the cell's quiescent
 * 1.44 mA. Its DC drop grows with the class-AB current and pulls the array towards class B, so the
-* share row is held by the cell's six draws and not by a larger drop. Twice the drop on a half of
-* three met the row but took OP1dB at tt from 8.55 to 4.86 dBm.
+* share row is held by the cell's six draws and not by a larger drop. 43 ohm on a half of three met
+* the row, but with the slow corner's gain bought back it took OP1dB at tt from 8.55 to 4.86 dBm.
 XrEa eb e gnd rppd w=12u l=0.73u              $ 12 um wide for 1.75 mA DC at rated drive
 XcEa eb e cap_cmim w=15.6u l=42.7u            $ 1 pF under its half, 5.7 ohm at 28 GHz, RC 43 ps
 XrEb eb e gnd rppd w=12u l=0.73u

@@ -142,11 +142,12 @@ under 0.4 V are open (`signoff/pending`).
 
 ### Time on this machine (8 cores)
 
-`signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted blocks. The whole of `.ci/run` on a clean clone of
-commit 934d08d with an empty HOME took 2095 s, over the 25 minutes that CI must hold: 30 s of
-unit tests, 2030 s for `signoff run signoff/pa.toml` (SIGNOFF OPEN, with the same figures as the
-sign-off run of b34cf4e), 17 s for pa_core and 12 s for pa_det (both SIGNOFF PASS). The model
-bench at ss_hot is the longest path (1698 s for its stepped run). The drawn detector's extraction
+`signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted blocks. The
+whole of `.ci/run` on a clean clone of commit 5e872ba with an empty HOME took 2186 s, over the
+25 minutes that CI must hold: 44 s of unit tests, 2105 s for `signoff run signoff/pa.toml`
+(SIGNOFF OPEN, every row's figure the same as in the sign-off run of f9850ea), 17 s for pa_core
+and 11 s for pa_det (both SIGNOFF PASS). The model bench at ss_hot took 1206 s of it, and the
+eight cores stayed busy with the other runs to the end. The drawn detector's extraction
 made every timepoint about 45 % dearer: the power bench at tt on an idle machine took 166 s of
 transient time with it and 118 s with the detector's schematic, for the same 46,000 timepoints
 (signoff/pending, `ci_time`).
@@ -203,9 +204,10 @@ transistors' turn (doc/model.md); `make layout` writes LEF abstracts of both dra
 The present cut, against the fifth: the two halves of each cell share their emitter node through
 a TopMetal2 track over the bypass caps, so the array is four ballasted cells of six emitters, and
 the share row reads each of them. A half of three emitters on its own ballast had read 11.80 %,
-past the share row, and a larger ballast that held it took the transistors' OP1dB at tt from
-8.55 to 4.86 dBm (doc/design-notes.md). pa28 holds its blocks and the wires between them and no
-source: the det bench places the detector beside the core on meters of its own.
+past the share row, and a 43 ohm ballast that held it, with the slow corner's gain bought back,
+took the transistors' OP1dB at tt from 8.55 to 4.86 dBm (doc/design-notes.md). pa28 holds its
+blocks and the wires between them and no source: the det bench places the detector beside the
+core on meters of its own.
 
 ## Commands
 
@@ -284,4 +286,5 @@ against the 21 % target); mu above 45 GHz; the stack's share of the swing, the c
 and Vcb at 10 dBm drive; the Vce of the bias block's HBTs in power-down; the common-base Vce range
 at rated drive and the output's 3.2 dB spread over the corners; a band of pd between about 0.74
 and 1.05 V in which the bias relaxes on and off; the quiescent current at ff_hot (9.15 mA); the
-window's detector readings, taken before the detector was drawn; and the stress rows outside CI.
+window's detector readings, taken before the detector was drawn; the loops bench's driven steps,
+which are not converged in its time step; and the stress rows outside CI.

@@ -40,7 +40,8 @@ blocks around the core are always schematics.
   current at the same drop. On the schematic core, where the HBTs keep their names, a scratch deck
   that sums each cell's common-emitter emitter currents read 6.62 % at worst over seeds 1 to 30
   where the drops read 6.12 % (`signoff sim --schematic`; the schematic's device order gives
-  other draws than the extraction's, so its samples are not the drawn core's).
+  other draws than the extraction's, so its samples are not the drawn core's). The same deck's
+  halves of three, summed apart, read up to 15.4 % from the mean half.
 - The share row first summed the drops of a cell's two halves while each half had a ballast of
   its own, so it judged pairs that shared no node and hid the worst half (11.80 % against 7.16 %
   read as pairs). It now reads each pa_unit instance, and a cell's halves share eb.

@@ -270,7 +270,9 @@ reverse Vbe, as the power bench now does.
   and bypass caps under its halves, and the halves are joined by a TopMetal2 track over the caps.
   Worst cell 7.14 % at sample 18 of 30 and 7.69 % in 300 samples (bias bench at tt, extracted).
   Joining the halves of the old extraction by 1 mohm moved Pout at tt by nothing (10.9902 dBm),
-  and the drawn tracks by 0.016 dB.
+  and the drawn tracks by 0.016 dB. A half of three, which no ballast of its own now sets, reads up
+  to 15.4 % from the mean half over seeds 1 to 30 on the schematic core (its three emitter
+  currents summed), where the cells read 6.6 %.
 - A PTAT-only reference moved the array current -23 % to +31 % over the corners, outside 0.75 to
   1.35. Fix: a Vbe/R current added to the PTAT current; 0.86 to 1.21 of typical (bias bench, five
   corners).
