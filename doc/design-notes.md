@@ -154,6 +154,10 @@ extraction of the earlier floorplan, "half-cell core" that of the interleaved on
   sim` of a scratch copy on the sources of a544061, both blocks extracted) read 10.9914 dBm
   against the sign-off run's 10.9902 dBm and 27.89 % against 27.89 %: 0.001 dB.
 
+- **Convergence with the cells' halves joined.** The same scratch copy on the sources of df30e1c
+  read 10.9742 dBm against the sign-off run's 10.9740 dBm (f9850ea) and 27.882 % against
+  27.881 %: 0.0002 dB.
+
 ### Load line and stack height
 Each HBT may use 0.4 to 2.0 V, the emitter node sits near 0.05 V and the collector's DC is vcc
 less a few mV in the choke. The collector's peak swing is therefore at most vcc - 0.85 V (both
