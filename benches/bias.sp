@@ -30,12 +30,12 @@ Vzero zero 0 0                        $ ground as a node, for the probes
 set num_threads=1
 
 * The array's current is the choke's, read as the branch current of its inner inductor: a source
-* in the collector feed would have to sit inside pa_outmatch. Each cell's share is read as its
-* ballast's drop against the mean drop of the four, since the ballast nets keep their names in
-* the extracted core where single HBTs do not. The four ballasts are alike, so the spread needs
-* no resistor value. Note that the drop cannot see the part of a cell's deviation that its own
-* ballast's mismatch causes. Every node is kept (no save), so that the probes below name each node
-* once.
+* in the collector feed would have to sit inside pa_outmatch. Each half cell's share is read as
+* its own ballast's drop against the mean drop of the eight, since the ballast nets keep their
+* names in the extracted core where single HBTs do not. The eight ballasts are alike, so the
+* spread needs no resistor value. Note that the drop cannot see the part of a half cell's
+* deviation that its own ballast's mismatch causes. Every node is kept (no save), so that the
+* probes below name each node once.
 
 * RUN 1: ENABLE FROM PD WITH VCC UP
 * Judged from 60 ns, exactly 50 ns after pd falls, to 180 ns; the final value is the mean over
@@ -45,19 +45,17 @@ rusage trantime tranpoints
 
 * PROBES
 * Every HBT as its group, collector, base and emitter: 0 common-emitter, 1 common-base, 2 bias
-* block, 3 detector; zero is ground. The cells are read under pa28 by their extracted names
-* (xdut.xcore.xu1_mida), because signoff renames a drawn cell's inner nets only below an instance
+* block, 3 detector; zero is ground. The half cells are read under pa28 by their extracted names
+* (xdut.xcore.xu1a_mid), because signoff renames a drawn cell's inner nets only below an instance
 * that the deck itself places. Each pa_unit instance is a unit of the share row.
-set units = ( xdut.xcore.xu1_ xdut.xcore.xu2_ xdut.xcore.xu3_ xdut.xcore.xu4_ )
+set units = ( xdut.xcore.xu1a_ xdut.xcore.xu1b_ xdut.xcore.xu2a_ xdut.xcore.xu2b_ xdut.xcore.xu3a_ xdut.xcore.xu3b_ xdut.xcore.xu4a_ xdut.xcore.xu4b_ )
 set mid = mid
 set eb = eb
 set cb = cb
 set hbts = ( )
 foreach u $units
-  foreach s a b
-    set hbts = ( $hbts 0 $u$mid$s xdut.core_rfb $u$eb )
-    set hbts = ( $hbts 1 xdut.core_coll $u$cb$s $u$mid$s )
-  end
+  set hbts = ( $hbts 0 $u$mid xdut.core_rfb $u$eb )
+  set hbts = ( $hbts 1 xdut.core_coll $u$cb $u$mid )
 end
 * Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbla-b, Qd1a-b, Qd2a-b, Qsa-h
 set hbts = ( $hbts 2 xdut.xcore.xbias_nb xdut.xcore.xbias_nb zero )
@@ -84,7 +82,7 @@ meas tran r1_ioff_a avg isup from=8n to=9.9n
 meas tran r1_ioff_b avg isup from=250n to=300n
 meas tran r1_iaoff_a avg iarr from=8n to=9.9n
 meas tran r1_iaoff_b avg iarr from=250n to=300n
-let drop = vector(4)*0
+let drop = vector(8)*0
 let n = 0
 foreach u $units
   let ballast = v($u$eb) - v(xdut.core_emit)

@@ -29,10 +29,10 @@ let tmax = tper/100
 
 * PROBES
 * Every HBT as its group, collector, base and emitter: 0 common-emitter, 1 common-base, 2 bias
-* block, 3 detector; zero is ground. The cells are read under pa28 by their extracted names
-* (xdut.xcore.xu1_mida), because signoff renames a drawn cell's inner nets only below an instance
+* block, 3 detector; zero is ground. The half cells are read under pa28 by their extracted names
+* (xdut.xcore.xu1a_mid), because signoff renames a drawn cell's inner nets only below an instance
 * that the deck itself places. The HBTs are read at the core's own ports, inside the straps.
-set cells = ( u1 u2 u3 u4 )
+set cells = ( u1a u1b u2a u2b u3a u3b u4a u4b )
 set mid = mid
 set eb = eb
 set cb = cb
@@ -42,10 +42,8 @@ foreach c $cells
 end
 set hbts = ( )
 foreach u $units
-  foreach s a b
-    set hbts = ( $hbts 0 $u$mid$s xdut.core_rfb $u$eb )
-    set hbts = ( $hbts 1 xdut.core_coll $u$cb$s $u$mid$s )
-  end
+  set hbts = ( $hbts 0 $u$mid xdut.core_rfb $u$eb )
+  set hbts = ( $hbts 1 xdut.core_coll $u$cb $u$mid )
 end
 * Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbla-b, Qd1a-b, Qd2a-b, Qsa-h
 set hbts = ( $hbts 2 xdut.xcore.xbias_nb xdut.xcore.xbias_nb zero )
@@ -63,7 +61,7 @@ set hbts = ( $hbts 3 vcc xdut.xdet.bd xdut.idet )
 set hbts = ( $hbts 3 vcc xdut.xdet.br xdut.idet_ref )
 
 * IDLE
-* The DC of vcas and of each half's cascode base, over 140 whole periods.
+* The DC of vcas and of each half cell's cascode base, over 140 whole periods.
 alter vdrv = 0
 tran 10p 20n 0 50p
 rusage trantime tranpoints
@@ -71,10 +69,8 @@ meas tran vcas_idle avg v(xdut.xcore.vcas) from=15n to=20n
 set vcas_idle_v = "$&vcas_idle"
 set cb_idle = ( )
 foreach u $units
-  foreach s a b
-    meas tran cb_mean avg v($u$cb$s) from=15n to=20n
-    set cb_idle = ( $cb_idle $&cb_mean )
-  end
+  meas tran cb_mean avg v($u$cb) from=15n to=20n
+  set cb_idle = ( $cb_idle $&cb_mean )
 end
 destroy all
 
@@ -110,24 +106,22 @@ let vce_pk_det_v = vce_pk[3]
 let vcb_pk_det_v = vcb_pk[3]
 let vcb_pk_v = vecmax(vcb_pk)
 
-* SWING OF EACH HALF
+* SWING OF EACH HALF CELL
 * Peak to peak over the measured periods, common-base against common-emitter. swing_ratio
-* divides the largest swings of the two roles, vce_ratio is the largest ratio of one half.
+* divides the largest swings of the two roles, vce_ratio is the largest ratio of one half cell.
 let vce_pp_ce_v = 0
 let vce_pp_cb_v = 0
 let vce_ratio = 0
 foreach c $cells
-  foreach s a b
-    let ce = v(xdut.xcore.x{$c}_mid$s) - v(xdut.xcore.x{$c}_eb)
-    let cb = v(xdut.core_coll) - v(xdut.xcore.x{$c}_mid$s)
-    meas tran pp_ce pp ce from=$&tsettle to=$&tstop
-    meas tran pp_cb pp cb from=$&tsettle to=$&tstop
-    echo "vce_pp_ce_{$c}{$s}_v = $&pp_ce"
-    echo "vce_pp_cb_{$c}{$s}_v = $&pp_cb"
-    let vce_pp_ce_v = max(vce_pp_ce_v, pp_ce)
-    let vce_pp_cb_v = max(vce_pp_cb_v, pp_cb)
-    let vce_ratio = max(vce_ratio, pp_cb/pp_ce)
-  end
+  let ce = v(xdut.xcore.x{$c}_mid) - v(xdut.xcore.x{$c}_eb)
+  let cb = v(xdut.core_coll) - v(xdut.xcore.x{$c}_mid)
+  meas tran pp_ce pp ce from=$&tsettle to=$&tstop
+  meas tran pp_cb pp cb from=$&tsettle to=$&tstop
+  echo "vce_pp_ce_{$c}_v = $&pp_ce"
+  echo "vce_pp_cb_{$c}_v = $&pp_cb"
+  let vce_pp_ce_v = max(vce_pp_ce_v, pp_ce)
+  let vce_pp_cb_v = max(vce_pp_cb_v, pp_cb)
+  let vce_ratio = max(vce_ratio, pp_cb/pp_ce)
 end
 let swing_ratio = vce_pp_cb_v/vce_pp_ce_v
 
@@ -146,13 +140,11 @@ let vcas_sag_mv = abs(vcas_shift_mv)
 let cb_shift_mv = 0
 let k = 0
 foreach u $units
-  foreach s a b
-    let k = k + 1
-    meas tran cb_mean avg v($u$cb$s) from=$&tsettle to=$&tstop
-    let shift = 1e3*(cb_mean - $cb_idle[$&k])
-    if abs(shift) > abs(cb_shift_mv)
-      let cb_shift_mv = shift
-    end
+  let k = k + 1
+  meas tran cb_mean avg v($u$cb) from=$&tsettle to=$&tstop
+  let shift = 1e3*(cb_mean - $cb_idle[$&k])
+  if abs(shift) > abs(cb_shift_mv)
+    let cb_shift_mv = shift
   end
 end
 let cb_sag_mv = abs(cb_shift_mv)

@@ -31,9 +31,9 @@ let tmax = tper/100
 let tmeas = tstop - 20*tper
 
 * PROBES
-* The cells are read under pa28 by their extracted names (xdut.xcore.xu1_mida), because
+* The half cells are read under pa28 by their extracted names (xdut.xcore.xu1a_mid), because
 * signoff renames a drawn cell's inner nets only below an instance that the deck itself places.
-set cells = ( u1 u2 u3 u4 )
+set cells = ( u1a u2a u3a u4a u4b u3b u2b u1b )
 set mid = mid
 set eb = eb
 set units = ( )
@@ -42,7 +42,7 @@ foreach c $cells
 end
 set saved = ( )
 foreach u $units
-  set saved = ( $saved $u{$mid}a $u{$mid}b $u$eb )
+  set saved = ( $saved $u$mid $u$eb )
 end
 save v(rfout) i(vld) v(vcc) i(vvcc) v(det) v(det_ref) v(xdut.core_coll) v(xdut.idet) v(xdut.idet_ref)
 + v(xdut.xdet.bd) v(xdut.xdet.br) $saved
@@ -59,14 +59,12 @@ let vce_min_ce_v = 1e3
 let vce_pk_cb_v = -1e3
 let vce_min_cb_v = 1e3
 foreach u $units
-  foreach s a b
-    let ce = v($u$mid$s) - v($u$eb)
-    let cb = v(xdut.core_coll) - v($u$mid$s)
-    let vce_pk_ce_v = max(vce_pk_ce_v, vecmax(ce))
-    let vce_min_ce_v = min(vce_min_ce_v, vecmin(ce))
-    let vce_pk_cb_v = max(vce_pk_cb_v, vecmax(cb))
-    let vce_min_cb_v = min(vce_min_cb_v, vecmin(cb))
-  end
+  let ce = v($u$mid) - v($u$eb)
+  let cb = v(xdut.core_coll) - v($u$mid)
+  let vce_pk_ce_v = max(vce_pk_ce_v, vecmax(ce))
+  let vce_min_ce_v = min(vce_min_ce_v, vecmin(ce))
+  let vce_pk_cb_v = max(vce_pk_cb_v, vecmax(cb))
+  let vce_min_cb_v = min(vce_min_cb_v, vecmin(cb))
 end
 
 * bias block: Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbl, Qd1, Qd2, Qs
@@ -93,24 +91,22 @@ let d2 = v(vcc) - v(xdut.idet_ref)
 let vce_pk_det_v = max(vecmax(d1), vecmax(d2))
 let vce_min_det_v = min(vecmin(d1), vecmin(d2))
 
-* SWING OF EACH HALF
+* SWING OF EACH HALF CELL
 * Peak to peak over the 20 periods that the post step measures, common-base against
 * common-emitter; vce_ratio is the largest ratio of the eight.
 let vce_pp_ce_v = 0
 let vce_pp_cb_v = 0
 let vce_ratio = 0
 foreach c $cells
-  foreach s a b
-    let ce = v(xdut.xcore.x{$c}_mid$s) - v(xdut.xcore.x{$c}_eb)
-    let cb = v(xdut.core_coll) - v(xdut.xcore.x{$c}_mid$s)
-    meas tran pp_ce pp ce from=$&tmeas to=$&tstop
-    meas tran pp_cb pp cb from=$&tmeas to=$&tstop
-    echo "vce_pp_ce_{$c}{$s}_v = $&pp_ce"
-    echo "vce_pp_cb_{$c}{$s}_v = $&pp_cb"
-    let vce_pp_ce_v = max(vce_pp_ce_v, pp_ce)
-    let vce_pp_cb_v = max(vce_pp_cb_v, pp_cb)
-    let vce_ratio = max(vce_ratio, pp_cb/pp_ce)
-  end
+  let ce = v(xdut.xcore.x{$c}_mid) - v(xdut.xcore.x{$c}_eb)
+  let cb = v(xdut.core_coll) - v(xdut.xcore.x{$c}_mid)
+  meas tran pp_ce pp ce from=$&tmeas to=$&tstop
+  meas tran pp_cb pp cb from=$&tmeas to=$&tstop
+  echo "vce_pp_ce_{$c}_v = $&pp_ce"
+  echo "vce_pp_cb_{$c}_v = $&pp_cb"
+  let vce_pp_ce_v = max(vce_pp_ce_v, pp_ce)
+  let vce_pp_cb_v = max(vce_pp_cb_v, pp_cb)
+  let vce_ratio = max(vce_ratio, pp_cb/pp_ce)
 end
 
 * DETECTOR FOLLOWERS, REVERSE VBE

@@ -38,19 +38,17 @@ let gamma = 0.5
 
 * PROBES
 * Every HBT as its group, collector, base and emitter: 0 common-emitter, 1 common-base, 2 bias
-* block, 3 detector; zero is ground. The cells are read under pa28 by their extracted names
-* (xdut.xcore.xu1_mida), because signoff renames a drawn cell's inner nets only below an instance
+* block, 3 detector; zero is ground. The half cells are read under pa28 by their extracted names
+* (xdut.xcore.xu1a_mid), because signoff renames a drawn cell's inner nets only below an instance
 * that the deck itself places. The HBTs are read at the core's own ports, inside the straps.
-set units = ( xdut.xcore.xu1_ xdut.xcore.xu2_ xdut.xcore.xu3_ xdut.xcore.xu4_ )
+set units = ( xdut.xcore.xu1a_ xdut.xcore.xu1b_ xdut.xcore.xu2a_ xdut.xcore.xu2b_ xdut.xcore.xu3a_ xdut.xcore.xu3b_ xdut.xcore.xu4a_ xdut.xcore.xu4b_ )
 set mid = mid
 set eb = eb
 set cb = cb
 set hbts = ( )
 foreach u $units
-  foreach s a b
-    set hbts = ( $hbts 0 $u$mid$s xdut.core_rfb $u$eb )
-    set hbts = ( $hbts 1 xdut.core_coll $u$cb$s $u$mid$s )
-  end
+  set hbts = ( $hbts 0 $u$mid xdut.core_rfb $u$eb )
+  set hbts = ( $hbts 1 xdut.core_coll $u$cb $u$mid )
 end
 * Q1, Q2a-h, Qa, Qb, Qr, Qh, Qbla-b, Qd1a-b, Qd2a-b, Qsa-h
 set hbts = ( $hbts 2 xdut.xcore.xbias_nb xdut.xcore.xbias_nb zero )
@@ -149,9 +147,7 @@ foreach phase 0 45 90 135 180 225 270 315
   meas tran ibase_a avg ibase from=$&tsettle to=$&tstop
   let icas = 0*time
   foreach u $units
-    foreach s a b
-      let icas = icas + (v(xdut.xcore.vcas) - v($u$cb$s))/2.0e3
-    end
+    let icas = icas + (v(xdut.xcore.vcas) - v($u$cb))/2.0e3
   end
   meas tran icas_a avg icas from=$&tsettle to=$&tstop
   let icas_ua = 1e6*icas_a

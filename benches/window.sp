@@ -73,10 +73,10 @@ let tstop = (periods_first + k*periods_level + held*(periods_det - periods_level
 * The extracted core's inner nets are flat below pa28, so they are named as extracted. The
 * common-base collectors are read at the core's own port, inside the coll strap.
 save v(emf) v(rfout) v(vcc) i(vvcc) v(det) v(det_ref) v(xdut.core_coll)
-+ v(xdut.xcore.xu1_mida) v(xdut.xcore.xu1_midb) v(xdut.xcore.xu1_eb)
-+ v(xdut.xcore.xu2_mida) v(xdut.xcore.xu2_midb) v(xdut.xcore.xu2_eb)
-+ v(xdut.xcore.xu3_mida) v(xdut.xcore.xu3_midb) v(xdut.xcore.xu3_eb)
-+ v(xdut.xcore.xu4_mida) v(xdut.xcore.xu4_midb) v(xdut.xcore.xu4_eb)
++ v(xdut.xcore.xu1a_mid) v(xdut.xcore.xu1a_eb) v(xdut.xcore.xu2a_mid) v(xdut.xcore.xu2a_eb)
++ v(xdut.xcore.xu3a_mid) v(xdut.xcore.xu3a_eb) v(xdut.xcore.xu4a_mid) v(xdut.xcore.xu4a_eb)
++ v(xdut.xcore.xu4b_mid) v(xdut.xcore.xu4b_eb) v(xdut.xcore.xu3b_mid) v(xdut.xcore.xu3b_eb)
++ v(xdut.xcore.xu2b_mid) v(xdut.xcore.xu2b_eb) v(xdut.xcore.xu1b_mid) v(xdut.xcore.xu1b_eb)
 tran 0.2p $&tstop 0 $&tmax
 
 set wr_singlescale
@@ -84,12 +84,12 @@ set wr_vecnames
 wrdata steps.txt v(emf) v(rfout) v(vcc) i(vvcc)
 
 * VCE OF EVERY HBT
-set cells = ( xu1a xu1b xu2a xu2b xu3a xu3b xu4a xu4b )
-foreach u xu1 xu2 xu3 xu4
-  foreach s a b
-    let ce_$u$s = v(xdut.xcore.{$u}_mid$s) - v(xdut.xcore.{$u}_eb)
-    let cb_$u$s = v(xdut.core_coll) - v(xdut.xcore.{$u}_mid$s)
-  end
+set cells = ( xu1a xu2a xu3a xu4a xu4b xu3b xu2b xu1b )
+set mid = _mid
+set eb = _eb
+foreach c $cells
+  let ce_$c = v(xdut.xcore.$c$mid) - v(xdut.xcore.$c$eb)
+  let cb_$c = v(xdut.core_coll) - v(xdut.xcore.$c$mid)
 end
 let ddet = v(det) - v(det_ref)
 

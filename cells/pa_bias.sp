@@ -64,9 +64,9 @@ XM3 nr pg vcc vcc sg13_hv_pmos w=33.6u l=1u as=11.42p ad=11.42p ps=67.88u pd=67.
 * The reference cell copies one emitter of the array's 24.
 * Qr: npn13G2 Nx=1 at 280 uA, the unit cell's current density.
 XQr nr vb er gnd npn13G2 Nx=1
-* Rr: one piece of a cell's ballast scaled by 3 (w 12/3 um, same l): 64 ohm, 18 mV at 280 uA
-* against the cells' 16 mV.
-XRr er gnd gnd rppd w=4u l=0.73u
+* Rr: a half cell's ballast scaled by 3 in width (w 12/3 um) and trimmed in length (1.41 against
+* 1.5 um): 108 ohm, so that the 350 ohm feed's smaller drop leaves iq under 7 mA at tt.
+XRr er gnd gnd rppd w=4u l=1.41u
 * Qh: the helper; its emitter is vb. Cc on nr sets the mirror loop's dominant pole.
 XQh vcc nr vb gnd npn13G2 Nx=1
 XCc nr gnd cap_cmim w=8u l=8u

@@ -1,17 +1,22 @@
 .subckt pa_core rfb emit coll vcc gnd pd idet idet_ref
 
 * UNIT ARRAY
-* Four cells of six emitters, each drawn as two halves on either side of the reference column:
-* 5.7 mA quiescent at tt, about 14 mA DC and 40 mA peak at rated drive.
-Xu1 rfb coll emit vcas gnd pa_unit
-Xu2 rfb coll emit vcas gnd pa_unit
-Xu3 rfb coll emit vcas gnd pa_unit
-Xu4 rfb coll emit vcas gnd pa_unit
+* Eight half cells of three emitters, each its own ballasted unit (pa_unit), drawn as mirrored
+* pairs Xuka and Xukb on either side of the reference column: 6.1 mA quiescent at tt.
+Xu1a rfb coll emit vcas gnd pa_unit
+Xu2a rfb coll emit vcas gnd pa_unit
+Xu3a rfb coll emit vcas gnd pa_unit
+Xu4a rfb coll emit vcas gnd pa_unit
+Xu4b rfb coll emit vcas gnd pa_unit
+Xu3b rfb coll emit vcas gnd pa_unit
+Xu2b rfb coll emit vcas gnd pa_unit
+Xu1b rfb coll emit vcas gnd pa_unit
 
 * BIAS
 Xbias vb vcas idet idet_ref vcc gnd pd pa_bias
-* The feed's DC drop under drive self-biases the array too: 1.04 kohm cost 0.2 dB at ss_hot.
-XRf vb rfb gnd rppd w=1u l=2u                 $ 584 ohm, takes about 4 % of the drive
+* The feed's DC drop under drive self-biases the array too: 584 ohm held ss_hot 0.2 dB under
+* 350 ohm, and 300 ohm takes more drive than it gives back.
+XRf vb rfb gnd rppd w=1u l=1.09u              $ 350 ohm
 
 * DECOUPLING
 * vcas carries the buffer's output pole and the RF that the eight XRd let through.

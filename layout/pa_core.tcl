@@ -2,14 +2,14 @@
 # They must match cells/pa_core.sp, cells/pa_unit.sp and cells/pa_bias.sp. Every half below is
 # taken with / 2.0, because Tcl's / truncates between integers and a 1 um device would lose its
 # pins.
-set units       4              ;# cells Xu1..Xu4, each drawn as halves a and b
-set emitters    3              ;# XqE1..3 under XqC1..3 in each half
-set ballast     {12 0.73 1}    ;# XrE w l, drawn in parallel pieces
+set units       4              ;# pairs 1..4 of half cells Xuka and Xukb
+set emitters    3              ;# XqE1..3 under XqC1..3 in each half cell
+set ballast     {12 1.5 1}     ;# XrE w l, drawn in parallel pieces
 set bypass      {15.6 42.7}    ;# XcE w l, 1 pF under its own half cell
 set base_res    {1 7.5}        ;# XRd w l
 set base_cap    {3.65 3.65}    ;# XCcb w l
-set ref_ballast {4 0.73 1}     ;# pa_bias XRr w l, drawn in parallel pieces
-set feed        {1 2}          ;# XRf w l
+set ref_ballast {4 1.41 1}     ;# pa_bias XRr w l, drawn in parallel pieces
+set feed        {1 1.09}       ;# XRf w l
 set cas_cap     {25.8 25.8}    ;# XCcas w l
 set vcc_cap     {63 63}        ;# XCvcc w l
 set comp_cap    {8 8}          ;# pa_bias XCc w l
@@ -213,7 +213,7 @@ dummy [expr {$last * $pitch}] 0 1
 dummy [expr {$last * $pitch}] $row 1
 
 # Ballast band and bypass caps below the rows
-set yb   -7.2                         ;# first ballast piece's centre
+set yb   [expr {-6.835 - [lindex $ballast 1] / 2.0}]   ;# first piece's centre: its top head stays put
 set cap_w [lindex $bypass 0]
 set cap_l [lindex $bypass 1]
 set ycap [expr {-10.6 - ($cap_l / 2.0 + 0.6)}]
@@ -290,13 +290,10 @@ foreach name $names {
         r $layer [expr {$xf - 0.925}] -0.785 [expr {$xl + 0.925}] 0.77
     }
     r metal6 [expr {$xf - 1.3}] -1.25 [expr {$xl + 1.3}] 1.25
-    # mid bar on Metal3. The inner nets carry the schematic's names, for the benches' probes; eb
-    # is one net of both halves and is labelled on the a half alone.
-    set unit [string range $name 0 end-1]
-    set side [string index $name end]
+    # mid bar on Metal3. The inner nets carry the schematic's names, for the benches' probes.
     r metal3 [expr {$xf - 0.925}] 2.3 [expr {$xl + 0.925}] 3.5
-    text ${unit}_mid$side metal3 [expr {$xf + 1}] 2.3 [expr {$xf + 2}] 3.5
-    if {$side eq "a"} { text ${unit}_eb metal3 [expr {$xf + 1}] -0.785 [expr {$xf + 2}] 0.77 }
+    text ${name}_mid metal3 [expr {$xf + 1}] 2.3 [expr {$xf + 2}] 3.5
+    text ${name}_eb metal3 [expr {$xf + 1}] -0.785 [expr {$xf + 2}] 0.77
     # cb line on Metal1, a stack in each inner gap, and a Metal4 bar
     r metal1 [expr {$xf - 0.975}] [expr {$row - 1.26}] [expr {$xl + 0.975}] [expr {$row - 1.02}]
     foreach x [lrange $xs 0 end-1] {
@@ -305,7 +302,7 @@ foreach name $names {
         stack [expr {$g - 0.4}] [expr {$row - 1.41}] [expr {$g + 0.4}] [expr {$row - 0.87}] 1 4
     }
     r metal4 [expr {$xf - 0.975}] 4.6 [expr {$xl + 0.975}] 5.6
-    text ${unit}_cb$side metal4 [expr {$xf + 1}] 4.6 [expr {$xf + 2}] 5.6
+    text ${name}_cb metal4 [expr {$xf + 1}] 4.6 [expr {$xf + 2}] 5.6
 
     # ballast: eb onto its top head, its bottom head down to the bypass cap's Metal5 plate
     ballast_stack [lindex $ballast_cell 0] $xu $yb $bw $bl $pieces $ballast_strap
@@ -340,19 +337,6 @@ foreach name $names {
     r metal6 [expr {min($xd, $xk - 1.4)}] [expr {$island_y - 0.95}] [expr {max($xd, $xk + 1.4)}] [expr {$island_y + 0.95}]
     # the vcas head up to the lowest track
     r metal2 [expr {$xd - 0.3}] $top [expr {$xd + 0.3}] [expr {$vcas_y + 0.5}]
-}
-
-# CELL LINKS (eb)
-# The two halves of a cell share eb through a TopMetal2 track over the bypass caps, with TopVia2
-# onto the TopMetal1 of each half's cap. It carries only the difference of the halves' DC. Under
-# the tracks lie only eb nets and the rfb lead's Metal4 between the middle caps.
-set link_y {-34 -28 -22 -16}
-for {set u 1} {$u <= $units} {incr u} {
-    set y [lindex $link_y [expr {$u - 1}]]
-    set xa $centre(xu${u}a)
-    set xb $centre(xu${u}b)
-    r metal7 [expr {$xa - 1.5}] [expr {$y - 1.0}] [expr {$xb + 1.5}] [expr {$y + 1.0}]
-    foreach x [list $xa $xb] { r via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}] }
 }
 
 # Substrate ties: Metal1 with contacts along the middle and top rows of npn13G2 rings, joined to

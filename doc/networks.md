@@ -25,4 +25,4 @@
 | pa_outmatch | cw_coll | wire estimate | 5 fF |  |  | coll to ground | 40 um of TopMetal2 to the choke and C1 |
 | pa_outmatch | cw_t | wire estimate | 3 fF |  |  | t to ground | 20 um between C1, the shunt coil and C2 |
 | pa_outmatch | cw_out | wire estimate | 5 fF |  |  | out to ground | 40 um to the output pad and the detector tap |
-| pa28 | Xle | coil_q15 (own model) | 32 pH | 15 | 0.03 ohm | emit to gnd | emitter degeneration |
+| pa28 | Xle | coil_q15 (own model) | 26 pH | 15 | 0.03 ohm | emit to gnd | emitter degeneration |
