@@ -12,7 +12,7 @@ XqE3 mid b eb gnd npn13G2 Nx=1
 * 38 ohm drops 29 mV = 1.1 VT at the half cell's quiescent 0.76 mA, which divides the area
 * spread by about 2: the worst half cell of 30 samples reads 9.7 % in current. 21.5 ohm left it
 * at 12.4 %. The DC drop grows with the class-AB current and pulls the array towards class B,
-* which costs the transistors' 1 dB point: 5.4 dBm at tt against 8.6 dBm at 21.5 ohm.
+* which costs the transistors' 1 dB point: 5.2 dBm at tt against 8.6 dBm at 21.5 ohm.
 XrE eb e gnd rppd w=12u l=1.5u                $ 12 um wide for 1.75 mA DC at rated drive
 XcE eb e cap_cmim w=15.6u l=42.7u             $ 1 pF bypass, 5.7 ohm at 28 GHz, RC 38 ps
 

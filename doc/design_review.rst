@@ -769,11 +769,10 @@ Findings while building the above:
        not tried.
      - signoff/pending ``ci_time``.
    * - I18
-     - The share row summed two mirrored half cells that shared no node; the worst half read
-       11.80 % against 10 %.
+     - The share row summed mirrored half cells sharing no node; the worst half read 11.80 %.
      - high
-     - The halves of each cell share eb (a TopMetal2 track): six draws on 10.75 ohm.
-     - bias bench ``share``: 7.14 %, 30 samples.
+     - Each half cell's ballast 38 ohm; feed 350 ohm, coil 26 pH for ss_hot.
+     - bias bench ``share``: 9.50 %, 30 samples.
    * - I19
      - pa28, the netlist the integrator places, held two ideal 0 V sources between its blocks,
        and no check read it.

@@ -23,15 +23,15 @@ fast corners' swing is left to the transceiver's power control through the detec
  pd ───────────────────────────────────────────────────┤         │                gnd      │     det, det_ref
                                                        └─ emit ──┘                   2 nH || 16 fF
                                                             │                            │
-                                                           L_E (Q15, 32 pH) to gnd      gnd
+                                                           L_E (Q15, 26 pH) to gnd      gnd
                                                                   └──────── pa_outmatch ───┘
 
- pa_core = 4 x pa_unit, cells of six npn13G2 Nx=1 drawn as two halves on either side of the
-           reference column and joined at their emitter node (a 21.5 ohm rppd ballast piece with
-           1 pF across it under each half), under six npn13G2 Nx=1 common-base devices whose bases
-           sit on a 2 kohm, 20 fF RC from vcas in each half) + pa_bias (PTAT and Vbe/R reference
-           with start-up, beta-helper mirror, flipped-follower vcas buffer, pd switches, detector
-           sinks) + decoupling
+ pa_core = 8 x pa_unit, half cells drawn as mirrored pairs on either side of the reference
+           column (three npn13G2 Nx=1 on their own 38 ohm rppd ballast with 1 pF across it,
+           under three npn13G2 Nx=1 common-base devices whose bases sit on a 2 kohm, 20 fF RC
+           from vcas) + 350 ohm base feed + pa_bias (PTAT and Vbe/R reference with start-up,
+           beta-helper mirror, flipped-follower vcas buffer, pd switches, detector sinks)
+           + decoupling
  The core's rfb, emit and coll straps are placed as series L and R at its ports; layout/straps.py
  writes them from the strap table that layout/pa_core.tcl prints. The output's damping branch
  (75 ohm in series with a tank open at 28 GHz) loads the port off-band only. pa28 holds the blocks,
@@ -52,7 +52,7 @@ fast corners' swing is left to the transceiver's power control through the detec
 
 ## Results
 
-The figures are from `signoff run signoff/pa.toml` on commit f9850ea (2050 s on this machine's
+The figures are from `signoff run signoff/pa.toml` on commit bfd09b8 (1529 s on this machine's
 8 cores). Both drawn blocks are simulated from their Magic extractions (capacitance only,
 `build/gds/pa_core.gds` and `build/gds/pa_det.gds`), with the core's straps placed at its ports,
 and the matching networks and coils around them as schematics. signoff words such rows "met on
@@ -63,51 +63,52 @@ corner to the same run's stepped-drive transistor run (doc/model.md).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 10.97 | 10.21 | 9.11 | 12.30 | 11.61 | met |
-| pae (%) | >= 18 | 27.9 | 26.6 | 20.6 | 33.3 | 27.9 | met |
-| k, least Rollett K, 1 to 60 GHz | > 1 | 1.62 | 1.80 | 1.93 | 1.41 | 1.45 | met |
-| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.734 | 0.740 | 0.736 | 0.732 | 0.729 | met |
-| s11, worst 27 to 29 GHz (dB) | <= -7 | -16.8 | -15.2 | -14.4 | -20.8 | -19.4 | met |
-| iq, quiescent supply current (mA) | <= 8 | 6.80 | | | | | met |
-| settle, bias error from 50 ns after enable (%) | <= 5 | 0.14 | 0.30 | 0.69 | 0.17 | 0.05 | met |
-| share, worst of the four cells, 30 samples (%) | <= 10 | 7.14 | | | | | met |
-| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.11 | 0.01 | 0.07 | 0.07 | 0.14 | met |
-| model_pout_target, the same, project row | <= 0.2 | 0.11 | 0.01 | 0.07 | 0.07 | 0.14 | met |
-| model_am_am, model against transistors, -20 to +10 dBm (dB), project row | <= 0.3 | 0.075 | 0.067 | 0.050 | 0.070 | 0.069 | met |
-| model_am_pm, the same for AM-PM (degrees), project row | <= 2 | 1.21 | 0.96 | 0.87 | 1.21 | 1.51 | met |
-| pout_target, output power at 2 dBm in (dBm), project row | >= 9 | 10.97 | 10.21 | 9.11 | 12.30 | 11.61 | met |
-| pae_target (%), project row | >= 21 | 27.9 | 26.6 | 20.6 | 33.3 | 27.9 | open at ss_hot |
-| iq_target (mA), project row | <= 7 | 6.80 | | | | | met |
-| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 8.57 | 6.61 | 6.22 | 9.52 | 8.83 | open |
-| oip3_tr, two tones 100 MHz apart at -25 dBm a tone, transistors (dBm), project row | >= 17 | 15.5 | 13.0 | 13.6 | 16.8 | 18.4 | open |
-| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 7.77 | 5.38 | 5.68 | 8.70 | 8.62 | missed |
-| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 12.1 | 9.0 | 11.2 | 12.4 | 15.2 | missed |
-| mu, least Edwards-Sinsky mu, 1 to 60 GHz, project row | >= 1.05 | 1.030 | 1.037 | 1.041 | 1.020 | 1.022 | open |
-| mu_band, least mu, 4 to 60 GHz, project row | >= 1.05 | 1.030 | 1.037 | 1.041 | 1.020 | 1.022 | open |
-| vce_ratio, common-base over common-emitter peak-to-peak Vce, project row | <= 1.3 | 2.49 | 2.54 | 2.21 | 2.39 | 2.29 | open |
-| vcas_sag, worst cascode-base node from idle to 10 dBm in (mV), project row | <= 50 | 251 | 185 | 285 | 195 | 365 | open |
-| vcas itself from idle to 10 dBm in (mV), printed | | 14 | 6 | 34 | 30 | 65 | |
-| vcb_pk_drive10, largest Vcb at 10 dBm in (V), project row | <= 2.5 | 2.56 | 2.29 | 2.15 | 3.00 | 2.85 | open |
-| det_vbe_rev, detector followers' reverse Vbe at 2 dBm in (V), project row | <= 0.5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.02 | met |
-| det_vbe_rev_drive10, the same at 10 dBm in (V), project row | <= 0.5 | 0.27 | 0.12 | 0.14 | 0.44 | 0.44 | met |
-| ioff, supply current with pd high (uA), project row | <= 10 | 2.10 | 1.82 | 3.23 | 1.72 | 2.24 | met |
-| pd_vbe_rev, largest reverse Vbe with pd high (V), project row | <= 0.5 | 0.14 | 0.15 | 0.15 | 0.13 | 0.13 | met |
+| pout_tt, pout: output power at 2 dBm in (dBm) | >= 8 | 10.79 | 9.96 | 9.05 | 12.11 | 11.48 | met |
+| pae (%) | >= 18 | 27.2 | 25.5 | 20.1 | 32.8 | 27.5 | met |
+| k, least Rollett K, 1 to 60 GHz | > 1 | 1.72 | 1.92 | 2.07 | 1.51 | 1.55 | met |
+| delta, largest \|delta\|, 1 to 60 GHz | < 1 | 0.735 | 0.740 | 0.736 | 0.734 | 0.731 | met |
+| s11, worst 27 to 29 GHz (dB) | <= -7 | -14.3 | -13.4 | -12.8 | -16.7 | -15.9 | met |
+| iq, quiescent supply current (mA) | <= 8 | 6.95 | | | | | met |
+| settle, bias error from 50 ns after enable (%) | <= 5 | 0.11 | 0.18 | 0.82 | 0.15 | 0.01 | met |
+| share, worst of the eight half cells, 30 samples (%) | <= 10 | 9.50 | | | | | met |
+| model_pout, \|model - transistors\| at 2 dBm (dB) | <= 0.5 | 0.09 | 0.02 | 0.06 | 0.06 | 0.13 | met |
+| model_pout_target, the same, project row | <= 0.2 | 0.09 | 0.02 | 0.06 | 0.06 | 0.13 | met |
+| model_am_am, model against transistors, -20 to +10 dBm (dB), project row | <= 0.3 | 0.055 | 0.071 | 0.057 | 0.068 | 0.045 | met |
+| model_am_pm, the same for AM-PM (degrees), project row | <= 2 | 0.86 | 0.91 | 0.66 | 1.09 | 0.80 | met |
+| pout_target, output power at 2 dBm in (dBm), project row | >= 9 | 10.79 | 9.96 | 9.05 | 12.11 | 11.48 | met |
+| pae_target (%), project row | >= 21 | 27.2 | 25.5 | 20.1 | 32.8 | 27.5 | open at ss_hot |
+| iq_target (mA), project row | <= 7 | 6.95 | | | | | met |
+| op1db_tr, output 1 dB compression, transistors (dBm), project row | >= 10 | 5.23 | 2.74 | 4.01 | 5.82 | 7.42 | open |
+| oip3_tr, two tones 100 MHz apart at -25 dBm a tone, transistors (dBm), project row | >= 17 | 14.5 | 12.1 | 13.2 | 15.5 | 17.4 | open |
+| op1db, output 1 dB compression, model (dBm), stretch | >= 10 | 4.84 | 1.98 | 3.76 | 5.42 | 7.25 | missed |
+| oip3, model's two-tone sweep (dBm), stretch | >= 17 | 11.8 | 9.0 | 11.3 | 12.0 | 15.7 | missed |
+| mu, least Edwards-Sinsky mu, 1 to 60 GHz, project row | >= 1.05 | 1.031 | 1.038 | 1.041 | 1.023 | 1.024 | open |
+| mu_band, least mu, 4 to 60 GHz, project row | >= 1.05 | 1.031 | 1.038 | 1.041 | 1.023 | 1.024 | open |
+| vce_ratio, common-base over common-emitter peak-to-peak Vce, project row | <= 1.3 | 2.39 | 2.43 | 2.14 | 2.51 | 2.25 | open |
+| vcas_sag, worst cascode-base node from idle to 10 dBm in (mV), project row | <= 50 | 236 | 167 | 278 | 178 | 348 | open |
+| vcas itself from idle to 10 dBm in (mV), printed | | 16 | 6 | 33 | 33 | 66 | |
+| vcb_pk_drive10, largest Vcb at 10 dBm in (V), project row | <= 2.5 | 2.52 | 2.23 | 2.14 | 2.88 | 2.80 | open |
+| det_vbe_rev, detector followers' reverse Vbe at 2 dBm in (V), project row | <= 0.5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| det_vbe_rev_drive10, the same at 10 dBm in (V), project row | <= 0.5 | 0.24 | 0.09 | 0.12 | 0.38 | 0.41 | met |
+| ioff, supply current with pd high (uA), project row | <= 10 | 2.11 | 1.82 | 3.22 | 1.72 | 2.22 | met |
+| pd_vbe_rev, largest reverse Vbe with pd high (V), project row | <= 0.5 | 0.14 | 0.15 | 0.14 | 0.13 | 0.12 | met |
 | pd_vce, largest Vce with pd high (V), project row | <= 2.0 | 2.50 | 2.38 | 2.38 | 2.63 | 2.63 | open |
-| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 8.7 | 5.8 | 8.7 | 16.2 | 21.3 | met, see below |
+| loop overshoot, worst of the three bias loops at rest and driven (%), project rows | <= 23 | 9.8 | 10.5 | 9.8 | 12.6 | 14.5 | met, see below |
 | det_current, detector idle current (uA), project row | <= 200 | 126 | 97 | 126 | 126 | 173 | met |
 | det_tap_loss, output taken by the detector's tap at +10 dBm (dB), project row | <= 0.1 | 0.005 | 0.006 | 0.007 | 0.004 | 0.004 | met |
 | det_offset, sigma of det - det_ref, 30 samples (mV), stretch | <= 4.6 | 3.48 | | | | | met |
 
-The emitter coil of 32 pH gives ss_hot 9.11 dBm, while the transistors' own 1 dB point is low at
-the slow corners (6.2 dBm at ss_hot). PAE at ss_hot is 0.41 points short of its 21 % target; the
-drawn detector with its larger tap took 0.26 points of it against the sign-off run of the
-schematic detector. The common-base HBT still takes 2.2 to 2.5 times the common-emitter one's
-swing, and under 10 dBm drive its rectified base current pulls the cascode bases 185 to 365 mV
-down behind their feeds, while vcas itself holds within 65 mV. The model now follows the
-transistors within 0.08 dB and 1.5 degrees over the stepped levels, so its own OP1dB and OIP3
-rows read what the transistors do. The driven loop steps are not converged in the bench's time
-step: a 2 % smaller step limit took the worst of them at ff_hot from 21.3 to 10.3 % (pending
-`loops_drive_step`). The planted circuit fault (pa_outmatch's series capacitor a
+The worst half cell reads 9.50 % from the array mean in its ballast drop (sample 26); a scratch
+copy of the extraction with a 0 V meter in each ballast reads its current 9.67 % (doc/bench-notes.md).
+The 38 ohm ballast that holds it pulls the array towards class B as its DC drop grows with drive,
+so the transistors' own 1 dB point is low: 5.23 dBm at tt and 2.74 dBm at ss_cold, where 21.5 ohm
+gave 8.57 and 6.61 dBm. The 26 pH emitter coil and the 350 ohm feed give ss_hot 9.05 dBm; PAE
+there is 0.87 points short of its 21 % target. The common-base HBT still takes 2.1 to 2.5 times
+the common-emitter one's swing, and under 10 dBm drive its rectified base current pulls the
+cascode bases 167 to 348 mV down behind their feeds, while vcas itself holds within 66 mV. The
+model follows the transistors within 0.08 dB and 1.1 degrees over the stepped levels, so its own
+OP1dB and OIP3 rows read what the transistors do. The driven loop steps are not converged in the
+bench's time step (pending `loops_drive_step`). The planted circuit fault (pa_outmatch's series capacitor a
 tenth of its size) is caught by `pout_tt`, and the planted bias fault (Rr with w and l
 exchanged) by `iq`.
 
@@ -119,14 +120,15 @@ DRC clean, LVS matched, area 5,427 um2, its LEF abstract checked, its idle curre
 at tt, ss_cold and ff_hot against 200 uA, and a replica column drawn on the detector's side caught
 by LVS.
 
-Other figures of the same run at tt: S21 at 28 GHz 10.5 dB, S22 -10.5 dB, S12 -25.3 dB, power
-gain at 2 dBm in 9.0 dB, Pdc 39.2 mW, vcas 2.11 V; the detector reads 0.280 V (det - det_ref) at
-rated drive and 7.3 mV at -10 dBm output. The output at rated drive spreads 3.2 dB over the
-corners (9.11 dBm at ss_hot to 12.30 dBm at ff_cold). `make crossings` runs each block's shortest
+Other figures of the same run at tt: S21 at 28 GHz 10.8 dB, S22 -10.9 dB, S12 -26.1 dB, power
+gain at 2 dBm in 8.8 dB, Pdc 38.3 mW, vcas 2.11 V; the detector reads 0.274 V (det - det_ref) at
+rated drive and 7.3 mV at -10 dBm output. The output at rated drive spreads 3.1 dB over the
+corners (9.05 dBm at ss_hot to 12.11 dBm at ff_cold). `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges (doc/crossings.md, on d02686e: no crossing
 under 9 dBm or 21 %), `make window` records the output at which the first HBT reaches 2.0 V
 (doc/window.md), and `make rugged` the ruggedness runs behind the datasheet's absolute maximum
-ratings (doc/rugged.md).
+ratings (doc/rugged.md). None of these three was run on the present ballast, feed and coil
+(signoff/pending, `crossings`, `window_det`, `rugged`, `integration_runs`).
 
 ### Vce of each HBT group at 2 dBm drive (V)
 
@@ -137,8 +139,8 @@ under 0.4 V are open (`signoff/pending`).
 
 | group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| common-emitter, peak / least | 1.57 / 0.63 | 1.41 / 0.56 | 1.58 / 0.75 | 1.68 / 0.55 | 1.78 / 0.72 |
-| common-base, peak / least | 2.45 / 0.17 | 2.33 / 0.21 | 2.02 / 0.21 | 2.82 / 0.14 | 2.52 / 0.14 |
+| common-emitter, peak / least | 1.58 / 0.63 | 1.42 / 0.55 | 1.58 / 0.73 | 1.61 / 0.54 | 1.78 / 0.72 |
+| common-base, peak / least | 2.43 / 0.18 | 2.31 / 0.22 | 2.02 / 0.22 | 2.79 / 0.14 | 2.51 / 0.14 |
 
 ### Time on this machine (8 cores)
 
@@ -165,9 +167,9 @@ amplifier for 5G handsets, an undergraduate thesis in Portuguese, chapters 2 and
 
 | published | here | reason |
 |---|---|---|
-| MOS device | npn13G2 (VBIC, self-heating on), each emitter its own Nx=1 instance | the kit's MOS are too slow at 28 GHz; Nx=1 is the kit's drawn device, and six instances average six area draws |
+| MOS device | npn13G2 (VBIC, self-heating on), each emitter its own Nx=1 instance | the kit's MOS are too slow at 28 GHz; Nx=1 is the kit's drawn device, and each instance draws its own area, so a half cell of three averages three draws |
 | one device, 2.7 V | stacked cascode of npn13G2 on 2.5 V, the common-base bases on a flipped-follower vcas through 2 kohm and 20 fF in each half cell | BVceo 1.4 V minimum: the bases follow part of the swing while their DC is held; a larger share cost the slow corner more gain than it has |
-| source inductor | emitter degeneration: a 32 pH Q=15 coil from the array's common emitter to ground; rppd ballast per cell of six emitters, bypassed at RF by cap_cmim | the coil sets the gain at the slow corner and, with the stabiliser, K at the fast one; the ballast for DC current sharing only, at 0.6 VT of DC drop so that it self-biases the array little under drive |
+| source inductor | emitter degeneration: a 26 pH Q=15 coil from the array's common emitter to ground; rppd ballast per half cell, bypassed at RF by cap_cmim | the coil sets the gain at the slow corner and, with the stabiliser, K at the fast one; the ballast for DC current sharing, at 1.1 VT of DC drop, which holds each half cell's share and self-biases the array towards class B under drive |
 | bias from the load line, ideal feeds | PTAT-weighted reference (210 uA PTAT, 70 uA Vbe/R) into a beta-helper mirror, Q=15 choke and cap_cmim decoupling | real parts; the PTAT weight holds the array's gm at ss_hot |
 | ideal L and C | coil model `coil_q15` (metal DC resistance, loss resistor for Q=15 at 28 GHz) outside the drawn core; cap_cmim, rppd | the kit has no coil model for ngspice |
 | load-pull in a commercial simulator | load-pull in ngspice transient (`meas/loadpull.py`), then the output match resized on the extracted core | open flow; the drawn collector carries 76 fF with its lead to the core's top edge |
@@ -201,13 +203,14 @@ its extraction, with its tap grown from 8 to 12.6 fF because the drawn base trac
 the followers' bases; the model is a Rapp curve on a drooping drive with an AM-PM that follows the
 transistors' turn (doc/model.md); `make layout` writes LEF abstracts of both drawn blocks.
 
-The present cut, against the fifth: the two halves of each cell share their emitter node through
-a TopMetal2 track over the bypass caps, so the array is four ballasted cells of six emitters, and
-the share row reads each of them. A half of three emitters on its own ballast had read 11.80 %,
-past the share row, and a 43 ohm ballast that held it, with the slow corner's gain bought back,
-took the transistors' OP1dB at tt from 8.55 to 4.86 dBm (doc/design-notes.md). pa28 holds its
-blocks and the wires between them and no source: the det bench places the detector beside the
-core on meters of its own.
+The present cut, against the fifth: the share row reads each of the eight half cells, each a
+pa_unit on its own ballast, and the ballast grew from 21.5 to 38 ohm (1.1 VT), because a half of
+three emitters on 0.6 VT had read 11.80 %. The slow hot corner's gain that the larger DC drop
+costs is bought back by a 350 ohm base feed (584 ohm before) and a 26 pH emitter coil (32 pH), and
+the reference ballast is trimmed to keep iq under 7 mA. The price is the transistors' 1 dB point
+at tt, which fell from 8.57 to 5.23 dBm (doc/design-notes.md). pa28 holds its blocks and the
+wires between them and no source: the det bench places the detector beside the core on meters of
+its own.
 
 ## Commands
 

@@ -34,17 +34,16 @@ blocks around the core are always schematics.
   The array's current is read as the branch current of the choke's inner inductor, which equals
   the sum of the cells' collector currents to within the common-base devices' base current
   (3.844 mA against 4 x 0.962 mA at tt, schematic core of the first cut).
-- The extracted core's HBTs and ballast pieces carry numbers rather than names, so each cell's
-  share is read as the drop across its ballast (eb to emit). That reading is blind to the part
-  of a cell's current deviation that its own ballast's mismatch causes: a low ballast passes more
-  current at the same drop. On the schematic core, where the HBTs keep their names, a scratch deck
-  that sums each cell's common-emitter emitter currents read 6.62 % at worst over seeds 1 to 30
-  where the drops read 6.12 % (`signoff sim --schematic`; the schematic's device order gives
-  other draws than the extraction's, so its samples are not the drawn core's). The same deck's
-  halves of three, summed apart, read up to 15.4 % from the mean half.
+- The extracted core's HBTs carry numbers rather than names, so each half cell's share is read
+  as the drop across its ballast (eb to emit). That reading is blind to the part of a half cell's
+  current deviation that its own ballast's mismatch causes: a low ballast passes more current at
+  the same drop. On a scratch copy of the extracted core with a 0 V meter in series with each
+  ballast (the same devices in the same order, so the same draws), the currents read 12.37 %
+  where the drops read 11.80 % at 21.5 ohm, and 9.67 % where the drops read 9.50 % at 38 ohm
+  (tt, 30 samples, sample 26 the worst in each).
 - The share row first summed the drops of a cell's two halves while each half had a ballast of
   its own, so it judged pairs that shared no node and hid the worst half (11.80 % against 7.16 %
-  read as pairs). It now reads each pa_unit instance, and a cell's halves share eb.
+  read as pairs). It now reads each pa_unit instance, a half cell.
 - With the real input network on rfb the array reached 90 % of its current about 17 ns after pd
   fell (tt, schematic core of the first cut), against about 10 ns with the 0.3 pF stand-in. The
   base feed (1.04 kohm) now charges the input match's capacitance as well. Settling at 50 ns is

@@ -1,23 +1,26 @@
 # pa28 datasheet
 
 pa28 is a 28 GHz single-stage class-AB power amplifier, hard IP on IHP SG13G2 for the transmit
-chain of a 5G millimetre-wave transceiver. It is a stacked cascode of npn13G2 HBTs in four cells
-of six emitters with rppd emitter ballast, each drawn as two mirrored halves, fed by a
-PTAT-weighted beta-helper bias, with the cascode bases on a buffered vcas, and a power-down pin.
-An L-match with a stabiliser matches the input and a T-match the output, both to 50 ohm, and an
+chain of a 5G millimetre-wave transceiver. It is a stacked cascode of npn13G2 HBTs in eight
+interleaved half cells with rppd emitter ballast, fed by a PTAT-weighted beta-helper bias, with
+the cascode bases on a buffered vcas, and a power-down pin. An
+L-match with a stabiliser matches the input and a T-match the output, both to 50 ohm, and an
 HBT envelope detector taps the output. It gives at least 8 dBm into 50 ohm at 2 dBm available
 drive at every corner of 2.375 to 2.625 V and -20 to 85 C ambient, with its core and its
 detector drawn and extracted.
 
 Every figure below names its source:
 
-- **extracted**: `signoff run signoff/pa.toml` on commit f9850ea (every binding row met), with
+- **extracted**: `signoff run signoff/pa.toml` on commit bfd09b8 (every binding row met), with
   the Magic extractions of both drawn blocks, pa_core and pa_det (capacitance only), the core's
   straps placed at its ports, and the networks and coils around them as schematics;
 - **integration runs**: `make datasheet-runs` and `make rugged` on commit b34cf4e, outside CI
-  (doc/integration-runs.md, doc/rugged.md). That core drew each cell's two halves apart, on
-  ballasts of their own, and its output at rated drive lay 0.01 to 0.02 dB above the present
-  one's; pa28 then held two 0 V meters, which the runs did not read;
+  (doc/integration-runs.md, doc/rugged.md). That core's half cells sat on 21.5 ohm behind a
+  584 ohm base feed with a 32 pH emitter coil, where the present ones sit on 38 ohm behind
+  350 ohm with 26 pH: its output at rated drive lay 0.06 to 0.25 dB above the present one's, and
+  its S21 at 28 GHz 0.3 dB under it at tt, so its Touchstone files, harmonics and timings are
+  not the present core's (signoff/pending, `integration_runs`); pa28 then held two 0 V meters,
+  which the runs did not read;
 - **model**: the SystemVerilog model (`model/pa_model.sv`) with its parameters fitted at that
   corner in the sign-off run (doc/model.md).
 
@@ -39,12 +42,12 @@ absolute maximum ratings).
  pd ────────────────────────────────────────────┤         │                gnd    det, det_ref
                                                 └─ emit ──┘    └──── pa_outmatch ───┘
                                                      │
-                                                    L_E (Q15, 32 pH) to gnd
+                                                    L_E (Q15, 26 pH) to gnd
 ```
 
-pa_core holds the four cells, each of two mirrored halves joined at their emitter node (three
-common-emitter npn13G2 Nx=1 a half on a 21.5 ohm rppd ballast piece with 1 pF across it, under
-three common-base npn13G2 Nx=1 whose bases sit on a 2 kohm, 20 fF RC from vcas), the bias block with its flipped-follower vcas buffer, and the on-core decoupling.
+pa_core holds the eight half cells (three common-emitter npn13G2 Nx=1 on a 38 ohm rppd ballast
+with 1 pF across it, under three common-base npn13G2 Nx=1 whose bases sit on a 2 kohm, 20 fF RC
+from vcas), the bias block with its flipped-follower vcas buffer, and the on-core decoupling.
 pa_inmatch ends in a 4.3 ohm base stopper. pa_outmatch carries a damping branch on rfout (75 ohm
 in series with a 2 nH and 16 fF tank that is open at 28 GHz). The detector's followers are four
 Nx=1 instances each, behind a 12.6 fF tap, and pa_det is drawn as a block of its own. The coils,
@@ -79,7 +82,7 @@ the kit has no coil model for ngspice. A coil of lower Q costs output and PAE, m
 | part | value | between | note |
 |---|---|---|---|
 | input shunt coil | 320 pH | rfin and gnd | ahead of the 1 pF DC block |
-| emitter coil | 32 pH | the core's emit strap and gnd | sets the gain at ss_hot and K at ff_cold |
+| emitter coil | 26 pH | the core's emit strap and gnd | sets the gain at ss_hot and K at ff_cold |
 | choke | 210 pH | the collector and vcc, with 3 pF to gnd at vcc | 0.21 ohm at DC |
 | T-match | 2 pF, 541 pH to gnd, 292 fF | the collector to rfout | |
 | damping branch | 75 ohm in series with 2 nH and 16 fF to gnd | rfout | open at 28 GHz |
@@ -117,12 +120,13 @@ characteristics hold inside the operating conditions above.
 | junction temperature | 105 C | the metal current-density figures of the process specification hold for 11 years at 105 C (doc/layout-notes.md, current margins) |
 | ESD | the chip's | pa28 holds no ESD protection: rfin, rfout, pd, det and det_ref need the chip's pad protection |
 
-In the mismatch runs the common-base HBTs see up to 4.12 V of Vce, past BVceo's 1.4 V, which is
+In the mismatch runs (`make rugged` on b34cf4e, before the present ballast, feed and coil) the
+common-base HBTs see up to 4.12 V of Vce, past BVceo's 1.4 V, which is
 an open-base figure. Their bases are held by 20 fF and a 2 kohm feed, so Vcb sets the avalanche,
 and it stays under BVcbo's minimum with 0.47 V to spare at the worst corner and phase.
 
 The junction's rise above the ambient is an estimate. At ff_hot and rated drive the power bench
-gives 46.3 mW from the supply for 14.5 mW out and 1.6 mW in, so the 48 HBTs dissipate at most
+gives 45.4 mW from the supply for 14.1 mW out and 1.6 mW in, so the 48 HBTs dissipate at most
 33 mW between them, 0.69 mW each. With the kit's thermal resistance for an Nx=1 device (11.4 kK/W)
 each runs about 8 K above the ambient, 93 C at 85 C. Thermal coupling between devices was not
 modelled. The kit's own cell holds its emitter current at 1.3 times the column's peak against the
@@ -135,46 +139,47 @@ largest are over the five corners.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | least | largest | unit | source |
 |---|---|---|---|---|---|---|---|---|---|
-| output power at 2 dBm | 10.97 | 10.21 | 9.11 | 12.30 | 11.61 | 9.11 | 12.30 | dBm | extracted, power |
-| transducer gain at 2 dBm | 8.97 | 8.21 | 7.11 | 10.30 | 9.61 | 7.11 | 10.30 | dB | extracted, power |
-| PAE at 2 dBm | 27.9 | 26.6 | 20.6 | 33.3 | 27.9 | 20.6 | 33.3 | % | extracted, power |
-| supply power at 2 dBm | 39.2 | 33.5 | 31.8 | 46.2 | 46.3 | 31.8 | 46.3 | mW | extracted, power |
-| output power at 10 dBm | 14.37 | 13.52 | 12.85 | 15.76 | 15.19 | 12.85 | 15.76 | dBm | extracted, model bench's stepped run |
-| output 1 dB compression point, transistors | 8.57 | 6.61 | 6.22 | 9.52 | 8.83 | 6.22 | 9.52 | dBm | extracted, stepped run |
-| output 1 dB compression point, model beside them | 7.77 | 5.38 | 5.68 | 8.70 | 8.62 | 5.38 | 8.70 | dBm | model |
-| output third-order intercept, transistors, -25 dBm a tone, tones 100 MHz apart | 15.5 | 13.0 | 13.6 | 16.8 | 18.4 | 13.0 | 18.4 | dBm | extracted, two-tone runs |
-| output third-order intercept, model beside them | 12.1 | 9.0 | 11.2 | 12.4 | 15.2 | 9.0 | 15.2 | dBm | model |
-| output power at 2 dBm, model | 11.08 | 10.20 | 9.17 | 12.37 | 11.75 | 9.17 | 12.37 | dBm | model |
-| saturated output power (VSAT), model | 14.41 | 13.52 | 12.87 | 16.02 | 15.27 | 12.87 | 16.02 | dBm | model |
-| model error over -20 to +10 dBm, AM-AM | 0.075 | 0.067 | 0.050 | 0.070 | 0.069 | 0.050 | 0.075 | dB | model against extracted |
-| model error over -20 to +10 dBm, AM-PM | 1.21 | 0.96 | 0.87 | 1.21 | 1.51 | 0.87 | 1.51 | degrees | model against extracted |
-| small-signal S21 | 10.46 | 9.52 | 8.50 | 11.96 | 11.47 | 8.50 | 11.96 | dB | extracted, sparam |
-| S11, worst over 27 to 29 GHz | -16.8 | -15.2 | -14.4 | -20.8 | -19.4 | -20.8 | -14.4 | dB | extracted, sparam |
-| S22 | -10.5 | -10.1 | -9.4 | -11.4 | -11.0 | -11.4 | -9.4 | dB | extracted, sparam |
-| S12 | -25.3 | -25.3 | -25.9 | -24.9 | -25.2 | -25.9 | -24.9 | dB | extracted, sparam |
-| Rollett K, least over 1 to 60 GHz | 1.62 | 1.80 | 1.93 | 1.41 | 1.45 | 1.41 | 1.93 |  | extracted, sparam |
-| \|delta\|, largest over 1 to 60 GHz | 0.734 | 0.740 | 0.736 | 0.732 | 0.729 | 0.729 | 0.740 |  | extracted, sparam |
-| mu, least over 1 to 60 GHz | 1.030 | 1.037 | 1.041 | 1.020 | 1.022 | 1.020 | 1.041 |  | extracted, sparam |
-| quiescent supply current | 6.80 | 5.41 | 6.33 | 7.05 | 9.15 | 5.41 | 9.15 | mA | extracted, bias |
-| supply current, pd high | 2.10 | 1.82 | 3.23 | 1.72 | 2.24 | 1.72 | 3.23 | uA | extracted, bias |
-| bias error 50 ns after enable | 0.14 | 0.30 | 0.69 | 0.17 | 0.05 | 0.05 | 0.69 | % | extracted, bias |
-| worst cell's share, 30 mismatch samples | 7.14 |  |  |  |  |  |  | % | extracted, bias |
+| output power at 2 dBm | 10.79 | 9.96 | 9.05 | 12.11 | 11.48 | 9.05 | 12.11 | dBm | extracted, power |
+| transducer gain at 2 dBm | 8.79 | 7.96 | 7.05 | 10.11 | 9.48 | 7.05 | 10.11 | dB | extracted, power |
+| PAE at 2 dBm | 27.2 | 25.5 | 20.1 | 32.8 | 27.5 | 20.1 | 32.8 | % | extracted, power |
+| supply power at 2 dBm | 38.3 | 32.6 | 32.1 | 44.8 | 45.4 | 32.1 | 45.4 | mW | extracted, power |
+| output power at 10 dBm | 14.20 | 13.32 | 12.79 | 15.40 | 15.04 | 12.79 | 15.40 | dBm | extracted, model bench's stepped run |
+| output 1 dB compression point, transistors | 5.23 | 2.74 | 4.01 | 5.82 | 7.42 | 2.74 | 7.42 | dBm | extracted, stepped run |
+| output 1 dB compression point, model beside them | 4.84 | 1.98 | 3.76 | 5.42 | 7.25 | 1.98 | 7.25 | dBm | model |
+| output third-order intercept, transistors, -25 dBm a tone, tones 100 MHz apart | 14.5 | 12.1 | 13.2 | 15.5 | 17.4 | 12.1 | 17.4 | dBm | extracted, two-tone runs |
+| output third-order intercept, model beside them | 11.8 | 9.0 | 11.3 | 12.0 | 15.7 | 9.0 | 15.7 | dBm | model |
+| output power at 2 dBm, model | 10.88 | 9.94 | 9.11 | 12.17 | 11.61 | 9.11 | 12.17 | dBm | model |
+| saturated output power (VSAT), model | 14.31 | 13.34 | 12.83 | 15.66 | 15.17 | 12.83 | 15.66 | dBm | model |
+| model error over -20 to +10 dBm, AM-AM | 0.055 | 0.071 | 0.057 | 0.068 | 0.045 | 0.045 | 0.071 | dB | model against extracted |
+| model error over -20 to +10 dBm, AM-PM | 0.86 | 0.91 | 0.66 | 1.09 | 0.80 | 0.66 | 1.09 | degrees | model against extracted |
+| small-signal S21 | 10.78 | 9.82 | 8.90 | 12.32 | 11.79 | 8.90 | 12.32 | dB | extracted, sparam |
+| S11, worst over 27 to 29 GHz | -14.3 | -13.4 | -12.8 | -16.7 | -15.9 | -16.7 | -12.8 | dB | extracted, sparam |
+| S22 | -10.9 | -10.3 | -9.7 | -11.9 | -11.4 | -11.9 | -9.7 | dB | extracted, sparam |
+| S12 | -26.1 | -26.2 | -26.6 | -25.8 | -26.1 | -26.6 | -25.8 | dB | extracted, sparam |
+| Rollett K, least over 1 to 60 GHz | 1.72 | 1.92 | 2.07 | 1.51 | 1.55 | 1.51 | 2.07 |  | extracted, sparam |
+| \|delta\|, largest over 1 to 60 GHz | 0.735 | 0.740 | 0.736 | 0.734 | 0.731 | 0.731 | 0.740 |  | extracted, sparam |
+| mu, least over 1 to 60 GHz | 1.031 | 1.038 | 1.041 | 1.023 | 1.024 | 1.023 | 1.041 |  | extracted, sparam |
+| quiescent supply current | 6.95 | 5.58 | 6.74 | 7.05 | 9.12 | 5.58 | 9.12 | mA | extracted, bias |
+| supply current, pd high | 2.11 | 1.82 | 3.22 | 1.72 | 2.22 | 1.72 | 3.22 | uA | extracted, bias |
+| bias error 50 ns after enable | 0.11 | 0.18 | 0.82 | 0.15 | 0.01 | 0.01 | 0.82 | % | extracted, bias |
+| worst half cell's share, 30 mismatch samples | 9.50 |  |  |  |  |  |  | % | extracted, bias |
 | vcas, idle | 2.11 | 2.00 | 2.09 | 2.15 | 2.28 | 2.00 | 2.28 | V | extracted, bias |
-| vcas shift from idle at 10 dBm in | 14 | 6 | 34 | 30 | 65 | 6 | 65 | mV | extracted, drive10 |
+| vcas shift from idle at 10 dBm in | 16 | 6 | 33 | 33 | 66 | 6 | 66 | mV | extracted, drive10 |
 | detector current, idle | 126 | 97 | 126 | 126 | 173 | 97 | 173 | uA | extracted, det |
 | output taken by the detector's tap at +10 dBm | 0.005 | 0.006 | 0.007 | 0.004 | 0.004 | 0.004 | 0.007 | dB | extracted, det |
-| det - det_ref at 2 dBm drive | 0.280 | 0.255 | 0.202 | 0.352 | 0.300 | 0.202 | 0.352 | V | extracted, power |
+| det - det_ref at 2 dBm drive | 0.274 | 0.246 | 0.201 | 0.344 | 0.296 | 0.201 | 0.344 | V | extracted, power |
 | det - det_ref offset, sigma of 30 samples | 3.48 |  |  |  |  |  |  | mV | extracted, det_idle |
 
-The transistors' output 1 dB compression point stays 0.5 to 3.8 dB under the 10 dBm that the
-project aims at, lowest at the slow corners, where the 32 pH emitter coil that gives 9 dBm at the
-rated drive lets the gain fall early. Their OIP3 stays under 17 dBm except at ff_hot
-(signoff/pending). The model follows the transistors within 0.08 dB and 1.5 degrees over every
-stepped level. Its OP1dB, read from its own sweep against its gain at -30 dBm, lies 0.2 to 1.2 dB
-under the transistors' because the gain is nearly flat near the 1 dB point, and its OIP3 lies 2.4
-to 4.3 dB under theirs because its droop starts softer at small signal (doc/model.md). mu is least
+The transistors' output 1 dB compression point stays 2.6 to 7.3 dB under the 10 dBm that the
+project aims at, lowest at ss_cold (2.74 dBm). The half cells' 38 ohm ballast, which holds each
+half cell's share of the current, pulls the array towards class B as its DC drop grows with the
+drive, so the gain falls gradually from about -10 dBm of drive. Their OIP3 stays under 17 dBm except at ff_hot
+(signoff/pending). The model follows the transistors within 0.08 dB and 1.1 degrees over every
+stepped level. Its OP1dB, read from its own sweep against its gain at -30 dBm, lies 0.2 to 0.8 dB
+under the transistors' because the gain is nearly flat near the 1 dB point, and its OIP3 lies 1.7
+to 3.5 dB under theirs because its droop starts softer at small signal (doc/model.md). mu is least
 at 56 to 60 GHz, where the output port reflects 0.95 to 0.96 behind the T-match's series arm; the
-damping branch holds it above 1.05 from 1 to 40 GHz. The quiescent current at ff_hot (9.15 mA)
+damping branch holds it above 1.05 from 1 to 40 GHz. The quiescent current at ff_hot (9.12 mA)
 passes the 8 mA that the row sets at typical (signoff/pending, `iq_corners`).
 
 ## Highest output inside the model's range
@@ -195,9 +200,9 @@ doc/window.md):
 At the rated 2 dBm drive every corner but ss_hot is past it. On that run a power control that
 held det - det_ref at 0.135 V kept ff_cold at its crossing (6.08 dBm), and the other corners,
 which read more at their own crossings, inside the range. The run was made on 2f126c0, before the
-detector was drawn and its tap grown: the output column holds for the present core, but the
-detector column does not, and the set point must be taken again from a new `make window`
-(signoff/pending, `window_det`).
+detector was drawn and its tap grown, and before the half cells' 38 ohm ballast, 350 ohm feed and
+26 pH coil: neither column is the present core's, and the set point must be taken again from a
+new `make window` (signoff/pending, `window_det`).
 
 ## Small-signal response
 
@@ -296,8 +301,8 @@ rfout (det bench).
 | ff_hot (mV) | 6.0 | 17.6 | 46.5 | 108.3 | 228.4 |
 
 The tap is 12.6 fF, so that the followers' bases see about a third of the output swing and no
-follower's junction sees more than 0.5 V of reverse Vbe at 10 dBm drive (0.44 V at ff_cold and
-ff_hot). With no RF, det - det_ref has a sigma of 3.48 mV over 30 mismatch samples at tt
+follower's junction sees more than 0.5 V of reverse Vbe at 10 dBm drive (0.41 V at ff_hot and
+0.38 V at ff_cold). With no RF, det - det_ref has a sigma of 3.48 mV over 30 mismatch samples at tt
 (det_idle bench), against 7.3 mV read at -10 dBm: the transceiver must take the idle offset off
 before it reads the lowest levels. The plot shows tt, ss_hot and ff_cold. ff_hot reads a little
 under ss_hot, and ss_cold a little over ff_cold (table).

@@ -1,26 +1,26 @@
 # Design notes
 
 The present cut's sizes are tabled below with the figures they give, from the sign-off run of
-f9850ea (`signoff run signoff/pa.toml`, both drawn blocks extracted, the networks around them as
+bfd09b8 (`signoff run signoff/pa.toml`, both drawn blocks extracted, the networks around them as
 schematics). Earlier sizes and their figures are kept only in the failure notes that follow,
 each with its cause and fix. The layout's own failures are in layout-notes.md, the benches' in
 bench-notes.md and the bias loops' in loop-notes.md.
 
 ## Sizes and what they give
 
-| block | part | size | reason | figure (f9850ea) |
+| block | part | size | reason | figure (bfd09b8) |
 |---|---|---|---|---|
-| pa_unit | common-emitter HBTs | six Nx=1 a cell in two halves of three, joined at eb, four cells | six area draws on one ballast node; 1.7 mA an emitter at rated drive, under 2 mA | share 7.14 % at tt, worst of 30 samples |
-| pa_unit | ballast XrEa, XrEb | 21.5 ohm (rppd 12/0.73 um) under each half, 10.75 ohm a cell, each with a 1 pF bypass | 0.6 VT at quiescent current, so it does not pull the array to class B | op1db_tr 8.57 dBm at tt |
-| pa_unit | cascode base | XRd 2 kohm, XCcb 20 fF | the bases follow part of the collector swing | vce_ratio 2.21 to 2.54 |
-| pa_core | base feed XRf | 584 ohm | takes about 4 % of the drive | |
-| pa_bias | reference | 210 uA PTAT (M3 33.6 um) with 70 uA Vbe/R (M6 14.7 um) | PTAT weight for the slow hot corner | iq 6.80 mA at tt |
-| pa_bias | vcas follower | Mu 120 um, Mf 36 um, sinks 8 x Qs, XCx 3 pF | headroom at 2.375 V | vcas moves 6 to 65 mV at 10 dBm drive |
-| pa28 | emitter coil | 32 pH | the transducer gain that 9 dBm at ss_hot needs | Pout 9.11 dBm, PAE 20.6 % at ss_hot |
-| pa_inmatch | L-match and stabiliser | 320 pH shunt, 1 pF block, 60 ohm with 0.8 pF, 600 ohm with 0.1 pF, 4.3 ohm stopper | match with K above 1 at ff_cold | S11 at most -14.4 dB, K at least 1.41 |
-| pa_outmatch | choke and T-match | 210 pH, 2 pF, 541 pH, 292 fF | 95 ohm at the core's coll port | Pout 9.11 to 12.30 dBm |
-| pa_outmatch | damping branch | 75 ohm with 2 nH and 16 fF | damps the output port from 4 to 40 GHz | delta at most 0.740, mu_band 1.020 at worst (56 to 60 GHz) |
-| pa_det | tap and followers | 12.6 fF, four Nx=1 a side | a third of the output swing at bd, reverse Vbe under 0.5 V at 10 dBm | 0.44 V at 10 dBm, 7.3 mV at -10 dBm, offset sigma 3.48 mV |
+| pa_unit | common-emitter HBTs | three Nx=1 a half cell, eight half cells | three area draws on the half's own ballast; 1.7 mA an emitter at rated drive, under 2 mA | share 9.50 % at tt, worst half cell of 30 samples |
+| pa_unit | ballast XrE | 38 ohm (rppd 12/1.5 um) with a 1 pF bypass | 1.1 VT at quiescent current divides the half's area spread by about 2; its DC drop under drive pulls the array towards class B | op1db_tr 5.23 dBm at tt |
+| pa_unit | cascode base | XRd 2 kohm, XCcb 20 fF | the bases follow part of the collector swing | vce_ratio 2.14 to 2.51 |
+| pa_core | base feed XRf | 350 ohm | a smaller self-bias drop under drive; 300 ohm gave less at ss_hot | |
+| pa_bias | reference | 210 uA PTAT (M3 33.6 um) with 70 uA Vbe/R (M6 14.7 um), Rr 108 ohm (rppd 4/1.41 um) | PTAT weight for the slow hot corner; Rr trimmed for iq under 7 mA with the 350 ohm feed | iq 6.95 mA at tt |
+| pa_bias | vcas follower | Mu 120 um, Mf 36 um, sinks 8 x Qs, XCx 3 pF | headroom at 2.375 V | vcas moves 6 to 66 mV at 10 dBm drive |
+| pa28 | emitter coil | 26 pH | the transducer gain that 9 dBm at ss_hot needs with the 38 ohm ballast | Pout 9.05 dBm, PAE 20.1 % at ss_hot |
+| pa_inmatch | L-match and stabiliser | 320 pH shunt, 1 pF block, 60 ohm with 0.8 pF, 600 ohm with 0.1 pF, 4.3 ohm stopper | match with K above 1 at ff_cold | S11 at most -12.8 dB, K at least 1.51 |
+| pa_outmatch | choke and T-match | 210 pH, 2 pF, 541 pH, 292 fF | 95 ohm at the core's coll port | Pout 9.05 to 12.11 dBm |
+| pa_outmatch | damping branch | 75 ohm with 2 nH and 16 fF | damps the output port from 4 to 40 GHz | delta at most 0.740, mu_band 1.023 at worst (56 to 60 GHz) |
+| pa_det | tap and followers | 12.6 fF, four Nx=1 a side | a third of the output swing at bd, reverse Vbe under 0.5 V at 10 dBm | 0.41 V at 10 dBm, 7.3 mV at -10 dBm, offset sigma 3.48 mV |
 
 # Failures met, with cause and fix
 
@@ -254,14 +254,13 @@ reverse Vbe, as the power bench now does.
 - An 89 mV ballast cost 0.33 V of collector trough at rated drive. Cause: DC drop at the class-AB
   current. Fix on the first cut: each cell's common-emitter side was two instances (area sigma 7.1 %), so
   65 mV gave a cell sigma of 1.9 % and the worst of 30 samples 5.3 % (bias bench, tt). The present
-  cells hold six instances each behind 10.75 ohm (see the next note).
+  half cells hold three instances each behind 38 ohm (see the next note).
 - A half cell of three emitters on its own 21.5 ohm ballast missed the share row: 11.80 % at
   sample 26 against 10 % (bias bench at tt, 30 samples, each of the eight ballast drops against
   their mean, extracted; the HBTs' currents read 12.37 % there). The bench had summed the two
   mirrored halves' drops before it took the worst, which read 7.16 %. Cause: three area draws of
-  10 % sigma over 0.6 VT of ballast leave a half 3.6 % sigma, and the HBTs' self-heating (about
-  28 ohm an Nx=1 device at 1.25 V of Vce) cancels their own emitter resistance. Attempts, each on
-  scratch copies of the extracted netlist with the eight halves kept:
+  10 % sigma over 0.6 VT of ballast leave a half cell about 3.7 % sigma. Attempts, each on
+  scratch copies of the extracted netlist with the eight halves kept unless named:
   - The ballast 32, 43 and 49 ohm with Rr scaled alike: 10.18, 8.61 (43 ohm drawn 6 um wide) and
     8.24 %, but Pout at ss_hot 8.95, 8.80 and 8.70 dBm against the 9 dBm target.
   - 43 ohm with the slow corner's gain bought back (base feed 434 ohm, XCcb 24 fF, emitter coil
@@ -269,14 +268,22 @@ reverse Vbe, as the power bench now does.
     transistors' OP1dB at tt fell from 8.55 to 4.86 dBm (model bench) and vce_ratio rose to 2.64.
   - A fourth emitter in each half with the reference scaled by three quarters: 8.22 %, but
     7.07 dBm and 11.7 % at ss_hot with the matches unchanged.
-  Fix: the two halves of each cell share eb, so a cell is one ballasted unit of six draws over
-  10.75 ohm (2.6 % sigma) and no drop or device changes. Each cell keeps its two ballast pieces
-  and bypass caps under its halves, and the halves are joined by a TopMetal2 track over the caps.
-  Worst cell 7.14 % at sample 18 of 30 and 7.69 % in 300 samples (bias bench at tt, extracted).
-  Joining the halves of the old extraction by 1 mohm moved Pout at tt by nothing (10.9902 dBm),
-  and the drawn tracks by 0.016 dB. A half of three, which no ballast of its own now sets, reads up
-  to 15.4 % from the mean half over seeds 1 to 30 on the schematic core (its three emitter
-  currents summed), where the cells read 6.6 %.
+  - The two halves of each cell joined at eb by a TopMetal2 track (commit 7d14792): 7.14 % read
+    over four cells of six emitters, no other row moved. Taken back, because it made the pair the
+    array's unit: a half of three, no longer on a ballast of its own, read up to 15.4 % from the
+    mean half.
+  Fix: the ballast 38 ohm (1.1 VT), with a 0 V meter in each ballast of a scratch copy to read
+  the currents as well as the drops. 35 ohm read 9.74 % in drop but 10.11 % in current, 38 ohm
+  9.37 and 9.72 %, 40 ohm 9.14 and 9.47 % (Rr scaled alike, base feed 584 ohm). At 38 ohm Pout at
+  ss_hot fell to 8.85 dBm; the base feed and the emitter coil buy it back: 434 or 350 ohm with
+  28 pH gave 9.03 and 9.06 dBm, 300 ohm 9.05 dBm, 350 ohm with 25 pH 9.12 dBm. On the drawing, the
+  350 ohm feed's smaller drop lifted iq to 7.09 mA, over the 7 mA target, so Rr was trimmed to
+  1.41 um (108 ohm): iq 6.94 mA, and ss_hot 9.02 dBm at 28 pH, 9.06 at 26 pH and 9.08 at 25 pH;
+  26 pH is kept. Worst half cell 9.50 % at sample 26 in drop (sign-off run of
+  bfd09b8), 9.67 % in current (scratch copy with meters). The larger DC drop under drive pulls
+  the array towards class B: at tt the transistors' gain falls 1.19 dB by -3 dBm of drive, where it
+  fell 0.87 dB on 21.5 ohm, and because the gain curve is nearly flat near its 1 dB point, their OP1dB at tt fell from
+  8.57 to 5.23 dBm and OIP3 from 15.5 to 14.5 dBm (pending `op1db_tr`, `oip3_tr`).
 - A PTAT-only reference moved the array current -23 % to +31 % over the corners, outside 0.75 to
   1.35. Fix: a Vbe/R current added to the PTAT current; 0.86 to 1.21 of typical (bias bench, five
   corners).
@@ -296,7 +303,7 @@ reverse Vbe, as the power bench now does.
 - K fell to 0.38 at 8 GHz at ff_cold with the L-match alone. Cause: both ports reflect almost fully
   there while the array still has gain. Fix: series 60 ohm rppd bypassed by 0.55 pF, a shunt
   600 ohm + 0.1 pF branch, small series capacitors as a high-pass, L_E 45 pH; K 1.28 at ff_cold
-  (first cut; the present 32 pH gives K 1.43 there).
+  (first cut; the present 26 pH gives K 1.51 there).
 - The load-pull optimum found behind an ideal input match did not carry over: the real input
   network gives about 2 dB less drive and moves the optimum to higher R. Fix: the load-pull runs
   through cells/pa_inmatch.sp (`make loadpull`); the first cut's T-match kept the lower-loss

@@ -15,37 +15,32 @@ same variables that draw them.
 ## Floorplan
 
 The array is one row of npn13G2 columns at a 5.8 um pitch, the common-emitter row under the
-common-base row (6.21 um apart, their substrate rings shared). Each cell Xuk is drawn as two
-halves of three columns, a and b, placed mirror-wise about the reference column and joined at
-their emitter node. From left to right the row holds a dummy column, the a halves of Xu1 to Xu4,
-the reference column (Qr with Rr below it and a dummy above), the b halves of Xu4 to Xu1, and a
-dummy column, so every cell's centroid lies on the reference cell.
+common-base row (6.21 um apart, their substrate rings shared). Each cell is two half cells of
+three columns, Xuka and Xukb, placed mirror-wise about the reference column. From left to right
+the row holds a dummy column, Xu1a to Xu4a, the reference column (Qr with Rr below it and a dummy
+above), Xu4b to Xu1b, and a dummy column, so every cell's centroid lies on the reference cell.
 The b halves are drawn as mirror images of the a halves, so every tree below is symmetric about
 the reference column. Every dummy has its base, emitter and collector shorted to the substrate,
 so LVS drops it.
 
-- Each half's emitters climb to its own Metal3 to TopMetal1 bus. A 4 um Metal4 strap takes the
-  DC to the half's ballast piece below the rows, and a TopMetal1 sheet takes the RF to the top
-  plate of the half's 1 pF bypass cap (15.6 x 42.7 um), which lies straight below it.
-- The two halves of a cell share eb through a 2 um TopMetal2 track over the bypass caps, with a
-  TopVia2 onto the TopMetal1 of each half's cap. The four tracks lie 6 um apart (y = -34 to
-  -16 um), over only eb nets and the rfb lead's Metal4 between the middle caps. A track carries
-  only the difference of its halves' DC. Their extracted capacitance moved Pout at tt by
-  0.016 dB (power bench, 10.974 against 10.990 dBm); joining the old extraction's halves by
-  1 mohm moved nothing.
-- Each half's 12 um ballast piece is drawn whole under it. A piece wider than the half's
+- Each half cell's emitters climb to its own Metal3 to TopMetal1 bus (eb). A 4 um Metal4 strap
+  takes the DC to the ballast below the rows, and a TopMetal1 sheet takes the RF to the top
+  plate of the half cell's 1 pF bypass cap (15.6 x 42.7 um), which lies straight below it.
+- The 12 um ballast (1.5 um long) is one piece under the half cell; its top head stays below the
+  rows whatever its length, and a longer piece grows downward. A ballast wider than the half cell's
   17.4 um is drawn as parallel pieces one under the other, 2.3 um apart (LVS merges them), as the
   24 um one of an earlier sizing was; the script takes the count from the SIZES block. Rr is one
-  4 um piece, a third of a half's piece.
-- Each half's common-base bases sit on a Metal1 line and a Metal4 bar (cb). A Metal4 riser
+  4 um piece, a third of a half cell's ballast in width and 1.41 um long, trimmed for iq
+  (cells/pa_bias.sp).
+- Each half cell's common-base bases sit on a Metal1 line and a Metal4 bar (cb). A Metal4 riser
   climbs from that bar in the inner gap on the outer side of the middle column, past the
   collector tree, to XRd (7.5 um long). XCcb (3.65 um) lies beside it, its top plate joined to the
   riser through a TopVia1 island and a TopMetal1 sheet that covers the whole cap, its bottom
   plate on a Metal5 gnd strip along the caps' top edge.
-- Three equal-branch trees feed the halves from the reference column: rfb below the rows,
-  coll above them and emit along the bypass caps' bottom edge. Each has pair bars over two
-  halves, a second level joining two pairs and a first level joining the two sides, so every half
-  sees the same path to the centre. vcas is fed the same way to the eight XRd, on three
+- Three equal-branch trees feed the half cells from the reference column: rfb below the rows,
+  coll above them and emit along the bypass caps' bottom edge. Each has pair bars over two half
+  cells, a second level joining two pairs and a first level joining the two sides, so every half
+  cell sees the same path to the centre. vcas is fed the same way to the eight XRd, on three
   Metal2 tracks above them.
 - The bias block sits above the cascode-base parts, which the longer XRd lifts by 4.1 um. nr,
   gnd, vb and vcas come up from the reference column through a gap in its HBT row. The eight vx
@@ -104,11 +99,11 @@ build/gds/pa_core.gds, inside boxes that the script prints where it draws the pa
 The ballast path carries the DC and the part of the RF that the bypass cap leaves it. The cap is
 1/(2 pi x 28 GHz x 1 pF) = 5.68 ohm, and the part is the divider's magnitude:
 
-    |Zc| / |R + Zc| = 5.68 / |21.5 - j5.68| = 5.68 / 22.24 = 0.26
+    |Zc| / |R + Zc| = 5.68 / |38 - j5.68| = 5.68 / 38.42 = 0.148
 
-so the path carries 3.1 + 0.26 x 4.4 = 4.2 mA at the peak. The 4.7 ohm of via and bar
+so the path carries 3.1 + 0.148 x 4.4 = 3.75 mA at the peak. The 4.7 ohm of via and bar
 resistance that a trial extraction found in series with each ballast would lower the divider to
-5.68 / |26.2 - j5.68| = 0.21, and we keep 0.26, the higher of the two.
+5.68 / |42.7 - j5.68| = 0.132, and we keep 0.148, the higher of the two.
 
 | path | drawn | limit | peak | margin |
 |---|---|---|---|---|
@@ -119,10 +114,10 @@ resistance that a trial extraction found in series with each ballast would lower
 | pair bar at its centre | TopMetal1, 3 um | 45 mA | 15 mA | 3.0 |
 | emit pair bar to a cap plate | 26 TopVia1 | 36 mA | 7.5 mA | 4.9 |
 | eb to the bypass cap | TopMetal1 sheet, 13.6 um | 204 mA | 7.5 mA | 27 |
-| ballast strap | Metal4, 4 um | 8.0 mA | 4.2 mA | 1.9 |
-| ballast head | 29 each of Via1 to Via3 (Via4 at the bottom head) | 11.6 mA | 4.2 mA | 2.7 |
-| ballast head contacts (generator) | 35 | 10.5 mA | 4.2 mA | 2.5 |
-| ballast | rppd, 12 um | 14.4 mA | 4.2 mA | 3.4 |
+| ballast strap | Metal4, 4 um | 8.0 mA | 3.75 mA | 2.1 |
+| ballast head | 29 each of Via1 to Via3 (Via4 at the bottom head) | 11.6 mA | 3.75 mA | 3.1 |
+| ballast head contacts (generator) | 35 | 10.5 mA | 3.75 mA | 2.8 |
+| ballast | rppd, 12 um | 14.4 mA | 3.75 mA | 3.8 |
 | CB collector off the kit's bar | 5 Via1 on the bar, Metal1 across its 1.85 um edge | 3.85 mA | 2.5 mA | 1.54 |
 | CB collector, Via1 / Via2 to Via4 / TopVia1 | 17 / 16 each / 4 | 6.8 / 6.4 / 5.6 mA | 2.5 mA | 2.7 / 2.6 / 2.2 |
 | mid, CE collector to CB emitter | Metal2, 3 um | 6 mA | 2.5 mA | 2.4 |
@@ -250,26 +245,31 @@ shapes removed.
 ## Results
 
 From `signoff run signoff/pa_core.toml` on the extracted core: DRC clean, LVS matched, area
-41,936 um2, settling within 0.29 % at 50 ns at the worst of tt, ss_cold and ff_hot (the limit
-is 5 %). Both layout faults (the Via3 under the ballast head of Xu2's a half left out, and the
-ballast piece under Xu3's b half drawn 8 um wide in the layout only) are caught by LVS.
+41,936 um2, settling within 0.18 % at 50 ns at the worst of tt, ss_cold and ff_hot (the limit
+is 5 %). Both layout faults (the Via3 under Xu2a's ballast head left out, and Xu3b's ballast
+drawn 8 um wide in the layout only) are caught by LVS.
 
 Extracted capacitance of the RF nets (Magic, capacitance only, the extraction that the benches
-simulate):
+simulate: build/signoff/pa/netlists/pa_core.spice of the sign-off run of bfd09b8), on the present
+drawing and on the drawing with 21.5 ohm ballasts (0.73 um long) and the longer XRf:
 
-| net | total | to gnd | notes |
-|---|---|---|---|
-| coll | 76.3 fF | 42.6 fF | 2.0 to 2.1 fF to each mid, 2.4 fF to vcc, 1.2 fF to vcas |
-| rfb | 85.8 fF | 29.8 fF | 7.1 to 14.8 fF to the eb of each cell, 5.1 fF to emit |
-| emit | 169.2 fF | 90.7 fF | the bypass caps' bottom plates, 16.7 to 17.9 fF to each cell's eb |
-| vcas | 89.7 fF | 28.7 fF | 43.4 fF to vcc, 10.3 fF to vx, 2.4 fF to vg |
-| xu1_mida | 10.8 fF | 4.2 fF | 2.7 fF to eb, 2.0 fF to coll, 1.6 fF to cba |
+| net | total | to gnd | 21.5 ohm drawing | notes |
+|---|---|---|---|---|
+| coll | 76.3 fF | 42.6 fF | 76.3 fF | 2.0 to 2.1 fF to each mid, 2.4 fF to vcc, 1.2 fF to vcas |
+| rfb | 85.0 fF | 29.7 fF | 85.2 fF | 3.5 to 7.3 fF to each half cell's eb, 5.0 fF to emit |
+| emit | 157.6 fF | 90.0 fF | 168.2 fF | the bypass caps' bottom plates, 6.7 to 7.3 fF to each eb (8.2 to 8.8 fF before) |
+| vcas | 89.7 fF | 28.7 fF | 89.7 fF | 43.4 fF to vcc, 10.3 fF to vx, 2.3 fF to vg |
+| xu1a_mid | 10.8 fF | 4.2 fF | 10.8 fF | 2.0 fF to coll |
 
-Coll couples at most 0.26 fF into any bias net other than vcas (nr, under the lead). vcas
-carries XCcas, so its 90 fF of wiring is under 9 % of its load.
+Between the two drawings emit lost 10.6 fF, all of it to the eb nets. Coll couples at most 0.26 fF into any bias net other than vcas
+(nr, under the lead). vcas carries XCcas, so its 90 fF of wiring is under 9 % of its load.
 
 The whole amplifier on this extraction, with the straps placed, is tabled in the README (the
-sign-off run).
+clean-clone sign-off run). At tt the common-base Vce runs 0.18 to 2.31 V and the common-emitter
+Vce 0.71 to 1.62 V, against 0.14 to 3.16 V and 0.36 to 1.08 V with the 100 fF cascode-base caps
+and the vcas string of the first interleaved drawing. The worst cell of 30 samples is 6.5 %; the
+quarter ballast of an intermediate sizing (10.7 ohm a half cell) left it at 11.9 %, past the
+share row.
 
 ## Failures met and mended
 
@@ -362,6 +362,10 @@ sign-off run).
   the top edge to 113.7 um. The drawn lead was 98.6 um (71 pH against 59 pH), and rfb's lead
   pieces had drifted from the drawing too. Fix: the script prints every strap part from the
   variables that draw it, and `layout/straps.py` reads that file and writes pa28's params.
+- The 38 ohm ballast, 1.5 um long where it had been 0.73 um, was first centred where the shorter
+  one had been, which lifted its top head by 0.39 um, and DRC found Metal2 and Metal3 spacing
+  errors under the rows (M2.b, M2.e, M3.e, thirteen places). Fix: the first piece's top head stays
+  at its place and a longer piece grows downward, towards the bypass cap's Metal5 strap.
 - The ballast divider was written as 0.21, the scalar sum 5.7/(21.5 + 5.7) of a resistance and a
   reactance, and the heads' 29 cuts a layer were rated at 7.2 mA. Fix: the magnitude
   5.68/|21.5 - j5.68| = 0.26, so a 4.2 mA peak, and 29 x 0.4 = 11.6 mA for the heads.

@@ -37,7 +37,7 @@ other loops; its schematic, with estimated wire loads, was within 1.5 points of 
 well damped at every corner, with or without drive, and no compensation capacitor was changed.
 
 - The mirror's overshoot is not ringing. vb peaks about 0.6 ns after the step and then falls
-  without undershoot over 1.5 to 10 ns, as Qr heats and the base feed's RC (now 584 ohm into the input
+  without undershoot over 1.5 to 10 ns, as Qr heats and the base feed's RC (now 350 ohm into the input
   match) charges. On the second cut it reads 3.4 to 6.1 % under drive.
 - The ptat figure is the residue of a response still settling at the window's end. On the
   schematic the PTAT core's closed-loop time constant is 2.5 ns (ff_cold) to 3.1 ns (ss_hot) at

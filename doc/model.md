@@ -85,56 +85,58 @@ where the load stood at 11 to 12 on 8 cores.
 
 ## Results
 
-Parameters and errors from the model bench in the sign-off run of f9850ea (`signoff run
+Parameters and errors from the model bench in the sign-off run of bfd09b8 (`signoff run
 signoff/pa.toml`, both drawn blocks extracted). The fit is `model/fit.py`'s, and the model's
 figures are from the model in Icarus. The model's first figures, from the offline fit of the stepped
 records of 696f31a and the model bench on 42b2df3 (tt, ss_hot, ff_cold), were taken before the
 detector was drawn. They differ from the sign-off run of b34cf4e by up to 0.5 dB in OIP3 and
 0.12 dB in OP1dB, the transistors' own included, because the drawn detector and its larger tap
-load the output otherwise. Against that run the present core, whose cells' halves share their
-emitter node, moves the transistors' OIP3 by up to 0.4 dB (tt, ff_cold) and their OP1dB by up to
-0.16 dB (ss_cold), while its Pout at 2 dBm moves by 0.02 dB at most.
+load the output otherwise. The present core's half cells sit on 38 ohm of ballast (21.5 ohm in
+that run), whose DC drop pulls the array towards class B as the drive grows, behind a 350 ohm
+feed and a 26 pH coil: the transistors' OP1dB fell 1.4 to 3.9 dB and their OIP3 0.4 to 1.3 dB
+against the sign-off run of f9850ea, while the model's errors stayed within the same bounds.
 
 | corner | GAIN | VSAT (Psat) | P | DROOP | A_DROOP (V) | PHI_SOFT (deg) | A_SOFT (V) | PHI_SAT (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.350 (10.50 dB) | 1.662 V (14.41 dBm) | 2.50 | 0.141 | 0.150 | 5.5 | 0.175 | -9.4 |
-| ss_cold | 3.010 (9.57 dB) | 1.500 V (13.52 dBm) | 2.87 | 0.138 | 0.114 | 8.6 | 0.190 | -11.2 |
-| ss_hot | 2.665 (8.51 dB) | 1.392 V (12.87 dBm) | 3.40 | 0.165 | 0.184 | 8.3 | 0.243 | 2.2 |
-| ff_cold | 3.995 (12.03 dB) | 1.999 V (16.02 dBm) | 1.74 | 0.118 | 0.118 | 6.3 | 0.179 | -37.0 |
-| ff_hot | 3.753 (11.49 dB) | 1.834 V (15.27 dBm) | 2.95 | 0.278 | 0.321 | 0.7 | 0.058 | -8.8 |
+| tt | 3.479 (10.83 dB) | 1.642 V (14.31 dBm) | 2.34 | 0.200 | 0.164 | 8.1 | 0.222 | -15.5 |
+| ss_cold | 3.124 (9.89 dB) | 1.469 V (13.34 dBm) | 2.73 | 0.203 | 0.131 | 10.5 | 0.226 | -17.2 |
+| ss_hot | 2.794 (8.92 dB) | 1.386 V (12.83 dBm) | 3.15 | 0.226 | 0.203 | 8.7 | 0.276 | -3.2 |
+| ff_cold | 4.168 (12.40 dB) | 1.918 V (15.66 dBm) | 1.74 | 0.178 | 0.131 | 10.5 | 0.218 | -37.3 |
+| ff_hot | 3.893 (11.81 dB) | 1.814 V (15.17 dBm) | 2.71 | 0.318 | 0.293 | 2.8 | 0.166 | -12.4 |
 
 The model against the transistors at the 14 stepped levels, rms / largest, and at the rated drive:
 
 | corner | AM-AM (dB, row 0.3) | AM-PM (deg, row 2) | Pout at 2 dBm, transistors (dBm) | model (dBm) | model_pout (dB) |
 |---|---|---|---|---|---|
-| tt | 0.033 / 0.075 | 0.73 / 1.21 | 10.97 | 11.08 | 0.11 |
-| ss_cold | 0.041 / 0.067 | 0.65 / 0.96 | 10.21 | 10.20 | 0.01 |
-| ss_hot | 0.022 / 0.050 | 0.44 / 0.87 | 9.11 | 9.17 | 0.07 |
-| ff_cold | 0.043 / 0.070 | 0.73 / 1.21 | 12.30 | 12.37 | 0.07 |
-| ff_hot | 0.026 / 0.069 | 0.77 / 1.51 | 11.61 | 11.75 | 0.14 |
+| tt | 0.029 / 0.055 | 0.57 / 0.86 | 10.79 | 10.88 | 0.09 |
+| ss_cold | 0.042 / 0.071 | 0.50 / 0.91 | 9.96 | 9.94 | 0.02 |
+| ss_hot | 0.023 / 0.057 | 0.37 / 0.66 | 9.05 | 9.11 | 0.06 |
+| ff_cold | 0.041 / 0.068 | 0.64 / 1.09 | 12.11 | 12.17 | 0.06 |
+| ff_hot | 0.019 / 0.046 | 0.51 / 0.80 | 11.48 | 11.61 | 0.13 |
 
 The previous Rapp model left 0.23 to 0.45 dB of AM-AM at worst and followed the phase only up
-to its turn. The AM-AM error now stays under 0.08 dB and the AM-PM error under 1.6 degrees at
+to its turn. The AM-AM error now stays under 0.08 dB and the AM-PM error under 1.1 degrees at
 every level and corner.
 
 | corner | OP1dB, model (dBm) | model at the stepped levels (dBm) | transistors (dBm) | OIP3, model (dBm) | transistors (dBm) |
 |---|---|---|---|---|---|
-| tt | 7.77 | 8.28 | 8.57 | 12.1 | 15.5 |
-| ss_cold | 5.38 | 6.71 | 6.61 | 9.0 | 13.0 |
-| ss_hot | 5.68 | 6.07 | 6.22 | 11.2 | 13.6 |
-| ff_cold | 8.70 | 9.20 | 9.52 | 12.4 | 16.8 |
-| ff_hot | 8.62 | 8.68 | 8.83 | 15.2 | 18.4 |
+| tt | 4.84 | 5.25 | 5.23 | 11.8 | 14.5 |
+| ss_cold | 1.98 | 2.65 | 2.74 | 9.0 | 12.1 |
+| ss_hot | 3.76 | 4.02 | 4.01 | 11.3 | 13.2 |
+| ff_cold | 5.42 | 5.99 | 5.82 | 12.0 | 15.5 |
+| ff_hot | 7.25 | 7.33 | 7.42 | 15.7 | 17.4 |
 
-The model's OP1dB read at the stepped levels lies within 0.25 dB of the transistors'. Read from
-its own sweep, it lies 0.2 to 1.2 dB lower, because the droop has already taken 0.05 dB at
--20 dBm and the gain is nearly flat around the 1 dB point. From -3 to 0 dBm at tt the gain falls
-only 0.19 dB, so a 0.05 dB shift of the reference moves the crossing by about 1 dB of drive. The
+The model's OP1dB read at the stepped levels lies within 0.2 dB of the transistors'. Read from
+its own sweep, it lies 0.2 to 0.8 dB lower, because the droop has already taken part of the gain
+at -20 dBm and the gain falls slowly around the 1 dB point. From -6 to -3 dBm at tt the
+transistors' gain falls 0.38 dB, so a 0.05 dB shift of the reference moves the crossing by about
+0.4 dB of drive. The
 old model's OP1dB lay 1.5 to 4.6 dB above the transistors', because its GAIN lay under their
 small-signal gain.
 
 ## What the model does not follow
 
-- **OIP3.** The model's OIP3 lies 2.5 to 4.3 dB under the transistors'. Its small-signal IM3
+- **OIP3.** The model's OIP3 lies 1.7 to 3.5 dB under the transistors'. Its small-signal IM3
   comes from the droop and PHI_SOFT, whose A^2 shape sets a third-order term from the stepped
   levels, the lowest of which is -20 dBm. The transistors make less IM3 at small signal than that
   term. In two-tone check runs with tones 10 MHz apart (doc/sweeps.md) the model's IM3 lies
