@@ -145,11 +145,10 @@ under 0.4 V are open (`signoff/pending`).
 ### Time on this machine (8 cores)
 
 `signoff sim signoff/pa.toml power --corner tt` takes about 80 s on the extracted blocks. The
-whole of `.ci/run` on a clean clone of commit 5e872ba with an empty HOME took 2186 s, over the
-25 minutes that CI must hold: 44 s of unit tests, 2105 s for `signoff run signoff/pa.toml`
-(SIGNOFF OPEN, every row's figure the same as in the sign-off run of f9850ea), 17 s for pa_core
-and 11 s for pa_det (both SIGNOFF PASS). The model bench at ss_hot took 1206 s of it, and the
-eight cores stayed busy with the other runs to the end. The drawn detector's extraction
+whole of `.ci/run` on a clean clone of commit 9d7a302 with an empty HOME took 2050 s, over the
+25 minutes that CI must hold: 42 s of unit tests, 1972 s for `signoff run signoff/pa.toml`
+(SIGNOFF OPEN, every row's figure the same as in the sign-off run of bfd09b8), 17 s for pa_core
+and 12 s for pa_det (both SIGNOFF PASS). The drawn detector's extraction
 made every timepoint about 45 % dearer: the power bench at tt on an idle machine took 166 s of
 transient time with it and 118 s with the detector's schematic, for the same 46,000 timepoints
 (signoff/pending, `ci_time`).
