@@ -40,9 +40,9 @@ Review of the plan
      - Sharing was budgeted as a 3.5 % sigma, but the row takes the worst of 30 samples x N
        cells; 11 to 53 % of seed sets would fail.
      - high
-     - Each cell's common-emitter side is six Nx=1 instances (4.1 % area sigma), 1.2 VT of
-       ballast; cell sigma about 1.9 %.
-     - bias bench, 30 samples at tt, extracted: worst cell 3.8 %.
+     - First cut: six Nx=1 instances a cell on 1.2 VT of ballast (worst cell 3.8 %). Now eight
+       half cells of three on 1.1 VT (I18).
+     - bias bench, 30 samples at tt, extracted: worst half cell 9.50 %.
    * - R4
      - twoport's one symmetric test could not catch swapped ports, dropped squares or a cut sweep.
      - medium
@@ -273,8 +273,9 @@ signoff/pa.toml`` on the sources named in the README, on the drawn core's extrac
        ballast's DC drop grew from 31 to 83 mV under drive, the feed added the rest, and vcas
        sagged 0.29 V at 6 dBm.
      - high
-     - Ballast halved (0.6 VT at quiescent current), vcas from a flipped follower that sources
-       and sinks, per-half-cell cascode-base RC. The feed stays at 584 ohm: 50 ohm made it worse
+     - vcas from a flipped follower that sources and sinks, per-half-cell cascode-base RC. The
+       ballast, halved to 0.6 VT on the third cut, is back at 1.1 VT for the share row (I18), and
+       its self-bias with it: OP1dB 5.23 dBm at tt. The feed is 350 ohm; 50 ohm made it worse
        because the helper follower cannot sink.
      - model bench, five corners (``op1db_tr``, ``oip3_tr``), sign-off; open where missed
        (signoff/pending).

@@ -148,6 +148,10 @@ blocks around the core are always schematics.
   started from `vector(4)`, which holds 0 to 3 and not zeros. Fix: `vector(4)*0`; 7.3 % at tt.
 - The stress benches probed xcore.xbias.m, a node of the old vcas string, and lost every figure.
   Fix: the HBT lists name the vx sinks instead, once in each deck.
+- The sign-off run of ae8df85 could not apply the planted Rr fault: the patch had been written
+  while Rr was 1.502 um long, before its trim to 1.41 um, and its context no longer matched.
+  Fix: the patch written again from the trimmed line (bfd09b8), checked by the bias bench on a
+  patched copy (iq 28.5 mA at tt) before the next run.
 
 ## Time a corner
 

@@ -158,6 +158,10 @@ extraction of the earlier floorplan, "half-cell core" that of the interleaved on
   read 10.9742 dBm against the sign-off run's 10.9740 dBm (f9850ea) and 27.882 % against
   27.881 %: 0.0002 dB.
 
+- **Convergence on the 38 ohm half cells.** The same scratch copy on the sources of b1c471a read
+  10.7955 dBm against the sign-off run's 10.7941 dBm (bfd09b8) and 27.189 % against 27.190 %:
+  0.0014 dB.
+
 ### Load line and stack height
 Each HBT may use 0.4 to 2.0 V, the emitter node sits near 0.05 V and the collector's DC is vcc
 less a few mV in the choke. The collector's peak swing is therefore at most vcc - 0.85 V (both
