@@ -282,11 +282,11 @@ loop notes, crossings, stress, rugged, window, load-pull).
 
 ## Not done
 
-Everything in `signoff/pending`, each with its figure: the transistors' OP1dB (6.2 to 9.5 dBm)
-and OIP3 against 10 and 17 dBm, and the model's own, which now follow them; PAE at ss_hot (20.6 %
+Everything in `signoff/pending`, each with its figure: the transistors' OP1dB (2.74 to 7.42 dBm)
+and OIP3 against 10 and 17 dBm, and the model's own, which now follow them; PAE at ss_hot (20.1 %
 against the 21 % target); mu above 45 GHz; the stack's share of the swing, the cascode bases' sag
 and Vcb at 10 dBm drive; the Vce of the bias block's HBTs in power-down; the common-base Vce range
-at rated drive and the output's 3.2 dB spread over the corners; a band of pd between about 0.74
-and 1.05 V in which the bias relaxes on and off; the quiescent current at ff_hot (9.15 mA); the
+at rated drive and the output's 3.1 dB spread over the corners; a band of pd between about 0.74
+and 1.05 V in which the bias relaxes on and off; the quiescent current at ff_hot (9.12 mA); the
 window's detector readings, taken before the detector was drawn; the loops bench's driven steps,
 which are not converged in its time step; and the stress rows outside CI.
